@@ -1,0 +1,38 @@
+iq: lo_polyphase at 46 GHz, each output loaded by the bases of its quad
+* 0 dBm available from 100 ohm differential, LO common mode at the lower quad bias
+.param lo_dbm=0 lo_hz=46e9 lo_common=2.05 vbq=2.8 quad_ma=1.25
+.param lo_amp={sqrt(8*100*1e-3*pwr(10, lo_dbm/10))/2}
+
+Vcm lcm 0 {lo_common}
+Vp sp lcm dc 0 ac {lo_amp} 0
+Vn sn lcm dc 0 ac {lo_amp} 180
+Rsp sp lop 50
+Rsn sn lon 50
+Vbq vbq 0 {vbq}
+
+Xdut lop lon ip in qp qn vbq 0 lo_polyphase
+
+* lower quad, collectors at the upper quad emitters
+Vci ci 0 1.85
+XQI1 ci ip ei1 0 npn13G2 Nx=1
+XQI2 ci in ei1 0 npn13G2 Nx=1
+XQI3 ci in ei2 0 npn13G2 Nx=1
+XQI4 ci ip ei2 0 npn13G2 Nx=1
+Iei1 ei1 0 {2*quad_ma*1e-3}
+Iei2 ei2 0 {2*quad_ma*1e-3}
+
+* upper quad, collectors at the load nodes
+Vcq cq 0 {vdd-0.5}
+XQQ1 cq qp eq1 0 npn13G2 Nx=1
+XQQ2 cq qn eq1 0 npn13G2 Nx=1
+XQQ3 cq qn eq2 0 npn13G2 Nx=1
+XQQ4 cq qp eq2 0 npn13G2 Nx=1
+Ieq1 eq1 0 {2*quad_ma*1e-3}
+Ieq2 eq2 0 {2*quad_ma*1e-3}
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1 46e9 46e9
+wrdata iq.data v(ip) v(in) v(qp) v(qn)
+.endc

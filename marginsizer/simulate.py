@@ -1,0 +1,95 @@
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+from .errors import SimulationError
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR = re.compile(r"\berror\b|\bfatal\b|could not find|can't find|cannot find|not found|no such", re.I)
+LINE = re.compile(r"line(?: no\.)?\s+(\d+)", re.I)
+
+
+@dataclass
+class Run:
+    name: str
+    folder: Path
+    output: str
+    figures: dict
+
+
+def corner_header(corner):
+    """Model sections and conditions of one corner, in the specification's terms."""
+    process = corner.get("process", "tt")
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise SimulationError("corner", f"unknown MOS process corner {process!r}")
+    lines = [
+        f".lib cornerMOSlv.lib mos_{process}",
+        f".lib cornerMOShv.lib mos_{process}",
+        f".lib cornerHBT.lib {kit.corner_section('hbt', corner)}",
+        f".lib cornerRES.lib {kit.corner_section('res', corner)}",
+        f".lib cornerCAP.lib {kit.corner_section('cap', corner)}",
+        f".temp {corner.get('temp', 27)}",
+        f".param vdd={corner.get('vdd', 3.3)}",
+        ".options savecurrents=0",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(title, header, includes, body):
+    parts = [title.rstrip() + "\n", header]
+    parts += [Path(path).read_text() for path in includes]
+    parts.append(body)
+    parts.append("\n.end\n")
+    return "".join(parts)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        found = FIGURE.match(line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    return figures
+
+
+def check_output(deck, text, returncode):
+    for line in text.splitlines():
+        if ERROR.search(line) and not line.lstrip().lower().startswith("warning"):
+            number = LINE.search(text[text.find(line):text.find(line) + 400])
+            raise SimulationError(deck, f"ngspice: {line.strip()}", int(number.group(1)) if number else None)
+    if returncode != 0:
+        raise SimulationError(deck, f"ngspice exited with code {returncode}")
+
+
+def run(deck, folder, name="run"):
+    """One ngspice batch run, on one thread, in its own folder."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       OMP_NUM_THREADS="1", HOME=str(folder))
+    if shutil.which("ngspice") is None:
+        raise SimulationError(path, "ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    output = result.stdout + "\n" + result.stderr
+    (folder / f"{name}.out").write_text(output)
+    check_output(path, output, result.returncode)
+    return Run(name, folder, output, parse_figures(result.stdout))
+
+
+def run_many(jobs, workers=None):
+    """jobs: list of (deck, folder, name). Results keep the order of the jobs."""
+    workers = workers or min(len(jobs), os.cpu_count() or 1) or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, deck, folder, name) for deck, folder, name in jobs]
+        return [future.result() for future in futures]

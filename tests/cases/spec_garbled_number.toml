@@ -1,0 +1,13 @@
+[lo]
+frequency_ghz = "forty-six"
+power_dbm = 0.0
+source_ohm = 100.0
+
+[quad_load]
+conductance_ms = 2.6
+capacitance_ff = 32.0
+
+[polyphase]
+resistor_width_um = 4.0
+resistor_range_ohm = [25.0, 400.0]
+phase_error_max_deg = 5.0
