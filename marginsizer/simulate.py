@@ -1,10 +1,11 @@
 import os
 import re
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import kit
 from .errors import SimulationError
@@ -12,6 +13,11 @@ from .errors import SimulationError
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"\berror\b|\bfatal\b|could not find|can't find|cannot find|not found|no such", re.I)
 LINE = re.compile(r"line(?: no\.)?\s+(\d+)", re.I)
+
+
+class Ngspice(NGspiceSimulator):
+    # The kit's models are written for plain ngspice, so no compatibility mode is set.
+    _compatibility_mode = None
 
 
 @dataclass
@@ -67,24 +73,26 @@ def check_output(deck, text, returncode):
 
 
 def run(deck, folder, name="run"):
-    """One ngspice batch run, on one thread, in its own folder."""
-    folder = Path(folder)
+    """One ngspice batch run through spicelib, on one thread, in its own folder."""
+    folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       OMP_NUM_THREADS="1", HOME=str(folder))
-    if shutil.which("ngspice") is None:
+    if not Ngspice.is_available():
         raise SimulationError(path, "ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    output = result.stdout + "\n" + result.stderr
-    (folder / f"{name}.out").write_text(output)
-    check_output(path, output, result.returncode)
-    return Run(name, folder, output, parse_figures(result.stdout))
+    # spicelib passes no environment of its own, so the kit's variables are set for this process.
+    os.environ["PDK"] = kit.KIT
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    os.environ["OMP_NUM_THREADS"] = "1"
+    returncode = Ngspice.run(path, cwd=folder, exe_log=True)
+    log = path.with_suffix(".log")
+    console = path.with_suffix(".exe.log")
+    output = "".join(item.read_text(errors="replace") for item in (log, console) if item.exists())
+    check_output(path, output, returncode)
+    return Run(name, folder, output, parse_figures(log.read_text(errors="replace") if log.exists() else ""))
 
 
 def run_many(jobs, workers=None):

@@ -1,0 +1,41 @@
+# marginsizer
+
+marginsizer sizes and proves a 94 GHz subharmonic mixer on IHP SG13G2 for the pixels of a millimetre-wave imaging array. The mixer follows the 94 GHz downconverter paper, section II.B: a 46 GHz LO drives an RC polyphase network whose I and Q outputs switch two stacked npn13G2 quads, so the RF is mixed down to a 2 GHz IF at twice the LO frequency. The Python package `marginsizer` turns a specification input into device sizes, netlists and a predicted table, and every block it sizes is laid out and signed off.
+
+The first block is the LO polyphase network, cell `lo_polyphase`. It is a single RC-CR stage of rppd resistors and cap_cmim capacitors, balanced at 46 GHz by omega R C = 1 with the drawn series capacitor alone, and drawn as a common-centroid ring with the SG13_dev PCells.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| LOP, LON | in | 46 GHz LO, DC at the lower quad's base bias |
+| IP, IN | out | I phase, to the lower quad bases (low-pass branch, series R, shunt C to VSS) |
+| QP, QN | out | Q phase, to the upper quad bases (high-pass branch, series C, shunt R to VBQ) |
+| VBQ | in | base bias of the upper quad |
+| VSS | supply | ground and substrate |
+
+## Set-up
+
+The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`, and Python 3.11 with the packages that `.ci/run` installs into `.venv`. With that venv active, from the project's root:
+
+```
+make size    # sizes the polyphase from design/spec.toml: design/sizes.toml, cells/, the predicted table
+make test    # builds netlists and layouts, extracts them and runs the tests
+```
+
+`make signoff` runs `signoff run signoff/polyphase.toml` on the built views, and `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, and the project needs it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on signoff/pending, which CI prints. The locked specification is signoff/polyphase.limits.toml and signoff/mixer.limits.toml, copied unchanged from the shared lock.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| marginsizer/ | the sizing tool |
+| design/ | the specification input (spec.toml) and the generated sizes file (sizes.toml) |
+| cells/ | schematic netlists, written from the sizes file |
+| layout/ | KLayout Python layout generators |
+| benches/ | ngspice decks and their post-scripts |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | pytest suites, with cases/ for inputs written here and faults/ for planted bugs |
+| doc/ | design notes, the design review table, timing and the predicted table |
