@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, netlist, polyphase, sizes
+from . import kit, netlist, polyphase, predict, sizes
 from .errors import InputError, SimulationError
 
 
@@ -22,8 +22,6 @@ def command_size(arguments):
     cell = polyphase.size(spec, passives, arguments.spec)
     text = sizes.render({cell.name: cell}, arguments.spec)
     subckt = netlist.subcircuit(cell, arguments.sizes)
-    from . import predict
-
     table = predict.polyphase_table(cell, spec, subckt, arguments.workdir, arguments.sizes)
     sizes.write_atomic(arguments.sizes, text)
     sizes.write_atomic(Path(arguments.cells) / f"{cell.name}.spice", subckt)

@@ -27,7 +27,7 @@ def spiceinit():
 def read_param(path, name, section=None, subckt=None):
     """Value of 'name = number' in a model file, inside '.LIB section' or '.subckt' when given."""
     try:
-        lines = Path(path).read_text().splitlines()
+        lines = Path(path).read_text(encoding="latin-1").splitlines()
     except FileNotFoundError:
         raise InputError(path, "model file not found") from None
     inside = section is None and subckt is None

@@ -1,0 +1,254 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+from . import mixer, predict, simulate
+from .errors import InputError
+from .iq import read_wrdata
+
+BENCHES = {
+    "tail": "benches/check_tail.sp",
+    "pole": "benches/check_pole.sp",
+    "gain": "benches/check_gain.sp",
+    "stack": "benches/check_stack.sp",
+    "switch": "benches/check_switch.sp",
+}
+
+LO_STATIC_V = 0.15
+LO_HZ = 46e9
+SLOW_LO_HZ = 1e9
+IMBALANCE = 0.1
+
+# analysed LO periods of the switching runs, after two to settle, and points per period
+SWITCH_PERIODS = 4
+SWITCH_POINTS = 400
+
+# tail mirror of the stack check: reference at one unit, output at tail_ratio units
+TAIL_DEVICE = {"tail_w": "40u", "tail_l": "0.5u", "tail_ng": 4, "tail_ratio": 20}
+TAIL_GATE_GUESS_V = 0.85
+
+
+@dataclass(frozen=True)
+class Tolerance:
+    value: float
+    relative: bool = False
+    unit: str = ""
+
+    def allows(self, error):
+        return abs(error) <= self.value
+
+    def __str__(self):
+        return f"{self.value:g} %" if self.relative else f"{self.value:g} {self.unit}".rstrip()
+
+
+class Row(NamedTuple):
+    name: str
+    predicted: float
+    simulated: float
+    unit: str
+    error: float
+    tolerance: Tolerance
+    passed: bool
+
+
+def compare(name, predicted, simulated, unit, tolerance):
+    if tolerance.relative:
+        if simulated == 0:
+            raise InputError(name, "simulated value is zero, so no relative error can be taken")
+        error = 100 * (predicted - simulated) / simulated
+    else:
+        error = predicted - simulated
+    return Row(name, predicted, simulated, unit, error, tolerance, tolerance.allows(error))
+
+
+def parameters(values):
+    return "".join(f".param {name}={value}\n" for name, value in values.items())
+
+
+def deck(kind, corner, values, guesses=None, control=""):
+    body = predict.bench_body(BENCHES[kind]) + control
+    title = f"check_{kind} at {corner['name']}"
+    start = ""
+    if guesses:
+        start = ".nodeset " + " ".join(f"v({node})={volts:.4f}" for node, volts in guesses.items()) + "\n"
+    return simulate.deck_text(title, simulate.corner_header(corner), [], parameters(values) + start + body)
+
+
+def stack_guesses(core, corner):
+    """Node voltages of the stack from the budget, to start ngspice's operating point near the answer."""
+    budget = mixer.headroom(core, corner, 0.0)
+    node = budget.node
+    emitter = node("RF pair emitters")
+    return {"lp": node("IF load nodes"), "ln": node("IF load nodes"), "x1": node("upper quad emitters"),
+            "x2": node("upper quad emitters"), "y1": node("lower quad emitters"), "y2": node("lower quad emitters"),
+            "rb": node("RF pair base"), "e1": emitter, "e2": emitter, "rre": emitter, "t": node("tail drain"),
+            "td": node("tail drain"), "g": TAIL_GATE_GUESS_V}
+
+
+def figure(run, name):
+    if name not in run.figures:
+        raise InputError(run.folder / f"{run.name}.out", f"ngspice printed no {name}")
+    return run.figures[name]
+
+
+# deck parameters from the core
+
+def core_values(core, corner):
+    budget = mixer.headroom(core, corner, 0.0)
+    follower = mixer.vbe_v(core.follower_ma, core.follower_nx, corner, core.follower_vce_v)
+    load = budget.node("IF load nodes")
+    return {
+        "rf_nx": core.rf_nx, "rf_ma": core.rf_device_ma, "tail_ma": core.tail_ma,
+        "emitter_ohm": core.emitter_ohm, "load_ohm": core.load_ohm, "load_v": round(load, 6),
+        "quad_nx": core.quad_nx, "quad_ma": core.quad_ma,
+        "follower_nx": core.follower_nx, "follower_ma": core.follower_ma,
+        "follower_load_ohm": core.follower_load_ohm,
+        "follower_collector": round(load - follower + core.follower_vce_v, 6),
+        "lo_q": core.lo_q_bias_v, "lo_i": core.lo_i_bias_v, "lo_static": LO_STATIC_V,
+        "tail_drain": core.tail_drain_v, "wiring_f": core.wiring_f, "rf_base": round(budget.node("RF pair base"), 6),
+        "lower_emitter": round(budget.node("lower quad emitters"), 6),
+    }
+
+
+def switch_control(lo_hz):
+    period = 1 / lo_hz
+    return (".control\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {period / SWITCH_POINTS:.10g} {(2 + SWITCH_PERIODS) * period:.10g} {2 * period:.10g}\n"
+            "linearize\nlet difference = i(vp)-i(vn)\nwrdata switch.data difference\n.endc\n")
+
+
+def read_columns(path):
+    """Columns of a real-valued ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise InputError(path, "the bench wrote no data file") from None
+    if len(lines) < 2:
+        raise InputError(path, "no data row under the header")
+    header = lines[0]
+    columns = {name: [] for name in header}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise InputError(path, "data row does not match the header", number)
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise InputError(path, "data row is not a row of numbers", number) from None
+        for name, value in zip(header, values):
+            columns[name].append(value)
+    return columns
+
+
+def switching_loss_simulated_db(path, core):
+    difference = read_columns(path).get("difference")
+    count = SWITCH_PERIODS * SWITCH_POINTS
+    if difference is None or len(difference) < count:
+        raise InputError(path, f"expected {count} points of difference")
+    ideal = 2 * core.rf_device_ma * 1e-3 * IMBALANCE * 4 / math.pi
+    return -mixer.db(mixer.harmonic(difference[:count], 2 * SWITCH_PERIODS) / ideal)
+
+
+def pole_ghz(path):
+    """-3 dB frequency of the load node's impedance, by log-linear interpolation."""
+    data = read_wrdata(path)
+    reference = abs(data[0]["v(ld)"])
+    previous = None
+    for point in data:
+        level = 20 * math.log10(abs(point["v(ld)"]) / reference)
+        if level <= -3 and previous is not None:
+            low_f, low_level = previous
+            fraction = (-3 - low_level) / (level - low_level)
+            return math.exp(math.log(low_f) + fraction * (math.log(point["frequency"]) - math.log(low_f))) / 1e9
+        previous = (point["frequency"], level)
+    raise InputError(path, f"the load node never falls 3 dB below {data[0]['frequency']:g} Hz")
+
+
+def check_rows(core, corner, runs, lo_peak_v):
+    name = corner["name"]
+    tail, pole, gain, stack, slow, fast = runs
+    rows = [
+        compare(f"tail current, {name}", core.tail_ma, figure(tail, "tail_ma"), "mA", Tolerance(10, relative=True)),
+        compare(f"IF pole, {name}", mixer.if_pole(core, corner), pole_ghz(pole.folder / "pole.data"), "GHz",
+                Tolerance(10, relative=True)),
+    ]
+
+    budget = mixer.headroom(core, corner, 0.0)
+    static_gain = figure(gain, "static_gain_db") + mixer.db(2 / math.pi)
+    for label, gm in (("", "model"), (", gm = Ic/VT", "ideal")):
+        predicted = (mixer.voltage_gain_db(core.load_ohm, core.rf_device_ma, core.rf_nx, core.emitter_ohm, corner,
+                                           gm, budget.vce["RF pair"])
+                     - mixer.follower_loss_db(core.follower_nx, core.follower_ma, core.follower_load_ohm, corner,
+                                              gm, core.follower_vce_v))
+        rows.append(compare(f"gain with follower{label}, {name}", predicted, static_gain, "dB",
+                            Tolerance(1.5, unit="dB")))
+
+    loss = mixer.switching_loss_db(lo_peak_v, core.quad_ma, core.quad_nx, corner)
+    rows += [
+        compare(f"switching loss, LO at 1 GHz, {name}", loss,
+                switching_loss_simulated_db(slow.folder / "switch.data", core), "dB", Tolerance(0.5, unit="dB")),
+        compare(f"switching loss, LO at 46 GHz, {name}", loss,
+                switching_loss_simulated_db(fast.folder / "switch.data", core), "dB", Tolerance(1, unit="dB")),
+    ]
+
+    # budget at the tail current and VDSAT that the mirror gives
+    vdsat = figure(stack, "tail_vdsat_v")
+    budget = mixer.headroom(core, corner, vdsat, tail_ma_value=figure(stack, "tail_ma"))
+    vbe = Tolerance(5, unit="mV")
+    for device, figure_name in (("RF pair", "vbe_rf_v"), ("lower quad", "vbe_lower_v"), ("upper quad", "vbe_upper_v")):
+        rows.append(compare(f"VBE {device}, {name}", 1e3 * budget.vbe[device], 1e3 * figure(stack, figure_name),
+                            "mV", vbe))
+    simulated = {"upper quad": figure(stack, "vce_upper_v"), "lower quad": figure(stack, "vce_lower_v"),
+                 "RF pair": figure(stack, "vce_rf_v")}
+    predicted = {device: budget.vce[device] for device in simulated}
+    node = Tolerance(10, unit="mV")
+    rows += [
+        compare(f"smallest stack VCE, {name}", 1e3 * min(predicted.values()), 1e3 * min(simulated.values()),
+                "mV", node),
+        compare(f"largest stack VCE, {name}", 1e3 * max(predicted.values()), 1e3 * max(simulated.values()),
+                "mV", node),
+        compare(f"tail drain above VDSAT, {name}", 1e3 * (budget.tail_vds_v - vdsat),
+                1e3 * (figure(stack, "tail_drain_v") - vdsat), "mV", node),
+    ]
+    return rows
+
+
+def run_checks(workdir, core=None, corners=None, lo_peak_v=0.2, workers=4):
+    """Each mixer equation against a small circuit of the kit's devices, at every corner."""
+    core = core or mixer.Core()
+    corners = corners if corners is not None else predict.corners()
+    if not corners:
+        raise InputError("corners", "no corner to check")
+    workdir = Path(workdir)
+    jobs = []
+    for corner in corners:
+        values = core_values(core, corner)
+        switch = dict(values, lo_amp=lo_peak_v, imbalance=IMBALANCE)
+        decks = {
+            "tail": deck("tail", corner, values),
+            "pole": deck("pole", corner, values),
+            "gain": deck("gain", corner, values),
+            "stack": deck("stack", corner, dict(values, **TAIL_DEVICE), stack_guesses(core, corner)),
+            "slow": deck("switch", corner, dict(switch, lo_hz=SLOW_LO_HZ), control=switch_control(SLOW_LO_HZ)),
+            "fast": deck("switch", corner, dict(switch, lo_hz=LO_HZ), control=switch_control(LO_HZ)),
+        }
+        for kind, text in decks.items():
+            jobs.append((text, workdir / corner["name"] / kind, f"check_{kind}"))
+    runs = simulate.run_many(jobs, workers=min(workers, 4))
+    rows = []
+    for index, corner in enumerate(corners):
+        rows += check_rows(core, corner, runs[len(decks) * index:len(decks) * (index + 1)], lo_peak_v)
+    return rows
+
+
+def format_table(rows):
+    header = ("check", "predicted", "simulated", "unit", "error", "tolerance", "")
+    lines = [[row.name, f"{row.predicted:.4g}", f"{row.simulated:.4g}", row.unit,
+              f"{row.error:+.2f}" + (" %" if row.tolerance.relative else f" {row.tolerance.unit}".rstrip()),
+              str(row.tolerance), "pass" if row.passed else "FAIL"] for row in rows]
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    text = []
+    for cells in [header, ["-" * width for width in widths], *lines]:
+        text.append("  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip())
+    return "\n".join(text) + "\n"
