@@ -1,0 +1,70 @@
+LO polyphase network
+====================
+
+``lo_polyphase`` splits the 46 GHz LO into I and Q for the two switching quads. It is one RC-CR stage per side. The I output is the low-pass branch (series rppd, shunt cap_cmim to VSS) and feeds the lower quad, and the Q output is the high-pass branch (series cap_cmim, shunt rppd to VBQ) and feeds the upper quad. The I bases take their DC bias through the series resistors from LOP and LON, and the Q bases take theirs from VBQ.
+
+Sizing
+------
+
+With equal loads on both outputs the ratio of I to Q is 1 / (j omega R C) at every frequency, so the two branches stay exactly 90 degrees apart and their amplitudes are equal at omega R C = 1. C is therefore the drawn series capacitor alone. The quad bases load I and Q alike and scale them together, so they do not enter the balance. ``marginsizer size`` picks R in the range of the specification input for the largest loaded swing, sets C from omega R C = 1, and turns both into PCell sizes with the kit's formulas (rppd sheet and head resistance, cap_cmim area and edge capacitance). The swing is flat within 10 % from 50 to 200 ohm, and the optimum lies near 100 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Branch
+     - Size
+   * - RIP, RIN
+     - I series
+     - rppd, w = 4 um, l = 1.28 um (100 ohm)
+   * - CIP, CIN
+     - I shunt
+     - cap_cmim, 4.74 um x 4.74 um (34.6 fF)
+   * - CQP, CQN
+     - Q series
+     - cap_cmim, 4.74 um x 4.74 um
+   * - RQP, RQN
+     - Q shunt
+     - rppd, w = 4 um, l = 1.28 um
+
+The predicted table (doc/predicted.md) compares the equations with .ac runs of the schematic, and tests/test_rc_proof.py holds the balance frequency of both the schematic and the extracted netlist to the prediction within 10 % at every corner.
+
+Layout
+------
+
+layout/lo_polyphase.py draws the network from the sizes file with the SG13_dev PCells. The eight devices sit in a 3 x 3 ring with an empty centre, resistors and capacitors alternating, and each P/N pair point-symmetric about the centre. The P half is drawn once and turned by 180 degrees for the N half, so every wire of one side has an identical twin. Each capacitor sits in the corner of its slot nearest the centre, so a larger capacitor grows outward and nothing else moves. That is what lets a single device take its own size, as the planted faults do. The cap_cmim top plate is TopMetal1 and the bottom plate is Metal5. Magic charges about 9 ohm per Via1 to Via4 cut, so the via arrays are dense. Ports are labelled on metal in the top cell.
+
+Results
+-------
+
+From ``signoff run signoff/polyphase.toml`` at commit 41c9b76 (SIGNOFF PASS), on the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - phase_error
+     - at most 5 deg
+     - 0.76 deg
+     - slow_hot
+   * - phase_error_mc
+     - at most 5 deg
+     - 0.99 deg
+     - typical, 40 samples
+   * - phase_error_range
+     - at most 5 deg
+     - 0.83 deg
+     - slow_hot at 85 C and 3.135 V
+   * - lo_swing (stretch)
+     - none
+     - 121 mV
+     - slow_hot
+
+The cell is 16.0 um x 14.8 um (236 um2) with 26 fF of wiring capacitance. ``make mc SAMPLES=300`` at the same commit gave at most 1.58 deg (sigma 0.33 deg).
+
+The doubled series capacitor into Q+ is the project's planted fault and is caught by phase_error at 6.6 to 7.1 deg. Doubling the shunt capacitor on I+ moves the extracted phase to only 3.0, 3.5 and 4.1 deg at slow_hot, typical and fast_cold, so it stays under the limit and is kept in tests/test_faults.py as a listed miss.
+
+The loaded swing at the quad bases is 121 to 144 mV per side for 0 dBm of LO, against the 0.2 V that the plan's gain estimates assume. Closing that gap belongs to the mixer core (second review, case 2).
