@@ -100,7 +100,8 @@ def core_values(core, corner):
     load = budget.node("IF load nodes")
     return {
         "rf_nx": core.rf_nx, "rf_ma": core.rf_device_ma, "tail_ma": core.tail_ma,
-        "emitter_ohm": core.emitter_ohm, "load_ohm": core.load_ohm, "load_v": round(load, 6),
+        # ngspice cannot solve the stack with a resistor of zero, so no degeneration is drawn as 1 mohm
+        "emitter_ohm": max(core.emitter_ohm, 1e-3), "load_ohm": core.load_ohm, "load_v": round(load, 6),
         "quad_nx": core.quad_nx, "quad_ma": core.quad_ma,
         "follower_nx": core.follower_nx, "follower_ma": core.follower_ma,
         "follower_load_ohm": core.follower_load_ohm,
@@ -214,31 +215,43 @@ def check_rows(core, corner, runs, lo_peak_v):
     return rows
 
 
-def run_checks(workdir, core=None, corners=None, lo_peak_v=0.2, workers=4):
-    """Each mixer equation against a small circuit of the kit's devices, at every corner."""
-    core = core or mixer.Core()
-    corners = corners if corners is not None else predict.corners()
+KINDS = ("tail", "pole", "gain", "stack", "slow", "fast")
+
+
+def corner_decks(core, corner, lo_peak_v, kinds=KINDS):
+    values = core_values(core, corner)
+    switch = dict(values, lo_amp=lo_peak_v, imbalance=IMBALANCE)
+    builders = {
+        "tail": lambda: deck("tail", corner, values),
+        "pole": lambda: deck("pole", corner, values),
+        "gain": lambda: deck("gain", corner, values),
+        "stack": lambda: deck("stack", corner, dict(values, **TAIL_DEVICE), stack_guesses(core, corner)),
+        "slow": lambda: deck("switch", corner, dict(switch, lo_hz=SLOW_LO_HZ), control=switch_control(SLOW_LO_HZ)),
+        "fast": lambda: deck("switch", corner, dict(switch, lo_hz=LO_HZ), control=switch_control(LO_HZ)),
+    }
+    return {kind: builders[kind]() for kind in kinds}
+
+
+def simulate_corners(core, corners, workdir, lo_peak_v=0.2, workers=4, kinds=KINDS):
+    """The small circuits of a core at each corner; one dict of runs by kind for each corner."""
     if not corners:
         raise InputError("corners", "no corner to check")
     workdir = Path(workdir)
     jobs = []
     for corner in corners:
-        values = core_values(core, corner)
-        switch = dict(values, lo_amp=lo_peak_v, imbalance=IMBALANCE)
-        decks = {
-            "tail": deck("tail", corner, values),
-            "pole": deck("pole", corner, values),
-            "gain": deck("gain", corner, values),
-            "stack": deck("stack", corner, dict(values, **TAIL_DEVICE), stack_guesses(core, corner)),
-            "slow": deck("switch", corner, dict(switch, lo_hz=SLOW_LO_HZ), control=switch_control(SLOW_LO_HZ)),
-            "fast": deck("switch", corner, dict(switch, lo_hz=LO_HZ), control=switch_control(LO_HZ)),
-        }
-        for kind, text in decks.items():
+        for kind, text in corner_decks(core, corner, lo_peak_v, kinds).items():
             jobs.append((text, workdir / corner["name"] / kind, f"check_{kind}"))
-    runs = simulate.run_many(jobs, workers=min(workers, 4))
+    runs = iter(simulate.run_many(jobs, workers=min(workers, 4)))
+    return [{kind: next(runs) for kind in kinds} for _ in corners]
+
+
+def run_checks(workdir, core=None, corners=None, lo_peak_v=0.2, workers=4):
+    """Each mixer equation against a small circuit of the kit's devices, at every corner."""
+    core = core or mixer.Core()
+    corners = corners if corners is not None else predict.corners()
     rows = []
-    for index, corner in enumerate(corners):
-        rows += check_rows(core, corner, runs[len(decks) * index:len(decks) * (index + 1)], lo_peak_v)
+    for corner, runs in zip(corners, simulate_corners(core, corners, workdir, lo_peak_v, workers)):
+        rows += check_rows(core, corner, [runs[kind] for kind in KINDS], lo_peak_v)
     return rows
 
 

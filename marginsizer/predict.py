@@ -119,3 +119,30 @@ def simulate_balance(cell_file, corner_list, workdir, bench=None):
         data = run.folder / "balance.data"
         results[corner["name"]] = balance_from_rows(read_wrdata(data), data)
     return results
+
+
+def mixer_table(trial, density_ma, mixer_spec, polyphase_swing_mv):
+    """Predicted and simulated rows of the sized mixer core at each corner."""
+    from . import search
+
+    core = trial.core
+    verdict = "meets every row" if trial.meets else f"misses {trial.worst.row} at {trial.worst.corner.splitlines()[0]}"
+    lines = ["", "# Predicted table of shm_core", "",
+             f"The core was sized by the simulated search from the equations ({trial.simulations} ngspice runs) and "
+             f"{verdict}. The RF pair runs at the peak-fT density of {density_ma:.2f} mA per Nx = 1 device, read "
+             f"from the fT sweep at VCE = {mixer_spec.density_vce_v:g} V. The LO swing it is sized for is "
+             f"{1e3 * mixer_spec.lo_peak_v:.0f} mV per side, while the polyphase gives {polyphase_swing_mv:.0f} mV "
+             "at typical. Conversion gain is held here as voltage gain from the RF base to the IF load with the "
+             "follower, the switching loss simulated with the LO at 46 GHz. Compression comes from the equations "
+             "alone, since no circuit measures it yet.", "",
+             "| size | value |", "|---|---|"]
+    for free in search.SPACE:
+        lines.append(f"| {free.name} | {getattr(core, free.name)} |")
+    lines += ["", "| row | limit | corner | predicted | simulated |", "|---|---|---|---|---|"]
+    for row in search.ROWS:
+        limit = f"at least {row.minimum:g}" if row.minimum is not None else f"at most {row.maximum:g}"
+        for corner, predicted in trial.predicted.items():
+            simulated = trial.figures[corner][row.figure] if trial.figures else None
+            shown = f"{simulated:.3f}" if simulated is not None else "not simulated"
+            lines.append(f"| {row.name} ({row.figure}) | {limit} | {corner} | {predicted[row.figure]:.3f} | {shown} |")
+    return "\n".join(lines) + "\n"

@@ -61,8 +61,8 @@ def read(path):
                 devices[key] = device_from(document, cell_name, key, value)
             else:
                 notes[key] = value
-        if not devices:
-            raise InputError(path, f"[{cell_name}] lists no device", document.line_of(cell_name))
+        if not devices and not notes:
+            raise InputError(path, f"[{cell_name}] is empty", document.line_of(cell_name))
         cells[cell_name] = Cell(cell_name, devices, notes)
     if not cells:
         raise InputError(path, "no cell in the sizes file")

@@ -1,0 +1,363 @@
+import math
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from . import checks, mixer
+from .errors import InputError, SimulationError
+from .tomlfile import Document
+
+SIMULATED_KINDS = ("pole", "gain", "stack", "fast")
+
+
+@dataclass(frozen=True)
+class MixerSpec:
+    lo_peak_v: float
+    tail_vdsat_v: float
+    density_vce_v: float
+    search_runs: int
+    seed: int
+
+
+def read_spec(path):
+    document = Document(path)
+    return MixerSpec(
+        lo_peak_v=document.number("mixer", "lo_peak_v", 0.01, 1.0),
+        tail_vdsat_v=document.number("mixer", "tail_vdsat_v", 0.0, 1.0),
+        density_vce_v=document.number("mixer", "density_vce_v", 0.3, 1.5),
+        search_runs=int(document.number("mixer", "search_runs", 1, 100000)),
+        seed=int(document.number("mixer", "seed", 0, 2 ** 31)),
+    )
+
+
+@dataclass(frozen=True)
+class Free:
+    name: str
+    low: float
+    high: float
+    integer: bool = False
+
+
+SPACE = (
+    Free("rf_nx", 1, 4, integer=True),
+    Free("emitter_ohm", 0.0, 40.0),
+    Free("load_ohm", 100.0, 400.0),
+    Free("quad_nx", 1, 2, integer=True),
+    Free("follower_nx", 2, 6, integer=True),
+    Free("follower_ma", 2.0, 6.0),
+)
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    minimum: float = None
+    maximum: float = None
+    scale: float = 1.0
+
+    def margin(self, value):
+        """Distance inside the limit in units of scale; negative when the row is missed."""
+        if not math.isfinite(value):
+            return -math.inf
+        if self.minimum is not None:
+            return (value - self.minimum) / self.scale
+        return (self.maximum - value) / self.scale
+
+
+# conversion_gain is held as voltage gain from RF base to IF load until the cg bench exists
+ROWS = (
+    Row("conversion_gain", "gain_db", minimum=2.0, scale=1.0),
+    Row("if_bandwidth", "if_pole_ghz", minimum=8.0, scale=8.0),
+    Row("ip1db", "ip1db_dbm", minimum=-12.0, scale=3.0),
+    Row("core_current", "core_ma", maximum=7.0, scale=1.0),
+    Row("vce_min", "vce_min_v", minimum=0.5, scale=0.1),
+    Row("vce_max", "vce_max_v", maximum=1.4, scale=0.1),
+    Row("tail_margin", "tail_margin_v", minimum=0.1, scale=0.05),
+)
+HEADROOM = ("vce_min", "vce_max", "tail_margin")
+
+# score of a candidate that could not be simulated, in units of row margin
+FLOOR = 100.0
+
+# equations that find no operating point for a candidate
+UNSOLVED = (ArithmeticError, ValueError, InputError)
+
+
+def to_core(vector, base=None, space=SPACE):
+    values = {}
+    for free, value in zip(space, vector):
+        value = min(max(float(value), free.low), free.high)
+        values[free.name] = int(round(value)) if free.integer else round(value, 3)
+    return replace(base or mixer.Core(), **values)
+
+
+def from_core(core, space=SPACE):
+    return np.array([float(getattr(core, free.name)) for free in space])
+
+
+_switching = {}
+
+
+def switching_loss_db(lo_peak_v, quad_ma, quad_nx, corner):
+    """Switching loss, kept for each quad current and corner since the search asks for few of them."""
+    key = (lo_peak_v, round(quad_ma, 9), quad_nx, tuple(sorted(corner.items())))
+    if key not in _switching:
+        _switching[key] = mixer.switching_loss_db(lo_peak_v, quad_ma, quad_nx, corner)
+    return _switching[key]
+
+
+def predicted_figures(core, corner, lo_peak_v, tail_vdsat_v, compression=True):
+    """Figures of the rows from the equations. Compression is the slow one, so it can be left out."""
+    figures = mixer.predict(core, corner, lo_peak_v) if compression else None
+    budget = mixer.headroom(core, corner, tail_vdsat_v)
+    if figures is None:
+        gain = mixer.voltage_gain_db(core.load_ohm, core.rf_device_ma, core.rf_nx, core.emitter_ohm, corner,
+                                     vce_v=budget.vce["RF pair"])
+        figures = {
+            "voltage_gain_db": gain - switching_loss_db(lo_peak_v, core.quad_ma, core.quad_nx, corner)
+            - mixer.follower_loss_db(core.follower_nx, core.follower_ma, core.follower_load_ohm, corner,
+                                     vce_v=core.follower_vce_v),
+            "if_pole_ghz": mixer.if_pole(core, corner),
+        }
+    result = {
+        "gain_db": figures["voltage_gain_db"],
+        "if_pole_ghz": figures["if_pole_ghz"],
+        "core_ma": core.tail_ma,
+        "vce_min_v": min(budget.vce.values()),
+        "vce_max_v": max(budget.vce.values()),
+        "tail_margin_v": budget.tail_vds_v - tail_vdsat_v,
+    }
+    if compression:
+        result["ip1db_dbm"] = figures["ip1db_dbm"]
+    return result
+
+
+def simulated_figures(core, corner, runs, lo_peak_v):
+    """Figures from the small circuits, with compression from the equations, which have no circuit yet."""
+    static_gain = checks.figure(runs["gain"], "static_gain_db") + mixer.db(2 / math.pi)
+    switching = checks.switching_loss_simulated_db(runs["fast"].folder / "switch.data", core)
+    stack = runs["stack"]
+    vce = [checks.figure(stack, name) for name in ("vce_rf_v", "vce_lower_v", "vce_upper_v")]
+    return {
+        "gain_db": static_gain - switching,
+        "if_pole_ghz": checks.pole_ghz(runs["pole"].folder / "pole.data"),
+        "ip1db_dbm": mixer.predict(core, corner, lo_peak_v)["ip1db_dbm"],
+        "core_ma": checks.figure(stack, "tail_ma"),
+        "vce_min_v": min(vce),
+        "vce_max_v": max(vce),
+        "tail_margin_v": checks.figure(stack, "tail_drain_v") - checks.figure(stack, "tail_vdsat_v"),
+    }
+
+
+@dataclass(frozen=True)
+class Worst:
+    margin: float
+    row: str
+    corner: str
+
+
+def worst(figures_by_corner, rows=ROWS, offsets=None):
+    """Smallest margin over every row and corner, each figure moved by its offset where given."""
+    found = None
+    for corner, figures in figures_by_corner.items():
+        for row in rows:
+            if row.figure not in figures:
+                raise InputError("figures", f"no {row.figure} at {corner}")
+            shift = (offsets or {}).get(corner, {}).get(row.figure, 0.0)
+            margin = row.margin(figures[row.figure] + shift)
+            if found is None or margin < found.margin:
+                found = Worst(margin, row.name, corner)
+    if found is None:
+        raise InputError("figures", "no corner to judge")
+    return found
+
+
+@dataclass
+class Trial:
+    core: mixer.Core
+    worst: Worst
+    simulated: bool
+    simulations: int
+    predicted: dict = None
+    figures: dict = None
+
+    @property
+    def meets(self):
+        return self.simulated and self.worst.margin >= 0
+
+
+class BudgetSpent(Exception):
+    pass
+
+
+@dataclass
+class Evaluator:
+    """Scores candidates by simulation, refusing by the predicted headroom first, within a count of runs."""
+
+    corners: list
+    workdir: Path
+    budget: int
+    lo_peak_v: float = 0.2
+    tail_vdsat_v: float = 0.2
+    progress: bool = False
+    simulations: int = 0
+    trials: list = field(default_factory=list)
+    cache: dict = field(default_factory=dict)
+
+    @property
+    def runs_per_trial(self):
+        return len(SIMULATED_KINDS) * len(self.corners)
+
+    def evaluate(self, core):
+        if core in self.cache:
+            return self.cache[core]
+        try:
+            predicted = {corner["name"]: predicted_figures(core, corner, self.lo_peak_v, self.tail_vdsat_v)
+                         for corner in self.corners}
+        except UNSOLVED as error:
+            return self.record(Trial(core, Worst(-math.inf, "equations", str(error)), False, self.simulations))
+        refused = [row for row in ROWS if row.name in HEADROOM
+                   for figures in predicted.values() if row.margin(figures[row.figure]) < 0]
+        if refused:
+            trial = Trial(core, worst(predicted), False, self.simulations, predicted)
+        else:
+            if self.simulations + self.runs_per_trial > self.budget:
+                raise BudgetSpent()
+            folder = Path(self.workdir) / f"trial{len(self.trials):04d}"
+            self.simulations += self.runs_per_trial
+            try:
+                runs = checks.simulate_corners(core, self.corners, folder, self.lo_peak_v, kinds=SIMULATED_KINDS)
+                simulated = {corner["name"]: simulated_figures(core, corner, run, self.lo_peak_v)
+                             for corner, run in zip(self.corners, runs)}
+            except (SimulationError, InputError) as error:
+                # a candidate that ngspice cannot solve is refused, and the error is kept with it
+                trial = Trial(core, Worst(-math.inf, "simulation", str(error)), False, self.simulations, predicted)
+            else:
+                trial = Trial(core, worst(simulated), True, self.simulations, predicted, simulated)
+        return self.record(trial)
+
+    def record(self, trial):
+        self.trials.append(trial)
+        self.cache[trial.core] = trial
+        if self.progress:
+            state = "meets" if trial.meets else "simulated" if trial.simulated else "refused"
+            where = trial.worst.corner.splitlines()[0][:80]
+            print(f"trial {len(self.trials):3d}  runs {self.simulations:4d}  {state:9s}  worst "
+                  f"{trial.worst.margin:+.3f} ({trial.worst.row} at {where})", file=sys.stderr)
+        return trial
+
+    def first_meeting(self):
+        return next((trial for trial in self.trials if trial.meets), None)
+
+
+def integer_choices(space=SPACE):
+    choices = [[]]
+    for free in space:
+        if free.integer:
+            choices = [choice + [value] for choice in choices for value in range(int(free.low), int(free.high) + 1)]
+    return choices
+
+
+def equation_design(corners, lo_peak_v, tail_vdsat_v, start, offsets=None, excluded=(), samples=8, polish=30,
+                    seed=0, space=SPACE):
+    """Best predicted sizes from the equations alone, with each figure moved by its offset.
+
+    Every combination of device counts is tried at a few seeded continuous points, and the best
+    is polished by Nelder-Mead. Compression, the slow equation, is only worked out for a candidate
+    whose other rows already hold. The work is limited by counts of equation evaluations.
+    """
+    generator = np.random.default_rng(seed)
+    continuous = [index for index, free in enumerate(space) if not free.integer]
+    integer = [index for index, free in enumerate(space) if free.integer]
+
+    def score(core, floor=-math.inf):
+        """Predicted worst margin; compression is only worked out when the rest beats floor,
+        because it can only lower the score."""
+        if core in excluded:
+            return -math.inf
+        try:
+            fast = {corner["name"]: predicted_figures(core, corner, lo_peak_v, tail_vdsat_v, compression=False)
+                    for corner in corners}
+            found = worst(fast, [row for row in ROWS if row.figure != "ip1db_dbm"], offsets)
+            if found.margin < 0 or found.margin <= floor:
+                return found.margin
+            full = {corner["name"]: predicted_figures(core, corner, lo_peak_v, tail_vdsat_v) for corner in corners}
+        except UNSOLVED:
+            return -math.inf
+        return worst(full, ROWS, offsets).margin
+
+    def vector(choice, values):
+        result = from_core(start, space)
+        result[integer] = choice
+        result[continuous] = values
+        return result
+
+    origin = from_core(start, space)[continuous]
+    low = np.array([space[index].low for index in continuous])
+    high = np.array([space[index].high for index in continuous])
+    best = (-math.inf, None)
+    for choice in integer_choices(space):
+        points = [origin] + [low + generator.random(len(continuous)) * (high - low) for _ in range(samples)]
+        for point in points:
+            value = score(to_core(vector(choice, point), start, space), best[0])
+            if value > best[0]:
+                best = (value, (choice, point))
+    if best[1] is None:
+        raise InputError("search", "every candidate of the equations was excluded")
+
+    choice, point = best[1]
+    result = optimize.minimize(lambda values: -score(to_core(vector(choice, values), start, space)), point,
+                               method="Nelder-Mead", options={"maxfev": polish, "xatol": 1e-3})
+    polished = to_core(vector(choice, result.x), start, space)
+    if score(polished) >= best[0]:
+        return polished
+    return to_core(vector(choice, point), start, space)
+
+
+def warm_search(evaluator, start, rounds=50, seed=0, space=SPACE):
+    """Search from the equations: each round sizes by the equations, corrected by what the last
+    simulation showed, and simulates the result, until a candidate meets every row."""
+    offsets = {}
+    excluded = set()
+    try:
+        for _ in range(rounds):
+            core = equation_design(evaluator.corners, evaluator.lo_peak_v, evaluator.tail_vdsat_v, start,
+                                   offsets, frozenset(excluded), seed=seed, space=space)
+            trial = evaluator.evaluate(core)
+            if trial.meets:
+                break
+            excluded.add(core)
+            if trial.simulated:
+                for corner, figures in trial.figures.items():
+                    predicted = trial.predicted[corner]
+                    offsets[corner] = {name: figures[name] - predicted[name] for name in figures}
+    except BudgetSpent:
+        pass
+    return evaluator.first_meeting()
+
+
+def random_search(evaluator, seed, start=None, trials=2000, space=SPACE):
+    """Seeded optuna TPE search from random sizes, stopping at the first candidate that meets every row."""
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    start = start or mixer.Core()
+    study = optuna.create_study(direction="maximize", sampler=optuna.samplers.TPESampler(seed=seed))
+
+    def objective(trial):
+        vector = [trial.suggest_int(free.name, int(free.low), int(free.high)) if free.integer
+                  else trial.suggest_float(free.name, free.low, free.high) for free in space]
+        result = evaluator.evaluate(to_core(vector, start, space))
+        if result.meets:
+            trial.study.stop()
+        return max(result.worst.margin, -FLOOR)
+
+    try:
+        study.optimize(objective, n_trials=trials, catch=())
+    except BudgetSpent:
+        pass
+    return evaluator.first_meeting()
