@@ -16,7 +16,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - An Nx = 1 follower at 2 mA loses 5.4 to 6.8 dB into 50 ohm and compresses near -8 dBm, so conversion_gain fails at slow_hot and ip1db at fast_cold.
      - high
      - Nx = 4 followers at 3 mA or more per side, follower loss and compression in the equations, core current without the followers.
-     - Release 2 (mixer core and its cg and p1db benches).
+     - The follower loss and compression equations are in marginsizer/mixer.py, held against the RF pair and follower chain by the gain rows of tests/test_checks.py and by hand in tests/test_mixer.py (test_follower_loss_hand_calculation, test_follower_clips_where_its_current_runs_out, test_input_compression_takes_the_lower_limit). The search sizes the follower (marginsizer/search.py). The cg and p1db benches come in release 2.
    * - O2
      - The follower's VCE peaks at 1.45 V at 0.175 V of IF swing while the op bench reports 0.97 V.
      - high
@@ -26,7 +26,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - At 94 GHz the RF input is about 69 - j213 ohm per side, so gain referred to pin voltage reads 5.3 dB low and to delivered power 6.3 dB high.
      - high
      - Transducer gain, cross-checked against RF-pair .ac current times 2/pi times R_L times the follower gain, within 1.5 dB.
-     - Release 2 (cg bench and its cross-check).
+     - The voltage gain with the model's gm and emitter resistance is held within 1.5 dB of an RF pair and follower chain at every corner (gain rows of tests/test_checks.py). The gain with gm = Ic/VT misses by 1.86 dB at slow_hot and is a listed miss there. Transducer gain and its cross-check come with the cg bench in release 2.
    * - O4
      - Adding the quad load to C left C near 3 to 17 fF and Q 6 to 22 dB below I, and the doubled capacitor could pass.
      - medium
@@ -36,7 +36,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - The tail drain falls to 0.23 V at -40 C against the 0.3 V it needs while every VCE stays at 0.7 to 0.9 V.
      - medium
      - The tool refuses a tail with less than 0.1 V above VDSAT, RF base bias from a VBE replica.
-     - Release 2 (headroom table in the sizing tool).
+     - marginsizer/mixer.py refuses a candidate on the headroom rules (tests/test_mixer.py: test_tail_margin_limit, test_replica_keeps_the_tail_in_saturation_at_cold), and the stack rows of tests/test_checks.py hold the node table to an .op of the stack with an sg13_hv_nmos mirror within 10 mV. The search refuses such candidates before simulating them (tests/test_search.py).
    * - L1
      - A shorter tail raises current and gain together, a narrower one lowers both, so one shrink cannot fail both rows.
      - high
@@ -71,7 +71,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - The planned sizes gave -2.0 dB of conversion gain at typical before extraction.
      - high
      - Internal emitter resistance, polyphase loss and follower loss in the equations, Nx = 4 followers, trade of R, C and quad size for LO swing.
-     - The polyphase loss is in marginsizer/equations.py and tests/test_sizing.py. The rest comes in release 2.
+     - The polyphase loss (tests/test_sizing.py), internal emitter resistance (test_emitter_resistance_from_the_model), switching loss against the LO swing (switching rows of tests/test_checks.py, with the 46 GHz row at slow_hot a listed miss of 1.82 dB) and follower loss are equations with checks. doc/predicted.md shows the core that marginsizer size picks and its margins. The full mixer comes in release 2.
    * - B3
      - An unbypassed follower collector resistor left about 1 dB of compression window.
      - high
@@ -81,12 +81,12 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - A 12 GHz tone lay only 0.4 to 2.6 dB below the 2 GHz one, so ifbw printed no figure.
      - medium
      - Tones to 24 GHz, capacitance from the model parameters, lower bound printed when no tone crosses.
-     - Release 2 (ifbw bench).
+     - The IF pole from the model's capacitances and substrate network is held within 10 % of an .ac of the load node (IF pole rows of tests/test_checks.py, test_quad_collector_capacitance_by_hand). The ifbw bench comes in release 2.
    * - B5
      - A 50 MHz clock with a 4-cycle wait spends 100 to 120 ns, and a leg sized against the whole 200 ns settles in about 320 ns.
      - medium
      - Budget of (N + 2) T_clk + t_ref + 6.6 tau_leg, request just after an active clock edge, two-pole hand check.
-     - Release 3.
+     - The budget and its inverse are in marginsizer/mixer.py (test_startup_hand_calculation, test_largest_leg_at_50_mhz_and_four_cycles, test_two_pole_leg_settles_to_one_percent). The sequencer and the startup bench come in release 3.
 
 Second review
 -------------

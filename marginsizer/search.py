@@ -83,6 +83,9 @@ HEADROOM = ("vce_min", "vce_max", "tail_margin")
 # score of a candidate that could not be simulated, in units of row margin
 FLOOR = 100.0
 
+# a candidate that breaks the headroom rules ranks below every candidate that keeps them
+REFUSED = 1000.0
+
 # equations that find no operating point for a candidate
 UNSOLVED = (ArithmeticError, ValueError, InputError)
 
@@ -246,8 +249,9 @@ class Evaluator:
         if self.progress:
             state = "meets" if trial.meets else "simulated" if trial.simulated else "refused"
             where = trial.worst.corner.splitlines()[0][:80]
+            sizes = " ".join(f"{free.name}={getattr(trial.core, free.name)}" for free in SPACE)
             print(f"trial {len(self.trials):3d}  runs {self.simulations:4d}  {state:9s}  worst "
-                  f"{trial.worst.margin:+.3f} ({trial.worst.row} at {where})", file=sys.stderr)
+                  f"{trial.worst.margin:+.3f} ({trial.worst.row} at {where})  {sizes}", file=sys.stderr)
         return trial
 
     def first_meeting(self):
@@ -262,79 +266,110 @@ def integer_choices(space=SPACE):
     return choices
 
 
-def equation_design(corners, lo_peak_v, tail_vdsat_v, start, offsets=None, excluded=(), samples=8, polish=30,
-                    seed=0, space=SPACE):
-    """Best predicted sizes from the equations alone, with each figure moved by its offset.
+class Designer:
+    """Sizes from the equations alone, one choice of device counts at a time.
 
-    Every combination of device counts is tried at a few seeded continuous points, and the best
-    is polished by Nelder-Mead. Compression, the slow equation, is only worked out for a candidate
-    whose other rows already hold. The work is limited by counts of equation evaluations.
+    Each choice is tried at a few seeded continuous points and the best is polished by
+    Nelder-Mead, so the work is a count of equation evaluations. Compression, the slow
+    equation, is only worked out for a candidate whose other rows beat the best so far,
+    because it can only lower the score. A candidate that breaks the headroom rules ranks
+    below every one that keeps them.
     """
-    generator = np.random.default_rng(seed)
-    continuous = [index for index, free in enumerate(space) if not free.integer]
-    integer = [index for index, free in enumerate(space) if free.integer]
 
-    def score(core, floor=-math.inf):
-        """Predicted worst margin; compression is only worked out when the rest beats floor,
-        because it can only lower the score."""
+    def __init__(self, corners, lo_peak_v, tail_vdsat_v, start, samples=8, polish=30, seed=0, space=SPACE):
+        self.corners = corners
+        self.lo_peak_v = lo_peak_v
+        self.tail_vdsat_v = tail_vdsat_v
+        self.start = start
+        self.samples = samples
+        self.polish = polish
+        self.seed = seed
+        self.space = space
+        self.continuous = [index for index, free in enumerate(space) if not free.integer]
+        self.integer = [index for index, free in enumerate(space) if free.integer]
+
+    def score(self, core, offsets=None, excluded=(), floor=-math.inf):
         if core in excluded:
             return -math.inf
         try:
-            fast = {corner["name"]: predicted_figures(core, corner, lo_peak_v, tail_vdsat_v, compression=False)
-                    for corner in corners}
+            fast = {corner["name"]: predicted_figures(core, corner, self.lo_peak_v, self.tail_vdsat_v,
+                                                      compression=False) for corner in self.corners}
+            headroom = worst(fast, [row for row in ROWS if row.name in HEADROOM])
+            if headroom.margin < 0:
+                return headroom.margin - REFUSED
             found = worst(fast, [row for row in ROWS if row.figure != "ip1db_dbm"], offsets)
             if found.margin < 0 or found.margin <= floor:
                 return found.margin
-            full = {corner["name"]: predicted_figures(core, corner, lo_peak_v, tail_vdsat_v) for corner in corners}
+            full = {corner["name"]: predicted_figures(core, corner, self.lo_peak_v, self.tail_vdsat_v)
+                    for corner in self.corners}
         except UNSOLVED:
             return -math.inf
         return worst(full, ROWS, offsets).margin
 
-    def vector(choice, values):
-        result = from_core(start, space)
-        result[integer] = choice
-        result[continuous] = values
-        return result
+    def core(self, choice, values):
+        vector = from_core(self.start, self.space)
+        vector[self.integer] = choice
+        vector[self.continuous] = values
+        return to_core(vector, self.start, self.space)
 
-    origin = from_core(start, space)[continuous]
-    low = np.array([space[index].low for index in continuous])
-    high = np.array([space[index].high for index in continuous])
-    best = (-math.inf, None)
-    for choice in integer_choices(space):
-        points = [origin] + [low + generator.random(len(continuous)) * (high - low) for _ in range(samples)]
+    def design(self, choice, offsets=None, excluded=()):
+        """Best predicted (score, core) for one choice of device counts."""
+        generator = np.random.default_rng([self.seed, *choice])
+        low = np.array([self.space[index].low for index in self.continuous])
+        high = np.array([self.space[index].high for index in self.continuous])
+        origin = from_core(self.start, self.space)[self.continuous]
+        points = [origin] + [low + generator.random(len(self.continuous)) * (high - low)
+                             for _ in range(self.samples)]
+        best_score, best_point = -math.inf, origin
         for point in points:
-            value = score(to_core(vector(choice, point), start, space), best[0])
-            if value > best[0]:
-                best = (value, (choice, point))
-    if best[1] is None:
-        raise InputError("search", "every candidate of the equations was excluded")
+            value = self.score(self.core(choice, point), offsets, excluded, best_score)
+            if value > best_score:
+                best_score, best_point = value, point
+        result = optimize.minimize(lambda values: -self.score(self.core(choice, values), offsets, excluded),
+                                   best_point, method="Nelder-Mead",
+                                   options={"maxfev": self.polish, "xatol": 1e-3})
+        polished = self.core(choice, result.x)
+        value = self.score(polished, offsets, excluded)
+        if value >= best_score:
+            return value, polished
+        return best_score, self.core(choice, best_point)
 
-    choice, point = best[1]
-    result = optimize.minimize(lambda values: -score(to_core(vector(choice, values), start, space)), point,
-                               method="Nelder-Mead", options={"maxfev": polish, "xatol": 1e-3})
-    polished = to_core(vector(choice, result.x), start, space)
-    if score(polished) >= best[0]:
-        return polished
-    return to_core(vector(choice, point), start, space)
+    def best(self):
+        """Best predicted core over every choice of device counts."""
+        score, core = max((self.design(choice) for choice in integer_choices(self.space)),
+                          key=lambda item: item[0])
+        if score == -math.inf:
+            raise InputError("search", "the equations solved no candidate")
+        return core
 
 
 def warm_search(evaluator, start, rounds=50, seed=0, space=SPACE):
-    """Search from the equations: each round sizes by the equations, corrected by what the last
-    simulation showed, and simulates the result, until a candidate meets every row."""
-    offsets = {}
+    """Search from the equations, stopping at the first candidate that meets every row.
+
+    The equations size each choice of device counts, and the choices are simulated in the
+    order of their predicted margin. A choice that misses is sized again with the equations
+    corrected by what its simulation showed, and goes back into the order with its new score.
+    """
+    designer = Designer(evaluator.corners, evaluator.lo_peak_v, evaluator.tail_vdsat_v, start, seed=seed,
+                        space=space)
+    ranked = {tuple(choice): designer.design(choice) for choice in integer_choices(space)}
+    corrected = [row.figure for row in ROWS if row.name not in HEADROOM]
     excluded = set()
     try:
         for _ in range(rounds):
-            core = equation_design(evaluator.corners, evaluator.lo_peak_v, evaluator.tail_vdsat_v, start,
-                                   offsets, frozenset(excluded), seed=seed, space=space)
+            choice = max(ranked, key=lambda key: ranked[key][0])
+            score, core = ranked[choice]
+            if score == -math.inf:
+                break
             trial = evaluator.evaluate(core)
             if trial.meets:
                 break
             excluded.add(core)
+            offsets = None
             if trial.simulated:
-                for corner, figures in trial.figures.items():
-                    predicted = trial.predicted[corner]
-                    offsets[corner] = {name: figures[name] - predicted[name] for name in figures}
+                offsets = {corner: {name: figures[name] - trial.predicted[corner][name] for name in corrected}
+                           for corner, figures in trial.figures.items()}
+            ranked[choice] = designer.design(list(choice), offsets, frozenset(excluded))
     except BudgetSpent:
         pass
     return evaluator.first_meeting()

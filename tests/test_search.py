@@ -131,3 +131,4 @@ def test_one_simulated_trial(corners, tmp_path):
     for name in ("typical", "slow_hot", "fast_cold"):
         assert 4.0 < trial.figures[name]["core_ma"] <= 5.0
         assert trial.figures[name]["ip1db_dbm"] == pytest.approx(trial.predicted[name]["ip1db_dbm"])
+
