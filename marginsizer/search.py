@@ -312,7 +312,7 @@ class Designer:
         vector[self.continuous] = values
         return to_core(vector, self.start, self.space)
 
-    def design(self, choice, offsets=None, excluded=()):
+    def design(self, choice, offsets=None, excluded=(), polish=True):
         """Best predicted (score, core) for one choice of device counts."""
         generator = np.random.default_rng([self.seed, *choice])
         low = np.array([self.space[index].low for index in self.continuous])
@@ -325,6 +325,8 @@ class Designer:
             value = self.score(self.core(choice, point), offsets, excluded, best_score)
             if value > best_score:
                 best_score, best_point = value, point
+        if not polish:
+            return best_score, self.core(choice, best_point)
         result = optimize.minimize(lambda values: -self.score(self.core(choice, values), offsets, excluded),
                                    best_point, method="Nelder-Mead",
                                    options={"maxfev": self.polish, "xatol": 1e-3})
@@ -343,7 +345,7 @@ class Designer:
         return core
 
 
-def warm_search(evaluator, start, rounds=50, seed=0, space=SPACE):
+def warm_search(evaluator, start, rounds=200, seed=0, space=SPACE):
     """Search from the equations, stopping at the first candidate that meets every row.
 
     The equations size each choice of device counts, and the choices are simulated in the
@@ -352,12 +354,18 @@ def warm_search(evaluator, start, rounds=50, seed=0, space=SPACE):
     """
     designer = Designer(evaluator.corners, evaluator.lo_peak_v, evaluator.tail_vdsat_v, start, seed=seed,
                         space=space)
-    ranked = {tuple(choice): designer.design(choice) for choice in integer_choices(space)}
+    # choices are ranked from their sample points, and only the one picked is polished
+    ranked = {tuple(choice): designer.design(choice, polish=False) for choice in integer_choices(space)}
+    polished = set()
     corrected = [row.figure for row in ROWS if row.name not in HEADROOM]
     excluded = set()
     try:
         for _ in range(rounds):
             choice = max(ranked, key=lambda key: ranked[key][0])
+            if choice not in polished:
+                ranked[choice] = designer.design(list(choice))
+                polished.add(choice)
+                continue
             score, core = ranked[choice]
             if score == -math.inf:
                 break
