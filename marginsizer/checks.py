@@ -88,7 +88,7 @@ def stack_guesses(core, corner):
 
 def figure(run, name):
     if name not in run.figures:
-        raise InputError(run.folder / f"{run.name}.out", f"ngspice printed no {name}")
+        raise InputError(run.folder / f"{run.name}.log", f"ngspice printed no {name}")
     return run.figures[name]
 
 

@@ -12,6 +12,7 @@ from .errors import SimulationError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"\berror\b|\bfatal\b|could not find|can't find|cannot find|not found|no such", re.I)
+ASSIGNMENT = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*\S+\s*$")
 LINE = re.compile(r"line(?: no\.)?\s+(\d+)", re.I)
 
 
@@ -54,12 +55,15 @@ def deck_text(title, header, includes, body):
     return "".join(parts)
 
 
-def parse_figures(text):
+def parse_figures(text, path="output"):
+    """'name = number' lines of a run. A line of that form whose value is not a number is an error."""
     figures = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         found = FIGURE.match(line)
         if found:
             figures[found.group(1)] = float(found.group(2))
+        elif ASSIGNMENT.match(line):
+            raise SimulationError(path, f"cannot read the figure in {line.strip()!r}", number)
     return figures
 
 
@@ -92,7 +96,7 @@ def run(deck, folder, name="run"):
     console = path.with_suffix(".exe.log")
     output = "".join(item.read_text(errors="replace") for item in (log, console) if item.exists())
     check_output(path, output, returncode)
-    return Run(name, folder, output, parse_figures(log.read_text(errors="replace") if log.exists() else ""))
+    return Run(name, folder, output, parse_figures(log.read_text(errors="replace") if log.exists() else "", log))
 
 
 def run_many(jobs, workers=None):

@@ -1,0 +1,190 @@
+The sizing tool
+===============
+
+``marginsizer`` turns the specification input (design/spec.toml) into the sizes file, the cell netlists and a predicted table. It sizes the LO polyphase network from closed-form equations, and the mixer core from equations that are corrected by short simulations of small circuits built from the kit's devices. Every equation is held against such a circuit, and ``marginsizer check`` prints the comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``marginsizer size``
+     - sizes the polyphase and the mixer core, writes design/sizes.toml, cells/ and the predicted table (build/predicted.md and doc/predicted.md)
+   * - ``marginsizer netlist``
+     - writes the netlists of cells/ from the sizes file, which is how a planted fault reaches the netlist and the layout
+   * - ``marginsizer check``
+     - runs every comparison of an equation with its small circuit and prints prediction, simulation and error
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - equations
+     - RC-CR stage: balance (omega R C = 1), source voltage, loaded response of each side
+   * - kit
+     - rppd and cap_cmim constants read from the kit's model files at each corner, PCell limits
+   * - polyphase
+     - sizing of lo_polyphase, predicted figures including each planted fault
+   * - devices
+     - npn13G2 fT sweep and peak-fT current density, fT by the 20 dB/decade slope and by the unity crossing of h21
+   * - mixer
+     - mixer-core equations: tail current, gain with the model's gm and emitter resistance, switching loss, follower loss and compression, input compression, IF pole from the model's capacitances, headroom table with its refusal rules, start-up budget
+   * - checks
+     - the small circuits (benches/check_*.sp) and the comparison table
+   * - simulate
+     - batch ngspice through spicelib, one thread and one folder per run, errors that name the deck and line
+   * - search
+     - the rows, the simulated evaluation of a candidate, the warm search from the equations and the seeded optuna TPE search
+   * - predict
+     - the predicted tables and the balance sweep
+
+Equations against simulation
+----------------------------
+
+``marginsizer check`` at commit ec9fc3e gave the table below (predicted / simulated, error). The mixer rows use the default core (Nx = 1 RF pair at 2.5 mA per device, 200 ohm loads, Nx = 4 followers at 3 mA) and 0.2 V of LO per side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - typical
+     - slow_hot
+     - fast_cold
+     - Tolerance
+   * - tail current (mA)
+     - 5.00 / 4.85, +3.1 %
+     - 5.00 / 4.86, +2.9 %
+     - 5.00 / 4.79, +4.3 %
+     - 10 %
+   * - IF pole (GHz)
+     - 40.5 / 38.9, +4.3 %
+     - 34.9 / 33.0, +5.7 %
+     - 48.0 / 46.5, +3.3 %
+     - 10 %
+   * - gain with follower (dB)
+     - 3.22 / 3.00
+     - 1.73 / 1.09
+     - 5.04 / 4.97
+     - 1.5 dB
+   * - same with gm = Ic/VT (dB)
+     - 4.32 / 3.00
+     - 2.95 / 1.09, outside
+     - 5.98 / 4.97
+     - 1.5 dB
+   * - switching loss, LO at 1 GHz (dB)
+     - 2.47 / 2.51
+     - 3.68 / 3.87
+     - 1.48 / 1.48
+     - 0.5 dB
+   * - switching loss, LO at 46 GHz (dB)
+     - 2.47 / 3.38
+     - 3.68 / 5.49, outside
+     - 1.48 / 1.85
+     - 1 dB
+   * - VBE of RF pair and quads (mV)
+     - within 0.4
+     - within 0.8
+     - within 1.0
+     - 5 mV
+   * - smallest and largest stack VCE (mV)
+     - within 2.2
+     - within 5.5
+     - within 1.2
+     - 10 mV
+   * - tail drain above VDSAT (mV)
+     - 153.6 / 152.9
+     - 129.4 / 127.7
+     - 177.8 / 177.2
+     - 10 mV
+   * - polyphase balance (GHz)
+     - 45.92 / 45.98
+     - 38.64 / 38.66
+     - 55.48 / 55.32
+     - 10 %
+   * - fT, slope against unity crossing (GHz)
+     - 347 / 415, outside
+     - 260 / 309, outside
+     - 487 / 589, outside
+     - 10 %
+
+Three kinds of row are outside their tolerance, and each is a listed miss in the tests (pytest xfail), not a gate.
+
+- The textbook gain with gm = Ic/VT reads 1.86 dB high at slow_hot because the kit's knee current (2.25 mA at Nx = 1) lies below the peak-fT density and the device heats itself. The tool uses the model's gm, which stays within 0.64 dB.
+- The switching loss is quasi-static. It matches at 1 GHz within 0.2 dB, but at 46 GHz charging the quads adds 0.4 to 1.8 dB. The search uses the simulated 46 GHz figure for every candidate it simulates.
+- The two fT methods differ by 19 to 22 %. The model's base-collector overlap capacitance (cbco) feeds base current straight into the shorted collector, so |h21| levels off near 0.5 and crosses 1 late. With cbco removed in a scratch copy of the model the two agreed within 6 %. The tool reads the peak-fT density from the slope method.
+
+Some of the plan's starting estimates do not hold with the kit's model. The follower loses 2.7 dB into 50 ohm at Nx = 4 and 3 mA (not 1.5 dB), the load node holds about 19 fF (not 13), and the switching loss at 0.2 V per side is 2.5 dB at typical and up to 5.5 dB at slow_hot in simulation.
+
+Search
+------
+
+A candidate core is given by its free sizes: RF pair Nx, external degeneration, load resistor, quad Nx, follower Nx and follower current. The RF pair runs at the peak-fT density, which ``marginsizer size`` reads from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). A candidate is first held to the headroom rules by the equations at all three corners, and a refused one costs no simulation. Otherwise its small circuits are simulated at the three corners (pole, gain chain, stack with the tail mirror, and switching with the LO at 46 GHz, so 12 ngspice runs), and its score is the worst margin over the rows below and the corners. Compression has no circuit yet and comes from the equations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - conversion_gain
+     - voltage gain from RF base to IF load with the follower, switching loss included
+     - at least 2 dB
+   * - if_bandwidth
+     - IF pole
+     - at least 8 GHz
+   * - ip1db
+     - input compression
+     - at least -12 dBm
+   * - core_current
+     - tail current from the mirror
+     - at most 7 mA
+   * - vce_min, vce_max
+     - stack VCE
+     - at least 0.5 V, at most 1.4 V
+   * - tail_margin
+     - tail VDS above VDSAT
+     - at least 0.1 V
+
+The conversion_gain row stands in for transducer gain until the mixer's cg bench exists. The search works at the LO swing of the specification input (0.2 V per side), while the polyphase delivers 121 to 144 mV today (second review, case 2), so the core it picks needs more LO than it has.
+
+The warm search sizes every choice of device counts with the equations and simulates the choices in the order of their predicted margin. A choice that misses is sized again by the equations corrected with what its simulation showed, and goes back into the order. The random search is optuna's TPE sampler from random sizes with a fixed seed. Both stop at the first candidate that meets every row, and both are limited by a count of ngspice runs.
+
+Benchmark
+---------
+
+``python benchmarks/search_runs.py --seeds 1 2 3`` at commit ec9fc3e, budget 360 runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Seed
+     - ngspice runs to a core that meets every row
+     - Candidates
+     - Minutes
+   * - equations
+     - 1
+     - 36
+     - 3
+     - 6.3
+   * - TPE
+     - 1
+     - 84
+     - 14
+     - 0.5
+   * - TPE
+     - 2
+     - 120
+     - 22
+     - 0.8
+   * - TPE
+     - 3
+     - 132
+     - 21
+     - 0.7
+
+TPE needed 3.1 times as many simulations as the warm start. In minutes the warm start was slower, because ranking all forty choices of device counts by the equations took about six minutes, while the small circuits take well under a second each. Once a candidate is judged on the extracted mixer, at about 6 s per simulated ns, the count of simulations sets the time.

@@ -1,0 +1,53 @@
+import pytest
+
+from marginsizer import simulate
+from marginsizer.errors import SimulationError
+
+RC = """V1 a 0 dc 1 ac 1
+R1 a b 1k
+C1 b 0 1p
+"""
+
+
+def test_figures_are_read(tmp_path):
+    deck = simulate.deck_text("rc", "", [], RC + ".control\nop\nlet vb = v(b)\nprint vb\n.endc\n")
+    run = simulate.run(deck, tmp_path / "run", "rc")
+    assert run.figures["vb"] == pytest.approx(1.0)
+
+
+def test_failed_measurement_is_an_error(tmp_path):
+    deck = simulate.deck_text("rc", "", [], RC + ".control\nac dec 10 1e6 1e9\n"
+                                               "meas ac fc when vdb(b)=-300\nprint fc\n.endc\n")
+    with pytest.raises(SimulationError, match="measure"):
+        simulate.run(deck, tmp_path / "run", "rc")
+
+
+def test_unknown_device_names_the_deck_and_line(tmp_path):
+    deck = simulate.deck_text("rc", "", [], RC + "X1 a b nosuch\n.control\nop\n.endc\n")
+    with pytest.raises(SimulationError) as error:
+        simulate.run(deck, tmp_path / "run", "rc")
+    assert error.value.line == 5
+    assert str(tmp_path / "run" / "rc.sp") in str(error.value)
+
+
+def test_garbled_figure_line_is_an_error():
+    with pytest.raises(SimulationError) as error:
+        simulate.parse_figures("gain_db = 3.0\nphase_deg = nan(ind)\n", "run.log")
+    assert error.value.line == 2
+
+
+def test_other_lines_are_not_figures():
+    text = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 1\nx = -1.5e-3\n"
+    assert simulate.parse_figures(text) == {"x": -1.5e-3}
+
+
+def test_runs_keep_their_order(tmp_path):
+    jobs = [(simulate.deck_text("v", "", [], f"V1 a 0 {value}\nR1 a 0 1k\n.control\nop\nlet va = v(a)\n"
+                                           "print va\n.endc\n"), tmp_path / str(value), "v")
+            for value in (3, 1, 2)]
+    assert [run.figures["va"] for run in simulate.run_many(jobs, workers=3)] == [3, 1, 2]
+
+
+def test_unknown_process_corner():
+    with pytest.raises(SimulationError, match="xx"):
+        simulate.corner_header({"process": "xx"})

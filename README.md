@@ -17,11 +17,11 @@ The first block is the LO polyphase network, cell `lo_polyphase`. It is a single
 The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`, and Python 3.11 with the packages that `.ci/run` installs into `.venv`. With that venv active, from the project's root:
 
 ```
-make size    # sizes the polyphase from design/spec.toml: design/sizes.toml, cells/, the predicted table
+make size    # sizes the polyphase and the mixer core from design/spec.toml: design/sizes.toml, cells/, the predicted table
 make test    # builds netlists and layouts, extracts them and runs the tests
 ```
 
-`make signoff` runs `signoff run signoff/polyphase.toml` on the built views, and `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes.
+`make size` also sizes the mixer core: it reads the peak-fT density from an fT sweep and runs the simulated search from the equations, which takes several minutes. `make signoff` runs `signoff run signoff/polyphase.toml` on the built views, and `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `python -m marginsizer.cli check` compares every equation with its small circuit, and `python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
 
 ## Sign-off
 
