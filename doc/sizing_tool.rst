@@ -156,7 +156,7 @@ The warm search sizes every choice of device counts with the equations and simul
 Benchmark
 ---------
 
-``python benchmarks/search_runs.py --seeds 1 2 3`` at commit ec9fc3e, budget 360 runs:
+``python benchmarks/search_runs.py --seeds 1 2 3`` at commit d33f7d6, budget 360 runs, on 8 cores with the test suite running beside it:
 
 .. list-table::
    :header-rows: 1
@@ -164,13 +164,13 @@ Benchmark
    * - Search
      - Seed
      - ngspice runs to a core that meets every row
-     - Candidates
+     - Candidates simulated or refused
      - Minutes
    * - equations
      - 1
-     - 36
-     - 3
-     - 6.3
+     - 24
+     - 2
+     - 1.3
    * - TPE
      - 1
      - 84
@@ -185,6 +185,6 @@ Benchmark
      - 3
      - 132
      - 21
-     - 0.7
+     - 0.9
 
-TPE needed 3.1 times as many simulations as the warm start. In minutes the warm start was slower, because ranking all forty choices of device counts by the equations took about six minutes, while the small circuits take well under a second each. Once a candidate is judged on the extracted mixer, at about 6 s per simulated ns, the count of simulations sets the time.
+TPE needed 4.7 times as many simulations as the warm start on the mean of its three seeds. In minutes the warm start was slower, because ranking the forty choices of device counts by the equations takes about a minute in Python, while each small circuit simulates in well under a second. Once a candidate is judged on the extracted mixer, at about 6 s per simulated ns, the count of simulations sets the time. The core the warm start found has an Nx = 1 RF pair without external degeneration, 267 ohm loads, Nx = 2 quads and Nx = 5 followers at 6 mA, and its smallest margin is the tail's 0.15 V above VDSAT at slow_hot.

@@ -143,6 +143,7 @@ def mixer_table(trial, density_ma, mixer_spec, polyphase_swing_mv):
         limit = f"at least {row.minimum:g}" if row.minimum is not None else f"at most {row.maximum:g}"
         for corner, predicted in trial.predicted.items():
             simulated = trial.figures[corner][row.figure] if trial.figures else None
-            shown = f"{simulated:.3f}" if simulated is not None else "not simulated"
+            measured = simulated is not None and row.figure not in search.EQUATIONS_ONLY
+            shown = f"{simulated:.3f}" if measured else "not simulated"
             lines.append(f"| {row.name} ({row.figure}) | {limit} | {corner} | {predicted[row.figure]:.3f} | {shown} |")
     return "\n".join(lines) + "\n"

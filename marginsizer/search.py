@@ -80,6 +80,9 @@ ROWS = (
 )
 HEADROOM = ("vce_min", "vce_max", "tail_margin")
 
+# figures that no small circuit measures yet, taken from the equations for simulated candidates too
+EQUATIONS_ONLY = ("ip1db_dbm",)
+
 # score of a candidate that could not be simulated, in units of row margin
 FLOOR = 100.0
 

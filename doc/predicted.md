@@ -19,3 +19,40 @@ Predictions use the kit's rppd and cap_cmim formulas at each corner and the quad
 | polyphase_shunt_doubled: shunt capacitor on I+ doubled (test case) | typical | 4.20 | 4.73 |
 | polyphase_shunt_doubled: shunt capacitor on I+ doubled (test case) | slow_hot | 4.02 | 4.40 |
 | polyphase_shunt_doubled: shunt capacitor on I+ doubled (test case) | fast_cold | 4.35 | 5.11 |
+
+# Predicted table of shm_core
+
+The core was sized by the simulated search from the equations (24 ngspice runs) and meets every row. The RF pair runs at the peak-fT density of 2.61 mA per Nx = 1 device, read from the fT sweep at VCE = 1 V. The LO swing it is sized for is 200 mV per side, while the polyphase gives 151 mV at typical. Conversion gain is held here as voltage gain from the RF base to the IF load with the follower, the switching loss simulated with the LO at 46 GHz. Compression comes from the equations alone, since no circuit measures it yet.
+
+| size | value |
+|---|---|
+| rf_nx | 1 |
+| emitter_ohm | 3.989 |
+| load_ohm | 267.101 |
+| quad_nx | 2 |
+| follower_nx | 5 |
+| follower_ma | 6.0 |
+
+| row | limit | corner | predicted | simulated |
+|---|---|---|---|---|
+| conversion_gain (gain_db) | at least 2 | typical | 8.027 | 6.831 |
+| conversion_gain (gain_db) | at least 2 | slow_hot | 5.834 | 3.463 |
+| conversion_gain (gain_db) | at least 2 | fast_cold | 10.610 | 10.049 |
+| if_bandwidth (if_pole_ghz) | at least 8 | typical | 22.410 | 21.640 |
+| if_bandwidth (if_pole_ghz) | at least 8 | slow_hot | 19.471 | 18.550 |
+| if_bandwidth (if_pole_ghz) | at least 8 | fast_cold | 26.172 | 25.507 |
+| ip1db (ip1db_dbm) | at least -12 | typical | -4.177 | not simulated |
+| ip1db (ip1db_dbm) | at least -12 | slow_hot | -2.848 | not simulated |
+| ip1db (ip1db_dbm) | at least -12 | fast_cold | -5.884 | not simulated |
+| core_current (core_ma) | at most 7 | typical | 5.216 | 4.668 |
+| core_current (core_ma) | at most 7 | slow_hot | 5.216 | 4.655 |
+| core_current (core_ma) | at most 7 | fast_cold | 5.216 | 4.672 |
+| vce_min (vce_min_v) | at least 0.5 | typical | 0.661 | 0.731 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot | 0.627 | 0.702 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold | 0.703 | 0.750 |
+| vce_max (vce_max_v) | at most 1.4 | typical | 1.000 | 0.831 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot | 1.000 | 0.863 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold | 1.000 | 0.791 |
+| tail_margin (tail_margin_v) | at least 0.1 | typical | 0.148 | 0.148 |
+| tail_margin (tail_margin_v) | at least 0.1 | slow_hot | 0.149 | 0.123 |
+| tail_margin (tail_margin_v) | at least 0.1 | fast_cold | 0.146 | 0.172 |
