@@ -132,3 +132,39 @@ def test_one_simulated_trial(corners, tmp_path):
         assert 4.0 < trial.figures[name]["core_ma"] <= 5.0
         assert trial.figures[name]["ip1db_dbm"] == pytest.approx(trial.predicted[name]["ip1db_dbm"])
 
+
+
+class Stub:
+    """Meets every row once the load resistor is above 350 ohm, at 12 runs a candidate."""
+
+    def __init__(self, budget):
+        self.budget = budget
+        self.simulations = 0
+        self.trials = []
+
+    def evaluate(self, core):
+        if self.simulations + 12 > self.budget:
+            raise search.BudgetSpent()
+        self.simulations += 12
+        margin = (core.load_ohm - 350.0) / 50.0
+        trial = search.Trial(core, search.Worst(margin, "conversion_gain", "slow_hot"), True, self.simulations)
+        self.trials.append(trial)
+        return trial
+
+    def first_meeting(self):
+        return next((trial for trial in self.trials if trial.meets), None)
+
+
+def test_random_search_is_seeded_and_stops_at_the_first_meeting():
+    first, second = Stub(1200), Stub(1200)
+    found = search.random_search(first, seed=7)
+    again = search.random_search(second, seed=7)
+    assert found is not None and found.core.load_ohm > 350
+    assert found.core == again.core and found.simulations == again.simulations
+    assert first.trials[-1] is found
+
+
+def test_random_search_stops_at_the_budget():
+    stub = Stub(36)
+    search.random_search(stub, seed=7)
+    assert len(stub.trials) <= 3 and stub.simulations <= 36
