@@ -106,7 +106,7 @@ A second review read the plan and the specification without simulating. Each cas
      - not built yet (release 3)
      - The sequencer is a laid-out cell of shm94 and of its sign-off, with a 1.2 V supply port and level shifters to 3.3 V that have a defined off state. The startup and pd benches drive the bias block through those shifters.
    * - 2
-     - Held in part. With the plan's load of 2.6 mS and 32 fF per output the equations give 123 mV per side at 0 dBm, as the case says. The iq bench with the real quad load (two npn13G2 bases at 1.25 mA) gives 151 mV at typical, 132 mV at slow_hot and 144 mV at fast_cold on the schematic, still well short of the 0.2 V the gain estimates assume. R alone does not recover it, because the swing is flat within 10 % from 50 to 200 ohm.
+     - Held in part. With the plan's load of 2.6 mS and 32 fF per output the equations give 123 mV per side at 0 dBm, as the case says (tests/test_sizing.py). The iq bench with the real quad load (two npn13G2 bases at 1.25 mA) gives 151 mV at typical, 132 mV at slow_hot and 144 mV at fast_cold on the schematic (doc/predicted.md), and 139, 121 and 144 mV on the extracted layout (doc/polyphase.rst), still well short of the 0.2 V the gain estimates assume. R alone does not recover it, because the equations give about 12 % less swing at 50 ohm and at 200 ohm than at 100 ohm. The mixer core that marginsizer size picks meets its rows at 0.2 V, not at the swing the polyphase gives today.
      - still open, measured by the iq bench as the stretch row lo_swing
      - The mixer core sets a minimum swing from its gain budget and holds the loaded swing to it as a row of the mixer's configuration, reaching it by tuning out the base capacitance or by matching the LO input (release 2).
    * - 3

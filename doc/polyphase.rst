@@ -6,7 +6,7 @@ LO polyphase network
 Sizing
 ------
 
-With equal loads on both outputs the ratio of I to Q is 1 / (j omega R C) at every frequency, so the two branches stay exactly 90 degrees apart and their amplitudes are equal at omega R C = 1. C is therefore the drawn series capacitor alone. The quad bases load I and Q alike and scale them together, so they do not enter the balance. ``marginsizer size`` picks R in the range of the specification input for the largest loaded swing, sets C from omega R C = 1, and turns both into PCell sizes with the kit's formulas (rppd sheet and head resistance, cap_cmim area and edge capacitance). The swing is flat within 10 % from 50 to 200 ohm, and the optimum lies near 100 ohm.
+With equal loads on both outputs the ratio of I to Q is 1 / (j omega R C) at every frequency, so the two branches stay exactly 90 degrees apart and their amplitudes are equal at omega R C = 1. C is therefore the drawn series capacitor alone. The quad bases load I and Q alike and scale them together, so they do not enter the balance. ``marginsizer size`` picks R in the range of the specification input for the largest loaded swing, sets C from omega R C = 1, and turns both into PCell sizes with the kit's formulas (rppd sheet and head resistance, cap_cmim area and edge capacitance). The equations give about 12 % less swing at 50 ohm and at 200 ohm than at the optimum near 100 ohm.
 
 .. list-table::
    :header-rows: 1
