@@ -7,7 +7,7 @@ import numpy as np
 
 from . import simulate
 from .errors import InputError, SimulationError
-from .iq import NUMBER, read_wrdata
+from .iq import NUMBER, data_rows, read_wrdata
 
 SPOT_HZ = 20e9
 SLOPE_SPAN = 2.0
@@ -195,19 +195,11 @@ def base_current_for(collector_a, base_a, target_a):
 
 def read_sweep(path):
     """Collector and base currents in A of the DC bench, each as drawn by the device."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise InputError(path, "the bench wrote no data file") from None
-    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if len(rows) < 2:
-        raise InputError(path, "no data row under the header", len(lines) or None)
-    header_line, header = rows[0]
+    (header_line, header), rows = data_rows(path)
     if header != ["v-sweep", "i(vb)", "i(vc)"]:
         raise InputError(path, f"header must be v-sweep i(vb) i(vc), found {' '.join(header)!r}", header_line)
     collector, base = [], []
-    for number, fields in rows[1:]:
+    for number, fields in rows:
         if len(fields) != 3 or not all(NUMBER.match(field) for field in fields):
             raise InputError(path, "data row is not three numbers", number)
         base.append(-float(fields[1]))

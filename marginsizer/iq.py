@@ -41,8 +41,8 @@ def quadrature(ip, in_, qp, qn):
     )
 
 
-def read_wrdata(path):
-    """Rows of an ngspice wrdata file (wr_singlescale, wr_vecnames) as complex values by name."""
+def data_rows(path):
+    """Header and rows of a data file that a bench wrote, each with its line number."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -51,14 +51,19 @@ def read_wrdata(path):
     rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if len(rows) < 2:
         raise InputError(path, "no data row under the header", len(lines) or None)
-    header_line, header = rows[0]
+    return rows[0], rows[1:]
+
+
+def read_wrdata(path):
+    """Rows of an ngspice wrdata file (wr_singlescale, wr_vecnames) as complex values by name."""
+    (header_line, header), data = data_rows(path)
     if header[0] != "frequency":
         raise InputError(path, f"header must start with frequency, found {header[0]!r}", header_line)
     names = header[1::2]
     if header[1::2] != header[2::2]:
         raise InputError(path, "expected each vector twice (real and imaginary part)", header_line)
     result = []
-    for number, fields in rows[1:]:
+    for number, fields in data:
         if len(fields) != len(header) or not all(NUMBER.match(field) for field in fields):
             raise InputError(path, "data row is not a row of numbers matching the header", number)
         values = [float(field) for field in fields]

@@ -28,21 +28,22 @@ def bench_body(path):
     return text.split("\n", 1)[1] if "\n" in text else ""
 
 
+def run_bench(name, bench, cell_file, corner_list, workdir):
+    """One bench on one netlist at each corner, in a folder of its own for each corner."""
+    body = bench_body(bench)
+    jobs = [(simulate.deck_text(f"{name} at {corner['name']}", simulate.corner_header(corner), [cell_file], body),
+             Path(workdir) / corner["name"], name) for corner in corner_list]
+    return dict(zip((corner["name"] for corner in corner_list), simulate.run_many(jobs)))
+
+
 def simulate_iq(subckt_text, corner_list, workdir, bench=None):
     """Schematic iq bench at each corner; returns the quadrature figures by corner name."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     cell_file = workdir / "cell.spice"
     cell_file.write_text(subckt_text)
-    body = bench_body(bench or BENCH)
-    jobs = []
-    for corner in corner_list:
-        deck = simulate.deck_text(f"iq at {corner['name']}", simulate.corner_header(corner), [cell_file], body)
-        jobs.append((deck, workdir / corner["name"], "iq"))
-    results = {}
-    for corner, run in zip(corner_list, simulate.run_many(jobs)):
-        results[corner["name"]] = figures_from_file(run.folder / "iq.data")
-    return results
+    runs = run_bench("iq", bench or BENCH, cell_file, corner_list, workdir)
+    return {name: figures_from_file(run.folder / "iq.data") for name, run in runs.items()}
 
 
 FAULTS = {
@@ -108,17 +109,9 @@ def balance_from_rows(rows, path="balance.data"):
 
 def simulate_balance(cell_file, corner_list, workdir, bench=None):
     """Balance frequency of a netlist (schematic or extracted) at each corner, in Hz."""
-    workdir = Path(workdir)
-    body = bench_body(bench or BALANCE)
-    jobs = []
-    for corner in corner_list:
-        deck = simulate.deck_text(f"balance at {corner['name']}", simulate.corner_header(corner), [cell_file], body)
-        jobs.append((deck, workdir / corner["name"], "balance"))
-    results = {}
-    for corner, run in zip(corner_list, simulate.run_many(jobs)):
-        data = run.folder / "balance.data"
-        results[corner["name"]] = balance_from_rows(read_wrdata(data), data)
-    return results
+    runs = run_bench("balance", bench or BALANCE, cell_file, corner_list, workdir)
+    return {name: balance_from_rows(read_wrdata(run.folder / "balance.data"), run.folder / "balance.data")
+            for name, run in runs.items()}
 
 
 def mixer_table(trial, density_ma, mixer_spec, polyphase_swing_mv):
