@@ -9,7 +9,7 @@ CELLS := lo_polyphase
 NETLISTS := $(CELLS:%=cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: size netlist layout build extract test signoff mc clean
+.PHONY: size netlist layout build extract test signoff mc crossings clean
 
 size:
 	$(PYTHON) -m marginsizer.cli size
@@ -36,6 +36,9 @@ signoff: build
 
 mc: build
 	signoff sim signoff/polyphase.toml iq --samples $(SAMPLES)
+
+crossings: extract
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -65,6 +65,32 @@ From ``signoff run signoff/polyphase.toml`` at commit 41c9b76 (SIGNOFF PASS), on
 
 The cell is 16.0 um x 14.8 um (236 um2) with 26 fF of wiring capacitance. ``make mc SAMPLES=300`` at the same commit gave at most 1.58 deg (sigma 0.33 deg).
 
+The corner crossings of the operating range were run once on the extracted netlist with ``make crossings`` at commit 3dc43be, outside CI. Every crossing holds the phase limit with a wide margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase error (deg)
+     - Amplitude error (dB)
+     - Swing (mV)
+   * - ss, wcs passives and HBT, -40 C, 3.135 V
+     - 0.80
+     - 2.18
+     - 128
+   * - ff, bcs passives and HBT, 85 C, 3.135 V
+     - 0.37
+     - 0.85
+     - 140
+   * - wcs passives with ff and bcs devices, 27 C
+     - 0.73
+     - 2.21
+     - 128
+   * - bcs passives with ss and wcs devices, 27 C
+     - 0.31
+     - 0.82
+     - 138
+
 The doubled series capacitor into Q+ is the project's planted fault and is caught by phase_error at 6.6 to 7.1 deg. Doubling the shunt capacitor on I+ moves the extracted phase to only 3.0, 3.5 and 4.1 deg at slow_hot, typical and fast_cold (the planted copy of tests/test_faults.py at commit cc7cd2b, its iq runs read directly), so it stays under the limit and is kept in tests/test_faults.py as a listed miss.
 
 The loaded swing at the quad bases is 121 to 144 mV per side for 0 dBm of LO, against the 0.2 V that the plan's gain estimates assume. Closing that gap belongs to the mixer core (second review, case 2).

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""The iq bench on the extracted polyphase at the crossings of the operating range."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from marginsizer import predict  # noqa: E402
+
+SLOW = {"res": "wcs", "cap": "wcs"}
+FAST = {"res": "bcs", "cap": "bcs"}
+CROSSINGS = [
+    dict(name="slow_cold", process="ss", hbt="wcs", temp=-40, vdd=3.135, **SLOW),
+    dict(name="fast_hot", process="ff", hbt="bcs", temp=85, vdd=3.135, **FAST),
+    dict(name="slow_passives_fast_devices", process="ff", hbt="bcs", temp=27, vdd=3.3, **SLOW),
+    dict(name="fast_passives_slow_devices", process="ss", hbt="wcs", temp=27, vdd=3.3, **FAST),
+]
+
+
+def main():
+    netlist = Path(sys.argv[1] if len(sys.argv) > 1 else "build/extracted/lo_polyphase.spice")
+    if not netlist.is_file():
+        print(f"crossings: {netlist} is missing, run make extract first", file=sys.stderr)
+        return 1
+    results = predict.simulate_iq(netlist.read_text(), CROSSINGS, "build/crossings")
+    print("| crossing | phase error (deg) | amplitude error (dB) | swing (mV) |")
+    print("|---|---|---|---|")
+    for corner in CROSSINGS:
+        result = results[corner["name"]]
+        print(f"| {corner['name']} | {result.phase_error_deg:.2f} | {result.amplitude_error_db:.2f} "
+              f"| {result.swing_mv:.0f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
