@@ -65,7 +65,7 @@ From ``signoff run signoff/polyphase.toml`` at commit 41c9b76 (SIGNOFF PASS), on
 
 The cell is 16.0 um x 14.8 um (236 um2) with 26 fF of wiring capacitance. ``make mc SAMPLES=300`` at the same commit gave at most 1.58 deg (sigma 0.33 deg).
 
-The corner crossings of the operating range were run once on the extracted netlist with ``make crossings`` at commit 3dc43be, outside CI. Every crossing holds the phase limit with a wide margin.
+The corner crossings of the operating range were run once on the extracted netlist with ``make crossings`` at commit 9334131, outside CI. Every crossing holds the phase limit with a wide margin.
 
 .. list-table::
    :header-rows: 1
