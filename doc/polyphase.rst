@@ -27,7 +27,7 @@ With equal loads on both outputs the ratio of I to Q is 1 / (j omega R C) at eve
      - Q shunt
      - rppd, w = 4 um, l = 1.28 um
 
-The predicted table (doc/predicted.md) compares the equations with .ac runs of the schematic, and tests/test_rc_proof.py holds the balance frequency of both the schematic and the extracted netlist to the prediction within 10 % at every corner. The schematic balances within 0.3 % of the prediction. The extracted netlist balances 7 to 8 % lower (42.6, 36.0 and 51.0 GHz at typical, slow_hot and fast_cold, from predict.simulate_balance on build/extracted/lo_polyphase.spice at commit 9334131), because the wiring adds capacitance to both branches. That costs amplitude balance (0.77 dB at typical) but not phase, and the tool does not yet size for it.
+The predicted table (doc/predicted.md) compares the equations with .ac runs of the schematic, and tests/test_rc_proof.py holds the balance frequency of both the schematic and the extracted netlist to the prediction within 10 % at every corner. The schematic balances within 0.3 % of the prediction. The extracted netlist balances 7 to 8 % lower (42.6, 36.0 and 51.0 GHz at typical, slow_hot and fast_cold, from predict.simulate_balance on build/extracted/lo_polyphase.spice at commit 0d5ce71), because the wiring adds capacitance to both branches. That costs amplitude balance (0.77 dB at typical) but not phase, and the tool does not yet size for it.
 
 Layout
 ------
