@@ -117,12 +117,10 @@ CMIM_MIN_UM = 1.14
 CMIM_MAX_UM = 75.0
 
 
-def check_rppd(name, width_um, length_um, path="sizes"):
-    if width_um < RPPD_MIN_UM or length_um < RPPD_MIN_UM:
-        raise InputError(path, f"{name}: rppd w={width_um:g}u l={length_um:g}u is below the PCell minimum of {RPPD_MIN_UM}u")
-
-
-def check_cmim(name, width_um, length_um, path="sizes"):
-    for value in (width_um, length_um):
-        if not CMIM_MIN_UM <= value <= CMIM_MAX_UM:
-            raise InputError(path, f"{name}: cap_cmim side {value:g}u lies outside the PCell range {CMIM_MIN_UM}u to {CMIM_MAX_UM}u")
+def side_error(kind, side_um):
+    """Why one side of an rppd or cap_cmim lies outside its PCell's range, or None."""
+    if kind == "rppd" and side_um < RPPD_MIN_UM:
+        return f"rppd side {side_um:g}u is below the PCell minimum of {RPPD_MIN_UM}u"
+    if kind == "cap_cmim" and not CMIM_MIN_UM <= side_um <= CMIM_MAX_UM:
+        return f"cap_cmim side {side_um:g}u lies outside the PCell range {CMIM_MIN_UM}u to {CMIM_MAX_UM}u"
+    return None

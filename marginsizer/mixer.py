@@ -445,6 +445,14 @@ def switching_loss_db(lo_peak_v, quad_ma, quad_nx, corner=None, samples=1024):
     (4/pi); quad_ma per device at rest. Quasi-static: charging the devices at 46 GHz adds to it."""
     amplitude = positive("LO swing per side (V)", lo_peak_v)
     quad_ma = positive("quad current per device (mA)", quad_ma)
+    return _switching_loss_db(amplitude, quad_ma, quad_nx, tuple(sorted((corner or {}).items())), samples,
+                              str(kit.models_dir()))
+
+
+# A search asks for the same few quad currents many times, so each answer is kept.
+@lru_cache(maxsize=4096)
+def _switching_loss_db(amplitude, quad_ma, quad_nx, corner_items, samples, models):
+    corner = dict(corner_items)
     card = hbt(quad_nx, corner)
     temp = hbt_bias(card, quad_ma, 0.9).device_temp_c
     phase = 2 * np.pi * np.arange(samples) / samples
@@ -838,8 +846,8 @@ def largest_tau_leg_ns(budget_ns, wait_cycles, clock_mhz, t_ref_ns):
 
 # the core at one corner
 
-def predict(core, corner=None, lo_peak_v=0.2, input_ohm=100.0):
-    """Predicted figures of the core at one corner."""
+def predict(core, corner=None, lo_peak_v=0.2, input_ohm=100.0, compression=True):
+    """Predicted figures of the core at one corner. Compression is the slow one, so it can be left out."""
     corner = corner or {}
     budget = headroom(core, corner, 0.0)
     ideal = voltage_gain_db(core.load_ohm, core.rf_device_ma, core.rf_nx, core.emitter_ohm, corner,
@@ -847,9 +855,7 @@ def predict(core, corner=None, lo_peak_v=0.2, input_ohm=100.0):
     switching = switching_loss_db(lo_peak_v, core.quad_ma, core.quad_nx, corner)
     follower = follower_loss_db(core.follower_nx, core.follower_ma, core.follower_load_ohm, corner,
                                 vce_v=core.follower_vce_v)
-    compression = input_compression(core.tail_ma, core.rf_nx, core.emitter_ohm, 10 ** ((ideal - switching) / 20),
-                                    core.follower_nx, core.follower_ma, core.follower_load_ohm, input_ohm, corner)
-    return {
+    figures = {
         "tail_ma": core.tail_ma,
         "gain_at_loads_db": ideal,
         "switching_loss_db": switching,
@@ -857,6 +863,10 @@ def predict(core, corner=None, lo_peak_v=0.2, input_ohm=100.0):
         "voltage_gain_db": ideal - switching - follower,
         "load_capacitance_ff": 1e15 * sum(load_capacitance(core, corner).values()),
         "if_pole_ghz": if_pole(core, corner),
-        "ip1db_dbm": compression.dbm,
-        "ip1db_limited_by": compression.limited_by,
     }
+    if compression:
+        limit = input_compression(core.tail_ma, core.rf_nx, core.emitter_ohm, 10 ** ((ideal - switching) / 20),
+                                  core.follower_nx, core.follower_ma, core.follower_load_ohm, input_ohm, corner)
+        figures["ip1db_dbm"] = limit.dbm
+        figures["ip1db_limited_by"] = limit.limited_by
+    return figures

@@ -57,17 +57,17 @@ def size(spec, passives, source="design/spec.toml"):
     width = snap(spec.resistor_width_um)
     length = snap(passives.rppd_length_um(resistance, width))
     side = snap(passives.cmim_side_um(capacitance))
-    if length < kit.RPPD_MIN_UM:
-        raise InputError(source, f"rppd of {resistance:.1f} ohm at w={width}u needs l={length}u, "
-                                 f"below the PCell minimum; choose a narrower resistor_width_um")
     devices = {}
     for name in ("RIP", "RIN", "RQP", "RQN"):
         devices[name] = Device(name, "rppd", width, length)
     for name in ("CIP", "CIN", "CQP", "CQN"):
         devices[name] = Device(name, "cap_cmim", side, side)
     for device in devices.values():
-        check = kit.check_rppd if device.kind == "rppd" else kit.check_cmim
-        check(device.name, device.width_um, device.length_um, source)
+        for side in (device.width_um, device.length_um):
+            error = kit.side_error(device.kind, side)
+            if error:
+                raise InputError(source, f"{device.name} of {resistance:.1f} ohm and {capacitance * 1e15:.1f} fF: "
+                                         f"{error}")
     notes = {"resistance_ohm": round(resistance, 2), "capacitance_ff": round(capacitance * 1e15, 3)}
     return Cell("lo_polyphase", devices, notes)
 

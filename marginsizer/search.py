@@ -105,30 +105,10 @@ def from_core(core, space=SPACE):
     return np.array([float(getattr(core, free.name)) for free in space])
 
 
-_switching = {}
-
-
-def switching_loss_db(lo_peak_v, quad_ma, quad_nx, corner):
-    """Switching loss, kept for each quad current and corner since the search asks for few of them."""
-    key = (lo_peak_v, round(quad_ma, 9), quad_nx, tuple(sorted(corner.items())))
-    if key not in _switching:
-        _switching[key] = mixer.switching_loss_db(lo_peak_v, quad_ma, quad_nx, corner)
-    return _switching[key]
-
-
 def predicted_figures(core, corner, lo_peak_v, tail_vdsat_v, compression=True):
     """Figures of the rows from the equations. Compression is the slow one, so it can be left out."""
-    figures = mixer.predict(core, corner, lo_peak_v) if compression else None
+    figures = mixer.predict(core, corner, lo_peak_v, compression=compression)
     budget = mixer.headroom(core, corner, tail_vdsat_v)
-    if figures is None:
-        gain = mixer.voltage_gain_db(core.load_ohm, core.rf_device_ma, core.rf_nx, core.emitter_ohm, corner,
-                                     vce_v=budget.vce["RF pair"])
-        figures = {
-            "voltage_gain_db": gain - switching_loss_db(lo_peak_v, core.quad_ma, core.quad_nx, corner)
-            - mixer.follower_loss_db(core.follower_nx, core.follower_ma, core.follower_load_ohm, corner,
-                                     vce_v=core.follower_vce_v),
-            "if_pole_ghz": mixer.if_pole(core, corner),
-        }
     result = {
         "gain_db": figures["voltage_gain_db"],
         "if_pole_ghz": figures["if_pole_ghz"],

@@ -35,18 +35,13 @@ def device_from(document, cell_name, name, table):
     kind = table.get("device")
     if kind not in ("rppd", "cap_cmim"):
         raise InputError(document.path, f"{cell_name}.{name}: device must be rppd or cap_cmim, not {kind!r}", line)
-    width = document.number(f"{cell_name}.{name}", "w_um", 0)
-    length = document.number(f"{cell_name}.{name}", "l_um", 0)
-    check = kit.check_rppd if kind == "rppd" else kit.check_cmim
-    key = None
-    try:
-        check(name, width, width, document.path)
-        key = "l_um"
-        check(name, length, length, document.path)
-    except InputError as error:
-        key = "w_um" if key is None else key
-        raise InputError(document.path, error.message, document.line_of(f"{cell_name}.{name}", key)) from None
-    return Device(name, kind, width, length)
+    sides = {}
+    for key in ("w_um", "l_um"):
+        sides[key] = document.number(f"{cell_name}.{name}", key, 0)
+        error = kit.side_error(kind, sides[key])
+        if error:
+            raise InputError(document.path, f"{name}: {error}", document.line_of(f"{cell_name}.{name}", key))
+    return Device(name, kind, sides["w_um"], sides["l_um"])
 
 
 def read(path):
