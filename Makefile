@@ -1,22 +1,58 @@
-PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 SAMPLES ?= 300
 export PDK_ROOT
+
+# Project Python
+# A PYTHON given on the command line or in the environment is used as it is,
+# without the venv. We export the default as an absolute path because the fault
+# tests and signoff run make again in a copy of the project, and that make must
+# reuse this venv rather than look for constraints.txt there.
+ifeq ($(origin PYTHON),undefined)
+PYTHON := $(CURDIR)/.venv/bin/python
+VENV := .venv/.installed
+endif
+export PYTHON
 
 SIZES := design/sizes.toml
 CELLS := lo_polyphase
 NETLISTS := $(CELLS:%=cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: size netlist layout build extract test signoff mc crossings clean
+.PHONY: help venv size netlist layout build extract test signoff mc crossings clean
 
-size:
+help:
+	@echo "make size       size the polyphase and the mixer core from design/spec.toml"
+	@echo "make test       build netlists and layouts, extract them and run the tests"
+	@echo "make netlist    write cells/ from $(SIZES)"
+	@echo "make layout     draw build/gds/ with KLayout"
+	@echo "make build      netlist and layout"
+	@echo "make extract    extract the built layouts"
+	@echo "make signoff    run signoff on signoff/polyphase.toml"
+	@echo "make mc         run SAMPLES mismatch samples of the iq bench (default $(SAMPLES))"
+	@echo "make crossings  run the iq bench on the extracted polyphase at the crossings"
+	@echo "make venv       create or update .venv from constraints.txt"
+	@echo "make clean      remove build/"
+	@echo "make help       print this list"
+
+# Venv
+# pip's -c does not reach the isolated build of the editable install, so the
+# constraints go in through PIP_CONSTRAINT to pin setuptools there as well.
+.venv/.installed: constraints.txt pyproject.toml
+	test -x .venv/bin/python || python3 -m venv .venv
+	PIP_CONSTRAINT=$(CURDIR)/constraints.txt .venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+venv: .venv/.installed
+
+# Sizing and netlists
+size: $(VENV)
 	$(PYTHON) -m marginsizer.cli size
 
-netlist:
+netlist: $(VENV)
 	$(PYTHON) -m marginsizer.cli netlist --sizes $(SIZES)
 
+# Layout
 build/gds/%.gds: layout/%.py $(SIZES)
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd sizes=$(SIZES) -rd gds=$@
@@ -25,19 +61,20 @@ layout: $(LAYOUTS)
 
 build: netlist layout
 
+# Checks
 extract: build
 	signoff extract signoff/polyphase.toml $(CELLS)
 
-test: extract
+test: extract $(VENV)
 	$(PYTHON) -m pytest -q
 
-signoff: build
+signoff: build $(VENV)
 	signoff run signoff/polyphase.toml
 
-mc: build
+mc: build $(VENV)
 	signoff sim signoff/polyphase.toml iq --samples $(SAMPLES)
 
-crossings: extract
+crossings: extract $(VENV)
 	$(PYTHON) benches/crossings.py
 
 clean:
