@@ -1,13 +1,13 @@
-iq: lo_polyphase at 46 GHz, each output loaded by the bases of its quad
-* 0 dBm available from 100 ohm differential, LO common mode at the lower quad bias
-.param lo_dbm=0 lo_hz=46e9 lo_common=2.05 vbq=2.8 quad_ma=1.25
-.param lo_amp={sqrt(8*100*1e-3*pwr(10, lo_dbm/10))/2}
+iq: lo_polyphase at the LO frequency, each output loaded by the bases of its quad
+* lo_dbm available from a differential source of source_ohm, LO common mode at the lower quad bias
+.param lo_dbm=0 lo_hz=46e9 source_ohm=100 lo_common=2.05 vbq=2.8 quad_ma=1.25
+.param lo_amp={sqrt(8*source_ohm*1e-3*pwr(10, lo_dbm/10))/2}
 
 Vcm lcm 0 {lo_common}
 Vp sp lcm dc 0 ac {lo_amp} 0
 Vn sn lcm dc 0 ac {lo_amp} 180
-Rsp sp lop 50
-Rsn sn lon 50
+Rsp sp lop {source_ohm/2}
+Rsn sn lon {source_ohm/2}
 Vbq vbq 0 {vbq}
 
 Xdut lop lon ip in qp qn vbq 0 lo_polyphase
@@ -30,9 +30,11 @@ XQQ4 cq qp eq2 0 npn13G2 Nx=1
 Ieq1 eq1 0 {2*quad_ma*1e-3}
 Ieq2 eq2 0 {2*quad_ma*1e-3}
 
+.ac lin 1 {lo_hz} {lo_hz}
+
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 1 46e9 46e9
+run
 wrdata iq.data v(ip) v(in) v(qp) v(qn)
 .endc

@@ -15,32 +15,52 @@ The sizing tool
    * - ``marginsizer check``
      - runs every comparison of an equation with its small circuit and prints prediction, simulation and error
 
+``size`` checks that it can write every output before it simulates anything, and writes them all together at the end. A replaced file keeps its mode. When the best core it finds misses a row, it prints the table and each unmet row with its figure, writes nothing, and exits with 1. ``check`` exits with 1 when any comparison lies outside its tolerance and names each one. ``--jobs`` sets how many ngspice runs go at once (the core count by default), and every run stops with an error naming its deck after 600 s, which no deck of the tool comes near.
+
 Modules
 -------
+
+The imports run one way, from the kit's files up to the commands.
 
 .. list-table::
    :header-rows: 1
 
    * - Module
      - Contents
+   * - modelfile
+     - reading the kit's model files: a parameter inside a .LIB section, a .subckt or a .model statement, SPICE expressions, the parameters of a subcircuit
+   * - kit
+     - the PDK's folders, the corners (every field required), rppd and cap_cmim constants at each corner, PCell limits
+   * - specification
+     - corners and limits of a locked limits file
    * - equations
      - RC-CR stage: balance (omega R C = 1), source voltage, loaded response of each side
-   * - kit
-     - rppd and cap_cmim constants read from the kit's model files at each corner, PCell limits
    * - polyphase
-     - sizing of lo_polyphase, predicted figures including each planted fault
+     - sizing and predicted figures of lo_polyphase
+   * - faults
+     - applies a fault patch of tests/faults/ to a copy of the sizes file
+   * - hbt
+     - the npn13G2 card at a corner and its VBIC bias physics: VBE with the knee and self-heating, gm, junction capacitances
+   * - headroom
+     - the node budget of the stack at a corner and the refusal rules
+   * - mixer
+     - mixer-core equations: tail current, gain, switching loss, follower loss and compression, input compression, IF pole
+   * - startup
+     - the start-up budget
    * - devices
      - npn13G2 fT sweep and peak-fT current density, fT by the 20 dB/decade slope and by the unity crossing of h21
-   * - mixer
-     - mixer-core equations: tail current, gain with the model's gm and emitter resistance, switching loss, follower loss and compression, input compression, IF pole from the model's capacitances, headroom table with its refusal rules, start-up budget
+   * - simulate
+     - batch ngspice through spicelib, one thread and one folder per run, a bench at every corner, errors that name the deck and line
+   * - wrdata, iq
+     - the one reader of bench data files (numbers only, so nan and inf fail) and the I/Q figures
    * - checks
      - the small circuits (benches/check_*.sp) and the comparison table
-   * - simulate
-     - batch ngspice through spicelib, one thread and one folder per run, errors that name the deck and line
    * - search
      - the rows, the simulated evaluation of a candidate, the warm search from the equations and the seeded optuna TPE search
    * - predict
      - the predicted tables and the balance sweep
+   * - cli
+     - the commands
 
 Equations against simulation
 ----------------------------
@@ -122,7 +142,9 @@ Some of the plan's starting estimates do not hold with the kit's model. The foll
 Search
 ------
 
-A candidate core is given by its free sizes: RF pair Nx, external degeneration, load resistor, quad Nx, follower Nx and follower current. The RF pair runs at the peak-fT density, which ``marginsizer size`` reads from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). A candidate is first held to the headroom rules by the equations at all three corners, and a refused one costs no simulation. Otherwise its small circuits are simulated at the three corners (pole, gain chain, stack with the tail mirror, and switching with the LO at 46 GHz, so 12 ngspice runs), and its score is the worst margin over the rows below and the corners. Compression has no circuit yet and comes from the equations.
+A candidate core is given by its free sizes: RF pair Nx, external degeneration, load resistor, quad Nx, follower Nx and follower current. The RF pair runs at the peak-fT density, which ``marginsizer size`` reads from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). A candidate is first held to the headroom rules by the equations at all three corners, and a refused one costs no simulation. Otherwise its small circuits are simulated at the three corners (pole, gain chain, stack with the tail mirror, and switching at the LO frequency of the specification input, so 12 ngspice runs), and its score is the worst margin over the rows below and the corners. Compression has no circuit yet and comes from the equations. A candidate whose stack leaves no room (a device saturated at some corner) is refused on its smallest VCE before any other equation runs, because the device law holds in forward-active operation only. Only a run in which ngspice finds no solution for the candidate's own circuit refuses it. A missing ngspice, bench, model or data file stops the search with an error.
+
+The limits of the specification's rows are read from signoff/mixer.limits.toml, and vce_min and tail_margin are the tool's own headroom rules.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +171,7 @@ A candidate core is given by its free sizes: RF pair Nx, external degeneration, 
      - tail VDS above VDSAT
      - at least 0.1 V
 
-The conversion_gain row stands in for transducer gain until the mixer's cg bench exists. The search works at the LO swing of the specification input (0.2 V per side), while the polyphase delivers 121 to 144 mV today (second review, case 2), so the core it picks needs more LO than it has.
+The conversion_gain figure stands in for transducer gain until the mixer's cg bench exists. The search works at the LO swing of the specification input (0.2 V per side), while the polyphase delivers 121 to 144 mV today (second review, case 2), so the core it picks needs more LO than it has.
 
 The warm search sizes every choice of device counts with the equations and simulates the choices in the order of their predicted margin. A choice that misses is sized again by the equations corrected with what its simulation showed, and goes back into the order. The random search is optuna's TPE sampler from random sizes with a fixed seed. Both stop at the first candidate that meets every row, and both are limited by a count of ngspice runs.
 

@@ -6,6 +6,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from marginsizer.kit import SMALLEST_SIDE_UM  # noqa: E402
+
 CELL_NAME = "lo_polyphase"
 LIBRARY = "SG13_dev"
 GRID = 0.005
@@ -15,7 +19,6 @@ DEVICES = {
     "CIP": "cap_cmim", "CIN": "cap_cmim", "CQP": "cap_cmim", "CQN": "cap_cmim",
 }
 PCELLS = {"rppd": "rppd", "cap_cmim": "cmim"}
-SMALLEST_SIDE = {"rppd": 0.5, "cap_cmim": 1.14}
 
 # The P half is drawn as is and the N half turned by 180 degrees about the centre,
 # so every P wire has an N twin of the same shape.
@@ -109,8 +112,8 @@ def read_sizes(path):
             value = table.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 fail(f"{path}: {CELL_NAME}.{name}.{key} must be a number, not {value!r}")
-            if value < SMALLEST_SIDE[kind]:
-                fail(f"{path}: {CELL_NAME}.{name}.{key} = {value:g} is under the PCell minimum of {SMALLEST_SIDE[kind]}")
+            if value < SMALLEST_SIDE_UM[kind]:
+                fail(f"{path}: {CELL_NAME}.{name}.{key} = {value:g} is under the PCell minimum of {SMALLEST_SIDE_UM[kind]}")
             values.append(float(value))
         sizes[name] = tuple(values)
     return sizes

@@ -3,9 +3,12 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-from . import mixer, predict, simulate
+from . import headroom as stack
+from . import kit, mixer, simulate, specification
 from .errors import InputError
-from .iq import read_wrdata
+from .hbt import vbe_v
+from .inputs import db
+from .wrdata import read_columns, read_wrdata
 
 BENCHES = {
     "tail": "benches/check_tail.sp",
@@ -16,7 +19,6 @@ BENCHES = {
 }
 
 LO_STATIC_V = 0.15
-LO_HZ = 46e9
 SLOW_LO_HZ = 1e9
 IMBALANCE = 0.1
 
@@ -62,23 +64,19 @@ def compare(name, predicted, simulated, unit, tolerance):
     return Row(name, predicted, simulated, unit, error, tolerance, tolerance.allows(error))
 
 
-def parameters(values):
-    return "".join(f".param {name}={value}\n" for name, value in values.items())
-
-
 def deck(kind, corner, values, guesses=None, control=""):
-    body = predict.bench_body(BENCHES[kind]) + control
-    title = f"check_{kind} at {corner['name']}"
+    corner = kit.corner(corner)
+    body = simulate.bench_body(BENCHES[kind]) + control
+    title = f"check_{kind} at {corner.name}"
     start = ""
     if guesses:
         start = ".nodeset " + " ".join(f"v({node})={volts:.4f}" for node, volts in guesses.items()) + "\n"
-    return simulate.deck_text(title, simulate.corner_header(corner), [], parameters(values) + start + body)
+    return simulate.deck_text(title, simulate.corner_header(corner), [], simulate.parameters(values) + start + body)
 
 
 def stack_guesses(core, corner):
     """Node voltages of the stack from the budget, to start ngspice's operating point near the answer."""
-    budget = mixer.headroom(core, corner, 0.0)
-    node = budget.node
+    node = stack.headroom(core, corner).node
     emitter = node("RF pair emitters")
     return {"lp": node("IF load nodes"), "ln": node("IF load nodes"), "x1": node("upper quad emitters"),
             "x2": node("upper quad emitters"), "y1": node("lower quad emitters"), "y2": node("lower quad emitters"),
@@ -95,8 +93,8 @@ def figure(run, name):
 # deck parameters from the core
 
 def core_values(core, corner):
-    budget = mixer.headroom(core, corner, 0.0)
-    follower = mixer.vbe_v(core.follower_ma, core.follower_nx, corner, core.follower_vce_v)
+    budget = stack.headroom(core, corner)
+    follower = vbe_v(core.follower_ma, core.follower_nx, corner, core.follower_vce_v)
     load = budget.node("IF load nodes")
     return {
         "rf_nx": core.rf_nx, "rf_ma": core.rf_device_ma, "tail_ma": core.tail_ma,
@@ -119,41 +117,20 @@ def switch_control(lo_hz):
             "linearize\nlet difference = i(vp)-i(vn)\nwrdata switch.data difference\n.endc\n")
 
 
-def read_columns(path):
-    """Columns of a real-valued ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
-    path = Path(path)
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except FileNotFoundError:
-        raise InputError(path, "the bench wrote no data file") from None
-    if len(lines) < 2:
-        raise InputError(path, "no data row under the header")
-    header = lines[0]
-    columns = {name: [] for name in header}
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(header):
-            raise InputError(path, "data row does not match the header", number)
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise InputError(path, "data row is not a row of numbers", number) from None
-        for name, value in zip(header, values):
-            columns[name].append(value)
-    return columns
-
-
 def switching_loss_simulated_db(path, core):
-    difference = read_columns(path).get("difference")
+    columns = read_columns(path)
     count = SWITCH_PERIODS * SWITCH_POINTS
-    if difference is None or len(difference) < count:
+    if "difference" not in columns or len(columns["difference"]) < count:
         raise InputError(path, f"expected {count} points of difference")
     ideal = 2 * core.rf_device_ma * 1e-3 * IMBALANCE * 4 / math.pi
-    return -mixer.db(mixer.harmonic(difference[:count], 2 * SWITCH_PERIODS) / ideal)
+    return -db(mixer.harmonic(columns["difference"][:count], 2 * SWITCH_PERIODS) / ideal)
 
 
 def pole_ghz(path):
     """-3 dB frequency of the load node's impedance, by log-linear interpolation."""
     data = read_wrdata(path)
+    if "v(ld)" not in data[0]:
+        raise InputError(path, "no v(ld) column", 1)
     reference = abs(data[0]["v(ld)"])
     previous = None
     for point in data:
@@ -166,17 +143,18 @@ def pole_ghz(path):
     raise InputError(path, f"the load node never falls 3 dB below {data[0]['frequency']:g} Hz")
 
 
-def check_rows(core, corner, runs, lo_peak_v):
-    name = corner["name"]
-    tail, pole, gain, stack, slow, fast = runs
+def check_rows(core, corner, runs, lo_peak_v, lo_hz):
+    corner = kit.corner(corner)
+    name = corner.name
+    tail, pole, gain, stack_run, slow, fast = runs
     rows = [
         compare(f"tail current, {name}", core.tail_ma, figure(tail, "tail_ma"), "mA", Tolerance(10, relative=True)),
         compare(f"IF pole, {name}", mixer.if_pole(core, corner), pole_ghz(pole.folder / "pole.data"), "GHz",
                 Tolerance(10, relative=True)),
     ]
 
-    budget = mixer.headroom(core, corner, 0.0)
-    static_gain = figure(gain, "static_gain_db") + mixer.db(2 / math.pi)
+    budget = stack.headroom(core, corner)
+    static_gain = figure(gain, "static_gain_db") + db(2 / math.pi)
     for label, gm in (("", "model"), (", gm = Ic/VT", "ideal")):
         predicted = (mixer.voltage_gain_db(core.load_ohm, core.rf_device_ma, core.rf_nx, core.emitter_ohm, corner,
                                            gm, budget.vce["RF pair"])
@@ -189,19 +167,19 @@ def check_rows(core, corner, runs, lo_peak_v):
     rows += [
         compare(f"switching loss, LO at 1 GHz, {name}", loss,
                 switching_loss_simulated_db(slow.folder / "switch.data", core), "dB", Tolerance(0.5, unit="dB")),
-        compare(f"switching loss, LO at 46 GHz, {name}", loss,
+        compare(f"switching loss, LO at {lo_hz / 1e9:g} GHz, {name}", loss,
                 switching_loss_simulated_db(fast.folder / "switch.data", core), "dB", Tolerance(1, unit="dB")),
     ]
 
     # budget at the tail current and VDSAT that the mirror gives
-    vdsat = figure(stack, "tail_vdsat_v")
-    budget = mixer.headroom(core, corner, vdsat, tail_ma_value=figure(stack, "tail_ma"))
+    vdsat = figure(stack_run, "tail_vdsat_v")
+    budget = stack.headroom(core, corner, tail_ma_value=figure(stack_run, "tail_ma"))
     vbe = Tolerance(5, unit="mV")
     for device, figure_name in (("RF pair", "vbe_rf_v"), ("lower quad", "vbe_lower_v"), ("upper quad", "vbe_upper_v")):
-        rows.append(compare(f"VBE {device}, {name}", 1e3 * budget.vbe[device], 1e3 * figure(stack, figure_name),
+        rows.append(compare(f"VBE {device}, {name}", 1e3 * budget.vbe[device], 1e3 * figure(stack_run, figure_name),
                             "mV", vbe))
-    simulated = {"upper quad": figure(stack, "vce_upper_v"), "lower quad": figure(stack, "vce_lower_v"),
-                 "RF pair": figure(stack, "vce_rf_v")}
+    simulated = {"upper quad": figure(stack_run, "vce_upper_v"), "lower quad": figure(stack_run, "vce_lower_v"),
+                 "RF pair": figure(stack_run, "vce_rf_v")}
     predicted = {device: budget.vce[device] for device in simulated}
     node = Tolerance(10, unit="mV")
     rows += [
@@ -210,7 +188,7 @@ def check_rows(core, corner, runs, lo_peak_v):
         compare(f"largest stack VCE, {name}", 1e3 * max(predicted.values()), 1e3 * max(simulated.values()),
                 "mV", node),
         compare(f"tail drain above VDSAT, {name}", 1e3 * (budget.tail_vds_v - vdsat),
-                1e3 * (figure(stack, "tail_drain_v") - vdsat), "mV", node),
+                1e3 * (figure(stack_run, "tail_drain_v") - vdsat), "mV", node),
     ]
     return rows
 
@@ -218,7 +196,7 @@ def check_rows(core, corner, runs, lo_peak_v):
 KINDS = ("tail", "pole", "gain", "stack", "slow", "fast")
 
 
-def corner_decks(core, corner, lo_peak_v, kinds=KINDS):
+def corner_decks(core, corner, lo_peak_v, lo_hz, kinds=KINDS):
     values = core_values(core, corner)
     switch = dict(values, lo_amp=lo_peak_v, imbalance=IMBALANCE)
     builders = {
@@ -227,31 +205,31 @@ def corner_decks(core, corner, lo_peak_v, kinds=KINDS):
         "gain": lambda: deck("gain", corner, values),
         "stack": lambda: deck("stack", corner, dict(values, **TAIL_DEVICE), stack_guesses(core, corner)),
         "slow": lambda: deck("switch", corner, dict(switch, lo_hz=SLOW_LO_HZ), control=switch_control(SLOW_LO_HZ)),
-        "fast": lambda: deck("switch", corner, dict(switch, lo_hz=LO_HZ), control=switch_control(LO_HZ)),
+        "fast": lambda: deck("switch", corner, dict(switch, lo_hz=lo_hz), control=switch_control(lo_hz)),
     }
     return {kind: builders[kind]() for kind in kinds}
 
 
-def simulate_corners(core, corners, workdir, lo_peak_v=0.2, workers=4, kinds=KINDS):
+def simulate_corners(core, corners, workdir, lo_peak_v, lo_hz, workers=4, kinds=KINDS):
     """The small circuits of a core at each corner; one dict of runs by kind for each corner."""
     if not corners:
         raise InputError("corners", "no corner to check")
     workdir = Path(workdir)
     jobs = []
-    for corner in corners:
-        for kind, text in corner_decks(core, corner, lo_peak_v, kinds).items():
-            jobs.append((text, workdir / corner["name"] / kind, f"check_{kind}"))
-    runs = iter(simulate.run_many(jobs, workers=min(workers, 4)))
+    for corner in map(kit.corner, corners):
+        for kind, text in corner_decks(core, corner, lo_peak_v, lo_hz, kinds).items():
+            jobs.append((text, workdir / corner.name / kind, f"check_{kind}"))
+    runs = iter(simulate.run_many(jobs, workers=workers))
     return [{kind: next(runs) for kind in kinds} for _ in corners]
 
 
-def run_checks(workdir, core=None, corners=None, lo_peak_v=0.2, workers=4):
+def run_checks(workdir, core=None, corners=None, lo_peak_v=0.2, lo_hz=46e9, workers=4):
     """Each mixer equation against a small circuit of the kit's devices, at every corner."""
     core = core or mixer.Core()
-    corners = corners if corners is not None else predict.corners()
+    corners = corners if corners is not None else specification.corners()
     rows = []
-    for corner, runs in zip(corners, simulate_corners(core, corners, workdir, lo_peak_v, workers)):
-        rows += check_rows(core, corner, [runs[kind] for kind in KINDS], lo_peak_v)
+    for corner, runs in zip(corners, simulate_corners(core, corners, workdir, lo_peak_v, lo_hz, workers)):
+        rows += check_rows(core, corner, [runs[kind] for kind in KINDS], lo_peak_v, lo_hz)
     return rows
 
 

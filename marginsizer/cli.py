@@ -1,39 +1,55 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
-from . import checks, devices, equations, kit, mixer, netlist, polyphase, predict, search, sizes
+from . import (__version__, checks, devices, equations, kit, mixer, netlist, polyphase, predict, search, simulate,
+               sizes, specification)
 from .errors import InputError, SimulationError
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def cells_folder(path):
+    path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise InputError(path, "is not a folder")
+    return path
 
 
 def write_netlists(sizes_path, cells_dir):
     cells = sizes.read(sizes_path)
-    written = []
-    for cell in cells.values():
-        if not cell.devices:
-            continue
-        target = Path(cells_dir) / f"{cell.name}.spice"
-        sizes.write_atomic(target, netlist.subcircuit(cell, sizes_path))
-        written.append(target)
-    return written
+    folder = cells_folder(cells_dir)
+    texts = {folder / f"{cell.name}.spice": netlist.subcircuit(cell, sizes_path)
+             for cell in cells.values() if cell.devices}
+    for target in texts:
+        sizes.writable(target)
+    return sizes.write_all(texts)
 
 
 def size_mixer(spec_path, workdir, runs=None, progress=True):
     """The mixer core from the equations and the simulated search; returns its trial and the density."""
     mixer_spec = search.read_spec(spec_path)
-    corner_list = predict.corners()
-    typical = next(corner for corner in corner_list if corner["name"] == "typical")
-    density_ma, _ = devices.peak_ft(typical, mixer_spec.density_vce_v, Path(workdir) / "ft")
-    evaluator = search.Evaluator(corner_list, Path(workdir) / "search", runs or mixer_spec.search_runs,
-                                 mixer_spec.lo_peak_v, mixer_spec.tail_vdsat_v, progress=progress)
+    corners = specification.corners(specification.MIXER)
+    typical = next(corner for corner in corners if corner.name == "typical")
+    if progress:
+        say(f"fT sweep of npn13G2 at {typical.name}, VCE {mixer_spec.density_vce_v:g} V (20 ngspice runs)")
+    density_ma, ft_ghz = devices.peak_ft(typical, mixer_spec.density_vce_v, Path(workdir) / "ft")
+    if progress:
+        say(f"peak fT {ft_ghz:.0f} GHz at {density_ma:.3f} mA; searching the mixer core "
+            f"(at most {runs or mixer_spec.search_runs} ngspice runs)")
+    evaluator = search.Evaluator(corners, Path(workdir) / "search", runs or mixer_spec.search_runs,
+                                 mixer_spec.lo_peak_v, mixer_spec.tail_vdsat_v, mixer_spec.lo_hz, progress=progress)
     found = search.warm_search(evaluator, mixer.Core(density_ma=round(density_ma, 3)), seed=mixer_spec.seed)
     if found is None:
         simulated = [trial for trial in evaluator.trials if trial.simulated]
         if not simulated:
             raise InputError(spec_path, f"no candidate of the mixer core could be simulated in "
-                                        f"{evaluator.budget} runs", None)
+                                        f"{evaluator.budget} runs")
         found = max(simulated, key=lambda trial: trial.worst.margin)
-    return found, density_ma, mixer_spec
+    return found, density_ma, mixer_spec, evaluator.rows
 
 
 def core_cell(trial):
@@ -42,47 +58,79 @@ def core_cell(trial):
     return sizes.Cell("shm_core", {}, notes)
 
 
+def unmet(trial, rows):
+    """'row at corner: figure against limit' for every row that the trial misses."""
+    missed = []
+    for corner, figures in trial.figures.items():
+        for row in rows:
+            if row.margin(figures[row.figure]) < 0:
+                limit = f"at least {row.minimum:g}" if row.minimum is not None else f"at most {row.maximum:g}"
+                missed.append(f"{row.name} at {corner}: {figures[row.figure]:.3f}, {limit}")
+    return missed
+
+
 def command_size(arguments):
+    outputs = [Path(arguments.sizes), Path(arguments.cells) / "lo_polyphase.spice", *map(Path, arguments.table)]
+    cells_folder(arguments.cells)
+    for path in outputs:
+        sizes.writable(path)
+
     spec = polyphase.read_spec(arguments.spec)
-    passives = kit.passives()
-    cell = polyphase.size(spec, passives, arguments.spec)
+    search.read_spec(arguments.spec)
+    cell = polyphase.size(spec, kit.passives(), arguments.spec)
     subckt = netlist.subcircuit(cell, arguments.sizes)
+    say(f"polyphase: R = {cell.notes['resistance_ohm']} ohm, C = {cell.notes['capacitance_ff']} fF; "
+        "balance, iq and planted faults at every corner")
     table = predict.polyphase_table(cell, spec, subckt, arguments.workdir, arguments.sizes)
-    swing = predict.simulate_iq(subckt, predict.corners(), Path(arguments.workdir) / "swing")["typical"].swing_mv
-    trial, density_ma, mixer_spec = size_mixer(arguments.spec, Path(arguments.workdir) / "mixer", arguments.runs)
+    swing = predict.simulate_iq(subckt, specification.corners(), Path(arguments.workdir) / "swing",
+                                conditions=predict.lo_conditions(spec))["typical"].swing_mv
+    trial, density_ma, mixer_spec, rows = size_mixer(arguments.spec, Path(arguments.workdir) / "mixer",
+                                                     arguments.runs)
     table += predict.mixer_table(trial, density_ma, mixer_spec, swing)
-    text = sizes.render({cell.name: cell, "shm_core": core_cell(trial)}, arguments.spec)
-    sizes.write_atomic(arguments.sizes, text)
-    sizes.write_atomic(Path(arguments.cells) / f"{cell.name}.spice", subckt)
-    for target in arguments.table:
-        sizes.write_atomic(target, table)
     print(table, end="")
+
+    if not trial.meets:
+        for line in unmet(trial, rows) if trial.figures else []:
+            say(f"unmet: {line}")
+        raise InputError(arguments.spec, f"the best core found in {trial.simulations} ngspice runs misses "
+                                         f"{trial.worst.row} at {trial.worst.corner.splitlines()[0]}; "
+                                         "nothing was written")
+    texts = {
+        outputs[0]: sizes.render({cell.name: cell, "shm_core": core_cell(trial)}, arguments.spec),
+        outputs[1]: subckt,
+    }
+    texts.update({path: table for path in outputs[2:]})
+    for path in sizes.write_all(texts):
+        say(f"wrote {path}")
 
 
 def command_check(arguments):
     workdir = Path(arguments.workdir)
-    corner_list = predict.corners()
-    rows = checks.run_checks(workdir / "mixer", corners=corner_list, lo_peak_v=arguments.lo_peak_v)
+    spec = polyphase.read_spec(arguments.spec)
+    corners = specification.corners()
+    rows = checks.run_checks(workdir / "mixer", corners=corners, lo_peak_v=arguments.lo_peak_v,
+                             lo_hz=spec.frequency_hz)
 
     cell = sizes.read(arguments.sizes)["lo_polyphase"]
-    balance = predict.simulate_balance(arguments.cells + "/lo_polyphase.spice", corner_list, workdir / "balance")
-    for corner in corner_list:
+    balance = predict.simulate_balance(Path(arguments.cells) / "lo_polyphase.spice", corners, workdir / "balance")
+    for corner in corners:
         resistance, capacitance = polyphase.drawn_values(cell, kit.passives(corner))
-        rows.append(checks.compare(f"polyphase balance, {corner['name']}",
+        rows.append(checks.compare(f"polyphase balance, {corner.name}",
                                    equations.balance_frequency_hz(resistance, capacitance) / 1e9,
-                                   balance[corner["name"]] / 1e9, "GHz", checks.Tolerance(10, relative=True)))
+                                   balance[corner.name] / 1e9, "GHz", checks.Tolerance(10, relative=True)))
 
-    for corner in corner_list:
-        current_ma, _ = devices.peak_ft(corner, 1.0, workdir / "ft" / corner["name"])
-        point, = devices.ft_sweep(corner, 1.0, [current_ma], workdir / "ft" / corner["name"] / "peak")
-        rows.append(checks.compare(f"fT by unity crossing against slope, {corner['name']}", point.ft_slope_ghz,
+    for corner in corners:
+        current_ma, _ = devices.peak_ft(corner, 1.0, workdir / "ft" / corner.name)
+        point, = devices.ft_sweep(corner, 1.0, [current_ma], workdir / "ft" / corner.name / "peak")
+        rows.append(checks.compare(f"fT by unity crossing against slope, {corner.name}", point.ft_slope_ghz,
                                    point.ft_unity_ghz, "GHz", checks.Tolerance(10, relative=True)))
 
     print(checks.format_table(rows), end="")
     missed = [row.name for row in rows if not row.passed]
-    print(f"{len(rows) - len(missed)} of {len(rows)} comparisons within tolerance")
     for name in missed:
         print(f"outside tolerance: {name}")
+    print(f"{len(rows) - len(missed)} of {len(rows)} comparisons within tolerance")
+    return 1 if missed else 0
 
 
 def command_netlist(arguments):
@@ -90,38 +138,56 @@ def command_netlist(arguments):
         print(f"wrote {target}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="marginsizer")
-    commands = parser.add_subparsers(dest="command", required=True)
+def parser():
+    top = argparse.ArgumentParser(prog="marginsizer",
+                                  description="Sizes and checks the 94 GHz subharmonic mixer on IHP SG13G2.")
+    top.add_argument("--version", action="version", version=f"marginsizer {__version__}")
+    top.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                     help="ngspice runs at once (default: %(default)s, the core count)")
+    commands = top.add_subparsers(dest="command", required=True)
 
     size = commands.add_parser("size", help="size the cells from the specification input")
-    size.add_argument("--spec", default="design/spec.toml")
-    size.add_argument("--sizes", default="design/sizes.toml")
-    size.add_argument("--cells", default="cells")
-    size.add_argument("--workdir", default="build/size")
-    size.add_argument("--table", nargs="*", default=["build/predicted.md", "doc/predicted.md"])
-    size.add_argument("--runs", type=int, help="simulation budget of the mixer search (default: the input's)")
+    size.add_argument("--spec", default="design/spec.toml", help="specification input (default: %(default)s)")
+    size.add_argument("--sizes", default="design/sizes.toml", help="sizes file to write (default: %(default)s)")
+    size.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
+    size.add_argument("--workdir", default="build/size", help="folder of the simulation runs (default: %(default)s)")
+    size.add_argument("--table", nargs="*", default=["build/predicted.md", "doc/predicted.md"],
+                      help="predicted tables to write (default: build/predicted.md doc/predicted.md)")
+    size.add_argument("--runs", type=int,
+                      help="ngspice runs the mixer search may spend (default: search_runs of the input)")
     size.set_defaults(run=command_size)
 
     check = commands.add_parser("check", help="compare every equation with a small simulation")
-    check.add_argument("--sizes", default="design/sizes.toml")
-    check.add_argument("--cells", default="cells")
-    check.add_argument("--workdir", default="build/check")
-    check.add_argument("--lo-peak-v", type=float, default=0.2)
+    check.add_argument("--spec", default="design/spec.toml",
+                       help="specification input, for the LO frequency (default: %(default)s)")
+    check.add_argument("--sizes", default="design/sizes.toml", help="sizes file (default: %(default)s)")
+    check.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
+    check.add_argument("--workdir", default="build/check", help="folder of the simulation runs (default: %(default)s)")
+    check.add_argument("--lo-peak-v", type=float, default=0.2,
+                       help="LO swing per side at the quad bases in V (default: %(default)s)")
     check.set_defaults(run=command_check)
 
     net = commands.add_parser("netlist", help="write the cell netlists from the sizes file")
-    net.add_argument("--sizes", default="design/sizes.toml")
-    net.add_argument("--cells", default="cells")
+    net.add_argument("--sizes", default="design/sizes.toml", help="sizes file (default: %(default)s)")
+    net.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
     net.set_defaults(run=command_netlist)
+    return top
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    if arguments.jobs < 1:
+        print("marginsizer: error: --jobs must be at least 1", file=sys.stderr)
+        return 2
+    simulate.JOBS = arguments.jobs
     try:
-        arguments.run(arguments)
+        return arguments.run(arguments) or 0
     except (InputError, SimulationError) as error:
         print(f"marginsizer: error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    except OSError as error:
+        where = error.filename or "output"
+        print(f"marginsizer: error: {where}: {error.strerror or error}", file=sys.stderr)
+    return 1
 
 
 if __name__ == "__main__":

@@ -5,9 +5,9 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import simulate
+from . import kit, simulate
 from .errors import InputError, SimulationError
-from .iq import NUMBER, data_rows, read_wrdata
+from .wrdata import NUMBER, data_rows, read_wrdata
 
 SPOT_HZ = 20e9
 SLOPE_SPAN = 2.0
@@ -224,12 +224,12 @@ class BaseSweep(NamedTuple):
 
 
 def _folder(workdir, corner, vce_v, nx):
-    return Path(workdir) / f"{corner['name']}_vce{vce_v:g}_nx{nx:g}"
+    return Path(workdir) / f"{kit.corner(corner).name}_vce{vce_v:g}_nx{nx:g}"
 
 
 def _base_sweep(corner, vce_v, nx, folder):
     body = BASE_SWEEP.format(vce=vce_v, nx=nx)
-    deck = simulate.deck_text(f"npn13G2 base sweep at {corner['name']}, VCE {vce_v:g} V",
+    deck = simulate.deck_text(f"npn13G2 base sweep at {kit.corner(corner).name}, VCE {vce_v:g} V",
                               simulate.corner_header(corner), [], body)
     run = simulate.run(deck, folder, "dc")
     try:
@@ -247,7 +247,7 @@ def _ac_points(corner, vce_v, currents_ma, sweep, nx, folder):
         except ValueError as error:
             raise SimulationError(sweep.deck, str(error)) from None
         body = AC_POINT.format(ib=ib, vce=vce_v, nx=nx)
-        deck = simulate.deck_text(f"npn13G2 h21 at {corner['name']}, VCE {vce_v:g} V, {current:.4g} mA",
+        deck = simulate.deck_text(f"npn13G2 h21 at {kit.corner(corner).name}, VCE {vce_v:g} V, {current:.4g} mA",
                                   simulate.corner_header(corner), [], body)
         jobs.append((deck, folder / f"point{index:02d}", "ac"))
 

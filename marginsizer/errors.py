@@ -17,3 +17,7 @@ class SimulationError(Exception):
         self.line = line
         where = f"{self.deck}:{line}" if line else self.deck
         super().__init__(f"{where}: {message}")
+
+
+class NonConvergence(SimulationError):
+    """ngspice found no solution for the circuit it was given."""

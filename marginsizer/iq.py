@@ -1,13 +1,11 @@
 import cmath
 import math
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from .errors import InputError
+from .wrdata import read_wrdata
 
 OUTPUTS = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
 @dataclass(frozen=True)
@@ -39,39 +37,6 @@ def quadrature(ip, in_, qp, qn):
         amplitude_error_db=abs(20 * math.log10(abs(i) / abs(q))),
         swing_mv=1e3 * min(abs(ip), abs(in_), abs(qp), abs(qn)),
     )
-
-
-def data_rows(path):
-    """Header and rows of a data file that a bench wrote, each with its line number."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise InputError(path, "the bench wrote no data file") from None
-    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if len(rows) < 2:
-        raise InputError(path, "no data row under the header", len(lines) or None)
-    return rows[0], rows[1:]
-
-
-def read_wrdata(path):
-    """Rows of an ngspice wrdata file (wr_singlescale, wr_vecnames) as complex values by name."""
-    (header_line, header), data = data_rows(path)
-    if header[0] != "frequency":
-        raise InputError(path, f"header must start with frequency, found {header[0]!r}", header_line)
-    names = header[1::2]
-    if header[1::2] != header[2::2]:
-        raise InputError(path, "expected each vector twice (real and imaginary part)", header_line)
-    result = []
-    for number, fields in data:
-        if len(fields) != len(header) or not all(NUMBER.match(field) for field in fields):
-            raise InputError(path, "data row is not a row of numbers matching the header", number)
-        values = [float(field) for field in fields]
-        row = {"frequency": values[0]}
-        for index, name in enumerate(names):
-            row[name] = complex(values[1 + 2 * index], values[2 + 2 * index])
-        result.append(row)
-    return result
 
 
 def figures_from_file(path):

@@ -1,75 +1,109 @@
+import math
 import os
-import re
-from dataclasses import dataclass
+from dataclasses import dataclass, fields, replace
+from functools import lru_cache
 from pathlib import Path
 
+from . import modelfile
 from .errors import InputError
 
 KIT = "ihp-sg13g2"
+DEFAULT_PDK_ROOT = "/opt/pdk"
+
+
+def pdk_root():
+    return os.environ.get("PDK_ROOT", DEFAULT_PDK_ROOT)
 
 
 def models_dir():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / "models"
+    path = Path(pdk_root()) / KIT / "libs.tech" / "ngspice" / "models"
     if not path.is_dir():
-        raise InputError(path, f"model folder of {KIT} not found (PDK_ROOT={root})")
+        raise InputError(path, f"model folder of {KIT} not found (PDK_ROOT={pdk_root()})")
     return path
 
 
 def spiceinit():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    path = Path(pdk_root()) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not path.is_file():
         raise InputError(path, "the kit's .spiceinit is missing")
     return path
 
 
-def read_param(path, name, section=None, subckt=None):
-    """Value of 'name = number' in a model file, inside '.LIB section' or '.subckt' when given."""
+# corners
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SECTIONS = ("typ", "bcs", "wcs")
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One corner of the kit: MOS process, HBT, rppd and cap_cmim sections, temperature (C), supply (V)."""
+
+    name: str
+    process: str
+    hbt: str
+    res: str
+    cap: str
+    temp: float
+    vdd: float
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name:
+            raise InputError("corner", f"a corner needs a name, not {self.name!r}")
+        if self.process not in PROCESSES:
+            raise InputError("corner", f"{self.name}: MOS process must be one of {', '.join(PROCESSES)}, "
+                                       f"not {self.process!r}")
+        for kind in ("hbt", "res", "cap"):
+            if getattr(self, kind) not in SECTIONS:
+                raise InputError("corner", f"{self.name}: {kind} corner must be typ, bcs or wcs, "
+                                           f"not {getattr(self, kind)!r}")
+        for key in ("temp", "vdd"):
+            value = getattr(self, key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise InputError("corner", f"{self.name}: {key} must be a number, not {value!r}")
+        if self.vdd <= 0:
+            raise InputError("corner", f"{self.name}: vdd must be positive, not {self.vdd!r}")
+
+
+FIELDS = tuple(field.name for field in fields(Corner))
+TYPICAL = Corner("typical", "tt", "typ", "typ", "typ", 27.0, 3.3)
+
+
+def corner(value, source="corner", line=None):
+    """A Corner from a Corner or a table with exactly the fields of one."""
+    if isinstance(value, Corner):
+        return value
+    if not isinstance(value, dict):
+        raise InputError(source, f"a corner must be a table, not {value!r}", line)
+    unknown = sorted(set(value) - set(FIELDS))
+    missing = [key for key in FIELDS if key not in value]
+    if unknown:
+        raise InputError(source, f"unknown corner key {', '.join(unknown)} (a corner has {', '.join(FIELDS)})", line)
+    if missing:
+        raise InputError(source, f"corner {value.get('name', '')!r} lacks {', '.join(missing)}", line)
     try:
-        lines = Path(path).read_text(encoding="latin-1").splitlines()
-    except FileNotFoundError:
-        raise InputError(path, "model file not found") from None
-    inside = section is None and subckt is None
-    pattern = re.compile(r"(?<![\w.])" + re.escape(name) + r"\s*=\s*([0-9.eE+\-*]+)", re.I)
-    for number, text in enumerate(lines, 1):
-        if section is not None:
-            if re.match(r"^\s*\.LIB\s+" + re.escape(section) + r"\s*$", text, re.I):
-                inside = True
-                continue
-            if inside and re.match(r"^\s*\.ENDL", text, re.I):
-                break
-        if subckt is not None:
-            if re.match(r"^\s*\.subckt\s+" + re.escape(subckt) + r"\s", text, re.I):
-                inside = True
-                continue
-            if inside and re.match(r"^\s*\.ends", text, re.I):
-                break
-        if not inside:
-            continue
-        if text.lstrip().startswith("*"):
-            continue
-        found = pattern.search(text)
-        if found:
-            expression = found.group(1)
-            try:
-                value = 1.0
-                for factor in expression.split("*"):
-                    value *= float(factor)
-            except ValueError:
-                raise InputError(path, f"cannot read {name} = {expression}", number) from None
-            return value
-    where = f" in .LIB {section}" if section else f" in .subckt {subckt}" if subckt else ""
-    raise InputError(path, f"parameter {name} not found{where}")
+        return Corner(**value)
+    except InputError as error:
+        raise InputError(source, error.message, line) from None
 
 
-def corner_section(kind, corner):
+def operating_range(corners, temps_c=(-40, 85), supplies_v=(3.135, 3.465)):
+    """Each corner as it stands and at every crossing of the temperature and supply limits."""
+    expanded = []
+    for base in map(corner, corners):
+        expanded.append(base)
+        for temp in temps_c:
+            for vdd in supplies_v:
+                expanded.append(replace(base, name=f"{base.name}@{temp:g}C/{vdd:g}V", temp=temp, vdd=vdd))
+    return expanded
+
+
+def corner_section(kind, at):
     """Library section of a corner for one model family (res, cap, hbt)."""
-    value = corner.get(kind, "typ")
-    if value not in ("typ", "bcs", "wcs"):
-        raise InputError("corner", f"{kind} corner must be typ, bcs or wcs, not {value}")
-    return f"{kind}_{value}"
+    return f"{kind}_{getattr(corner(at), kind)}"
 
+
+# rppd and cap_cmim
 
 @dataclass(frozen=True)
 class Passives:
@@ -99,15 +133,20 @@ class Passives:
         return (-4 * edge + ((4 * edge) ** 2 + 4 * area * capacitance_f) ** 0.5) / (2 * area)
 
 
-def passives(corner=None):
-    corner = corner or {}
-    models = models_dir()
+def passives(at=TYPICAL):
+    at = corner(at)
+    return _passives(str(models_dir()), at.res, at.cap)
+
+
+@lru_cache(maxsize=None)
+def _passives(models, res, cap):
+    models = Path(models)
     return Passives(
-        rppd_sheet_ohm=read_param(models / "cornerRES.lib", "rsh_rppd", corner_section("res", corner)),
-        rppd_end_ohm_m=read_param(models / "resistors_mod.lib", "rzspec", subckt="rppd"),
-        rppd_width_bias_um=read_param(models / "resistors_mod.lib", "xw", subckt="rppd"),
-        cmim_area_f_per_um2=read_param(models / "cornerCAP.lib", "cap_carea", corner_section("cap", corner)),
-        cmim_edge_f_per_um=read_param(models / "capacitors_mod.lib", "CJSW", subckt=None),
+        rppd_sheet_ohm=modelfile.read_param(models / "cornerRES.lib", "rsh_rppd", section=f"res_{res}"),
+        rppd_end_ohm_m=modelfile.read_param(models / "resistors_mod.lib", "rzspec", subckt="rppd"),
+        rppd_width_bias_um=modelfile.read_param(models / "resistors_mod.lib", "xw", subckt="rppd"),
+        cmim_area_f_per_um2=modelfile.read_param(models / "cornerCAP.lib", "cap_carea", section=f"cap_{cap}"),
+        cmim_edge_f_per_um=modelfile.read_param(models / "capacitors_mod.lib", "CJSW", model="cmim_core"),
     )
 
 
@@ -115,6 +154,7 @@ def passives(corner=None):
 RPPD_MIN_UM = 0.5
 CMIM_MIN_UM = 1.14
 CMIM_MAX_UM = 75.0
+SMALLEST_SIDE_UM = {"rppd": RPPD_MIN_UM, "cap_cmim": CMIM_MIN_UM}
 
 
 def side_error(kind, side_um):

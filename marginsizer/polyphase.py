@@ -106,11 +106,3 @@ def predict(cell, spec, passives):
         "amplitude_error_db": result.amplitude_error_db,
         "swing_mv": result.swing_mv,
     }
-
-
-def doubled(cell, name):
-    """A copy of the cell with one capacitor doubled in area, as the planted faults do."""
-    devices = dict(cell.devices)
-    device = devices[name]
-    devices[name] = Device(name, device.kind, device.width_um, snap(2 * device.length_um))
-    return Cell(cell.name, devices, dict(cell.notes))

@@ -1,13 +1,15 @@
 import math
 import sys
 from dataclasses import dataclass, field, replace
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from . import checks, mixer
-from .errors import InputError, SimulationError
+from . import checks, kit, mixer, specification
+from . import headroom as stack
+from .errors import InputError, NonConvergence
 from .tomlfile import Document
 
 SIMULATED_KINDS = ("pole", "gain", "stack", "fast")
@@ -15,6 +17,7 @@ SIMULATED_KINDS = ("pole", "gain", "stack", "fast")
 
 @dataclass(frozen=True)
 class MixerSpec:
+    lo_hz: float
     lo_peak_v: float
     tail_vdsat_v: float
     density_vce_v: float
@@ -30,6 +33,7 @@ def read_spec(path):
         density_vce_v=document.number("mixer", "density_vce_v", 0.3, 1.5),
         search_runs=int(document.number("mixer", "search_runs", 1, 100000)),
         seed=int(document.number("mixer", "seed", 0, 2 ** 31)),
+        lo_hz=document.number("lo", "frequency_ghz", 1, 200) * 1e9,
     )
 
 
@@ -68,17 +72,33 @@ class Row:
         return (self.maximum - value) / self.scale
 
 
-# conversion_gain is held as voltage gain from RF base to IF load until the cg bench exists
-ROWS = (
-    Row("conversion_gain", "gain_db", minimum=2.0, scale=1.0),
-    Row("if_bandwidth", "if_pole_ghz", minimum=8.0, scale=8.0),
-    Row("ip1db", "ip1db_dbm", minimum=-12.0, scale=3.0),
-    Row("core_current", "core_ma", maximum=7.0, scale=1.0),
-    Row("vce_min", "vce_min_v", minimum=0.5, scale=0.1),
-    Row("vce_max", "vce_max_v", maximum=1.4, scale=0.1),
-    Row("tail_margin", "tail_margin_v", minimum=0.1, scale=0.05),
+# Rows of the specification that the search scores, with the figure that stands for each and
+# the scale that makes margins comparable. conversion_gain is held as voltage gain from RF base
+# to IF load until the cg bench exists.
+SCORED = (
+    ("conversion_gain", "gain_db", 1.0),
+    ("if_bandwidth", "if_pole_ghz", 8.0),
+    ("ip1db", "ip1db_dbm", 3.0),
+    ("core_current", "core_ma", 1.0),
+    ("vce_max", "vce_max_v", 0.1),
 )
 HEADROOM = ("vce_min", "vce_max", "tail_margin")
+
+
+def spec_rows(limits=specification.MIXER):
+    """The scored rows with the limits of the specification, and the headroom rules."""
+    spec = limits if isinstance(limits, specification.Specification) else specification.Specification(limits)
+    scored = {}
+    for name, figure, scale in SCORED:
+        limit = spec.limit(name)
+        if (limit.minimum is None) == (limit.maximum is None):
+            raise InputError(spec.path, f"[[spec]] row {name} needs exactly one of min and max",
+                             spec.limit_lines[name])
+        scored[name] = Row(name, figure, limit.minimum, limit.maximum, scale)
+    return (scored["conversion_gain"], scored["if_bandwidth"], scored["ip1db"], scored["core_current"],
+            Row("vce_min", "vce_min_v", minimum=stack.VCE_MIN_V, scale=0.1), scored["vce_max"],
+            Row("tail_margin", "tail_margin_v", minimum=stack.TAIL_MARGIN_V, scale=0.05))
+
 
 # figures that no small circuit measures yet, taken from the equations for simulated candidates too
 EQUATIONS_ONLY = ("ip1db_dbm",)
@@ -88,9 +108,6 @@ FLOOR = 100.0
 
 # a candidate that breaks the headroom rules ranks below every candidate that keeps them
 REFUSED = 1000.0
-
-# equations that find no operating point for a candidate
-UNSOLVED = (ArithmeticError, ValueError, InputError)
 
 
 def to_core(vector, base=None, space=SPACE):
@@ -105,37 +122,48 @@ def from_core(core, space=SPACE):
     return np.array([float(getattr(core, free.name)) for free in space])
 
 
-def predicted_figures(core, corner, lo_peak_v, tail_vdsat_v, compression=True):
-    """Figures of the rows from the equations. Compression is the slow one, so it can be left out."""
-    figures = mixer.predict(core, corner, lo_peak_v, compression=compression)
-    budget = mixer.headroom(core, corner, tail_vdsat_v)
-    result = {
-        "gain_db": figures["voltage_gain_db"],
-        "if_pole_ghz": figures["if_pole_ghz"],
-        "core_ma": core.tail_ma,
+def headroom_figures(core, corner, tail_vdsat_v):
+    """Figures of the headroom rows, from the node budget alone."""
+    budget = stack.headroom(core, corner)
+    return {
         "vce_min_v": min(budget.vce.values()),
         "vce_max_v": max(budget.vce.values()),
         "tail_margin_v": budget.tail_vds_v - tail_vdsat_v,
     }
+
+
+def predicted_figures(core, corner, lo_peak_v, tail_vdsat_v, compression=True):
+    """Figures of the rows from the equations. Compression is the slow one, so it can be left out."""
+    figures = mixer.predict(core, corner, lo_peak_v, compression=False)
+    result = dict(headroom_figures(core, corner, tail_vdsat_v), gain_db=figures["voltage_gain_db"],
+                  if_pole_ghz=figures["if_pole_ghz"], core_ma=core.tail_ma,
+                  switched_gain_db=figures["gain_at_loads_db"] - figures["switching_loss_db"])
     if compression:
-        result["ip1db_dbm"] = figures["ip1db_dbm"]
+        result["ip1db_dbm"] = compression_dbm(core, corner, result["switched_gain_db"])
     return result
 
 
-def simulated_figures(core, corner, runs, lo_peak_v):
+# The polish and every corrected design come back to the same points, and compression is the
+# slow equation, so each answer is kept.
+@lru_cache(maxsize=4096)
+def compression_dbm(core, corner, switched_gain_db):
+    return mixer.compression_figures(core, corner, switched_gain_db)["ip1db_dbm"]
+
+
+def simulated_figures(core, runs, predicted):
     """Figures from the small circuits, with compression from the equations, which have no circuit yet."""
     static_gain = checks.figure(runs["gain"], "static_gain_db") + mixer.db(2 / math.pi)
     switching = checks.switching_loss_simulated_db(runs["fast"].folder / "switch.data", core)
-    stack = runs["stack"]
-    vce = [checks.figure(stack, name) for name in ("vce_rf_v", "vce_lower_v", "vce_upper_v")]
+    stack_run = runs["stack"]
+    vce = [checks.figure(stack_run, name) for name in ("vce_rf_v", "vce_lower_v", "vce_upper_v")]
     return {
         "gain_db": static_gain - switching,
         "if_pole_ghz": checks.pole_ghz(runs["pole"].folder / "pole.data"),
-        "ip1db_dbm": mixer.predict(core, corner, lo_peak_v)["ip1db_dbm"],
-        "core_ma": checks.figure(stack, "tail_ma"),
+        "ip1db_dbm": predicted["ip1db_dbm"],
+        "core_ma": checks.figure(stack_run, "tail_ma"),
         "vce_min_v": min(vce),
         "vce_max_v": max(vce),
-        "tail_margin_v": checks.figure(stack, "tail_drain_v") - checks.figure(stack, "tail_vdsat_v"),
+        "tail_margin_v": checks.figure(stack_run, "tail_drain_v") - checks.figure(stack_run, "tail_vdsat_v"),
     }
 
 
@@ -146,7 +174,7 @@ class Worst:
     corner: str
 
 
-def worst(figures_by_corner, rows=ROWS, offsets=None):
+def worst(figures_by_corner, rows, offsets=None):
     """Smallest margin over every row and corner, each figure moved by its offset where given."""
     found = None
     for corner, figures in figures_by_corner.items():
@@ -182,17 +210,25 @@ class BudgetSpent(Exception):
 
 @dataclass
 class Evaluator:
-    """Scores candidates by simulation, refusing by the predicted headroom first, within a count of runs."""
+    """Scores candidates by simulation, refusing by the predicted headroom first, within a count of runs.
+    Only a candidate whose own circuit ngspice cannot solve is refused for its simulation; any
+    other failure (no ngspice, a missing bench or model, an unreadable result) stops the search."""
 
     corners: list
     workdir: Path
     budget: int
     lo_peak_v: float = 0.2
     tail_vdsat_v: float = 0.2
+    lo_hz: float = 46e9
+    rows: tuple = None
     progress: bool = False
     simulations: int = 0
     trials: list = field(default_factory=list)
     cache: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.corners = [kit.corner(corner) for corner in self.corners]
+        self.rows = self.rows or spec_rows()
 
     @property
     def runs_per_trial(self):
@@ -201,29 +237,26 @@ class Evaluator:
     def evaluate(self, core):
         if core in self.cache:
             return self.cache[core]
+        budget = {corner.name: headroom_figures(core, corner, self.tail_vdsat_v) for corner in self.corners}
+        headroom_rows = [row for row in self.rows if row.name in HEADROOM]
+        found = worst(budget, headroom_rows)
+        if found.margin < 0:
+            return self.record(Trial(core, found, False, self.simulations, budget))
+        predicted = {corner.name: predicted_figures(core, corner, self.lo_peak_v, self.tail_vdsat_v)
+                     for corner in self.corners}
+        if self.simulations + self.runs_per_trial > self.budget:
+            raise BudgetSpent()
+        folder = Path(self.workdir) / f"trial{len(self.trials):04d}"
+        self.simulations += self.runs_per_trial
         try:
-            predicted = {corner["name"]: predicted_figures(core, corner, self.lo_peak_v, self.tail_vdsat_v)
-                         for corner in self.corners}
-        except UNSOLVED as error:
-            return self.record(Trial(core, Worst(-math.inf, "equations", str(error)), False, self.simulations))
-        refused = [row for row in ROWS if row.name in HEADROOM
-                   for figures in predicted.values() if row.margin(figures[row.figure]) < 0]
-        if refused:
-            trial = Trial(core, worst(predicted), False, self.simulations, predicted)
+            runs = checks.simulate_corners(core, self.corners, folder, self.lo_peak_v, self.lo_hz,
+                                           kinds=SIMULATED_KINDS)
+        except NonConvergence as error:
+            trial = Trial(core, Worst(-math.inf, "simulation", str(error)), False, self.simulations, predicted)
         else:
-            if self.simulations + self.runs_per_trial > self.budget:
-                raise BudgetSpent()
-            folder = Path(self.workdir) / f"trial{len(self.trials):04d}"
-            self.simulations += self.runs_per_trial
-            try:
-                runs = checks.simulate_corners(core, self.corners, folder, self.lo_peak_v, kinds=SIMULATED_KINDS)
-                simulated = {corner["name"]: simulated_figures(core, corner, run, self.lo_peak_v)
-                             for corner, run in zip(self.corners, runs)}
-            except (SimulationError, InputError) as error:
-                # a candidate that ngspice cannot solve is refused, and the error is kept with it
-                trial = Trial(core, Worst(-math.inf, "simulation", str(error)), False, self.simulations, predicted)
-            else:
-                trial = Trial(core, worst(simulated), True, self.simulations, predicted, simulated)
+            simulated = {corner.name: simulated_figures(core, run, predicted[corner.name])
+                         for corner, run in zip(self.corners, runs)}
+            trial = Trial(core, worst(simulated, self.rows), True, self.simulations, predicted, simulated)
         return self.record(trial)
 
     def record(self, trial):
@@ -259,11 +292,15 @@ class Designer:
     below every one that keeps them.
     """
 
-    def __init__(self, corners, lo_peak_v, tail_vdsat_v, start, samples=8, polish=30, seed=0, space=SPACE):
-        self.corners = corners
+    def __init__(self, corners, lo_peak_v, tail_vdsat_v, start, rows=None, samples=8, polish=30, seed=0,
+                 space=SPACE):
+        self.corners = [kit.corner(corner) for corner in corners]
         self.lo_peak_v = lo_peak_v
         self.tail_vdsat_v = tail_vdsat_v
         self.start = start
+        self.rows = rows or spec_rows()
+        self.headroom_rows = [row for row in self.rows if row.name in HEADROOM]
+        self.fast_rows = [row for row in self.rows if row.figure not in EQUATIONS_ONLY]
         self.samples = samples
         self.polish = polish
         self.seed = seed
@@ -274,20 +311,18 @@ class Designer:
     def score(self, core, offsets=None, excluded=(), floor=-math.inf):
         if core in excluded:
             return -math.inf
-        try:
-            fast = {corner["name"]: predicted_figures(core, corner, self.lo_peak_v, self.tail_vdsat_v,
-                                                      compression=False) for corner in self.corners}
-            headroom = worst(fast, [row for row in ROWS if row.name in HEADROOM])
-            if headroom.margin < 0:
-                return headroom.margin - REFUSED
-            found = worst(fast, [row for row in ROWS if row.figure != "ip1db_dbm"], offsets)
-            if found.margin < 0 or found.margin <= floor:
-                return found.margin
-            full = {corner["name"]: predicted_figures(core, corner, self.lo_peak_v, self.tail_vdsat_v)
-                    for corner in self.corners}
-        except UNSOLVED:
-            return -math.inf
-        return worst(full, ROWS, offsets).margin
+        budget = {corner.name: headroom_figures(core, corner, self.tail_vdsat_v) for corner in self.corners}
+        refused = worst(budget, self.headroom_rows)
+        if refused.margin < 0:
+            return refused.margin - REFUSED
+        figures = {corner.name: predicted_figures(core, corner, self.lo_peak_v, self.tail_vdsat_v,
+                                                  compression=False) for corner in self.corners}
+        found = worst(figures, self.fast_rows, offsets)
+        if found.margin < 0 or found.margin <= floor:
+            return found.margin
+        for corner in self.corners:
+            figures[corner.name]["ip1db_dbm"] = compression_dbm(core, corner, figures[corner.name]["switched_gain_db"])
+        return worst(figures, self.rows, offsets).margin
 
     def core(self, choice, values):
         vector = from_core(self.start, self.space)
@@ -335,12 +370,12 @@ def warm_search(evaluator, start, rounds=200, seed=0, space=SPACE):
     order of their predicted margin. A choice that misses is sized again with the equations
     corrected by what its simulation showed, and goes back into the order with its new score.
     """
-    designer = Designer(evaluator.corners, evaluator.lo_peak_v, evaluator.tail_vdsat_v, start, seed=seed,
-                        space=space)
+    designer = Designer(evaluator.corners, evaluator.lo_peak_v, evaluator.tail_vdsat_v, start, evaluator.rows,
+                        seed=seed, space=space)
     # choices are ranked from their sample points, and only the one picked is polished
     ranked = {tuple(choice): designer.design(choice, polish=False) for choice in integer_choices(space)}
     polished = set()
-    corrected = [row.figure for row in ROWS if row.name not in HEADROOM]
+    corrected = [row.figure for row in evaluator.rows if row.name not in HEADROOM]
     excluded = set()
     try:
         for _ in range(rounds):

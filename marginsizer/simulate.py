@@ -1,6 +1,7 @@
 import os
 import re
 import shutil
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,12 +9,21 @@ from pathlib import Path
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import kit
-from .errors import SimulationError
+from .errors import InputError, NonConvergence, SimulationError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-ERROR = re.compile(r"\berror\b|\bfatal\b|could not find|can't find|cannot find|not found|no such", re.I)
+ERROR = re.compile(r"\berror\b|\bfatal\b|could not find|can't find|cannot find|not found|no such"
+                   r"|simulation\(s\) aborted", re.I)
+NO_SOLUTION = re.compile(r"timestep too small|iteration limit reached|no convergence|non-convergence"
+                         r"|singular matrix|source stepping failed|transient op failed", re.I)
 ASSIGNMENT = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*\S+\s*$")
 LINE = re.compile(r"line(?: no\.)?\s+(\d+)", re.I)
+
+# A run that takes this long has hung: every deck of the tool finishes in seconds.
+TIMEOUT_S = 600
+
+# parallel ngspice runs, set by the command's --jobs
+JOBS = os.cpu_count() or 1
 
 
 class Ngspice(NGspiceSimulator):
@@ -31,28 +41,43 @@ class Run:
 
 def corner_header(corner):
     """Model sections and conditions of one corner, in the specification's terms."""
-    process = corner.get("process", "tt")
-    if process not in ("tt", "ss", "ff", "sf", "fs"):
-        raise SimulationError("corner", f"unknown MOS process corner {process!r}")
+    corner = kit.corner(corner)
     lines = [
-        f".lib cornerMOSlv.lib mos_{process}",
-        f".lib cornerMOShv.lib mos_{process}",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".lib cornerMOShv.lib mos_{corner.process}",
         f".lib cornerHBT.lib {kit.corner_section('hbt', corner)}",
         f".lib cornerRES.lib {kit.corner_section('res', corner)}",
         f".lib cornerCAP.lib {kit.corner_section('cap', corner)}",
-        f".temp {corner.get('temp', 27)}",
-        f".param vdd={corner.get('vdd', 3.3)}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
         ".options savecurrents=0",
     ]
     return "\n".join(lines) + "\n"
 
 
-def deck_text(title, header, includes, body):
+def parameters(values):
+    return "".join(f".param {name}={value}\n" for name, value in values.items())
+
+
+def deck_text(title, header, includes, body, overrides=None):
+    """A deck: title, corner header, included files, the body, and parameters that replace the
+    body's own (ngspice keeps the last value of a .param)."""
     parts = [title.rstrip() + "\n", header]
     parts += [Path(path).read_text() for path in includes]
     parts.append(body)
+    if overrides:
+        parts.append("\n" + parameters(overrides))
     parts.append("\n.end\n")
     return "".join(parts)
+
+
+def bench_body(path):
+    """A bench deck without its title line."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise InputError(path, "bench not found") from None
+    return text.split("\n", 1)[1] if "\n" in text else ""
 
 
 def parse_figures(text, path="output"):
@@ -68,15 +93,17 @@ def parse_figures(text, path="output"):
 
 
 def check_output(deck, text, returncode):
+    """A failed run raises: NonConvergence where ngspice found no solution, SimulationError otherwise."""
+    failure = NonConvergence if NO_SOLUTION.search(text) else SimulationError
     for line in text.splitlines():
         if ERROR.search(line) and not line.lstrip().lower().startswith("warning"):
             number = LINE.search(text[text.find(line):text.find(line) + 400])
-            raise SimulationError(deck, f"ngspice: {line.strip()}", int(number.group(1)) if number else None)
+            raise failure(deck, f"ngspice: {line.strip()}", int(number.group(1)) if number else None)
     if returncode != 0:
-        raise SimulationError(deck, f"ngspice exited with code {returncode}")
+        raise failure(deck, f"ngspice exited with code {returncode}")
 
 
-def run(deck, folder, name="run"):
+def run(deck, folder, name="run", timeout_s=None):
     """One ngspice batch run through spicelib, on one thread, in its own folder."""
     folder = Path(folder).resolve()
     if folder.exists():
@@ -85,13 +112,19 @@ def run(deck, folder, name="run"):
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    if not Ngspice.is_available():
+    executable = shutil.which("ngspice")
+    if executable is None:
         raise SimulationError(path, "ngspice is not on PATH")
+
     # spicelib passes no environment of its own, so the kit's variables are set for this process.
     os.environ["PDK"] = kit.KIT
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    os.environ["PDK_ROOT"] = kit.pdk_root()
     os.environ["OMP_NUM_THREADS"] = "1"
-    returncode = Ngspice.run(path, cwd=folder, exe_log=True)
+    limit = timeout_s or TIMEOUT_S
+    try:
+        returncode = Ngspice.create_from(executable).run(path, cwd=folder, exe_log=True, timeout=limit)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(path, f"ngspice did not finish within {limit:g} s") from None
     log = path.with_suffix(".log")
     console = path.with_suffix(".exe.log")
     output = "".join(item.read_text(errors="replace") for item in (log, console) if item.exists())
@@ -100,8 +133,18 @@ def run(deck, folder, name="run"):
 
 
 def run_many(jobs, workers=None):
-    """jobs: list of (deck, folder, name). Results keep the order of the jobs."""
-    workers = workers or min(len(jobs), os.cpu_count() or 1) or 1
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    """jobs: list of (deck, folder, name). Results keep the order of the jobs. No more than JOBS
+    runs go at once, whatever the caller asks for."""
+    count = max(1, min(len(jobs), workers or JOBS, JOBS))
+    with ThreadPoolExecutor(max_workers=count) as pool:
         futures = [pool.submit(run, deck, folder, name) for deck, folder, name in jobs]
         return [future.result() for future in futures]
+
+
+def run_bench(name, bench, cell_file, corners, workdir, overrides=None):
+    """One bench on one netlist at each corner, in a folder of its own for each corner."""
+    body = bench_body(bench)
+    corners = [kit.corner(corner) for corner in corners]
+    jobs = [(deck_text(f"{name} at {corner.name}", corner_header(corner), [cell_file], body, overrides),
+             Path(workdir) / corner.name, name) for corner in corners]
+    return dict(zip((corner.name for corner in corners), run_many(jobs)))

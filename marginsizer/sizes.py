@@ -1,7 +1,10 @@
 import os
+import stat
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
+
+import tomli_w
 
 from . import kit
 from .errors import InputError
@@ -65,29 +68,61 @@ def read(path):
 
 
 def render(cells, source):
-    lines = [HEADER.format(source=source)]
+    document = {}
     for cell in cells.values():
-        lines.append(f"[{cell.name}]\n")
-        for key, value in cell.notes.items():
-            lines.append(f"{key} = {value!r}\n" if isinstance(value, str) else f"{key} = {value}\n")
+        table = dict(cell.notes)
         for device in cell.devices.values():
-            lines.append(f"\n[{cell.name}.{device.name}]\n")
-            lines.append(f'device = "{device.kind}"\n')
-            lines.append(f"w_um = {device.width_um}\n")
-            lines.append(f"l_um = {device.length_um}\n")
-        lines.append("\n")
-    return "".join(lines).rstrip("\n") + "\n"
+            table[device.name] = {"device": device.kind, "w_um": device.width_um, "l_um": device.length_um}
+        document[cell.name] = table
+    return HEADER.format(source=source) + tomli_w.dumps(document)
+
+
+def writable(path):
+    """Raise unless a file can be written at path, by trying: an existing file is opened for
+    appending, and a new one needs a folder, existing or to be made, that takes a file."""
+    path = Path(path)
+    if path.is_dir():
+        raise InputError(path, "is a folder, not a file")
+    try:
+        if path.exists():
+            with open(path, "a"):
+                pass
+            return
+        folder = path.parent
+        while not folder.exists():
+            folder = folder.parent
+        if not folder.is_dir():
+            raise InputError(path, f"cannot write: {folder} is not a folder")
+        handle, probe = tempfile.mkstemp(dir=folder, prefix=".marginsizer.")
+        os.close(handle)
+        os.unlink(probe)
+    except OSError as error:
+        raise InputError(path, f"cannot write: {error.strerror}") from None
+
+
+def write_all(texts):
+    """Replace every file of {path: text} once all new texts are complete on disk. A replaced
+    file keeps its mode, and a new one gets 0644."""
+    staged = []
+    try:
+        for path, text in texts.items():
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            mode = stat.S_IMODE(path.stat().st_mode) if path.exists() else 0o644
+            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            staged.append((Path(temporary), path))
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            os.chmod(temporary, mode)
+    except BaseException:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+        raise
+    for temporary, path in staged:
+        os.replace(temporary, path)
+    return [path for _, path in staged]
 
 
 def write_atomic(path, text):
     """Replace a file only once its new text is complete."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    return write_all({path: text})

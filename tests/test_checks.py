@@ -4,12 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from marginsizer import checks, mixer, predict, simulate
+from marginsizer import checks, kit, mixer, simulate, specification, wrdata
 from marginsizer.checks import Tolerance
 from marginsizer.errors import InputError, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = [corner["name"] for corner in predict.corners(ROOT / predict.LIMITS)]
+CORNERS = [corner.name for corner in specification.corners(ROOT / specification.POLYPHASE)]
 CHECKS = [
     "tail current", "IF pole", "gain with follower", "gain with follower, gm = Ic/VT",
     "switching loss, LO at 1 GHz", "switching loss, LO at 46 GHz",
@@ -40,12 +40,14 @@ def cases():
         for corner in CORNERS:
             name = f"{check}, {corner}"
             reason = LISTED_MISSES.get((check, corner))
-            marks = [pytest.mark.xfail(strict=False, reason=reason)] if reason else []
+            marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)] if reason else []
             yield pytest.param(name, marks=marks, id=name)
 
 
 @pytest.mark.parametrize("name", list(cases()))
 def test_check_within_tolerance(rows, name):
+    if name not in rows:
+        raise LookupError(f"no comparison named {name}")
     row = rows[name]
     assert row.passed, checks.format_table([row])
 
@@ -78,6 +80,12 @@ def test_absolute_error_in_both_directions(predicted, simulated, passed):
     assert row.passed == passed
 
 
+@pytest.mark.parametrize("predicted, passed", [(11.001, False), (10.999, True), (8.999, False), (9.001, True)])
+def test_relative_limit_just_past_and_inside(predicted, passed):
+    # 10.01 % and 9.99 % off a simulated 10
+    assert checks.compare("x", predicted, 10.0, "GHz", Tolerance(10, relative=True)).passed == passed
+
+
 def test_relative_error_of_zero_fails():
     with pytest.raises(InputError, match="zero"):
         checks.compare("x", 1.0, 0.0, "mA", Tolerance(10, relative=True))
@@ -104,6 +112,12 @@ def write_pole_data(path, resistance, capacitance):
 def test_pole_of_an_rc_by_hand(tmp_path):
     write_pole_data(tmp_path / "pole.data", 200, 20e-15)
     assert checks.pole_ghz(tmp_path / "pole.data") == pytest.approx(1 / (2 * math.pi * 200 * 20e-15) / 1e9, rel=5e-3)
+
+
+def test_pole_without_its_column_fails(tmp_path):
+    (tmp_path / "pole.data").write_text(" frequency v(x) v(x)\n 1e8 200 0\n 1e12 1 0\n")
+    with pytest.raises(InputError, match="no v\\(ld\\) column"):
+        checks.pole_ghz(tmp_path / "pole.data")
 
 
 def test_pole_never_crossed_fails(tmp_path):
@@ -135,19 +149,21 @@ def test_short_switching_run_fails(tmp_path):
 @pytest.mark.parametrize("text, line", [
     (" time difference\n 1e-13 2e-4 7\n", 2),
     (" time difference\n 1e-13 abc\n", 2),
-    (" time difference\n", None),
+    (" time difference\n 1e-13 2e-4\n 2e-13 nan\n", 3),
+    (" time difference\n 1e-13 inf\n", 2),
+    (" time difference\n", 1),
 ])
 def test_garbled_switching_data_fails(tmp_path, text, line):
     path = tmp_path / "switch.data"
     path.write_text(text)
     with pytest.raises(InputError) as error:
-        checks.read_columns(path)
+        wrdata.read_columns(path)
     assert error.value.line == line
 
 
 def test_missing_data_file_fails(tmp_path):
     with pytest.raises(InputError, match="no data file"):
-        checks.read_columns(tmp_path / "switch.data")
+        wrdata.read_columns(tmp_path / "switch.data")
 
 
 def test_missing_figure_fails(tmp_path):
@@ -159,7 +175,7 @@ def test_missing_figure_fails(tmp_path):
 # decks
 
 def test_deck_carries_the_core_and_the_corner(project_root):
-    corner = predict.corners()[1]
+    corner = specification.corners()[1]
     core = mixer.Core(rf_nx=2, density_ma=1.5)
     text = checks.deck("tail", corner, checks.core_values(core, corner))
     assert text.startswith("check_tail at slow_hot\n")
@@ -172,7 +188,7 @@ def test_broken_bench_fails_the_check(project_root, tmp_path, monkeypatch):
     bench.write_text("check_tail with a device the kit lacks\nXQ c b e 0 npn13G2_nosuch Nx=1\n"
                      ".control\nop\n.endc\n")
     monkeypatch.setitem(checks.BENCHES, "tail", str(bench))
-    corner = predict.corners()[0]
+    corner = specification.corners()[0]
     with pytest.raises(SimulationError, match="check_tail"):
         simulate.run(checks.deck("tail", corner, checks.core_values(mixer.Core(), corner)), tmp_path / "run",
                      "check_tail")
@@ -181,3 +197,30 @@ def test_broken_bench_fails_the_check(project_root, tmp_path, monkeypatch):
 def test_no_corner_fails(tmp_path):
     with pytest.raises(InputError, match="no corner"):
         checks.run_checks(tmp_path, corners=[])
+
+
+# the stack rows pick the smallest and largest VCE wherever they stand
+
+def fake_runs(folder, stack):
+    core = mixer.Core()
+    write_pole_data(folder / "pole.data", 200, 20e-15)
+    count = checks.SWITCH_PERIODS * checks.SWITCH_POINTS
+    phase = 2 * np.pi * checks.SWITCH_PERIODS * (np.arange(count) + 0.5) / count
+    write_switch_data(folder / "switch.data", 2 * core.rf_device_ma * 1e-3 * checks.IMBALANCE
+                      * np.sign(np.sin(2 * phase)))
+    figures = dict(stack, tail_ma=5.0, static_gain_db=6.0, tail_vdsat_v=0.2, tail_drain_v=0.35,
+                   vbe_rf_v=0.9, vbe_lower_v=0.9, vbe_upper_v=0.9)
+    run = simulate.Run("check", folder, "", figures)
+    return core, [run] * 6
+
+
+@pytest.mark.parametrize("stack", [
+    {"vce_upper_v": 0.6, "vce_lower_v": 0.8, "vce_rf_v": 0.7},
+    {"vce_upper_v": 0.8, "vce_lower_v": 0.7, "vce_rf_v": 0.6},
+])
+def test_stack_rows_take_the_extremes_in_either_order(tmp_path, stack):
+    core, runs = fake_runs(tmp_path, stack)
+    rows = {row.name: row for row in checks.check_rows(core, kit.TYPICAL, runs, 0.2, 46e9)}
+    assert rows["smallest stack VCE, typical"].simulated == pytest.approx(600)
+    assert rows["largest stack VCE, typical"].simulated == pytest.approx(800)
+    assert rows["switching loss, LO at 46 GHz, typical"].simulated == pytest.approx(0.0, abs=1e-3)

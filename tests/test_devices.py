@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from marginsizer import devices, predict
+from marginsizer import devices, specification
 from marginsizer.devices import (FtPoint, base_current_for, ft_by_slope, ft_by_unity, peak, peak_index,
                                  read_h21, read_sweep, slope_db_per_decade)
 from marginsizer.errors import InputError, SimulationError
@@ -199,11 +199,11 @@ def test_missing_files_fail(tmp_path):
 
 # ngspice with the kit's models
 
-CORNERS = predict.corners(Path(__file__).resolve().parent.parent / predict.LIMITS)
+CORNERS = specification.corners(Path(__file__).resolve().parent.parent / specification.POLYPHASE)
 
 
 def corner(name):
-    return next(item for item in CORNERS if item["name"] == name)
+    return next(item for item in CORNERS if item.name == name)
 
 
 def test_current_the_device_cannot_reach(tmp_path):
@@ -232,7 +232,7 @@ def peaks(tmp_path_factory):
 
 
 @pytest.mark.parametrize("vce_v", [1.0, 0.5])
-@pytest.mark.parametrize("name", [item["name"] for item in CORNERS])
+@pytest.mark.parametrize("name", [item.name for item in CORNERS])
 def test_peak_lies_below_the_kit_maximum(peaks, name, vce_v):
     current_ma, ft_ghz, point = peaks(name, vce_v)
     assert isinstance(point, FtPoint)
@@ -243,10 +243,11 @@ def test_peak_lies_below_the_kit_maximum(peaks, name, vce_v):
 
 # The model's base-collector overlap capacitance (cbco) feeds base current straight into
 # the shorted collector, so |h21| levels off near 0.5 and crosses 1 late.
-@pytest.mark.xfail(strict=False, reason="listed miss: the unity crossing lies 19 to 22 % above the slope fT "
-                                        "because cbco feeds through, against the 10 % asked for")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the unity crossing lies 19 to 22 % above the slope fT because cbco feeds "
+                          "through, against the 10 % asked for")
 @pytest.mark.parametrize("vce_v", [1.0, 0.5])
-@pytest.mark.parametrize("name", [item["name"] for item in CORNERS])
+@pytest.mark.parametrize("name", [item.name for item in CORNERS])
 def test_two_methods_agree_at_the_peak(peaks, name, vce_v):
     current_ma, ft_ghz, point = peaks(name, vce_v)
     assert abs(point.ft_unity_ghz / point.ft_slope_ghz - 1) <= AGREEMENT, (

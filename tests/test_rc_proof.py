@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from marginsizer import kit, polyphase, predict, sizes
+from marginsizer import kit, polyphase, predict, sizes, specification
 from marginsizer.errors import InputError
 
 NETLISTS = {
@@ -18,12 +18,12 @@ def test_balance_frequency_matches_ac(view, tmp_path):
     if not path.is_file():
         pytest.fail(f"{path} is missing: run make extract first")
     cell = sizes.read("design/sizes.toml")["lo_polyphase"]
-    corner_list = predict.corners()
+    corner_list = specification.corners()
     simulated = predict.simulate_balance(path, corner_list, tmp_path)
     for corner in corner_list:
         resistance, capacitance = polyphase.drawn_values(cell, kit.passives(corner))
         predicted = 1 / (2 * math.pi * resistance * capacitance)
-        assert simulated[corner["name"]] == pytest.approx(predicted, rel=0.10), corner["name"]
+        assert simulated[corner.name] == pytest.approx(predicted, rel=0.10), corner.name
 
 
 def rows(ratios, frequencies):

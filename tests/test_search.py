@@ -1,13 +1,25 @@
 import math
+import re
+import shutil
 
+import numpy as np
 import pytest
 
-from marginsizer import checks, mixer, predict, search
-from marginsizer.errors import InputError, SimulationError
+from marginsizer import checks, kit, mixer, search, specification
+from marginsizer.errors import InputError, NonConvergence, SimulationError
+
+ROWS = search.spec_rows()
 
 
 def row(name):
-    return next(item for item in search.ROWS if item.name == name)
+    return next(item for item in ROWS if item.name == name)
+
+
+def test_rows_carry_the_specification_and_the_headroom_rules():
+    limits = {item.name: (item.minimum, item.maximum) for item in ROWS}
+    assert limits == {"conversion_gain": (2.0, None), "if_bandwidth": (8.0, None), "ip1db": (-12.0, None),
+                      "core_current": (None, 7.0), "vce_min": (0.5, None), "vce_max": (None, 1.4),
+                      "tail_margin": (0.1, None)}
 
 
 @pytest.mark.parametrize("name, inside, outside", [
@@ -37,19 +49,19 @@ def test_worst_in_both_orders():
     low = {"typical": figures(3.0, 20.0), "slow_hot": figures(2.5, 20.0)}
     high = {"slow_hot": figures(2.5, 20.0), "typical": figures(3.0, 20.0)}
     for case in (low, high):
-        found = search.worst(case)
+        found = search.worst(case, ROWS)
         assert (found.row, found.corner) == ("conversion_gain", "slow_hot")
         assert found.margin == pytest.approx(0.5)
 
 
 def test_worst_picks_the_row_furthest_past():
-    found = search.worst({"typical": figures(1.9, 4.0)})
+    found = search.worst({"typical": figures(1.9, 4.0)}, ROWS)
     assert found.row == "if_bandwidth"
     assert found.margin == pytest.approx(-0.5)
 
 
 def test_offsets_move_the_figures():
-    found = search.worst({"typical": figures(3.0, 20.0)}, offsets={"typical": {"gain_db": -1.5}})
+    found = search.worst({"typical": figures(3.0, 20.0)}, ROWS, offsets={"typical": {"gain_db": -1.5}})
     assert found.margin == pytest.approx(-0.5)
 
 
@@ -57,7 +69,7 @@ def test_missing_figure_is_an_error():
     incomplete = figures(3.0, 20.0)
     del incomplete["core_ma"]
     with pytest.raises(InputError, match="core_ma"):
-        search.worst({"typical": incomplete})
+        search.worst({"typical": incomplete}, ROWS)
 
 
 def test_sizes_are_clamped_and_rounded():
@@ -83,9 +95,26 @@ def test_default_mixer_input_reads():
     assert spec.search_runs > 0 and 0 < spec.lo_peak_v < 1
 
 
+def test_a_changed_limit_changes_the_verdict(tmp_path):
+    copy = tmp_path / "mixer.limits.toml"
+    text = open(specification.MIXER).read()
+    copy.write_text(re.sub(r'(name = "conversion_gain"\nfigure = "cg.gain_db"\nmin = )2', r"\g<1>5", text))
+    case = {"typical": figures(3.0, 20.0)}
+    assert search.worst(case, ROWS).margin > 0
+    found = search.worst(case, search.spec_rows(copy))
+    assert (found.row, found.margin) == ("conversion_gain", pytest.approx(-2.0))
+
+
+def test_limits_file_without_a_scored_row_fails(tmp_path):
+    copy = tmp_path / "mixer.limits.toml"
+    copy.write_text(open(specification.MIXER).read().replace('name = "ip1db"', 'name = "ip1db_old"'))
+    with pytest.raises(InputError, match="no \\[\\[spec\\]\\] row named ip1db"):
+        search.spec_rows(copy)
+
+
 @pytest.fixture
 def corners():
-    return predict.corners()
+    return specification.corners(specification.MIXER)
 
 
 def test_headroom_refusal_costs_no_simulation(corners, tmp_path, monkeypatch):
@@ -108,9 +137,9 @@ def test_budget_is_a_count_of_runs(corners, tmp_path, monkeypatch):
     assert evaluator.simulations == 0
 
 
-def test_failed_simulation_refuses_the_candidate(corners, tmp_path, monkeypatch):
+def test_non_convergence_refuses_the_candidate(corners, tmp_path, monkeypatch):
     def failing(*arguments, **keywords):
-        raise SimulationError("check_stack.sp", "ngspice: timestep too small", 12)
+        raise NonConvergence("check_stack.sp", "ngspice: timestep too small", 12)
 
     monkeypatch.setattr(checks, "simulate_corners", failing)
     evaluator = search.Evaluator(corners, tmp_path, budget=100)
@@ -120,13 +149,54 @@ def test_failed_simulation_refuses_the_candidate(corners, tmp_path, monkeypatch)
     assert evaluator.simulations == evaluator.runs_per_trial
 
 
+@pytest.mark.parametrize("error", [SimulationError("check_stack.sp", "ngspice exited with code 1"),
+                                   InputError("pole.data", "the bench wrote no data file")])
+def test_other_failures_stop_the_search(corners, tmp_path, monkeypatch, error):
+    def failing(*arguments, **keywords):
+        raise error
+
+    monkeypatch.setattr(checks, "simulate_corners", failing)
+    evaluator = search.Evaluator(corners, tmp_path, budget=100)
+    with pytest.raises(type(error)):
+        evaluator.evaluate(ACCEPTED)
+
+
+ACCEPTED = mixer.Core(rf_nx=1, emitter_ohm=0.0, load_ohm=250.0, quad_nx=2, follower_nx=3, follower_ma=4.6)
+
+
+def test_missing_ngspice_stops_the_search(corners, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    evaluator = search.Evaluator(corners, tmp_path / "runs", budget=100)
+    with pytest.raises(SimulationError, match="ngspice is not on PATH") as error:
+        evaluator.evaluate(ACCEPTED)
+    assert not isinstance(error.value, NonConvergence)
+    assert evaluator.trials == []
+
+
+# rf_nx=4 with 387 ohm loads puts the load node below ground, where the equations once failed
+# with a math domain error
+SATURATED = dict(rf_nx=4, emitter_ohm=1.337, load_ohm=387.085, quad_nx=1, follower_nx=3, follower_ma=4.424)
+
+
+def test_candidate_outside_the_equations_is_refused_by_a_rule(corners, tmp_path, monkeypatch):
+    def forbidden(*arguments, **keywords):
+        raise AssertionError("a refused candidate was simulated")
+
+    monkeypatch.setattr(checks, "simulate_corners", forbidden)
+    evaluator = search.Evaluator(corners, tmp_path, budget=100)
+    trial = evaluator.evaluate(mixer.Core(density_ma=2.608, **SATURATED))
+    assert not trial.simulated
+    assert trial.worst.row == "vce_min" and trial.worst.margin < -20
+    designer = search.Designer(corners, 0.2, 0.2, mixer.Core(density_ma=2.608))
+    assert -search.REFUSED - 40 < designer.score(mixer.Core(density_ma=2.608, **SATURATED)) < -search.REFUSED
+
+
 def test_one_simulated_trial(corners, tmp_path):
     evaluator = search.Evaluator(corners, tmp_path, budget=12)
-    trial = evaluator.evaluate(mixer.Core(rf_nx=1, emitter_ohm=0.0, load_ohm=250.0, quad_nx=2, follower_nx=3,
-                                          follower_ma=4.6))
+    trial = evaluator.evaluate(ACCEPTED)
     assert trial.simulated
     assert evaluator.simulations == 12
-    assert set(trial.figures) == {corner["name"] for corner in corners}
+    assert set(trial.figures) == {corner.name for corner in corners}
     # the stand-in tail mirror runs its output at a lower drain voltage than its reference
     for name in ("typical", "slow_hot", "fast_cold"):
         assert 4.0 < trial.figures[name]["core_ma"] <= 5.0
@@ -135,10 +205,12 @@ def test_one_simulated_trial(corners, tmp_path):
 
 
 class Stub:
-    """Meets every row once the load resistor is above 350 ohm, at 12 runs a candidate."""
+    """An evaluator at 12 runs a candidate whose margin is given as a function of the core."""
 
-    def __init__(self, budget):
-        self.budget = budget
+    def __init__(self, budget, margin=lambda core: (core.load_ohm - 350.0) / 50.0):
+        self.corners = [kit.TYPICAL]
+        self.lo_peak_v, self.tail_vdsat_v, self.rows = 0.2, 0.2, ROWS
+        self.budget, self.margin = budget, margin
         self.simulations = 0
         self.trials = []
 
@@ -146,8 +218,9 @@ class Stub:
         if self.simulations + 12 > self.budget:
             raise search.BudgetSpent()
         self.simulations += 12
-        margin = (core.load_ohm - 350.0) / 50.0
-        trial = search.Trial(core, search.Worst(margin, "conversion_gain", "slow_hot"), True, self.simulations)
+        margin = self.margin(core)
+        trial = search.Trial(core, search.Worst(margin, "conversion_gain", "slow_hot"), margin >= 0,
+                             self.simulations)
         self.trials.append(trial)
         return trial
 
@@ -168,3 +241,62 @@ def test_random_search_stops_at_the_budget():
     stub = Stub(36)
     search.random_search(stub, seed=7)
     assert len(stub.trials) <= 3 and stub.simulations <= 36
+
+
+# warm start on a small case: one choice of device counts, one corner
+
+SMALL = (
+    search.Free("rf_nx", 1, 1, integer=True),
+    search.Free("emitter_ohm", 0.0, 40.0),
+    search.Free("load_ohm", 100.0, 400.0),
+    search.Free("quad_nx", 2, 2, integer=True),
+    search.Free("follower_nx", 5, 5, integer=True),
+    search.Free("follower_ma", 2.0, 6.0),
+)
+START = mixer.Core(density_ma=2.608)
+
+
+def small_designer(**keywords):
+    return search.Designer([kit.TYPICAL], 0.2, 0.2, START, samples=3, polish=8, seed=5, space=SMALL, **keywords)
+
+
+def test_designer_keeps_the_best_sampled_point():
+    designer = small_designer()
+    score, core = designer.design([1, 2, 5], polish=False)
+    generator = np.random.default_rng([5, 1, 2, 5])
+    low, high = np.array([0.0, 100.0, 2.0]), np.array([40.0, 400.0, 6.0])
+    points = [np.array([START.emitter_ohm, START.load_ohm, START.follower_ma])]
+    points += [low + generator.random(3) * (high - low) for _ in range(3)]
+    scores = [designer.score(designer.core([1, 2, 5], point)) for point in points]
+    assert score == max(scores)
+    assert core == designer.core([1, 2, 5], points[scores.index(max(scores))])
+    assert (core.rf_nx, core.quad_nx, core.follower_nx) == (1, 2, 5)
+
+
+def test_polish_never_loses_to_the_samples():
+    designer = small_designer()
+    sampled, _ = designer.design([1, 2, 5], polish=False)
+    polished, core = designer.design([1, 2, 5])
+    assert polished >= sampled
+    assert designer.score(core) == polished
+
+
+def test_excluded_core_scores_nothing():
+    designer = small_designer()
+    _, core = designer.design([1, 2, 5], polish=False)
+    assert designer.score(core, excluded={core}) == -math.inf
+
+
+def test_warm_search_simulates_the_equations_design_first():
+    judge = Stub(120, margin=lambda core: 1.0)
+    found = search.warm_search(judge, START, seed=5, space=SMALL)
+    _, designed = search.Designer([kit.TYPICAL], 0.2, 0.2, START, ROWS, seed=5, space=SMALL).design([1, 2, 5])
+    assert found is judge.trials[0] and len(judge.trials) == 1
+    assert found.core == designed
+
+
+def test_warm_search_stops_at_the_budget():
+    judge = Stub(36, margin=lambda core: -1.0)
+    assert search.warm_search(judge, START, seed=5, space=SMALL) is None
+    assert len(judge.trials) == 3 and judge.simulations == 36
+    assert len({trial.core for trial in judge.trials}) == 3

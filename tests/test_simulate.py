@@ -1,7 +1,7 @@
 import pytest
 
-from marginsizer import simulate
-from marginsizer.errors import SimulationError
+from marginsizer import kit, simulate
+from marginsizer.errors import InputError, NonConvergence, SimulationError
 
 RC = """V1 a 0 dc 1 ac 1
 R1 a b 1k
@@ -49,5 +49,47 @@ def test_runs_keep_their_order(tmp_path):
 
 
 def test_unknown_process_corner():
-    with pytest.raises(SimulationError, match="xx"):
-        simulate.corner_header({"process": "xx"})
+    fields = {"name": "odd", "process": "xx", "hbt": "typ", "res": "typ", "cap": "typ", "temp": 27, "vdd": 3.3}
+    with pytest.raises(InputError, match="MOS process .* not 'xx'"):
+        simulate.corner_header(fields)
+
+
+def test_hung_run_times_out_naming_its_deck(tmp_path):
+    deck = simulate.deck_text("slow", "", [], RC + ".control\ntran 1f 10u\n.endc\n")
+    with pytest.raises(SimulationError, match="did not finish within 1 s") as error:
+        simulate.run(deck, tmp_path / "run", "slow", timeout_s=1)
+    assert str(tmp_path / "run" / "slow.sp") in str(error.value)
+    assert not isinstance(error.value, NonConvergence)
+
+
+def test_every_run_has_a_time_limit():
+    assert 60 <= simulate.TIMEOUT_S <= 3600
+
+
+def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        simulate.run(simulate.deck_text("rc", "", [], RC), tmp_path / "run", "rc")
+
+
+@pytest.mark.parametrize("text, kind", [
+    ("Error: Transient op failed, timestep too small\n", NonConvergence),
+    ("Warning: singular matrix:  check node x\ndoAnalyses: iteration limit reached\n"
+     "run simulation(s) aborted\n", NonConvergence),
+    ("Error: unknown subckt: x1 a b nosuch\n", SimulationError),
+])
+def test_failures_are_told_apart(text, kind):
+    with pytest.raises(SimulationError) as error:
+        simulate.check_output("deck.sp", text, 1)
+    assert type(error.value) is kind
+
+
+def test_gmin_stepping_note_of_a_good_run_is_no_failure():
+    simulate.check_output("deck.sp", "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                                     "Note: Transient op finished successfully\n", 0)
+
+
+def test_conditions_replace_the_bench_parameters(tmp_path):
+    body = ".param level=1\nV1 a 0 {level}\nR1 a 0 1k\n.control\nop\nlet va = v(a)\nprint va\n.endc\n"
+    run = simulate.run(simulate.deck_text("p", "", [], body, {"level": 3}), tmp_path / "run", "p")
+    assert run.figures["va"] == pytest.approx(3.0)

@@ -1,0 +1,46 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+from .errors import InputError
+
+SIZES = "design/sizes.toml"
+TITLE = "Deliberate test bug: "
+
+
+class Mismatch(InputError):
+    """A fault patch written for other sizes than the ones it meets."""
+
+
+def meaning(patch):
+    """The first sentence after the patch's title, which says what it plants."""
+    try:
+        first = Path(patch).read_text().splitlines()[0]
+    except FileNotFoundError:
+        raise InputError(patch, "fault patch not found") from None
+    except IndexError:
+        raise InputError(patch, "fault patch is empty") from None
+    if not first.startswith(TITLE):
+        raise InputError(patch, f"a fault patch must begin with {TITLE.strip()!r}", 1)
+    return first[len(TITLE):].split(". ")[0].rstrip(".")
+
+
+def planted_sizes(patch, sizes_text, workdir):
+    """A copy of a sizes file with one fault patch applied; returns the copy's path."""
+    patch = Path(patch).resolve()
+    if not patch.is_file():
+        raise InputError(patch, "fault patch not found")
+    tool = shutil.which("patch")
+    if tool is None:
+        raise InputError(patch, "the patch command is not on PATH")
+    folder = Path(workdir)
+    if folder.exists():
+        shutil.rmtree(folder)
+    target = folder / SIZES
+    target.parent.mkdir(parents=True)
+    target.write_text(sizes_text)
+    result = subprocess.run([tool, "-p1", "--batch", "--forward", "-s", "-i", str(patch)], cwd=folder,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise Mismatch(patch, f"does not apply to the sizes file: {(result.stdout + result.stderr).strip()}")
+    return target

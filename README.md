@@ -14,14 +14,16 @@ The first block is the LO polyphase network, cell `lo_polyphase`. It is a single
 
 ## Set-up
 
-The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`, and Python 3.11 with the packages that `.ci/run` installs into `.venv`. With that venv active, from the project's root:
+The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), the sign-off command `signoff` and Python 3.11 as `python3`. Everything else is set up by the two commands that we use from the project's root:
 
 ```
 make size    # sizes the polyphase and the mixer core from design/spec.toml: design/sizes.toml, cells/, the predicted table
 make test    # builds netlists and layouts, extracts them and runs the tests
 ```
 
-`make size` also sizes the mixer core: it reads the peak-fT density from an fT sweep and runs the simulated search from the equations, which takes several minutes. `make signoff` runs `signoff run signoff/polyphase.toml` on the built views, and `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `python -m marginsizer.cli check` compares every equation with its small circuit, and `python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
+Each of them creates the venv `.venv` on its first run and reuses it after that. Every package in it is pinned in `constraints.txt`, and the venv is installed again when `constraints.txt` or `pyproject.toml` changes. CI runs `make test` and then `make signoff` in the same way. The layout targets run KLayout's own Python and need no venv. To run with another interpreter that has its own packages, give it as `PYTHON` (for example `make test PYTHON=python`), and no venv is made. Note that a `PYTHON` set in the shell's environment counts as given too.
+
+A bare `make` prints one line for each target. `make size` also sizes the mixer core: it reads the peak-fT density from an fT sweep and runs the simulated search from the equations, which takes several minutes. `make signoff` runs `signoff run signoff/polyphase.toml` on the built views, and `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `.venv/bin/python -m marginsizer.cli check` compares every equation with its small circuit and exits with 1 while any comparison lies outside its tolerance, as the five listed misses of doc/sizing_tool.rst do. `.venv/bin/python -m marginsizer.cli --help` lists the commands and their options, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
 
 ## Sign-off
 
