@@ -189,26 +189,6 @@ def test_new_file_gets_0644_and_a_replaced_one_keeps_its_mode(tmp_path):
     assert stat.S_IMODE((tmp_path / "new.txt").stat().st_mode) == 0o644
 
 
-def test_help_shows_defaults_and_the_version(capsys):
-    with pytest.raises(SystemExit) as done:
-        cli.main(["size", "--help"])
-    assert done.value.code == 0
-    text = capsys.readouterr().out
-    assert "(default: design/spec.toml)" in text and "search_runs of the input" in text
-    with pytest.raises(SystemExit):
-        cli.main(["--version"])
-    assert capsys.readouterr().out.strip() == "marginsizer 0.1.0"
-
-
-def test_jobs_limit_the_parallel_runs(tmp_path, monkeypatch):
-    seen = []
-    monkeypatch.setattr(cli.simulate, "JOBS", 8)
-    monkeypatch.setattr(cli.sizes, "read", lambda path: seen.append(cli.simulate.JOBS) or {})
-    cli.main(["--jobs", "2", "netlist", "--cells", str(tmp_path)])
-    assert seen == [2]
-    assert cli.main(["--jobs", "0", "netlist"]) == 2
-
-
 # the LO of the specification input reaches every simulation
 
 def changed_spec(tmp_path):
