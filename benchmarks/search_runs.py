@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from marginsizer import devices, mixer, search, specification  # noqa: E402
 
 
-def spread(values):
-    return f"{min(values):g} / {statistics.median(values):g} / {max(values):g}"
+def spread(values, digits):
+    return " / ".join(f"{value:.{digits}f}" for value in (min(values), statistics.median(values), max(values)))
 
 
 def main():
@@ -60,7 +60,7 @@ def main():
         rows = [result for result in results if result[0] == label]
         runs = [result[2] if result[2] is not None else arguments.runs for result in rows]
         found = sum(result[2] is not None for result in rows)
-        print(f"| {label} | {len(rows)} | {found} | {spread(runs)} | {spread([result[4] for result in rows])} |")
+        print(f"| {label} | {len(rows)} | {found} | {spread(runs, 0)} | {spread([result[4] for result in rows], 2)} |")
     print("A search that found none counts as the whole budget of runs.")
 
 

@@ -178,35 +178,29 @@ The warm search sizes every choice of device counts with the equations and simul
 Benchmark
 ---------
 
-``python benchmarks/search_runs.py --seeds 1 2 3`` at commit d33f7d6, budget 360 runs, on 8 cores with the test suite running beside it:
+``python benchmarks/search_runs.py --seeds 1 2 3 4 5 6 7 8 9 10`` at commit ef43809, budget 360 runs, on 8 cores with a CI run of the project beside it for the first four minutes. Each search stops at the first core that meets every row. The seed of the warm start only moves the sample points at which the equations rank each choice of device counts.
 
 .. list-table::
    :header-rows: 1
 
    * - Search
-     - Seed
-     - ngspice runs to a core that meets every row
-     - Candidates simulated or refused
-     - Minutes
-   * - equations
-     - 1
-     - 24
-     - 2
-     - 1.3
+     - Seeds
+     - Found a core
+     - ngspice runs, least / median / most
+     - Minutes, least / median / most
+   * - equations (warm start)
+     - 1 to 10
+     - 10 of 10
+     - 12 / 24 / 36
+     - 0.52 / 1.03 / 1.64
    * - TPE
-     - 1
-     - 84
-     - 14
-     - 0.5
-   * - TPE
-     - 2
-     - 120
-     - 22
-     - 0.8
-   * - TPE
-     - 3
-     - 132
-     - 21
-     - 0.9
+     - 1 to 10
+     - 7 of 10
+     - 36 / 108 / 360
+     - 0.16 / 0.46 / 1.56
 
-TPE needed 4.7 times as many simulations as the warm start on the mean of its three seeds. In minutes the warm start was slower, because ranking the forty choices of device counts by the equations takes about a minute in Python, while each small circuit simulates in well under a second. Once a candidate is judged on the extracted mixer, at about 6 s per simulated ns, the count of simulations sets the time. The core the warm start found has an Nx = 1 RF pair without external degeneration, 267 ohm loads, Nx = 2 quads and Nx = 5 followers at 6 mA, and its smallest margin is the tail's 0.15 V above VDSAT at slow_hot.
+A TPE search that found nothing within the budget counts as 360 runs. The warm start simulated one to three candidates for every seed. On the mean of the runs TPE needed 7.5 times as many (171.6 against 22.8), and since three TPE searches were cut off by the budget, that ratio is a lower bound. The median ratio is 4.5. TPE also finds a core in a few dozen runs on a lucky seed (36 runs with seed 5), so a single seed says little either way.
+
+In minutes the warm start is still the slower search (1.03 against 0.46 at the median). Before this commit, ranking the forty choices of device counts took 33 s. Profiling showed that the node budget of the stack was worked out four times for every candidate and corner (by the gain, by the load node twice and by the search), and every candidate that beat the best so far was predicted once more in full only to add compression. The model files were already read once. With the budget kept per candidate and corner and compression added on its own, the ranking takes 12 s. Most of what remains is the Nelder-Mead polish of the chosen choice, whose thirty steps each solve the compression of the RF pair and of the followers at three corners (about 0.8 s a step). The small circuits of a candidate simulate in about a second, so TPE's extra runs cost little here. On the extracted mixer, at about 6 s per simulated ns, the count of runs will set the time.
+
+The per-seed figures are printed by the command above.
