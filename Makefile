@@ -28,7 +28,7 @@ help:
 	@echo "make layout     draw build/gds/ with KLayout"
 	@echo "make build      netlist and layout"
 	@echo "make extract    extract the built layouts"
-	@echo "make signoff    run signoff on signoff/polyphase.toml"
+	@echo "make signoff    run signoff on signoff/polyphase.toml and signoff/mixer.toml"
 	@echo "make mc         run SAMPLES mismatch samples of the iq bench (default $(SAMPLES))"
 	@echo "make crossings  run the iq bench on the extracted polyphase at the crossings"
 	@echo "make venv       create or update .venv from constraints.txt"
@@ -70,6 +70,7 @@ test: extract $(VENV)
 
 signoff: build $(VENV)
 	signoff run signoff/polyphase.toml
+	signoff run signoff/mixer.toml
 
 mc: build $(VENV)
 	signoff sim signoff/polyphase.toml iq --samples $(SAMPLES)

@@ -4,7 +4,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from . import headroom as stack
-from . import kit, mixer, simulate, specification
+from . import cells, kit, mixer, simulate, specification
 from .errors import InputError
 from .hbt import vbe_v
 from .inputs import db
@@ -26,8 +26,9 @@ IMBALANCE = 0.1
 SWITCH_PERIODS = 4
 SWITCH_POINTS = 400
 
-# tail mirror of the stack check: reference at one unit, output at tail_ratio units
-TAIL_DEVICE = {"tail_w": "40u", "tail_l": "0.5u", "tail_ng": 4, "tail_ratio": 20}
+# tail mirror of the stack check, as drawn in shm_core: reference at one unit, output at tail_ratio units
+TAIL_DEVICE = {"tail_w": f"{cells.MIRROR_UNIT['w_um']:g}u", "tail_l": f"{cells.MIRROR_UNIT['l_um']:g}u",
+               "tail_ng": cells.MIRROR_UNIT["ng"], "tail_ratio": cells.TAIL_RATIO}
 TAIL_GATE_GUESS_V = 0.85
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import (__version__, checks, devices, equations, kit, mixer, netlist, polyphase, predict, search, simulate,
                sizes, specification)
+from . import cells as cells_module
 from .errors import InputError, SimulationError
 
 
@@ -19,18 +20,30 @@ def cells_folder(path):
     return path
 
 
-def write_netlists(sizes_path, cells_dir):
-    cells = sizes.read(sizes_path)
+BENCH_BIAS = predict.BENCH_BIAS
+
+
+def netlist_texts(cells, sizes_path, cells_dir, bench_bias=BENCH_BIAS):
+    """Every netlist written from a sizes file: the cells, and the benches' bias stand-in of the core."""
     folder = cells_folder(cells_dir)
     texts = {folder / f"{cell.name}.spice": netlist.subcircuit(cell, sizes_path)
              for cell in cells.values() if cell.devices}
+    if "shm_core" in cells:
+        texts[Path(bench_bias)] = cells_module.bench_bias(cells_module.core_from(cells["shm_core"], sizes_path),
+                                                          sizes_path)
+    return texts
+
+
+def write_netlists(sizes_path, cells_dir, bench_bias=BENCH_BIAS):
+    texts = netlist_texts(sizes.read(sizes_path), sizes_path, cells_dir, bench_bias)
     for target in texts:
         sizes.writable(target)
     return sizes.write_all(texts)
 
 
-def size_mixer(spec_path, workdir, runs=None, progress=True):
-    """The mixer core from the equations and the simulated search; returns its trial and the density."""
+def size_mixer(spec_path, workdir, polyphase_text, runs=None, progress=True):
+    """The mixer core from the equations and the simulated search, driven through the given
+    polyphase; returns its trial and the density."""
     mixer_spec = search.read_spec(spec_path)
     corners = specification.corners(specification.MIXER)
     typical = next(corner for corner in corners if corner.name == "typical")
@@ -40,8 +53,8 @@ def size_mixer(spec_path, workdir, runs=None, progress=True):
     if progress:
         say(f"peak fT {ft_ghz:.0f} GHz at {density_ma:.3f} mA; searching the mixer core "
             f"(at most {runs or mixer_spec.search_runs} ngspice runs)")
-    evaluator = search.Evaluator(corners, Path(workdir) / "search", runs or mixer_spec.search_runs,
-                                 mixer_spec.lo_peak_v, mixer_spec.tail_vdsat_v, mixer_spec.lo_hz, progress=progress)
+    evaluator = search.Evaluator(corners, Path(workdir) / "search", runs or mixer_spec.search_runs, mixer_spec.lo,
+                                 mixer_spec.tail_vdsat_v, polyphase_text, progress=progress)
     found = search.warm_search(evaluator, mixer.Core(density_ma=round(density_ma, 3)), seed=mixer_spec.seed)
     if found is None:
         simulated = [trial for trial in evaluator.trials if trial.simulated]
@@ -55,7 +68,7 @@ def size_mixer(spec_path, workdir, runs=None, progress=True):
 def core_cell(trial):
     notes = {free.name: getattr(trial.core, free.name) for free in search.SPACE}
     notes["density_ma"] = trial.core.density_ma
-    return sizes.Cell("shm_core", {}, notes)
+    return cells_module.shm_core(trial.core, notes)
 
 
 def unmet(trial, rows):
@@ -70,7 +83,8 @@ def unmet(trial, rows):
 
 
 def command_size(arguments):
-    outputs = [Path(arguments.sizes), Path(arguments.cells) / "lo_polyphase.spice", *map(Path, arguments.table)]
+    netlists = [Path(arguments.cells) / f"{name}.spice" for name in ("lo_polyphase", "shm_core")] + [Path(arguments.bias)]
+    outputs = [Path(arguments.sizes), *netlists, *map(Path, arguments.table)]
     cells_folder(arguments.cells)
     for path in outputs:
         sizes.writable(path)
@@ -79,14 +93,16 @@ def command_size(arguments):
     search.read_spec(arguments.spec)
     cell = polyphase.size(spec, kit.passives(), arguments.spec)
     subckt = netlist.subcircuit(cell, arguments.sizes)
-    say(f"polyphase: R = {cell.notes['resistance_ohm']} ohm, C = {cell.notes['capacitance_ff']} fF; "
-        "balance, iq and planted faults at every corner")
-    table = predict.polyphase_table(cell, spec, subckt, arguments.workdir, arguments.sizes)
-    swing = predict.simulate_iq(subckt, specification.corners(), Path(arguments.workdir) / "swing",
-                                conditions=predict.lo_conditions(spec))["typical"].swing_mv
-    trial, density_ma, mixer_spec, rows = size_mixer(arguments.spec, Path(arguments.workdir) / "mixer",
+    say(f"polyphase: R = {cell.notes['resistance_ohm']} ohm, C = {cell.notes['capacitance_ff']} fF")
+    trial, density_ma, mixer_spec, rows = size_mixer(arguments.spec, Path(arguments.workdir) / "mixer", subckt,
                                                      arguments.runs)
-    table += predict.mixer_table(trial, density_ma, mixer_spec, swing)
+    say("predicted tables: balance, iq and planted faults at every corner")
+    load = predict.quad_load(trial.core)
+    table = predict.polyphase_table(cell, spec, subckt, arguments.workdir, arguments.sizes, load)
+    swing = predict.simulate_iq(subckt, specification.corners(), Path(arguments.workdir) / "swing",
+                                conditions=dict(predict.lo_conditions(spec), **load))
+    table += predict.mixer_table(trial, density_ma, mixer_spec,
+                                 {name: result.swing_mv for name, result in swing.items()}, rows)
     print(table, end="")
 
     if not trial.meets:
@@ -95,11 +111,10 @@ def command_size(arguments):
         raise InputError(arguments.spec, f"the best core found in {trial.simulations} ngspice runs misses "
                                          f"{trial.worst.row} at {trial.worst.corner.splitlines()[0]}; "
                                          "nothing was written")
-    texts = {
-        outputs[0]: sizes.render({cell.name: cell, "shm_core": core_cell(trial)}, arguments.spec),
-        outputs[1]: subckt,
-    }
-    texts.update({path: table for path in outputs[2:]})
+    written = {cell.name: cell, "shm_core": core_cell(trial)}
+    texts = {outputs[0]: sizes.render(written, arguments.spec)}
+    texts.update(netlist_texts(written, arguments.sizes, arguments.cells, arguments.bias))
+    texts.update({path: table for path in map(Path, arguments.table)})
     for path in sizes.write_all(texts):
         say(f"wrote {path}")
 
@@ -134,7 +149,7 @@ def command_check(arguments):
 
 
 def command_netlist(arguments):
-    for target in write_netlists(arguments.sizes, arguments.cells):
+    for target in write_netlists(arguments.sizes, arguments.cells, arguments.bias):
         print(f"wrote {target}")
 
 
@@ -150,6 +165,8 @@ def parser():
     size.add_argument("--spec", default="design/spec.toml", help="specification input (default: %(default)s)")
     size.add_argument("--sizes", default="design/sizes.toml", help="sizes file to write (default: %(default)s)")
     size.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
+    size.add_argument("--bias", default=BENCH_BIAS,
+                      help="the benches' bias stand-in of the core to write (default: %(default)s)")
     size.add_argument("--workdir", default="build/size", help="folder of the simulation runs (default: %(default)s)")
     size.add_argument("--table", nargs="*", default=["build/predicted.md", "doc/predicted.md"],
                       help="predicted tables to write (default: build/predicted.md doc/predicted.md)")
@@ -170,6 +187,8 @@ def parser():
     net = commands.add_parser("netlist", help="write the cell netlists from the sizes file")
     net.add_argument("--sizes", default="design/sizes.toml", help="sizes file (default: %(default)s)")
     net.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
+    net.add_argument("--bias", default=BENCH_BIAS,
+                     help="the benches' bias stand-in of the core to write (default: %(default)s)")
     net.set_defaults(run=command_netlist)
     return top
 

@@ -155,6 +155,25 @@ RPPD_MIN_UM = 0.5
 CMIM_MIN_UM = 1.14
 CMIM_MAX_UM = 75.0
 SMALLEST_SIDE_UM = {"rppd": RPPD_MIN_UM, "cap_cmim": CMIM_MIN_UM}
+HV_NMOS_MIN_L_UM = 0.45
+HV_NMOS_MIN_W_UM = 0.3
+NX_MAX = 10
+
+
+def device_error(kind, key, value, earlier):
+    """Why one field of a device lies outside its PCell's range, or None. earlier holds the
+    fields read before it (the width, for a width per finger)."""
+    if kind in SMALLEST_SIDE_UM:
+        return side_error(kind, value)
+    if kind == "npn13G2" and value > NX_MAX:
+        return f"npn13G2 Nx {value} exceeds {NX_MAX}"
+    if kind == "sg13_hv_nmos":
+        if key == "l_um" and value < HV_NMOS_MIN_L_UM:
+            return f"sg13_hv_nmos length {value:g}u is below the PCell minimum of {HV_NMOS_MIN_L_UM}u"
+        if key == "ng" and earlier["w_um"] / value < HV_NMOS_MIN_W_UM:
+            return (f"sg13_hv_nmos width per finger {earlier['w_um'] / value:g}u is below the PCell minimum of "
+                    f"{HV_NMOS_MIN_W_UM}u")
+    return None
 
 
 def side_error(kind, side_um):

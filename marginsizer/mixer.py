@@ -255,7 +255,9 @@ class InputCompression:
 
     @property
     def dbm(self):
-        return min(self.rf_pair_dbm, self.follower_dbm)
+        """The cascade of both stages, each compressing on its own: their limits add as inverse
+        powers, as intercept points do, so two near limits compress the chain before either."""
+        return -10 * math.log10(10 ** (-self.rf_pair_dbm / 10) + 10 ** (-self.follower_dbm / 10))
 
     @property
     def limited_by(self):
@@ -392,8 +394,32 @@ def if_pole(core, corner=kit.TYPICAL):
 
 # the core at one corner
 
+# RF input
+
+def rf_input_ohm(core, corner=kit.TYPICAL, rf_hz=94e9, block_f=0.0, feed_ohm=math.inf):
+    """Differential input impedance (complex, ohm) of the RF pair at rf_hz: each base as a
+    degenerated stage with its collector at the low impedance of the quad emitters, fed through
+    block_f in series and loaded by feed_ohm to AC ground."""
+    card = hbt(core.rf_nx, corner)
+    budget = stack.headroom(core, corner)
+    bias = hbt_bias(card, core.rf_device_ma, budget.vce["RF pair"])
+    base = follower_input_admittance_s(card, bias, bias.vbe_v - budget.vce["RF pair"], core.emitter_ohm, rf_hz)
+    side = 1 / (base + 1 / feed_ohm)
+    if block_f > 0:
+        side += 1 / (2j * math.pi * rf_hz * block_f)
+    return 2 * side
+
+
+def transducer_db(voltage_gain_db_value, input_ohm, source_ohm=100.0):
+    """Transducer gain (dB) of a stage of differential voltage gain from the input pins, driven from
+    a source of source_ohm: P_out / P_available = 4 G^2 |Z_in / (Z_in + R_s)|^2 for equal loads."""
+    return voltage_gain_db_value + db(2 * abs(input_ohm / (input_ohm + source_ohm)))
+
+
 def predict(core, corner=kit.TYPICAL, lo_peak_v=0.2, input_ohm=100.0, compression=True):
-    """Predicted figures of the core at one corner. Compression is the slow one, so it can be left out."""
+    """Predicted figures of the core at one corner. input_ohm is the differential RF input, which
+    sets the transducer gain and the available power at compression. Compression is the slow
+    one, so it can be left out."""
     budget = stack.headroom(core, corner)
     ideal = voltage_gain_db(core.load_ohm, core.rf_device_ma, core.rf_nx, core.emitter_ohm, corner,
                             vce_v=budget.vce["RF pair"])
@@ -406,6 +432,7 @@ def predict(core, corner=kit.TYPICAL, lo_peak_v=0.2, input_ohm=100.0, compressio
         "switching_loss_db": switching,
         "follower_loss_db": follower,
         "voltage_gain_db": ideal - switching - follower,
+        "transducer_gain_db": transducer_db(ideal - switching - follower, input_ohm),
         "load_capacitance_ff": 1e15 * sum(load_capacitance(core, corner).values()),
         "if_pole_ghz": if_pole(core, corner),
     }

@@ -5,7 +5,7 @@ import numpy as np
 
 from . import equations, iq, kit
 from .errors import InputError
-from .sizes import Cell, Device, snap
+from .sizes import Cell, capacitor, resistor, snap
 from .tomlfile import Document
 
 
@@ -59,9 +59,9 @@ def size(spec, passives, source="design/spec.toml"):
     side = snap(passives.cmim_side_um(capacitance))
     devices = {}
     for name in ("RIP", "RIN", "RQP", "RQN"):
-        devices[name] = Device(name, "rppd", width, length)
+        devices[name] = resistor(name, width, length)
     for name in ("CIP", "CIN", "CQP", "CQN"):
-        devices[name] = Device(name, "cap_cmim", side, side)
+        devices[name] = capacitor(name, side, side)
     for device in devices.values():
         for side in (device.width_um, device.length_um):
             error = kit.side_error(device.kind, side)

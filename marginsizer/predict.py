@@ -2,39 +2,25 @@ import math
 import sys
 from pathlib import Path
 
-from . import faults, kit, polyphase, search, simulate, sizes, specification
+from . import benches, faults, kit, polyphase, search, simulate, sizes, specification
+from .benches import lo_conditions, quad_load, simulate_iq
 from .errors import InputError
-from .iq import figures_from_file
 from .netlist import subcircuit
 from .wrdata import read_wrdata
 
-BENCH = "benches/iq.sp"
-BALANCE = "benches/balance.sp"
+BALANCE = benches.BALANCE
+BENCH_BIAS = benches.BIAS
 
 # planted faults of the polyphase network, signed off or kept as test cases
 FAULTS = ("tests/faults/polyphase_cap_doubled.patch", "tests/faults/polyphase_shunt_doubled.patch")
 
 
-def lo_conditions(spec):
-    """Parameters of the iq bench that carry the LO of the specification input."""
-    return {"lo_dbm": spec.power_dbm, "lo_hz": spec.frequency_hz, "source_ohm": spec.source_ohm}
-
-
-def simulate_iq(subckt_text, corners, workdir, bench=None, conditions=None):
-    """iq bench on a netlist at each corner; returns the quadrature figures by corner name."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    cell_file = workdir / "cell.spice"
-    cell_file.write_text(subckt_text)
-    runs = simulate.run_bench("iq", bench or BENCH, cell_file, corners, workdir, conditions)
-    return {name: figures_from_file(run.folder / "iq.data") for name, run in runs.items()}
-
-
-def polyphase_table(cell, spec, subckt_text, workdir, sizes_name="design/sizes.toml"):
-    """Predicted table of the network and of each planted fault, with schematic simulations."""
+def polyphase_table(cell, spec, subckt_text, workdir, sizes_name, load):
+    """Predicted table of the network and of each planted fault, with schematic simulations. load
+    holds the quad load of the iq bench (quad_load)."""
     workdir = Path(workdir)
     corners = specification.corners()
-    conditions = lo_conditions(spec)
+    conditions = dict(lo_conditions(spec), **load)
     cell_file = workdir / "cell.spice"
     workdir.mkdir(parents=True, exist_ok=True)
     cell_file.write_text(subckt_text)
@@ -44,7 +30,8 @@ def polyphase_table(cell, spec, subckt_text, workdir, sizes_name="design/sizes.t
              "# Predicted table of lo_polyphase", "",
              "Predictions use the kit's rppd and cap_cmim formulas at each corner and the quad load of the "
              "specification input. Simulations are .ac runs of the schematic netlist with the kit's models: "
-             "benches/balance.sp unloaded, and benches/iq.sp with the quads as load, at "
+             "benches/balance.sp unloaded, and benches/iq.sp loaded by the quads of the sized core "
+             f"(Nx = {load['quad_nx']} at {load['quad_ma']:g} mA each), at "
              f"{spec.frequency_hz / 1e9:g} GHz and {spec.power_dbm:g} dBm of LO. "
              f"The phase limit is {spec.phase_error_max_deg:g} degrees.", "",
              "| corner | balance predicted (GHz) | balance simulated (GHz) | phase error predicted (deg) "
@@ -107,27 +94,35 @@ def simulate_balance(cell_file, corners, workdir, bench=None):
             for name, run in runs.items()}
 
 
-def mixer_table(trial, density_ma, mixer_spec, polyphase_swing_mv):
-    """Predicted and simulated rows of the sized mixer core at each corner."""
+def mixer_table(trial, density_ma, mixer_spec, swing_mv, rows):
+    """Predicted and simulated rows of the sized mixer core at each condition. swing_mv holds the
+    LO swing per side at the quad bases by corner."""
     core = trial.core
     verdict = "meets every row" if trial.meets else f"misses {trial.worst.row} at {trial.worst.corner.splitlines()[0]}"
+    swings = ", ".join(f"{value:.0f} mV at {name}" for name, value in swing_mv.items())
     lines = ["", "# Predicted table of shm_core", "",
              f"The core was sized by the simulated search from the equations ({trial.simulations} ngspice runs) and "
              f"{verdict}. The RF pair runs at the peak-fT density of {density_ma:.2f} mA per Nx = 1 device, read "
-             f"from the fT sweep at VCE = {mixer_spec.density_vce_v:g} V. The LO swing it is sized for is "
-             f"{1e3 * mixer_spec.lo_peak_v:.0f} mV per side, while the polyphase gives {polyphase_swing_mv:.0f} mV "
-             "at typical. Conversion gain is held here as voltage gain from the RF base to the IF load with the "
-             f"follower, the switching loss simulated with the LO at {mixer_spec.lo_hz / 1e9:g} GHz. Compression "
-             "comes from the equations alone, since no circuit measures it yet.", "",
+             f"from the fT sweep at VCE = {mixer_spec.density_vce_v:g} V. The polyphase, loaded by the core's own "
+             f"quads, gives {swings} of LO per side at {mixer_spec.lo['lo_dbm']:g} dBm.", "",
+             "Every simulated figure comes from the core as drawn, through lo_polyphase and biased by the bench "
+             "stand-in of the bias block: conversion gain from the cg bench (transducer gain) and core current, "
+             "VCE and tail margin from the op bench, at each corner and at every crossing of the supply and "
+             "temperature limits. Two are stand-ins until the benches of the second part of release 2 exist: the "
+             "IF bandwidth is the pole of one load node's small circuit, and ip1db is the 1 dB point of a sweep "
+             "of the cg bench over RF levels at the corner of highest gain. Predicted figures are the equations "
+             "at the simulated swing, at the three corners only.", "",
              "| size | value |", "|---|---|"]
     for free in search.SPACE:
         lines.append(f"| {free.name} | {getattr(core, free.name)} |")
-    lines += ["", "| row | limit | corner | predicted | simulated |", "|---|---|---|---|---|"]
-    for row in search.spec_rows():
+    lines += ["", "| row | limit | condition | predicted | simulated |", "|---|---|---|---|---|"]
+    for row in rows:
         limit = f"at least {row.minimum:g}" if row.minimum is not None else f"at most {row.maximum:g}"
-        for corner, predicted in trial.predicted.items():
-            simulated = trial.figures[corner][row.figure] if trial.figures else None
-            measured = simulated is not None and row.figure not in search.EQUATIONS_ONLY
-            shown = f"{simulated:.3f}" if measured else "not simulated"
-            lines.append(f"| {row.name} ({row.figure}) | {limit} | {corner} | {predicted[row.figure]:.3f} | {shown} |")
+        for condition, figures in (trial.figures or trial.predicted).items():
+            predicted = (trial.predicted or {}).get(condition, {})
+            simulated = (trial.figures or {}).get(condition, {})
+            if row.figure not in predicted and row.figure not in simulated:
+                continue
+            shown = [f"{values[row.figure]:.3f}" if row.figure in values else "" for values in (predicted, simulated)]
+            lines.append(f"| {row.name} ({row.figure}) | {limit} | {condition} | {shown[0]} | {shown[1]} |")
     return "\n".join(lines) + "\n"

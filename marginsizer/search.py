@@ -7,33 +7,39 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import checks, kit, mixer, specification
+from . import benches, cells, checks, kit, mixer, specification
 from . import headroom as stack
+from .compression import one_db_point
 from .errors import InputError, NonConvergence
 from .tomlfile import Document
 
-SIMULATED_KINDS = ("pole", "gain", "stack", "fast")
+# RF levels (dBm available) of the compression sweep, above the cg bench's -30 dBm
+SWEEP_DBM = (-20.0, -15.0, -12.0, -9.0, -6.0)
 
 
 @dataclass(frozen=True)
 class MixerSpec:
-    lo_hz: float
-    lo_peak_v: float
+    lo: dict
     tail_vdsat_v: float
     density_vce_v: float
     search_runs: int
     seed: int
 
+    @property
+    def lo_hz(self):
+        return self.lo["lo_hz"]
+
 
 def read_spec(path):
     document = Document(path)
     return MixerSpec(
-        lo_peak_v=document.number("mixer", "lo_peak_v", 0.01, 1.0),
         tail_vdsat_v=document.number("mixer", "tail_vdsat_v", 0.0, 1.0),
         density_vce_v=document.number("mixer", "density_vce_v", 0.3, 1.5),
         search_runs=int(document.number("mixer", "search_runs", 1, 100000)),
         seed=int(document.number("mixer", "seed", 0, 2 ** 31)),
-        lo_hz=document.number("lo", "frequency_ghz", 1, 200) * 1e9,
+        lo={"lo_dbm": document.number("lo", "power_dbm", -30, 20),
+            "lo_hz": document.number("lo", "frequency_ghz", 1, 200) * 1e9,
+            "source_ohm": document.number("lo", "source_ohm", 1, 1000)},
     )
 
 
@@ -47,7 +53,7 @@ class Free:
 
 SPACE = (
     Free("rf_nx", 1, 4, integer=True),
-    Free("emitter_ohm", 0.0, 40.0),
+    Free("emitter_ohm", 4.0, 40.0),
     Free("load_ohm", 100.0, 400.0),
     Free("quad_nx", 1, 2, integer=True),
     Free("follower_nx", 2, 6, integer=True),
@@ -73,8 +79,7 @@ class Row:
 
 
 # Rows of the specification that the search scores, with the figure that stands for each and
-# the scale that makes margins comparable. conversion_gain is held as voltage gain from RF base
-# to IF load until the cg bench exists.
+# the scale that makes margins comparable.
 SCORED = (
     ("conversion_gain", "gain_db", 1.0),
     ("if_bandwidth", "if_pole_ghz", 8.0),
@@ -100,8 +105,12 @@ def spec_rows(limits=specification.MIXER):
             Row("tail_margin", "tail_margin_v", minimum=stack.TAIL_MARGIN_V, scale=0.05))
 
 
-# figures that no small circuit measures yet, taken from the equations for simulated candidates too
+# figures whose equation is the slow one, worked out last
 EQUATIONS_ONLY = ("ip1db_dbm",)
+
+# the conditions at which each simulated row is judged: every crossing of the operating range,
+# the corners alone, or the corner of highest gain, where the compression sweep runs
+SCOPE = {"if_bandwidth": "corners", "ip1db": "sweep"}
 
 # score of a candidate that could not be simulated, in units of row margin
 FLOOR = 100.0
@@ -132,39 +141,28 @@ def headroom_figures(core, corner, tail_vdsat_v):
     }
 
 
-def predicted_figures(core, corner, lo_peak_v, tail_vdsat_v, compression=True):
-    """Figures of the rows from the equations. Compression is the slow one, so it can be left out."""
-    figures = mixer.predict(core, corner, lo_peak_v, compression=False)
-    result = dict(headroom_figures(core, corner, tail_vdsat_v), gain_db=figures["voltage_gain_db"],
+def rf_input(core, corner, rf_hz):
+    return mixer.rf_input_ohm(core, corner, rf_hz, cells.block_f(), cells.BASE_FEED_OHM)
+
+
+def predicted_figures(core, corner, lo_peak_v, tail_vdsat_v, compression=True, rf_hz=94e9):
+    """Figures of the rows from the equations at a swing of lo_peak_v per side at the quad bases.
+    Compression is the slow one, so it can be left out."""
+    input_ohm = rf_input(core, corner, rf_hz)
+    figures = mixer.predict(core, corner, lo_peak_v, input_ohm, compression=False)
+    result = dict(headroom_figures(core, corner, tail_vdsat_v), gain_db=figures["transducer_gain_db"],
                   if_pole_ghz=figures["if_pole_ghz"], core_ma=core.tail_ma,
                   switched_gain_db=figures["gain_at_loads_db"] - figures["switching_loss_db"])
     if compression:
-        result["ip1db_dbm"] = compression_dbm(core, corner, result["switched_gain_db"])
+        result["ip1db_dbm"] = compression_dbm(core, corner, result["switched_gain_db"], input_ohm)
     return result
 
 
 # The polish and every corrected design come back to the same points, and compression is the
 # slow equation, so each answer is kept.
 @lru_cache(maxsize=4096)
-def compression_dbm(core, corner, switched_gain_db):
-    return mixer.compression_figures(core, corner, switched_gain_db)["ip1db_dbm"]
-
-
-def simulated_figures(core, runs, predicted):
-    """Figures from the small circuits, with compression from the equations, which have no circuit yet."""
-    static_gain = checks.figure(runs["gain"], "static_gain_db") + mixer.db(2 / math.pi)
-    switching = checks.switching_loss_simulated_db(runs["fast"].folder / "switch.data", core)
-    stack_run = runs["stack"]
-    vce = [checks.figure(stack_run, name) for name in ("vce_rf_v", "vce_lower_v", "vce_upper_v")]
-    return {
-        "gain_db": static_gain - switching,
-        "if_pole_ghz": checks.pole_ghz(runs["pole"].folder / "pole.data"),
-        "ip1db_dbm": predicted["ip1db_dbm"],
-        "core_ma": checks.figure(stack_run, "tail_ma"),
-        "vce_min_v": min(vce),
-        "vce_max_v": max(vce),
-        "tail_margin_v": checks.figure(stack_run, "tail_drain_v") - checks.figure(stack_run, "tail_vdsat_v"),
-    }
+def compression_dbm(core, corner, switched_gain_db, input_ohm):
+    return mixer.compression_figures(core, corner, switched_gain_db, input_ohm)["ip1db_dbm"]
 
 
 @dataclass(frozen=True)
@@ -210,53 +208,105 @@ class BudgetSpent(Exception):
 
 @dataclass
 class Evaluator:
-    """Scores candidates by simulation, refusing by the predicted headroom first, within a count of runs.
-    Only a candidate whose own circuit ngspice cannot solve is refused for its simulation; any
-    other failure (no ngspice, a missing bench or model, an unreadable result) stops the search."""
+    """Scores candidates by simulation of the core as drawn, refusing by the predicted headroom
+    first, within a count of runs.
+
+    The LO swing at each corner comes from the iq bench with the polyphase loaded by the
+    candidate's own quads. A simulated candidate runs the op and cg benches at every crossing of
+    the operating range, the IF pole's small circuit at each corner, and a sweep of RF levels of
+    the cg bench at the corner of highest gain. Only a candidate whose own circuit ngspice cannot
+    solve is refused for its simulation; any other failure (no ngspice, a missing bench or model,
+    an unreadable result) stops the search.
+    """
 
     corners: list
     workdir: Path
     budget: int
-    lo_peak_v: float = 0.2
+    lo: dict = None
     tail_vdsat_v: float = 0.2
-    lo_hz: float = 46e9
+    polyphase: str = None
     rows: tuple = None
     progress: bool = False
     simulations: int = 0
     trials: list = field(default_factory=list)
     cache: dict = field(default_factory=dict)
+    swings: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.corners = [kit.corner(corner) for corner in self.corners]
+        self.range = kit.operating_range(self.corners)
         self.rows = self.rows or spec_rows()
+        self.lo = dict(self.lo or {"lo_dbm": 0.0, "lo_hz": 46e9, "source_ohm": 100.0})
+        self.rf_hz = benches.rf_conditions(self.lo["lo_hz"])["rf_hz"]
+        if self.polyphase is None:
+            self.polyphase = Path("cells/lo_polyphase.spice").read_text()
 
     @property
     def runs_per_trial(self):
-        return len(SIMULATED_KINDS) * len(self.corners)
+        return 2 * len(self.range) + len(self.corners) + len(SWEEP_DBM)
+
+    def spend(self, runs):
+        if self.simulations + runs > self.budget:
+            raise BudgetSpent()
+        self.simulations += runs
+
+    def swing_v(self, core):
+        """LO swing per side (V) at the quad bases at each corner, the polyphase loaded by the core's quads."""
+        load = benches.quad_load(core)
+        key = tuple(sorted(load.items()))
+        if key not in self.swings:
+            self.spend(len(self.corners))
+            folder = Path(self.workdir) / f"swing{len(self.swings):02d}"
+            found = benches.simulate_iq(self.polyphase, self.corners, folder, conditions=dict(self.lo, **load))
+            self.swings[key] = {name: result.swing_mv / 1e3 for name, result in found.items()}
+        return self.swings[key]
+
+    def predicted(self, core, compression=True):
+        swing = self.swing_v(core)
+        return {corner.name: predicted_figures(core, corner, swing[corner.name], self.tail_vdsat_v, compression,
+                                               self.rf_hz) for corner in self.corners}
+
+    def headroom(self, core):
+        """Headroom figures and the tail current at every crossing of the operating range."""
+        return {corner.name: dict(headroom_figures(core, corner, self.tail_vdsat_v), core_ma=core.tail_ma)
+                for corner in self.range}
+
+    def scope(self, row, figures):
+        """Names of the conditions at which a row is judged."""
+        where = SCOPE.get(row.name, "range")
+        if where == "corners":
+            return [corner.name for corner in self.corners]
+        if where == "sweep":
+            names = [name for name, values in figures.items() if row.figure in values]
+            if len(names) != 1:
+                raise InputError("search", f"{row.figure} must come from exactly one corner, not {names}")
+            return names
+        return [corner.name for corner in self.range]
+
+    def judge(self, figures, offsets=None):
+        """Smallest margin over every row, each where it is judged."""
+        found = [worst({name: figures[name] for name in self.scope(row, figures)}, [row], offsets)
+                 for row in self.rows]
+        return min(found, key=lambda item: item.margin)
 
     def evaluate(self, core):
         if core in self.cache:
             return self.cache[core]
-        budget = {corner.name: headroom_figures(core, corner, self.tail_vdsat_v) for corner in self.corners}
-        headroom_rows = [row for row in self.rows if row.name in HEADROOM]
-        found = worst(budget, headroom_rows)
+        budget = self.headroom(core)
+        found = worst(budget, [row for row in self.rows if row.name in HEADROOM])
         if found.margin < 0:
             return self.record(Trial(core, found, False, self.simulations, budget))
-        predicted = {corner.name: predicted_figures(core, corner, self.lo_peak_v, self.tail_vdsat_v)
-                     for corner in self.corners}
-        if self.simulations + self.runs_per_trial > self.budget:
-            raise BudgetSpent()
+        predicted = budget
+        for name, figures in self.predicted(core).items():
+            predicted[name].update(figures)
+        self.spend(self.runs_per_trial)
         folder = Path(self.workdir) / f"trial{len(self.trials):04d}"
-        self.simulations += self.runs_per_trial
         try:
-            runs = checks.simulate_corners(core, self.corners, folder, self.lo_peak_v, self.lo_hz,
-                                           kinds=SIMULATED_KINDS)
+            simulated = simulate_candidate(core, self, folder)
         except NonConvergence as error:
             trial = Trial(core, Worst(-math.inf, "simulation", str(error)), False, self.simulations, predicted)
         else:
-            simulated = {corner.name: simulated_figures(core, run, predicted[corner.name])
-                         for corner, run in zip(self.corners, runs)}
-            trial = Trial(core, worst(simulated, self.rows), True, self.simulations, predicted, simulated)
+            trial = Trial(core, self.judge(simulated), True, self.simulations, predicted, simulated)
         return self.record(trial)
 
     def record(self, trial):
@@ -272,6 +322,28 @@ class Evaluator:
 
     def first_meeting(self):
         return next((trial for trial in self.trials if trial.meets), None)
+
+
+def simulate_candidate(core, evaluator, folder):
+    """Figures of a candidate by condition: op and cg at every crossing of the operating range, the
+    IF pole at each corner, and the compression sweep at the corner of highest gain."""
+    files = benches.mixer_files(core, evaluator.polyphase, Path(folder) / "cells")
+    conditions = dict(evaluator.lo, **benches.rf_conditions(evaluator.lo["lo_hz"]))
+    figures = benches.op_figures(files, evaluator.range, Path(folder) / "op")
+    gains = benches.cg_gains(files, evaluator.range, Path(folder) / "cg", conditions)
+    for name, gain in gains.items():
+        figures[name]["gain_db"] = gain
+    runs = checks.simulate_corners(core, evaluator.corners, Path(folder) / "pole", 0.2, evaluator.lo["lo_hz"],
+                                   kinds=("pole",))
+    for corner, run in zip(evaluator.corners, runs):
+        figures[corner.name]["if_pole_ghz"] = checks.pole_ghz(run["pole"].folder / "pole.data")
+
+    highest = max(evaluator.corners, key=lambda corner: gains[corner.name])
+    levels = list(SWEEP_DBM)
+    swept = benches.cg_sweep(files, highest, levels, Path(folder) / "sweep", conditions)
+    point = one_db_point([-30.0] + levels, [gains[highest.name]] + swept)
+    figures[highest.name]["ip1db_dbm"] = point.dbm
+    return figures
 
 
 def integer_choices(space=SPACE):
@@ -292,13 +364,10 @@ class Designer:
     below every one that keeps them.
     """
 
-    def __init__(self, corners, lo_peak_v, tail_vdsat_v, start, rows=None, samples=8, polish=30, seed=0,
-                 space=SPACE):
-        self.corners = [kit.corner(corner) for corner in corners]
-        self.lo_peak_v = lo_peak_v
-        self.tail_vdsat_v = tail_vdsat_v
+    def __init__(self, evaluator, start, samples=8, polish=30, seed=0, space=SPACE):
+        self.evaluator = evaluator
         self.start = start
-        self.rows = rows or spec_rows()
+        self.rows = evaluator.rows
         self.headroom_rows = [row for row in self.rows if row.name in HEADROOM]
         self.fast_rows = [row for row in self.rows if row.figure not in EQUATIONS_ONLY]
         self.samples = samples
@@ -311,17 +380,17 @@ class Designer:
     def score(self, core, offsets=None, excluded=(), floor=-math.inf):
         if core in excluded:
             return -math.inf
-        budget = {corner.name: headroom_figures(core, corner, self.tail_vdsat_v) for corner in self.corners}
-        refused = worst(budget, self.headroom_rows)
+        refused = worst(self.evaluator.headroom(core), self.headroom_rows, offsets)
         if refused.margin < 0:
             return refused.margin - REFUSED
-        figures = {corner.name: predicted_figures(core, corner, self.lo_peak_v, self.tail_vdsat_v,
-                                                  compression=False) for corner in self.corners}
+        figures = self.evaluator.predicted(core, compression=False)
         found = worst(figures, self.fast_rows, offsets)
         if found.margin < 0 or found.margin <= floor:
             return found.margin
-        for corner in self.corners:
-            figures[corner.name]["ip1db_dbm"] = compression_dbm(core, corner, figures[corner.name]["switched_gain_db"])
+        for corner in self.evaluator.corners:
+            values = figures[corner.name]
+            values["ip1db_dbm"] = compression_dbm(core, corner, values["switched_gain_db"],
+                                                  rf_input(core, corner, self.evaluator.rf_hz))
         return worst(figures, self.rows, offsets).margin
 
     def core(self, choice, values):
@@ -370,14 +439,13 @@ def warm_search(evaluator, start, rounds=200, seed=0, space=SPACE):
     order of their predicted margin. A choice that misses is sized again with the equations
     corrected by what its simulation showed, and goes back into the order with its new score.
     """
-    designer = Designer(evaluator.corners, evaluator.lo_peak_v, evaluator.tail_vdsat_v, start, evaluator.rows,
-                        seed=seed, space=space)
-    # choices are ranked from their sample points, and only the one picked is polished
-    ranked = {tuple(choice): designer.design(choice, polish=False) for choice in integer_choices(space)}
+    designer = Designer(evaluator, start, seed=seed, space=space)
     polished = set()
-    corrected = [row.figure for row in evaluator.rows if row.name not in HEADROOM]
+    corrected = [row.figure for row in evaluator.rows]
     excluded = set()
     try:
+        # choices are ranked from their sample points, and only the one picked is polished
+        ranked = {tuple(choice): designer.design(choice, polish=False) for choice in integer_choices(space)}
         for _ in range(rounds):
             choice = max(ranked, key=lambda key: ranked[key][0])
             if choice not in polished:
@@ -393,8 +461,9 @@ def warm_search(evaluator, start, rounds=200, seed=0, space=SPACE):
             excluded.add(core)
             offsets = None
             if trial.simulated:
-                offsets = {corner: {name: figures[name] - trial.predicted[corner][name] for name in corrected}
-                           for corner, figures in trial.figures.items()}
+                offsets = {corner: {name: trial.figures[corner][name] - predicted[name] for name in corrected
+                                    if name in trial.figures[corner] and name in predicted}
+                           for corner, predicted in trial.predicted.items()}
             ranked[choice] = designer.design(list(choice), offsets, frozenset(excluded))
     except BudgetSpent:
         pass

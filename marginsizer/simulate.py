@@ -109,7 +109,9 @@ def run(deck, folder, name="run", timeout_s=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    # ngspice starts OpenMP threads for the device models whatever OMP_NUM_THREADS says, and
+    # several runs at once then spin against each other, so each run is held to one thread.
+    (folder / ".spiceinit").write_text(kit.spiceinit().read_text() + "\nset num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     executable = shutil.which("ngspice")
@@ -119,7 +121,6 @@ def run(deck, folder, name="run", timeout_s=None):
     # spicelib passes no environment of its own, so the kit's variables are set for this process.
     os.environ["PDK"] = kit.KIT
     os.environ["PDK_ROOT"] = kit.pdk_root()
-    os.environ["OMP_NUM_THREADS"] = "1"
     limit = timeout_s or TIMEOUT_S
     try:
         returncode = Ngspice.create_from(executable).run(path, cwd=folder, exe_log=True, timeout=limit)
@@ -141,10 +142,11 @@ def run_many(jobs, workers=None):
         return [future.result() for future in futures]
 
 
-def run_bench(name, bench, cell_file, corners, workdir, overrides=None):
-    """One bench on one netlist at each corner, in a folder of its own for each corner."""
+def run_bench(name, bench, files, corners, workdir, overrides=None):
+    """One bench at each corner with the given netlists included, in a folder of its own for each corner."""
     body = bench_body(bench)
     corners = [kit.corner(corner) for corner in corners]
-    jobs = [(deck_text(f"{name} at {corner.name}", corner_header(corner), [cell_file], body, overrides),
+    files = [files] if isinstance(files, (str, Path)) else list(files)
+    jobs = [(deck_text(f"{name} at {corner.name}", corner_header(corner), files, body, overrides),
              Path(workdir) / corner.name, name) for corner in corners]
     return dict(zip((corner.name for corner in corners), run_many(jobs)))

@@ -18,12 +18,37 @@ def snap(value_um):
     return round(round(value_um / GRID_UM) * GRID_UM, 4)
 
 
+# the fields of each kind of device, in the order they are written
+FIELDS = {
+    "rppd": ("w_um", "l_um"),
+    "cap_cmim": ("w_um", "l_um"),
+    "npn13G2": ("nx",),
+    "sg13_hv_nmos": ("w_um", "l_um", "ng", "m"),
+}
+WHOLE = ("nx", "ng", "m")
+
+
 @dataclass
 class Device:
     name: str
     kind: str
-    width_um: float
-    length_um: float
+    values: dict
+
+    @property
+    def width_um(self):
+        return self.values["w_um"]
+
+    @property
+    def length_um(self):
+        return self.values["l_um"]
+
+
+def resistor(name, width_um, length_um):
+    return Device(name, "rppd", {"w_um": width_um, "l_um": length_um})
+
+
+def capacitor(name, width_um, length_um):
+    return Device(name, "cap_cmim", {"w_um": width_um, "l_um": length_um})
 
 
 @dataclass
@@ -34,17 +59,27 @@ class Cell:
 
 
 def device_from(document, cell_name, name, table):
-    line = document.line_of(f"{cell_name}.{name}")
+    where = f"{cell_name}.{name}"
+    line = document.line_of(where)
     kind = table.get("device")
-    if kind not in ("rppd", "cap_cmim"):
-        raise InputError(document.path, f"{cell_name}.{name}: device must be rppd or cap_cmim, not {kind!r}", line)
-    sides = {}
-    for key in ("w_um", "l_um"):
-        sides[key] = document.number(f"{cell_name}.{name}", key, 0)
-        error = kit.side_error(kind, sides[key])
+    if kind not in FIELDS:
+        raise InputError(document.path, f"{where}: device must be one of {', '.join(FIELDS)}, not {kind!r}", line)
+    unknown = sorted(set(table) - set(FIELDS[kind]) - {"device"})
+    if unknown:
+        raise InputError(document.path, f"{where}: {kind} has no {', '.join(unknown)}", line)
+    values = {}
+    for key in FIELDS[kind]:
+        value = document.number(where, key, 0)
+        at = document.line_of(where, key)
+        if key in WHOLE:
+            if value != int(value) or value < 1:
+                raise InputError(document.path, f"{where}.{key} must be a whole number of at least 1", at)
+            value = int(value)
+        error = kit.device_error(kind, key, value, values)
         if error:
-            raise InputError(document.path, f"{name}: {error}", document.line_of(f"{cell_name}.{name}", key))
-    return Device(name, kind, sides["w_um"], sides["l_um"])
+            raise InputError(document.path, f"{name}: {error}", at)
+        values[key] = value
+    return Device(name, kind, values)
 
 
 def read(path):
@@ -72,7 +107,7 @@ def render(cells, source):
     for cell in cells.values():
         table = dict(cell.notes)
         for device in cell.devices.values():
-            table[device.name] = {"device": device.kind, "w_um": device.width_um, "l_um": device.length_um}
+            table[device.name] = {"device": device.kind, **device.values}
         document[cell.name] = table
     return HEADER.format(source=source) + tomli_w.dumps(document)
 

@@ -195,11 +195,16 @@ def test_degeneration_raises_pair_compression():
     assert mixer.pair_compression_v(5, 1, 20) > mixer.pair_compression_v(5, 1, 0)
 
 
-@pytest.mark.parametrize("pair, follower, limit, by", [(-5.0, -3.0, -5.0, "RF pair"), (-3.0, -5.0, -5.0, "followers")])
-def test_input_compression_takes_the_lower_limit(pair, follower, limit, by):
+# -5 dBm and -3 dBm are 316 uW and 501 uW: 1 / (1/316 + 1/501) = 194 uW, -7.12 dBm
+@pytest.mark.parametrize("pair, follower, by", [(-5.0, -3.0, "RF pair"), (-3.0, -5.0, "followers")])
+def test_input_compression_cascades_both_stages(pair, follower, by):
     result = mixer.InputCompression(pair, follower)
-    assert result.dbm == limit
+    assert result.dbm == pytest.approx(-7.12, abs=0.01)
     assert result.limited_by == by
+
+
+def test_a_far_stage_leaves_the_near_one():
+    assert mixer.InputCompression(-12.0, 20.0).dbm == pytest.approx(-12.0, abs=0.005)
 
 
 def test_input_compression_refers_the_followers_through_the_gain():
@@ -274,9 +279,12 @@ def test_prediction_of_the_starting_core():
     assert figures["if_pole_ghz"] > 20
     # The followers clip first: at 1 dB their bases swing 0.270 V per side, which the 1.486 gain of
     # pair and quads refers to 0.363 V differential at the RF input, -1.81 dBm available, while
-    # the pair alone compresses at 0.372 V (-1.59 dBm).
+    # the pair alone compresses at 0.372 V (-1.59 dBm); the two together at -4.71 dBm.
     assert figures["ip1db_limited_by"] == "followers"
-    hand = 10 * math.log10((2 * 2 * 0.2698 / 1.4858) ** 2 / 800 / 1e-3)
+    followers = 10 * math.log10((2 * 2 * 0.2698 / 1.4858) ** 2 / 800 / 1e-3)
+    pair = 10 * math.log10((2 * 0.3724) ** 2 / 800 / 1e-3)
+    hand = -10 * math.log10(10 ** (-followers / 10) + 10 ** (-pair / 10))
+    assert hand == pytest.approx(-4.71, abs=0.01)
     assert figures["ip1db_dbm"] == pytest.approx(hand, abs=0.01)
 
 

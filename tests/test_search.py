@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from marginsizer import checks, kit, mixer, search, specification
+from marginsizer import cells, kit, mixer, search, sizes, specification
 from marginsizer.errors import InputError, NonConvergence, SimulationError
 
 ROWS = search.spec_rows()
@@ -92,7 +92,8 @@ def test_garbled_mixer_input():
 
 def test_default_mixer_input_reads():
     spec = search.read_spec("design/spec.toml")
-    assert spec.search_runs > 0 and 0 < spec.lo_peak_v < 1
+    assert spec.search_runs == 360 and spec.seed == 1
+    assert spec.lo == {"lo_dbm": 0.0, "lo_hz": 46e9, "source_ohm": 100.0}
 
 
 def test_a_changed_limit_changes_the_verdict(tmp_path):
@@ -117,11 +118,16 @@ def corners():
     return specification.corners(specification.MIXER)
 
 
-def test_headroom_refusal_costs_no_simulation(corners, tmp_path, monkeypatch):
-    def forbidden(*arguments, **keywords):
-        raise AssertionError("a refused candidate was simulated")
+# the committed core, which met every row when it was sized
+ACCEPTED = cells.core_from(sizes.read("design/sizes.toml")["shm_core"], "design/sizes.toml")
 
-    monkeypatch.setattr(checks, "simulate_corners", forbidden)
+
+def forbidden(*arguments, **keywords):
+    raise AssertionError("a refused candidate was simulated")
+
+
+def test_headroom_refusal_costs_no_simulation(corners, tmp_path, monkeypatch):
+    monkeypatch.setattr(search, "simulate_candidate", forbidden)
     evaluator = search.Evaluator(corners, tmp_path, budget=100)
     trial = evaluator.evaluate(mixer.Core(load_ohm=900.0))
     assert not trial.simulated and not trial.meets
@@ -129,24 +135,32 @@ def test_headroom_refusal_costs_no_simulation(corners, tmp_path, monkeypatch):
     assert evaluator.simulations == 0
 
 
+def test_headroom_is_judged_over_the_operating_range(corners, tmp_path):
+    evaluator = search.Evaluator(corners, tmp_path, budget=100)
+    names = set(evaluator.headroom(ACCEPTED))
+    assert len(names) == 15 and {"typical", "slow_hot@85C/3.135V", "fast_cold@-40C/3.465V"} <= names
+
+
 def test_budget_is_a_count_of_runs(corners, tmp_path, monkeypatch):
-    monkeypatch.setattr(checks, "simulate_corners", lambda *arguments, **keywords: [])
+    monkeypatch.setattr(search, "simulate_candidate", forbidden)
     evaluator = search.Evaluator(corners, tmp_path, budget=11)
     with pytest.raises(search.BudgetSpent):
-        evaluator.evaluate(mixer.Core())
-    assert evaluator.simulations == 0
+        evaluator.evaluate(ACCEPTED)
+    # the swing of the candidate's quads was simulated, the candidate itself was not
+    assert evaluator.simulations == 3
+    assert evaluator.runs_per_trial == 2 * 15 + 3 + len(search.SWEEP_DBM)
 
 
 def test_non_convergence_refuses_the_candidate(corners, tmp_path, monkeypatch):
     def failing(*arguments, **keywords):
         raise NonConvergence("check_stack.sp", "ngspice: timestep too small", 12)
 
-    monkeypatch.setattr(checks, "simulate_corners", failing)
+    monkeypatch.setattr(search, "simulate_candidate", failing)
     evaluator = search.Evaluator(corners, tmp_path, budget=100)
-    trial = evaluator.evaluate(mixer.Core())
+    trial = evaluator.evaluate(ACCEPTED)
     assert not trial.meets and trial.worst.margin == -math.inf
     assert "check_stack.sp:12" in trial.worst.corner
-    assert evaluator.simulations == evaluator.runs_per_trial
+    assert evaluator.simulations == 3 + evaluator.runs_per_trial
 
 
 @pytest.mark.parametrize("error", [SimulationError("check_stack.sp", "ngspice exited with code 1"),
@@ -155,13 +169,10 @@ def test_other_failures_stop_the_search(corners, tmp_path, monkeypatch, error):
     def failing(*arguments, **keywords):
         raise error
 
-    monkeypatch.setattr(checks, "simulate_corners", failing)
+    monkeypatch.setattr(search, "simulate_candidate", failing)
     evaluator = search.Evaluator(corners, tmp_path, budget=100)
     with pytest.raises(type(error)):
         evaluator.evaluate(ACCEPTED)
-
-
-ACCEPTED = mixer.Core(rf_nx=1, emitter_ohm=0.0, load_ohm=250.0, quad_nx=2, follower_nx=3, follower_ma=4.6)
 
 
 def test_missing_ngspice_stops_the_search(corners, tmp_path, monkeypatch):
@@ -179,57 +190,48 @@ SATURATED = dict(rf_nx=4, emitter_ohm=1.337, load_ohm=387.085, quad_nx=1, follow
 
 
 def test_candidate_outside_the_equations_is_refused_by_a_rule(corners, tmp_path, monkeypatch):
-    def forbidden(*arguments, **keywords):
-        raise AssertionError("a refused candidate was simulated")
-
-    monkeypatch.setattr(checks, "simulate_corners", forbidden)
+    monkeypatch.setattr(search, "simulate_candidate", forbidden)
     evaluator = search.Evaluator(corners, tmp_path, budget=100)
     trial = evaluator.evaluate(mixer.Core(density_ma=2.608, **SATURATED))
     assert not trial.simulated
     assert trial.worst.row == "vce_min" and trial.worst.margin < -20
-    designer = search.Designer(corners, 0.2, 0.2, mixer.Core(density_ma=2.608))
+    designer = search.Designer(evaluator, mixer.Core(density_ma=2.608))
     assert -search.REFUSED - 40 < designer.score(mixer.Core(density_ma=2.608, **SATURATED)) < -search.REFUSED
+    assert evaluator.simulations == 0
 
 
 def test_one_simulated_trial(corners, tmp_path):
-    evaluator = search.Evaluator(corners, tmp_path, budget=12)
+    evaluator = search.Evaluator(corners, tmp_path, budget=100)
     trial = evaluator.evaluate(ACCEPTED)
-    assert trial.simulated
-    assert evaluator.simulations == 12
-    assert set(trial.figures) == {corner.name for corner in corners}
-    # the stand-in tail mirror runs its output at a lower drain voltage than its reference
-    for name in ("typical", "slow_hot", "fast_cold"):
-        assert 4.0 < trial.figures[name]["core_ma"] <= 5.0
-        assert trial.figures[name]["ip1db_dbm"] == pytest.approx(trial.predicted[name]["ip1db_dbm"])
+    assert trial.simulated and trial.meets
+    assert evaluator.simulations == 3 + evaluator.runs_per_trial
+    assert set(trial.figures) == {corner.name for corner in evaluator.range}
+    swept = [name for name, figures in trial.figures.items() if "ip1db_dbm" in figures]
+    assert swept == [max(("typical", "slow_hot", "fast_cold"), key=lambda name: trial.figures[name]["gain_db"])]
+    assert all("if_pole_ghz" in trial.figures[name] for name in ("typical", "slow_hot", "fast_cold"))
+    for figures in trial.figures.values():
+        assert 3.0 < figures["core_ma"] <= 7.0 and figures["gain_db"] > 2.0
 
 
+class Stub(search.Evaluator):
+    """An evaluator of the equations at typical whose verdict on a simulated candidate is a margin
+    given as a function of the core, at 12 runs a candidate."""
 
-class Stub:
-    """An evaluator at 12 runs a candidate whose margin is given as a function of the core."""
-
-    def __init__(self, budget, margin=lambda core: (core.load_ohm - 350.0) / 50.0):
-        self.corners = [kit.TYPICAL]
-        self.lo_peak_v, self.tail_vdsat_v, self.rows = 0.2, 0.2, ROWS
-        self.budget, self.margin = budget, margin
-        self.simulations = 0
-        self.trials = []
+    def __init__(self, workdir, budget, margin=lambda core: (core.load_ohm - 350.0) / 50.0):
+        super().__init__([kit.TYPICAL], workdir, budget)
+        self.margin = margin
 
     def evaluate(self, core):
-        if self.simulations + 12 > self.budget:
-            raise search.BudgetSpent()
-        self.simulations += 12
+        self.spend(12)
         margin = self.margin(core)
         trial = search.Trial(core, search.Worst(margin, "conversion_gain", "slow_hot"), margin >= 0,
                              self.simulations)
         self.trials.append(trial)
         return trial
 
-    def first_meeting(self):
-        return next((trial for trial in self.trials if trial.meets), None)
 
-
-def test_random_search_is_seeded_and_stops_at_the_first_meeting():
-    first, second = Stub(1200), Stub(1200)
+def test_random_search_is_seeded_and_stops_at_the_first_meeting(tmp_path):
+    first, second = Stub(tmp_path, 1200), Stub(tmp_path, 1200)
     found = search.random_search(first, seed=7)
     again = search.random_search(second, seed=7)
     assert found is not None and found.core.load_ohm > 350
@@ -237,8 +239,8 @@ def test_random_search_is_seeded_and_stops_at_the_first_meeting():
     assert first.trials[-1] is found
 
 
-def test_random_search_stops_at_the_budget():
-    stub = Stub(36)
+def test_random_search_stops_at_the_budget(tmp_path):
+    stub = Stub(tmp_path, 36)
     search.random_search(stub, seed=7)
     assert len(stub.trials) <= 3 and stub.simulations <= 36
 
@@ -247,24 +249,26 @@ def test_random_search_stops_at_the_budget():
 
 SMALL = (
     search.Free("rf_nx", 1, 1, integer=True),
-    search.Free("emitter_ohm", 0.0, 40.0),
+    search.Free("emitter_ohm", 4.0, 40.0),
     search.Free("load_ohm", 100.0, 400.0),
     search.Free("quad_nx", 2, 2, integer=True),
     search.Free("follower_nx", 5, 5, integer=True),
     search.Free("follower_ma", 2.0, 6.0),
 )
-START = mixer.Core(density_ma=2.608)
+START = mixer.Core(density_ma=2.608, emitter_ohm=10.0)
 
 
-def small_designer(**keywords):
-    return search.Designer([kit.TYPICAL], 0.2, 0.2, START, samples=3, polish=8, seed=5, space=SMALL, **keywords)
+@pytest.fixture
+def small_designer(tmp_path):
+    evaluator = search.Evaluator([kit.TYPICAL], tmp_path, budget=100)
+    return search.Designer(evaluator, START, samples=3, polish=8, seed=5, space=SMALL)
 
 
-def test_designer_keeps_the_best_sampled_point():
-    designer = small_designer()
+def test_designer_keeps_the_best_sampled_point(small_designer):
+    designer = small_designer
     score, core = designer.design([1, 2, 5], polish=False)
     generator = np.random.default_rng([5, 1, 2, 5])
-    low, high = np.array([0.0, 100.0, 2.0]), np.array([40.0, 400.0, 6.0])
+    low, high = np.array([4.0, 100.0, 2.0]), np.array([40.0, 400.0, 6.0])
     points = [np.array([START.emitter_ohm, START.load_ohm, START.follower_ma])]
     points += [low + generator.random(3) * (high - low) for _ in range(3)]
     scores = [designer.score(designer.core([1, 2, 5], point)) for point in points]
@@ -273,30 +277,33 @@ def test_designer_keeps_the_best_sampled_point():
     assert (core.rf_nx, core.quad_nx, core.follower_nx) == (1, 2, 5)
 
 
-def test_polish_never_loses_to_the_samples():
-    designer = small_designer()
+def test_polish_never_loses_to_the_samples(small_designer):
+    designer = small_designer
     sampled, _ = designer.design([1, 2, 5], polish=False)
     polished, core = designer.design([1, 2, 5])
     assert polished >= sampled
     assert designer.score(core) == polished
 
 
-def test_excluded_core_scores_nothing():
-    designer = small_designer()
+def test_excluded_core_scores_nothing(small_designer):
+    designer = small_designer
     _, core = designer.design([1, 2, 5], polish=False)
     assert designer.score(core, excluded={core}) == -math.inf
 
 
-def test_warm_search_simulates_the_equations_design_first():
-    judge = Stub(120, margin=lambda core: 1.0)
+def test_warm_search_simulates_the_equations_design_first(tmp_path):
+    judge = Stub(tmp_path / "judge", 120, margin=lambda core: 1.0)
     found = search.warm_search(judge, START, seed=5, space=SMALL)
-    _, designed = search.Designer([kit.TYPICAL], 0.2, 0.2, START, ROWS, seed=5, space=SMALL).design([1, 2, 5])
+    designer = search.Designer(search.Evaluator([kit.TYPICAL], tmp_path / "designer", budget=100), START, seed=5,
+                               space=SMALL)
+    _, designed = designer.design([1, 2, 5])
     assert found is judge.trials[0] and len(judge.trials) == 1
     assert found.core == designed
 
 
-def test_warm_search_stops_at_the_budget():
-    judge = Stub(36, margin=lambda core: -1.0)
+def test_warm_search_stops_at_the_budget(tmp_path):
+    judge = Stub(tmp_path, 37, margin=lambda core: -1.0)
     assert search.warm_search(judge, START, seed=5, space=SMALL) is None
-    assert len(judge.trials) == 3 and judge.simulations == 36
+    # one run for the swing of the quads at typical, then three candidates at 12 runs each
+    assert len(judge.trials) == 3 and judge.simulations == 37
     assert len({trial.core for trial in judge.trials}) == 3

@@ -93,3 +93,10 @@ def test_conditions_replace_the_bench_parameters(tmp_path):
     body = ".param level=1\nV1 a 0 {level}\nR1 a 0 1k\n.control\nop\nlet va = v(a)\nprint va\n.endc\n"
     run = simulate.run(simulate.deck_text("p", "", [], body, {"level": 3}), tmp_path / "run", "p")
     assert run.figures["va"] == pytest.approx(3.0)
+
+
+def test_each_run_holds_ngspice_to_one_thread(tmp_path):
+    run = simulate.run(simulate.deck_text("rc", "", [], RC + ".control\nop\n.endc\n"), tmp_path / "run", "rc")
+    lines = (run.folder / ".spiceinit").read_text().splitlines()
+    assert lines[-1] == "set num_threads=1"
+    assert any(line.startswith("osdi") for line in lines)

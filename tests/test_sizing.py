@@ -6,7 +6,8 @@ import stat
 
 import pytest
 
-from marginsizer import checks, cli, equations, faults, kit, mixer, netlist, polyphase, predict, search, sizes
+from marginsizer import benches, cells, checks, cli, equations, faults, kit, mixer, netlist, polyphase, predict, search
+from marginsizer import sizes
 from marginsizer import specification
 from marginsizer.errors import InputError
 from marginsizer.wrdata import read_wrdata
@@ -102,10 +103,11 @@ def test_patch_that_does_not_apply_fails(tmp_path):
         faults.planted_sizes("tests/faults/none.patch", "", tmp_path / "d")
 
 
-def test_committed_netlist_is_written_from_the_sizes_file():
-    cell = sizes.read("design/sizes.toml")["lo_polyphase"]
-    with open("cells/lo_polyphase.spice") as committed:
-        assert committed.read() == netlist.subcircuit(cell, "design/sizes.toml")
+def test_committed_netlists_are_written_from_the_sizes_file():
+    texts = cli.netlist_texts(sizes.read("design/sizes.toml"), "design/sizes.toml", "cells")
+    assert sorted(map(str, texts)) == [benches.BIAS, "cells/lo_polyphase.spice", "cells/shm_core.spice"]
+    for path, text in texts.items():
+        assert open(path).read() == text, path
 
 
 @pytest.fixture
@@ -117,39 +119,73 @@ def workspace(tmp_path):
 
 def run_size(workspace, spec, *extra, runs="12"):
     return cli.main(["size", "--spec", str(spec), "--sizes", str(workspace / "sizes.toml"),
-                     "--cells", str(workspace / "cells"), "--workdir", str(workspace / "run"),
-                     "--table", str(workspace / "predicted.md"), "--runs", runs, *extra])
+                     "--cells", str(workspace / "cells"), "--bias", str(workspace / "shm_bias.spice"),
+                     "--workdir", str(workspace / "run"), "--table", str(workspace / "predicted.md"),
+                     "--runs", runs, *extra])
 
 
-def test_size_writes_every_output(workspace, capsys):
+COMMITTED = cells.core_from(sizes.read("design/sizes.toml")["shm_core"], "design/sizes.toml")
+FIGURES = {"gain_db": 5.0, "if_pole_ghz": 30.0, "ip1db_dbm": -9.0, "core_ma": 5.0, "vce_min_v": 0.7,
+           "vce_max_v": 1.0, "tail_margin_v": 0.2}
+
+
+def searched(gain_db):
+    """The mixer sizing replaced by a result of the committed core, its slow_hot gain given."""
+    rows = search.spec_rows()
+    figures = {"typical": dict(FIGURES), "slow_hot": dict(FIGURES, gain_db=gain_db)}
+    found = search.worst(figures, rows)
+    trial = search.Trial(COMMITTED, found, True, 62, figures, figures)
+
+    def size_mixer(spec_path, workdir, polyphase_text, runs=None, progress=True):
+        return trial, COMMITTED.density_ma, search.read_spec(spec_path), rows
+
+    return size_mixer
+
+
+def test_size_writes_every_output(workspace, capsys, monkeypatch):
+    monkeypatch.setattr(cli, "size_mixer", searched(5.0))
     os.chmod(workspace / "sizes.toml", 0o640)
-    assert run_size(workspace, SPEC, runs="360") == 0
+    assert run_size(workspace, SPEC) == 0
     assert (workspace / "sizes.toml").read_text() == open("design/sizes.toml").read()
-    assert (workspace / "cells" / "lo_polyphase.spice").read_text() == \
-        open("cells/lo_polyphase.spice").read().replace("design/sizes.toml", str(workspace / "sizes.toml"))
+    written = str(workspace / "sizes.toml")
+    for path, committed in (("cells/lo_polyphase.spice", "cells/lo_polyphase.spice"),
+                            ("cells/shm_core.spice", "cells/shm_core.spice"), ("shm_bias.spice", benches.BIAS)):
+        assert (workspace / path).read_text() == open(committed).read().replace("design/sizes.toml", written)
     table = (workspace / "predicted.md").read_text()
     assert "Planted faults" in table and "Predicted table of shm_core" in table
     assert stat.S_IMODE((workspace / "sizes.toml").stat().st_mode) == 0o640
     assert stat.S_IMODE((workspace / "predicted.md").stat().st_mode) == 0o644
     errors = capsys.readouterr().err.splitlines()
     assert errors[0].startswith("polyphase: R = ")
-    assert any(line.startswith("fT sweep of npn13G2") for line in errors)
-    assert any(line.startswith("trial   1") for line in errors)
-    assert errors[-3:] == [f"wrote {workspace / 'sizes.toml'}", f"wrote {workspace / 'cells' / 'lo_polyphase.spice'}",
-                           f"wrote {workspace / 'predicted.md'}"]
+    assert errors[-5:] == [f"wrote {workspace / name}" for name in ("sizes.toml", "cells/lo_polyphase.spice",
+                                                                     "cells/shm_core.spice", "shm_bias.spice",
+                                                                     "predicted.md")]
 
 
-def test_size_that_misses_a_row_fails_and_writes_nothing(workspace, capsys):
+def test_size_that_misses_a_row_fails_and_writes_nothing(workspace, capsys, monkeypatch):
+    monkeypatch.setattr(cli, "size_mixer", searched(1.99))
     before = (workspace / "sizes.toml").read_text()
     assert run_size(workspace, SPEC) == 1
     errors = capsys.readouterr().err.splitlines()
-    assert "unmet: conversion_gain at slow_hot:" in "\n".join(errors)
-    assert errors[-1].startswith("marginsizer: error: design/spec.toml: the best core found in 12 ngspice runs "
-                                 "misses conversion_gain at slow_hot")
-    assert errors[-1].endswith("nothing was written")
+    assert "unmet: conversion_gain at slow_hot: 1.990, at least 2" in errors
+    assert errors[-1] == ("marginsizer: error: design/spec.toml: the best core found in 62 ngspice runs misses "
+                          "conversion_gain at slow_hot; nothing was written")
     assert (workspace / "sizes.toml").read_text() == before
     assert not (workspace / "predicted.md").exists()
     assert not (workspace / "cells" / "lo_polyphase.spice").exists()
+    assert not (workspace / "shm_bias.spice").exists()
+
+
+def test_mixer_sizing_progress_is_shown(tmp_path, capsys, monkeypatch):
+    # the search itself is held to its budget by its own tests; here it finds nothing in 3 runs
+    spec = search.read_spec(SPEC)
+    monkeypatch.setattr(cli.devices, "peak_ft", lambda corner, vce, workdir: (2.608, 347.0))
+    with pytest.raises(InputError, match="no candidate of the mixer core could be simulated in 3 runs"):
+        cli.size_mixer(SPEC, tmp_path, open("cells/lo_polyphase.spice").read(), runs=3)
+    errors = capsys.readouterr().err.splitlines()
+    assert errors[0] == "fT sweep of npn13G2 at typical, VCE 1 V (20 ngspice runs)"
+    assert errors[1] == "peak fT 347 GHz at 2.608 mA; searching the mixer core (at most 3 ngspice runs)"
+    assert spec.search_runs > 3
 
 
 def test_unwritable_table_fails_before_any_simulation(workspace, capsys):
@@ -207,7 +243,9 @@ def test_iq_bench_runs_at_the_input_lo(tmp_path):
     assert read_wrdata(tmp_path / "changed" / "typical" / "iq.data")[0]["frequency"] == pytest.approx(40e9)
     louder = predict.simulate_iq(subckt, typical, tmp_path / "louder", conditions={"lo_dbm": 3.0})
     assert louder["typical"].swing_mv / default.swing_mv == pytest.approx(10 ** (3 / 20), rel=1e-4)
-    assert changed["typical"].swing_mv != pytest.approx(louder["typical"].swing_mv, rel=0.01)
+    # balanced at 46 GHz, the network leaves I and Q apart at 40 GHz
+    assert louder["typical"].amplitude_error_db < 0.2
+    assert changed["typical"].amplitude_error_db > 0.8
 
 
 def test_table_swing_follows_the_input(tmp_path):
@@ -216,10 +254,11 @@ def test_table_swing_follows_the_input(tmp_path):
     spec = polyphase.read_spec(path)
     cell = polyphase.size(spec, kit.passives(), path)
     subckt = netlist.subcircuit(cell, "sizes.toml")
-    table = predict.polyphase_table(cell, spec, subckt, tmp_path / "table")
+    table = predict.polyphase_table(cell, spec, subckt, tmp_path / "table", "sizes.toml", predict.quad_load(COMMITTED))
     row = next(line for line in table.splitlines() if line.startswith("| typical |"))
     predicted, simulated = (float(value) for value in row.strip("| ").split(" | ")[-2:])
-    direct = predict.simulate_iq(subckt, [kit.TYPICAL], tmp_path / "iq", conditions=predict.lo_conditions(spec))
+    direct = predict.simulate_iq(subckt, [kit.TYPICAL], tmp_path / "iq",
+                                 conditions=dict(predict.lo_conditions(spec), **predict.quad_load(COMMITTED)))
     assert simulated == round(direct["typical"].swing_mv)
     assert predicted == pytest.approx(simulated, rel=0.25)
     assert "at 40 GHz and 3 dBm of LO" in table
@@ -260,7 +299,7 @@ def test_missing_models_keep_the_sizes(workspace, capsys, monkeypatch, tmp_path)
 
 
 def test_ngspice_error_keeps_the_sizes(workspace, capsys, monkeypatch):
-    monkeypatch.setattr(predict, "BENCH", "tests/cases/bench_ngspice_error.sp")
+    monkeypatch.setattr(benches, "IQ", "tests/cases/bench_ngspice_error.sp")
     before = (workspace / "sizes.toml").read_text()
     assert run_size(workspace, SPEC) == 1
     message = capsys.readouterr().err
@@ -287,7 +326,8 @@ def test_fault_of_other_sizes_is_listed_as_not_predicted(tmp_path, capsys):
     path = changed_spec(tmp_path)
     spec = polyphase.read_spec(path)
     cell = polyphase.size(spec, kit.passives(), path)
-    table = predict.polyphase_table(cell, spec, netlist.subcircuit(cell, "sizes.toml"), tmp_path / "table")
+    table = predict.polyphase_table(cell, spec, netlist.subcircuit(cell, "sizes.toml"), tmp_path / "table",
+                                    "sizes.toml", predict.quad_load(COMMITTED))
     assert "| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | every " \
            "corner | patch does not apply to these sizes | not simulated |" in table
     assert "tests/faults/polyphase_cap_doubled.patch does not apply to the new sizes" in capsys.readouterr().err

@@ -1,0 +1,39 @@
+op: shm_core through lo_polyphase at its operating point, biased by the stand-in of the bias block
+Vcc vcc 0 {vdd}
+Vcore vcc vccd 0
+
+Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+Xpoly loi loi ip in qp qn loq 0 lo_polyphase
+
+* RF sources at rest, outputs into the AC-coupled 100 ohm differential load
+Rrfp rfp 0 50
+Rrfn rfn 0 50
+Xdut rfp rfn ip in qp qn ifp ifn vrfb vgt vgf vccd 0 shm_core
+Cop ifp op 1n
+Con ifn on 1n
+Rop op 0 50
+Ron on 0 50
+
+.control
+op
+let core_ma = @n.xdut.xmt.nsg13_hv_nmos[ids]*1e3
+let total_ma = i(vcore)*1e3
+let follower_ma = (@n.xdut.xmfp.nsg13_hv_nmos[ids]+@n.xdut.xmfn.nsg13_hv_nmos[ids])*1e3
+let tail_margin_v = v(xdut.tail)-@n.xdut.xmt.nsg13_hv_nmos[vdss]
+let vce = vector(12)
+let vce[0] = v(xdut.c1)-v(xdut.e1)
+let vce[1] = v(xdut.c2)-v(xdut.e2)
+let vce[2] = v(xdut.x1)-v(xdut.c1)
+let vce[3] = v(xdut.x2)-v(xdut.c1)
+let vce[4] = v(xdut.x2)-v(xdut.c2)
+let vce[5] = v(xdut.x1)-v(xdut.c2)
+let vce[6] = v(xdut.lp)-v(xdut.x1)
+let vce[7] = v(xdut.ln)-v(xdut.x1)
+let vce[8] = v(xdut.ln)-v(xdut.x2)
+let vce[9] = v(xdut.lp)-v(xdut.x2)
+let vce[10] = v(xdut.fc)-v(ifp)
+let vce[11] = v(xdut.fc)-v(ifn)
+let vce_max_v = vecmax(vce)
+let vce_min_v = vecmin(vce)
+print core_ma total_ma follower_ma tail_margin_v vce_max_v vce_min_v
+.endc

@@ -1,0 +1,86 @@
+from pathlib import Path
+
+from . import cells, kit, netlist, simulate
+from .coherent import cg_figures
+from .errors import InputError
+from .iq import figures_from_file
+
+IQ = "benches/iq.sp"
+BALANCE = "benches/balance.sp"
+OP = "benches/op.sp"
+CG = "benches/cg.sp"
+BIAS = "benches/shm_bias.spice"
+IF_HZ = 2e9
+
+
+def lo_conditions(spec):
+    """Parameters of the iq and cg benches that carry the LO of the specification input."""
+    return {"lo_dbm": spec.power_dbm, "lo_hz": spec.frequency_hz, "source_ohm": spec.source_ohm}
+
+
+def rf_conditions(lo_hz):
+    """The RF tone that mixes down to the 2 GHz IF at twice the LO."""
+    return {"rf_hz": 2 * lo_hz + IF_HZ}
+
+
+def quad_load(core):
+    """Parameters of the iq bench that load the polyphase with a core's own quads at their bias."""
+    return {"quad_nx": core.quad_nx, "quad_ma": round(core.quad_ma, 6), "lo_i": core.lo_i_bias_v,
+            "lo_q": core.lo_q_bias_v}
+
+
+def simulate_iq(subckt_text, corners, workdir, bench=None, conditions=None):
+    """iq bench on a netlist at each corner; returns the quadrature figures by corner name."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    cell_file = workdir / "cell.spice"
+    cell_file.write_text(subckt_text)
+    runs = simulate.run_bench("iq", bench or IQ, [BIAS, cell_file], corners, workdir, conditions)
+    return {name: figures_from_file(run.folder / "iq.data") for name, run in runs.items()}
+
+
+def mixer_files(core, polyphase_text, folder, wiring_f=cells.WIRING_ALLOWANCE_F):
+    """The netlists a mixer bench includes for a candidate core: its bias stand-in, the
+    polyphase and the core as the tool would draw it, with the wiring allowance."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = {
+        folder / "shm_bias.spice": cells.bench_bias(core, "candidate"),
+        folder / "lo_polyphase.spice": polyphase_text,
+        folder / "shm_core.spice": netlist.subcircuit(cells.shm_core(core, {}), "candidate", wiring_f),
+    }
+    for path, text in texts.items():
+        path.write_text(text)
+    return list(texts)
+
+
+def op_figures(files, corners, workdir):
+    runs = simulate.run_bench("op", OP, files, corners, workdir)
+    needed = ("core_ma", "total_ma", "tail_margin_v", "vce_max_v", "vce_min_v")
+    found = {}
+    for name, run in runs.items():
+        missing = [figure for figure in needed if figure not in run.figures]
+        if missing:
+            raise InputError(run.folder / "op.log", f"the op bench printed no {', '.join(missing)}")
+        found[name] = {figure: run.figures[figure] for figure in needed}
+    return found
+
+
+def cg_gains(files, corners, workdir, conditions):
+    """Conversion gain (dB) of the cg bench at each corner."""
+    runs = simulate.run_bench("cg", CG, files, corners, workdir, conditions)
+    return {name: cg_figures(run.folder / "cg.data").gain_db for name, run in runs.items()}
+
+
+def cg_sweep(files, corner, levels_dbm, workdir, conditions):
+    """Conversion gain (dB) of the cg bench at one corner for each RF level (dBm)."""
+    corner = kit.corner(corner)
+    jobs = []
+    body = simulate.bench_body(CG)
+    for level in levels_dbm:
+        overrides = dict(conditions, rf_dbm=level)
+        deck = simulate.deck_text(f"cg at {corner.name}, RF {level:g} dBm", simulate.corner_header(corner), files,
+                                  body, overrides)
+        jobs.append((deck, Path(workdir) / f"rf{level:g}", "cg"))
+    runs = simulate.run_many(jobs)
+    return [cg_figures(run.folder / "cg.data").gain_db for run in runs]

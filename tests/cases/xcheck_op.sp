@@ -1,0 +1,22 @@
+xcheck_op: the op bench with the device currents of the core's branches
+Vcc vcc 0 {vdd}
+Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+Xpoly loi loi ip in qp qn loq 0 lo_polyphase
+Rrfp rfp 0 50
+Rrfn rfn 0 50
+Xdut rfp rfn ip in qp qn ifp ifn vrfb vgt vgf vcc 0 shm_core
+Cop ifp op 1n
+Con ifn on 1n
+Rop op 0 50
+Ron on 0 50
+.control
+op
+let core_ma = @n.xdut.xmt.nsg13_hv_nmos[ids]*1e3
+let upper_ma = (@q.xdut.xqu1.qnpn13g2[ic]+@q.xdut.xqu2.qnpn13g2[ic]+@q.xdut.xqu3.qnpn13g2[ic]+@q.xdut.xqu4.qnpn13g2[ic])*1e3
+let rf_pair_ma = -(@q.xdut.xqrp.qnpn13g2[ie]+@q.xdut.xqrn.qnpn13g2[ie])*1e3
+let lp_v = v(xdut.lp)
+let ln_v = v(xdut.ln)
+let fc_v = v(xdut.fc)
+let c1_v = v(xdut.c1)
+print core_ma upper_ma rf_pair_ma lp_v ln_v fc_v c1_v
+.endc

@@ -1,0 +1,26 @@
+xcheck_rf_pair: the core's RF pair with its blocking capacitors, base feeds, degeneration and tail
+* collectors held at the quad emitters' operating point, as with both quads held static; a 1 V
+* differential open-circuit source of 100 ohm
+Vcc vcc 0 {vdd}
+Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac 0.5 180
+Rsp sp rfp 50
+Rsn sn rfn 50
+XCRP rfp bp cap_cmim w={block_w} l={block_l} m=1
+XCRN rfn bn cap_cmim w={block_w} l={block_l} m=1
+XRBP vrfb bp 0 rppd w={feed_w} l={feed_l} m=1 b=0
+XRBN vrfb bn 0 rppd w={feed_w} l={feed_l} m=1 b=0
+Vc1 c1 0 {collector_v}
+Vc2 c2 0 {collector_v}
+XQRP c1 bp e1 0 npn13G2 Nx={rf_nx}
+XQRN c2 bn e2 0 npn13G2 Nx={rf_nx}
+XREP e1 tail 0 rppd w={re_w} l={re_l} m=1 b=0
+XREN e2 tail 0 rppd w={re_w} l={re_l} m=1 b=0
+XMT tail vgt 0 0 sg13_hv_nmos w={mt_w} l={mt_l} ng={mt_ng} m={mt_m}
+.ac lin 1 {rf_hz} {rf_hz}
+.control
+run
+let rf_current_ma = abs(i(vc1)-i(vc2))*1e3
+print rf_current_ma
+.endc

@@ -1,0 +1,107 @@
+import math
+
+import pytest
+
+from marginsizer import benches, cells, checks, kit, simulate, sizes
+from marginsizer.coherent import cg_figures
+
+SIZES = "design/sizes.toml"
+FILES = [benches.BIAS, "cells/lo_polyphase.spice", "cells/shm_core.spice"]
+
+# A factor of 2 in voltage is 6 dB, and gain referred to the delivered power or to the pin
+# voltage instead of the available power is 5 to 6 dB off (design review, O3).
+GAIN_TOLERANCE_DB = 1.5
+CURRENT_TOLERANCE = 0.02
+
+
+@pytest.fixture(scope="module")
+def core_cell():
+    return sizes.read(SIZES)["shm_core"]
+
+
+def run(tmp_path, case, values=None, name="run"):
+    body = simulate.bench_body(f"tests/cases/{case}.sp")
+    deck = simulate.deck_text(case, simulate.corner_header(kit.TYPICAL), FILES, simulate.parameters(values or {})
+                              + body)
+    return simulate.run(deck, tmp_path / name, case)
+
+
+@pytest.fixture(scope="module")
+def operating_point(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("op"), "xcheck_op").figures
+
+
+def test_core_current_is_the_sum_of_the_load_branches(operating_point, tmp_path):
+    # the tail carries the RF pair, both quads and the loads; the four upper-quad collectors
+    # are what reaches the loads, short by the base currents
+    op = benches.op_figures(FILES, [kit.TYPICAL], tmp_path)["typical"]
+    hand = operating_point["upper_ma"]
+    assert op["core_ma"] == pytest.approx(operating_point["core_ma"], rel=1e-6)
+    assert op["core_ma"] == pytest.approx(hand, rel=CURRENT_TOLERANCE)
+    assert op["core_ma"] == pytest.approx(operating_point["rf_pair_ma"], rel=1e-3)
+
+
+def device(cell, name, key):
+    """A device value as the decks take it: sides in metres, counts as they are."""
+    value = cell.devices[name].values[key]
+    return value * 1e-6 if key.endswith("_um") else value
+
+
+def test_gain_against_a_second_estimate(core_cell, operating_point, tmp_path):
+    core = cells.core_from(core_cell, SIZES)
+
+    # LO swing at the quad bases and the switching loss it leaves at 46 GHz
+    swing = benches.simulate_iq(open("cells/lo_polyphase.spice").read(), [kit.TYPICAL], tmp_path / "iq",
+                                conditions=benches.quad_load(core))["typical"].swing_mv / 1e3
+    switch, = checks.simulate_corners(core, [kit.TYPICAL], tmp_path / "switch", swing, 46e9, kinds=("fast",))
+    switching_db = checks.switching_loss_simulated_db(switch["fast"].folder / "switch.data", core)
+
+    # RF pair current at 94 GHz for 1 V of open-circuit source, the follower's gain and the load
+    pair = {"block_w": device(core_cell, "CRP", "w_um"), "block_l": device(core_cell, "CRP", "l_um"),
+            "feed_w": device(core_cell, "RBP", "w_um"), "feed_l": device(core_cell, "RBP", "l_um"),
+            "re_w": device(core_cell, "REP", "w_um"), "re_l": device(core_cell, "REP", "l_um"),
+            "rf_nx": device(core_cell, "QRP", "nx"), "mt_w": device(core_cell, "MT", "w_um"),
+            "mt_l": device(core_cell, "MT", "l_um"), "mt_ng": device(core_cell, "MT", "ng"),
+            "mt_m": device(core_cell, "MT", "m"), "collector_v": round(operating_point["c1_v"], 4), "rf_hz": 94e9}
+    current_a = run(tmp_path, "xcheck_rf_pair", pair, "pair").figures["rf_current_ma"] * 1e-3
+    follower = {"base_v": round(operating_point["lp_v"], 4), "collector_v": round(operating_point["fc_v"], 4),
+                "follower_nx": device(core_cell, "QFP", "nx"), "mf_w": device(core_cell, "MFP", "w_um"),
+                "mf_l": device(core_cell, "MFP", "l_um"), "mf_ng": device(core_cell, "MFP", "ng"),
+                "mf_m": device(core_cell, "MFP", "m")}
+    follower_gain = run(tmp_path, "xcheck_follower", follower, "follower").figures["follower_gain"]
+    load = core_cell.devices["RLP"]
+    load_ohm = kit.passives(kit.TYPICAL).rppd_ohm(load.width_um, load.length_um)
+
+    # IF per side of the 100 ohm load for 1 V of source: transducer gain = 4 V_if^2 for V_s = 1 V
+    if_v = (2 / math.pi) * current_a * load_ohm * follower_gain * 10 ** (-switching_db / 20)
+    hand_db = 20 * math.log10(2 * if_v)
+
+    cg = simulate.run_bench("cg", benches.CG, FILES, [kit.TYPICAL], tmp_path / "cg")["typical"]
+    gain_db = cg_figures(cg.folder / "cg.data").gain_db
+    print(f"cg {gain_db:.2f} dB, second estimate {hand_db:.2f} dB (RF pair {current_a * 1e3:.3f} mA, "
+          f"R_L {load_ohm:.1f} ohm, follower {follower_gain:.3f}, switching {switching_db:.2f} dB at "
+          f"{swing * 1e3:.0f} mV)")
+    assert gain_db == pytest.approx(hand_db, abs=GAIN_TOLERANCE_DB)
+
+
+# The search scores ip1db from a sweep of the cg bench until the p1db bench exists; the equation
+# it starts from is held to that sweep at the corner of highest gain.
+COMPRESSION_TOLERANCE_DB = 1.5
+
+
+def test_compression_equation_against_a_level_sweep(core_cell, tmp_path):
+    from marginsizer import search, specification
+    from marginsizer.compression import one_db_point
+
+    core = cells.core_from(core_cell, SIZES)
+    fast = next(corner for corner in specification.corners(specification.MIXER) if corner.name == "fast_cold")
+    swing = benches.simulate_iq(open("cells/lo_polyphase.spice").read(), [fast], tmp_path / "iq",
+                                conditions=benches.quad_load(core))["fast_cold"].swing_mv / 1e3
+    predicted = search.predicted_figures(core, fast, swing, 0.2)["ip1db_dbm"]
+    conditions = {"rf_hz": 94e9}
+    gain = benches.cg_gains(FILES, [fast], tmp_path / "cg", conditions)["fast_cold"]
+    swept = benches.cg_sweep(FILES, fast, search.SWEEP_DBM, tmp_path / "sweep", conditions)
+    point = one_db_point([-30.0, *search.SWEEP_DBM], [gain, *swept])
+    print(f"ip1db at fast_cold: equation {predicted:.2f} dBm, sweep {point}")
+    assert not point.bound
+    assert predicted == pytest.approx(point.dbm, abs=COMPRESSION_TOLERANCE_DB)
