@@ -16,17 +16,17 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - An Nx = 1 follower at 2 mA loses 5.4 to 6.8 dB into 50 ohm and compresses near -8 dBm, so conversion_gain fails at slow_hot and ip1db at fast_cold.
      - high
      - Nx = 4 followers at 3 mA or more per side, follower loss and compression in the equations, core current without the followers.
-     - The follower loss and compression equations are in marginsizer/mixer.py, held against the RF pair and follower chain by the gain rows of tests/test_checks.py and by hand in tests/test_mixer.py (test_follower_loss_hand_calculation, test_follower_clips_where_its_current_runs_out, test_input_compression_takes_the_lower_limit). The search sizes the follower (marginsizer/search.py). The cg and p1db benches come in release 2.
+     - The follower loss and compression equations are in marginsizer/mixer.py, held against the RF pair and follower chain by the gain rows of tests/test_checks.py and by hand in tests/test_mixer.py. shm_core has Nx = 6 followers at 5.7 mA, and the cg bench holds conversion_gain on the schematic (2.51 dB at slow_hot, doc/mixer.rst). Compression is held by a level sweep of the cg bench in the search until the p1db bench of the second part of release 2.
    * - O2
      - The follower's VCE peaks at 1.45 V at 0.175 V of IF swing while the op bench reports 0.97 V.
      - high
      - Row vce_peak over the compression sweep, follower collectors fed from a low-impedance node.
-     - Release 2 (p1db bench, vce_peak row).
+     - The follower collectors share a node fed from VCC through 48 ohm and bypassed by 3.3 pF (doc/mixer.rst), and vce_max holds 1.10 V at most on the schematic. The vce_peak row waits for the p1db bench (second part of release 2).
    * - O3
      - At 94 GHz the RF input is about 69 - j213 ohm per side, so gain referred to pin voltage reads 5.3 dB low and to delivered power 6.3 dB high.
      - high
      - Transducer gain, cross-checked against RF-pair .ac current times 2/pi times R_L times the follower gain, within 1.5 dB.
-     - The voltage gain with the model's gm and emitter resistance is held within 1.5 dB of an RF pair and follower chain at every corner (gain rows of tests/test_checks.py). The gain with gm = Ic/VT misses by 1.86 dB at slow_hot and is a listed miss there. Transducer gain and its cross-check come with the cg bench in release 2.
+     - benches/cg.sp and its post-script give transducer gain from the available power of the 100 ohm source (tests/test_coherent.py by hand). tests/test_crosscheck.py holds it against the RF pair's .ac current times 2/pi times R_L times the follower gain, less the simulated switching loss: 7.12 against 6.17 dB at typical, within 1.5 dB. The equations give transducer gain through the RF pair's input impedance from the kit's model.
    * - O4
      - Adding the quad load to C left C near 3 to 17 fF and Q 6 to 22 dB below I, and the doubled capacitor could pass.
      - medium
@@ -41,7 +41,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - A shorter tail raises current and gain together, a narrower one lowers both, so one shrink cannot fail both rows.
      - high
      - Two patches, a shorter channel for core_current and a channel narrowed to a quarter for conversion_gain.
-     - Release 2 (fault tail_shrunk).
+     - The faults tail_shorter_channel (core_current at 8.3 to 16.0 mA) and tail_narrowed (conversion_gain at -3.1 dB) in signoff/mixer.toml, both caught on the schematic.
    * - L2
      - With the start-up path removed the reference sat at -6 mV at 2 us, and "within 1 % of final" held from t = 0. A d_cosim model that fails to load does the same.
      - high
@@ -71,12 +71,12 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - The planned sizes gave -2.0 dB of conversion gain at typical before extraction.
      - high
      - Internal emitter resistance, polyphase loss and follower loss in the equations, Nx = 4 followers, trade of R, C and quad size for LO swing.
-     - The polyphase loss (tests/test_sizing.py), internal emitter resistance (test_emitter_resistance_from_the_model), switching loss against the LO swing (switching rows of tests/test_checks.py, with the 46 GHz row at slow_hot a listed miss of 1.82 dB) and follower loss are equations with checks. doc/predicted.md shows the core that marginsizer size picks and its margins. The full mixer comes in release 2.
+     - The search sizes the core at the swing that the polyphase gives when loaded by each candidate's quads, and judges it on the cg bench. The chosen core reaches 2.51 dB at slow_hot on the schematic with only 0.5 dB to spare, and 2.31 dB with the search's wiring allowance (doc/mixer.rst).
    * - B3
      - An unbypassed follower collector resistor left about 1 dB of compression window.
      - high
      - Follower collectors fed from a low-impedance node, or the resistor bypassed by at least 3 pF.
-     - Release 2.
+     - RFC and CFC in shm_core: 48 ohm from VCC, bypassed by 3.3 pF of cap_cmim, shared by both followers.
    * - B4
      - A 12 GHz tone lay only 0.4 to 2.6 dB below the 2 GHz one, so ifbw printed no figure.
      - medium
@@ -106,18 +106,50 @@ A second review read the plan and the specification without simulating. Each cas
      - not built yet (release 3)
      - The sequencer is a laid-out cell of shm94 and of its sign-off, with a 1.2 V supply port and level shifters to 3.3 V that have a defined off state. The startup and pd benches drive the bias block through those shifters.
    * - 2
-     - Held in part. With the plan's load of 2.6 mS and 32 fF per output the equations give 123 mV per side at 0 dBm, as the case says (tests/test_sizing.py). The iq bench with the real quad load (two npn13G2 bases at 1.25 mA) gives 151 mV at typical, 132 mV at slow_hot and 144 mV at fast_cold on the schematic (doc/predicted.md), and 139, 121 and 144 mV on the extracted layout (doc/polyphase.rst), still well short of the 0.2 V the gain estimates assume. R alone does not recover it, because the equations give about 12 % less swing at 50 ohm and at 200 ohm than at 100 ohm. The mixer core that marginsizer size picks meets its rows at 0.2 V, not at the swing the polyphase gives today.
-     - still open, measured by the iq bench as the stretch row lo_swing
-     - The mixer core sets a minimum swing from its gain budget and holds the loaded swing to it as a row of the mixer's configuration, reaching it by tuning out the base capacitance or by matching the LO input (release 2).
+     - Held. The iq bench now loads the polyphase with the core's own Nx = 2 quads, which leave 128, 110 and 124 mV per side on the schematic and 102 to 124 mV on the extracted layout. The search takes each candidate's swing from that bench and judges the gain on the cg bench through the polyphase.
+     - fixed: lo_swing is a measured row of signoff/mixer.toml with no limit
+     - As revised review R5: conversion_gain judges whether the swing suffices.
    * - 3
      - Held for the plan. The I bases take their DC through the series resistors from LOP and LON, so a DC path on the shared LO line reaches every pixel's lower quad.
      - not built yet (release 4)
      - shm94 puts series cap_cmim DC blocks on LOP and LON ahead of lo_polyphase, feeds the lower quad bias through a resistor at the polyphase input, states the DC condition of every RF and LO port, and has one bench with a DC-grounded LO source.
    * - 4
      - Held for the plan. Gain, compression, start-up and dynamic VCE rows run only at 3.3 V. For the polyphase the iq bench now also runs at both supply limits and at -40 C and 85 C (row phase_error_range).
-     - fixed for the polyphase, not built yet for the mixer (release 2)
-     - The mixer's configuration adds rows for gain, compression, startup, vce_peak and vce_startup at 3.135 V and 3.465 V and at -40 C and 85 C, including the wcs HBT at -40 C.
+     - fixed for the polyphase and for the mixer's gain; compression, vce_peak, startup and vce_startup are not built yet (second part of release 2, release 3)
+     - signoff/mixer.toml holds conversion_gain_range at both supply limits and both temperature ends at every corner, so the wcs HBT also runs at -40 C (2.52 dB at worst). The rows of compression, vce_peak, startup and vce_startup get the same conditions when their benches exist.
    * - 5
      - Held for the plan. With only REQ and CLK, flip-flops can power up with the tail and follower legs on and the base biases off, and simulators start from zero, so neither bench shows it.
      - not built yet (release 3)
      - A reset input or power-on reset forces every enable off without a clock, and the RTL is tested from random initial states without initial blocks.
+
+Revised review
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - ID
+     - Failing case
+     - Severity
+     - Covered by
+   * - R1
+     - With the tail off, pulling the bases to 0 V left the upper quad at VCE 2.36 V with no current.
+     - high
+     - Release 3 (bias_dist with a defined off state, the pd bench and its vcb_max figure).
+   * - R2
+     - The supply order can bypass the level shifters and the sequence.
+     - high
+     - Release 3 (level shifters with a VDD12-present sense, VCC-good reset, supply-order bench).
+   * - R3
+     - The start-up budget is one or two clock cycles short, (N + 2) against (N + 4).
+     - medium
+     - Release 3 (the budget in marginsizer/startup.py counts N + 2 until then).
+   * - R4
+     - Power-down current misses the clocked sequencer.
+     - low
+     - Release 3 (pd_current over a short transient on both supplies).
+   * - R5
+     - A loaded-swing limit taken from the gain budget moves with the budget.
+     - low
+     - lo_swing is a measured row without a limit in signoff/mixer.toml, and ``marginsizer size`` exits with 1 and prints each unmet row with its figure when the best core misses (tests/test_sizing.py).

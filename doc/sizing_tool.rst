@@ -43,6 +43,8 @@ The imports run one way, from the kit's files up to the commands.
      - the npn13G2 card at a corner and its VBIC bias physics: VBE with the knee and self-heating, gm, junction capacitances
    * - headroom
      - the node budget of the stack at a corner and the refusal rules
+   * - cells
+     - the drawn devices of shm_core for a candidate and the benches' bias stand-in
    * - mixer
      - mixer-core equations: tail current, gain, switching loss, follower loss and compression, input compression, IF pole
    * - startup
@@ -51,8 +53,10 @@ The imports run one way, from the kit's files up to the commands.
      - npn13G2 fT sweep and peak-fT current density, fT by the 20 dB/decade slope and by the unity crossing of h21
    * - simulate
      - batch ngspice through spicelib, one thread and one folder per run, a bench at every corner, errors that name the deck and line
-   * - wrdata, iq
-     - the one reader of bench data files (numbers only, so nan and inf fail) and the I/Q figures
+   * - wrdata, iq, coherent, compression
+     - the one reader of bench data files (numbers only, so nan and inf fail), the I/Q figures, the coherent DFT of the cg bench and the 1 dB point of a level sweep
+   * - benches
+     - the iq, op and cg benches as the tool runs them, on the committed netlists or on a candidate's
    * - checks
      - the small circuits (benches/check_*.sp) and the comparison table
    * - search
@@ -142,7 +146,9 @@ Some of the plan's starting estimates do not hold with the kit's model. The foll
 Search
 ------
 
-A candidate core is given by its free sizes: RF pair Nx, external degeneration, load resistor, quad Nx, follower Nx and follower current. The RF pair runs at the peak-fT density, which ``marginsizer size`` reads from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). A candidate is first held to the headroom rules by the equations at all three corners, and a refused one costs no simulation. Otherwise its small circuits are simulated at the three corners (pole, gain chain, stack with the tail mirror, and switching at the LO frequency of the specification input, so 12 ngspice runs), and its score is the worst margin over the rows below and the corners. Compression has no circuit yet and comes from the equations. A candidate whose stack leaves no room (a device saturated at some corner) is refused on its smallest VCE before any other equation runs, because the device law holds in forward-active operation only. Only a run in which ngspice finds no solution for the candidate's own circuit refuses it. A missing ngspice, bench, model or data file stops the search with an error.
+A candidate core is given by its free sizes: RF pair Nx, external degeneration (4 to 40 ohm, the smallest that rppd draws), load resistor, quad Nx, follower Nx and follower current. The RF pair runs at the peak-fT density, which ``marginsizer size`` reads from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). cells.py turns a candidate into the drawn devices of shm_core, and every simulation of a candidate runs that netlist through lo_polyphase with the bench's bias stand-in, holding a wiring allowance of 4.4 fF at each high-frequency node (doc/mixer.rst).
+
+A candidate is first held to the headroom rules by the equations at the three corners and at every crossing of the supply and temperature limits, fifteen conditions in all, and a refused one costs no simulation. A candidate whose stack leaves no room (a device saturated at some condition) is refused on its smallest VCE before any other equation runs, because the device law holds in forward-active operation only. The LO swing of each corner comes from the iq bench with the polyphase loaded by the candidate's own quads, three runs for each size and current of quad. A candidate that passes is simulated: the op and cg benches at all fifteen conditions, the IF pole's small circuit at each corner, and a sweep of the cg bench over five RF levels at the corner of highest gain, 38 runs in all. Its score is the worst margin over the rows below, each where it is judged. Only a run in which ngspice finds no solution for the candidate's own circuit refuses it. A missing ngspice, bench, model or data file stops the search with an error.
 
 The limits of the specification's rows are read from signoff/mixer.limits.toml, and vce_min and tail_margin are the tool's own headroom rules.
 
@@ -151,34 +157,41 @@ The limits of the specification's rows are read from signoff/mixer.limits.toml, 
 
    * - Row
      - Figure
+     - Judged at
      - Limit
    * - conversion_gain
-     - voltage gain from RF base to IF load with the follower, switching loss included
+     - cg bench, transducer gain
+     - every condition
      - at least 2 dB
    * - if_bandwidth
-     - IF pole
+     - IF pole of one load node's small circuit, until the ifbw bench exists
+     - the three corners
      - at least 8 GHz
    * - ip1db
-     - input compression
+     - 1 dB point of the cg bench's level sweep, until the p1db bench exists
+     - the corner of highest gain
      - at least -12 dBm
    * - core_current
-     - tail current from the mirror
+     - op bench, tail current
+     - every condition
      - at most 7 mA
    * - vce_min, vce_max
-     - stack VCE
+     - op bench, every HBT
+     - every condition
      - at least 0.5 V, at most 1.4 V
    * - tail_margin
-     - tail VDS above VDSAT
+     - op bench, tail VDS above VDSAT
+     - every condition
      - at least 0.1 V
 
-The conversion_gain figure stands in for transducer gain until the mixer's cg bench exists. The search works at the LO swing of the specification input (0.2 V per side), while the polyphase delivers 121 to 144 mV today (second review, case 2), so the core it picks needs more LO than it has.
+The equations rank candidates by transducer gain, referred to the available power through the RF pair's input impedance from the kit's model (the blocking capacitor and the base feed included), with the switching loss at the simulated swing. Input compression takes the RF pair's and the followers' limits as a cascade, their powers adding inversely as intercept points do.
 
-The warm search sizes every choice of device counts with the equations and simulates the choices in the order of their predicted margin. A choice that misses is sized again by the equations corrected with what its simulation showed, and goes back into the order. The random search is optuna's TPE sampler from random sizes with a fixed seed. Both stop at the first candidate that meets every row, and both are limited by a count of ngspice runs.
+The warm search sizes every choice of device counts with the equations and simulates the choices in the order of their predicted margin. A choice that misses is sized again by the equations corrected with what its simulation showed, at every condition where both exist, and goes back into the order. The random search is optuna's TPE sampler from random sizes with a fixed seed. Both stop at the first candidate that meets every row, and both are limited by a count of ngspice runs.
 
 Benchmark
 ---------
 
-``python benchmarks/search_runs.py --seeds 1 2 3 4 5 6 7 8 9 10`` at commit ef43809, budget 360 runs, on 8 cores with a CI run of the project beside it for the first four minutes. Each search stops at the first core that meets every row. The seed of the warm start only moves the sample points at which the equations rank each choice of device counts.
+``python benchmarks/search_runs.py --seeds 1 2 3 4 5 6 7 8 9 10`` at commit ef43809, budget 360 runs, with the search of that commit, which judged each candidate on small circuits of the stack, the gain chain and the switching quads at the three corners (12 runs a candidate) rather than on the core as drawn, on 8 cores with a CI run of the project beside it for the first four minutes. Each search stops at the first core that meets every row. The seed of the warm start only moves the sample points at which the equations rank each choice of device counts.
 
 .. list-table::
    :header-rows: 1

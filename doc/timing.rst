@@ -50,3 +50,29 @@ Benches on the extracted netlist
      - 22.7
 
 The iq bench is a single-point .ac analysis, so every run is well under a second and the run count sets the time. The mixer's transient benches cost about 6 s per simulated ns each, and they dominate its budget, not the polyphase.
+
+Mixer core on the schematic
+---------------------------
+
+The clean-clone run of ``.ci/run`` at commit 6564cda on an 8-core machine took 4 min 21 s in all: 2 min 0 s for the 383 tests, and the two sign-off runs after them. ``signoff run signoff/mixer.toml`` spent 12 s in drc, 24 s in spec and 17 s in faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Seconds per run on the schematic
+     - Runs in signoff/mixer.toml
+     - minutes set
+   * - op
+     - .op of lo_polyphase and shm_core
+     - about 1
+     - 3 corners and 12 supply and temperature runs
+     - 1
+   * - cg
+     - .tran, 1.5 ns at 0.25 ps
+     - about 6
+     - 3 corners and 12 supply and temperature runs, and each tail fault's 3 or 12
+     - 2
+
+The cg figure is one ngspice run on one thread, timed alone. On the extracted core, at about 6 s per simulated ns (design review, B1), a cg run of 1.5 ns will take about 9 s, so its minutes will be set again from the first timed extracted run in release 4.

@@ -1,0 +1,279 @@
+The mixer core
+==============
+
+shm_core is the subharmonic core of the 94 GHz downconverter paper, section II.B. The RF enters a degenerated npn13G2 differential pair, whose collector currents feed the emitters of the lower quad (LO_I). The lower quad's collectors feed the emitters of the upper quad (LO_Q), so the two quads switch the RF current by sign(cos) times sign(sin) at 92 GHz and leave a 2 GHz IF across the rppd loads. Differential emitter followers buffer the IF into the 100 ohm differential load. The tail and the follower legs are sg13_hv_nmos mirror outputs whose gates, like the RF base bias, are ports that the bias block of release 3 will drive.
+
+Every device is written by ``marginsizer size`` into the [shm_core] part of design/sizes.toml, one entry each, and ``marginsizer netlist`` writes cells/shm_core.spice from it. The core has no layout until release 4, so signoff judges it on the schematic.
+
+Devices
+-------
+
+The search picked an Nx = 1 RF pair at the peak-fT density of 2.61 mA per device, 4 ohm of degeneration, 208 ohm loads, Nx = 2 quads and Nx = 6 followers at 5.7 mA each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Kind
+     - Size
+     - Job
+   * - CRP, CRN
+     - cap_cmim
+     - 12 x 12 um, 218 fF
+     - RF DC block, about 8 ohm at 94 GHz
+   * - RBP, RBN
+     - rppd
+     - 0.5 x 1.67 um, 1 kohm
+     - RF base feed from VRFB
+   * - QRP, QRN
+     - npn13G2
+     - Nx = 1
+     - RF pair
+   * - REP, REN
+     - rppd
+     - 64 x 0.72 um, 4 ohm
+     - degeneration (the model's own emitter resistance adds 28.5 ohm)
+   * - MT
+     - sg13_hv_nmos
+     - 160 / 1 um, 16 fingers, m = 20
+     - tail, 20 units of the mirror
+   * - QL1 to QL4, QU1 to QU4
+     - npn13G2
+     - Nx = 2
+     - lower and upper quads
+   * - RLP, RLN
+     - rppd
+     - 6 x 4.54 um, 208 ohm
+     - loads
+   * - RFC, CFC
+     - rppd, cap_cmim
+     - 23 x 2.96 um (48 ohm), 46.85 x 46.85 um (3.3 pF)
+     - follower collector feed, bypassed
+   * - QFP, QFN
+     - npn13G2
+     - Nx = 6
+     - followers
+   * - MFP, MFN
+     - sg13_hv_nmos
+     - 160 / 1 um, 16 fingers, m = 22
+     - follower legs
+
+The mirror unit has a 1 um channel so that the tail keeps its output resistance at a VDS of only 0.35 V, and it is wide enough to leave the tail 0.13 V above VDSAT at slow_hot. The follower collectors share one node fed through RFC from VCC and bypassed by 3.3 pF, so the IF currents of the two followers cancel there and their VCE stays near 1 V without collapsing with the IF swing (design review, B3). The loads and the feed are drawn at no more than 0.5 mA per um of rppd width, our own rule.
+
+Ports
+-----
+
+The DC levels are the op bench's at typical, with the bench's stand-in of the bias block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+     - DC condition
+   * - RFP, RFN
+     - in
+     - 94 GHz RF
+     - blocked inside by CRP and CRN; the benches drive them from a 100 ohm differential source at 0 V
+   * - LOIP, LOIN
+     - in
+     - LO_I at the lower quad bases, from lo_polyphase IP and IN
+     - 2.05 V, the LO common mode through the polyphase's series resistors
+   * - LOQP, LOQN
+     - in
+     - LO_Q at the upper quad bases, from lo_polyphase QP and QN
+     - 2.80 V from VBQ through the polyphase's shunt resistors
+   * - IFP, IFN
+     - out
+     - 2 GHz IF at the follower emitters
+     - 1.89 V (slow_hot) to 1.93 V (fast_cold); AC-coupled into 50 ohm per side in the benches
+   * - VRFB
+     - in
+     - RF base bias
+     - 1.28 to 1.32 V from a VBE replica that puts the tail drain at 0.35 V; it feeds about 5 uA into each base through 1 kohm
+   * - VGT
+     - in
+     - tail gate
+     - gate of a diode-connected mirror unit at 0.26 mA
+   * - VGF
+     - in
+     - follower leg gates
+     - gate of a diode-connected mirror unit at 0.26 mA
+   * - VCC
+     - supply
+     - 3.3 V
+     - 17.2 to 17.6 mA at the three corners
+   * - VSS
+     - supply
+     - ground and substrate
+     -
+
+Until release 3 the benches bias the core from benches/shm_bias.spice, which ``marginsizer netlist`` writes from the sizes file. It holds the VBE replica, the two mirror references of kit devices fed by ideal current sources, and the LO_I and LO_Q bias sources. It also carries the quad size and current that load the polyphase in the iq bench.
+
+Operating point
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node (V) or current
+     - typical
+     - slow_hot
+     - fast_cold
+   * - IF load nodes
+     - 2.79
+     - 2.74
+     - 2.84
+   * - upper quad emitters
+     - 1.95
+     - 1.98
+     - 1.91
+   * - lower quad emitters
+     - 1.20
+     - 1.23
+     - 1.15
+   * - RF pair base
+     - 1.30
+     - 1.28
+     - 1.32
+   * - RF pair emitters
+     - 0.36
+     - 0.35
+     - 0.36
+   * - tail drain
+     - 0.35
+     - 0.34
+     - 0.35
+   * - tail drain above VDSAT
+     - 0.17
+     - 0.13
+     - 0.19
+   * - core current (mA)
+     - 4.92
+     - 4.92
+     - 4.90
+   * - follower current (mA, both)
+     - 12.5
+     - 12.3
+     - 12.7
+
+The figures come from benches/op.sp on cells/shm_core.spice at commit 6564cda. The smallest VCE over the whole operating range is 0.59 V, at slow_hot, 85 C and 3.135 V, and the largest is 1.10 V at fast_cold, -40 C and 3.465 V.
+
+LO swing
+--------
+
+The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quads at 1.3 mA each, the extracted lo_polyphase leaves 102 to 124 mV per side at the quad bases for 0 dBm of LO (row lo_swing), against the 0.2 V that the first estimates assumed. The search takes the swing of each corner from the iq bench loaded by each candidate's quads, and the equations work at that swing. The row has no limit, because conversion_gain judges whether the swing suffices (second review, case 2; revised review, R5).
+
+Sizing
+------
+
+A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the IF pole's small circuit runs at each corner, and a sweep of the cg bench over RF levels (-30 to -6 dBm) at the corner of highest gain stands in for the p1db bench. The chosen core met every row after four simulated candidates (164 ngspice runs), with the least margin in ip1db at fast_cold (-11.96 dBm) and in conversion gain at slow_hot (2.31 dB, with the allowance).
+
+Gain and compression pull against each other across the corners. The conversion gain spans 2.5 dB at slow_hot to 10.6 dB at fast_cold on the schematic, and the search did not narrow that spread: it found a core inside both limits, not one with room on both. The spread comes from the HBT corner and temperature at a fixed tail current, since the bench's mirror references are ideal sources. The tail's temperature and corner behaviour is therefore the bias block's to set in release 3, where the core_current row at 85 C leaves room up to 7 mA (the core draws 4.98 mA at most). The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain.
+
+Corner table
+------------
+
+``signoff run signoff/mixer.toml`` at commit 6564cda, on the schematic of shm_core and the extracted lo_polyphase:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Range
+   * - conversion_gain
+     - at least 2 dB
+     - 2.51 dB
+     - slow_hot
+     - 2.51 to 10.56 dB
+   * - conversion_gain_range (own row)
+     - at least 2 dB
+     - 2.52 dB
+     - slow_hot, 85 C, 3.135 V
+     - 2.52 to 10.56 dB
+   * - core_current
+     - at most 7 mA
+     - 4.98 mA
+     - fast_cold, 85 C, 3.465 V
+     - 4.85 to 4.98 mA
+   * - vce_max
+     - at most 1.4 V
+     - 1.10 V
+     - fast_cold, -40 C, 3.465 V
+     - 0.90 to 1.10 V
+   * - vce_min (own row)
+     - at least 0.5 V
+     - 0.59 V
+     - slow_hot, 85 C, 3.135 V
+     - 0.59 to 0.75 V
+   * - phase_error
+     - at most 5 deg
+     - 0.83 deg
+     - slow_hot
+     - 0.34 to 0.83 deg
+   * - lo_swing (stretch)
+     - none
+     - 102 mV
+     - slow_hot
+     - 102 to 124 mV
+   * - total_current (stretch)
+     - none
+     -
+     -
+     - 17.2 to 17.6 mA
+   * - lo2_leakage (stretch)
+     - none
+     -
+     -
+     - -138.8 to -116.4 dBm
+
+The rows if_bandwidth, ip1db and vce_peak wait for the benches of the second part of release 2, and startup and vce_startup for release 3. Each stays on signoff/pending, and so does the extracted item of every row above until the core is laid out. The LO leakage is that of a perfectly matched schematic and says nothing yet about mismatch.
+
+Cross-checks
+------------
+
+tests/test_crosscheck.py holds each figure that signoff does not re-simulate against a second estimate at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Second estimate
+     - Tolerance
+   * - core_ma
+     - 4.918 mA (tail drain current)
+     - the four upper-quad collector currents, which reach the loads
+     - 2 %
+   * - gain_db
+     - 7.12 dB
+     - 6.17 dB from the RF pair's .ac current at 94 GHz with the quads held static (15.9 mA for 1 V of source), times 2/pi, times R_L (208 ohm), times the follower's .ac gain (0.78), less the switching loss of 4.13 dB simulated at the measured 128 mV of LO
+     - 1.5 dB
+   * - ip1db (search stand-in)
+     - -11.81 dBm from the level sweep at fast_cold
+     - -12.75 dBm from the equations at the simulated swing
+     - 1.5 dB
+
+A factor of 2 in voltage moves the gain by 6 dB, and gain referred to the delivered power or to the pin voltage rather than the available power is 5 to 6 dB off (design review, O3), so the 1.5 dB tolerance catches either. The second estimate of the gain reads about 1 dB low because the RF pair's collectors are held at a fixed voltage, where the quads would present their emitter impedance.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - tail channel shortened from 1 um to 0.45 um
+     - tests/faults/tail_shorter_channel.patch
+     - core_current/schematic: 8.3 to 16.0 mA over the operating range
+   * - tail narrowed to a quarter
+     - tests/faults/tail_narrowed.patch
+     - conversion_gain/schematic: -3.1 dB at slow_hot
+
+Both figures are from ``signoff run signoff/mixer.toml --only faults`` at commit 6564cda.
