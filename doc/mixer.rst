@@ -170,12 +170,12 @@ Sizing
 
 A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the IF pole's small circuit runs at each corner, and a sweep of the cg bench over RF levels (-30 to -6 dBm) at the corner of highest gain stands in for the p1db bench. The chosen core met every row after four simulated candidates (164 ngspice runs), with the least margin in ip1db at fast_cold (-11.96 dBm) and in conversion gain at slow_hot (2.31 dB, with the allowance).
 
-Gain and compression pull against each other across the corners. The conversion gain spans 2.5 dB at slow_hot to 10.6 dB at fast_cold on the schematic, and the search did not narrow that spread: it found a core inside both limits, not one with room on both. The spread comes from the HBT corner and temperature at a fixed tail current, since the bench's mirror references are ideal sources. The tail's temperature and corner behaviour is therefore the bias block's to set in release 3, where the core_current row at 85 C leaves room up to 7 mA (the core draws 4.98 mA at most). The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain.
+Gain and compression pull against each other across the corners. The conversion gain spans 2.5 dB at slow_hot to 10.6 dB at fast_cold on the schematic, and the search did not narrow that spread: it found a core inside both limits, not one with room on both. The spread comes from the HBT corner and temperature at a fixed tail current, since the bench's mirror references are ideal sources. The tail's temperature and corner behaviour is therefore the bias block's to set in release 3, where the core_current row at 85 C leaves room up to 7 mA (the core draws 4.98 mA at most). The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept. The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain.
 
 Corner table
 ------------
 
-``signoff run signoff/mixer.toml`` at commit 6564cda, on the schematic of shm_core and the extracted lo_polyphase:
+``signoff run signoff/mixer.toml`` at commit 6564cda, on the schematic of shm_core and the extracted lo_polyphase. The row lo_swing_range was added after that commit, and its figures come from ``signoff run signoff/mixer.toml --only spec`` on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +220,11 @@ Corner table
      - 102 mV
      - slow_hot
      - 102 to 124 mV
+   * - lo_swing_range (stretch, own row)
+     - none
+     - 102 mV
+     - slow_hot, 85 C, 3.465 V
+     - 102 to 125 mV
    * - total_current (stretch)
      - none
      -
