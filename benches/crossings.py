@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from marginsizer import predict  # noqa: E402
+from marginsizer import benches  # noqa: E402
 
 SLOW = {"res": "wcs", "cap": "wcs"}
 FAST = {"res": "bcs", "cap": "bcs"}
@@ -22,7 +22,7 @@ def main():
     if not netlist.is_file():
         print(f"crossings: {netlist} is missing, run make extract first", file=sys.stderr)
         return 1
-    results = predict.simulate_iq(netlist.read_text(), CROSSINGS, "build/crossings")
+    results = benches.simulate_iq(netlist.read_text(), CROSSINGS, "build/crossings")
     print("| crossing | phase error (deg) | amplitude error (dB) | swing (mV) |")
     print("|---|---|---|---|")
     for corner in CROSSINGS:

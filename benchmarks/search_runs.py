@@ -32,8 +32,8 @@ def main():
     results = []
     for label in ("equations", "tpe"):
         for seed in arguments.seeds:
-            evaluator = search.Evaluator(corners, Path(arguments.workdir) / f"{label}{seed}", arguments.runs,
-                                         spec.lo_peak_v, spec.tail_vdsat_v, spec.lo_hz, progress=True)
+            evaluator = search.Evaluator(corners, Path(arguments.workdir) / f"{label}{seed}", arguments.runs, spec.lo,
+                                         spec.tail_vdsat_v, progress=True)
             began = time.monotonic()
             if label == "equations":
                 found = search.warm_search(evaluator, base, seed=seed)
@@ -45,7 +45,7 @@ def main():
             print(f"{label} seed {seed}: {runs if runs is not None else 'none'} runs, {minutes:.2f} min",
                   file=sys.stderr, flush=True)
 
-    print(f"peak-fT density {density:.3f} mA at VCE {spec.density_vce_v} V, LO {spec.lo_peak_v} V per side, "
+    print(f"peak-fT density {density:.3f} mA at VCE {spec.density_vce_v} V, LO {spec.lo['lo_dbm']:g} dBm, "
           f"budget {arguments.runs} runs")
     print("| search | seed | runs to a core meeting every row | candidates | minutes |")
     print("|---|---|---|---|---|")

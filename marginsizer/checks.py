@@ -241,6 +241,6 @@ def format_table(rows):
               str(row.tolerance), "pass" if row.passed else "FAIL"] for row in rows]
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
     text = []
-    for cells in [header, ["-" * width for width in widths], *lines]:
-        text.append("  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip())
+    for fields in [header, ["-" * width for width in widths], *lines]:
+        text.append("  ".join(str(cell).ljust(width) for cell, width in zip(fields, widths)).rstrip())
     return "\n".join(text) + "\n"

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import (__version__, checks, devices, equations, kit, mixer, netlist, polyphase, predict, search, simulate,
+from . import (__version__, benches, checks, devices, equations, kit, mixer, netlist, polyphase, predict, search, simulate,
                sizes, specification)
 from . import cells as cells_module
 from .errors import InputError, SimulationError
@@ -20,7 +20,7 @@ def cells_folder(path):
     return path
 
 
-BENCH_BIAS = predict.BENCH_BIAS
+BENCH_BIAS = benches.BIAS
 
 
 def netlist_texts(cells, sizes_path, cells_dir, bench_bias=BENCH_BIAS):
@@ -97,10 +97,10 @@ def command_size(arguments):
     trial, density_ma, mixer_spec, rows = size_mixer(arguments.spec, Path(arguments.workdir) / "mixer", subckt,
                                                      arguments.runs)
     say("predicted tables: balance, iq and planted faults at every corner")
-    load = predict.quad_load(trial.core)
+    load = benches.quad_load(trial.core)
     table = predict.polyphase_table(cell, spec, subckt, arguments.workdir, arguments.sizes, load)
-    swing = predict.simulate_iq(subckt, specification.corners(), Path(arguments.workdir) / "swing",
-                                conditions=dict(predict.lo_conditions(spec), **load))
+    swing = benches.simulate_iq(subckt, specification.corners(), Path(arguments.workdir) / "swing",
+                                conditions=dict(benches.lo_conditions(spec), **load))
     table += predict.mixer_table(trial, density_ma, mixer_spec,
                                  {name: result.swing_mv for name, result in swing.items()}, rows)
     print(table, end="")

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import kit, modelfile
 from .errors import InputError
-from .inputs import device_count, finite, positive
+from .inputs import device_count, positive
 
 BOLTZMANN_EV_PER_K = 8.617333262e-5
 CELSIUS_TO_KELVIN = 273.15

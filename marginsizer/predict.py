@@ -3,13 +3,12 @@ import sys
 from pathlib import Path
 
 from . import benches, faults, kit, polyphase, search, simulate, sizes, specification
-from .benches import lo_conditions, quad_load, simulate_iq
+from .benches import lo_conditions, simulate_iq
 from .errors import InputError
 from .netlist import subcircuit
 from .wrdata import read_wrdata
 
 BALANCE = benches.BALANCE
-BENCH_BIAS = benches.BIAS
 
 # planted faults of the polyphase network, signed off or kept as test cases
 FAULTS = ("tests/faults/polyphase_cap_doubled.patch", "tests/faults/polyphase_shunt_doubled.patch")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from marginsizer import predict, specification
+from marginsizer import benches, specification
 
 LIMIT_DEG = 5.0
 COPIED = ["Makefile", "marginsizer", "design", "cells", "layout", "benches", "signoff"]
@@ -39,7 +39,7 @@ def planted_copy(patch, folder):
                           "the 5 degree phase limit at every corner")
 def test_shunt_capacitor_doubled_is_caught(tmp_path):
     extracted = planted_copy("tests/faults/polyphase_shunt_doubled.patch", tmp_path / "copy")
-    results = predict.simulate_iq(extracted.read_text(), specification.corners(), tmp_path / "iq")
+    results = benches.simulate_iq(extracted.read_text(), specification.corners(), tmp_path / "iq")
     worst = max(result.phase_error_deg for result in results.values())
     print({name: round(result.phase_error_deg, 3) for name, result in results.items()})
     assert worst > LIMIT_DEG

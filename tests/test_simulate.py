@@ -1,6 +1,6 @@
 import pytest
 
-from marginsizer import kit, simulate
+from marginsizer import simulate
 from marginsizer.errors import InputError, NonConvergence, SimulationError
 
 RC = """V1 a 0 dc 1 ac 1

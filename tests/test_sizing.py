@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -238,10 +237,10 @@ def test_iq_bench_runs_at_the_input_lo(tmp_path):
     spec = polyphase.read_spec(changed_spec(tmp_path))
     subckt = open("cells/lo_polyphase.spice").read()
     typical = [kit.TYPICAL]
-    default = predict.simulate_iq(subckt, typical, tmp_path / "default")["typical"]
-    changed = predict.simulate_iq(subckt, typical, tmp_path / "changed", conditions=predict.lo_conditions(spec))
+    default = benches.simulate_iq(subckt, typical, tmp_path / "default")["typical"]
+    changed = benches.simulate_iq(subckt, typical, tmp_path / "changed", conditions=benches.lo_conditions(spec))
     assert read_wrdata(tmp_path / "changed" / "typical" / "iq.data")[0]["frequency"] == pytest.approx(40e9)
-    louder = predict.simulate_iq(subckt, typical, tmp_path / "louder", conditions={"lo_dbm": 3.0})
+    louder = benches.simulate_iq(subckt, typical, tmp_path / "louder", conditions={"lo_dbm": 3.0})
     assert louder["typical"].swing_mv / default.swing_mv == pytest.approx(10 ** (3 / 20), rel=1e-4)
     # balanced at 46 GHz, the network leaves I and Q apart at 40 GHz
     assert louder["typical"].amplitude_error_db < 0.2
@@ -254,11 +253,11 @@ def test_table_swing_follows_the_input(tmp_path):
     spec = polyphase.read_spec(path)
     cell = polyphase.size(spec, kit.passives(), path)
     subckt = netlist.subcircuit(cell, "sizes.toml")
-    table = predict.polyphase_table(cell, spec, subckt, tmp_path / "table", "sizes.toml", predict.quad_load(COMMITTED))
+    table = predict.polyphase_table(cell, spec, subckt, tmp_path / "table", "sizes.toml", benches.quad_load(COMMITTED))
     row = next(line for line in table.splitlines() if line.startswith("| typical |"))
     predicted, simulated = (float(value) for value in row.strip("| ").split(" | ")[-2:])
-    direct = predict.simulate_iq(subckt, [kit.TYPICAL], tmp_path / "iq",
-                                 conditions=dict(predict.lo_conditions(spec), **predict.quad_load(COMMITTED)))
+    direct = benches.simulate_iq(subckt, [kit.TYPICAL], tmp_path / "iq",
+                                 conditions=dict(benches.lo_conditions(spec), **benches.quad_load(COMMITTED)))
     assert simulated == round(direct["typical"].swing_mv)
     assert predicted == pytest.approx(simulated, rel=0.25)
     assert "at 40 GHz and 3 dBm of LO" in table
@@ -327,7 +326,7 @@ def test_fault_of_other_sizes_is_listed_as_not_predicted(tmp_path, capsys):
     spec = polyphase.read_spec(path)
     cell = polyphase.size(spec, kit.passives(), path)
     table = predict.polyphase_table(cell, spec, netlist.subcircuit(cell, "sizes.toml"), tmp_path / "table",
-                                    "sizes.toml", predict.quad_load(COMMITTED))
+                                    "sizes.toml", benches.quad_load(COMMITTED))
     assert "| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | every " \
            "corner | patch does not apply to these sizes | not simulated |" in table
     assert "tests/faults/polyphase_cap_doubled.patch does not apply to the new sizes" in capsys.readouterr().err
