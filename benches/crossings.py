@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The iq bench on the extracted polyphase at the crossings of the operating range."""
+"""The iq bench on the extracted polyphase, and the mixer core's op and cg benches, at the crossings of the operating range."""
 import sys
 from pathlib import Path
 
@@ -29,6 +29,19 @@ def main():
         result = results[corner["name"]]
         print(f"| {corner['name']} | {result.phase_error_deg:.2f} | {result.amplitude_error_db:.2f} "
               f"| {result.swing_mv:.0f} |")
+
+    # the core on its schematic, through the extracted polyphase
+    files = [benches.BIAS, netlist, "cells/shm_core.spice"]
+    op = benches.op_figures(files, CROSSINGS, "build/crossings/op")
+    gains = benches.cg_gains(files, CROSSINGS, "build/crossings/cg", {})
+    print()
+    print("| crossing | conversion gain (dB) | core current (mA) | smallest VCE (V) | largest VCE (V) "
+          "| tail above VDSAT (V) |")
+    print("|---|---|---|---|---|---|")
+    for corner in CROSSINGS:
+        figures = op[corner["name"]]
+        print(f"| {corner['name']} | {gains[corner['name']]:.2f} | {figures['core_ma']:.2f} "
+              f"| {figures['vce_min_v']:.3f} | {figures['vce_max_v']:.3f} | {figures['tail_margin_v']:.3f} |")
     return 0
 
 

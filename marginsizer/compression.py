@@ -1,5 +1,10 @@
 import math
 from dataclasses import dataclass
+from pathlib import Path
+
+from .coherent import cg_figures, window
+from .errors import InputError
+from .wrdata import read_columns
 
 
 @dataclass(frozen=True)
@@ -30,3 +35,47 @@ def one_db_point(levels_dbm, gains_db):
             fraction = (low_gain - target) / (low_gain - high_gain)
             return OneDbPoint(low_level + fraction * (high_level - low_level), False)
     return OneDbPoint(pairs[-1][0], True)
+
+
+# RF levels (dBm available) of the p1db bench, one data file each; the peak VCE counts the levels
+# up to the -12 dBm input of the vce_peak row, and the sweep goes on past it to find the 1 dB point
+LEVELS_DBM = (-30.0, -20.0, -15.0, -12.0, -9.0, -6.0)
+VCE_PEAK_UP_TO_DBM = -12.0
+IF_PERIOD_S = 0.5e-9
+
+
+@dataclass(frozen=True)
+class Sweep:
+    point: OneDbPoint
+    small_signal_gain_db: float
+    vce_peak_v: float
+    vce_peak_device: str
+
+
+def p1db_figures(folder, levels_dbm=LEVELS_DBM, vce_up_to_dbm=VCE_PEAK_UP_TO_DBM):
+    """The 1 dB point, and the largest VCE of any HBT over the last IF period of every level up to
+    vce_up_to_dbm, from the p1db bench's files p1db<level>.data in folder."""
+    gains, peak = [], (-math.inf, None)
+    for level in levels_dbm:
+        path = Path(folder) / f"p1db{level:g}.data"
+        gains.append(cg_figures(path).gain_db)
+        columns = read_columns(path)
+        if abs(columns["rfdbm"][0] - level) > 1e-6:
+            raise InputError(path, f"carries {columns['rfdbm'][0]:g} dBm, not {level:g} dBm")
+        devices = [name for name in columns if name.startswith("vce_")]
+        if not devices:
+            raise InputError(path, "no vce_ column")
+        if level > vce_up_to_dbm:
+            continue
+        for name in devices:
+            try:
+                highest = float(max(window(columns["time"], columns[name], IF_PERIOD_S, 1)))
+            except ValueError as error:
+                raise InputError(path, str(error)) from None
+            if highest > peak[0]:
+                peak = (highest, name[len("vce_"):])
+    try:
+        point = one_db_point(levels_dbm, gains)
+    except ValueError as error:
+        raise InputError(folder, str(error)) from None
+    return Sweep(point, gains[list(levels_dbm).index(min(levels_dbm))], peak[0], peak[1])

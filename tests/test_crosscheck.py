@@ -62,7 +62,8 @@ def test_gain_against_a_second_estimate(core_cell, operating_point, tmp_path):
             "re_w": device(core_cell, "REP", "w_um"), "re_l": device(core_cell, "REP", "l_um"),
             "rf_nx": device(core_cell, "QRP", "nx"), "mt_w": device(core_cell, "MT", "w_um"),
             "mt_l": device(core_cell, "MT", "l_um"), "mt_ng": device(core_cell, "MT", "ng"),
-            "mt_m": device(core_cell, "MT", "m"), "collector_v": round(operating_point["c1_v"], 4), "rf_hz": 94e9}
+            "mt_m": device(core_cell, "MT", "m"), "collector_v": round(operating_point["c1_v"], 4), "rf_points": 1,
+            "rf_start": 94e9, "rf_stop": 94e9}
     current_a = run(tmp_path, "xcheck_rf_pair", pair, "pair").figures["rf_current_ma"] * 1e-3
     follower = {"base_v": round(operating_point["lp_v"], 4), "collector_v": round(operating_point["fc_v"], 4),
                 "follower_nx": device(core_cell, "QFP", "nx"), "mf_w": device(core_cell, "MFP", "w_um"),
@@ -105,3 +106,73 @@ def test_compression_equation_against_a_level_sweep(core_cell, tmp_path):
     print(f"ip1db at fast_cold: equation {predicted:.2f} dBm, sweep {point}")
     assert not point.bound
     assert predicted == pytest.approx(point.dbm, abs=COMPRESSION_TOLERANCE_DB)
+
+
+# The bandwidth of the conversion is checked against the product of the two paths it crosses,
+# each an .ac with the LO held static: the RF pair's current at 92 GHz + f, and the IF path from
+# the quad emitters to the output at f.
+BANDWIDTH_TOLERANCE = 0.10
+PROBE = """
+Vcc vcc 0 {vdd}
+Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+Vip lip 0 {lo_i+0.15}
+Vin lin 0 {lo_i-0.15}
+Vqp lqp 0 {lo_q+0.15}
+Vqn lqn 0 {lo_q-0.15}
+Rrfp rfp 0 50
+Rrfn rfn 0 50
+Xdut rfp rfn lip lin lqp lqn ifp ifn vrfb vgt vgf vcc 0 x1 x2 shm_core_probe
+* AC current into the quad emitters through capacitors, so the bias stays the core's own
+Ip 0 ip dc 0 ac 0.5
+In 0 in dc 0 ac 0.5 180
+Rpi ip 0 1e9
+Rni in 0 1e9
+Cp ip x1 1n
+Cn in x2 1n
+Cop ifp op 1n
+Con ifn on 1n
+Rop op 0 50
+Ron on 0 50
+.ac lin 12 2e9 24e9
+.control
+run
+let if_out = v(op)-v(on)
+set wr_singlescale
+set wr_vecnames
+wrdata probe.data if_out
+.endc
+"""
+
+
+def test_bandwidth_against_the_product_of_its_paths(core_cell, operating_point, tmp_path):
+    from marginsizer import bandwidth
+    from marginsizer.wrdata import read_wrdata
+
+    ifbw = simulate.run_bench("ifbw", "benches/ifbw.sp", FILES, [kit.TYPICAL], tmp_path / "ifbw")["typical"]
+    measured = bandwidth.ifbw_figures(ifbw.folder / "ifbw.data")
+
+    pair = {"block_w": device(core_cell, "CRP", "w_um"), "block_l": device(core_cell, "CRP", "l_um"),
+            "feed_w": device(core_cell, "RBP", "w_um"), "feed_l": device(core_cell, "RBP", "l_um"),
+            "re_w": device(core_cell, "REP", "w_um"), "re_l": device(core_cell, "REP", "l_um"),
+            "rf_nx": device(core_cell, "QRP", "nx"), "mt_w": device(core_cell, "MT", "w_um"),
+            "mt_l": device(core_cell, "MT", "l_um"), "mt_ng": device(core_cell, "MT", "ng"),
+            "mt_m": device(core_cell, "MT", "m"), "collector_v": round(operating_point["c1_v"], 4), "rf_points": 12,
+            "rf_start": 94e9, "rf_stop": 116e9}
+    rf = read_wrdata(run(tmp_path, "xcheck_rf_pair", pair, "pair").folder / "rf_pair.data")
+
+    core_text = open("cells/shm_core.spice").read()
+    probe_cell = tmp_path / "probe.spice"
+    probe_cell.write_text(core_text.replace(".subckt shm_core RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGF VCC VSS",
+                                            ".subckt shm_core_probe RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGF "
+                                            "VCC VSS x1 x2").replace(".ends shm_core", ".ends shm_core_probe"))
+    deck = simulate.deck_text("probe: IF path from the quad emitters", simulate.corner_header(kit.TYPICAL),
+                              [benches.BIAS, probe_cell], PROBE)
+    path = read_wrdata(simulate.run(deck, tmp_path / "probe", "probe").folder / "probe.data")
+
+    frequencies = [row["frequency"] / 1e9 for row in path]
+    assert [round(row["frequency"] / 1e9 - 92) for row in rf] == [round(value) for value in frequencies]
+    product = [abs(a["rf_current"]) * abs(b["if_out"]) for a, b in zip(rf, path)]
+    estimate = bandwidth.bandwidth(frequencies, product)
+    print(f"ifbw at typical: bench {measured.f3db_ghz:.2f} GHz, product of the paths {estimate.f3db_ghz:.2f} GHz")
+    assert not measured.bound and not estimate.bound
+    assert measured.f3db_ghz == pytest.approx(estimate.f3db_ghz, rel=BANDWIDTH_TOLERANCE)

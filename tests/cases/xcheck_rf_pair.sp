@@ -18,9 +18,13 @@ XQRN c2 bn e2 0 npn13G2 Nx={rf_nx}
 XREP e1 tail 0 rppd w={re_w} l={re_l} m=1 b=0
 XREN e2 tail 0 rppd w={re_w} l={re_l} m=1 b=0
 XMT tail vgt 0 0 sg13_hv_nmos w={mt_w} l={mt_l} ng={mt_ng} m={mt_m}
-.ac lin 1 {rf_hz} {rf_hz}
+.ac lin {rf_points} {rf_start} {rf_stop}
 .control
 run
-let rf_current_ma = abs(i(vc1)-i(vc2))*1e3
+let rf_current = i(vc1)-i(vc2)
+let rf_current_ma = vecmax(abs(rf_current))*1e3
 print rf_current_ma
+set wr_singlescale
+set wr_vecnames
+wrdata rf_pair.data rf_current
 .endc

@@ -1,0 +1,55 @@
+p1db: input compression and peak VCE of shm_core through lo_polyphase, six RF levels in one deck
+* each level is a coherent transient as in the cg bench (1 ns to settle, one 0.5 ns IF period at a
+* fixed 0.25 ps step); the post-script takes the gain and every HBT's VCE over the last IF period
+.param lo_dbm=0 rf_dbm=-30 lo_hz=46e9 rf_hz=94e9
+
+Vcc vcc 0 {vdd}
+Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+
+* LO through the polyphase, common mode at the lower quad bias
+Vlp slp loi dc 0 sin(0 {sqrt(0.8*pwr(10, lo_dbm/10))/2} {lo_hz} 0 0 0)
+Vln sln loi dc 0 sin(0 {sqrt(0.8*pwr(10, lo_dbm/10))/2} {lo_hz} 0 0 180)
+Rlp slp lop 50
+Rln sln lon 50
+Xpoly lop lon ip in qp qn loq 0 lo_polyphase
+
+* RF, blocked inside the core
+Vrp srp 0 dc 0 sin(0 {sqrt(0.8*pwr(10, rf_dbm/10))/2} {rf_hz} 0 0 0)
+Vrn srn 0 dc 0 sin(0 {sqrt(0.8*pwr(10, rf_dbm/10))/2} {rf_hz} 0 0 180)
+Rrp srp rfp 50
+Rrn srn rfn 50
+
+Xdut rfp rfn ip in qp qn ifp ifn vrfb vgt vgf vcc 0 shm_core
+Cop ifp op 1n
+Con ifn on 1n
+Rop op 0 50
+Ron on 0 50
+
+* the available RF power, carried into the data files for the post-script
+Vlevel level 0 {rf_dbm}
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach level -30 -20 -15 -12 -9 -6
+  alterparam rf_dbm=$level
+  reset
+  tran 0.25p 1.5n 0 0.25p
+  linearize
+  let ifd = v(op)-v(on)
+  let rfdbm = v(level)
+  let vce_qrp = v(xdut.c1)-v(xdut.e1)
+  let vce_qrn = v(xdut.c2)-v(xdut.e2)
+  let vce_ql1 = v(xdut.x1)-v(xdut.c1)
+  let vce_ql2 = v(xdut.x2)-v(xdut.c1)
+  let vce_ql3 = v(xdut.x2)-v(xdut.c2)
+  let vce_ql4 = v(xdut.x1)-v(xdut.c2)
+  let vce_qu1 = v(xdut.lp)-v(xdut.x1)
+  let vce_qu2 = v(xdut.ln)-v(xdut.x1)
+  let vce_qu3 = v(xdut.ln)-v(xdut.x2)
+  let vce_qu4 = v(xdut.lp)-v(xdut.x2)
+  let vce_qfp = v(xdut.fc)-v(ifp)
+  let vce_qfn = v(xdut.fc)-v(ifn)
+  wrdata p1db{$level}.data ifd rfdbm vce_qrp vce_qrn vce_ql1 vce_ql2 vce_ql3 vce_ql4 vce_qu1 vce_qu2 vce_qu3 vce_qu4 vce_qfp vce_qfn
+end
+.endc
