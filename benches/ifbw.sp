@@ -1,5 +1,5 @@
 ifbw: IF bandwidth of shm_core through lo_polyphase, twelve RF tones in one coherent transient
-* RF tones at 92 GHz + 2 to 24 GHz in 2 GHz steps, each tone_dbm available from the 100 ohm
+* RF tones at twice the LO + 2 to 24 GHz in 2 GHz steps, each tone_dbm available from the 100 ohm
 * differential source, at Schroeder phases to keep the sum's peak low; every tone is a multiple of
 * 2 GHz, so the last 0.5 ns at the fixed 0.25 ps step holds each IF tone in a whole bin
 .param lo_dbm=0 tone_dbm=-40 lo_hz=46e9
@@ -15,30 +15,30 @@ Rln sln lon 50
 Xpoly lop lon ip in qp qn loq 0 lo_polyphase
 
 * RF tones, a series string on each side
-Vrp1 srp srp1 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 94e9 0 0 15)
-Vrp2 srp1 srp2 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 96e9 0 0 60)
-Vrp3 srp2 srp3 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 98e9 0 0 135)
-Vrp4 srp3 srp4 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 100e9 0 0 240)
-Vrp5 srp4 srp5 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 102e9 0 0 15)
-Vrp6 srp5 srp6 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 104e9 0 0 180)
-Vrp7 srp6 srp7 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 106e9 0 0 15)
-Vrp8 srp7 srp8 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 108e9 0 0 240)
-Vrp9 srp8 srp9 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 110e9 0 0 135)
-Vrp10 srp9 srp10 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 112e9 0 0 60)
-Vrp11 srp10 srp11 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 114e9 0 0 15)
-Vrp12 srp11 0 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 116e9 0 0 0)
-Vrn1 srn srn1 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 94e9 0 0 195)
-Vrn2 srn1 srn2 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 96e9 0 0 240)
-Vrn3 srn2 srn3 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 98e9 0 0 315)
-Vrn4 srn3 srn4 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 100e9 0 0 60)
-Vrn5 srn4 srn5 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 102e9 0 0 195)
-Vrn6 srn5 srn6 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 104e9 0 0 0)
-Vrn7 srn6 srn7 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 106e9 0 0 195)
-Vrn8 srn7 srn8 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 108e9 0 0 60)
-Vrn9 srn8 srn9 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 110e9 0 0 315)
-Vrn10 srn9 srn10 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 112e9 0 0 240)
-Vrn11 srn10 srn11 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 114e9 0 0 195)
-Vrn12 srn11 0 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} 116e9 0 0 180)
+Vrp1 srp srp1 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+2e9} 0 0 15)
+Vrp2 srp1 srp2 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+4e9} 0 0 60)
+Vrp3 srp2 srp3 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+6e9} 0 0 135)
+Vrp4 srp3 srp4 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+8e9} 0 0 240)
+Vrp5 srp4 srp5 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+10e9} 0 0 15)
+Vrp6 srp5 srp6 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+12e9} 0 0 180)
+Vrp7 srp6 srp7 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+14e9} 0 0 15)
+Vrp8 srp7 srp8 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+16e9} 0 0 240)
+Vrp9 srp8 srp9 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+18e9} 0 0 135)
+Vrp10 srp9 srp10 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+20e9} 0 0 60)
+Vrp11 srp10 srp11 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+22e9} 0 0 15)
+Vrp12 srp11 0 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+24e9} 0 0 0)
+Vrn1 srn srn1 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+2e9} 0 0 195)
+Vrn2 srn1 srn2 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+4e9} 0 0 240)
+Vrn3 srn2 srn3 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+6e9} 0 0 315)
+Vrn4 srn3 srn4 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+8e9} 0 0 60)
+Vrn5 srn4 srn5 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+10e9} 0 0 195)
+Vrn6 srn5 srn6 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+12e9} 0 0 0)
+Vrn7 srn6 srn7 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+14e9} 0 0 195)
+Vrn8 srn7 srn8 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+16e9} 0 0 60)
+Vrn9 srn8 srn9 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+18e9} 0 0 315)
+Vrn10 srn9 srn10 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+20e9} 0 0 240)
+Vrn11 srn10 srn11 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+22e9} 0 0 195)
+Vrn12 srn11 0 dc 0 sin(0 {sqrt(0.8*pwr(10, tone_dbm/10))/2} {2*lo_hz+24e9} 0 0 180)
 Rrp srp rfp 50
 Rrn srn rfn 50
 

@@ -1,11 +1,13 @@
 from pathlib import Path
 
 from . import cells, kit, netlist, simulate
+from .bandwidth import ifbw_figures
 from .coherent import cg_figures
 from .errors import InputError
 from .iq import figures_from_file
 
 IQ = "benches/iq.sp"
+IFBW = "benches/ifbw.sp"
 BALANCE = "benches/balance.sp"
 OP = "benches/op.sp"
 CG = "benches/cg.sp"
@@ -84,3 +86,9 @@ def cg_sweep(files, corner, levels_dbm, workdir, conditions):
         jobs.append((deck, Path(workdir) / f"rf{level:g}", "cg"))
     runs = simulate.run_many(jobs)
     return [cg_figures(run.folder / "cg.data").gain_db for run in runs]
+
+
+def ifbw(files, corners, workdir, conditions):
+    """The ifbw bench's figures at each corner."""
+    runs = simulate.run_bench("ifbw", IFBW, files, corners, workdir, conditions)
+    return {name: ifbw_figures(run.folder / "ifbw.data") for name, run in runs.items()}

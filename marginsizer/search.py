@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import benches, cells, checks, kit, mixer, specification
+from . import benches, cells, kit, mixer, specification
 from . import headroom as stack
 from .compression import one_db_point
 from .errors import InputError, NonConvergence
@@ -82,7 +82,7 @@ class Row:
 # the scale that makes margins comparable.
 SCORED = (
     ("conversion_gain", "gain_db", 1.0),
-    ("if_bandwidth", "if_pole_ghz", 8.0),
+    ("if_bandwidth", "if_bandwidth_ghz", 8.0),
     ("ip1db", "ip1db_dbm", 3.0),
     ("core_current", "core_ma", 1.0),
     ("vce_max", "vce_max_v", 0.1),
@@ -151,7 +151,7 @@ def predicted_figures(core, corner, lo_peak_v, tail_vdsat_v, compression=True, r
     input_ohm = rf_input(core, corner, rf_hz)
     figures = mixer.predict(core, corner, lo_peak_v, input_ohm, compression=False)
     result = dict(headroom_figures(core, corner, tail_vdsat_v), gain_db=figures["transducer_gain_db"],
-                  if_pole_ghz=figures["if_pole_ghz"], core_ma=core.tail_ma,
+                  if_bandwidth_ghz=figures["if_pole_ghz"], core_ma=core.tail_ma,
                   switched_gain_db=figures["gain_at_loads_db"] - figures["switching_loss_db"])
     if compression:
         result["ip1db_dbm"] = compression_dbm(core, corner, result["switched_gain_db"], input_ohm)
@@ -213,7 +213,7 @@ class Evaluator:
 
     The LO swing at each corner comes from the iq bench with the polyphase loaded by the
     candidate's own quads. A simulated candidate runs the op and cg benches at every crossing of
-    the operating range, the IF pole's small circuit at each corner, and a sweep of RF levels of
+    the operating range, the ifbw bench at each corner, and a sweep of RF levels of
     the cg bench at the corner of highest gain. Only a candidate whose own circuit ngspice cannot
     solve is refused for its simulation; any other failure (no ngspice, a missing bench or model,
     an unreadable result) stops the search.
@@ -326,17 +326,17 @@ class Evaluator:
 
 def simulate_candidate(core, evaluator, folder):
     """Figures of a candidate by condition: op and cg at every crossing of the operating range, the
-    IF pole at each corner, and the compression sweep at the corner of highest gain."""
+    IF bandwidth at each corner, and the compression sweep at the corner of highest gain. The
+    equations predict the IF bandwidth as the pole of a load node, which the ifbw bench's offset
+    corrects; where no tone falls 3 dB, the highest tone is taken, a lower bound."""
     files = benches.mixer_files(core, evaluator.polyphase, Path(folder) / "cells")
     conditions = dict(evaluator.lo, **benches.rf_conditions(evaluator.lo["lo_hz"]))
     figures = benches.op_figures(files, evaluator.range, Path(folder) / "op")
     gains = benches.cg_gains(files, evaluator.range, Path(folder) / "cg", conditions)
     for name, gain in gains.items():
         figures[name]["gain_db"] = gain
-    runs = checks.simulate_corners(core, evaluator.corners, Path(folder) / "pole", 0.2, evaluator.lo["lo_hz"],
-                                   kinds=("pole",))
-    for corner, run in zip(evaluator.corners, runs):
-        figures[corner.name]["if_pole_ghz"] = checks.pole_ghz(run["pole"].folder / "pole.data")
+    for name, found in benches.ifbw(files, evaluator.corners, Path(folder) / "ifbw", evaluator.lo).items():
+        figures[name]["if_bandwidth_ghz"] = found.f3db_ghz
 
     highest = max(evaluator.corners, key=lambda corner: gains[corner.name])
     levels = list(SWEEP_DBM)

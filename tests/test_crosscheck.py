@@ -176,3 +176,12 @@ def test_bandwidth_against_the_product_of_its_paths(core_cell, operating_point, 
     print(f"ifbw at typical: bench {measured.f3db_ghz:.2f} GHz, product of the paths {estimate.f3db_ghz:.2f} GHz")
     assert not measured.bound and not estimate.bound
     assert measured.f3db_ghz == pytest.approx(estimate.f3db_ghz, rel=BANDWIDTH_TOLERANCE)
+
+
+def test_sweep_starts_at_the_gain_of_the_cg_bench(tmp_path):
+    from marginsizer.compression import p1db_figures
+
+    p1db = simulate.run_bench("p1db", "benches/p1db.sp", FILES, [kit.TYPICAL], tmp_path / "p1db")["typical"]
+    cg = simulate.run_bench("cg", benches.CG, FILES, [kit.TYPICAL], tmp_path / "cg")["typical"]
+    assert p1db_figures(p1db.folder).small_signal_gain_db == pytest.approx(
+        cg_figures(cg.folder / "cg.data").gain_db, abs=0.2)

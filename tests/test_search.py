@@ -40,7 +40,7 @@ def test_margin_of_a_missing_figure_fails_the_row():
 
 
 def figures(gain, pole):
-    return {"gain_db": gain, "if_pole_ghz": pole, "ip1db_dbm": -5.0, "core_ma": 5.0, "vce_min_v": 0.7,
+    return {"gain_db": gain, "if_bandwidth_ghz": pole, "ip1db_dbm": -5.0, "core_ma": 5.0, "vce_min_v": 0.7,
             "vce_max_v": 1.0, "tail_margin_v": 0.2}
 
 
@@ -207,7 +207,7 @@ def test_one_simulated_trial(corners, tmp_path):
     assert set(trial.figures) == {corner.name for corner in evaluator.range}
     swept = [name for name, figures in trial.figures.items() if "ip1db_dbm" in figures]
     assert swept == [max(("typical", "slow_hot", "fast_cold"), key=lambda name: trial.figures[name]["gain_db"])]
-    assert all("if_pole_ghz" in trial.figures[name] for name in ("typical", "slow_hot", "fast_cold"))
+    assert all("if_bandwidth_ghz" in trial.figures[name] for name in ("typical", "slow_hot", "fast_cold"))
     for figures in trial.figures.values():
         assert 3.0 < figures["core_ma"] <= 7.0 and figures["gain_db"] > 2.0
 

@@ -24,7 +24,7 @@ Each fault patch is applied to a copy of the sizes file, and the copy is predict
 
 # Predicted table of shm_core
 
-The core was sized by the simulated search from the equations (164 ngspice runs) and meets every row. The RF pair runs at the peak-fT density of 2.61 mA per Nx = 1 device, read from the fT sweep at VCE = 1 V. The polyphase, loaded by the core's own quads, gives 128 mV at typical, 110 mV at slow_hot, 124 mV at fast_cold of LO per side at 0 dBm.
+The core was sized by the simulated search from the equations (202 ngspice runs) and meets every row. The RF pair runs at the peak-fT density of 2.61 mA per Nx = 1 device, read from the fT sweep at VCE = 1 V. The polyphase, loaded by the core's own quads, gives 128 mV at typical, 110 mV at slow_hot, 124 mV at fast_cold of LO per side at 0 dBm.
 
 Every simulated figure comes from the core as drawn, through lo_polyphase and biased by the bench stand-in of the bias block: conversion gain from the cg bench (transducer gain) and core current, VCE and tail margin from the op bench, at each corner and at every crossing of the supply and temperature limits. Two are stand-ins until the benches of the second part of release 2 exist: the IF bandwidth is the pole of one load node's small circuit, and ip1db is the 1 dB point of a sweep of the cg bench over RF levels at the corner of highest gain. Predicted figures are the equations at the simulated swing, at the three corners only.
 
@@ -32,34 +32,34 @@ Every simulated figure comes from the core as drawn, through lo_polyphase and bi
 |---|---|
 | rf_nx | 1 |
 | emitter_ohm | 4.0 |
-| load_ohm | 208.195 |
+| load_ohm | 216.77 |
 | quad_nx | 2 |
 | follower_nx | 6 |
-| follower_ma | 5.687 |
+| follower_ma | 6.0 |
 
 | row | limit | condition | predicted | simulated |
 |---|---|---|---|---|
-| conversion_gain (gain_db) | at least 2 | typical | 9.097 | 6.627 |
-| conversion_gain (gain_db) | at least 2 | typical@-40C/3.135V |  | 8.156 |
-| conversion_gain (gain_db) | at least 2 | typical@-40C/3.465V |  | 8.172 |
-| conversion_gain (gain_db) | at least 2 | typical@85C/3.135V |  | 5.050 |
-| conversion_gain (gain_db) | at least 2 | typical@85C/3.465V |  | 5.055 |
-| conversion_gain (gain_db) | at least 2 | slow_hot | 4.072 | 2.314 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.135V |  | 5.719 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.465V |  | 5.736 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.135V |  | 2.322 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.465V |  | 2.317 |
-| conversion_gain (gain_db) | at least 2 | fast_cold | 12.498 | 10.350 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.135V |  | 10.344 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.465V |  | 10.357 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.135V |  | 7.328 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.465V |  | 7.340 |
-| if_bandwidth (if_pole_ghz) | at least 8 | typical | 26.764 | 25.939 |
-| if_bandwidth (if_pole_ghz) | at least 8 | slow_hot | 23.380 | 22.446 |
-| if_bandwidth (if_pole_ghz) | at least 8 | fast_cold | 31.191 | 30.427 |
-| ip1db (ip1db_dbm) | at least -12 | typical | -10.463 |  |
-| ip1db (ip1db_dbm) | at least -12 | slow_hot | -8.338 |  |
-| ip1db (ip1db_dbm) | at least -12 | fast_cold | -12.746 | -11.965 |
+| conversion_gain (gain_db) | at least 2 | typical | 9.485 | 7.005 |
+| conversion_gain (gain_db) | at least 2 | typical@-40C/3.135V |  | 8.527 |
+| conversion_gain (gain_db) | at least 2 | typical@-40C/3.465V |  | 8.543 |
+| conversion_gain (gain_db) | at least 2 | typical@85C/3.135V |  | 5.435 |
+| conversion_gain (gain_db) | at least 2 | typical@85C/3.465V |  | 5.438 |
+| conversion_gain (gain_db) | at least 2 | slow_hot | 4.467 | 2.690 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.135V |  | 6.086 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.465V |  | 6.102 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.135V |  | 2.694 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.465V |  | 2.690 |
+| conversion_gain (gain_db) | at least 2 | fast_cold | 12.878 | 10.723 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.135V |  | 10.716 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.465V |  | 10.729 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.135V |  | 7.717 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.465V |  | 7.728 |
+| if_bandwidth (if_bandwidth_ghz) | at least 8 | typical | 25.725 | 9.872 |
+| if_bandwidth (if_bandwidth_ghz) | at least 8 | slow_hot | 22.474 | 8.032 |
+| if_bandwidth (if_bandwidth_ghz) | at least 8 | fast_cold | 29.973 | 12.906 |
+| ip1db (ip1db_dbm) | at least -12 | typical | -10.442 |  |
+| ip1db (ip1db_dbm) | at least -12 | slow_hot | -8.327 |  |
+| ip1db (ip1db_dbm) | at least -12 | fast_cold | -12.717 | -11.963 |
 | core_current (core_ma) | at most 7 | typical | 5.216 | 4.918 |
 | core_current (core_ma) | at most 7 | typical@-40C/3.135V | 5.216 | 4.873 |
 | core_current (core_ma) | at most 7 | typical@-40C/3.465V | 5.216 | 4.873 |
@@ -76,35 +76,35 @@ Every simulated figure comes from the core as drawn, through lo_polyphase and bi
 | core_current (core_ma) | at most 7 | fast_cold@85C/3.135V | 5.216 | 4.976 |
 | core_current (core_ma) | at most 7 | fast_cold@85C/3.465V | 5.216 | 4.976 |
 | vce_min (vce_min_v) | at least 0.5 | typical | 0.750 | 0.751 |
-| vce_min (vce_min_v) | at least 0.5 | typical@-40C/3.135V | 0.702 | 0.738 |
+| vce_min (vce_min_v) | at least 0.5 | typical@-40C/3.135V | 0.679 | 0.717 |
 | vce_min (vce_min_v) | at least 0.5 | typical@-40C/3.465V | 0.752 | 0.752 |
-| vce_min (vce_min_v) | at least 0.5 | typical@85C/3.135V | 0.601 | 0.624 |
+| vce_min (vce_min_v) | at least 0.5 | typical@85C/3.135V | 0.579 | 0.602 |
 | vce_min (vce_min_v) | at least 0.5 | typical@85C/3.465V | 0.751 | 0.751 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot | 0.750 | 0.750 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot@-40C/3.135V | 0.713 | 0.705 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot | 0.750 | 0.733 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot@-40C/3.135V | 0.691 | 0.682 |
 | vce_min (vce_min_v) | at least 0.5 | slow_hot@-40C/3.465V | 0.752 | 0.752 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot@85C/3.135V | 0.615 | 0.593 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot@85C/3.135V | 0.593 | 0.569 |
 | vce_min (vce_min_v) | at least 0.5 | slow_hot@85C/3.465V | 0.751 | 0.751 |
 | vce_min (vce_min_v) | at least 0.5 | fast_cold | 0.751 | 0.751 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold@-40C/3.135V | 0.691 | 0.750 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold@-40C/3.135V | 0.669 | 0.750 |
 | vce_min (vce_min_v) | at least 0.5 | fast_cold@-40C/3.465V | 0.752 | 0.752 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.135V | 0.589 | 0.658 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.465V | 0.751 | 0.752 |
-| vce_max (vce_max_v) | at most 1.4 | typical | 1.000 | 0.934 |
-| vce_max (vce_max_v) | at most 1.4 | typical@-40C/3.135V | 1.000 | 0.981 |
-| vce_max (vce_max_v) | at most 1.4 | typical@-40C/3.465V | 1.030 | 1.066 |
-| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.135V | 1.000 | 0.898 |
-| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.465V | 1.000 | 0.952 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot | 1.000 | 0.919 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot@-40C/3.135V | 1.000 | 1.005 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot@-40C/3.465V | 1.041 | 1.033 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot@85C/3.135V | 1.000 | 0.924 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot@85C/3.465V | 1.000 | 0.921 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold | 1.000 | 0.954 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold@-40C/3.135V | 1.000 | 0.959 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold@-40C/3.465V | 1.019 | 1.100 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.135V | 0.567 | 0.638 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.465V | 0.751 | 0.751 |
+| vce_max (vce_max_v) | at most 1.4 | typical | 1.000 | 0.931 |
+| vce_max (vce_max_v) | at most 1.4 | typical@-40C/3.135V | 1.000 | 0.978 |
+| vce_max (vce_max_v) | at most 1.4 | typical@-40C/3.465V | 1.007 | 1.045 |
+| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.135V | 1.000 | 0.897 |
+| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.465V | 1.000 | 0.930 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot | 1.000 | 0.918 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot@-40C/3.135V | 1.000 | 1.002 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot@-40C/3.465V | 1.019 | 1.010 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot@85C/3.135V | 1.000 | 0.922 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot@85C/3.465V | 1.000 | 0.913 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold | 1.000 | 0.950 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold@-40C/3.135V | 1.000 | 0.956 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold@-40C/3.465V | 1.000 | 1.082 |
 | vce_max (vce_max_v) | at most 1.4 | fast_cold@85C/3.135V | 1.000 | 0.896 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold@85C/3.465V | 1.000 | 0.986 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold@85C/3.465V | 1.000 | 0.966 |
 | tail_margin (tail_margin_v) | at least 0.1 | typical | 0.148 | 0.166 |
 | tail_margin (tail_margin_v) | at least 0.1 | typical@-40C/3.135V | 0.146 | 0.189 |
 | tail_margin (tail_margin_v) | at least 0.1 | typical@-40C/3.465V | 0.146 | 0.189 |
