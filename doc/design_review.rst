@@ -16,17 +16,17 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - An Nx = 1 follower at 2 mA loses 5.4 to 6.8 dB into 50 ohm and compresses near -8 dBm, so conversion_gain fails at slow_hot and ip1db at fast_cold.
      - high
      - Nx = 4 followers at 3 mA or more per side, follower loss and compression in the equations, core current without the followers.
-     - The follower loss and compression equations are in marginsizer/mixer.py, held against the RF pair and follower chain by the gain rows of tests/test_checks.py and by hand in tests/test_mixer.py. shm_core has Nx = 6 followers at 5.7 mA, and the cg bench holds conversion_gain on the schematic (2.51 dB at slow_hot, doc/mixer.rst). Compression is held by a level sweep of the cg bench in the search until the p1db bench of the second part of release 2.
+     - The follower loss and compression equations are in marginsizer/mixer.py, held against the RF pair and follower chain by the gain rows of tests/test_checks.py and by hand in tests/test_mixer.py. shm_core has Nx = 6 followers at 6.0 mA. On the schematic the cg bench holds conversion_gain (2.89 dB at slow_hot) and the p1db bench ip1db (-11.84 dBm at worst, at fast_cold), at every corner and at the supply and temperature ends (doc/mixer.rst).
    * - O2
      - The follower's VCE peaks at 1.45 V at 0.175 V of IF swing while the op bench reports 0.97 V.
      - high
      - Row vce_peak over the compression sweep, follower collectors fed from a low-impedance node.
-     - The follower collectors share a node fed from VCC through 48 ohm and bypassed by 3.3 pF (doc/mixer.rst), and vce_max holds 1.10 V at most on the schematic. The vce_peak row waits for the p1db bench (second part of release 2).
+     - The follower collectors share a node fed from VCC through 37 ohm and bypassed by 3.3 pF (doc/mixer.rst). On the schematic vce_max reads 1.08 V at most, and vce_peak over the p1db sweep up to -12 dBm 1.33 V at most (fast_cold, -40 C, 3.465 V), in the upper quad.
    * - O3
      - At 94 GHz the RF input is about 69 - j213 ohm per side, so gain referred to pin voltage reads 5.3 dB low and to delivered power 6.3 dB high.
      - high
      - Transducer gain, cross-checked against RF-pair .ac current times 2/pi times R_L times the follower gain, within 1.5 dB.
-     - benches/cg.sp and its post-script give transducer gain from the available power of the 100 ohm source (tests/test_coherent.py by hand). tests/test_crosscheck.py holds it against the RF pair's .ac current times 2/pi times R_L times the follower gain, less the simulated switching loss: 7.12 against 6.17 dB at typical, within 1.5 dB. The equations give transducer gain through the RF pair's input impedance from the kit's model.
+     - benches/cg.sp and its post-script give transducer gain from the available power of the 100 ohm source (tests/test_coherent.py by hand). tests/test_crosscheck.py holds it against the RF pair's .ac current times 2/pi times R_L times the follower gain, less the simulated switching loss: 7.50 against 6.54 dB at typical, within 1.5 dB. The equations give transducer gain through the RF pair's input impedance from the kit's model.
    * - O4
      - Adding the quad load to C left C near 3 to 17 fF and Q 6 to 22 dB below I, and the doubled capacitor could pass.
      - medium
@@ -41,7 +41,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - A shorter tail raises current and gain together, a narrower one lowers both, so one shrink cannot fail both rows.
      - high
      - Two patches, a shorter channel for core_current and a channel narrowed to a quarter for conversion_gain.
-     - The faults tail_shorter_channel (core_current at 8.3 to 16.0 mA) and tail_narrowed (conversion_gain at -3.1 dB) in signoff/mixer.toml, both caught on the schematic.
+     - The faults tail_shorter_channel (core_current at 8.3 to 16.0 mA) and tail_narrowed (conversion_gain at -2.7 dB) in signoff/mixer.toml, both caught on the schematic.
    * - L2
      - With the start-up path removed the reference sat at -6 mV at 2 us, and "within 1 % of final" held from t = 0. A d_cosim model that fails to load does the same.
      - high
@@ -71,17 +71,17 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - The planned sizes gave -2.0 dB of conversion gain at typical before extraction.
      - high
      - Internal emitter resistance, polyphase loss and follower loss in the equations, Nx = 4 followers, trade of R, C and quad size for LO swing.
-     - The search sizes the core at the swing that the polyphase gives when loaded by each candidate's quads, and judges it on the cg bench. The chosen core reaches 2.51 dB at slow_hot on the schematic with only 0.5 dB to spare, and 2.31 dB with the search's wiring allowance (doc/mixer.rst).
+     - The search sizes the core at the swing that the polyphase gives when loaded by each candidate's quads, and judges it on the cg bench. The chosen core reaches 2.89 dB at slow_hot on the schematic, and 2.69 dB with the search's wiring allowance (doc/mixer.rst).
    * - B3
      - An unbypassed follower collector resistor left about 1 dB of compression window.
      - high
      - Follower collectors fed from a low-impedance node, or the resistor bypassed by at least 3 pF.
-     - RFC and CFC in shm_core: 48 ohm from VCC, bypassed by 3.3 pF of cap_cmim, shared by both followers.
+     - RFC and CFC in shm_core: 37 ohm from VCC, bypassed by 3.3 pF of cap_cmim, shared by both followers.
    * - B4
      - A 12 GHz tone lay only 0.4 to 2.6 dB below the 2 GHz one, so ifbw printed no figure.
      - medium
      - Tones to 24 GHz, capacitance from the model parameters, lower bound printed when no tone crosses.
-     - The IF pole from the model's capacitances and substrate network is held within 10 % of an .ac of the load node (IF pole rows of tests/test_checks.py, test_quad_collector_capacitance_by_hand). The ifbw bench comes in release 2.
+     - benches/ifbw.sp puts twelve RF tones into one coherent transient, and its post-script prints the highest tone as a lower bound, with f3db_bound = 1, when none falls 3 dB (tests/test_bandwidth.py). The core's bandwidth is 8.32 GHz at worst on the schematic, set by the RF side and the IF path together rather than by the load pole at 22 to 30 GHz, and it agrees within 3 % with the product of two .ac runs with the LO held static (tests/test_crosscheck.py).
    * - B5
      - A 50 MHz clock with a 4-cycle wait spends 100 to 120 ns, and a leg sized against the whole 200 ns settles in about 320 ns.
      - medium

@@ -8,7 +8,7 @@ Every device is written by ``marginsizer size`` into the [shm_core] part of desi
 Devices
 -------
 
-The search picked an Nx = 1 RF pair at the peak-fT density of 2.61 mA per device, 4 ohm of degeneration, 208 ohm loads, Nx = 2 quads and Nx = 6 followers at 5.7 mA each.
+The search picked an Nx = 1 RF pair at the peak-fT density of 2.61 mA per device, 4 ohm of degeneration, 217 ohm loads, Nx = 2 quads and Nx = 6 followers at 6.0 mA each.
 
 .. list-table::
    :header-rows: 1
@@ -43,11 +43,11 @@ The search picked an Nx = 1 RF pair at the peak-fT density of 2.61 mA per device
      - lower and upper quads
    * - RLP, RLN
      - rppd
-     - 6 x 4.54 um, 208 ohm
+     - 6 x 4.74 um, 217 ohm
      - loads
    * - RFC, CFC
      - rppd, cap_cmim
-     - 23 x 2.96 um (48 ohm), 46.85 x 46.85 um (3.3 pF)
+     - 24 x 3.12 um (37 ohm), 46.85 x 46.85 um (3.3 pF)
      - follower collector feed, bypassed
    * - QFP, QFN
      - npn13G2
@@ -55,7 +55,7 @@ The search picked an Nx = 1 RF pair at the peak-fT density of 2.61 mA per device
      - followers
    * - MFP, MFN
      - sg13_hv_nmos
-     - 160 / 1 um, 16 fingers, m = 22
+     - 160 / 1 um, 16 fingers, m = 23
      - follower legs
 
 The mirror unit has a 1 um channel so that the tail keeps its output resistance at a VDS of only 0.35 V, and it is wide enough to leave the tail 0.13 V above VDSAT at slow_hot. The follower collectors share one node fed through RFC from VCC and bypassed by 3.3 pF, so the IF currents of the two followers cancel there and their VCE stays near 1 V without collapsing with the IF swing (design review, B3). The loads and the feed are drawn at no more than 0.5 mA per um of rppd width, our own rule.
@@ -87,7 +87,7 @@ The DC levels are the op bench's at typical, with the bench's stand-in of the bi
    * - IFP, IFN
      - out
      - 2 GHz IF at the follower emitters
-     - 1.89 V (slow_hot) to 1.93 V (fast_cold); AC-coupled into 50 ohm per side in the benches
+     - 1.86 V (slow_hot) to 1.91 V (fast_cold); AC-coupled into 50 ohm per side in the benches
    * - VRFB
      - in
      - RF base bias
@@ -103,7 +103,7 @@ The DC levels are the op bench's at typical, with the bench's stand-in of the bi
    * - VCC
      - supply
      - 3.3 V
-     - 17.2 to 17.6 mA at the three corners
+     - 17.8 to 18.3 mA at the three corners
    * - VSS
      - supply
      - ground and substrate
@@ -122,13 +122,13 @@ Operating point
      - slow_hot
      - fast_cold
    * - IF load nodes
-     - 2.79
-     - 2.74
-     - 2.84
+     - 2.77
+     - 2.71
+     - 2.82
    * - upper quad emitters
      - 1.95
      - 1.98
-     - 1.91
+     - 1.90
    * - lower quad emitters
      - 1.20
      - 1.23
@@ -154,11 +154,11 @@ Operating point
      - 4.92
      - 4.90
    * - follower current (mA, both)
-     - 12.5
-     - 12.3
-     - 12.7
+     - 13.1
+     - 13.0
+     - 13.4
 
-The figures come from benches/op.sp on cells/shm_core.spice at commit 6564cda. The smallest VCE over the whole operating range is 0.59 V, at slow_hot, 85 C and 3.135 V, and the largest is 1.10 V at fast_cold, -40 C and 3.465 V.
+The figures come from benches/op.sp on cells/shm_core.spice at commit 01af959. The smallest VCE over the whole operating range is 0.57 V, at slow_hot, 85 C and 3.135 V, and the largest is 1.08 V at fast_cold, -40 C and 3.465 V.
 
 LO swing
 --------
@@ -168,14 +168,16 @@ The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quad
 Sizing
 ------
 
-A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the IF pole's small circuit runs at each corner, and a sweep of the cg bench over RF levels (-30 to -6 dBm) at the corner of highest gain stands in for the p1db bench. The chosen core met every row after four simulated candidates (164 ngspice runs), with the least margin in ip1db at fast_cold (-11.96 dBm) and in conversion gain at slow_hot (2.31 dB, with the allowance).
+A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the ifbw bench at each corner, and a sweep of the cg bench over RF levels (-30 to -6 dBm) at the corner of highest gain stands in for the p1db bench. The chosen core met every row after five simulated candidates (202 ngspice runs). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
 
-Gain and compression pull against each other across the corners. The conversion gain spans 2.5 dB at slow_hot to 10.6 dB at fast_cold on the schematic, and the search did not narrow that spread: it found a core inside both limits, not one with room on both. The spread comes from the HBT corner and temperature at a fixed tail current, since the bench's mirror references are ideal sources. The tail's temperature and corner behaviour is therefore the bias block's to set in release 3, where the core_current row at 85 C leaves room up to 7 mA (the core draws 4.98 mA at most). The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept. The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain.
+Gain and compression pull against each other across the corners. The conversion gain spans 2.9 dB at slow_hot to 10.9 dB at fast_cold on the schematic, and the search did not narrow that spread: it found a core inside every limit, not one with room on each. The spread comes from the HBT corner and temperature at a fixed tail current, since the bench's mirror references are ideal sources. The tail's temperature and corner behaviour is therefore the bias block's to set in release 3, where the core_current row at 85 C leaves room up to 7 mA (the core draws 4.98 mA at most). The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
+
+The IF bandwidth is not set by the load node. Its pole lies at 22 to 30 GHz, while the conversion falls 3 dB by 8.3 GHz at slow_hot, because the RF tones of the higher IF frequencies sit higher above 94 GHz, where the RF pair and its input give less current, and the IF path from the quad emitters adds its own roll-off. The equations still predict the pole, and the search corrects them by the ifbw bench's figure.
 
 Corner table
 ------------
 
-``signoff run signoff/mixer.toml`` at commit 6564cda, on the schematic of shm_core and the extracted lo_polyphase. The row lo_swing_range was added after that commit, and its figures come from ``signoff run signoff/mixer.toml --only spec`` on the same netlists.
+``signoff run signoff/mixer.toml`` at commit 01af959, on the schematic of shm_core and the extracted lo_polyphase:
 
 .. list-table::
    :header-rows: 1
@@ -187,14 +189,29 @@ Corner table
      - Range
    * - conversion_gain
      - at least 2 dB
-     - 2.51 dB
+     - 2.89 dB
      - slow_hot
-     - 2.51 to 10.56 dB
+     - 2.89 to 10.93 dB
    * - conversion_gain_range (own row)
      - at least 2 dB
-     - 2.52 dB
+     - 2.89 dB
      - slow_hot, 85 C, 3.135 V
-     - 2.52 to 10.56 dB
+     - 2.89 to 10.94 dB
+   * - if_bandwidth
+     - at least 8 GHz
+     - 8.32 GHz
+     - slow_hot
+     - 8.32 to 13.94 GHz
+   * - ip1db
+     - at least -12 dBm
+     - -11.81 dBm
+     - fast_cold
+     - -11.81 to -8.11 dBm
+   * - ip1db_range (own row)
+     - at least -12 dBm
+     - -11.84 dBm
+     - fast_cold, -40 C, 3.135 V
+     - -11.84 to -8.07 dBm
    * - core_current
      - at most 7 mA
      - 4.98 mA
@@ -202,14 +219,24 @@ Corner table
      - 4.85 to 4.98 mA
    * - vce_max
      - at most 1.4 V
-     - 1.10 V
+     - 1.08 V
      - fast_cold, -40 C, 3.465 V
-     - 0.90 to 1.10 V
+     - 0.90 to 1.08 V
+   * - vce_peak
+     - at most 1.4 V
+     - 1.17 V
+     - fast_cold
+     - 0.99 to 1.17 V
+   * - vce_peak_range (own row)
+     - at most 1.4 V
+     - 1.33 V
+     - fast_cold, -40 C, 3.465 V
+     - 1.00 to 1.33 V
    * - vce_min (own row)
      - at least 0.5 V
-     - 0.59 V
+     - 0.57 V
      - slow_hot, 85 C, 3.135 V
-     - 0.59 to 0.75 V
+     - 0.57 to 0.75 V
    * - phase_error
      - at most 5 deg
      - 0.83 deg
@@ -229,19 +256,19 @@ Corner table
      - none
      -
      -
-     - 17.2 to 17.6 mA
+     - 17.8 to 18.3 mA
    * - lo2_leakage (stretch)
      - none
      -
      -
-     - -138.8 to -116.4 dBm
+     - -140.7 to -117.2 dBm
 
-The rows if_bandwidth, ip1db and vce_peak wait for the benches of the second part of release 2, and startup and vce_startup for release 3. Each stays on signoff/pending, and so does the extracted item of every row above until the core is laid out. The LO leakage is that of a perfectly matched schematic and says nothing yet about mismatch.
+Every row that the core alone can show is met on the schematic, most of them with little room: ip1db by 0.16 dB, the IF bandwidth by 0.3 GHz and the conversion gain by 0.9 dB, before the extraction of release 4 takes its share. The rows startup and vce_startup wait for the bias block and sequencer of release 3, and the extracted item of every row above stays on signoff/pending until the core is laid out. The stretch row nf_dsb has no bench yet, and the LO leakage is that of a perfectly matched schematic, not yet held against a second estimate.
 
 Cross-checks
 ------------
 
-tests/test_crosscheck.py holds each figure that signoff does not re-simulate against a second estimate at typical.
+tests/test_crosscheck.py holds each figure that signoff does not re-simulate against a second estimate at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -250,20 +277,74 @@ tests/test_crosscheck.py holds each figure that signoff does not re-simulate aga
      - Bench
      - Second estimate
      - Tolerance
-   * - core_ma
+   * - core_ma, typical
      - 4.918 mA (tail drain current)
      - the four upper-quad collector currents, which reach the loads
      - 2 %
-   * - gain_db
-     - 7.12 dB
-     - 6.17 dB from the RF pair's .ac current at 94 GHz with the quads held static (15.9 mA for 1 V of source), times 2/pi, times R_L (208 ohm), times the follower's .ac gain (0.78), less the switching loss of 4.13 dB simulated at the measured 128 mV of LO
+   * - gain_db, typical
+     - 7.50 dB
+     - 6.54 dB from the RF pair's .ac current at 94 GHz with the quads held static (15.9 mA for 1 V of source), times 2/pi, times R_L (217 ohm), times the follower's .ac gain (0.78), less the switching loss of 4.13 dB simulated at the measured 128 mV of LO
      - 1.5 dB
-   * - ip1db (search stand-in)
-     - -11.81 dBm from the level sweep at fast_cold
-     - -12.75 dBm from the equations at the simulated swing
+   * - f3db_ghz, typical
+     - 10.40 GHz
+     - 10.63 GHz from the product of two .ac runs with the LO held static: the RF pair's current at twice the LO + f, and the IF path from the quad emitters to the output at f
+     - 10 %
+   * - ip1db, fast_cold
+     - -11.81 dBm from the p1db levels
+     - -12.72 dBm from the equations at the simulated swing
      - 1.5 dB
+   * - small-signal gain of the p1db sweep, typical
+     - its -30 dBm level
+     - the cg bench's gain_db
+     - 0.2 dB
 
 A factor of 2 in voltage moves the gain by 6 dB, and gain referred to the delivered power or to the pin voltage rather than the available power is 5 to 6 dB off (design review, O3), so the 1.5 dB tolerance catches either. The second estimate of the gain reads about 1 dB low because the RF pair's collectors are held at a fixed voltage, where the quads would present their emitter impedance.
+
+Crossings
+---------
+
+``make crossings`` (benches/crossings.py) at commit 01af959 runs the iq bench on the extracted polyphase and the op and cg benches on the core at the crossings of the operating range, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Conversion gain (dB)
+     - Core current (mA)
+     - Smallest VCE (V)
+     - Largest VCE (V)
+     - Tail above VDSAT (V)
+     - LO swing (mV)
+   * - slow and cold (ss, wcs, -40 C, 3.135 V)
+     - 6.33
+     - 4.85
+     - 0.682
+     - 1.002
+     - 0.185
+     - 107
+   * - fast and hot (ff, bcs, 85 C, 3.135 V)
+     - 8.01
+     - 4.98
+     - 0.638
+     - 0.896
+     - 0.149
+     - 121
+   * - slow passives, fast devices (27 C, 3.3 V)
+     - 10.95
+     - 4.94
+     - 0.750
+     - 0.923
+     - 0.169
+     - 111
+   * - fast passives, slow devices (27 C, 3.3 V)
+     - 3.32
+     - 4.89
+     - 0.751
+     - 0.941
+     - 0.162
+     - 115
+
+Every row holds at the crossings, so none was mended or added. The fast passives with slow devices give the least gain, 3.32 dB, which is still above the 2.89 dB of slow_hot at 85 C.
 
 Faults
 ------
@@ -279,6 +360,6 @@ Faults
      - core_current/schematic: 8.3 to 16.0 mA over the operating range
    * - tail narrowed to a quarter
      - tests/faults/tail_narrowed.patch
-     - conversion_gain/schematic: -3.1 dB at slow_hot
+     - conversion_gain/schematic: -2.7 dB at slow_hot
 
-Both figures are from ``signoff run signoff/mixer.toml --only faults`` at commit 6564cda.
+Both figures are from ``signoff run signoff/mixer.toml`` at commit 01af959.
