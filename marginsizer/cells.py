@@ -3,7 +3,7 @@ import math
 from . import headroom as stack
 from . import kit
 from .errors import InputError
-from .hbt import vbe_v
+from .hbt import hbt, hbt_bias, vbe_v
 from .mixer import Core
 from .sizes import Cell, Device, capacitor, resistor, snap
 
@@ -134,3 +134,24 @@ def core_from(cell, source):
         return Core(**{name: cell.notes[name] for name in names})
     except ValueError as error:
         raise InputError(source, f"[{cell.name}]: {error}") from None
+
+
+def resistances_ohm(cell, corner=kit.TYPICAL):
+    """Every rppd of a cell by name, in ohm at a corner by the kit's formula."""
+    passives = kit.passives(corner)
+    return {name: passives.rppd_ohm(device.width_um, device.length_um) for name, device in cell.devices.items()
+            if device.kind == "rppd"}
+
+
+def hbt_series_ohm(cell, core, corner=kit.TYPICAL):
+    """(rb, re) in ohm of every npn13G2 of shm_core at its design current, from the kit's model."""
+    budget = stack.headroom(core, corner)
+    bias = {"QR": (core.rf_device_ma, budget.vce["RF pair"]), "QL": (core.quad_ma, budget.vce["lower quad"]),
+            "QU": (core.quad_ma, budget.vce["upper quad"]), "QF": (core.follower_ma, core.follower_vce_v)}
+    found = {}
+    for name, device in cell.devices.items():
+        if device.kind == "npn13G2":
+            current, vce = bias[name[:2]]
+            point = hbt_bias(hbt(device.values["nx"], corner), current, vce)
+            found[name] = (point.rb_ohm, point.re_ohm)
+    return found

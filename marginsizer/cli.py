@@ -29,8 +29,11 @@ def netlist_texts(cells, sizes_path, cells_dir, bench_bias=BENCH_BIAS):
     texts = {folder / f"{cell.name}.spice": netlist.subcircuit(cell, sizes_path)
              for cell in cells.values() if cell.devices}
     if "shm_core" in cells:
-        texts[Path(bench_bias)] = cells_module.bench_bias(cells_module.core_from(cells["shm_core"], sizes_path),
-                                                          sizes_path)
+        cell = cells["shm_core"]
+        core = cells_module.core_from(cell, sizes_path)
+        texts[Path(bench_bias)] = cells_module.bench_bias(core, sizes_path)
+        texts[Path(bench_bias).with_name("shm_core_noise.spice")] = netlist.noisy_subcircuit(
+            cell, sizes_path, cells_module.resistances_ohm(cell), cells_module.hbt_series_ohm(cell, core))
     return texts
 
 

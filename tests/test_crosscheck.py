@@ -1,9 +1,13 @@
 import math
 
+import numpy as np
 import pytest
 
-from marginsizer import benches, cells, checks, kit, simulate, sizes
+from marginsizer import bandwidth, benches, cells, checks, kit, search, simulate, sizes, specification
 from marginsizer.coherent import cg_figures
+from marginsizer.compression import one_db_point, p1db_figures
+from marginsizer.noise import record_psd
+from marginsizer.wrdata import read_wrdata
 
 SIZES = "design/sizes.toml"
 FILES = [benches.BIAS, "cells/lo_polyphase.spice", "cells/shm_core.spice"]
@@ -68,7 +72,7 @@ def test_gain_against_a_second_estimate(core_cell, operating_point, tmp_path):
     follower = {"base_v": round(operating_point["lp_v"], 4), "collector_v": round(operating_point["fc_v"], 4),
                 "follower_nx": device(core_cell, "QFP", "nx"), "mf_w": device(core_cell, "MFP", "w_um"),
                 "mf_l": device(core_cell, "MFP", "l_um"), "mf_ng": device(core_cell, "MFP", "ng"),
-                "mf_m": device(core_cell, "MFP", "m")}
+                "mf_m": device(core_cell, "MFP", "m"), "follower_hz": 2e9}
     follower_gain = run(tmp_path, "xcheck_follower", follower, "follower").figures["follower_gain"]
     load = core_cell.devices["RLP"]
     load_ohm = kit.passives(kit.TYPICAL).rppd_ohm(load.width_um, load.length_um)
@@ -91,8 +95,6 @@ COMPRESSION_TOLERANCE_DB = 1.5
 
 
 def test_compression_equation_against_a_level_sweep(core_cell, tmp_path):
-    from marginsizer import search, specification
-    from marginsizer.compression import one_db_point
 
     core = cells.core_from(core_cell, SIZES)
     fast = next(corner for corner in specification.corners(specification.MIXER) if corner.name == "fast_cold")
@@ -145,8 +147,6 @@ wrdata probe.data if_out
 
 
 def test_bandwidth_against_the_product_of_its_paths(core_cell, operating_point, tmp_path):
-    from marginsizer import bandwidth
-    from marginsizer.wrdata import read_wrdata
 
     ifbw = simulate.run_bench("ifbw", "benches/ifbw.sp", FILES, [kit.TYPICAL], tmp_path / "ifbw")["typical"]
     measured = bandwidth.ifbw_figures(ifbw.folder / "ifbw.data")
@@ -179,9 +179,82 @@ def test_bandwidth_against_the_product_of_its_paths(core_cell, operating_point, 
 
 
 def test_sweep_starts_at_the_gain_of_the_cg_bench(tmp_path):
-    from marginsizer.compression import p1db_figures
 
     p1db = simulate.run_bench("p1db", "benches/p1db.sp", FILES, [kit.TYPICAL], tmp_path / "p1db")["typical"]
     cg = simulate.run_bench("cg", benches.CG, FILES, [kit.TYPICAL], tmp_path / "cg")["typical"]
     assert p1db_figures(p1db.folder).small_signal_gain_db == pytest.approx(
         cg_figures(cg.folder / "cg.data").gain_db, abs=0.2)
+
+
+# The transient noise sources of shm_core_noise are held to ngspice's .noise of the real core on
+# a static case, the LO held in one state, over 0.5 to 10 GHz. The transient holds each HBT's shot
+# noise and the thermal noise of its base and emitter resistances, of each rppd and of the source;
+# .noise also has the collector resistances, the MOS legs and the polyphase.
+NOISE_TOLERANCE_DB = 1.0
+STATIC_BAND_HZ = (0.5e9, 10e9)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the transient reads 1.47 dB above .noise over 0.5 to 10 GHz on the static "
+                          "case, against the 1 dB asked; its base and emitter resistances are one noise voltage at "
+                          "the design current, and .noise models them inside the HBT")
+def test_transient_noise_against_noise_analysis(tmp_path):
+
+    analysis = run(tmp_path, "noise_static_ac", name="ac").figures["static_psd"]
+    files = [benches.BIAS, "cells/lo_polyphase.spice", "benches/shm_core_noise.spice"]
+    body = simulate.bench_body("tests/cases/noise_static_tran.sp")
+    deck = simulate.deck_text("noise_static_tran", simulate.corner_header(kit.TYPICAL), files, body)
+    transient, bins = record_psd(simulate.run(deck, tmp_path / "tran", "noise").folder / "noise_static.data",
+                                 STATIC_BAND_HZ)
+    difference = 10 * math.log10(transient / analysis)
+    print(f"static output noise: .noise {analysis:.3e}, transient {transient:.3e} V^2/Hz over {bins} bins, "
+          f"{difference:+.2f} dB")
+    assert abs(difference) <= NOISE_TOLERANCE_DB
+
+
+# The 92 GHz leak at the IF output comes from the DC imbalance of the RF pair, which the quads
+# switch at twice the LO as they switch the RF. With one base fed 1 mV above the other, the leak
+# is held against (4/pi) times the imbalance, less the switching loss at the measured swing, times
+# the load node's impedance and the follower's gain at 92 GHz. 3 dB catches a factor of 2.
+LEAK_TOLERANCE_DB = 3.0
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: with 21.6 uA of imbalance the bench reads -73.5 dBm and the second "
+                          "estimate -67.5 dBm; the follower agrees (0.185 in the bench, 0.192 alone at 92 GHz), so "
+                          "the load nodes carry about half the 2 x LO current that the switching circuit and the "
+                          "load node's impedance predict, and the cause is not found yet")
+def test_lo2_leak_against_a_known_imbalance(core_cell, operating_point, tmp_path):
+    core = cells.core_from(core_cell, SIZES)
+    split = open("cells/shm_core.spice").read()
+    split = split.replace(".subckt shm_core RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGF VCC VSS",
+                          ".subckt shm_core_split RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VRFBN VGT VGF VCC VSS")
+    split = split.replace("XRBN VRFB bn", "XRBN VRFBN bn").replace(".ends shm_core", ".ends shm_core_split")
+    split_file = tmp_path / "split.spice"
+    split_file.write_text(split)
+    deck = simulate.deck_text("xcheck_lo2", simulate.corner_header(kit.TYPICAL),
+                              [benches.BIAS, "cells/lo_polyphase.spice", split_file],
+                              simulate.parameters({"delta": 1e-3}) + simulate.bench_body("tests/cases/xcheck_lo2.sp"))
+    leak = simulate.run(deck, tmp_path / "leak", "xcheck_lo2")
+    imbalance_a = abs(leak.figures["imbalance_ma"]) * 1e-3
+    leak_dbm = cg_figures(leak.folder / "cg.data").lo2_leak_dbm
+
+    swing = benches.simulate_iq(open("cells/lo_polyphase.spice").read(), [kit.TYPICAL], tmp_path / "iq",
+                                conditions=benches.quad_load(core))["typical"].swing_mv / 1e3
+    switch, = checks.simulate_corners(core, [kit.TYPICAL], tmp_path / "switch", swing, 46e9, kinds=("fast", "pole"))
+    switching_db = checks.switching_loss_simulated_db(switch["fast"].folder / "switch.data", core)
+    node = read_wrdata(switch["pole"].folder / "pole.data")
+    frequencies = [row["frequency"] for row in node]
+    load_ohm = float(np.interp(92e9, frequencies, [abs(row["v(ld)"]) for row in node])) / 1e-3
+    follower = {"base_v": round(operating_point["lp_v"], 4), "collector_v": round(operating_point["fc_v"], 4),
+                "follower_nx": device(core_cell, "QFP", "nx"), "mf_w": device(core_cell, "MFP", "w_um"),
+                "mf_l": device(core_cell, "MFP", "l_um"), "mf_ng": device(core_cell, "MFP", "ng"),
+                "mf_m": device(core_cell, "MFP", "m"), "follower_hz": 92e9}
+    follower_gain = run(tmp_path, "xcheck_follower", follower, "follower").figures["follower_gain"]
+
+    output_v = (4 / math.pi) * imbalance_a * 10 ** (-switching_db / 20) * load_ohm * follower_gain
+    hand_dbm = 10 * math.log10(output_v ** 2 / 200 / 1e-3)
+    print(f"LO2 leak with {imbalance_a * 1e6:.1f} uA of imbalance: cg {leak_dbm:.2f} dBm, second estimate "
+          f"{hand_dbm:.2f} dBm (load {load_ohm:.1f} ohm and follower {follower_gain:.3f} at 92 GHz, "
+          f"switching {switching_db:.2f} dB)")
+    assert leak_dbm == pytest.approx(hand_dbm, abs=LEAK_TOLERANCE_DB)

@@ -7,7 +7,7 @@ XQF c b out 0 npn13G2 Nx={follower_nx}
 XMF out vgf 0 0 sg13_hv_nmos w={mf_w} l={mf_l} ng={mf_ng} m={mf_m}
 Cc out ifo 1n
 Rif ifo 0 50
-.ac lin 1 2e9 2e9
+.ac lin 1 {follower_hz} {follower_hz}
 .control
 run
 let follower_gain = abs(v(ifo))

@@ -1,0 +1,27 @@
+noise_static_tran: shm_core_noise with the LO held in one state, 6 ns of output noise at 0.25 ps
+.param device_noise=1 source_noise={sqrt(4*1.380649e-23*300.15/50)} unit_noise={sqrt(1/(2*0.25e-12))}
+Vcc vcc 0 {vdd}
+Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+Vip lip 0 {lo_i+0.15}
+Vin lin 0 {lo_i-0.15}
+Vqp lqp 0 {lo_q+0.15}
+Vqn lqn 0 {lo_q-0.15}
+Rrp rfp 0 50
+Rrn rfn 0 50
+Vurp urp 0 dc 0 trrandom(2 0.25p 0.25p {unit_noise} 0)
+Vurn urn 0 dc 0 trrandom(2 0.25p 0.25p {unit_noise} 0)
+Brp rfp 0 I=source_noise*v(urp)
+Brn rfn 0 I=source_noise*v(urn)
+Xdut rfp rfn lip lin lqp lqn ifp ifn vrfb vgt vgf vcc 0 shm_core_noise
+Cop ifp op 1n
+Con ifn on 1n
+Rop op 0 50
+Ron on 0 50
+.control
+tran 0.25p 7n 1n 0.25p
+linearize
+let ifd = v(op)-v(on)
+set wr_singlescale
+set wr_vecnames
+wrdata noise_static.data ifd
+.endc

@@ -1,0 +1,29 @@
+xcheck_lo2: the cg bench with no RF tone and one RF base fed delta above the other
+Vcc vcc 0 {vdd}
+Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+Vdelta vrfbn vrfb {delta}
+Vlp slp loi dc 0 sin(0 {sqrt(0.8)/2} 46e9 0 0 0)
+Vln sln loi dc 0 sin(0 {sqrt(0.8)/2} 46e9 0 0 180)
+Rlp slp lop 50
+Rln sln lon 50
+Xpoly lop lon ip in qp qn loq 0 lo_polyphase
+Rrp rfp 0 50
+Rrn rfn 0 50
+Xdut rfp rfn ip in qp qn ifp ifn vrfb vrfbn vgt vgf vcc 0 shm_core_split
+Cop ifp op 1n
+Con ifn on 1n
+Rop op 0 50
+Ron on 0 50
+Vlevel level 0 -30
+.control
+op
+let imbalance_ma = (@q.xdut.xqrp.qnpn13g2[ic]-@q.xdut.xqrn.qnpn13g2[ic])*1e3
+print imbalance_ma
+tran 0.25p 1.5n 0 0.25p
+linearize
+let ifd = v(op)-v(on)
+let rfdbm = v(level)
+set wr_singlescale
+set wr_vecnames
+wrdata cg.data ifd rfdbm
+.endc
