@@ -263,7 +263,16 @@ Corner table
      -
      - -140.7 to -117.2 dBm
 
-Every row that the core alone can show is met on the schematic, most of them with little room: ip1db by 0.16 dB, the IF bandwidth by 0.3 GHz and the conversion gain by 0.9 dB, before the extraction of release 4 takes its share. The rows startup and vce_startup wait for the bias block and sequencer of release 3, and the extracted item of every row above stays on signoff/pending until the core is laid out. The stretch row nf_dsb has no bench yet, and the LO leakage is that of a perfectly matched schematic, not yet held against a second estimate.
+Every row that the core alone can show is met on the schematic, most of them with little room: ip1db by 0.16 dB, the IF bandwidth by 0.3 GHz and the conversion gain by 0.9 dB, before the extraction of release 4 takes its share. The rows startup and vce_startup wait for the bias block and sequencer of release 3, and the extracted item of every row above stays on signoff/pending until the core is laid out. The LO leakage is that of a perfectly matched schematic, and its cross-check below is a listed miss.
+
+Noise
+-----
+
+The noise bench (benches/noise.sp) gives the double-sideband noise figure at typical, the only corner of the nf_dsb row. ngspice has no periodic noise analysis, so the bench runs a transient with noise sources of its own on a copy of the core, shm_core_noise, which ``marginsizer netlist`` writes into benches/ from the sizes file. In that copy every npn13G2 carries collector and base shot noise of 2qI that follows its instantaneous current, through ammeters in series, and the thermal noise of its base and emitter resistances at its design current as one voltage in series with its base. Every rppd of the core carries its thermal noise, and so do the 50 ohm resistors of the RF and LO sources. The polyphase's resistors, the MOS legs and the HBTs' collector resistances are left quiet.
+
+Each run settles for 1 ns and then records 20 ns at the 0.25 ps step, once with every source and once with the RF source's alone, and the post-script takes the ratio of the IF output noise averaged over 0.5 to 4 GHz (70 bins). The sources are ngspice trrandom sources, which draw the same Gaussian sequence on every run, so the figure repeats from run to run. One run of the deck takes about 10 minutes of one core. The figure is 13.0 dB with the LO at 0 dBm (the tool's run of benches/noise.sp at commit b120b2d).
+
+On the static case, with the LO held in one state, the transient's output noise over 0.5 to 10 GHz reads 1.47 dB above ngspice's .noise of the real core, against the 1 dB asked. The transient lumps each HBT's base and emitter resistances at its design current, and .noise models them inside the device, so the comparison is a listed miss in tests/test_crosscheck.py.
 
 Cross-checks
 ------------
@@ -297,8 +306,16 @@ tests/test_crosscheck.py holds each figure that signoff does not re-simulate aga
      - its -30 dBm level
      - the cg bench's gain_db
      - 0.2 dB
+   * - static output noise, typical (listed miss)
+     - 1.31e-16 V^2/Hz from the transient noise sources
+     - 9.35e-17 V^2/Hz from .noise, 1.47 dB apart
+     - 1 dB
+   * - lo2_leak_dbm, typical, one base fed 1 mV high (listed miss)
+     - -73.5 dBm for 21.6 uA of RF pair imbalance
+     - -67.5 dBm from (4/pi) times the imbalance, less the 4.13 dB switching loss, times the load node's 57 ohm and the follower's 0.19 at 92 GHz
+     - 3 dB
 
-A factor of 2 in voltage moves the gain by 6 dB, and gain referred to the delivered power or to the pin voltage rather than the available power is 5 to 6 dB off (design review, O3), so the 1.5 dB tolerance catches either. The second estimate of the gain reads about 1 dB low because the RF pair's collectors are held at a fixed voltage, where the quads would present their emitter impedance.
+The leakage estimate reads 6 dB high. The follower agrees with it (0.185 from the load nodes to the output in the bench, 0.192 alone), so the load nodes carry about half the 2 x LO current that the switching circuit and the load node's impedance predict, and the cause is not found yet. A factor of 2 in voltage moves the gain by 6 dB, and gain referred to the delivered power or to the pin voltage rather than the available power is 5 to 6 dB off (design review, O3), so the 1.5 dB tolerance catches either. The second estimate of the gain reads about 1 dB low because the RF pair's collectors are held at a fixed voltage, where the quads would present their emitter impedance.
 
 Crossings
 ---------

@@ -21,6 +21,7 @@ def cells_folder(path):
 
 
 BENCH_BIAS = benches.BIAS
+NOISE_NETLIST = "shm_core_noise.spice"
 
 
 def netlist_texts(cells, sizes_path, cells_dir, bench_bias=BENCH_BIAS):
@@ -32,7 +33,7 @@ def netlist_texts(cells, sizes_path, cells_dir, bench_bias=BENCH_BIAS):
         cell = cells["shm_core"]
         core = cells_module.core_from(cell, sizes_path)
         texts[Path(bench_bias)] = cells_module.bench_bias(core, sizes_path)
-        texts[Path(bench_bias).with_name("shm_core_noise.spice")] = netlist.noisy_subcircuit(
+        texts[Path(bench_bias).with_name(NOISE_NETLIST)] = netlist.noisy_subcircuit(
             cell, sizes_path, cells_module.resistances_ohm(cell), cells_module.hbt_series_ohm(cell, core))
     return texts
 
@@ -86,7 +87,8 @@ def unmet(trial, rows):
 
 
 def command_size(arguments):
-    netlists = [Path(arguments.cells) / f"{name}.spice" for name in ("lo_polyphase", "shm_core")] + [Path(arguments.bias)]
+    netlists = [Path(arguments.cells) / f"{name}.spice" for name in ("lo_polyphase", "shm_core")]
+    netlists += [Path(arguments.bias), Path(arguments.bias).with_name(NOISE_NETLIST)]
     outputs = [Path(arguments.sizes), *netlists, *map(Path, arguments.table)]
     cells_folder(arguments.cells)
     for path in outputs:
@@ -169,7 +171,8 @@ def parser():
     size.add_argument("--sizes", default="design/sizes.toml", help="sizes file to write (default: %(default)s)")
     size.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
     size.add_argument("--bias", default=BENCH_BIAS,
-                      help="the benches' bias stand-in of the core to write (default: %(default)s)")
+                      help="the benches' bias stand-in of the core to write; the noise bench's copy of the core "
+                           "goes beside it (default: %(default)s)")
     size.add_argument("--workdir", default="build/size", help="folder of the simulation runs (default: %(default)s)")
     size.add_argument("--table", nargs="*", default=["build/predicted.md", "doc/predicted.md"],
                       help="predicted tables to write (default: build/predicted.md doc/predicted.md)")
@@ -191,7 +194,8 @@ def parser():
     net.add_argument("--sizes", default="design/sizes.toml", help="sizes file (default: %(default)s)")
     net.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
     net.add_argument("--bias", default=BENCH_BIAS,
-                     help="the benches' bias stand-in of the core to write (default: %(default)s)")
+                     help="the benches' bias stand-in of the core to write; the noise bench's copy of the core "
+                          "goes beside it (default: %(default)s)")
     net.set_defaults(run=command_netlist)
     return top
 

@@ -104,7 +104,8 @@ def test_patch_that_does_not_apply_fails(tmp_path):
 
 def test_committed_netlists_are_written_from_the_sizes_file():
     texts = cli.netlist_texts(sizes.read("design/sizes.toml"), "design/sizes.toml", "cells")
-    assert sorted(map(str, texts)) == [benches.BIAS, "cells/lo_polyphase.spice", "cells/shm_core.spice"]
+    assert sorted(map(str, texts)) == [benches.BIAS, "benches/shm_core_noise.spice", "cells/lo_polyphase.spice",
+                                       "cells/shm_core.spice"]
     for path, text in texts.items():
         assert open(path).read() == text, path
 
@@ -148,7 +149,8 @@ def test_size_writes_every_output(workspace, capsys, monkeypatch):
     assert (workspace / "sizes.toml").read_text() == open("design/sizes.toml").read()
     written = str(workspace / "sizes.toml")
     for path, committed in (("cells/lo_polyphase.spice", "cells/lo_polyphase.spice"),
-                            ("cells/shm_core.spice", "cells/shm_core.spice"), ("shm_bias.spice", benches.BIAS)):
+                            ("cells/shm_core.spice", "cells/shm_core.spice"), ("shm_bias.spice", benches.BIAS),
+                            ("shm_core_noise.spice", "benches/shm_core_noise.spice")):
         assert (workspace / path).read_text() == open(committed).read().replace("design/sizes.toml", written)
     table = (workspace / "predicted.md").read_text()
     assert "Planted faults" in table and "Predicted table of shm_core" in table
@@ -156,9 +158,9 @@ def test_size_writes_every_output(workspace, capsys, monkeypatch):
     assert stat.S_IMODE((workspace / "predicted.md").stat().st_mode) == 0o644
     errors = capsys.readouterr().err.splitlines()
     assert errors[0].startswith("polyphase: R = ")
-    assert errors[-5:] == [f"wrote {workspace / name}" for name in ("sizes.toml", "cells/lo_polyphase.spice",
+    assert errors[-6:] == [f"wrote {workspace / name}" for name in ("sizes.toml", "cells/lo_polyphase.spice",
                                                                      "cells/shm_core.spice", "shm_bias.spice",
-                                                                     "predicted.md")]
+                                                                     "shm_core_noise.spice", "predicted.md")]
 
 
 def test_size_that_misses_a_row_fails_and_writes_nothing(workspace, capsys, monkeypatch):
