@@ -9,12 +9,13 @@ from scipy import optimize
 
 from . import benches, cells, kit, mixer, specification
 from . import headroom as stack
-from .compression import one_db_point
+from .compression import LEVELS_DBM, one_db_point
 from .errors import InputError, NonConvergence
 from .tomlfile import Document
 
-# RF levels (dBm available) of the compression sweep, above the cg bench's -30 dBm
-SWEEP_DBM = (-20.0, -15.0, -12.0, -9.0, -6.0)
+# RF levels (dBm available) of the compression sweep above the cg bench's own, as the p1db bench has them
+CG_DBM = LEVELS_DBM[0]
+SWEEP_DBM = LEVELS_DBM[1:]
 
 
 @dataclass(frozen=True)
@@ -341,7 +342,7 @@ def simulate_candidate(core, evaluator, folder):
     highest = max(evaluator.corners, key=lambda corner: gains[corner.name])
     levels = list(SWEEP_DBM)
     swept = benches.cg_sweep(files, highest, levels, Path(folder) / "sweep", conditions)
-    point = one_db_point([-30.0] + levels, [gains[highest.name]] + swept)
+    point = one_db_point([CG_DBM] + levels, [gains[highest.name]] + swept)
     figures[highest.name]["ip1db_dbm"] = point.dbm
     return figures
 

@@ -51,6 +51,25 @@ def device(cell, name, key):
     return value * 1e-6 if key.endswith("_um") else value
 
 
+def rf_pair(cell, operating_point, points, start_hz, stop_hz):
+    """Parameters of the RF pair deck: the core's devices, collectors at their operating point."""
+    values = {"block_w": device(cell, "CRP", "w_um"), "block_l": device(cell, "CRP", "l_um"),
+              "feed_w": device(cell, "RBP", "w_um"), "feed_l": device(cell, "RBP", "l_um"),
+              "re_w": device(cell, "REP", "w_um"), "re_l": device(cell, "REP", "l_um"), "rf_nx": device(cell, "QRP", "nx"),
+              "mt_w": device(cell, "MT", "w_um"), "mt_l": device(cell, "MT", "l_um"), "mt_ng": device(cell, "MT", "ng"),
+              "mt_m": device(cell, "MT", "m")}
+    return dict(values, collector_v=round(operating_point["c1_v"], 4), rf_points=points, rf_start=start_hz,
+                rf_stop=stop_hz)
+
+
+def follower_values(cell, operating_point, frequency_hz):
+    """Parameters of the follower deck: the core's follower and leg at their operating point."""
+    return {"base_v": round(operating_point["lp_v"], 4), "collector_v": round(operating_point["fc_v"], 4),
+            "follower_nx": device(cell, "QFP", "nx"), "mf_w": device(cell, "MFP", "w_um"),
+            "mf_l": device(cell, "MFP", "l_um"), "mf_ng": device(cell, "MFP", "ng"), "mf_m": device(cell, "MFP", "m"),
+            "follower_hz": frequency_hz}
+
+
 def test_gain_against_a_second_estimate(core_cell, operating_point, tmp_path):
     core = cells.core_from(core_cell, SIZES)
 
@@ -61,18 +80,9 @@ def test_gain_against_a_second_estimate(core_cell, operating_point, tmp_path):
     switching_db = checks.switching_loss_simulated_db(switch["fast"].folder / "switch.data", core)
 
     # RF pair current at 94 GHz for 1 V of open-circuit source, the follower's gain and the load
-    pair = {"block_w": device(core_cell, "CRP", "w_um"), "block_l": device(core_cell, "CRP", "l_um"),
-            "feed_w": device(core_cell, "RBP", "w_um"), "feed_l": device(core_cell, "RBP", "l_um"),
-            "re_w": device(core_cell, "REP", "w_um"), "re_l": device(core_cell, "REP", "l_um"),
-            "rf_nx": device(core_cell, "QRP", "nx"), "mt_w": device(core_cell, "MT", "w_um"),
-            "mt_l": device(core_cell, "MT", "l_um"), "mt_ng": device(core_cell, "MT", "ng"),
-            "mt_m": device(core_cell, "MT", "m"), "collector_v": round(operating_point["c1_v"], 4), "rf_points": 1,
-            "rf_start": 94e9, "rf_stop": 94e9}
+    pair = rf_pair(core_cell, operating_point, 1, 94e9, 94e9)
     current_a = run(tmp_path, "xcheck_rf_pair", pair, "pair").figures["rf_current_ma"] * 1e-3
-    follower = {"base_v": round(operating_point["lp_v"], 4), "collector_v": round(operating_point["fc_v"], 4),
-                "follower_nx": device(core_cell, "QFP", "nx"), "mf_w": device(core_cell, "MFP", "w_um"),
-                "mf_l": device(core_cell, "MFP", "l_um"), "mf_ng": device(core_cell, "MFP", "ng"),
-                "mf_m": device(core_cell, "MFP", "m"), "follower_hz": 2e9}
+    follower = follower_values(core_cell, operating_point, 2e9)
     follower_gain = run(tmp_path, "xcheck_follower", follower, "follower").figures["follower_gain"]
     load = core_cell.devices["RLP"]
     load_ohm = kit.passives(kit.TYPICAL).rppd_ohm(load.width_um, load.length_um)
@@ -151,13 +161,7 @@ def test_bandwidth_against_the_product_of_its_paths(core_cell, operating_point, 
     ifbw = simulate.run_bench("ifbw", "benches/ifbw.sp", FILES, [kit.TYPICAL], tmp_path / "ifbw")["typical"]
     measured = bandwidth.ifbw_figures(ifbw.folder / "ifbw.data")
 
-    pair = {"block_w": device(core_cell, "CRP", "w_um"), "block_l": device(core_cell, "CRP", "l_um"),
-            "feed_w": device(core_cell, "RBP", "w_um"), "feed_l": device(core_cell, "RBP", "l_um"),
-            "re_w": device(core_cell, "REP", "w_um"), "re_l": device(core_cell, "REP", "l_um"),
-            "rf_nx": device(core_cell, "QRP", "nx"), "mt_w": device(core_cell, "MT", "w_um"),
-            "mt_l": device(core_cell, "MT", "l_um"), "mt_ng": device(core_cell, "MT", "ng"),
-            "mt_m": device(core_cell, "MT", "m"), "collector_v": round(operating_point["c1_v"], 4), "rf_points": 12,
-            "rf_start": 94e9, "rf_stop": 116e9}
+    pair = rf_pair(core_cell, operating_point, 12, 94e9, 116e9)
     rf = read_wrdata(run(tmp_path, "xcheck_rf_pair", pair, "pair").folder / "rf_pair.data")
 
     core_text = open("cells/shm_core.spice").read()
@@ -246,10 +250,7 @@ def test_lo2_leak_against_a_known_imbalance(core_cell, operating_point, tmp_path
     node = read_wrdata(switch["pole"].folder / "pole.data")
     frequencies = [row["frequency"] for row in node]
     load_ohm = float(np.interp(92e9, frequencies, [abs(row["v(ld)"]) for row in node])) / 1e-3
-    follower = {"base_v": round(operating_point["lp_v"], 4), "collector_v": round(operating_point["fc_v"], 4),
-                "follower_nx": device(core_cell, "QFP", "nx"), "mf_w": device(core_cell, "MFP", "w_um"),
-                "mf_l": device(core_cell, "MFP", "l_um"), "mf_ng": device(core_cell, "MFP", "ng"),
-                "mf_m": device(core_cell, "MFP", "m"), "follower_hz": 92e9}
+    follower = follower_values(core_cell, operating_point, 92e9)
     follower_gain = run(tmp_path, "xcheck_follower", follower, "follower").figures["follower_gain"]
 
     output_v = (4 / math.pi) * imbalance_a * 10 ** (-switching_db / 20) * load_ohm * follower_gain
