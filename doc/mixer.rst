@@ -177,7 +177,7 @@ The IF bandwidth is not set by the load node. Its pole lies at 22 to 30 GHz, whi
 Corner table
 ------------
 
-``signoff run signoff/mixer.toml`` at commit 01af959, on the schematic of shm_core and the extracted lo_polyphase:
+``signoff run signoff/mixer.toml`` in the clean-clone CI run at commit ac24b58, on the schematic of shm_core and the extracted lo_polyphase (the figures of every row but nf_dsb are the same as at commit 01af959, where the core was sized):
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +262,11 @@ Corner table
      -
      -
      - -140.7 to -117.2 dBm
+   * - nf_dsb (stretch, typical only)
+     - none
+     - 13.87 dB
+     - typical
+     -
 
 Every row that the core alone can show is met on the schematic, most of them with little room: ip1db by 0.16 dB, the IF bandwidth by 0.3 GHz and the conversion gain by 0.9 dB, before the extraction of release 4 takes its share. The rows startup and vce_startup wait for the bias block and sequencer of release 3, and the extracted item of every row above stays on signoff/pending until the core is laid out. The LO leakage is that of a perfectly matched schematic, and its cross-check below is a listed miss.
 
@@ -270,7 +275,7 @@ Noise
 
 The noise bench (benches/noise.sp) gives the double-sideband noise figure at typical, the only corner of the nf_dsb row. ngspice has no periodic noise analysis, so the bench runs a transient with noise sources of its own on a copy of the core, shm_core_noise, which ``marginsizer netlist`` writes into benches/ from the sizes file. In that copy every npn13G2 carries collector and base shot noise of 2qI that follows its instantaneous current, through ammeters in series, and the thermal noise of its base and emitter resistances at its design current as one voltage in series with its base. Every rppd of the core carries its thermal noise, and so do the 50 ohm resistors of the RF and LO sources. The polyphase's resistors, the MOS legs and the HBTs' collector resistances are left quiet.
 
-Each run settles for 1 ns and then records 20 ns at the 0.25 ps step, once with every source and once with the RF source's alone, and the post-script takes the ratio of the IF output noise averaged over 0.5 to 4 GHz (70 bins). The sources are ngspice trrandom sources, which draw the same Gaussian sequence on every run, so the figure repeats from run to run. One run of the deck takes about 10 minutes of one core. The figure is 13.0 dB with the LO at 0 dBm (the tool's run of benches/noise.sp at commit b120b2d).
+Each run settles for 1 ns and then records 20 ns at the 0.25 ps step, once with every source and once with the RF source's alone, and the post-script takes the ratio of the IF output noise averaged over 0.5 to 4 GHz (70 bins). The sources are ngspice trrandom sources, which draw the same Gaussian sequence on every run, so the figure repeats from run to run. One run of the deck takes about 10 minutes of one core. Sign-off gives 13.87 dB with the LO at 0 dBm through the extracted polyphase (CI run at commit ac24b58). The tool's run of benches/noise.sp through the schematic polyphase, which leaves more LO swing, gave 13.0 dB at commit b120b2d.
 
 On the static case, with the LO held in one state, the transient's output noise over 0.5 to 10 GHz reads 1.47 dB above ngspice's .noise of the real core, against the 1 dB asked. The transient lumps each HBT's base and emitter resistances at its design current, and .noise models them inside the device, so the comparison is a listed miss in tests/test_crosscheck.py.
 
