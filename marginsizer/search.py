@@ -63,11 +63,9 @@ SPACE = (
 
 
 @dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    minimum: float = None
-    maximum: float = None
+class Row(specification.Limit):
+    """A limit that the search scores, with the scale that makes its margin comparable."""
+
     scale: float = 1.0
 
     def margin(self, value):
