@@ -275,9 +275,9 @@ Noise
 
 The noise bench (benches/noise.sp) gives the double-sideband noise figure at typical, the only corner of the nf_dsb row. ngspice has no periodic noise analysis, so the bench runs a transient with noise sources of its own on a copy of the core, shm_core_noise, which ``marginsizer netlist`` writes into benches/ from the sizes file. In that copy every npn13G2 carries collector and base shot noise of 2qI that follows its instantaneous current, through ammeters in series, and the thermal noise of its base and emitter resistances at its design current as one voltage in series with its base. Every rppd of the core carries its thermal noise, and so do the 50 ohm resistors of the RF and LO sources. The polyphase's resistors, the MOS legs and the HBTs' collector resistances are left quiet.
 
-Each run settles for 1 ns and then records 20 ns at the 0.25 ps step, once with every source and once with the RF source's alone, and the post-script takes the ratio of the IF output noise averaged over 0.5 to 4 GHz (70 bins). The sources are ngspice trrandom sources, which draw the same Gaussian sequence on every run, so the figure repeats from run to run. One run of the deck takes about 10 minutes of one core. Sign-off gives 13.87 dB with the LO at 0 dBm through the extracted polyphase (CI run at commit ac24b58). The tool's run of benches/noise.sp through the schematic polyphase, which leaves more LO swing, gave 13.0 dB at commit b120b2d.
+Each run settles for 1 ns and then records 20 ns at the 0.25 ps step, once with every source and once with the RF source's alone, and the post-script takes the ratio of the IF output noise averaged over 0.5 to 4 GHz (70 bins). The sources are ngspice trrandom sources, and a setseed before each transient fixes their Gaussian sequence, so the figure repeats from run to run and both transients draw the same source noise. (trnoise draws anew on every run whatever the seed, and so did trrandom before the seed was set.) One run of the deck takes about 10 minutes of one core. Sign-off gives 13.87 dB with the LO at 0 dBm through the extracted polyphase (CI run at commit ac24b58). The tool's run of benches/noise.sp through the schematic polyphase, which leaves more LO swing, gave 13.0 dB at commit b120b2d.
 
-On the static case, with the LO held in one state, the transient's output noise over 0.5 to 10 GHz reads 1.47 dB above ngspice's .noise of the real core, against the 1 dB asked. The transient lumps each HBT's base and emitter resistances at its design current, and .noise models them inside the device, so the comparison is a listed miss in tests/test_crosscheck.py.
+On the static case, with the LO held in one state, the transient's output noise over 0.5 to 10 GHz reads 1.25 dB above ngspice's .noise of the real core, against the 1 dB asked. The transient lumps each HBT's base and emitter resistances at its design current, and .noise models them inside the device, so the comparison is a listed miss in tests/test_crosscheck.py.
 
 Cross-checks
 ------------
@@ -312,8 +312,8 @@ tests/test_crosscheck.py holds each figure that signoff does not re-simulate aga
      - the cg bench's gain_db
      - 0.2 dB
    * - static output noise, typical (listed miss)
-     - 1.31e-16 V^2/Hz from the transient noise sources
-     - 9.35e-17 V^2/Hz from .noise, 1.47 dB apart
+     - 1.25e-16 V^2/Hz from the transient noise sources
+     - 9.35e-17 V^2/Hz from .noise, 1.25 dB apart
      - 1 dB
    * - lo2_leak_dbm, typical, one base fed 1 mV high (listed miss)
      - -73.5 dBm for 21.6 uA of RF pair imbalance

@@ -199,7 +199,7 @@ STATIC_BAND_HZ = (0.5e9, 10e9)
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the transient reads 1.47 dB above .noise over 0.5 to 10 GHz on the static "
+                   reason="listed miss: the transient reads 1.25 dB above .noise over 0.5 to 10 GHz on the static "
                           "case, against the 1 dB asked; its base and emitter resistances are one noise voltage at "
                           "the design current, and .noise models them inside the HBT")
 def test_transient_noise_against_noise_analysis(tmp_path):

@@ -18,6 +18,7 @@ Con ifn on 1n
 Rop op 0 50
 Ron on 0 50
 .control
+setseed 11
 tran 0.25p 7n 1n 0.25p
 linearize
 let ifd = v(op)-v(on)
