@@ -37,14 +37,12 @@ Ron on 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-setseed 11
 tran 0.25p 21n 1n 0.25p
 linearize
 let ifd = v(op)-v(on)
 wrdata noise_all.data ifd
 alterparam device_noise=0
 reset
-setseed 11
 tran 0.25p 21n 1n 0.25p
 linearize
 let ifd = v(op)-v(on)

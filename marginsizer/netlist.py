@@ -111,9 +111,10 @@ def noisy_subcircuit(cell, source, resistances_ohm, series_ohm, temp_c=27.0, ste
     (resistances_ohm by device name).
     Every source scales with the parameter device_noise (1 on, 0 off). The unit sources are
     Gaussian samples held for step_s, white well past the IF, so the noise bench must step at
-    step_s. They are trrandom sources rather than trnoise, because a setseed before the
-    transient fixes the trrandom sequence and leaves trnoise's drawn anew on every run. Each
-    starts one step late, so the operating point sees none of it."""
+    step_s. They are trrandom sources rather than trnoise, because a seed before the transient
+    (setseed, or the one signoff gives each run) fixes the trrandom sequence and leaves
+    trnoise's drawn anew on every run. Each starts one step late, so the operating point sees
+    none of it."""
     if cell.name not in WIRING:
         raise InputError(source, f"no wiring known for cell {cell.name}")
     name = f"{cell.name}_noise"
