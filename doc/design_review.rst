@@ -66,7 +66,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - A stand-in extracted mixer took 6 s per simulated ns, so a start-up run with the LO on would take 39 minutes.
      - high
      - Windows, steps and run counts fixed per bench, start-up without RF and LO, noise at typical only, minutes from the first timed extracted run.
-     - Every mixer bench has its window, step, run count and minutes in signoff/mixer.toml, the noise bench runs at typical only with a 20 ns window, and doc/timing.rst gives the CI time and its estimate for the extracted core (about 40 minutes on 2 cores). The start-up bench comes in release 3.
+     - Every mixer bench has its window, step, run count and minutes in signoff/mixer.toml, the noise bench runs at typical only with a 20 ns window, and doc/timing.rst gives the CI time and its estimate for the extracted core (about 30 to 35 minutes on 2 cores). The start-up bench comes in release 3.
    * - B2
      - The planned sizes gave -2.0 dB of conversion gain at typical before extraction.
      - high

@@ -177,7 +177,7 @@ The IF bandwidth is not set by the load node. Its pole lies at 22 to 30 GHz, whi
 Corner table
 ------------
 
-``signoff run signoff/mixer.toml`` in the clean-clone CI run at commit ac24b58, on the schematic of shm_core and the extracted lo_polyphase (the figures of every row but nf_dsb are the same as at commit 01af959, where the core was sized):
+``signoff run signoff/mixer.toml`` in the clean-clone CI runs at commits ac24b58 and bd85796, on the schematic of shm_core and the extracted lo_polyphase (the figures of every row but nf_dsb are the same as at commit 01af959, where the core was sized):
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +275,7 @@ Noise
 
 The noise bench (benches/noise.sp) gives the double-sideband noise figure at typical, the only corner of the nf_dsb row. ngspice has no periodic noise analysis, so the bench runs a transient with noise sources of its own on a copy of the core, shm_core_noise, which ``marginsizer netlist`` writes into benches/ from the sizes file. In that copy every npn13G2 carries collector and base shot noise of 2qI that follows its instantaneous current, through ammeters in series, and the thermal noise of its base and emitter resistances at its design current as one voltage in series with its base. Every rppd of the core carries its thermal noise, and so do the 50 ohm resistors of the RF and LO sources. The polyphase's resistors, the MOS legs and the HBTs' collector resistances are left quiet.
 
-Each run settles for 1 ns and then records 20 ns at the 0.25 ps step, once with every source and once with the RF source's alone, and the post-script takes the ratio of the IF output noise averaged over 0.5 to 4 GHz (70 bins). The sources are ngspice trrandom sources, and a setseed before each transient fixes their Gaussian sequence, so the figure repeats from run to run and both transients draw the same source noise. (trnoise draws anew on every run whatever the seed, and so did trrandom before the seed was set.) One run of the deck takes about 10 minutes of one core. Sign-off gives 13.87 dB with the LO at 0 dBm through the extracted polyphase (CI run at commit ac24b58). The tool's run of benches/noise.sp through the schematic polyphase, which leaves more LO swing, gave 13.0 dB at commit b120b2d.
+Each run settles for 1 ns and then records 20 ns at the 0.25 ps step, once with every source and once with the RF source's alone, and the post-script takes the ratio of the IF output noise averaged over 0.5 to 4 GHz (70 bins). The sources are ngspice trrandom sources, whose Gaussian sequence the seed fixes: signoff gives every run its own seed (.option seed) and refuses a deck that sets one, so the bench sets none, and the static test of tests/test_crosscheck.py runs setseed 11 before its transient. trnoise would draw anew on every run whatever the seed. One run of the deck takes about 10 minutes of one core. Sign-off gives 13.87 dB with the LO at 0 dBm through the extracted polyphase, the same in the CI runs at commits ac24b58 and bd85796. The tool's run of benches/noise.sp through the schematic polyphase, which leaves more LO swing, gave 12.81 dB at commit dc2fa23 with setseed 11 in the deck.
 
 On the static case, with the LO held in one state, the transient's output noise over 0.5 to 10 GHz reads 1.25 dB above ngspice's .noise of the real core, against the 1 dB asked. The transient lumps each HBT's base and emitter resistances at its design current, and .noise models them inside the device, so the comparison is a listed miss in tests/test_crosscheck.py.
 

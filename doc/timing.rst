@@ -54,7 +54,7 @@ The iq bench is a single-point .ac analysis, so every run is well under a second
 Mixer core on the schematic
 ---------------------------
 
-The clean-clone run of ``.ci/run`` at commit ac24b58 on an 8-core machine took 17 min 58 s and 42 min of CPU in all. The 433 tests took 5 min 18 s, past the 5 minutes budgeted for them, mostly in the cross-checks of tests/test_crosscheck.py and the simulated trial of tests/test_search.py. ``signoff run signoff/polyphase.toml`` took under a minute. ``signoff run signoff/mixer.toml`` spent 13 s in drc, 654 s in spec and 18 s in faults, and the noise bench's single run of about 10 minutes on one core set the length of spec.
+The clean-clone run of ``.ci/run`` at commit bd85796 on an 8-core machine took 16 min 21 s and 33 min of CPU in all. The 433 tests took 5 min 8 s, past the 5 minutes budgeted for them, mostly in the cross-checks of tests/test_crosscheck.py and the simulated trial of tests/test_search.py. ``signoff run signoff/polyphase.toml`` took under a minute. ``signoff run signoff/mixer.toml`` spent 15 s in drc, 570 s in spec and 14 s in faults, and the noise bench's single run of about 10 minutes on one core set the length of spec.
 
 .. list-table::
    :header-rows: 1
@@ -90,4 +90,4 @@ The clean-clone run of ``.ci/run`` at commit ac24b58 on an 8-core machine took 1
      - typical only
      - 15
 
-Each figure is one ngspice run on one thread. On a 2-core machine the same work (42 min of CPU, with the noise run alone taking 10 min of one core) takes about 25 to 30 minutes. The extracted core of release 4 runs at about 6 s per simulated ns (design review, B1) against about 4 s on the schematic, which would bring the transient benches to about 1.5 times their time, and CI to about 40 minutes on 2 cores with the core's own DRC, LVS and extraction. That stays under 60 minutes with little room. At commit ac24b58 signoff ran the p1db deck 30 times, because conditions that name lo_dbm = 0 and conditions that leave it at the deck's own 0 dBm are separate runs. The own row vce_peak_range now names lo_dbm = 0 like ip1db_range, which saves 12 of those runs, about 7 minutes of CPU. The locked vce_peak row names no lo_dbm, so its three runs stay apart from ip1db's. If CI must shrink further, the noise bench can record 10 ns instead of 20, at about 0.7 dB of scatter.
+Each figure is one ngspice run on one thread. On a 2-core machine the same work (33 min of CPU, with the noise run alone taking 10 min of one core) should take about 20 to 25 minutes; it has not been run on one. The extracted core of release 4 runs at about 6 s per simulated ns (design review, B1) against about 4 s on the schematic, which would bring the transient benches to about 1.5 times their time, and CI to about 30 to 35 minutes on 2 cores with the core's own DRC, LVS and extraction. That stays under 60 minutes, with room that the bias block and sequencer of release 3 will use. At commit ac24b58 signoff ran the p1db deck 30 times (42 min of CPU for the whole CI run), because conditions that name lo_dbm = 0 and conditions that leave it at the deck's own 0 dBm are separate runs. The own row vce_peak_range now names lo_dbm = 0 like ip1db_range, which saved 12 of those runs. The locked vce_peak row names no lo_dbm, so its three runs stay apart from ip1db's. If CI must shrink further, the noise bench can record 10 ns instead of 20, at about 0.7 dB of scatter.
