@@ -148,7 +148,7 @@ Search
 
 A candidate core is given by its free sizes: RF pair Nx, external degeneration (4 to 40 ohm, the smallest that rppd draws), load resistor, quad Nx, follower Nx and follower current. The RF pair runs at the peak-fT density, which ``marginsizer size`` reads from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). cells.py turns a candidate into the drawn devices of shm_core, and every simulation of a candidate runs that netlist through lo_polyphase with the bench's bias stand-in, holding a wiring allowance of 4.4 fF at each high-frequency node (doc/mixer.rst).
 
-A candidate is first held to the headroom rules by the equations at the three corners and at every crossing of the supply and temperature limits, fifteen conditions in all, and a refused one costs no simulation. A candidate whose stack leaves no room (a device saturated at some condition) is refused on its smallest VCE before any other equation runs, because the device law holds in forward-active operation only. The LO swing of each corner comes from the iq bench with the polyphase loaded by the candidate's own quads, three runs for each size and current of quad. A candidate that passes is simulated: the op and cg benches at all fifteen conditions, the ifbw bench at each corner, and a sweep of the cg bench over five RF levels at the corner of highest gain, 38 runs in all. Its score is the worst margin over the rows below, each where it is judged. Only a run in which ngspice finds no solution for the candidate's own circuit refuses it. A missing ngspice, bench, model or data file stops the search with an error.
+A candidate is first held to the headroom rules by the equations at the three corners and at every crossing of the supply and temperature limits, fifteen conditions in all, and a refused one costs no simulation. A candidate whose stack leaves no room (a device saturated at some condition) is refused on its smallest VCE before any other equation runs, because the device law holds in forward-active operation only. The LO swing of each corner comes from the iq bench with the polyphase loaded by the candidate's own quads, three runs for each size and current of quad. A candidate that passes is simulated: the op and cg benches at all fifteen conditions, the ifbw bench at each corner, and the p1db bench, one deck of six RF levels, at the corner of highest gain, 34 runs in all. Its score is the worst margin over the rows below, each where it is judged. Only a run in which ngspice finds no solution for the candidate's own circuit refuses it. A missing ngspice, bench, model or data file stops the search with an error.
 
 The limits of the specification's rows are read from signoff/mixer.limits.toml, and vce_min and tail_margin are the tool's own headroom rules.
 
@@ -168,7 +168,7 @@ The limits of the specification's rows are read from signoff/mixer.limits.toml, 
      - the three corners
      - at least 8 GHz
    * - ip1db
-     - 1 dB point of the cg bench's level sweep (sign-off runs the p1db bench)
+     - p1db bench, 1 dB point of its level sweep
      - the corner of highest gain
      - at least -12 dBm
    * - core_current

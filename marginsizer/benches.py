@@ -3,6 +3,7 @@ from pathlib import Path
 from . import cells, kit, netlist, simulate
 from .bandwidth import ifbw_figures
 from .coherent import cg_figures
+from .compression import p1db_figures
 from .errors import InputError
 from .iq import figures_from_file
 
@@ -11,6 +12,7 @@ IFBW = "benches/ifbw.sp"
 BALANCE = "benches/balance.sp"
 OP = "benches/op.sp"
 CG = "benches/cg.sp"
+P1DB = "benches/p1db.sp"
 BIAS = "benches/shm_bias.spice"
 IF_HZ = 2e9
 
@@ -74,18 +76,10 @@ def cg_gains(files, corners, workdir, conditions):
     return {name: cg_figures(run.folder / "cg.data").gain_db for name, run in runs.items()}
 
 
-def cg_sweep(files, corner, levels_dbm, workdir, conditions):
-    """Conversion gain (dB) of the cg bench at one corner for each RF level (dBm)."""
-    corner = kit.corner(corner)
-    jobs = []
-    body = simulate.bench_body(CG)
-    for level in levels_dbm:
-        overrides = dict(conditions, rf_dbm=level)
-        deck = simulate.deck_text(f"cg at {corner.name}, RF {level:g} dBm", simulate.corner_header(corner), files,
-                                  body, overrides)
-        jobs.append((deck, Path(workdir) / f"rf{level:g}", "cg"))
-    runs = simulate.run_many(jobs)
-    return [cg_figures(run.folder / "cg.data").gain_db for run in runs]
+def ip1db(files, corner, workdir, conditions):
+    """The p1db bench's 1 dB point at one corner."""
+    run = simulate.run_bench("p1db", P1DB, files, [corner], workdir, conditions)[kit.corner(corner).name]
+    return p1db_figures(run.folder).point
 
 
 def ifbw(files, corners, workdir, conditions):

@@ -107,9 +107,9 @@ def mixer_table(trial, density_ma, mixer_spec, swing_mv, rows):
              "Every simulated figure comes from the core as drawn, through lo_polyphase and biased by the bench "
              "stand-in of the bias block: conversion gain from the cg bench (transducer gain) and core current, "
              "VCE and tail margin from the op bench, at each corner and at every crossing of the supply and "
-             "temperature limits, and the IF bandwidth from the ifbw bench at each corner. One is a stand-in: ip1db "
-             "is the 1 dB point of a sweep of the cg bench over RF levels at the corner of highest gain, where "
-             "sign-off runs the p1db bench at every condition. Predicted figures are the equations "
+             "temperature limits, the IF bandwidth from the ifbw bench at each corner, and ip1db from the p1db "
+             "bench at the corner of highest gain, where sign-off runs it at every condition. Predicted figures "
+             "are the equations "
              "at the simulated swing, at the three corners only.", "",
              "| size | value |", "|---|---|"]
     for free in search.SPACE:

@@ -9,13 +9,9 @@ from scipy import optimize
 
 from . import benches, cells, kit, mixer, specification
 from . import headroom as stack
-from .compression import LEVELS_DBM, one_db_point
 from .errors import InputError, NonConvergence
 from .tomlfile import Document
 
-# RF levels (dBm available) of the compression sweep above the cg bench's own, as the p1db bench has them
-CG_DBM = LEVELS_DBM[0]
-SWEEP_DBM = LEVELS_DBM[1:]
 
 
 @dataclass(frozen=True)
@@ -212,8 +208,8 @@ class Evaluator:
 
     The LO swing at each corner comes from the iq bench with the polyphase loaded by the
     candidate's own quads. A simulated candidate runs the op and cg benches at every crossing of
-    the operating range, the ifbw bench at each corner, and a sweep of RF levels of
-    the cg bench at the corner of highest gain. Only a candidate whose own circuit ngspice cannot
+    the operating range, the ifbw bench at each corner, and the p1db bench at the corner of
+    highest gain. Only a candidate whose own circuit ngspice cannot
     solve is refused for its simulation; any other failure (no ngspice, a missing bench or model,
     an unreadable result) stops the search.
     """
@@ -242,7 +238,7 @@ class Evaluator:
 
     @property
     def runs_per_trial(self):
-        return 2 * len(self.range) + len(self.corners) + len(SWEEP_DBM)
+        return 2 * len(self.range) + len(self.corners) + 1
 
     def spend(self, runs):
         if self.simulations + runs > self.budget:
@@ -325,7 +321,7 @@ class Evaluator:
 
 def simulate_candidate(core, evaluator, folder):
     """Figures of a candidate by condition: op and cg at every crossing of the operating range, the
-    IF bandwidth at each corner, and the compression sweep at the corner of highest gain. The
+    IF bandwidth at each corner, and the p1db bench at the corner of highest gain. The
     equations predict the IF bandwidth as the pole of a load node, which the ifbw bench's offset
     corrects; where no tone falls 3 dB, the highest tone is taken, a lower bound."""
     files = benches.mixer_files(core, evaluator.polyphase, Path(folder) / "cells")
@@ -338,10 +334,7 @@ def simulate_candidate(core, evaluator, folder):
         figures[name]["if_bandwidth_ghz"] = found.f3db_ghz
 
     highest = max(evaluator.corners, key=lambda corner: gains[corner.name])
-    levels = list(SWEEP_DBM)
-    swept = benches.cg_sweep(files, highest, levels, Path(folder) / "sweep", conditions)
-    point = one_db_point([CG_DBM] + levels, [gains[highest.name]] + swept)
-    figures[highest.name]["ip1db_dbm"] = point.dbm
+    figures[highest.name]["ip1db_dbm"] = benches.ip1db(files, highest, Path(folder) / "p1db", conditions).dbm
     return figures
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from marginsizer import bandwidth, benches, cells, checks, kit, search, simulate, sizes, specification
 from marginsizer.coherent import cg_figures
-from marginsizer.compression import one_db_point, p1db_figures
+from marginsizer.compression import p1db_figures
 from marginsizer.noise import record_psd
 from marginsizer.wrdata import read_wrdata
 
@@ -99,23 +99,20 @@ def test_gain_against_a_second_estimate(core_cell, operating_point, tmp_path):
     assert gain_db == pytest.approx(hand_db, abs=GAIN_TOLERANCE_DB)
 
 
-# The search scores ip1db from a sweep of the cg bench until the p1db bench exists; the equation
-# it starts from is held to that sweep at the corner of highest gain.
+# The search scores ip1db with the p1db bench at the corner of highest gain; the equation it
+# starts from is held to that bench there.
 COMPRESSION_TOLERANCE_DB = 1.5
 
 
-def test_compression_equation_against_a_level_sweep(core_cell, tmp_path):
+def test_compression_equation_against_the_p1db_bench(core_cell, tmp_path):
 
     core = cells.core_from(core_cell, SIZES)
     fast = next(corner for corner in specification.corners(specification.MIXER) if corner.name == "fast_cold")
     swing = benches.simulate_iq(open("cells/lo_polyphase.spice").read(), [fast], tmp_path / "iq",
                                 conditions=benches.quad_load(core))["fast_cold"].swing_mv / 1e3
     predicted = search.predicted_figures(core, fast, swing, 0.2)["ip1db_dbm"]
-    conditions = {"rf_hz": 94e9}
-    gain = benches.cg_gains(FILES, [fast], tmp_path / "cg", conditions)["fast_cold"]
-    swept = benches.cg_sweep(FILES, fast, search.SWEEP_DBM, tmp_path / "sweep", conditions)
-    point = one_db_point([-30.0, *search.SWEEP_DBM], [gain, *swept])
-    print(f"ip1db at fast_cold: equation {predicted:.2f} dBm, sweep {point}")
+    point = benches.ip1db(FILES, fast, tmp_path / "p1db", {"rf_hz": 94e9})
+    print(f"ip1db at fast_cold: equation {predicted:.2f} dBm, p1db bench {point}")
     assert not point.bound
     assert predicted == pytest.approx(point.dbm, abs=COMPRESSION_TOLERANCE_DB)
 

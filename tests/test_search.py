@@ -147,7 +147,8 @@ def test_budget_is_a_count_of_runs(corners, tmp_path, monkeypatch):
         evaluator.evaluate(ACCEPTED)
     # the swing of the candidate's quads was simulated, the candidate itself was not
     assert evaluator.simulations == 3
-    assert evaluator.runs_per_trial == 2 * 15 + 3 + len(search.SWEEP_DBM)
+    # op and cg at 15 conditions, ifbw at 3 corners, one p1db deck
+    assert evaluator.runs_per_trial == 2 * 15 + 3 + 1
 
 
 def test_non_convergence_refuses_the_candidate(corners, tmp_path, monkeypatch):
