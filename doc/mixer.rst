@@ -168,7 +168,7 @@ The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quad
 Sizing
 ------
 
-A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the ifbw bench at each corner, and a sweep of the cg bench over RF levels (-30 to -6 dBm) at the corner of highest gain stands in for the p1db bench. The chosen core met every row after five simulated candidates (202 ngspice runs). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
+A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The chosen core met every row after five simulated candidates (182 ngspice runs, ``make size`` at commit 617f8f1). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
 
 Gain and compression pull against each other across the corners. The conversion gain spans 2.9 dB at slow_hot to 10.9 dB at fast_cold on the schematic, and the search did not narrow that spread: it found a core inside every limit, not one with room on each. The spread comes from the HBT corner and temperature at a fixed tail current, since the bench's mirror references are ideal sources. The tail's temperature and corner behaviour is therefore the bias block's to set in release 3, where the core_current row at 85 C leaves room up to 7 mA (the core draws 4.98 mA at most). The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
 
