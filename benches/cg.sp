@@ -5,7 +5,12 @@ cg: conversion gain of shm_core through lo_polyphase, 94 GHz RF to 2 GHz IF, coh
 .param lo_dbm=0 rf_dbm=-30 lo_hz=46e9 rf_hz=94e9
 
 Vcc vcc 0 {vdd}
-Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+* bias block with every enable high, its spare legs into the LNA's mirror inputs
+Xbias vcc vcc vcc vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Vlna0 vlna0 0 {vdd}
+Vlna1 vlna1 0 {vdd}
+XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMLNA1 lna1 lna1 vlna1 vlna1 sg13_hv_pmos w=8u l=2u ng=1 m=1
 
 * LO through the polyphase, common mode at the lower quad bias
 Vlp slp loi dc 0 sin(0 {sqrt(0.8*pwr(10, lo_dbm/10))/2} {lo_hz} 0 0 0)

@@ -31,7 +31,7 @@ def main():
               f"| {result.swing_mv:.0f} |")
 
     # the core on its schematic, through the extracted polyphase
-    files = [benches.BIAS, netlist, "cells/shm_core.spice"]
+    files = ["cells/bias_dist.spice", netlist, "cells/shm_core.spice"]
     op = benches.op_figures(files, CROSSINGS, "build/crossings/op")
     gains = benches.cg_gains(files, CROSSINGS, "build/crossings/cg", {})
     print()

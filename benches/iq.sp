@@ -1,6 +1,6 @@
 iq: lo_polyphase at the LO frequency, each output loaded by the bases of its quad
 * lo_dbm available from a differential source of source_ohm, LO common mode at the lower quad bias;
-* the quads (quad_nx, quad_ma) and their bias (lo_i, lo_q) come from the core's bias stand-in
+* the quads (quad_nx, quad_ma) and their bias (lo_i, lo_q) come from the quad load written with the core
 .param lo_dbm=0 lo_hz=46e9 source_ohm=100
 .param lo_amp={sqrt(8*source_ohm*1e-3*pwr(10, lo_dbm/10))/2}
 

@@ -1,8 +1,13 @@
-op: shm_core through lo_polyphase at its operating point, biased by the stand-in of the bias block
+op: shm_core through lo_polyphase at its operating point, biased by bias_dist
 Vcc vcc 0 {vdd}
 Vcore vcc vccd 0
 
-Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+* bias block with every enable high, its spare legs into the LNA's mirror inputs
+Xbias vcc vcc vcc vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Vlna0 vlna0 0 {vdd}
+Vlna1 vlna1 0 {vdd}
+XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMLNA1 lna1 lna1 vlna1 vlna1 sg13_hv_pmos w=8u l=2u ng=1 m=1
 Xpoly loi loi ip in qp qn loq 0 lo_polyphase
 
 * RF sources at rest, outputs into the AC-coupled 100 ohm differential load
@@ -17,7 +22,10 @@ Ron on 0 50
 .control
 op
 let core_ma = @n.xdut.xmt.nsg13_hv_nmos[ids]*1e3
-let total_ma = i(vcore)*1e3
+let total_ma = -i(vcc)*1e3
+let bias_ma = total_ma-i(vcore)*1e3
+let lna0_ua = -i(vlna0)*1e6
+let lna1_ua = -i(vlna1)*1e6
 let follower_ma = (@n.xdut.xmfp.nsg13_hv_nmos[ids]+@n.xdut.xmfn.nsg13_hv_nmos[ids])*1e3
 let tail_margin_v = v(xdut.tail)-@n.xdut.xmt.nsg13_hv_nmos[vdss]
 let vce = vector(12)
@@ -35,5 +43,5 @@ let vce[10] = v(xdut.fc)-v(ifp)
 let vce[11] = v(xdut.fc)-v(ifn)
 let vce_max_v = vecmax(vce)
 let vce_min_v = vecmin(vce)
-print core_ma total_ma follower_ma tail_margin_v vce_max_v vce_min_v
+print core_ma total_ma bias_ma follower_ma lna0_ua lna1_ua tail_margin_v vce_max_v vce_min_v
 .endc

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import cells, kit, netlist, simulate
+from . import bias, cells, kit, netlist, simulate
 from .bandwidth import ifbw_figures
 from .coherent import cg_figures
 from .compression import p1db_figures
@@ -13,7 +13,7 @@ BALANCE = "benches/balance.sp"
 OP = "benches/op.sp"
 CG = "benches/cg.sp"
 P1DB = "benches/p1db.sp"
-BIAS = "benches/shm_bias.spice"
+QUAD_LOAD = "benches/quad_load.spice"
 IF_HZ = 2e9
 
 
@@ -39,17 +39,17 @@ def simulate_iq(subckt_text, corners, workdir, bench=None, conditions=None):
     workdir.mkdir(parents=True, exist_ok=True)
     cell_file = workdir / "cell.spice"
     cell_file.write_text(subckt_text)
-    runs = simulate.run_bench("iq", bench or IQ, [BIAS, cell_file], corners, workdir, conditions)
+    runs = simulate.run_bench("iq", bench or IQ, [QUAD_LOAD, cell_file], corners, workdir, conditions)
     return {name: figures_from_file(run.folder / "iq.data") for name, run in runs.items()}
 
 
 def mixer_files(core, polyphase_text, folder, wiring_f=cells.WIRING_ALLOWANCE_F):
-    """The netlists a mixer bench includes for a candidate core: its bias stand-in, the
+    """The netlists a mixer bench includes for a candidate core: the bias block sized for it, the
     polyphase and the core as the tool would draw it, with the wiring allowance."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     texts = {
-        folder / "shm_bias.spice": cells.bench_bias(core, "candidate"),
+        folder / "bias_dist.spice": netlist.subcircuit(bias.bias_dist(core, folder / "threshold"), "candidate"),
         folder / "lo_polyphase.spice": polyphase_text,
         folder / "shm_core.spice": netlist.subcircuit(cells.shm_core(core, {}), "candidate", wiring_f),
     }

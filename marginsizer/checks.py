@@ -3,8 +3,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
+import numpy as np
+
 from . import headroom as stack
-from . import cells, kit, mixer, simulate, specification
+from . import bias, cells, kit, mixer, simulate, specification
 from .errors import InputError
 from .hbt import vbe_v
 from .inputs import db
@@ -244,3 +246,70 @@ def format_table(rows):
     for fields in [header, ["-" * width for width in widths], *lines]:
         text.append("  ".join(str(cell).ljust(width) for cell, width in zip(fields, widths)).rstrip())
     return "\n".join(text) + "\n"
+
+
+# bias block
+
+BIAS_BENCH = "benches/check_bias.sp"
+BIAS_BAND = 0.01
+
+
+def leg_settle_ns(path):
+    """Time (ns) from the EN_TAIL edge until the tail current stays within 1 % of its final value."""
+    columns = read_columns(path)
+    missing = [name for name in ("time", "en_tail", "itail", "final") if name not in columns]
+    if missing:
+        raise InputError(path, f"no {', '.join(missing)} column")
+    time_s, enable = np.asarray(columns["time"]), np.asarray(columns["en_tail"])
+    current, final = np.asarray(columns["itail"]), columns["final"][0]
+    if final <= 0:
+        raise InputError(path, "the operating point carries no tail current")
+    rising = np.nonzero(enable > enable.max() / 2)[0]
+    if enable.max() <= 1.0 or not len(rising) or rising[0] == 0:
+        raise InputError(path, "en_tail never rises")
+    edge = time_s[rising[0]]
+    outside = np.nonzero(np.abs(current - final) > BIAS_BAND * final)[0]
+    if not len(outside):
+        raise InputError(path, "the tail current is within 1 % from the start")
+    last = outside[-1]
+    if last == len(current) - 1:
+        raise InputError(path, "the tail current never settles within the window")
+    before, after = abs(current[last] - final), abs(current[last + 1] - final)
+    fraction = (before - BIAS_BAND * final) / (before - after)
+    return 1e9 * (time_s[last] + fraction * (time_s[last + 1] - time_s[last]) - edge)
+
+
+def bias_values(core, corner):
+    corner = kit.corner(corner)
+    budget = stack.headroom(core, corner)
+    base = bias.quad_base_a(core, corner)
+    return {"tail_drain": round(budget.tail_vds_v, 6), "tail_units": cells.TAIL_RATIO,
+            "follower_units": cells.follower_units(core), "base_upper": f"{base:.6g}", "base_lower": f"{base:.6g}"}
+
+
+def bias_rows(cell, core, corners, workdir, netlist_path):
+    """Each bias block equation against bias_dist driving the core's mirror devices, at every corner."""
+    workdir = Path(workdir)
+    jobs = []
+    for corner in map(kit.corner, corners):
+        text = simulate.deck_text(f"check_bias at {corner.name}", simulate.corner_header(corner), [netlist_path],
+                                  simulate.bench_body(BIAS_BENCH), bias_values(core, corner))
+        jobs.append((text, workdir / corner.name / "bias", "check_bias"))
+    rows = []
+    current = Tolerance(10, relative=True)
+    level = Tolerance(30, unit="mV")
+    for corner, run in zip(map(kit.corner, corners), simulate.run_many(jobs)):
+        name = corner.name
+        predicted = bias.predict(cell, core, corner, workdir / "threshold")
+        rows += [
+            compare(f"reference current, {name}", predicted.reference_ua, figure(run, "reference_ua"), "uA", current),
+            compare(f"tail leg, {name}", predicted.tail_ma, figure(run, "tail_ma"), "mA", current),
+            compare(f"follower leg, {name}", predicted.follower_ma, figure(run, "follower_ma"), "mA", current),
+            compare(f"LNA leg, {name}", predicted.lna_ua, figure(run, "lna_ua"), "uA", current),
+            compare(f"VRFB, {name}", 1e3 * predicted.vrfb_v, 1e3 * figure(run, "vrfb_v"), "mV", level),
+            compare(f"LO_Q bias, {name}", 1e3 * predicted.loq_v, 1e3 * figure(run, "loq_v"), "mV", level),
+            compare(f"LO_I bias, {name}", 1e3 * predicted.loi_v, 1e3 * figure(run, "loi_v"), "mV", level),
+            compare(f"tail leg settling, {name}", bias.tail_leg(cell, core, corner, workdir / "leg").settle_ns,
+                    leg_settle_ns(run.folder / "check_bias.data"), "ns", Tolerance(20, relative=True)),
+        ]
+    return rows

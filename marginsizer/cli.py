@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import (__version__, benches, checks, devices, equations, kit, mixer, netlist, polyphase, predict, search, simulate,
+from . import (__version__, benches, bias, checks, devices, equations, kit, mixer, netlist, polyphase, predict, search, simulate,
                sizes, specification)
 from . import cells as cells_module
 from .errors import InputError, SimulationError
@@ -20,26 +20,27 @@ def cells_folder(path):
     return path
 
 
-BENCH_BIAS = benches.BIAS
+QUAD_LOAD = benches.QUAD_LOAD
 NOISE_NETLIST = "shm_core_noise.spice"
 
 
-def netlist_texts(cells, sizes_path, cells_dir, bench_bias=BENCH_BIAS):
-    """Every netlist written from a sizes file: the cells, and the benches' bias stand-in of the core."""
+def netlist_texts(cells, sizes_path, cells_dir, quad_load=QUAD_LOAD):
+    """Every netlist written from a sizes file: the cells, the iq bench's quad load and the noise
+    bench's copy of the core."""
     folder = cells_folder(cells_dir)
     texts = {folder / f"{cell.name}.spice": netlist.subcircuit(cell, sizes_path)
              for cell in cells.values() if cell.devices}
     if "shm_core" in cells:
         cell = cells["shm_core"]
         core = cells_module.core_from(cell, sizes_path)
-        texts[Path(bench_bias)] = cells_module.bench_bias(core, sizes_path)
-        texts[Path(bench_bias).with_name(NOISE_NETLIST)] = netlist.noisy_subcircuit(
+        texts[Path(quad_load)] = cells_module.quad_load(core, sizes_path)
+        texts[Path(quad_load).with_name(NOISE_NETLIST)] = netlist.noisy_subcircuit(
             cell, sizes_path, cells_module.resistances_ohm(cell), cells_module.hbt_series_ohm(cell, core))
     return texts
 
 
-def write_netlists(sizes_path, cells_dir, bench_bias=BENCH_BIAS):
-    texts = netlist_texts(sizes.read(sizes_path), sizes_path, cells_dir, bench_bias)
+def write_netlists(sizes_path, cells_dir, quad_load=QUAD_LOAD):
+    texts = netlist_texts(sizes.read(sizes_path), sizes_path, cells_dir, quad_load)
     for target in texts:
         sizes.writable(target)
     return sizes.write_all(texts)
@@ -87,8 +88,8 @@ def unmet(trial, rows):
 
 
 def command_size(arguments):
-    netlists = [Path(arguments.cells) / f"{name}.spice" for name in ("lo_polyphase", "shm_core")]
-    netlists += [Path(arguments.bias), Path(arguments.bias).with_name(NOISE_NETLIST)]
+    netlists = [Path(arguments.cells) / f"{name}.spice" for name in ("lo_polyphase", "shm_core", "bias_dist")]
+    netlists += [Path(arguments.quad_load), Path(arguments.quad_load).with_name(NOISE_NETLIST)]
     outputs = [Path(arguments.sizes), *netlists, *map(Path, arguments.table)]
     cells_folder(arguments.cells)
     for path in outputs:
@@ -116,9 +117,10 @@ def command_size(arguments):
         raise InputError(arguments.spec, f"the best core found in {trial.simulations} ngspice runs misses "
                                          f"{trial.worst.row} at {trial.worst.corner.splitlines()[0]}; "
                                          "nothing was written")
-    written = {cell.name: cell, "shm_core": core_cell(trial)}
+    written = {cell.name: cell, "shm_core": core_cell(trial),
+               "bias_dist": bias.bias_dist(trial.core, Path(arguments.workdir) / "threshold")}
     texts = {outputs[0]: sizes.render(written, arguments.spec)}
-    texts.update(netlist_texts(written, arguments.sizes, arguments.cells, arguments.bias))
+    texts.update(netlist_texts(written, arguments.sizes, arguments.cells, arguments.quad_load))
     texts.update({path: table for path in map(Path, arguments.table)})
     for path in sizes.write_all(texts):
         say(f"wrote {path}")
@@ -131,7 +133,13 @@ def command_check(arguments):
     rows = checks.run_checks(workdir / "mixer", corners=corners, lo_peak_v=arguments.lo_peak_v,
                              lo_hz=spec.frequency_hz)
 
-    cell = sizes.read(arguments.sizes)["lo_polyphase"]
+    cells = sizes.read(arguments.sizes)
+    if "bias_dist" in cells:
+        core = cells_module.core_from(cells["shm_core"], arguments.sizes)
+        rows += checks.bias_rows(cells["bias_dist"], core, corners, workdir / "bias",
+                                 Path(arguments.cells) / "bias_dist.spice")
+
+    cell = cells["lo_polyphase"]
     balance = predict.simulate_balance(Path(arguments.cells) / "lo_polyphase.spice", corners, workdir / "balance")
     for corner in corners:
         resistance, capacitance = polyphase.drawn_values(cell, kit.passives(corner))
@@ -154,7 +162,7 @@ def command_check(arguments):
 
 
 def command_netlist(arguments):
-    for target in write_netlists(arguments.sizes, arguments.cells, arguments.bias):
+    for target in write_netlists(arguments.sizes, arguments.cells, arguments.quad_load):
         print(f"wrote {target}")
 
 
@@ -170,9 +178,9 @@ def parser():
     size.add_argument("--spec", default="design/spec.toml", help="specification input (default: %(default)s)")
     size.add_argument("--sizes", default="design/sizes.toml", help="sizes file to write (default: %(default)s)")
     size.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
-    size.add_argument("--bias", default=BENCH_BIAS,
-                      help="the benches' bias stand-in of the core to write; the noise bench's copy of the core "
-                           "goes beside it (default: %(default)s)")
+    size.add_argument("--quad-load", default=QUAD_LOAD,
+                      help="the iq bench's quad load to write; the noise bench's copy of the core goes beside it "
+                           "(default: %(default)s)")
     size.add_argument("--workdir", default="build/size", help="folder of the simulation runs (default: %(default)s)")
     size.add_argument("--table", nargs="*", default=["build/predicted.md", "doc/predicted.md"],
                       help="predicted tables to write (default: build/predicted.md doc/predicted.md)")
@@ -193,9 +201,9 @@ def parser():
     net = commands.add_parser("netlist", help="write the cell netlists from the sizes file")
     net.add_argument("--sizes", default="design/sizes.toml", help="sizes file (default: %(default)s)")
     net.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
-    net.add_argument("--bias", default=BENCH_BIAS,
-                     help="the benches' bias stand-in of the core to write; the noise bench's copy of the core "
-                          "goes beside it (default: %(default)s)")
+    net.add_argument("--quad-load", default=QUAD_LOAD,
+                     help="the iq bench's quad load to write; the noise bench's copy of the core goes beside it "
+                          "(default: %(default)s)")
     net.set_defaults(run=command_netlist)
     return top
 

@@ -13,6 +13,9 @@ TAIL_MARGIN_V = 0.1
 # subtracting two budget voltages is not refused by rounding.
 ROUNDING_V = 1e-9
 
+# The bias block hangs LO_Q and LO_I from VCC, so both follow the supply from their levels at 3.3 V.
+NOMINAL_VDD_V = 3.3
+
 
 @dataclass(frozen=True)
 class Rules:
@@ -70,6 +73,8 @@ def _headroom(core, corner, tail):
     rf_ma, quad_ma = tail / 2, tail / 4
     rf_card, quad_card = hbt(core.rf_nx, corner), hbt(core.quad_nx, corner)
     load = corner.vdd - core.load_ohm * rf_ma * 1e-3
+    lo_q = core.lo_q_bias_v + corner.vdd - NOMINAL_VDD_V
+    lo_i = core.lo_i_bias_v + corner.vdd - NOMINAL_VDD_V
 
     # VBE and VCE settle together through self-heating. A stack with a saturated device is
     # refused on its smallest VCE anyway, and the device law holds in forward-active only.
@@ -84,8 +89,8 @@ def _headroom(core, corner, tail):
         if rf_base is None:
             replica = hbt_bias(rf_card, core.rf_device_ma, vbe["RF pair"])
             rf_base = core.tail_drain_v + core.emitter_ohm * core.rf_device_ma * 1e-3 + replica.vbe_v
-        upper_emitter = core.lo_q_bias_v - vbe["upper quad"]
-        lower_emitter = core.lo_i_bias_v - vbe["lower quad"]
+        upper_emitter = lo_q - vbe["upper quad"]
+        lower_emitter = lo_i - vbe["lower quad"]
         rf_emitter = rf_base - vbe["RF pair"]
         vce = {"upper quad": load - upper_emitter, "lower quad": upper_emitter - lower_emitter,
                "RF pair": lower_emitter - rf_emitter}
@@ -93,9 +98,9 @@ def _headroom(core, corner, tail):
     drain = rf_emitter - core.emitter_ohm * rf_ma * 1e-3
     nodes = (
         ("IF load nodes", load),
-        ("upper quad base", core.lo_q_bias_v),
+        ("upper quad base", lo_q),
         ("upper quad emitters", upper_emitter),
-        ("lower quad base", core.lo_i_bias_v),
+        ("lower quad base", lo_i),
         ("lower quad emitters", lower_emitter),
         ("RF pair base", rf_base),
         ("RF pair emitters", rf_emitter),

@@ -157,6 +157,10 @@ CMIM_MAX_UM = 75.0
 SMALLEST_SIDE_UM = {"rppd": RPPD_MIN_UM, "cap_cmim": CMIM_MIN_UM}
 HV_NMOS_MIN_L_UM = 0.45
 HV_NMOS_MIN_W_UM = 0.3
+HV_PMOS_MIN_L_UM = 0.4
+HV_PMOS_MIN_W_UM = 0.3
+MOS_LIMITS_UM = {"sg13_hv_nmos": (HV_NMOS_MIN_L_UM, HV_NMOS_MIN_W_UM),
+                 "sg13_hv_pmos": (HV_PMOS_MIN_L_UM, HV_PMOS_MIN_W_UM)}
 NX_MAX = 10
 
 
@@ -167,12 +171,12 @@ def device_error(kind, key, value, earlier):
         return side_error(kind, value)
     if kind == "npn13G2" and value > NX_MAX:
         return f"npn13G2 Nx {value} exceeds {NX_MAX}"
-    if kind == "sg13_hv_nmos":
-        if key == "l_um" and value < HV_NMOS_MIN_L_UM:
-            return f"sg13_hv_nmos length {value:g}u is below the PCell minimum of {HV_NMOS_MIN_L_UM}u"
-        if key == "ng" and earlier["w_um"] / value < HV_NMOS_MIN_W_UM:
-            return (f"sg13_hv_nmos width per finger {earlier['w_um'] / value:g}u is below the PCell minimum of "
-                    f"{HV_NMOS_MIN_W_UM}u")
+    if kind in MOS_LIMITS_UM:
+        least_l, least_w = MOS_LIMITS_UM[kind]
+        if key == "l_um" and value < least_l:
+            return f"{kind} length {value:g}u is below the PCell minimum of {least_l}u"
+        if key == "ng" and earlier["w_um"] / value < least_w:
+            return f"{kind} width per finger {earlier['w_um'] / value:g}u is below the PCell minimum of {least_w}u"
     return None
 
 

@@ -335,9 +335,11 @@ def load_node(core, corner=kit.TYPICAL):
     """One IF load node: its voltage, an upper-quad device carrying its pair's whole current, the follower."""
     quad_card = hbt(core.quad_nx, corner)
     follower_card = hbt(core.follower_nx, corner)
-    upper = stack.headroom(core, corner).vce["upper quad"]
+    budget = stack.headroom(core, corner)
+    upper = budget.vce["upper quad"]
     return {
         "load_v": kit.corner(corner).vdd - core.load_ohm * core.rf_device_ma * 1e-3,
+        "lo_q_v": budget.node("upper quad base"),
         "quad": (quad_card, hbt_bias(quad_card, 2 * core.quad_ma, upper)),
         "follower": (follower_card, hbt_bias(follower_card, core.follower_ma, core.follower_vce_v)),
     }
@@ -347,7 +349,7 @@ def quad_collectors_f(core, node, frequency_hz=0.0):
     """The two upper-quad collectors at a load node with the LO held static, one device on, one off."""
     card, on = node["quad"]
     off = replace(on, collector_a=0.0)
-    vbc = core.lo_q_bias_v - node["load_v"]
+    vbc = node["lo_q_v"] - node["load_v"]
     return sum(collector_capacitance_f(card, bias, vbc, -node["load_v"], frequency_hz) for bias in (on, off))
 
 

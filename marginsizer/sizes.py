@@ -1,4 +1,5 @@
 import os
+import re
 import stat
 import tempfile
 from dataclasses import dataclass
@@ -24,7 +25,10 @@ FIELDS = {
     "cap_cmim": ("w_um", "l_um"),
     "npn13G2": ("nx",),
     "sg13_hv_nmos": ("w_um", "l_um", "ng", "m"),
+    "sg13_hv_pmos": ("w_um", "l_um", "ng", "m"),
 }
+TERMINALS = {"rppd": 2, "cap_cmim": 2, "npn13G2": 3, "sg13_hv_nmos": 3, "sg13_hv_pmos": 3}
+NET = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 WHOLE = ("nx", "ng", "m")
 
 
@@ -33,6 +37,7 @@ class Device:
     name: str
     kind: str
     values: dict
+    nodes: tuple = None
 
     @property
     def width_um(self):
@@ -64,7 +69,7 @@ def device_from(document, cell_name, name, table):
     kind = table.get("device")
     if kind not in FIELDS:
         raise InputError(document.path, f"{where}: device must be one of {', '.join(FIELDS)}, not {kind!r}", line)
-    unknown = sorted(set(table) - set(FIELDS[kind]) - {"device"})
+    unknown = sorted(set(table) - set(FIELDS[kind]) - {"device", "nodes"})
     if unknown:
         raise InputError(document.path, f"{where}: {kind} has no {', '.join(unknown)}", line)
     values = {}
@@ -79,7 +84,15 @@ def device_from(document, cell_name, name, table):
         if error:
             raise InputError(document.path, f"{name}: {error}", at)
         values[key] = value
-    return Device(name, kind, values)
+    nodes = None
+    if "nodes" in table:
+        nodes = table["nodes"]
+        at = document.line_of(where, "nodes")
+        if (not isinstance(nodes, list) or len(nodes) != TERMINALS[kind]
+                or not all(isinstance(node, str) and NET.match(node) for node in nodes)):
+            raise InputError(document.path, f"{where}.nodes must name the {TERMINALS[kind]} nets of a {kind}", at)
+        nodes = tuple(nodes)
+    return Device(name, kind, values, nodes)
 
 
 def read(path):
@@ -108,6 +121,8 @@ def render(cells, source):
         table = dict(cell.notes)
         for device in cell.devices.values():
             table[device.name] = {"device": device.kind, **device.values}
+            if device.nodes:
+                table[device.name]["nodes"] = list(device.nodes)
         document[cell.name] = table
     return HEADER.format(source=source) + tomli_w.dumps(document)
 

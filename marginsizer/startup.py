@@ -3,14 +3,18 @@ from .inputs import nonnegative, positive, whole
 # time constants for a two-pole leg to settle to 1 %
 SETTLE_TIME_CONSTANTS = 6.6
 
+# clock edges before the tail enable besides the wait: two of synchronisation, one into the first
+# state and one from the reference to the base biases
+EDGES = 4
+
 
 def sequencer_ns(wait_cycles, clock_mhz):
-    """(N + 2) T_clk (ns): the sequencer's wait and two cycles of synchronisation."""
-    return (whole("wait cycles N", wait_cycles) + 2) * 1e3 / positive("clock (MHz)", clock_mhz)
+    """(N + 4) T_clk (ns): every clock edge from a request just after an edge to the tail enable."""
+    return (whole("wait cycles N", wait_cycles) + EDGES) * 1e3 / positive("clock (MHz)", clock_mhz)
 
 
 def startup_ns(wait_cycles, clock_mhz, t_ref_ns, tau_leg_ns):
-    """Start-up time (ns): (N + 2) T_clk + t_ref + 6.6 tau_leg."""
+    """Start-up time (ns): (N + 4) T_clk + t_ref + 6.6 tau_leg."""
     return (sequencer_ns(wait_cycles, clock_mhz) + nonnegative("t_ref (ns)", t_ref_ns)
             + SETTLE_TIME_CONSTANTS * nonnegative("tau_leg (ns)", tau_leg_ns))
 

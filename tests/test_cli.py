@@ -30,6 +30,7 @@ def quiet_check(monkeypatch):
     """check with every simulation replaced, the mixer's comparisons given by the test."""
     found = {}
     monkeypatch.setattr(checks, "run_checks", lambda *arguments, **keywords: list(found["rows"]))
+    monkeypatch.setattr(checks, "bias_rows", lambda *arguments, **keywords: [])
     cell = sizes.read("design/sizes.toml")["lo_polyphase"]
 
     def balance(netlist, corners, workdir):

@@ -10,7 +10,7 @@ from marginsizer.noise import record_psd
 from marginsizer.wrdata import read_wrdata
 
 SIZES = "design/sizes.toml"
-FILES = [benches.BIAS, "cells/lo_polyphase.spice", "cells/shm_core.spice"]
+FILES = ["cells/bias_dist.spice", "cells/lo_polyphase.spice", "cells/shm_core.spice"]
 
 # A factor of 2 in voltage is 6 dB, and gain referred to the delivered power or to the pin
 # voltage instead of the available power is 5 to 6 dB off (design review, O3).
@@ -123,7 +123,11 @@ def test_compression_equation_against_the_p1db_bench(core_cell, tmp_path):
 BANDWIDTH_TOLERANCE = 0.10
 PROBE = """
 Vcc vcc 0 {vdd}
-Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+Xbias vcc vcc vcc vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Vlna0 vlna0 0 {vdd}
+Vlna1 vlna1 0 {vdd}
+XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMLNA1 lna1 lna1 vlna1 vlna1 sg13_hv_pmos w=8u l=2u ng=1 m=1
 Vip lip 0 {lo_i+0.15}
 Vin lin 0 {lo_i-0.15}
 Vqp lqp 0 {lo_q+0.15}
@@ -167,7 +171,7 @@ def test_bandwidth_against_the_product_of_its_paths(core_cell, operating_point, 
                                             ".subckt shm_core_probe RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGF "
                                             "VCC VSS x1 x2").replace(".ends shm_core", ".ends shm_core_probe"))
     deck = simulate.deck_text("probe: IF path from the quad emitters", simulate.corner_header(kit.TYPICAL),
-                              [benches.BIAS, probe_cell], PROBE)
+                              [benches.QUAD_LOAD, "cells/bias_dist.spice", probe_cell], PROBE)
     path = read_wrdata(simulate.run(deck, tmp_path / "probe", "probe").folder / "probe.data")
 
     frequencies = [row["frequency"] / 1e9 for row in path]
@@ -202,7 +206,7 @@ STATIC_BAND_HZ = (0.5e9, 10e9)
 def test_transient_noise_against_noise_analysis(tmp_path):
 
     analysis = run(tmp_path, "noise_static_ac", name="ac").figures["static_psd"]
-    files = [benches.BIAS, "cells/lo_polyphase.spice", "benches/shm_core_noise.spice"]
+    files = [benches.QUAD_LOAD, "cells/bias_dist.spice", "cells/lo_polyphase.spice", "benches/shm_core_noise.spice"]
     body = simulate.bench_body("tests/cases/noise_static_tran.sp")
     deck = simulate.deck_text("noise_static_tran", simulate.corner_header(kit.TYPICAL), files, body)
     transient, bins = record_psd(simulate.run(deck, tmp_path / "tran", "noise").folder / "noise_static.data",
@@ -234,7 +238,7 @@ def test_lo2_leak_against_a_known_imbalance(core_cell, operating_point, tmp_path
     split_file = tmp_path / "split.spice"
     split_file.write_text(split)
     deck = simulate.deck_text("xcheck_lo2", simulate.corner_header(kit.TYPICAL),
-                              [benches.BIAS, "cells/lo_polyphase.spice", split_file],
+                              ["cells/bias_dist.spice", "cells/lo_polyphase.spice", split_file],
                               simulate.parameters({"delta": 1e-3}) + simulate.bench_body("tests/cases/xcheck_lo2.sp"))
     leak = simulate.run(deck, tmp_path / "leak", "xcheck_lo2")
     imbalance_a = abs(leak.figures["imbalance_ma"]) * 1e-3

@@ -104,8 +104,8 @@ def test_patch_that_does_not_apply_fails(tmp_path):
 
 def test_committed_netlists_are_written_from_the_sizes_file():
     texts = cli.netlist_texts(sizes.read("design/sizes.toml"), "design/sizes.toml", "cells")
-    assert sorted(map(str, texts)) == [benches.BIAS, "benches/shm_core_noise.spice", "cells/lo_polyphase.spice",
-                                       "cells/shm_core.spice"]
+    assert sorted(map(str, texts)) == [benches.QUAD_LOAD, "benches/shm_core_noise.spice", "cells/bias_dist.spice",
+                                       "cells/lo_polyphase.spice", "cells/shm_core.spice"]
     for path, text in texts.items():
         assert open(path).read() == text, path
 
@@ -119,7 +119,7 @@ def workspace(tmp_path):
 
 def run_size(workspace, spec, *extra, runs="12"):
     return cli.main(["size", "--spec", str(spec), "--sizes", str(workspace / "sizes.toml"),
-                     "--cells", str(workspace / "cells"), "--bias", str(workspace / "shm_bias.spice"),
+                     "--cells", str(workspace / "cells"), "--quad-load", str(workspace / "quad_load.spice"),
                      "--workdir", str(workspace / "run"), "--table", str(workspace / "predicted.md"),
                      "--runs", runs, *extra])
 
@@ -149,7 +149,8 @@ def test_size_writes_every_output(workspace, capsys, monkeypatch):
     assert (workspace / "sizes.toml").read_text() == open("design/sizes.toml").read()
     written = str(workspace / "sizes.toml")
     for path, committed in (("cells/lo_polyphase.spice", "cells/lo_polyphase.spice"),
-                            ("cells/shm_core.spice", "cells/shm_core.spice"), ("shm_bias.spice", benches.BIAS),
+                            ("cells/shm_core.spice", "cells/shm_core.spice"),
+                            ("cells/bias_dist.spice", "cells/bias_dist.spice"), ("quad_load.spice", benches.QUAD_LOAD),
                             ("shm_core_noise.spice", "benches/shm_core_noise.spice")):
         assert (workspace / path).read_text() == open(committed).read().replace("design/sizes.toml", written)
     table = (workspace / "predicted.md").read_text()
@@ -158,9 +159,10 @@ def test_size_writes_every_output(workspace, capsys, monkeypatch):
     assert stat.S_IMODE((workspace / "predicted.md").stat().st_mode) == 0o644
     errors = capsys.readouterr().err.splitlines()
     assert errors[0].startswith("polyphase: R = ")
-    assert errors[-6:] == [f"wrote {workspace / name}" for name in ("sizes.toml", "cells/lo_polyphase.spice",
-                                                                     "cells/shm_core.spice", "shm_bias.spice",
-                                                                     "shm_core_noise.spice", "predicted.md")]
+    assert errors[-7:] == [f"wrote {workspace / name}" for name in ("sizes.toml", "cells/lo_polyphase.spice",
+                                                                     "cells/shm_core.spice", "cells/bias_dist.spice",
+                                                                     "quad_load.spice", "shm_core_noise.spice",
+                                                                     "predicted.md")]
 
 
 def test_size_that_misses_a_row_fails_and_writes_nothing(workspace, capsys, monkeypatch):
@@ -174,7 +176,8 @@ def test_size_that_misses_a_row_fails_and_writes_nothing(workspace, capsys, monk
     assert (workspace / "sizes.toml").read_text() == before
     assert not (workspace / "predicted.md").exists()
     assert not (workspace / "cells" / "lo_polyphase.spice").exists()
-    assert not (workspace / "shm_bias.spice").exists()
+    assert not (workspace / "quad_load.spice").exists()
+    assert not (workspace / "cells" / "bias_dist.spice").exists()
 
 
 def test_mixer_sizing_progress_is_shown(tmp_path, capsys, monkeypatch):

@@ -8,16 +8,16 @@ from marginsizer import startup
 # start-up
 
 def test_startup_hand_calculation():
-    assert startup.startup_ns(4, 50, 0, 12) == pytest.approx(6 * 20 + 6.6 * 12)
-    assert startup.startup_ns(4, 50, 15, 10) == pytest.approx(120 + 15 + 66)
+    assert startup.startup_ns(4, 50, 0, 6) == pytest.approx(8 * 20 + 6.6 * 6)
+    assert startup.startup_ns(4, 50, 15, 10) == pytest.approx(160 + 15 + 66)
 
 
 def test_largest_leg_at_50_mhz_and_four_cycles():
     tau = startup.largest_tau_leg_ns(200, 4, 50, 0)
-    assert tau == pytest.approx(80 / 6.6)
-    assert round(tau) == 12
+    assert tau == pytest.approx(40 / 6.6)
+    assert round(tau) == 6
     assert startup.startup_ns(4, 50, 0, tau) == pytest.approx(200)
-    assert startup.largest_tau_leg_ns(200, 4, 50, 20) == pytest.approx(60 / 6.6)
+    assert startup.largest_tau_leg_ns(200, 4, 50, 20) == pytest.approx(20 / 6.6)
 
 
 def test_two_pole_leg_settles_to_one_percent():
@@ -26,7 +26,7 @@ def test_two_pole_leg_settles_to_one_percent():
 
 def test_budget_spent_before_the_legs_fails():
     with pytest.raises(ValueError, match="whole 200 ns budget"):
-        startup.largest_tau_leg_ns(200, 8, 50, 0)
+        startup.largest_tau_leg_ns(200, 6, 50, 0)
 
 
 @pytest.mark.parametrize("arguments, message", [

@@ -1,7 +1,12 @@
 noise_static_tran: shm_core_noise with the LO held in one state, 6 ns of output noise at 0.25 ps
 .param device_noise=1 source_noise={sqrt(4*1.380649e-23*300.15/50)} unit_noise={sqrt(1/(2*0.25e-12))}
 Vcc vcc 0 {vdd}
-Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+* bias block with every enable high, its spare legs into the LNA's mirror inputs
+Xbias vcc vcc vcc vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Vlna0 vlna0 0 {vdd}
+Vlna1 vlna1 0 {vdd}
+XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMLNA1 lna1 lna1 vlna1 vlna1 sg13_hv_pmos w=8u l=2u ng=1 m=1
 Vip lip 0 {lo_i+0.15}
 Vin lin 0 {lo_i-0.15}
 Vqp lqp 0 {lo_q+0.15}

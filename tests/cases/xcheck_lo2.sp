@@ -1,6 +1,11 @@
 xcheck_lo2: the cg bench with no RF tone and one RF base fed delta above the other
 Vcc vcc 0 {vdd}
-Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+* bias block with every enable high, its spare legs into the LNA's mirror inputs
+Xbias vcc vcc vcc vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Vlna0 vlna0 0 {vdd}
+Vlna1 vlna1 0 {vdd}
+XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMLNA1 lna1 lna1 vlna1 vlna1 sg13_hv_pmos w=8u l=2u ng=1 m=1
 Vdelta vrfbn vrfb {delta}
 Vlp slp loi dc 0 sin(0 {sqrt(0.8)/2} 46e9 0 0 0)
 Vln sln loi dc 0 sin(0 {sqrt(0.8)/2} 46e9 0 0 180)

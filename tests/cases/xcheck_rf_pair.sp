@@ -2,7 +2,12 @@ xcheck_rf_pair: the core's RF pair with its blocking capacitors, base feeds, deg
 * collectors held at the quad emitters' operating point, as with both quads held static; a 1 V
 * differential open-circuit source of 100 ohm
 Vcc vcc 0 {vdd}
-Xbias vcc vrfb vgt vgf loi loq 0 shm_bias
+* bias block with every enable high, its spare legs into the LNA's mirror inputs
+Xbias vcc vcc vcc vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Vlna0 vlna0 0 {vdd}
+Vlna1 vlna1 0 {vdd}
+XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMLNA1 lna1 lna1 vlna1 vlna1 sg13_hv_pmos w=8u l=2u ng=1 m=1
 Vsp sp 0 dc 0 ac 0.5
 Vsn sn 0 dc 0 ac 0.5 180
 Rsp sp rfp 50

@@ -1,0 +1,319 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from . import cells, kit, modelfile, simulate
+from . import headroom as stack
+from .errors import InputError
+from .hbt import hbt, hbt_bias
+from .sizes import Cell, Device, capacitor, resistor, snap
+from .wrdata import read_columns
+
+# reference current I = VGS(MN1) / RREF, with MN1 near the zero-temperature-coefficient point of
+# sg13_hv_nmos (about 12 uA per square at VGS = 1.1 V), so the current follows 1 / R and hardly T
+REFERENCE_UA = 50.0
+UNIT = {"w_um": 8.0, "l_um": 2.0, "ng": 1}
+PAIR = {"w_um": 32.0, "l_um": 2.0, "ng": 4}
+REFERENCE_WIDTH_UM = 1.0
+
+# mirror references of the core: units of cells.MIRROR_UNIT in each diode
+TAIL_DIODE_UNITS = 5
+FOLLOWER_DIODE_UNITS = 4
+
+# RF base replica at a quarter of the RF device current
+REPLICA_SHARE = 4
+
+# LO_Q and LO_I string, NMOS sink units of the reference current
+STRING_UNITS = 4
+STRING_WIDTH_UM = 2.0
+
+# spare LNA legs, in NMOS sink units
+LNA_UNITS = 2
+
+# switches, pull-downs, inverters and the start-up path
+SWITCH = {"w_um": 20.0, "l_um": 0.45, "ng": 2}
+TOP_SWITCH = {"w_um": 100.0, "l_um": 0.45, "ng": 10}
+PULL_DOWN = {"w_um": 4.0, "l_um": 0.45, "ng": 1}
+INVERTER_P = {"w_um": 2.0, "l_um": 0.45, "ng": 1}
+INVERTER_N = {"w_um": 1.0, "l_um": 0.45, "ng": 1}
+STARTUP_LOAD = {"w_um": 1.0, "l_um": 5.0, "ng": 1}
+STARTUP_SENSE = {"w_um": 4.0, "l_um": 0.45, "ng": 1}
+STARTUP_KICK = {"w_um": 2.0, "l_um": 1.0, "ng": 1}
+
+# bypass of the base bias nodes
+RF_BASE_BYPASS_UM = 20.0
+LO_BYPASS_UM = 50.0
+
+SWEEP_VDS_V = 2.0
+SWEEP = (0.5, 1.8, 0.002)
+
+
+def mos(name, kind, nodes, shape, m=1):
+    return Device(name, kind, dict(shape, m=m), tuple(nodes))
+
+
+def nmos(name, nodes, shape=UNIT, m=1):
+    return mos(name, "sg13_hv_nmos", nodes, shape, m)
+
+
+def pmos(name, nodes, shape=UNIT, m=1):
+    return mos(name, "sg13_hv_pmos", nodes, shape, m)
+
+
+def wired(device, nodes):
+    device.nodes = tuple(nodes)
+    return device
+
+
+# threshold device
+
+def threshold_deck(corner):
+    start, stop, step = SWEEP
+    shape = f"w={UNIT['w_um']:g}u l={UNIT['l_um']:g}u ng={UNIT['ng']}"
+    body = (f"Vg g 0 {start}\nVd d 0 {SWEEP_VDS_V}\nVdiode g gd 0\n"
+            f"XM1 d g 0 0 sg13_hv_nmos {shape} m=1\nXM2 gd gd 0 0 sg13_hv_nmos {shape} m=1\n"
+            f".control\ndc Vg {start} {stop} {step}\nlet id = -i(vd)\nlet diode = i(vdiode)\n"
+            "set wr_singlescale\nset wr_vecnames\nwrdata threshold.data id diode\n.endc\n")
+    return simulate.deck_text(f"threshold device at {corner.name}", simulate.corner_header(corner), [], body)
+
+
+_curves = {}
+
+
+def threshold_curve(corner, folder):
+    """(VGS, ID at VDS = 2 V, ID diode-connected) of the reference's NMOS unit at a corner, from a DC sweep."""
+    corner = kit.corner(corner)
+    key = (str(kit.models_dir()), corner.process, corner.temp)
+    if key not in _curves:
+        run = simulate.run(threshold_deck(corner), Path(folder) / f"{corner.process}_{corner.temp:g}", "threshold")
+        columns = read_columns(run.folder / "threshold.data")
+        if "v(g)" in columns:
+            vgs = columns["v(g)"]
+        else:
+            vgs = next(iter(columns.values()))
+        current, diode = np.asarray(columns["id"]), np.asarray(columns["diode"])
+        if np.any(np.diff(current) <= 0) or np.any(np.diff(diode) <= 0):
+            raise InputError(run.folder / "threshold.data", "the drain current does not rise with VGS")
+        _curves[key] = (np.asarray(vgs), current, diode)
+    return _curves[key]
+
+
+def vgs_v(current_a, curve):
+    vgs, current = curve[:2]
+    if not current[0] < current_a < current[-1]:
+        raise InputError("threshold device", f"{current_a * 1e6:.3g} uA lies outside the sweep")
+    return float(np.interp(math.log(current_a), np.log(current), vgs))
+
+
+def rppd_tc1():
+    return modelfile.read_param(kit.models_dir() / "resistors_mod.lib", "tc1", model="res_rppd")
+
+
+def rppd_ohm(device, corner):
+    corner = kit.corner(corner)
+    nominal = kit.passives(corner).rppd_ohm(device.width_um, device.length_um)
+    return nominal * (1 + rppd_tc1() * (corner.temp - 27))
+
+
+def output_ratio(current_a, curve):
+    """Drain current at VDS = 2 V over the diode's, at the VGS where the diode carries current_a."""
+    vgs, current, diode = curve
+    gate = float(np.interp(math.log(current_a), np.log(diode), vgs))
+    return float(np.exp(np.interp(gate, vgs, np.log(current)))) / current_a
+
+
+def reference_a(resistance_ohm, curve):
+    """Current at which MN1's VGS equals the drop across RREF."""
+    low, high = curve[1][0] * 1.001, curve[1][-1] * 0.999
+    excess = lambda current: vgs_v(current, curve) - current * resistance_ohm  # noqa: E731
+    if excess(low) * excess(high) > 0:
+        raise InputError("reference", f"no current sets VGS across {resistance_ohm:.0f} ohm within the sweep")
+    return optimize.brentq(excess, low, high, xtol=1e-12)
+
+
+# the drawn block
+
+def units(current_a, unit_a):
+    return max(1, round(current_a / unit_a))
+
+
+def quad_base_a(core, corner):
+    """Base current of one quad level (four devices) at the operating point."""
+    budget = stack.headroom(core, corner)
+    card = hbt(core.quad_nx, corner)
+    return 4 * hbt_bias(card, core.quad_ma, budget.vce["upper quad"]).base_a
+
+
+def replica_vbe_v(core, current_a, corner):
+    return hbt_bias(hbt(core.rf_nx, corner), current_a * 1e3, 0.9).vbe_v
+
+
+def bias_dist(core, folder, notes=None):
+    """Devices of the bias block sized for a core, with the nets of each."""
+    corner = kit.TYPICAL
+    passives = kit.passives(corner)
+    curve = threshold_curve(corner, folder)
+
+    # the tail leg sets the unit: a whole number of reference currents
+    tail_leg_a = core.tail_ma * 1e-3 * TAIL_DIODE_UNITS / cells.TAIL_RATIO
+    tail_units = units(tail_leg_a, REFERENCE_UA * 1e-6)
+    reference = tail_leg_a / tail_units
+    vgs = vgs_v(reference, curve)
+    length = snap(passives.rppd_length_um(vgs / reference, REFERENCE_WIDTH_UM))
+    follower_leg_a = core.follower_ma * 1e-3 * FOLLOWER_DIODE_UNITS / cells.follower_units(core)
+    follower_units = units(follower_leg_a, reference)
+    replica_units = units(core.rf_device_ma * 1e-3 / REPLICA_SHARE, reference)
+    replica = replica_units * reference
+
+    # RF base: the VBE replica puts the tail drain at its budget
+    rf_base = stack.headroom(core, corner).node("RF pair base")
+    drop = (rf_base - replica_vbe_v(core, replica, corner)) / replica
+    rt = cells.rppd("RRT", drop, cells.current_width_um(replica * 1e3), passives)
+
+    # LO_Q and LO_I hang from VCC and carry the quads' base currents on top of the string
+    string = STRING_UNITS * reference * output_ratio(reference, curve)
+    base = quad_base_a(core, corner)
+    upper = (stack.NOMINAL_VDD_V - core.lo_q_bias_v) / (string + 2 * base)
+    lower = (core.lo_q_bias_v - core.lo_i_bias_v) / (string + base)
+
+    lo_side = snap(LO_BYPASS_UM)
+    rf_side = snap(RF_BASE_BYPASS_UM)
+    unit = cells.MIRROR_UNIT
+    devices = [
+        # enable inverters
+        pmos("MPIR", ("enrb", "EN_REF", "VCC"), INVERTER_P), nmos("MNIR", ("enrb", "EN_REF", "VSS"), INVERTER_N),
+        pmos("MPIB", ("enbb", "EN_BASE", "VCC"), INVERTER_P), nmos("MNIB", ("enbb", "EN_BASE", "VSS"), INVERTER_N),
+        pmos("MPIT", ("entb", "EN_TAIL", "VCC"), INVERTER_P), nmos("MNIT", ("entb", "EN_TAIL", "VSS"), INVERTER_N),
+        # reference
+        pmos("MP2", ("pg", "pg", "VCC")), pmos("MP1", ("nb", "pg", "VCC")),
+        nmos("MN2", ("pg", "nb", "na"), PAIR), nmos("MN1", ("nb", "na", "VSS")),
+        wired(resistor("RREF", REFERENCE_WIDTH_UM, length), ("na", "VSS")),
+        pmos("MPOFF", ("pg", "EN_REF", "VCC"), INVERTER_P), nmos("MNOFF", ("nb", "enrb", "VSS"), PULL_DOWN),
+        # start-up
+        pmos("MPSU", ("su", "enrb", "VCC"), STARTUP_LOAD), nmos("MNSU2", ("su", "nb", "VSS"), STARTUP_SENSE),
+        nmos("MNSU3", ("su", "enrb", "VSS"), INVERTER_N), nmos("MNSU1", ("pg", "su", "VSS"), STARTUP_KICK),
+        # NMOS sink reference
+        pmos("MPNG", ("ng", "pg", "VCC")), nmos("MNNG", ("ng", "ng", "VSS")),
+        nmos("MNNGOFF", ("ng", "enrb", "VSS"), PULL_DOWN),
+        # RF base replica
+        pmos("MPRB", ("kr", "pg", "VCC"), m=replica_units), pmos("MPRBS", ("VRFB", "enbb", "kr"), SWITCH),
+        pmos("MPRBD", ("VSS", "EN_BASE", "kr"), SWITCH),
+        wired(cells.npn("QREP", core.rf_nx), ("VRFB", "VRFB", "er")), wired(rt, ("er", "VSS")),
+        nmos("MNRBOFF", ("VRFB", "enbb", "VSS"), PULL_DOWN),
+        wired(capacitor("CRB", rf_side, rf_side), ("VRFB", "VSS")),
+        # LO_Q and LO_I
+        pmos("MPLS", ("top", "enbb", "VCC"), TOP_SWITCH),
+        wired(cells.rppd("RLQ", upper, STRING_WIDTH_UM, passives), ("top", "LOQ")),
+        wired(cells.rppd("RLI", lower, STRING_WIDTH_UM, passives), ("LOQ", "LOI")),
+        nmos("MNLS", ("LOI", "EN_BASE", "ks"), SWITCH), nmos("MNLD", ("VCC", "enbb", "ks"), SWITCH),
+        nmos("MNLK", ("ks", "ng", "VSS"), m=STRING_UNITS),
+        nmos("MNLQOFF", ("LOQ", "enbb", "VSS"), PULL_DOWN), nmos("MNLIOFF", ("LOI", "enbb", "VSS"), PULL_DOWN),
+        wired(capacitor("CLQ", lo_side, lo_side), ("LOQ", "VSS")),
+        wired(capacitor("CLI", lo_side, lo_side), ("LOI", "VSS")),
+        # tail and follower mirror references
+        pmos("MPT", ("kt", "pg", "VCC"), m=tail_units), pmos("MPTS", ("VGT", "entb", "kt"), SWITCH),
+        pmos("MPTD", ("VSS", "EN_TAIL", "kt"), SWITCH),
+        nmos("MNTD", ("VGT", "VGT", "VSS"), unit, m=TAIL_DIODE_UNITS),
+        nmos("MNTOFF", ("VGT", "entb", "VSS"), PULL_DOWN),
+        pmos("MPF", ("kf", "pg", "VCC"), m=follower_units), pmos("MPFS", ("VGF", "entb", "kf"), SWITCH),
+        pmos("MPFD", ("VSS", "EN_TAIL", "kf"), SWITCH),
+        nmos("MNFD", ("VGF", "VGF", "VSS"), unit, m=FOLLOWER_DIODE_UNITS),
+        nmos("MNFOFF", ("VGF", "entb", "VSS"), PULL_DOWN),
+        # spare LNA legs
+        nmos("MNL0", ("kl0", "ng", "VSS"), m=LNA_UNITS), nmos("MNL0S", ("IBIAS_LNA0", "EN_TAIL", "kl0"), PULL_DOWN),
+        nmos("MNL0D", ("VCC", "entb", "kl0"), PULL_DOWN),
+        nmos("MNL1", ("kl1", "ng", "VSS"), m=LNA_UNITS), nmos("MNL1S", ("IBIAS_LNA1", "EN_TAIL", "kl1"), PULL_DOWN),
+        nmos("MNL1D", ("VCC", "entb", "kl1"), PULL_DOWN),
+    ]
+    design = {"reference_ua": round(reference * 1e6, 4), "tail_units": TAIL_DIODE_UNITS,
+              "follower_units": FOLLOWER_DIODE_UNITS}
+    design.update(notes or {})
+    return Cell("bias_dist", {device.name: device for device in devices}, design)
+
+
+# equations of a drawn block
+
+@dataclass(frozen=True)
+class Prediction:
+    corner: str
+    reference_ua: float
+    tail_ma: float
+    follower_ma: float
+    lna_ua: float
+    string_ua: float
+    replica_ma: float
+    vrfb_v: float
+    loq_v: float
+    loi_v: float
+
+
+def count(cell, name):
+    if name not in cell.devices:
+        raise InputError("bias_dist", f"no device {name}")
+    return cell.devices[name].values.get("m", 1)
+
+
+def predict(cell, core, corner, folder):
+    """Currents and bias voltages of a drawn bias_dist feeding a core, at one corner."""
+    corner = kit.corner(corner)
+    reference = reference_a(rppd_ohm(cell.devices["RREF"], corner), threshold_curve(corner, folder))
+    # the sinks sit near 2 V while their diode has VDS = VGS, the sweep gives the ratio
+    sink = reference * count(cell, "MPNG") / count(cell, "MNNG") * output_ratio(reference, threshold_curve(corner, folder))
+    tail = reference * count(cell, "MPT") * cells.TAIL_RATIO / count(cell, "MNTD")
+    follower = reference * count(cell, "MPF") * cells.follower_units(core) / count(cell, "MNFD")
+    replica = reference * count(cell, "MPRB")
+    string = sink * count(cell, "MNLK")
+    base = quad_base_a(core, corner)
+    vrfb = replica_vbe_v(core, replica, corner) + replica * rppd_ohm(cell.devices["RRT"], corner)
+    loq = corner.vdd - (string + 2 * base) * rppd_ohm(cell.devices["RLQ"], corner)
+    loi = loq - (string + base) * rppd_ohm(cell.devices["RLI"], corner)
+    return Prediction(corner.name, reference * 1e6, tail * 1e3, follower * 1e3, sink * count(cell, "MNL0") * 1e6,
+                      string * 1e6, replica * 1e3, vrfb, loq, loi)
+
+
+# tail leg settling
+
+def leg_deck(corner, unit_a, output_units):
+    unit = cells.MIRROR_UNIT
+    shape = f"w={unit['w_um']:g}u l={unit['l_um']:g}u ng={unit['ng']}"
+    body = (f"Ig 0 g {unit_a:.6g}\nXMD g g 0 0 sg13_hv_nmos {shape} m=1\n"
+            f"Vd d 0 {stack.TAIL_MARGIN_V + 0.25:g}\nXMO d g 0 0 sg13_hv_nmos {shape} m={output_units}\n"
+            ".control\nop\nlet gm_s = @n.xmd.nsg13_hv_nmos[gm]\nlet diode_f = @n.xmd.nsg13_hv_nmos[cgg]\n"
+            "let output_f = @n.xmo.nsg13_hv_nmos[cgg]\nlet vth_v = @n.xmd.nsg13_hv_nmos[vth]\n"
+            "print gm_s diode_f output_f vth_v\n.endc\n")
+    return simulate.deck_text(f"tail leg unit at {corner.name}", simulate.corner_header(corner), [], body)
+
+
+@dataclass(frozen=True)
+class Leg:
+    capacitance_f: float
+    tau_ns: float
+    slew_ns: float
+
+    @property
+    def settle_ns(self):
+        # slew to the threshold, then the tail current within 1 %: a square-law device's current
+        # moves 2 / Vov per volt of gate, so the gate gap must fall to 0.5 % of Vov
+        return self.slew_ns + math.log(2 / 0.01) * self.tau_ns
+
+
+def tail_leg(cell, core, corner, folder):
+    """Gate line of the tail mirror switched on by EN_TAIL: charged by the leg current up to the
+    threshold, then settling with the diode's gm."""
+    corner = kit.corner(corner)
+    prediction = predict(cell, core, corner, folder)
+    leg_a = prediction.reference_ua * 1e-6 * count(cell, "MPT")
+    diode_units = count(cell, "MNTD")
+    run = simulate.run(leg_deck(corner, leg_a / diode_units, cells.TAIL_RATIO),
+                       Path(folder) / f"leg_{corner.name}", "leg")
+    values = {}
+    for name in ("gm_s", "diode_f", "output_f", "vth_v"):
+        if name not in run.figures:
+            raise InputError(run.folder / "leg.log", f"ngspice printed no {name}")
+        values[name] = run.figures[name]
+    capacitance = diode_units * values["diode_f"] + values["output_f"]
+    return Leg(capacitance, 1e9 * capacitance / (diode_units * values["gm_s"]),
+               1e9 * capacitance * values["vth_v"] / leg_a)
