@@ -6,7 +6,10 @@ cg: conversion gain of shm_core through lo_polyphase, 94 GHz RF to 2 GHz IF, coh
 
 Vcc vcc 0 {vdd}
 * bias block with every enable high, its spare legs into the LNA's mirror inputs
-Xbias vcc vcc vcc vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Xbias vcc vcc vcc vrfb loi loq vgt vgk vgf lna0 lna1 vcc 0 bias_dist
+* the operating point of the bias block, to start ngspice away from its zero-current state
+.nodeset v(xbias.pg)={vdd-1.65} v(xbias.nb)=2.25 v(xbias.na)=1.1 v(xbias.ng)=1.1
++ v(vrfb)=1.3 v(vgt)=0.8 v(vgf)=0.8 v(loq)={vdd-0.5} v(loi)={vdd-1.15}
 Vlna0 vlna0 0 {vdd}
 Vlna1 vlna1 0 {vdd}
 XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1
@@ -25,7 +28,7 @@ Vrn srn 0 dc 0 sin(0 {sqrt(0.8*pwr(10, rf_dbm/10))/2} {rf_hz} 0 0 180)
 Rrp srp rfp 50
 Rrn srn rfn 50
 
-Xdut rfp rfn ip in qp qn ifp ifn vrfb vgt vgf vcc 0 shm_core
+Xdut rfp rfn ip in qp qn ifp ifn vrfb vgt vgk vgf vcc 0 shm_core
 Cop ifp op 1n
 Con ifn on 1n
 Rop op 0 50

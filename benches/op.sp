@@ -3,7 +3,10 @@ Vcc vcc 0 {vdd}
 Vcore vcc vccd 0
 
 * bias block with every enable high, its spare legs into the LNA's mirror inputs
-Xbias vcc vcc vcc vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Xbias vcc vcc vcc vrfb loi loq vgt vgk vgf lna0 lna1 vcc 0 bias_dist
+* the operating point of the bias block, to start ngspice away from its zero-current state
+.nodeset v(xbias.pg)={vdd-1.65} v(xbias.nb)=2.25 v(xbias.na)=1.1 v(xbias.ng)=1.1
++ v(vrfb)=1.3 v(vgt)=0.8 v(vgf)=0.8 v(loq)={vdd-0.5} v(loi)={vdd-1.15}
 Vlna0 vlna0 0 {vdd}
 Vlna1 vlna1 0 {vdd}
 XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1
@@ -13,7 +16,7 @@ Xpoly loi loi ip in qp qn loq 0 lo_polyphase
 * RF sources at rest, outputs into the AC-coupled 100 ohm differential load
 Rrfp rfp 0 50
 Rrfn rfn 0 50
-Xdut rfp rfn ip in qp qn ifp ifn vrfb vgt vgf vccd 0 shm_core
+Xdut rfp rfn ip in qp qn ifp ifn vrfb vgt vgk vgf vccd 0 shm_core
 Cop ifp op 1n
 Con ifn on 1n
 Rop op 0 50
@@ -21,7 +24,7 @@ Ron on 0 50
 
 .control
 op
-let core_ma = @n.xdut.xmt.nsg13_hv_nmos[ids]*1e3
+let core_ma = (@n.xdut.xmt.nsg13_hv_nmos[ids]+@n.xdut.xmtk.nsg13_hv_nmos[ids])*1e3
 let total_ma = -i(vcc)*1e3
 let bias_ma = total_ma-i(vcore)*1e3
 let lna0_ua = -i(vlna0)*1e6

@@ -1,7 +1,7 @@
 startup: power-up of shm_core, lo_polyphase and bias_dist from the power-down operating point
 * The request rises just after an active clock edge at t = 0. The enables come from bench sources
-* at the edges the sequencer will use: the reference after two synchroniser edges and one into its
-* first state, the base biases one edge later, the tail and followers N + 4 edges after the request.
+* at the edges the sequencer will use: EN_REF after two synchroniser edges and one into the first
+* state, EN_BASE one edge later and EN_TAIL N + 4 edges after the request.
 * LO and RF are held at DC. The final tail current is the operating point with every enable high.
 .param tclk=20n wait=4 delay=0.1n trise=0.2n
 
@@ -12,7 +12,10 @@ Vbase en_base 0 dc {vdd} pwl(0 0 {4*tclk+delay} 0 {4*tclk+delay+trise} {vdd})
 Vtail en_tail 0 dc {vdd} pwl(0 0 {(wait+4)*tclk+delay} 0 {(wait+4)*tclk+delay+trise} {vdd})
 
 * bias block, its spare legs into the LNA's mirror inputs
-Xbias en_ref en_base en_tail vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Xbias en_ref en_base en_tail vrfb loi loq vgt vgk vgf lna0 lna1 vcc 0 bias_dist
+* the operating point of the bias block, to start ngspice away from its zero-current state
+.nodeset v(xbias.pg)={vdd-1.65} v(xbias.nb)=2.25 v(xbias.na)=1.1 v(xbias.ng)=1.1
++ v(vrfb)=1.3 v(vgt)=0.8 v(vgf)=0.8 v(loq)={vdd-0.5} v(loi)={vdd-1.15}
 Vlna0 vlna0 0 {vdd}
 Vlna1 vlna1 0 {vdd}
 XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1
@@ -26,7 +29,7 @@ Xpoly lop lon ip in qp qn loq 0 lo_polyphase
 * RF sources at rest, outputs into the AC-coupled 100 ohm differential load
 Rrfp rfp 0 50
 Rrfn rfn 0 50
-Xdut rfp rfn ip in qp qn ifp ifn vrfb vgt vgf vcc 0 shm_core
+Xdut rfp rfn ip in qp qn ifp ifn vrfb vgt vgk vgf vcc 0 shm_core
 Cop ifp op 1n
 Con ifn on 1n
 Rop op 0 50
@@ -34,10 +37,10 @@ Ron on 0 50
 
 .control
 op
-let final_a = @n.xdut.xmt.nsg13_hv_nmos[ids]
+let final_a = @n.xdut.xmt.nsg13_hv_nmos[ids]+@n.xdut.xmtk.nsg13_hv_nmos[ids]
 set final_tail = "$&final_a"
 
-save time req en_ref en_base en_tail @n.xdut.xmt.nsg13_hv_nmos[ids]
+save time req en_ref en_base en_tail @n.xdut.xmt.nsg13_hv_nmos[ids] @n.xdut.xmtk.nsg13_hv_nmos[ids]
 save xdut.c1 xdut.c2 xdut.e1 xdut.e2 xdut.x1 xdut.x2 xdut.lp xdut.ln xdut.fc ifp ifn vrfb xbias.er
 save @q.xdut.xqrp.qnpn13g2[ic] @q.xdut.xqrn.qnpn13g2[ic]
 save @q.xdut.xql1.qnpn13g2[ic] @q.xdut.xql2.qnpn13g2[ic] @q.xdut.xql3.qnpn13g2[ic] @q.xdut.xql4.qnpn13g2[ic]
@@ -45,7 +48,7 @@ save @q.xdut.xqu1.qnpn13g2[ic] @q.xdut.xqu2.qnpn13g2[ic] @q.xdut.xqu3.qnpn13g2[i
 save @q.xdut.xqfp.qnpn13g2[ic] @q.xdut.xqfn.qnpn13g2[ic] @q.xbias.xqrep.qnpn13g2[ic]
 tran 20p 400n 0 20p
 
-let itail = @n.xdut.xmt.nsg13_hv_nmos[ids]
+let itail = @n.xdut.xmt.nsg13_hv_nmos[ids]+@n.xdut.xmtk.nsg13_hv_nmos[ids]
 let final = itail*0+$final_tail
 let vce_qrp = v(xdut.c1)-v(xdut.e1)
 let vce_qrn = v(xdut.c2)-v(xdut.e2)

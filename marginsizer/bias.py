@@ -16,6 +16,10 @@ from .wrdata import read_columns
 # sg13_hv_nmos (about 12 uA per square at VGS = 1.1 V), so the current follows 1 / R and hardly T
 REFERENCE_UA = 50.0
 UNIT = {"w_um": 8.0, "l_um": 2.0, "ng": 1}
+
+# PMOS unit of the reference and its legs; a short channel keeps the gate line that the
+# reference's diode drives small, so the reference settles well inside the sequencer's wait
+PMOS_UNIT = {"w_um": 4.0, "l_um": 1.0, "ng": 1}
 PAIR = {"w_um": 32.0, "l_um": 2.0, "ng": 4}
 REFERENCE_WIDTH_UM = 1.0
 
@@ -26,9 +30,15 @@ FOLLOWER_DIODE_UNITS = 4
 # RF base replica at a quarter of the RF device current
 REPLICA_SHARE = 4
 
-# LO_Q and LO_I string, NMOS sink units of the reference current
+# LO_Q and LO_I strings from VCC, each with a sink of NMOS units of the reference current
 STRING_UNITS = 4
 STRING_WIDTH_UM = 2.0
+
+# idle current of the stack between the base biases and the tail: a small sg13_hv_nmos beside the
+# tail (MTK in shm_core) mirrors a leg of about 12 uA, so no RF pair device passes 10 uA
+IDLE_DEVICE = cells.IDLE_DEVICE
+IDLE_LEG = {"w_um": 0.96, "l_um": 1.0, "ng": 1}
+IDLE_SWITCH = {"w_um": 1.0, "l_um": 0.45, "ng": 1}
 
 # spare LNA legs, in NMOS sink units
 LNA_UNITS = 2
@@ -43,9 +53,11 @@ STARTUP_LOAD = {"w_um": 1.0, "l_um": 5.0, "ng": 1}
 STARTUP_SENSE = {"w_um": 4.0, "l_um": 0.45, "ng": 1}
 STARTUP_KICK = {"w_um": 2.0, "l_um": 1.0, "ng": 1}
 
-# bypass of the base bias nodes
+# bypass of the base bias nodes, and of the idle gate, which holds the idle current back until
+# LO_I is up
 RF_BASE_BYPASS_UM = 20.0
-LO_BYPASS_UM = 50.0
+LO_BYPASS_UM = 75.0
+IDLE_BYPASS_UM = 24.0
 
 SWEEP_VDS_V = 2.0
 SWEEP = (0.5, 1.8, 0.002)
@@ -55,11 +67,11 @@ def mos(name, kind, nodes, shape, m=1):
     return Device(name, kind, dict(shape, m=m), tuple(nodes))
 
 
-def nmos(name, nodes, shape=UNIT, m=1):
+def nmos(name, nodes, shape, m=1):
     return mos(name, "sg13_hv_nmos", nodes, shape, m)
 
 
-def pmos(name, nodes, shape=UNIT, m=1):
+def pmos(name, nodes, shape=PMOS_UNIT, m=1):
     return mos(name, "sg13_hv_pmos", nodes, shape, m)
 
 
@@ -173,14 +185,15 @@ def bias_dist(core, folder, notes=None):
     drop = (rf_base - replica_vbe_v(core, replica, corner)) / replica
     rt = cells.rppd("RRT", drop, cells.current_width_um(replica * 1e3), passives)
 
-    # LO_Q and LO_I hang from VCC and carry the quads' base currents on top of the string
+    # LO_Q and LO_I hang from VCC and carry their quad's base current on top of the string
     string = STRING_UNITS * reference * output_ratio(reference, curve)
     base = quad_base_a(core, corner)
-    upper = (stack.NOMINAL_VDD_V - core.lo_q_bias_v) / (string + 2 * base)
-    lower = (core.lo_q_bias_v - core.lo_i_bias_v) / (string + base)
+    upper = (stack.NOMINAL_VDD_V - core.lo_q_bias_v) / (string + base)
+    lower = (stack.NOMINAL_VDD_V - core.lo_i_bias_v) / (string + base)
 
     lo_side = snap(LO_BYPASS_UM)
     rf_side = snap(RF_BASE_BYPASS_UM)
+    idle_side = snap(IDLE_BYPASS_UM)
     unit = cells.MIRROR_UNIT
     devices = [
         # enable inverters
@@ -189,43 +202,56 @@ def bias_dist(core, folder, notes=None):
         pmos("MPIT", ("entb", "EN_TAIL", "VCC"), INVERTER_P), nmos("MNIT", ("entb", "EN_TAIL", "VSS"), INVERTER_N),
         # reference
         pmos("MP2", ("pg", "pg", "VCC")), pmos("MP1", ("nb", "pg", "VCC")),
-        nmos("MN2", ("pg", "nb", "na"), PAIR), nmos("MN1", ("nb", "na", "VSS")),
+        nmos("MN2", ("pg", "nb", "na"), PAIR), nmos("MN1", ("nb", "na", "VSS"), UNIT),
         wired(resistor("RREF", REFERENCE_WIDTH_UM, length), ("na", "VSS")),
         pmos("MPOFF", ("pg", "EN_REF", "VCC"), INVERTER_P), nmos("MNOFF", ("nb", "enrb", "VSS"), PULL_DOWN),
         # start-up
         pmos("MPSU", ("su", "enrb", "VCC"), STARTUP_LOAD), nmos("MNSU2", ("su", "nb", "VSS"), STARTUP_SENSE),
         nmos("MNSU3", ("su", "enrb", "VSS"), INVERTER_N), nmos("MNSU1", ("pg", "su", "VSS"), STARTUP_KICK),
         # NMOS sink reference
-        pmos("MPNG", ("ng", "pg", "VCC")), nmos("MNNG", ("ng", "ng", "VSS")),
+        pmos("MPNG", ("ng", "pg", "VCC")), nmos("MNNG", ("ng", "ng", "VSS"), UNIT),
         nmos("MNNGOFF", ("ng", "enrb", "VSS"), PULL_DOWN),
+        # LO_Q with the reference, so the upper quads have charged their emitters before anything else
+        pmos("MPLQ", ("topq", "enrb", "VCC"), TOP_SWITCH),
+        wired(cells.rppd("RLQ", upper, STRING_WIDTH_UM, passives), ("topq", "LOQ")),
+        nmos("MNLQS", ("LOQ", "EN_REF", "kq"), SWITCH), nmos("MNLQD", ("VCC", "enrb", "kq"), SWITCH),
+        nmos("MNLQK", ("kq", "ng", "VSS"), UNIT, m=STRING_UNITS),
+        nmos("MNLQOFF", ("LOQ", "enrb", "VSS"), PULL_DOWN),
+        wired(capacitor("CLQ", lo_side, lo_side), ("LOQ", "VSS")),
         # RF base replica
         pmos("MPRB", ("kr", "pg", "VCC"), m=replica_units), pmos("MPRBS", ("VRFB", "enbb", "kr"), SWITCH),
         pmos("MPRBD", ("VSS", "EN_BASE", "kr"), SWITCH),
         wired(cells.npn("QREP", core.rf_nx), ("VRFB", "VRFB", "er")), wired(rt, ("er", "VSS")),
         nmos("MNRBOFF", ("VRFB", "enbb", "VSS"), PULL_DOWN),
         wired(capacitor("CRB", rf_side, rf_side), ("VRFB", "VSS")),
-        # LO_Q and LO_I
-        pmos("MPLS", ("top", "enbb", "VCC"), TOP_SWITCH),
-        wired(cells.rppd("RLQ", upper, STRING_WIDTH_UM, passives), ("top", "LOQ")),
-        wired(cells.rppd("RLI", lower, STRING_WIDTH_UM, passives), ("LOQ", "LOI")),
-        nmos("MNLS", ("LOI", "EN_BASE", "ks"), SWITCH), nmos("MNLD", ("VCC", "enbb", "ks"), SWITCH),
-        nmos("MNLK", ("ks", "ng", "VSS"), m=STRING_UNITS),
-        nmos("MNLQOFF", ("LOQ", "enbb", "VSS"), PULL_DOWN), nmos("MNLIOFF", ("LOI", "enbb", "VSS"), PULL_DOWN),
-        wired(capacitor("CLQ", lo_side, lo_side), ("LOQ", "VSS")),
+        # LO_I, slower than VRFB, so the RF pair charges the tail node before the lower quads conduct
+        pmos("MPLI", ("topi", "enbb", "VCC"), TOP_SWITCH),
+        wired(cells.rppd("RLI", lower, STRING_WIDTH_UM, passives), ("topi", "LOI")),
+        nmos("MNLIS", ("LOI", "EN_BASE", "ki"), SWITCH), nmos("MNLID", ("VCC", "enbb", "ki"), SWITCH),
+        nmos("MNLIK", ("ki", "ng", "VSS"), UNIT, m=STRING_UNITS),
+        nmos("MNLIOFF", ("LOI", "enbb", "VSS"), PULL_DOWN),
         wired(capacitor("CLI", lo_side, lo_side), ("LOI", "VSS")),
-        # tail and follower mirror references
+        # idle current of the stack
+        pmos("MPKB", ("kk", "pg", "VCC"), IDLE_LEG), pmos("MPKS", ("VGK", "enbb", "kk"), IDLE_SWITCH),
+        pmos("MPKD", ("VSS", "EN_BASE", "kk"), IDLE_SWITCH),
+        nmos("MNKD", ("VGK", "VGK", "VSS"), IDLE_DEVICE), nmos("MNKOFF", ("VGK", "enbb", "VSS"), INVERTER_N),
+        wired(capacitor("CKB", idle_side, idle_side), ("VGK", "VSS")),
+        # follower mirror reference, with the base biases
+        pmos("MPF", ("kf", "pg", "VCC"), m=follower_units), pmos("MPFS", ("VGF", "enbb", "kf"), SWITCH),
+        pmos("MPFD", ("VSS", "EN_BASE", "kf"), SWITCH),
+        nmos("MNFD", ("VGF", "VGF", "VSS"), unit, m=FOLLOWER_DIODE_UNITS),
+        nmos("MNFOFF", ("VGF", "enbb", "VSS"), PULL_DOWN),
+        # tail mirror reference
         pmos("MPT", ("kt", "pg", "VCC"), m=tail_units), pmos("MPTS", ("VGT", "entb", "kt"), SWITCH),
         pmos("MPTD", ("VSS", "EN_TAIL", "kt"), SWITCH),
         nmos("MNTD", ("VGT", "VGT", "VSS"), unit, m=TAIL_DIODE_UNITS),
         nmos("MNTOFF", ("VGT", "entb", "VSS"), PULL_DOWN),
-        pmos("MPF", ("kf", "pg", "VCC"), m=follower_units), pmos("MPFS", ("VGF", "entb", "kf"), SWITCH),
-        pmos("MPFD", ("VSS", "EN_TAIL", "kf"), SWITCH),
-        nmos("MNFD", ("VGF", "VGF", "VSS"), unit, m=FOLLOWER_DIODE_UNITS),
-        nmos("MNFOFF", ("VGF", "entb", "VSS"), PULL_DOWN),
         # spare LNA legs
-        nmos("MNL0", ("kl0", "ng", "VSS"), m=LNA_UNITS), nmos("MNL0S", ("IBIAS_LNA0", "EN_TAIL", "kl0"), PULL_DOWN),
+        nmos("MNL0", ("kl0", "ng", "VSS"), UNIT, m=LNA_UNITS),
+        nmos("MNL0S", ("IBIAS_LNA0", "EN_TAIL", "kl0"), PULL_DOWN),
         nmos("MNL0D", ("VCC", "entb", "kl0"), PULL_DOWN),
-        nmos("MNL1", ("kl1", "ng", "VSS"), m=LNA_UNITS), nmos("MNL1S", ("IBIAS_LNA1", "EN_TAIL", "kl1"), PULL_DOWN),
+        nmos("MNL1", ("kl1", "ng", "VSS"), UNIT, m=LNA_UNITS),
+        nmos("MNL1S", ("IBIAS_LNA1", "EN_TAIL", "kl1"), PULL_DOWN),
         nmos("MNL1D", ("VCC", "entb", "kl1"), PULL_DOWN),
     ]
     design = {"reference_ua": round(reference * 1e6, 4), "tail_units": TAIL_DIODE_UNITS,
@@ -265,11 +291,11 @@ def predict(cell, core, corner, folder):
     tail = reference * count(cell, "MPT") * cells.TAIL_RATIO / count(cell, "MNTD")
     follower = reference * count(cell, "MPF") * cells.follower_units(core) / count(cell, "MNFD")
     replica = reference * count(cell, "MPRB")
-    string = sink * count(cell, "MNLK")
     base = quad_base_a(core, corner)
     vrfb = replica_vbe_v(core, replica, corner) + replica * rppd_ohm(cell.devices["RRT"], corner)
-    loq = corner.vdd - (string + 2 * base) * rppd_ohm(cell.devices["RLQ"], corner)
-    loi = loq - (string + base) * rppd_ohm(cell.devices["RLI"], corner)
+    loq = corner.vdd - (sink * count(cell, "MNLQK") + base) * rppd_ohm(cell.devices["RLQ"], corner)
+    loi = corner.vdd - (sink * count(cell, "MNLIK") + base) * rppd_ohm(cell.devices["RLI"], corner)
+    string = sink * count(cell, "MNLQK")
     return Prediction(corner.name, reference * 1e6, tail * 1e3, follower * 1e3, sink * count(cell, "MNL0") * 1e6,
                       string * 1e6, replica * 1e3, vrfb, loq, loi)
 
@@ -317,3 +343,55 @@ def tail_leg(cell, core, corner, folder):
     capacitance = diode_units * values["diode_f"] + values["output_f"]
     return Leg(capacitance, 1e9 * capacitance / (diode_units * values["gm_s"]),
                1e9 * capacitance * values["vth_v"] / leg_a)
+
+
+# leg headroom
+
+# diode-connected units at their currents: the reference pair, a PMOS unit, the tail mirror unit
+# and the LNA's mirror input
+def headroom_deck(corner, reference, vgs_reference, tail_unit_a, lna_a):
+    unit = f"w={UNIT['w_um']:g}u l={UNIT['l_um']:g}u ng={UNIT['ng']}"
+    punit = f"w={PMOS_UNIT['w_um']:g}u l={PMOS_UNIT['l_um']:g}u ng={PMOS_UNIT['ng']}"
+    pair = f"w={PAIR['w_um']:g}u l={PAIR['l_um']:g}u ng={PAIR['ng']}"
+    mirror = cells.MIRROR_UNIT
+    tail = f"w={mirror['w_um']:g}u l={mirror['l_um']:g}u ng={mirror['ng']}"
+    body = (f"Vcc vcc 0 {{vdd}}\n"
+            f"I1 0 g1 {reference:.6g}\nXM1 g1 g1 0 0 sg13_hv_nmos {unit} m=1\n"
+            f"Vs s2 0 {vgs_reference:.6g}\nI2 0 g2 {reference:.6g}\nXM2 g2 g2 s2 0 sg13_hv_nmos {pair} m=1\n"
+            f"I3 g3 0 {reference:.6g}\nXM3 g3 g3 vcc vcc sg13_hv_pmos {punit} m=1\n"
+            f"I4 0 g4 {tail_unit_a:.6g}\nXM4 g4 g4 0 0 sg13_hv_nmos {tail} m=1\n"
+            f"I5 g5 0 {lna_a:.6g}\nXM5 g5 g5 vcc vcc sg13_hv_pmos {unit} m=1\n"
+            ".control\nop\nlet vgs_reference = v(g1)\nlet vgs_pair = v(g2)-v(s2)\nlet vsg_p = v(vcc)-v(g3)\n"
+            "let vdsat_n = @n.xm1.nsg13_hv_nmos[vdss]\nlet vdsat_pair = @n.xm2.nsg13_hv_nmos[vdss]\n"
+            "let vdsat_p = @n.xm3.nsg13_hv_pmos[vdss]\n"
+            "let vgs_tail = v(g4)\nlet vsg_lna = v(vcc)-v(g5)\n"
+            "print vgs_reference vgs_pair vsg_p vdsat_n vdsat_pair vdsat_p vgs_tail vsg_lna\n.endc\n")
+    return simulate.deck_text(f"bias legs at {corner.name}", simulate.corner_header(corner), [], body)
+
+
+def leg_margins(cell, core, corner, folder):
+    """VDS beyond VDSAT (V) of each mirror output of the block at a corner and supply."""
+    corner = kit.corner(corner)
+    prediction = predict(cell, core, corner, folder)
+    reference = prediction.reference_ua * 1e-6
+    vgs = vgs_v(reference, threshold_curve(corner, folder))
+    tail_unit = prediction.reference_ua * 1e-6 * count(cell, "MPT") / count(cell, "MNTD")
+    name = f"legs_{corner.name}_{corner.temp:g}_{corner.vdd:g}"
+    run = simulate.run(headroom_deck(corner, reference, vgs, tail_unit, prediction.lna_ua * 1e-6),
+                       Path(folder) / name, "legs")
+    point = {}
+    for figure in ("vgs_reference", "vgs_pair", "vsg_p", "vdsat_n", "vdsat_pair", "vdsat_p", "vgs_tail", "vsg_lna"):
+        if figure not in run.figures:
+            raise InputError(run.folder / "legs.log", f"ngspice printed no {figure}")
+        point[figure] = run.figures[figure]
+    vdd, vdsat_p, vdsat_n = corner.vdd, point["vdsat_p"], point["vdsat_n"]
+    follower_gate = point["vgs_tail"]
+    return {
+        "MP1": vdd - point["vgs_reference"] - point["vgs_pair"] - vdsat_p,
+        "MN2": vdd - point["vsg_p"] - point["vgs_reference"] - point["vdsat_pair"],
+        "MPT": vdd - point["vgs_tail"] - vdsat_p,
+        "MPF": vdd - follower_gate - vdsat_p,
+        "MPRB": vdd - prediction.vrfb_v - vdsat_p,
+        "MNLIK": prediction.loi_v - vdsat_n,
+        "MNL0": vdd - point["vsg_lna"] - vdsat_n,
+    }

@@ -31,6 +31,9 @@ BYPASS_F = 3.3e-12
 MIRROR_UNIT = {"w_um": 160.0, "l_um": 1.0, "ng": 16}
 TAIL_RATIO = 20
 
+# idle current of the stack while the base biases come up, beside the tail
+IDLE_DEVICE = {"w_um": 10.0, "l_um": 1.0, "ng": 1}
+
 
 def rppd(name, resistance_ohm, width_um, passives):
     length = snap(passives.rppd_length_um(resistance_ohm, width_um))
@@ -86,7 +89,7 @@ def shm_core(core, notes):
         rppd("RBP", BASE_FEED_OHM, BASE_FEED_WIDTH_UM, passives), rppd("RBN", BASE_FEED_OHM, BASE_FEED_WIDTH_UM, passives),
         npn("QRP", core.rf_nx), npn("QRN", core.rf_nx),
         degeneration("REP", core.emitter_ohm, passives), degeneration("REN", core.emitter_ohm, passives),
-        nmos("MT", TAIL_RATIO),
+        nmos("MT", TAIL_RATIO), Device("MTK", "sg13_hv_nmos", dict(IDLE_DEVICE, m=1)),
         *(npn(name, core.quad_nx) for name in ("QL1", "QL2", "QL3", "QL4", "QU1", "QU2", "QU3", "QU4")),
         rppd("RLP", core.load_ohm, current_width_um(core.rf_device_ma), passives),
         rppd("RLN", core.load_ohm, current_width_um(core.rf_device_ma), passives),

@@ -301,6 +301,7 @@ def bias_rows(cell, core, corners, workdir, netlist_path):
     for corner, run in zip(map(kit.corner, corners), simulate.run_many(jobs)):
         name = corner.name
         predicted = bias.predict(cell, core, corner, workdir / "threshold")
+        margins = bias.leg_margins(cell, core, corner, workdir / "legs")
         rows += [
             compare(f"reference current, {name}", predicted.reference_ua, figure(run, "reference_ua"), "uA", current),
             compare(f"tail leg, {name}", predicted.tail_ma, figure(run, "tail_ma"), "mA", current),
@@ -309,6 +310,8 @@ def bias_rows(cell, core, corners, workdir, netlist_path):
             compare(f"VRFB, {name}", 1e3 * predicted.vrfb_v, 1e3 * figure(run, "vrfb_v"), "mV", level),
             compare(f"LO_Q bias, {name}", 1e3 * predicted.loq_v, 1e3 * figure(run, "loq_v"), "mV", level),
             compare(f"LO_I bias, {name}", 1e3 * predicted.loi_v, 1e3 * figure(run, "loi_v"), "mV", level),
+            *(compare(f"{device} above VDSAT, {name}", 1e3 * margins[device], 1e3 * figure(run, f"{device.lower()}_margin_v"),
+                      "mV", level) for device in ("MP1", "MN2")),
             compare(f"tail leg settling, {name}", bias.tail_leg(cell, core, corner, workdir / "leg").settle_ns,
                     leg_settle_ns(run.folder / "check_bias.data"), "ns", Tolerance(20, relative=True)),
         ]

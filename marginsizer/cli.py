@@ -1,5 +1,6 @@
 import argparse
 import os
+from dataclasses import replace
 import sys
 from pathlib import Path
 
@@ -46,9 +47,10 @@ def write_netlists(sizes_path, cells_dir, quad_load=QUAD_LOAD):
     return sizes.write_all(texts)
 
 
-def size_mixer(spec_path, workdir, polyphase_text, runs=None, progress=True):
+def size_mixer(spec_path, workdir, polyphase_text, runs=None, progress=True, previous=None):
     """The mixer core from the equations and the simulated search, driven through the given
-    polyphase; returns its trial and the density."""
+    polyphase; returns its trial and the density. A previous core that still meets every row is
+    kept, so a design is not moved without cause."""
     mixer_spec = search.read_spec(spec_path)
     corners = specification.corners(specification.MIXER)
     typical = next(corner for corner in corners if corner.name == "typical")
@@ -60,7 +62,14 @@ def size_mixer(spec_path, workdir, polyphase_text, runs=None, progress=True):
             f"(at most {runs or mixer_spec.search_runs} ngspice runs)")
     evaluator = search.Evaluator(corners, Path(workdir) / "search", runs or mixer_spec.search_runs, mixer_spec.lo,
                                  mixer_spec.tail_vdsat_v, polyphase_text, progress=progress)
-    found = search.warm_search(evaluator, mixer.Core(density_ma=round(density_ma, 3)), seed=mixer_spec.seed)
+    found = None
+    if previous is not None:
+        if progress:
+            say("judging the core of the sizes file first")
+        kept = evaluator.evaluate(replace(previous, density_ma=round(density_ma, 3)))
+        found = kept if kept.meets else None
+    if found is None:
+        found = search.warm_search(evaluator, mixer.Core(density_ma=round(density_ma, 3)), seed=mixer_spec.seed)
     if found is None:
         simulated = [trial for trial in evaluator.trials if trial.simulated]
         if not simulated:
@@ -76,12 +85,21 @@ def core_cell(trial):
     return cells_module.shm_core(trial.core, notes)
 
 
+def previous_core(path):
+    """The core of an existing sizes file, or None where there is none."""
+    if not Path(path).is_file():
+        return None
+    found = sizes.read(path)
+    return cells_module.core_from(found["shm_core"], path) if "shm_core" in found else None
+
+
 def unmet(trial, rows):
-    """'row at corner: figure against limit' for every row that the trial misses."""
+    """'row at corner: figure against limit' for every row that the trial misses, where the row
+    has a figure (ip1db is simulated at one corner only)."""
     missed = []
     for corner, figures in trial.figures.items():
         for row in rows:
-            if row.margin(figures[row.figure]) < 0:
+            if row.figure in figures and row.margin(figures[row.figure]) < 0:
                 limit = f"at least {row.minimum:g}" if row.minimum is not None else f"at most {row.maximum:g}"
                 missed.append(f"{row.name} at {corner}: {figures[row.figure]:.3f}, {limit}")
     return missed
@@ -101,7 +119,7 @@ def command_size(arguments):
     subckt = netlist.subcircuit(cell, arguments.sizes)
     say(f"polyphase: R = {cell.notes['resistance_ohm']} ohm, C = {cell.notes['capacitance_ff']} fF")
     trial, density_ma, mixer_spec, rows = size_mixer(arguments.spec, Path(arguments.workdir) / "mixer", subckt,
-                                                     arguments.runs)
+                                                     arguments.runs, previous=previous_core(arguments.sizes))
     say("predicted tables: balance, iq and planted faults at every corner")
     load = benches.quad_load(trial.core)
     table = predict.polyphase_table(cell, spec, subckt, arguments.workdir, arguments.sizes, load)
@@ -109,6 +127,8 @@ def command_size(arguments):
                                 conditions=dict(benches.lo_conditions(spec), **load))
     table += predict.mixer_table(trial, density_ma, mixer_spec,
                                  {name: result.swing_mv for name, result in swing.items()}, rows)
+    bias_cell = bias.bias_dist(trial.core, Path(arguments.workdir) / "threshold")
+    table += predict.bias_table(bias_cell, trial.core, specification.corners(), Path(arguments.workdir) / "bias")
     print(table, end="")
 
     if not trial.meets:
@@ -117,8 +137,7 @@ def command_size(arguments):
         raise InputError(arguments.spec, f"the best core found in {trial.simulations} ngspice runs misses "
                                          f"{trial.worst.row} at {trial.worst.corner.splitlines()[0]}; "
                                          "nothing was written")
-    written = {cell.name: cell, "shm_core": core_cell(trial),
-               "bias_dist": bias.bias_dist(trial.core, Path(arguments.workdir) / "threshold")}
+    written = {cell.name: cell, "shm_core": core_cell(trial), "bias_dist": bias_cell}
     texts = {outputs[0]: sizes.render(written, arguments.spec)}
     texts.update(netlist_texts(written, arguments.sizes, arguments.cells, arguments.quad_load))
     texts.update({path: table for path in map(Path, arguments.table)})

@@ -3,9 +3,10 @@ from .errors import InputError
 
 PORTS = {
     "lo_polyphase": ["LOP", "LON", "IP", "IN", "QP", "QN", "VBQ", "VSS"],
-    "shm_core": ["RFP", "RFN", "LOIP", "LOIN", "LOQP", "LOQN", "IFP", "IFN", "VRFB", "VGT", "VGF", "VCC", "VSS"],
-    "bias_dist": ["EN_REF", "EN_BASE", "EN_TAIL", "VRFB", "LOI", "LOQ", "VGT", "VGF", "IBIAS_LNA0", "IBIAS_LNA1",
-                  "VCC", "VSS"],
+    "shm_core": ["RFP", "RFN", "LOIP", "LOIN", "LOQP", "LOQN", "IFP", "IFN", "VRFB", "VGT", "VGK", "VGF", "VCC",
+                 "VSS"],
+    "bias_dist": ["EN_REF", "EN_BASE", "EN_TAIL", "VRFB", "LOI", "LOQ", "VGT", "VGK", "VGF", "IBIAS_LNA0",
+                  "IBIAS_LNA1", "VCC", "VSS"],
 }
 
 # connections of each device, by instance name: rppd (ends), cap_cmim (plus, minus), npn13G2
@@ -33,6 +34,7 @@ WIRING = {
         "REP": ("e1", "tail"),
         "REN": ("e2", "tail"),
         "MT": ("tail", "VGT", "VSS"),
+        "MTK": ("tail", "VGK", "VSS"),
         # lower quad (LO_I)
         "QL1": ("x1", "LOIP", "c1"),
         "QL2": ("x2", "LOIN", "c1"),

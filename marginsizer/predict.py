@@ -2,7 +2,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import benches, faults, kit, polyphase, search, simulate, sizes, specification
+from . import benches, bias, faults, kit, polyphase, search, simulate, sizes, specification, startup
 from .benches import lo_conditions, simulate_iq
 from .errors import InputError
 from .netlist import subcircuit
@@ -104,8 +104,8 @@ def mixer_table(trial, density_ma, mixer_spec, swing_mv, rows):
              f"{verdict}. The RF pair runs at the peak-fT density of {density_ma:.2f} mA per Nx = 1 device, read "
              f"from the fT sweep at VCE = {mixer_spec.density_vce_v:g} V. The polyphase, loaded by the core's own "
              f"quads, gives {swings} of LO per side at {mixer_spec.lo['lo_dbm']:g} dBm.", "",
-             "Every simulated figure comes from the core as drawn, through lo_polyphase and biased by the bench "
-             "stand-in of the bias block: conversion gain from the cg bench (transducer gain) and core current, "
+             "Every simulated figure comes from the core as drawn, through lo_polyphase and biased by bias_dist "
+             "sized for it: conversion gain from the cg bench (transducer gain) and core current, "
              "VCE and tail margin from the op bench, at each corner and at every crossing of the supply and "
              "temperature limits, the IF bandwidth from the ifbw bench at each corner, and ip1db from the p1db "
              "bench at the corner of highest gain, where sign-off runs it at every condition. Predicted figures "
@@ -124,4 +124,30 @@ def mixer_table(trial, density_ma, mixer_spec, swing_mv, rows):
                 continue
             shown = [f"{values[row.figure]:.3f}" if row.figure in values else "" for values in (predicted, simulated)]
             lines.append(f"| {row.name} ({row.figure}) | {limit} | {condition} | {shown[0]} | {shown[1]} |")
+    return "\n".join(lines) + "\n"
+
+
+def bias_table(cell, core, corners, workdir, wait_cycles=4, clock_mhz=50.0):
+    """Equations of bias_dist at each corner and at every crossing of the supply and temperature
+    limits, and the start-up budget of its tail leg."""
+    workdir = Path(workdir)
+    lines = ["", "# Predicted table of bias_dist", "",
+             f"The reference current is VGS(MN1) / RREF, {cell.notes['reference_ua']:g} uA at typical. Each leg "
+             "is a whole number of PMOS units of it, and the margin is the smallest VDS beyond VDSAT of any mirror "
+             "output (device in brackets).", "",
+             "| condition | reference (uA) | tail (mA) | follower (mA) | LNA leg (uA) | VRFB (V) | LO_Q (V) "
+             "| LO_I (V) | margin (V) |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner in kit.operating_range(corners):
+        value = bias.predict(cell, core, corner, workdir / "threshold")
+        margins = bias.leg_margins(cell, core, corner, workdir / "legs")
+        device = min(margins, key=margins.get)
+        lines.append(f"| {corner.name} | {value.reference_ua:.1f} | {value.tail_ma:.2f} | {value.follower_ma:.2f} "
+                     f"| {value.lna_ua:.1f} | {value.vrfb_v:.3f} | {value.loq_v:.3f} | {value.loi_v:.3f} "
+                     f"| {margins[device]:.3f} ({device}) |")
+    lines += ["", "| corner | tail leg slew (ns) | tau_leg (ns) | leg within 1 % (ns) | "
+              f"(N + 4) T_clk + 6.6 tau_leg (ns), N = {wait_cycles}, {clock_mhz:g} MHz |", "|---|---|---|---|---|"]
+    for corner in map(kit.corner, corners):
+        leg = bias.tail_leg(cell, core, corner, workdir / "leg")
+        lines.append(f"| {corner.name} | {leg.slew_ns:.2f} | {leg.tau_ns:.2f} | {leg.settle_ns:.2f} "
+                     f"| {startup.startup_ns(wait_cycles, clock_mhz, 0.0, leg.tau_ns):.1f} |")
     return "\n".join(lines) + "\n"

@@ -59,7 +59,7 @@ def test_leg_checks_refuse_bad_records(tmp_path):
 def test_bias_dist_netlist_follows_its_sizes():
     cell = sizes.read(SIZES)["bias_dist"]
     text = netlist.subcircuit(cell, SIZES)
-    assert text.splitlines()[1] == (".subckt bias_dist EN_REF EN_BASE EN_TAIL VRFB LOI LOQ VGT VGF IBIAS_LNA0 "
+    assert text.splitlines()[1] == (".subckt bias_dist EN_REF EN_BASE EN_TAIL VRFB LOI LOQ VGT VGK VGF IBIAS_LNA0 "
                                     "IBIAS_LNA1 VCC VSS")
     assert "XMNSU1 pg su VSS VSS sg13_hv_nmos" in text
     assert "XMP2 pg pg VCC VCC sg13_hv_pmos" in text
@@ -108,5 +108,5 @@ def test_bias_equations_against_the_small_circuit(tmp_path):
     rows = checks.bias_rows(found["bias_dist"], core, specification.corners(specification.MIXER), tmp_path,
                             "cells/bias_dist.spice")
     print(checks.format_table(rows))
-    assert len(rows) == 24
+    assert len(rows) == 30
     assert [row.name for row in rows if not row.passed] == []

@@ -10,7 +10,7 @@ from marginsizer.noise import record_psd
 from marginsizer.wrdata import read_wrdata
 
 SIZES = "design/sizes.toml"
-FILES = ["cells/bias_dist.spice", "cells/lo_polyphase.spice", "cells/shm_core.spice"]
+FILES = [benches.QUAD_LOAD, "cells/bias_dist.spice", "cells/lo_polyphase.spice", "cells/shm_core.spice"]
 
 # A factor of 2 in voltage is 6 dB, and gain referred to the delivered power or to the pin
 # voltage instead of the available power is 5 to 6 dB off (design review, O3).
@@ -123,7 +123,10 @@ def test_compression_equation_against_the_p1db_bench(core_cell, tmp_path):
 BANDWIDTH_TOLERANCE = 0.10
 PROBE = """
 Vcc vcc 0 {vdd}
-Xbias vcc vcc vcc vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Xbias vcc vcc vcc vrfb loi loq vgt vgk vgf lna0 lna1 vcc 0 bias_dist
+* the operating point of the bias block, to start ngspice away from its zero-current state
+.nodeset v(xbias.pg)={vdd-1.65} v(xbias.nb)=2.25 v(xbias.na)=1.1 v(xbias.ng)=1.1
++ v(vrfb)=1.3 v(vgt)=0.8 v(vgf)=0.8 v(loq)={vdd-0.5} v(loi)={vdd-1.15}
 Vlna0 vlna0 0 {vdd}
 Vlna1 vlna1 0 {vdd}
 XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1
@@ -134,7 +137,7 @@ Vqp lqp 0 {lo_q+0.15}
 Vqn lqn 0 {lo_q-0.15}
 Rrfp rfp 0 50
 Rrfn rfn 0 50
-Xdut rfp rfn lip lin lqp lqn ifp ifn vrfb vgt vgf vcc 0 x1 x2 shm_core_probe
+Xdut rfp rfn lip lin lqp lqn ifp ifn vrfb vgt vgk vgf vcc 0 x1 x2 shm_core_probe
 * AC current into the quad emitters through capacitors, so the bias stays the core's own
 Ip 0 ip dc 0 ac 0.5
 In 0 in dc 0 ac 0.5 180
@@ -167,8 +170,8 @@ def test_bandwidth_against_the_product_of_its_paths(core_cell, operating_point, 
 
     core_text = open("cells/shm_core.spice").read()
     probe_cell = tmp_path / "probe.spice"
-    probe_cell.write_text(core_text.replace(".subckt shm_core RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGF VCC VSS",
-                                            ".subckt shm_core_probe RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGF "
+    probe_cell.write_text(core_text.replace(".subckt shm_core RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGK VGF VCC VSS",
+                                            ".subckt shm_core_probe RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGK VGF "
                                             "VCC VSS x1 x2").replace(".ends shm_core", ".ends shm_core_probe"))
     deck = simulate.deck_text("probe: IF path from the quad emitters", simulate.corner_header(kit.TYPICAL),
                               [benches.QUAD_LOAD, "cells/bias_dist.spice", probe_cell], PROBE)
@@ -232,8 +235,8 @@ LEAK_TOLERANCE_DB = 3.0
 def test_lo2_leak_against_a_known_imbalance(core_cell, operating_point, tmp_path):
     core = cells.core_from(core_cell, SIZES)
     split = open("cells/shm_core.spice").read()
-    split = split.replace(".subckt shm_core RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGF VCC VSS",
-                          ".subckt shm_core_split RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VRFBN VGT VGF VCC VSS")
+    split = split.replace(".subckt shm_core RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGK VGF VCC VSS",
+                          ".subckt shm_core_split RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VRFBN VGT VGK VGF VCC VSS")
     split = split.replace("XRBN VRFB bn", "XRBN VRFBN bn").replace(".ends shm_core", ".ends shm_core_split")
     split_file = tmp_path / "split.spice"
     split_file.write_text(split)
@@ -260,3 +263,41 @@ def test_lo2_leak_against_a_known_imbalance(core_cell, operating_point, tmp_path
           f"{hand_dbm:.2f} dBm (load {load_ohm:.1f} ohm and follower {follower_gain:.3f} at 92 GHz, "
           f"switching {switching_db:.2f} dB)")
     assert leak_dbm == pytest.approx(hand_dbm, abs=LEAK_TOLERANCE_DB)
+
+
+# Every path from VCC in power-down: the terminals of bias_dist's devices on VCC (every PMOS bulk
+# among them), and the collectors and follower bases that the core's loads feed.
+PD_COLLECTORS = ("qu1", "qu2", "qu3", "qu4", "qfp", "qfn")
+
+
+def vcc_terminals(netlist_path):
+    terms = []
+    for line in open(netlist_path):
+        fields = line.split()
+        if not fields or not fields[0].startswith("XM"):
+            continue
+        name, drain, source, kind = fields[0].lower(), fields[1], fields[3], fields[5]
+        device = f"@n.xbias.{name}.n{kind}"
+        # PSP gives a PMOS's terminal currents with the sign of an NMOS
+        sign = "-" if kind == "sg13_hv_pmos" else ""
+        terms += [f"{sign}{device}[ide]"] if drain == "VCC" else []
+        terms += [f"{sign}{device}[ise]"] if source == "VCC" else []
+        terms += [f"{sign}{device}[ibe]"] if kind == "sg13_hv_pmos" else []
+    return terms
+
+
+def test_power_down_current_against_the_device_currents(tmp_path):
+    terms = (vcc_terminals("cells/bias_dist.spice")
+             + [f"@q.xdut.x{name}.qnpn13g2[ic]" for name in PD_COLLECTORS]
+             + [f"@q.xdut.x{name}.qnpn13g2[ib]" for name in ("qfp", "qfn")])
+    body = simulate.bench_body("benches/pd.sp").replace(
+        "print ivdd_ua lna_ua vcb_max_v ic_max_na hold_ohm\n",
+        "print ivdd_ua lna_ua vcb_max_v ic_max_na hold_ohm\nlet device_sum_ua = (" + "+".join(terms).replace("+-", "-") + ")*1e6\nprint device_sum_ua\n")
+    hot = kit.corner({"name": "typical_hot", "process": "tt", "hbt": "typ", "res": "typ", "cap": "typ",
+                      "temp": 85, "vdd": 3.465})
+    deck = simulate.deck_text("pd with its device currents", simulate.corner_header(hot), FILES, body)
+    run = simulate.run(deck, tmp_path / "pd", "pd")
+    print(f"power-down current at 85 C, 3.465 V: {run.figures['ivdd_ua']:.4g} uA, "
+          f"sum of device currents {run.figures['device_sum_ua']:.4g} uA")
+    assert run.figures["ivdd_ua"] > 0
+    assert run.figures["device_sum_ua"] == pytest.approx(run.figures["ivdd_ua"], rel=0.1)

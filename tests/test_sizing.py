@@ -136,7 +136,8 @@ def searched(gain_db):
     found = search.worst(figures, rows)
     trial = search.Trial(COMMITTED, found, True, 62, figures, figures)
 
-    def size_mixer(spec_path, workdir, polyphase_text, runs=None, progress=True):
+    def size_mixer(spec_path, workdir, polyphase_text, runs=None, progress=True, previous=None):
+        assert previous == COMMITTED
         return trial, COMMITTED.density_ma, search.read_spec(spec_path), rows
 
     return size_mixer
@@ -190,6 +191,48 @@ def test_mixer_sizing_progress_is_shown(tmp_path, capsys, monkeypatch):
     assert errors[0] == "fT sweep of npn13G2 at typical, VCE 1 V (20 ngspice runs)"
     assert errors[1] == "peak fT 347 GHz at 2.608 mA; searching the mixer core (at most 3 ngspice runs)"
     assert spec.search_runs > 3
+
+
+@pytest.mark.parametrize("meets, searched_too", [(True, False), (False, True)])
+def test_previous_core_is_judged_before_the_search(tmp_path, monkeypatch, meets, searched_too):
+    seen = []
+    monkeypatch.setattr(cli.devices, "peak_ft", lambda corner, vce, workdir: (2.608, 347.0))
+
+    def evaluate(evaluator, core):
+        seen.append(("judged", core))
+        trial = search.Trial(core, search.Worst(0.5 if meets else -0.5, "conversion_gain", "slow_hot"), True, 34)
+        evaluator.trials.append(trial)
+        return trial
+
+    def warm_search(evaluator, start, seed=0):
+        seen.append(("searched", start))
+        return None
+
+    monkeypatch.setattr(search.Evaluator, "evaluate", evaluate)
+    monkeypatch.setattr(search, "warm_search", warm_search)
+    trial, *_ = cli.size_mixer(SPEC, tmp_path, open("cells/lo_polyphase.spice").read(), runs=40, progress=False,
+                               previous=COMMITTED)
+    assert seen[0] == ("judged", COMMITTED)
+    assert (seen[-1][0] == "searched") == searched_too
+    assert trial.core == COMMITTED
+
+
+def test_unmet_rows_skip_figures_a_condition_lacks():
+    rows = search.spec_rows()
+    figures = {"typical": dict(FIGURES), "fast_cold": dict(FIGURES, ip1db_dbm=-12.5),
+               "slow_hot": {name: value for name, value in FIGURES.items() if name != "ip1db_dbm"}}
+    trial = search.Trial(COMMITTED, search.worst({"fast_cold": figures["fast_cold"]}, rows), True, 34, figures,
+                         figures)
+    assert cli.unmet(trial, rows) == ["ip1db at fast_cold: -12.500, at least -12"]
+
+
+def test_previous_core_comes_from_the_sizes_file(tmp_path):
+    assert cli.previous_core("design/sizes.toml") == COMMITTED
+    assert cli.previous_core(tmp_path / "none.toml") is None
+    garbled = tmp_path / "sizes.toml"
+    garbled.write_text("[shm_core]\nrf_nx = \n")
+    with pytest.raises(InputError, match="sizes.toml"):
+        cli.previous_core(garbled)
 
 
 def test_unwritable_table_fails_before_any_simulation(workspace, capsys):

@@ -1,7 +1,10 @@
 xcheck_lo2: the cg bench with no RF tone and one RF base fed delta above the other
 Vcc vcc 0 {vdd}
 * bias block with every enable high, its spare legs into the LNA's mirror inputs
-Xbias vcc vcc vcc vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Xbias vcc vcc vcc vrfb loi loq vgt vgk vgf lna0 lna1 vcc 0 bias_dist
+* the operating point of the bias block, to start ngspice away from its zero-current state
+.nodeset v(xbias.pg)={vdd-1.65} v(xbias.nb)=2.25 v(xbias.na)=1.1 v(xbias.ng)=1.1
++ v(vrfb)=1.3 v(vgt)=0.8 v(vgf)=0.8 v(loq)={vdd-0.5} v(loi)={vdd-1.15}
 Vlna0 vlna0 0 {vdd}
 Vlna1 vlna1 0 {vdd}
 XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1
@@ -14,7 +17,7 @@ Rln sln lon 50
 Xpoly lop lon ip in qp qn loq 0 lo_polyphase
 Rrp rfp 0 50
 Rrn rfn 0 50
-Xdut rfp rfn ip in qp qn ifp ifn vrfb vrfbn vgt vgf vcc 0 shm_core_split
+Xdut rfp rfn ip in qp qn ifp ifn vrfb vrfbn vgt vgk vgf vcc 0 shm_core_split
 Cop ifp op 1n
 Con ifn on 1n
 Rop op 0 50

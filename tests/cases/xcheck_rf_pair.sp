@@ -3,7 +3,10 @@ xcheck_rf_pair: the core's RF pair with its blocking capacitors, base feeds, deg
 * differential open-circuit source of 100 ohm
 Vcc vcc 0 {vdd}
 * bias block with every enable high, its spare legs into the LNA's mirror inputs
-Xbias vcc vcc vcc vrfb loi loq vgt vgf lna0 lna1 vcc 0 bias_dist
+Xbias vcc vcc vcc vrfb loi loq vgt vgk vgf lna0 lna1 vcc 0 bias_dist
+* the operating point of the bias block, to start ngspice away from its zero-current state
+.nodeset v(xbias.pg)={vdd-1.65} v(xbias.nb)=2.25 v(xbias.na)=1.1 v(xbias.ng)=1.1
++ v(vrfb)=1.3 v(vgt)=0.8 v(vgf)=0.8 v(loq)={vdd-0.5} v(loi)={vdd-1.15}
 Vlna0 vlna0 0 {vdd}
 Vlna1 vlna1 0 {vdd}
 XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1

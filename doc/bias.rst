@@ -1,0 +1,184 @@
+The bias block
+==============
+
+bias_dist is the mixer's own bias. A self-biased threshold reference sets one current, and sg13_hv_pmos and sg13_hv_nmos mirrors copy it into every leg: the reference diodes of the core's tail and follower mirrors, a VBE replica for the RF base, a resistor string for the LO_Q and LO_I base biases, and two spare sinks for the LNA of the next release. Three enables, one per group, switch the reference, the base biases, and the tail and follower legs. In this release the benches drive them from bench sources in the order the sequencer will use, base biases before the tail (design review, L5).
+
+``marginsizer size`` sizes the block for the chosen core and writes every device into the [bias_dist] part of design/sizes.toml, each with its nets, and ``marginsizer netlist`` writes cells/bias_dist.spice from it. Only kit devices are inside. The block has no layout until release 4, so signoff judges it on the schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Enabled
+     - Disabled
+   * - EN_REF, EN_BASE, EN_TAIL
+     - in
+     - 3.3 V
+     - 0 V; each drives its own inverter, so the input draws no current
+   * - VRFB
+     - out
+     - RF base bias, 1.31 V at typical, from the VBE replica
+     - held at VSS through about 0.3 to 0.5 kohm (EN_BASE low)
+   * - LOQ
+     - out
+     - upper quad base bias, VCC minus 0.5 V
+     - held at VSS through about 0.3 to 0.5 kohm, the string cut from VCC (EN_BASE low)
+   * - LOI
+     - out
+     - lower quad base bias, LOQ minus 0.65 V
+     - as LOQ
+   * - VGT
+     - out
+     - gate of the core's tail, a diode of 5 mirror units at 1.30 mA
+     - held at VSS (EN_TAIL low)
+   * - VGF
+     - out
+     - gate of the core's follower legs, a diode of 4 mirror units at 1.05 mA
+     - held at VSS (EN_TAIL low)
+   * - IBIAS_LNA0, IBIAS_LNA1
+     - out
+     - 100 uA sinks into the LNA's mirror inputs
+     - open (EN_TAIL low)
+   * - VCC, VSS
+     - supply
+     - 3.3 V, ground
+     -
+
+The mirror units are 8 / 2 um for the reference, the PMOS legs and the NMOS sinks, and the core's 160 / 1 um, 16-finger unit for the tail and follower diodes.
+
+The reference
+-------------
+
+MN1's gate sits on RREF, so the reference current is I = VGS(MN1) / RREF. MN2 closes the loop through the PMOS pair MP1 and MP2. We bias MN1 near the zero-temperature-coefficient point of sg13_hv_nmos, about 12 uA per square at VGS = 1.1 V, so VGS hardly moves with temperature and the current follows 1 / R. That is what the core wants. The load drop I R_L, the replica's I R and the string's I R are each a ratio of rppd resistors times VGS, so the bias levels do not move with the rppd corner, while the tail current rises where rppd is low (fast_cold), which is where compression is tightest. MN1's VGS moves the opposite way to rppd in the kit's corners (ss is high, wcs rppd is high), so the two partly cancel at slow_hot and fast_cold. The reference settles at 50.2 uA at typical, 46.9 uA at slow_hot and 54.2 uA at fast_cold (tool equations), against the plan's warning (L4) of a beta multiplier that rose 53 % at 85 C.
+
+The loop also has a state with no current. The start-up path watches nb, MN1's drain. While nb is low, the weak PMOS MPSU (1 / 5 um) pulls su high and MNSU1 pulls pg down, which turns the PMOS pair on. Once the reference runs, MNSU2 holds su low and the path draws only MPSU's few microamps. The start-up path only works while EN_REF is high. With EN_REF low, MNSU3 holds su low and MPOFF and MNOFF pin pg at VCC and nb at VSS.
+
+Each bench that runs the block enabled carries a .nodeset on the reference's nodes. Without it ngspice found no operating point for one candidate at typical, 85 C and 3.465 V during the sizing search, and the operating point with the enables high must be the running state, because the start-up bench takes its final value from it.
+
+The legs
+--------
+
+Every PMOS leg is a whole number of reference currents, and each switched leg steers its current rather than cutting it. With its group off, a leg's current goes to VSS through a PMOS on the other side of the switch, so its mirror device never leaves saturation and the reference's gate line is not kicked when the group comes on. In the first version the tail leg was cut in its drain, and switching it on pulled pg down by 0.2 V and overshot the tail by 31 %, which then took 170 ns to recover through the slow reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leg
+     - Units
+     - Current at typical
+     - Feeds
+   * - MPT into MNTD
+     - 26
+     - 1.30 mA
+     - VGT; the core's 20-unit tail mirrors 4 times this
+   * - MPF into MNFD
+     - 21
+     - 1.05 mA
+     - VGF; each 23-unit follower leg mirrors 5.75 times this
+   * - MPRB into QREP and RRT
+     - 13
+     - 0.65 mA
+     - VRFB, a quarter of the RF device current
+   * - MPNG into MNNG
+     - 1
+     - 50 uA
+     - the NMOS sink reference
+   * - MNLK
+     - 4 sinks
+     - 0.2 mA
+     - the LO_Q and LO_I string
+   * - MNL0, MNL1
+     - 2 sinks each
+     - 100 uA
+     - IBIAS_LNA0, IBIAS_LNA1
+
+The VBE replica is an Nx = 1 npn13G2 at a quarter of the RF pair's current, on RRT. RRT is sized so that VRFB equals the RF base of the headroom budget at typical, which puts the tail drain at 0.35 V. The replica's VBE tracks the RF pair over temperature, and I RRT is a resistor ratio times the reference's VGS.
+
+LO_Q and LO_I hang from VCC. A 0.2 mA sink pulls the string down from VCC through RLQ and RLI, and both resistors also carry the quads' base currents, which the tool takes from the kit's model. LO_Q then follows the IF load node, which is VCC minus I R_L, at every supply and rppd corner, so the upper quad's VCE stays put. The lower quad's VCE is I RLI, and the RF pair takes what the supply leaves. This moves the lower quad base to 2.15 V at 3.3 V, 0.1 V above the plan's budget, because at 3.135 V and -40 C the plan's level left the RF pair at 0.52 V of VCE and the slow_hot input compression point at -13.9 dBm. Each bias output is bypassed to VSS (0.6 pF at VRFB, 3.8 pF at LOQ and LOI). At LOQ and LOI the bypass also slows the rise at EN_BASE, since with 1.35 pF the upper quad charged its floating emitters at 10 uA while its VCE was still 2.05 V. RLQ and RLI are set for a 0.2 mA string rather than 0.4 mA to slow the rise too.
+
+Power-down
+----------
+
+With every enable low, no HBT conducts and nothing draws current from VCC but leakage.
+
+* pg is at VCC, so every PMOS leg is off, and nb, ng, su, VGT and VGF are at VSS.
+* VRFB, LOQ and LOI are held at VSS by 4 / 0.45 um NMOS pull-downs. The RF bases see a further 1 kohm of the core's base feed, the lower quad bases the 100 ohm polyphase resistors and the LO source, and the upper quad bases the 100 ohm polyphase resistors.
+* The string's top switch MPLS is off, so no divider is left across VCC.
+* The followers' bases stay at VCC through the load resistors, with their emitters open, so they carry no current either.
+* The largest VCB is that of the upper quad, collector at VCC and base at VSS, so it equals VCC, 3.465 V at most, below the process's minimum BVCBO of 3.8 V (R1).
+
+Equations and their check
+-------------------------
+
+marginsizer/bias.py sizes the block and predicts it at any corner and supply. The reference current solves VGS(I) = I RREF(T) on a DC sweep of MN1's unit, with the kit's rppd temperature coefficient. Each leg is its unit count times that current. The NMOS sinks also carry the ratio of a unit's current at VDS = 2 V to the diode's, from the same sweep. VRFB, LOQ and LOI come from the leg currents, the drawn resistors and the kit's HBT model. The headroom of each leg is its VDS less its VDSAT, from diode-connected units at their currents. The tightest is the reference itself, MN2 with 0.16 V and MP1 with 0.25 V at slow_hot, -40 C and 3.135 V.
+
+The tail leg's settling is estimated as a slew of the gate line up to the threshold at the leg current, then ln(200) time constants of the line's capacitance over the diode's gm. A square-law device's current moves by 2 / Vov per volt, so the gate must come within 0.5 % of Vov. The line carries the 25 units of tail and diode, about 10.4 pF, and the estimate at typical is 4.9 ns of slew plus 5.3 times 0.82 ns.
+
+``marginsizer check`` holds each equation against benches/check_bias.sp, in which bias_dist drives the core's tail and follower devices at their drain voltages with the quads' base currents drawn from LOQ and LOI. It compares the reference, tail, follower and LNA currents (10 %), VRFB, LO_Q and LO_I (30 mV), the headroom of MP1 and MN2 (30 mV), and the tail leg's settling after EN_TAIL (20 %), at every corner. tests/test_bias.py runs the same comparison.
+
+The start-up budget counts every clock edge from a request just after an edge to the tail enable, (N + 4) T_clk + t_ref + 6.6 tau_leg (R3). At 50 MHz with N = 4 that is 160 ns, so tau_leg may be about 6 ns at most. The reference is enabled N + 1 cycles before the tail and has settled by then, so t_ref adds nothing after the tail enable. The tail leg's own time constant is under 1 ns, and its 5 ns of slew, which the formula leaves out, still fits.
+
+Benches
+-------
+
+benches/startup.sp starts from the power-down operating point, which is ngspice's initial solution with every enable low, and raises the enables from bench sources. The request rises just after an active clock edge at t = 0.1 ns. EN_REF follows three edges later (two of synchronisation, one into the first state), EN_BASE one edge after that, and EN_TAIL at N + 4 edges (160 ns). LO and RF are held at DC. Before the transient, the deck finds the operating point with every enable high at the same corner and keeps its tail current as the final value. The post-script (marginsizer/settle.py, with its tests in tests/test_settle.py) prints:
+
+* settle_ns, from the request to the last entry of the tail current into 1 % of that final value. A record that never enters the band prints the 400 ns window, and one whose enables never rise, or whose final value carries no current, fails.
+* vce_peak_v, the largest VCE of any HBT, core or replica, while its collector current is above 10 uA, so that a device held off with a large VCE does not count.
+
+benches/pd.sp holds every enable low and prints ivdd_ua, the whole VCC current of polyphase, core and bias block, vcb_max_v, ic_max_na (the largest collector current of any HBT) and hold_ohm, the largest resistance through which VRFB, LOI and LOQ are held, from a second operating point with 1 uA drawn from each. tests/test_crosscheck.py holds ivdd_ua against the sum of the terminal currents into VCC that the operating point reports for every device, within 10 %.
+
+The spare legs are loaded in every bench by a diode-connected 8 / 2 um sg13_hv_pmos on a supply of its own, which is how the LNA's mirror input will take them. Its stages run near their peak-fT density, where the transit frequency falls off on either side, so the project rows lna_leg0 and lna_leg1 hold each leg to 100 uA within 20 %, which moves the LNA's bias by as much.
+
+Rows
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Where
+   * - startup
+     - startup.settle_ns
+     - at most 200 ns
+     - every corner
+   * - startup_range (project)
+     - startup.settle_ns
+     - at most 200 ns
+     - both supply limits and both temperature ends
+   * - vce_startup
+     - startup.vce_peak_v
+     - at most 1.4 V
+     - every corner
+   * - vce_startup_range (project)
+     - startup.vce_peak_v
+     - at most 1.4 V
+     - both supply limits and both temperature ends
+   * - pd_current (stretch)
+     - pd.ivdd_ua
+     - at most 1 uA
+     - both supply limits and both temperature ends
+   * - vcb_off (project)
+     - pd.vcb_max_v
+     - at most 3.8 V
+     - both supply limits and both temperature ends
+   * - hbt_off (project)
+     - pd.ic_max_na
+     - at most 100 nA
+     - both supply limits and both temperature ends
+   * - base_hold (project)
+     - pd.hold_ohm
+     - at most 1 kohm
+     - both supply limits and both temperature ends
+   * - lna_leg0, lna_leg1 (project)
+     - op.lna0_ua, op.lna1_ua
+     - 80 to 120 uA
+     - both supply limits and both temperature ends
+
+The [[fault]] startup_path_removed deletes MNSU1 from the sizes file. Released from power-down, the reference then stays in its zero-current state and the tail carries 1.4 pA through the whole window, while the operating point with the enables high still finds 4.9 mA, so the row fails.

@@ -5,9 +5,9 @@ Predictions use the kit's rppd and cap_cmim formulas at each corner and the quad
 
 | corner | balance predicted (GHz) | balance simulated (GHz) | phase error predicted (deg) | phase error simulated (deg) | swing predicted (mV) | swing simulated (mV) |
 |---|---|---|---|---|---|---|
-| typical | 45.92 | 45.98 | 0.00 | 0.23 | 123 | 128 |
-| slow_hot | 38.64 | 38.66 | 0.00 | 0.20 | 112 | 110 |
-| fast_cold | 55.48 | 55.32 | 0.00 | 0.25 | 112 | 124 |
+| typical | 45.92 | 45.98 | 0.00 | 0.33 | 123 | 127 |
+| slow_hot | 38.64 | 38.66 | 0.00 | 0.29 | 112 | 109 |
+| fast_cold | 55.48 | 55.32 | 0.00 | 0.33 | 112 | 124 |
 
 ## Planted faults
 
@@ -15,18 +15,18 @@ Each fault patch is applied to a copy of the sizes file, and the copy is predict
 
 | fault | corner | phase error predicted (deg) | phase error simulated (deg) |
 |---|---|---|---|
-| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | typical | 5.74 | 5.34 |
-| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | slow_hot | 5.47 | 4.97 |
-| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | fast_cold | 5.98 | 5.84 |
-| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | typical | 4.20 | 3.67 |
-| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | slow_hot | 4.02 | 3.44 |
-| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | fast_cold | 4.35 | 4.00 |
+| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | typical | 5.74 | 5.24 |
+| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | slow_hot | 5.47 | 4.88 |
+| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | fast_cold | 5.98 | 5.75 |
+| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | typical | 4.20 | 3.75 |
+| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | slow_hot | 4.02 | 3.50 |
+| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | fast_cold | 4.35 | 4.07 |
 
 # Predicted table of shm_core
 
-The core was sized by the simulated search from the equations (182 ngspice runs) and meets every row. The RF pair runs at the peak-fT density of 2.61 mA per Nx = 1 device, read from the fT sweep at VCE = 1 V. The polyphase, loaded by the core's own quads, gives 128 mV at typical, 110 mV at slow_hot, 124 mV at fast_cold of LO per side at 0 dBm.
+The core was sized by the simulated search from the equations (37 ngspice runs) and meets every row. The RF pair runs at the peak-fT density of 2.61 mA per Nx = 1 device, read from the fT sweep at VCE = 1 V. The polyphase, loaded by the core's own quads, gives 127 mV at typical, 109 mV at slow_hot, 124 mV at fast_cold of LO per side at 0 dBm.
 
-Every simulated figure comes from the core as drawn, through lo_polyphase and biased by the bench stand-in of the bias block: conversion gain from the cg bench (transducer gain) and core current, VCE and tail margin from the op bench, at each corner and at every crossing of the supply and temperature limits, the IF bandwidth from the ifbw bench at each corner, and ip1db from the p1db bench at the corner of highest gain, where sign-off runs it at every condition. Predicted figures are the equations at the simulated swing, at the three corners only.
+Every simulated figure comes from the core as drawn, through lo_polyphase and biased by bias_dist sized for it: conversion gain from the cg bench (transducer gain) and core current, VCE and tail margin from the op bench, at each corner and at every crossing of the supply and temperature limits, the IF bandwidth from the ifbw bench at each corner, and ip1db from the p1db bench at the corner of highest gain, where sign-off runs it at every condition. Predicted figures are the equations at the simulated swing, at the three corners only.
 
 | size | value |
 |---|---|
@@ -39,84 +39,112 @@ Every simulated figure comes from the core as drawn, through lo_polyphase and bi
 
 | row | limit | condition | predicted | simulated |
 |---|---|---|---|---|
-| conversion_gain (gain_db) | at least 2 | typical | 9.485 | 7.005 |
-| conversion_gain (gain_db) | at least 2 | typical@-40C/3.135V |  | 8.527 |
-| conversion_gain (gain_db) | at least 2 | typical@-40C/3.465V |  | 8.543 |
-| conversion_gain (gain_db) | at least 2 | typical@85C/3.135V |  | 5.435 |
-| conversion_gain (gain_db) | at least 2 | typical@85C/3.465V |  | 5.438 |
-| conversion_gain (gain_db) | at least 2 | slow_hot | 4.467 | 2.690 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.135V |  | 6.086 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.465V |  | 6.102 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.135V |  | 2.694 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.465V |  | 2.690 |
-| conversion_gain (gain_db) | at least 2 | fast_cold | 12.878 | 10.723 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.135V |  | 10.716 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.465V |  | 10.729 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.135V |  | 7.717 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.465V |  | 7.728 |
-| if_bandwidth (if_bandwidth_ghz) | at least 8 | typical | 25.725 | 9.872 |
+| conversion_gain (gain_db) | at least 2 | typical | 9.430 | 7.018 |
+| conversion_gain (gain_db) | at least 2 | typical@-40C/3.135V |  | 8.490 |
+| conversion_gain (gain_db) | at least 2 | typical@-40C/3.465V |  | 8.583 |
+| conversion_gain (gain_db) | at least 2 | typical@85C/3.135V |  | 5.341 |
+| conversion_gain (gain_db) | at least 2 | typical@85C/3.465V |  | 5.486 |
+| conversion_gain (gain_db) | at least 2 | slow_hot | 4.247 | 2.767 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.135V |  | 6.052 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.465V |  | 6.222 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.135V |  | 2.526 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.465V |  | 2.876 |
+| conversion_gain (gain_db) | at least 2 | fast_cold | 12.867 | 10.800 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.135V |  | 10.775 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.465V |  | 10.814 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.135V |  | 7.743 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.465V |  | 7.798 |
+| if_bandwidth (if_bandwidth_ghz) | at least 8 | typical | 25.725 | 9.901 |
 | if_bandwidth (if_bandwidth_ghz) | at least 8 | slow_hot | 22.474 | 8.032 |
-| if_bandwidth (if_bandwidth_ghz) | at least 8 | fast_cold | 29.973 | 12.906 |
-| ip1db (ip1db_dbm) | at least -12 | typical | -10.442 |  |
-| ip1db (ip1db_dbm) | at least -12 | slow_hot | -8.327 |  |
-| ip1db (ip1db_dbm) | at least -12 | fast_cold | -12.717 | -11.963 |
-| core_current (core_ma) | at most 7 | typical | 5.216 | 4.918 |
-| core_current (core_ma) | at most 7 | typical@-40C/3.135V | 5.216 | 4.873 |
-| core_current (core_ma) | at most 7 | typical@-40C/3.465V | 5.216 | 4.873 |
-| core_current (core_ma) | at most 7 | typical@85C/3.135V | 5.216 | 4.948 |
-| core_current (core_ma) | at most 7 | typical@85C/3.465V | 5.216 | 4.948 |
-| core_current (core_ma) | at most 7 | slow_hot | 5.216 | 4.919 |
-| core_current (core_ma) | at most 7 | slow_hot@-40C/3.135V | 5.216 | 4.848 |
-| core_current (core_ma) | at most 7 | slow_hot@-40C/3.465V | 5.216 | 4.848 |
-| core_current (core_ma) | at most 7 | slow_hot@85C/3.135V | 5.216 | 4.919 |
-| core_current (core_ma) | at most 7 | slow_hot@85C/3.465V | 5.216 | 4.919 |
-| core_current (core_ma) | at most 7 | fast_cold | 5.216 | 4.899 |
-| core_current (core_ma) | at most 7 | fast_cold@-40C/3.135V | 5.216 | 4.899 |
-| core_current (core_ma) | at most 7 | fast_cold@-40C/3.465V | 5.216 | 4.899 |
-| core_current (core_ma) | at most 7 | fast_cold@85C/3.135V | 5.216 | 4.976 |
-| core_current (core_ma) | at most 7 | fast_cold@85C/3.465V | 5.216 | 4.976 |
-| vce_min (vce_min_v) | at least 0.5 | typical | 0.750 | 0.751 |
-| vce_min (vce_min_v) | at least 0.5 | typical@-40C/3.135V | 0.679 | 0.717 |
-| vce_min (vce_min_v) | at least 0.5 | typical@-40C/3.465V | 0.752 | 0.752 |
-| vce_min (vce_min_v) | at least 0.5 | typical@85C/3.135V | 0.579 | 0.602 |
-| vce_min (vce_min_v) | at least 0.5 | typical@85C/3.465V | 0.751 | 0.751 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot | 0.750 | 0.733 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot@-40C/3.135V | 0.691 | 0.682 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot@-40C/3.465V | 0.752 | 0.752 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot@85C/3.135V | 0.593 | 0.569 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot@85C/3.465V | 0.751 | 0.751 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold | 0.751 | 0.751 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold@-40C/3.135V | 0.669 | 0.750 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold@-40C/3.465V | 0.752 | 0.752 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.135V | 0.567 | 0.638 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.465V | 0.751 | 0.751 |
-| vce_max (vce_max_v) | at most 1.4 | typical | 1.000 | 0.931 |
-| vce_max (vce_max_v) | at most 1.4 | typical@-40C/3.135V | 1.000 | 0.978 |
-| vce_max (vce_max_v) | at most 1.4 | typical@-40C/3.465V | 1.007 | 1.045 |
-| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.135V | 1.000 | 0.897 |
-| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.465V | 1.000 | 0.930 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot | 1.000 | 0.918 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot@-40C/3.135V | 1.000 | 1.002 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot@-40C/3.465V | 1.019 | 1.010 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot@85C/3.135V | 1.000 | 0.922 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot@85C/3.465V | 1.000 | 0.913 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold | 1.000 | 0.950 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold@-40C/3.135V | 1.000 | 0.956 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold@-40C/3.465V | 1.000 | 1.082 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold@85C/3.135V | 1.000 | 0.896 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold@85C/3.465V | 1.000 | 0.966 |
-| tail_margin (tail_margin_v) | at least 0.1 | typical | 0.148 | 0.166 |
-| tail_margin (tail_margin_v) | at least 0.1 | typical@-40C/3.135V | 0.146 | 0.189 |
-| tail_margin (tail_margin_v) | at least 0.1 | typical@-40C/3.465V | 0.146 | 0.189 |
-| tail_margin (tail_margin_v) | at least 0.1 | typical@85C/3.135V | 0.149 | 0.143 |
-| tail_margin (tail_margin_v) | at least 0.1 | typical@85C/3.465V | 0.149 | 0.143 |
-| tail_margin (tail_margin_v) | at least 0.1 | slow_hot | 0.149 | 0.133 |
-| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@-40C/3.135V | 0.145 | 0.185 |
-| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@-40C/3.465V | 0.145 | 0.185 |
-| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@85C/3.135V | 0.149 | 0.133 |
-| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@85C/3.465V | 0.149 | 0.133 |
-| tail_margin (tail_margin_v) | at least 0.1 | fast_cold | 0.146 | 0.192 |
-| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@-40C/3.135V | 0.146 | 0.192 |
-| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@-40C/3.465V | 0.146 | 0.192 |
-| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@85C/3.135V | 0.150 | 0.149 |
-| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@85C/3.465V | 0.150 | 0.149 |
+| if_bandwidth (if_bandwidth_ghz) | at least 8 | fast_cold | 29.973 | 13.078 |
+| ip1db (ip1db_dbm) | at least -12 | typical | -10.429 |  |
+| ip1db (ip1db_dbm) | at least -12 | slow_hot | -8.303 |  |
+| ip1db (ip1db_dbm) | at least -12 | fast_cold | -12.714 | -11.552 |
+| core_current (core_ma) | at most 7 | typical | 5.216 | 4.907 |
+| core_current (core_ma) | at most 7 | typical@-40C/3.135V | 5.216 | 4.929 |
+| core_current (core_ma) | at most 7 | typical@-40C/3.465V | 5.216 | 4.957 |
+| core_current (core_ma) | at most 7 | typical@85C/3.135V | 5.216 | 4.806 |
+| core_current (core_ma) | at most 7 | typical@85C/3.465V | 5.216 | 4.882 |
+| core_current (core_ma) | at most 7 | slow_hot | 5.216 | 4.533 |
+| core_current (core_ma) | at most 7 | slow_hot@-40C/3.135V | 5.216 | 4.626 |
+| core_current (core_ma) | at most 7 | slow_hot@-40C/3.465V | 5.216 | 4.658 |
+| core_current (core_ma) | at most 7 | slow_hot@85C/3.135V | 5.216 | 4.465 |
+| core_current (core_ma) | at most 7 | slow_hot@85C/3.465V | 5.216 | 4.566 |
+| core_current (core_ma) | at most 7 | fast_cold | 5.216 | 5.303 |
+| core_current (core_ma) | at most 7 | fast_cold@-40C/3.135V | 5.216 | 5.287 |
+| core_current (core_ma) | at most 7 | fast_cold@-40C/3.465V | 5.216 | 5.314 |
+| core_current (core_ma) | at most 7 | fast_cold@85C/3.135V | 5.216 | 5.189 |
+| core_current (core_ma) | at most 7 | fast_cold@85C/3.465V | 5.216 | 5.253 |
+| vce_min (vce_min_v) | at least 0.5 | typical | 0.651 | 0.652 |
+| vce_min (vce_min_v) | at least 0.5 | typical@-40C/3.135V | 0.651 | 0.644 |
+| vce_min (vce_min_v) | at least 0.5 | typical@-40C/3.465V | 0.651 | 0.648 |
+| vce_min (vce_min_v) | at least 0.5 | typical@85C/3.135V | 0.651 | 0.657 |
+| vce_min (vce_min_v) | at least 0.5 | typical@85C/3.465V | 0.651 | 0.662 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot | 0.651 | 0.705 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot@-40C/3.135V | 0.651 | 0.656 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot@-40C/3.465V | 0.651 | 0.680 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot@85C/3.135V | 0.651 | 0.701 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot@85C/3.465V | 0.651 | 0.708 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold | 0.651 | 0.617 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold@-40C/3.135V | 0.651 | 0.615 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold@-40C/3.465V | 0.651 | 0.619 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.135V | 0.651 | 0.622 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.465V | 0.651 | 0.626 |
+| vce_max (vce_max_v) | at most 1.4 | typical | 1.000 | 0.932 |
+| vce_max (vce_max_v) | at most 1.4 | typical@-40C/3.135V | 1.000 | 0.975 |
+| vce_max (vce_max_v) | at most 1.4 | typical@-40C/3.465V | 1.044 | 1.042 |
+| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.135V | 1.000 | 0.884 |
+| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.465V | 1.141 | 1.130 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot | 1.000 | 0.897 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot@-40C/3.135V | 1.000 | 0.990 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot@-40C/3.465V | 1.033 | 0.981 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot@85C/3.135V | 1.000 | 0.896 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot@85C/3.465V | 1.127 | 1.030 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold | 1.000 | 0.956 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold@-40C/3.135V | 1.000 | 0.961 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold@-40C/3.465V | 1.053 | 1.104 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold@85C/3.135V | 1.000 | 0.891 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold@85C/3.465V | 1.152 | 1.206 |
+| tail_margin (tail_margin_v) | at least 0.1 | typical | 0.150 | 0.160 |
+| tail_margin (tail_margin_v) | at least 0.1 | typical@-40C/3.135V | 0.144 | 0.192 |
+| tail_margin (tail_margin_v) | at least 0.1 | typical@-40C/3.465V | 0.151 | 0.198 |
+| tail_margin (tail_margin_v) | at least 0.1 | typical@85C/3.135V | 0.148 | 0.125 |
+| tail_margin (tail_margin_v) | at least 0.1 | typical@85C/3.465V | 0.155 | 0.129 |
+| tail_margin (tail_margin_v) | at least 0.1 | slow_hot | 0.151 | 0.117 |
+| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@-40C/3.135V | 0.143 | 0.191 |
+| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@-40C/3.465V | 0.150 | 0.196 |
+| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@85C/3.135V | 0.147 | 0.116 |
+| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@85C/3.465V | 0.154 | 0.118 |
+| tail_margin (tail_margin_v) | at least 0.1 | fast_cold | 0.148 | 0.195 |
+| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@-40C/3.135V | 0.145 | 0.192 |
+| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@-40C/3.465V | 0.152 | 0.199 |
+| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@85C/3.135V | 0.149 | 0.129 |
+| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@85C/3.465V | 0.156 | 0.135 |
+
+# Predicted table of bias_dist
+
+The reference current is VGS(MN1) / RREF, 50.1538 uA at typical. Each leg is a whole number of PMOS units of it, and the margin is the smallest VDS beyond VDSAT of any mirror output (device in brackets).
+
+| condition | reference (uA) | tail (mA) | follower (mA) | LNA leg (uA) | VRFB (V) | LO_Q (V) | LO_I (V) | margin (V) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 50.2 | 5.22 | 6.06 | 102.1 | 1.306 | 2.800 | 2.150 | 0.350 (MN2) |
+| typical@-40C/3.135V | 50.9 | 5.29 | 6.15 | 103.8 | 1.361 | 2.649 | 2.006 | 0.249 (MN2) |
+| typical@-40C/3.465V | 50.9 | 5.29 | 6.15 | 103.8 | 1.361 | 2.979 | 2.336 | 0.579 (MN2) |
+| typical@85C/3.135V | 49.7 | 5.17 | 6.00 | 101.1 | 1.258 | 2.620 | 1.961 | 0.125 (MN2) |
+| typical@85C/3.465V | 49.7 | 5.17 | 6.00 | 101.1 | 1.258 | 2.950 | 2.291 | 0.455 (MN2) |
+| slow_hot | 46.9 | 4.88 | 5.67 | 95.3 | 1.284 | 2.722 | 2.008 | 0.205 (MN2) |
+| slow_hot@-40C/3.135V | 48.2 | 5.01 | 5.82 | 98.1 | 1.387 | 2.614 | 1.935 | 0.157 (MN2) |
+| slow_hot@-40C/3.465V | 48.2 | 5.01 | 5.82 | 98.1 | 1.387 | 2.944 | 2.265 | 0.487 (MN2) |
+| slow_hot@85C/3.135V | 46.9 | 4.88 | 5.67 | 95.3 | 1.284 | 2.557 | 1.843 | 0.040 (MN2) |
+| slow_hot@85C/3.465V | 46.9 | 4.88 | 5.67 | 95.3 | 1.284 | 2.887 | 2.173 | 0.370 (MN2) |
+| fast_cold | 54.2 | 5.64 | 6.54 | 110.6 | 1.337 | 2.841 | 2.230 | 0.502 (MN2) |
+| fast_cold@-40C/3.135V | 54.2 | 5.64 | 6.54 | 110.6 | 1.337 | 2.676 | 2.065 | 0.337 (MN2) |
+| fast_cold@-40C/3.465V | 54.2 | 5.64 | 6.54 | 110.6 | 1.337 | 3.006 | 2.395 | 0.667 (MN2) |
+| fast_cold@85C/3.135V | 53.1 | 5.52 | 6.41 | 108.0 | 1.233 | 2.663 | 2.043 | 0.205 (MN2) |
+| fast_cold@85C/3.465V | 53.1 | 5.52 | 6.41 | 108.0 | 1.233 | 2.993 | 2.373 | 0.535 (MN2) |
+
+| corner | tail leg slew (ns) | tau_leg (ns) | leg within 1 % (ns) | (N + 4) T_clk + 6.6 tau_leg (ns), N = 4, 50 MHz |
+|---|---|---|---|---|
+| typical | 4.95 | 0.83 | 9.33 | 165.5 |
+| slow_hot | 5.07 | 0.94 | 10.02 | 166.2 |
+| fast_cold | 4.80 | 0.73 | 8.69 | 164.8 |
