@@ -1,7 +1,21 @@
 The bias block
 ==============
 
-bias_dist is the mixer's own bias. A self-biased threshold reference sets one current, and sg13_hv_pmos and sg13_hv_nmos mirrors copy it into every leg: the reference diodes of the core's tail and follower mirrors, a VBE replica for the RF base, a resistor string for the LO_Q and LO_I base biases, and two spare sinks for the LNA of the next release. Three enables, one per group, switch the reference, the base biases, and the tail and follower legs. In this release the benches drive them from bench sources in the order the sequencer will use, base biases before the tail (design review, L5).
+bias_dist is the mixer's own bias. A self-biased threshold reference sets one current, and sg13_hv_pmos and sg13_hv_nmos mirrors copy it into every leg: the reference diodes of the core's tail and follower mirrors, a VBE replica for the RF base, two resistor strings for the LO_Q and LO_I base biases, a small idle current for the stack, and two spare sinks for the LNA of the next release. Three enables switch the block in three steps, and in this release the benches drive them from bench sources at the edges the sequencer will use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Enable
+     - Brings up
+   * - EN_REF
+     - the reference and LO_Q
+   * - EN_BASE
+     - VRFB, LO_I, the followers and, about 50 ns later, the stack's idle current
+   * - EN_TAIL
+     - the tail and the spare LNA legs
+
+Every base bias is up before the tail (design review, L5). The order inside the first two steps is not the plan's grouping by kind, and the reason is in the section on power-up below.
 
 ``marginsizer size`` sizes the block for the chosen core and writes every device into the [bias_dist] part of design/sizes.toml, each with its nets, and ``marginsizer netlist`` writes cells/bias_dist.spice from it. Only kit devices are inside. The block has no layout until release 4, so signoff judges it on the schematic.
 
@@ -22,23 +36,27 @@ Ports
    * - VRFB
      - out
      - RF base bias, 1.31 V at typical, from the VBE replica
-     - held at VSS through about 0.3 to 0.5 kohm (EN_BASE low)
+     - held at VSS through 260 to 470 ohm (EN_BASE low)
    * - LOQ
      - out
-     - upper quad base bias, VCC minus 0.5 V
-     - held at VSS through about 0.3 to 0.5 kohm, the string cut from VCC (EN_BASE low)
+     - upper quad base bias, VCC minus 0.4 V
+     - held at VSS through 260 to 470 ohm, its string cut from VCC (EN_REF low)
    * - LOI
      - out
-     - lower quad base bias, LOQ minus 0.65 V
-     - as LOQ
+     - lower quad base bias, VCC minus 1.05 V
+     - held at VSS through 260 to 470 ohm, its string cut from VCC (EN_BASE low)
    * - VGT
      - out
      - gate of the core's tail, a diode of 5 mirror units at 1.30 mA
      - held at VSS (EN_TAIL low)
+   * - VGK
+     - out
+     - gate of the core's idle device MTK, a 10 / 1 um diode at about 12 uA
+     - held at VSS (EN_BASE low)
    * - VGF
      - out
      - gate of the core's follower legs, a diode of 4 mirror units at 1.05 mA
-     - held at VSS (EN_TAIL low)
+     - held at VSS (EN_BASE low)
    * - IBIAS_LNA0, IBIAS_LNA1
      - out
      - 100 uA sinks into the LNA's mirror inputs
@@ -48,7 +66,7 @@ Ports
      - 3.3 V, ground
      -
 
-The mirror units are 8 / 2 um for the reference, the PMOS legs and the NMOS sinks, and the core's 160 / 1 um, 16-finger unit for the tail and follower diodes.
+The reference and the PMOS legs use a 4 / 1 um unit, the NMOS sinks an 8 / 2 um unit, and the tail and follower diodes the core's 160 / 1 um, 16-finger unit.
 
 The reference
 -------------
@@ -57,12 +75,12 @@ MN1's gate sits on RREF, so the reference current is I = VGS(MN1) / RREF. MN2 cl
 
 The loop also has a state with no current. The start-up path watches nb, MN1's drain. While nb is low, the weak PMOS MPSU (1 / 5 um) pulls su high and MNSU1 pulls pg down, which turns the PMOS pair on. Once the reference runs, MNSU2 holds su low and the path draws only MPSU's few microamps. The start-up path only works while EN_REF is high. With EN_REF low, MNSU3 holds su low and MPOFF and MNOFF pin pg at VCC and nb at VSS.
 
-Each bench that runs the block enabled carries a .nodeset on the reference's nodes. Without it ngspice found no operating point for one candidate at typical, 85 C and 3.465 V during the sizing search, and the operating point with the enables high must be the running state, because the start-up bench takes its final value from it.
+Each bench that runs the block enabled carries a .nodeset on the reference's nodes and the bias outputs. Without it ngspice found no operating point for one candidate at typical, 85 C and 3.465 V during the sizing search, and the operating point with the enables high must be the running state, because the start-up bench takes its final value from it.
 
 The legs
 --------
 
-Every PMOS leg is a whole number of reference currents, and each switched leg steers its current rather than cutting it. With its group off, a leg's current goes to VSS through a PMOS on the other side of the switch, so its mirror device never leaves saturation and the reference's gate line is not kicked when the group comes on. In the first version the tail leg was cut in its drain, and switching it on pulled pg down by 0.2 V and overshot the tail by 31 %, which then took 170 ns to recover through the slow reference.
+Every PMOS leg is a whole number of reference currents, and each switched leg steers its current rather than cutting it. With its group off, a leg's current goes to VSS through a PMOS on the other side of the switch, so its mirror device never leaves saturation and the reference's gate line is not kicked when the group comes on. In the first version the tail leg was cut in its drain, and switching it on pulled pg down by 0.2 V and overshot the tail by 31 %, which then took 170 ns to recover through the slow reference. The PMOS unit is 4 / 1 um rather than 8 / 2 um for the same reason: with the larger unit the 63 units on pg gave the reference a 60 ns time constant at 85 C, and the tail was still 3 % low 200 ns after the request.
 
 .. list-table::
    :header-rows: 1
@@ -87,40 +105,69 @@ Every PMOS leg is a whole number of reference currents, and each switched leg st
      - 1
      - 50 uA
      - the NMOS sink reference
-   * - MNLK
-     - 4 sinks
+   * - MNLQK, MNLIK
+     - 4 sinks each
      - 0.2 mA
-     - the LO_Q and LO_I string
+     - the LO_Q and LO_I strings
+   * - MPKB into MNKD
+     - 0.96 / 1 um
+     - about 12 uA
+     - VGK, the stack's idle current
    * - MNL0, MNL1
      - 2 sinks each
      - 100 uA
      - IBIAS_LNA0, IBIAS_LNA1
 
-The VBE replica is an Nx = 1 npn13G2 at a quarter of the RF pair's current, on RRT. RRT is sized so that VRFB equals the RF base of the headroom budget at typical, which puts the tail drain at 0.35 V. The replica's VBE tracks the RF pair over temperature, and I RRT is a resistor ratio times the reference's VGS.
+The VBE replica is an Nx = 1 npn13G2 at a quarter of the RF pair's current, on RRT (691 ohm). RRT is sized so that VRFB equals the RF base of the headroom budget at typical, which puts the tail drain at 0.35 V. The replica's VBE tracks the RF pair over temperature, and I RRT is a resistor ratio times the reference's VGS.
 
-LO_Q and LO_I hang from VCC. A 0.2 mA sink pulls the string down from VCC through RLQ and RLI, and both resistors also carry the quads' base currents, which the tool takes from the kit's model. LO_Q then follows the IF load node, which is VCC minus I R_L, at every supply and rppd corner, so the upper quad's VCE stays put. The lower quad's VCE is I RLI, and the RF pair takes what the supply leaves. This moves the lower quad base to 2.15 V at 3.3 V, 0.1 V above the plan's budget, because at 3.135 V and -40 C the plan's level left the RF pair at 0.52 V of VCE and the slow_hot input compression point at -13.9 dBm. Each bias output is bypassed to VSS (0.6 pF at VRFB, 3.8 pF at LOQ and LOI). At LOQ and LOI the bypass also slows the rise at EN_BASE, since with 1.35 pF the upper quad charged its floating emitters at 10 uA while its VCE was still 2.05 V. RLQ and RLI are set for a 0.2 mA string rather than 0.4 mA to slow the rise too.
+LO_Q and LO_I each hang from VCC on a string of their own: a 0.2 mA sink pulls the node down from VCC through RLQ (1.89 kohm) or RLI (4.96 kohm), and the resistor also carries its quad's base current, which the tool takes from the kit's model (7.5 uA at typical). Both levels then follow VCC, and LO_Q follows the IF load node, which is VCC minus I R_L, at every supply and rppd corner. The lower quad's VCE is LO_Q minus LO_I, and the RF pair takes what the supply leaves. The levels sit 0.1 V above the plan's budget at 3.3 V (2.90 V and 2.25 V). At the plan's LO_I the RF pair was left with 0.52 V of VCE at 3.135 V and -40 C, and the slow_hot input compression point fell to -13.9 dBm. At the plan's LO_Q the upper quad started to conduct at VCC minus LO_Q plus its VBE at a few microamps, which is 1.4 V at -40 C with the wcs model. Each bias output is bypassed to VSS (0.6 pF at VRFB, 8.4 pF at LOQ and LOI), which also sets how fast it rises.
+
+Power-up
+--------
+
+In power-down the stack's inner nodes (the tail node, the RF pair's collectors and the quads' emitters) float near VSS, and the tail node carries about 3.5 pF of the tail device's drain. Whatever charges these nodes flows through the HBTs above them, and the vce_startup row counts any HBT above 10 uA. Every order of the plan's three groups broke it somewhere in the operating range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order tried
+     - What broke at which condition
+   * - LO_Q, LO_I and VRFB together, tail later
+     - VRFB rose first, and the RF pair charged the tail node through the quads while LO_Q was still low, so the upper quads ran at 1.6 to 1.8 V of VCE (fast_cold and typical at 85 C, 3.465 V)
+   * - VRFB with the tail
+     - the RF pair charged the tail node at the tail enable with its collectors already at LO_I minus VBE, 1.5 to 1.9 V of VCE
+   * - VRFB with the reference, both LO biases later
+     - the RF pair's collectors floated up by capacitive coupling from the quads' ramps to 2.4 V, and the RF pair then turned on at 1.9 V of VCE
+   * - as above, with an idle current on the tail gate
+     - 4 uA into the tail gate's 10 pF took over a microsecond to reach the threshold
+   * - LO_Q with the reference, VRFB and LO_I with the bases, an idle device of its own
+     - met at every condition, 1.37 V at worst
+
+The order that holds is the last one. LO_Q comes first, so the upper quads charge their emitters before anything else conducts. At EN_BASE, VRFB rises within a few nanoseconds and the RF pair charges the tail node from its base while its collectors are still low, and LO_I follows with an 8.4 pF bypass, so the lower quads only supply the RF pair's collectors once the tail node is charged. About 50 ns after EN_BASE, when VGK's 0.87 pF has charged, MTK (a 10 / 1 um sg13_hv_nmos beside the tail in shm_core) draws about 12 uA. This small current holds the RF pair's collectors at LO_I minus VBE instead of letting them float, and shares out as 6 uA per RF device and 3 uA per quad device, below the 10 uA floor. When EN_TAIL comes, every node of the stack already sits where the tail current will leave it. The followers come up with EN_BASE, before the load nodes drop, because a follower that starts after the tail sees 0.57 V of load drop plus its VBE at a small current, 1.45 V at -40 C.
+
+The start-up kick is also part of this. A stronger reference kick pushed pg down and overshot every leg by about 2 times for 10 ns, which charged the tail node 0.2 V too high through the replica. A kick 8 times weaker removed the overshoot but slowed the reference at 85 C until VRFB came late. The order above is robust to the overshoot, so the original kick (2 / 1 um) was kept.
 
 Power-down
 ----------
 
 With every enable low, no HBT conducts and nothing draws current from VCC but leakage.
 
-* pg is at VCC, so every PMOS leg is off, and nb, ng, su, VGT and VGF are at VSS.
+* pg is at VCC, so every PMOS leg is off, and nb, ng, su, VGT, VGK and VGF are at VSS.
 * VRFB, LOQ and LOI are held at VSS by 4 / 0.45 um NMOS pull-downs. The RF bases see a further 1 kohm of the core's base feed, the lower quad bases the 100 ohm polyphase resistors and the LO source, and the upper quad bases the 100 ohm polyphase resistors.
-* The string's top switch MPLS is off, so no divider is left across VCC.
+* Both strings' top switches are off, so no divider is left across VCC.
 * The followers' bases stay at VCC through the load resistors, with their emitters open, so they carry no current either.
 * The largest VCB is that of the upper quad, collector at VCC and base at VSS, so it equals VCC, 3.465 V at most, below the process's minimum BVCBO of 3.8 V (R1).
 
 Equations and their check
 -------------------------
 
-marginsizer/bias.py sizes the block and predicts it at any corner and supply. The reference current solves VGS(I) = I RREF(T) on a DC sweep of MN1's unit, with the kit's rppd temperature coefficient. Each leg is its unit count times that current. The NMOS sinks also carry the ratio of a unit's current at VDS = 2 V to the diode's, from the same sweep. VRFB, LOQ and LOI come from the leg currents, the drawn resistors and the kit's HBT model. The headroom of each leg is its VDS less its VDSAT, from diode-connected units at their currents. The tightest is the reference itself, MN2 with 0.16 V and MP1 with 0.25 V at slow_hot, -40 C and 3.135 V.
+marginsizer/bias.py sizes the block and predicts it at any corner and supply. The reference current solves VGS(I) = I RREF(T) on a DC sweep of MN1's unit, with the kit's rppd temperature coefficient. Each leg is its unit count times that current. The NMOS sinks also carry the ratio of a unit's current at VDS = 2 V to the diode's, from the same sweep. VRFB, LOQ and LOI come from the leg currents, the drawn resistors and the kit's HBT model. The tail current leaves out MTK's 12 uA. The headroom of each leg is its VDS less its VDSAT, from diode-connected units at their currents. The tightest is the reference itself, MN2 with 0.16 V and MP1 with 0.25 V at slow_hot, -40 C and 3.135 V.
 
-The tail leg's settling is estimated as a slew of the gate line up to the threshold at the leg current, then ln(200) time constants of the line's capacitance over the diode's gm. A square-law device's current moves by 2 / Vov per volt, so the gate must come within 0.5 % of Vov. The line carries the 25 units of tail and diode, about 10.4 pF, and the estimate at typical is 4.9 ns of slew plus 5.3 times 0.82 ns.
+The tail leg's settling is estimated as a slew of the gate line up to the threshold at the leg current, then ln(200) time constants of the line's capacitance over the diode's gm. A square-law device's current moves by 2 / Vov per volt, so the gate must come within 0.5 % of Vov. The line carries the 25 units of tail and diode, about 10.5 pF, and the estimate at typical is 4.95 ns of slew plus 5.3 times 0.83 ns, 9.3 ns.
 
 ``marginsizer check`` holds each equation against benches/check_bias.sp, in which bias_dist drives the core's tail and follower devices at their drain voltages with the quads' base currents drawn from LOQ and LOI. It compares the reference, tail, follower and LNA currents (10 %), VRFB, LO_Q and LO_I (30 mV), the headroom of MP1 and MN2 (30 mV), and the tail leg's settling after EN_TAIL (20 %), at every corner. tests/test_bias.py runs the same comparison.
 
-The start-up budget counts every clock edge from a request just after an edge to the tail enable, (N + 4) T_clk + t_ref + 6.6 tau_leg (R3). At 50 MHz with N = 4 that is 160 ns, so tau_leg may be about 6 ns at most. The reference is enabled N + 1 cycles before the tail and has settled by then, so t_ref adds nothing after the tail enable. The tail leg's own time constant is under 1 ns, and its 5 ns of slew, which the formula leaves out, still fits.
+The start-up budget counts every clock edge from a request just after an edge to the tail enable, (N + 4) T_clk + t_ref + 6.6 tau_leg (R3). At 50 MHz with N = 4 that is 160 ns, so tau_leg may be about 6 ns at most. The reference is enabled N + 1 cycles before the tail and has settled by then, so t_ref adds nothing after the tail enable. The tail leg's own time constant is under 1 ns, and its 5 ns of slew, which the formula leaves out, still fits. marginsizer/startup.py holds the budget, and the predicted table in doc/predicted.md gives both at every corner.
 
 Benches
 -------
@@ -130,7 +177,7 @@ benches/startup.sp starts from the power-down operating point, which is ngspice'
 * settle_ns, from the request to the last entry of the tail current into 1 % of that final value. A record that never enters the band prints the 400 ns window, and one whose enables never rise, or whose final value carries no current, fails.
 * vce_peak_v, the largest VCE of any HBT, core or replica, while its collector current is above 10 uA, so that a device held off with a large VCE does not count.
 
-benches/pd.sp holds every enable low and prints ivdd_ua, the whole VCC current of polyphase, core and bias block, vcb_max_v, ic_max_na (the largest collector current of any HBT) and hold_ohm, the largest resistance through which VRFB, LOI and LOQ are held, from a second operating point with 1 uA drawn from each. tests/test_crosscheck.py holds ivdd_ua against the sum of the terminal currents into VCC that the operating point reports for every device, within 10 %.
+benches/pd.sp holds every enable low and prints ivdd_ua, the whole VCC current of polyphase, core and bias block, vcb_max_v, ic_max_na (the largest collector current of any HBT) and hold_ohm, the largest resistance through which VRFB, LOI and LOQ are held, as 1 / gds of their pull-downs at the operating point. A second operating point with 1 uA drawn from each port gave the same figures, but ngspice found no solution for it at fast_cold, -40 C and 3.135 V. tests/test_crosscheck.py holds ivdd_ua against the sum of the terminal currents into VCC that the operating point reports for every device, within 10 %.
 
 The spare legs are loaded in every bench by a diode-connected 8 / 2 um sg13_hv_pmos on a supply of its own, which is how the LNA's mirror input will take them. Its stages run near their peak-fT density, where the transit frequency falls off on either side, so the project rows lna_leg0 and lna_leg1 hold each leg to 100 uA within 20 %, which moves the LNA's bias by as much.
 
@@ -181,4 +228,4 @@ Rows
      - 80 to 120 uA
      - both supply limits and both temperature ends
 
-The [[fault]] startup_path_removed deletes MNSU1 from the sizes file. Released from power-down, the reference then stays in its zero-current state and the tail carries 1.4 pA through the whole window, while the operating point with the enables high still finds 4.9 mA, so the row fails.
+The [[fault]] startup_path_removed deletes MNSU1 from the sizes file. Released from power-down, the reference then stays in its zero-current state and the tail carries about 1 pA through the whole window, while the operating point with the enables high still finds 4.9 mA. No HBT ever passes the 10 uA floor either, so the post-script refuses the record as undecided and the row has no value, which fails it.

@@ -46,7 +46,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - With the start-up path removed the reference sat at -6 mV at 2 us, and "within 1 % of final" held from t = 0. A d_cosim model that fails to load does the same.
      - high
      - Final value from the operating point with EN high, the bench fails when EN never rises, LO and RF at DC.
-     - Release 3 (startup bench, fault startup_path_removed).
+     - benches/startup.sp takes the final tail current from the operating point with every enable high at the same corner, and the post-script (marginsizer/settle.py) fails when an enable never rises or the final value carries no current (tests/test_settle.py). LO and RF are at DC. The [[fault]] startup_path_removed removes the kick device of the reference's start-up path, and the tail then stays near 1 pA for the whole window while the operating point still finds 4.9 mA, so spec:startup fails (doc/bias.rst). The d_cosim case comes with the sequencer (second part of release 3).
    * - L3
      - Merged into O4 (4.2 degrees for the I-side shunt capacitor, 5.9 for the Q-side series capacitor).
      - medium
@@ -56,17 +56,17 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - A beta multiplier's current rose 53 % at ss with low rppd at 85 C, unseen at slow_hot, so a 5 mA tail could reach 7.7 mA.
      - medium
      - core_current, vce_max and pd_current held at -40 C and 85 C and both supply limits at every corner.
-     - Release 3 (bias block). The rows already carry these conditions in the locked specification.
+     - bias_dist's reference is I = VGS / R with the threshold device near its zero-temperature-coefficient point, so the tail follows 1 / R and hardly moves with temperature: 4.39 to 5.32 mA over every corner at -40 C and 85 C and both supply limits on the schematic, against 7 mA. The crossing of ss with low rppd at 85 C is not run on the bias block yet (plan:study:crossings).
    * - L5
      - Enabling all legs at once gave the upper quad a VCE of about 2.2 V with a high-impedance base, once every frame.
      - high
      - Sequencer enables base biases before the tail, row vce_startup.
-     - Release 3 (sequencer and startup bench).
+     - bias_dist brings up the reference and LO_Q, then VRFB, LO_I, the followers and an idle current, and only then the tail (doc/bias.rst gives the order and why). Rows vce_startup and vce_startup_range count every HBT above 10 uA: 1.37 V at worst, at slow_hot, -40 C and 3.465 V. The sequencer that drives the enables comes in the second part of release 3.
    * - B1
      - A stand-in extracted mixer took 6 s per simulated ns, so a start-up run with the LO on would take 39 minutes.
      - high
      - Windows, steps and run counts fixed per bench, start-up without RF and LO, noise at typical only, minutes from the first timed extracted run.
-     - Every mixer bench has its window, step, run count and minutes in signoff/mixer.toml, the noise bench runs at typical only with a 20 ns window, and doc/timing.rst gives the CI time and its estimate for the extracted core (about 30 to 35 minutes on 2 cores). The start-up bench comes in release 3.
+     - Every mixer bench has its window, step, run count and minutes in signoff/mixer.toml, the noise bench runs at typical only with a 20 ns window, and doc/timing.rst gives the CI time and its estimate for the extracted core (about 30 to 35 minutes on 2 cores). The start-up bench runs 400 ns at a 20 ps step with LO and RF at DC.
    * - B2
      - The planned sizes gave -2.0 dB of conversion gain at typical before extraction.
      - high
@@ -85,8 +85,8 @@ The first review of the plan found fifteen faults, each shown with a failing cas
    * - B5
      - A 50 MHz clock with a 4-cycle wait spends 100 to 120 ns, and a leg sized against the whole 200 ns settles in about 320 ns.
      - medium
-     - Budget of (N + 2) T_clk + t_ref + 6.6 tau_leg, request just after an active clock edge, two-pole hand check.
-     - The budget and its inverse are in marginsizer/mixer.py (test_startup_hand_calculation, test_largest_leg_at_50_mhz_and_four_cycles, test_two_pole_leg_settles_to_one_percent). The sequencer and the startup bench come in release 3.
+     - Budget of (N + 2) T_clk + t_ref + 6.6 tau_leg, request just after an active clock edge, two-pole hand check (N + 4 since the revised review, R3).
+     - The budget and its inverse are in marginsizer/startup.py (test_startup_hand_calculation, test_largest_leg_at_50_mhz_and_four_cycles, test_two_pole_leg_settles_to_one_percent), now counting N + 4 edges (R3). The start-up bench places the request just after an active clock edge and the enables at the sequencer's edges, and the tail leg's settling is held against a two-stage hand estimate within 20 % (doc/bias.rst). The sequencer comes in the second part of release 3.
 
 Second review
 -------------
@@ -103,7 +103,7 @@ A second review read the plan and the specification without simulating. Each cas
      - Rule for the part that covers it
    * - 1
      - Held for the plan. The kit's standard cells run at 1.2 V, and a 1.2 V high level leaves an sg13_hv_pmos switch with its source at 3.3 V with 2.1 V of gate drive when it should be off. An ideal d_cosim bridge swinging to 3.3 V hides this.
-     - not built yet (release 3)
+     - not built yet (second part of release 3); bias_dist's enables are 3.3 V inputs that each drive an own inverter
      - The sequencer is a laid-out cell of shm94 and of its sign-off, with a 1.2 V supply port and level shifters to 3.3 V that have a defined off state. The startup and pd benches drive the bias block through those shifters.
    * - 2
      - Held. The iq bench now loads the polyphase with the core's own Nx = 2 quads, which leave 128, 110 and 124 mV per side on the schematic and 102 to 124 mV on the extracted layout. The search takes each candidate's swing from that bench and judges the gain on the cg bench through the polyphase.
@@ -115,11 +115,11 @@ A second review read the plan and the specification without simulating. Each cas
      - shm94 puts series cap_cmim DC blocks on LOP and LON ahead of lo_polyphase, feeds the lower quad bias through a resistor at the polyphase input, states the DC condition of every RF and LO port, and has one bench with a DC-grounded LO source.
    * - 4
      - Held for the plan. Gain, compression, start-up and dynamic VCE rows run only at 3.3 V. For the polyphase the iq bench now also runs at both supply limits and at -40 C and 85 C (row phase_error_range).
-     - fixed for the polyphase and for the mixer's gain; compression, vce_peak, startup and vce_startup are not built yet (second part of release 2, release 3)
-     - signoff/mixer.toml holds conversion_gain_range at both supply limits and both temperature ends at every corner, so the wcs HBT also runs at -40 C (2.52 dB at worst). The rows of compression, vce_peak, startup and vce_startup get the same conditions when their benches exist.
+     - fixed for the polyphase and the mixer on the schematic
+     - signoff/mixer.toml holds conversion_gain_range, ip1db_range, vce_peak_range, startup_range and vce_startup_range at both supply limits and both temperature ends at every corner, so the wcs HBT also runs at -40 C.
    * - 5
      - Held for the plan. With only REQ and CLK, flip-flops can power up with the tail and follower legs on and the base biases off, and simulators start from zero, so neither bench shows it.
-     - not built yet (release 3)
+     - not built yet (second part of release 3)
      - A reset input or power-on reset forces every enable off without a clock, and the RTL is tested from random initial states without initial blocks.
 
 Revised review
@@ -136,7 +136,7 @@ Revised review
    * - R1
      - With the tail off, pulling the bases to 0 V left the upper quad at VCE 2.36 V with no current.
      - high
-     - Release 3 (bias_dist with a defined off state, the pd bench and its vcb_max figure).
+     - bias_dist holds VRFB, LO_I and LO_Q at VSS through its pull-downs in power-down (row base_hold, 470 ohm at most), and benches/pd.sp prints the largest VCB of any HBT (row vcb_off, 3.465 V at most, against 3.8 V) and the largest collector current (row hbt_off, 6 nA at most). The start-up bench starts from the power-down operating point, and vce_startup counts a device only above 10 uA of collector current.
    * - R2
      - The supply order can bypass the level shifters and the sequence.
      - high
@@ -144,7 +144,7 @@ Revised review
    * - R3
      - The start-up budget is one or two clock cycles short, (N + 2) against (N + 4).
      - medium
-     - Release 3 (the budget in marginsizer/startup.py counts N + 2 until then).
+     - marginsizer/startup.py counts N + 4 edges, which leaves tau_leg about 6 ns at 50 MHz with N = 4. The start-up bench raises EN_TAIL at 160 ns, and the tail settles by 171 ns at worst from the request.
    * - R4
      - Power-down current misses the clocked sequencer.
      - low

@@ -1,7 +1,7 @@
 The mixer core
 ==============
 
-shm_core is the subharmonic core of the 94 GHz downconverter paper, section II.B. The RF enters a degenerated npn13G2 differential pair, whose collector currents feed the emitters of the lower quad (LO_I). The lower quad's collectors feed the emitters of the upper quad (LO_Q), so the two quads switch the RF current by sign(cos) times sign(sin) at 92 GHz and leave a 2 GHz IF across the rppd loads. Differential emitter followers buffer the IF into the 100 ohm differential load. The tail and the follower legs are sg13_hv_nmos mirror outputs whose gates, like the RF base bias, are ports that the bias block of release 3 will drive.
+shm_core is the subharmonic core of the 94 GHz downconverter paper, section II.B. The RF enters a degenerated npn13G2 differential pair, whose collector currents feed the emitters of the lower quad (LO_I). The lower quad's collectors feed the emitters of the upper quad (LO_Q), so the two quads switch the RF current by sign(cos) times sign(sin) at 92 GHz and leave a 2 GHz IF across the rppd loads. Differential emitter followers buffer the IF into the 100 ohm differential load. The tail, idle and follower legs are sg13_hv_nmos mirror outputs whose gates, like the RF and LO base biases, are driven by the bias block, bias_dist (doc/bias.rst).
 
 Every device is written by ``marginsizer size`` into the [shm_core] part of design/sizes.toml, one entry each, and ``marginsizer netlist`` writes cells/shm_core.spice from it. The core has no layout until release 4, so signoff judges it on the schematic.
 
@@ -37,6 +37,10 @@ The search picked an Nx = 1 RF pair at the peak-fT density of 2.61 mA per device
      - sg13_hv_nmos
      - 160 / 1 um, 16 fingers, m = 20
      - tail, 20 units of the mirror
+   * - MTK
+     - sg13_hv_nmos
+     - 10 / 1 um
+     - idle current of the stack, about 12 uA, while the base biases come up (doc/bias.rst)
    * - QL1 to QL4, QU1 to QU4
      - npn13G2
      - Nx = 2
@@ -63,7 +67,7 @@ The mirror unit has a 1 um channel so that the tail keeps its output resistance 
 Ports
 -----
 
-The DC levels are the op bench's at typical, with the bench's stand-in of the bias block.
+The DC levels are the op bench's at typical, with bias_dist.
 
 .. list-table::
    :header-rows: 1
@@ -79,11 +83,11 @@ The DC levels are the op bench's at typical, with the bench's stand-in of the bi
    * - LOIP, LOIN
      - in
      - LO_I at the lower quad bases, from lo_polyphase IP and IN
-     - 2.05 V, the LO common mode through the polyphase's series resistors
+     - 2.25 V (VCC minus 1.05 V) from LOI of bias_dist, the LO common mode through the polyphase's series resistors
    * - LOQP, LOQN
      - in
      - LO_Q at the upper quad bases, from lo_polyphase QP and QN
-     - 2.80 V from VBQ through the polyphase's shunt resistors
+     - 2.90 V (VCC minus 0.4 V) from LOQ of bias_dist through VBQ and the polyphase's shunt resistors
    * - IFP, IFN
      - out
      - 2 GHz IF at the follower emitters
@@ -95,11 +99,15 @@ The DC levels are the op bench's at typical, with the bench's stand-in of the bi
    * - VGT
      - in
      - tail gate
-     - gate of a diode-connected mirror unit at 0.26 mA
+     - gate of a diode of 5 mirror units at 1.30 mA in bias_dist
+   * - VGK
+     - in
+     - idle device gate
+     - gate of a 10 / 1 um diode at about 12 uA in bias_dist
    * - VGF
      - in
      - follower leg gates
-     - gate of a diode-connected mirror unit at 0.26 mA
+     - gate of a diode of 4 mirror units at 1.05 mA in bias_dist
    * - VCC
      - supply
      - 3.3 V
@@ -109,7 +117,7 @@ The DC levels are the op bench's at typical, with the bench's stand-in of the bi
      - ground and substrate
      -
 
-Until release 3 the benches bias the core from benches/shm_bias.spice, which ``marginsizer netlist`` writes from the sizes file. It holds the VBE replica, the two mirror references of kit devices fed by ideal current sources, and the LO_I and LO_Q bias sources. It also carries the quad size and current that load the polyphase in the iq bench.
+Every mixer bench biases the core from bias_dist with every enable high, and its spare legs feed diode-connected sg13_hv_pmos loads on a supply of their own. The iq bench, which loads the polyphase with the core's quads alone, takes their size, current and bias levels from benches/quad_load.spice, which ``marginsizer netlist`` writes from the sizes file.
 
 Operating point
 ---------------

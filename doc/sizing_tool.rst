@@ -1,7 +1,7 @@
 The sizing tool
 ===============
 
-``marginsizer`` turns the specification input (design/spec.toml) into the sizes file, the cell netlists and a predicted table. It sizes the LO polyphase network from closed-form equations, and the mixer core from equations that are corrected by short simulations of small circuits built from the kit's devices. Every equation is held against such a circuit, and ``marginsizer check`` prints the comparison.
+``marginsizer`` turns the specification input (design/spec.toml) into the sizes file, the cell netlists and a predicted table. It sizes the LO polyphase network from closed-form equations, the mixer core from equations that are corrected by short simulations of small circuits built from the kit's devices, and the bias block for the chosen core from equations on DC sweeps of its own units. Every equation is held against such a circuit, and ``marginsizer check`` prints the comparison.
 
 .. list-table::
    :header-rows: 1
@@ -9,13 +9,13 @@ The sizing tool
    * - Command
      - What it does
    * - ``marginsizer size``
-     - sizes the polyphase and the mixer core, writes design/sizes.toml, cells/ and the predicted table (build/predicted.md and doc/predicted.md)
+     - sizes the polyphase, the mixer core and the bias block, writes design/sizes.toml, cells/ and the predicted table (build/predicted.md and doc/predicted.md)
    * - ``marginsizer netlist``
      - writes the netlists of cells/ from the sizes file, which is how a planted fault reaches the netlist and the layout
    * - ``marginsizer check``
      - runs every comparison of an equation with its small circuit and prints prediction, simulation and error
 
-``size`` checks that it can write every output before it simulates anything, and writes them all together at the end. A replaced file keeps its mode. When the best core it finds misses a row, it prints the table and each unmet row with its figure, writes nothing, and exits with 1. ``check`` exits with 1 when any comparison lies outside its tolerance and names each one. ``--jobs`` sets how many ngspice runs go at once (the core count by default), and every run stops with an error naming its deck after 600 s, which no deck of the tool comes near.
+``size`` checks that it can write every output before it simulates anything, and writes them all together at the end. A replaced file keeps its mode. It first judges the core of the sizes file it is about to replace, on the same benches as any candidate, and keeps it when it still meets every row, so a signed design does not move without cause. Otherwise it searches. When the best core it finds misses a row, it prints the table and each unmet row with its figure, writes nothing, and exits with 1. ``check`` exits with 1 when any comparison lies outside its tolerance and names each one. ``--jobs`` sets how many ngspice runs go at once (the core count by default), and every run stops with an error naming its deck after 600 s, which no deck of the tool comes near.
 
 Modules
 -------
@@ -44,11 +44,15 @@ The imports run one way, from the kit's files up to the commands.
    * - headroom
      - the node budget of the stack at a corner and the refusal rules
    * - cells
-     - the drawn devices of shm_core for a candidate and the benches' bias stand-in
+     - the drawn devices of shm_core for a candidate and the parameters of the iq bench's quad load
    * - mixer
      - mixer-core equations: tail current, gain, switching loss, follower loss and compression, input compression, IF pole
+   * - bias
+     - sizing of bias_dist for a core, its currents, bias levels and leg headroom at any corner, and the tail leg's settling
    * - startup
-     - the start-up budget
+     - the start-up budget, (N + 4) T_clk + t_ref + 6.6 tau_leg
+   * - settle
+     - the start-up bench's post-script: settling from the request into 1 % of the operating point's tail current, and the largest VCE of a conducting HBT
    * - devices
      - npn13G2 fT sweep and peak-fT current density, fT by the 20 dB/decade slope and by the unity crossing of h21
    * - simulate
@@ -146,7 +150,7 @@ Some of the plan's starting estimates do not hold with the kit's model. The foll
 Search
 ------
 
-A candidate core is given by its free sizes: RF pair Nx, external degeneration (4 to 40 ohm, the smallest that rppd draws), load resistor, quad Nx, follower Nx and follower current. The RF pair runs at the peak-fT density, which ``marginsizer size`` reads from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). cells.py turns a candidate into the drawn devices of shm_core, and every simulation of a candidate runs that netlist through lo_polyphase with the bench's bias stand-in, holding a wiring allowance of 4.4 fF at each high-frequency node (doc/mixer.rst).
+A candidate core is given by its free sizes: RF pair Nx, external degeneration (4 to 40 ohm, the smallest that rppd draws), load resistor, quad Nx, follower Nx and follower current. The RF pair runs at the peak-fT density, which ``marginsizer size`` reads from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). cells.py turns a candidate into the drawn devices of shm_core, and every simulation of a candidate runs that netlist through lo_polyphase on bias_dist sized for that candidate (doc/bias.rst), holding a wiring allowance of 4.4 fF at each high-frequency node (doc/mixer.rst).
 
 A candidate is first held to the headroom rules by the equations at the three corners and at every crossing of the supply and temperature limits, fifteen conditions in all, and a refused one costs no simulation. A candidate whose stack leaves no room (a device saturated at some condition) is refused on its smallest VCE before any other equation runs, because the device law holds in forward-active operation only. The LO swing of each corner comes from the iq bench with the polyphase loaded by the candidate's own quads, three runs for each size and current of quad. A candidate that passes is simulated: the op and cg benches at all fifteen conditions, the ifbw bench at each corner, and the p1db bench, one deck of six RF levels, at the corner of highest gain, 34 runs in all. Its score is the worst margin over the rows below, each where it is judged. Only a run in which ngspice finds no solution for the candidate's own circuit refuses it. A missing ngspice, bench, model or data file stops the search with an error.
 
@@ -187,6 +191,8 @@ The limits of the specification's rows are read from signoff/mixer.limits.toml, 
 The equations rank candidates by transducer gain, referred to the available power through the RF pair's input impedance from the kit's model (the blocking capacitor and the base feed included), with the switching loss at the simulated swing. Input compression takes the RF pair's and the followers' limits as a cascade, their powers adding inversely as intercept points do.
 
 The warm search sizes every choice of device counts with the equations and simulates the choices in the order of their predicted margin. A choice that misses is sized again by the equations corrected with what its simulation showed, at every condition where both exist, and goes back into the order. The random search is optuna's TPE sampler from random sizes with a fixed seed. Both stop at the first candidate that meets every row, and both are limited by a count of ngspice runs.
+
+Once bias_dist biased every candidate, the warm search from the equations alone no longer found a core in its 360 runs. ``make size`` on the working tree after commit a55f003 (LO_Q and LO_I at 2.80 and 2.15 V) simulated ten candidates, all with 16 to 22 ohm of degeneration, and the best missed conversion_gain at slow_hot, 85 C and 3.135 V by 0.22 dB. The committed core, with 4 ohm, meets every row on the same benches. The equations put its input compression point at fast_cold at -12.78 dBm, 1.4 dB below the p1db bench's -11.4 dBm, so every ranking pushed the degeneration up, and the correction taken at 20 ohm did not carry back to 4 ohm. This is why ``size`` now judges the previous core first. The compression equation's error at low degeneration is not mended yet.
 
 Benchmark
 ---------

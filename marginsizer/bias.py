@@ -20,7 +20,7 @@ UNIT = {"w_um": 8.0, "l_um": 2.0, "ng": 1}
 # PMOS unit of the reference and its legs; a short channel keeps the gate line that the
 # reference's diode drives small, so the reference settles well inside the sequencer's wait
 PMOS_UNIT = {"w_um": 4.0, "l_um": 1.0, "ng": 1}
-PAIR = {"w_um": 32.0, "l_um": 2.0, "ng": 4}
+PAIR = {"w_um": 64.0, "l_um": 2.0, "ng": 8}
 REFERENCE_WIDTH_UM = 1.0
 
 # mirror references of the core: units of cells.MIRROR_UNIT in each diode

@@ -27,6 +27,10 @@ class StartupFigures:
     vce_peak_v: float
     vce_peak_device: str
 
+    @property
+    def settle_or_window_ns(self):
+        return self.settle_ns if self.settled else self.window_ns
+
 
 def read_record(path):
     """Columns of a real-valued wrdata file as arrays by name, with the header's line number and
@@ -128,9 +132,7 @@ def startup_figures(path, floor_a=IC_FLOOR_A):
             highest = float(columns[f"vce_{name}"][conducting].max())
             if highest > peak_v:
                 peak_v, peak_device = highest, name
-    if peak_device is None:
-        raise InputError(path, f"no HBT carries more than {floor_a:g} A at any sample, so the peak VCE "
-                               "is undecided")
-
+    # no HBT above the floor leaves the peak undecided, never zero
     return StartupFigures(request_ns=1e9 * request_s, settle_ns=settle_ns, settled=settled,
-                          window_ns=window_ns, vce_peak_v=peak_v, vce_peak_device=peak_device)
+                          window_ns=window_ns, vce_peak_v=None if peak_device is None else peak_v,
+                          vce_peak_device=peak_device)

@@ -187,7 +187,6 @@ BAD_FILES = [
     ("startup_vce_unpaired.data", "vce_qb has no ic_qb", 1),
     ("startup_ic_unpaired.data", "ic_qb has no vce_qb", 1),
     ("startup_no_devices.data", "no vce_/ic_ pair", 1),
-    ("startup_vce_no_current.data", "peak VCE is undecided", None),
 ]
 
 
@@ -208,7 +207,6 @@ def test_bad_file_fails(tmp_path, name, message, line):
     ("startup_no_en_tail.data", "no en_tail column"),
     ("startup_en_tail_low.data", "en_tail never rises"),
     ("startup_final_zero.data", "carries no tail current"),
-    ("startup_vce_no_current.data", "peak VCE is undecided"),
 ])
 def test_post_script_fails_on_bad_file(tmp_path, name, message):
     if name:
@@ -227,6 +225,15 @@ def test_post_script_prints_the_window_of_a_tail_that_never_settles(tmp_path, na
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["settle_ns"]) == pytest.approx(startup_figures(tmp_path / "startup.data").window_ns, abs=1e-3)
+
+
+def test_no_conducting_device_leaves_the_peak_undecided(tmp_path):
+    shutil.copy(CASES / "startup_vce_no_current.data", tmp_path / "startup.data")
+    assert startup_figures(tmp_path / "startup.data").vce_peak_v is None
+    result = post_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == ["settle_ns"]
+    assert "vce_peak_v undecided" in result.stderr
 
 
 def test_post_script_prints_both_figures(tmp_path):

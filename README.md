@@ -11,25 +11,34 @@ The first block is the LO polyphase network, cell `lo_polyphase`. It is a single
 | QP, QN | out | Q phase, to the upper quad bases (high-pass branch, series C, shunt R to VBQ) |
 | VBQ | in | base bias of the upper quad |
 
-The second block is the mixer core, cell `shm_core`: the degenerated RF pair, both quads, rppd loads and emitter followers with sg13_hv_nmos tail and follower legs, every device written from the sizes file. It has no layout until release 4, so signoff judges it on the schematic, driven through `lo_polyphase` and biased by a stand-in of the bias block (benches/shm_bias.spice). doc/mixer.rst describes it with its ports and its corner table.
-| VSS | supply | ground and substrate |
+The second block is the mixer core, cell `shm_core`: the degenerated RF pair, both quads, rppd loads and emitter followers with sg13_hv_nmos tail, idle and follower legs, every device written from the sizes file. doc/mixer.rst describes it with its ports and its corner table.
+
+The third block is the bias block, cell `bias_dist`: a threshold reference with its start-up path, sg13_hv_pmos and sg13_hv_nmos mirrors into the core's tail, idle and follower gates, a VBE replica for the RF base, strings for the two quad base biases and two spare sinks for the LNA. Three enables bring it up in order and hold every output at a defined off level in power-down. doc/bias.rst describes it with its ports, its power-up order and its rows. Neither the core nor the bias block has a layout until release 4, so signoff judges both on the schematic, with every mixer bench running `shm_core` through `lo_polyphase` on `bias_dist`.
+
+| Port of bias_dist | Direction | Meaning |
+|---|---|---|
+| EN_REF, EN_BASE, EN_TAIL | in | 3.3 V enables, raised in this order |
+| VRFB, LOI, LOQ | out | RF, lower quad and upper quad base biases |
+| VGT, VGK, VGF | out | gates of the core's tail, idle device and follower legs |
+| IBIAS_LNA0, IBIAS_LNA1 | out | 100 uA sinks for the LNA of the next release |
+| VCC, VSS | supply | 3.3 V and ground |
 
 ## Set-up
 
 The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), the sign-off command `signoff` and Python 3.11 as `python3`. Everything else is set up by the two commands that we use from the project's root:
 
 ```
-make size    # sizes the polyphase and the mixer core from design/spec.toml: design/sizes.toml, cells/, the predicted table
+make size    # sizes the polyphase, the mixer core and its bias block from design/spec.toml: design/sizes.toml, cells/, the predicted table
 make test    # builds netlists and layouts, extracts them and runs the tests
 ```
 
 Each of them creates the venv `.venv` on its first run and reuses it after that. Every package in it is pinned in `constraints.txt`, and the venv is installed again when `constraints.txt` or `pyproject.toml` changes. CI runs `make test` and then `make signoff` in the same way. The layout targets run KLayout's own Python and need no venv. To run with another interpreter that has its own packages, give it as `PYTHON` (for example `make test PYTHON=python`), and no venv is made. Note that a `PYTHON` set in the shell's environment counts as given too.
 
-A bare `make` prints one line for each target. `make size` also sizes the mixer core: it reads the peak-fT density from an fT sweep and runs the simulated search from the equations, which takes several minutes. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml, and `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `.venv/bin/python -m marginsizer.cli check` compares every equation with its small circuit and exits with 1 while any comparison lies outside its tolerance, as the five listed misses of doc/sizing_tool.rst do. `.venv/bin/python -m marginsizer.cli --help` lists the commands and their options, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
+A bare `make` prints one line for each target. `make size` also sizes the mixer core and its bias block: it reads the peak-fT density from an fT sweep, judges the core of the existing sizes file and, when that misses a row, runs the simulated search from the equations, which takes several minutes. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml, and `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `.venv/bin/python -m marginsizer.cli check` compares every equation with its small circuit and exits with 1 while any comparison lies outside its tolerance, as the five listed misses of doc/sizing_tool.rst do. `.venv/bin/python -m marginsizer.cli --help` lists the commands and their options, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on signoff/pending, which CI prints. The locked specification is signoff/polyphase.limits.toml and signoff/mixer.limits.toml, copied unchanged from the shared lock. signoff/polyphase.toml signs off the polyphase network, and signoff/mixer.toml the polyphase with the mixer core, whose rows are judged on the schematic until the core is laid out.
+`signoff` is the project's sign-off tool, and the project needs it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on signoff/pending, which CI prints. The locked specification is signoff/polyphase.limits.toml and signoff/mixer.limits.toml, copied unchanged from the shared lock. signoff/polyphase.toml signs off the polyphase network, and signoff/mixer.toml the polyphase with the mixer core and the bias block, whose rows are judged on the schematic until they are laid out.
 
 ## Layout of the repository
 
