@@ -1,7 +1,7 @@
 noise: double-sideband noise figure of shm_core through lo_polyphase, from transient noise
 * the core with its own shot and thermal noise sources (shm_core_noise, written by marginsizer
 * netlist) and the 100 ohm RF source's thermal noise, with the LO running and no RF tone; one run
-* with every source and one with the RF source's alone, each 1 ns to settle and 20 ns after it
+* with every source and one with the RF source's alone, each 1 ns to settle and 10 ns after it
 * at the 0.25 ps step that the unit noise sources are white to
 .param lo_dbm=0 lo_hz=46e9 device_noise=1
 .param source_noise={sqrt(4*1.380649e-23*300.15/50)} unit_noise={sqrt(1/(2*0.25e-12))}
@@ -45,13 +45,13 @@ Ron on 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.25p 21n 1n 0.25p
+tran 0.25p 11n 1n 0.25p
 linearize
 let ifd = v(op)-v(on)
 wrdata noise_all.data ifd
 alterparam device_noise=0
 reset
-tran 0.25p 21n 1n 0.25p
+tran 0.25p 11n 1n 0.25p
 linearize
 let ifd = v(op)-v(on)
 wrdata noise_source.data ifd

@@ -19,7 +19,7 @@ Rop op 0 50
 Ron on 0 50
 .control
 op
-let core_ma = @n.xdut.xmt.nsg13_hv_nmos[ids]*1e3
+let core_ma = (@n.xdut.xmt.nsg13_hv_nmos[ids]+@n.xdut.xmtk.nsg13_hv_nmos[ids])*1e3
 let upper_ma = (@q.xdut.xqu1.qnpn13g2[ic]+@q.xdut.xqu2.qnpn13g2[ic]+@q.xdut.xqu3.qnpn13g2[ic]+@q.xdut.xqu4.qnpn13g2[ic])*1e3
 let rf_pair_ma = -(@q.xdut.xqrp.qnpn13g2[ie]+@q.xdut.xqrn.qnpn13g2[ie])*1e3
 let lp_v = v(xdut.lp)
