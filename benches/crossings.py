@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""The iq bench on the extracted polyphase, and the mixer core's op and cg benches, at the crossings of the operating range."""
+"""The iq bench on the extracted polyphase, the mixer core's op and cg benches and the bias block's startup and pd
+benches, at the crossings of the operating range."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from marginsizer import benches  # noqa: E402
+from marginsizer import benches, simulate  # noqa: E402
+from marginsizer.settle import startup_figures  # noqa: E402
 
 SLOW = {"res": "wcs", "cap": "wcs"}
 FAST = {"res": "bcs", "cap": "bcs"}
@@ -14,6 +16,8 @@ CROSSINGS = [
     dict(name="fast_hot", process="ff", hbt="bcs", temp=85, vdd=3.135, **FAST),
     dict(name="slow_passives_fast_devices", process="ff", hbt="bcs", temp=27, vdd=3.3, **SLOW),
     dict(name="fast_passives_slow_devices", process="ss", hbt="wcs", temp=27, vdd=3.3, **FAST),
+    # where a beta multiplier's current rose most (design review, L4)
+    dict(name="fast_passives_slow_devices_hot", process="ss", hbt="wcs", temp=85, vdd=3.465, **FAST),
 ]
 
 
@@ -42,6 +46,19 @@ def main():
         figures = op[corner["name"]]
         print(f"| {corner['name']} | {gains[corner['name']]:.2f} | {figures['core_ma']:.2f} "
               f"| {figures['vce_min_v']:.3f} | {figures['vce_max_v']:.3f} | {figures['tail_margin_v']:.3f} |")
+
+    # the bias block's power-up and power-down
+    startup = simulate.run_bench("startup", "benches/startup.sp", files, CROSSINGS, "build/crossings/startup")
+    down = simulate.run_bench("pd", "benches/pd.sp", files, CROSSINGS, "build/crossings/pd")
+    print()
+    print("| crossing | start-up (ns) | start-up VCE (V) | power-down current (uA) | power-down VCB (V) |")
+    print("|---|---|---|---|---|")
+    for corner in CROSSINGS:
+        found = startup_figures(startup[corner["name"]].folder / "startup.data")
+        peak = "undecided" if found.vce_peak_v is None else f"{found.vce_peak_v:.3f}"
+        figures = down[corner["name"]].figures
+        print(f"| {corner['name']} | {found.settle_or_window_ns:.1f} | {peak} | {figures['ivdd_ua']:.4f} "
+              f"| {figures['vcb_max_v']:.3f} |")
     return 0
 
 

@@ -83,7 +83,7 @@ The DC levels are the op bench's at typical, with bias_dist.
    * - LOIP, LOIN
      - in
      - LO_I at the lower quad bases, from lo_polyphase IP and IN
-     - 2.25 V (VCC minus 1.05 V) from LOI of bias_dist, the LO common mode through the polyphase's series resistors
+     - 2.15 V (VCC minus 1.15 V) from LOI of bias_dist, the LO common mode through the polyphase's series resistors
    * - LOQP, LOQN
      - in
      - LO_Q at the upper quad bases, from lo_polyphase QP and QN

@@ -51,10 +51,12 @@ Benches on the extracted netlist
 
 The iq bench is a single-point .ac analysis, so every run is well under a second and the run count sets the time. The mixer's transient benches cost about 6 s per simulated ns each, and they dominate its budget, not the polyphase.
 
-Mixer core on the schematic
----------------------------
+Mixer with its bias block on the schematic
+------------------------------------------
 
-The clean-clone run of ``.ci/run`` at commit bd85796 on an 8-core machine took 16 min 21 s and 33 min of CPU in all. The 433 tests took 5 min 8 s, past the 5 minutes budgeted for them, mostly in the cross-checks of tests/test_crosscheck.py and the simulated trial of tests/test_search.py. ``signoff run signoff/polyphase.toml`` took under a minute. ``signoff run signoff/mixer.toml`` spent 15 s in drc, 570 s in spec and 14 s in faults, and the noise bench's single run of about 10 minutes on one core set the length of spec.
+The clean-clone run of ``.ci/run`` at commit 0140448 on an 8-core machine took 44 min 10 s and 112 min of CPU in all. The 492 tests took 19 min 15 s, almost four times the 5 minutes budgeted for them. The cross-checks of tests/test_crosscheck.py and the simulated trial of tests/test_search.py run the benches, and every transient with bias_dist in it costs about 3.5 times what it did with the earlier ideal stand-in. ``signoff run signoff/polyphase.toml`` took under a minute. ``signoff run signoff/mixer.toml`` spent 17 s in drc, 1292 s in spec and 99 s in faults, and the noise bench's single run of 20 minutes on one core set the length of spec.
+
+The bias block adds about 70 sg13_hv_nmos and sg13_hv_pmos instances to every bench. They only hold DC in the RF benches, but ngspice evaluates each of them at every time step: one cg run at typical took 14.9 s with bias_dist against 4.9 s with the stand-in, with the same 6008 time points and 18.4 thousand iterations, and 10.7 s of it went into loading the devices. ``.options bypass=1`` saved nothing. The noise bench therefore records 10 ns after its 1 ns of settling instead of 20 ns, which leaves 35 FFT bins in the 0.5 to 4 GHz band instead of 70.
 
 .. list-table::
    :header-rows: 1
@@ -65,29 +67,39 @@ The clean-clone run of ``.ci/run`` at commit bd85796 on an 8-core machine took 1
      - Runs in signoff/mixer.toml
      - minutes set
    * - op
-     - .op of lo_polyphase and shm_core
-     - about 1
+     - .op of lo_polyphase, shm_core and bias_dist
+     - about 2
      - 3 corners and 12 supply and temperature runs
      - 1
    * - cg
      - .tran, 1.5 ns at 0.25 ps
-     - about 6
+     - about 15
      - 3 corners and 12 supply and temperature runs, and each tail fault's 3 or 12
-     - 1
+     - 2
    * - ifbw
      - .tran, 1.5 ns at 0.25 ps, twelve RF tones
-     - about 5
+     - about 15
      - 3 corners
-     - 1
+     - 2
    * - p1db
      - six .tran runs of 1.5 ns at 0.25 ps in one deck
-     - about 35
+     - about 100
      - 3 corners with and 3 without lo_dbm named, and 12 supply and temperature runs
-     - 2
+     - 6
+   * - startup
+     - .op with the enables high, then .tran of 400 ns at 20 ps from power-down
+     - about 30
+     - 3 corners and 12 supply and temperature runs, and the fault's 3
+     - 3
+   * - pd
+     - .op with every enable low
+     - about 2
+     - 3 corners and 12 supply and temperature runs
+     - 1
    * - noise
-     - two .tran runs of 21 ns at 0.25 ps with about 90 noise sources
-     - about 600
+     - two .tran runs of 11 ns at 0.25 ps with about 90 noise sources
+     - about 1200
      - typical only
-     - 15
+     - 30
 
-Each figure is one ngspice run on one thread. On a 2-core machine the same work (33 min of CPU, with the noise run alone taking 10 min of one core) should take about 20 to 25 minutes; it has not been run on one. The extracted core of release 4 runs at about 6 s per simulated ns (design review, B1) against about 4 s on the schematic, which would bring the transient benches to about 1.5 times their time, and CI to about 30 to 35 minutes on 2 cores with the core's own DRC, LVS and extraction. That stays under 60 minutes, with room that the bias block and sequencer of release 3 will use. At commit ac24b58 signoff ran the p1db deck 30 times (42 min of CPU for the whole CI run), because conditions that name lo_dbm = 0 and conditions that leave it at the deck's own 0 dBm are separate runs. The own row vce_peak_range now names lo_dbm = 0 like ip1db_range, which saved 12 of those runs. The locked vce_peak row names no lo_dbm, so its three runs stay apart from ip1db's. If CI must shrink further, the noise bench can record 10 ns instead of 20, at about 0.7 dB of scatter.
+Each figure is one ngspice run on one thread, timed by hand from single runs or read from the run folders' times. On a 2-core machine the same work (112 min of CPU) would take about an hour, at the plan's 60-minute budget before the core's extraction of release 4 adds its share; it has not been run on one. The tests are the largest single part, and their time has not been cut yet.

@@ -285,9 +285,10 @@ def count(cell, name):
 def predict(cell, core, corner, folder):
     """Currents and bias voltages of a drawn bias_dist feeding a core, at one corner."""
     corner = kit.corner(corner)
-    reference = reference_a(rppd_ohm(cell.devices["RREF"], corner), threshold_curve(corner, folder))
+    curve = threshold_curve(corner, folder)
+    reference = reference_a(rppd_ohm(cell.devices["RREF"], corner), curve)
     # the sinks sit near 2 V while their diode has VDS = VGS, the sweep gives the ratio
-    sink = reference * count(cell, "MPNG") / count(cell, "MNNG") * output_ratio(reference, threshold_curve(corner, folder))
+    sink = reference * count(cell, "MPNG") / count(cell, "MNNG") * output_ratio(reference, curve)
     tail = reference * count(cell, "MPT") * cells.TAIL_RATIO / count(cell, "MNTD")
     follower = reference * count(cell, "MPF") * cells.follower_units(core) / count(cell, "MNFD")
     replica = reference * count(cell, "MPRB")

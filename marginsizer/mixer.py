@@ -29,7 +29,7 @@ class Core:
     follower_vce_v: float = 1.0
     follower_load_ohm: float = 50.0
     lo_q_bias_v: float = 2.90
-    lo_i_bias_v: float = 2.25
+    lo_i_bias_v: float = 2.15
     tail_drain_v: float = 0.35
     rf_base_v: float = None
     wiring_f: float = 0.0

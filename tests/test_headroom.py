@@ -77,7 +77,7 @@ def test_budget_arithmetic():
     node = budget.node
     assert node("IF load nodes") == pytest.approx(3.3 - 200 * 2.5e-3)
     assert node("upper quad emitters") == pytest.approx(2.9 - budget.vbe["upper quad"])
-    assert node("lower quad emitters") == pytest.approx(2.25 - budget.vbe["lower quad"])
+    assert node("lower quad emitters") == pytest.approx(2.15 - budget.vbe["lower quad"])
     assert node("RF pair emitters") == pytest.approx(node("RF pair base") - budget.vbe["RF pair"])
     assert node("tail drain") == pytest.approx(node("RF pair emitters") - 20 * 2.5e-3)
     assert budget.vce["upper quad"] == pytest.approx(node("IF load nodes") - node("upper quad emitters"))
@@ -89,7 +89,7 @@ def test_budget_arithmetic():
 def test_budget_near_the_node_table():
     # LO_Q and LO_I sit 0.1 V above the plan's levels, because both follow VCC down to 3.135 V
     node = headroom.headroom(Core(), TYPICAL).node
-    table = {"IF load nodes": 2.80, "upper quad emitters": 1.95, "lower quad emitters": 1.30,
+    table = {"IF load nodes": 2.80, "upper quad emitters": 1.95, "lower quad emitters": 1.20,
              "RF pair base": 1.35, "RF pair emitters": 0.40, "tail drain": 0.35}
     for name, volts in table.items():
         assert node(name) == pytest.approx(volts, abs=0.07), name
@@ -149,7 +149,7 @@ def test_lo_bias_follows_the_supply():
     low = headroom.headroom(Core(), kit.Corner("low", "tt", "typ", "typ", "typ", 27, 3.135))
     high = headroom.headroom(Core(), kit.Corner("high", "tt", "typ", "typ", "typ", 27, 3.465))
     assert low.node("upper quad base") == pytest.approx(2.9 - 0.165)
-    assert high.node("lower quad base") == pytest.approx(2.25 + 0.165)
+    assert high.node("lower quad base") == pytest.approx(2.15 + 0.165)
     assert low.vce["lower quad"] == pytest.approx(high.vce["lower quad"], abs=0.01)
 
 

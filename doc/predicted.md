@@ -5,9 +5,9 @@ Predictions use the kit's rppd and cap_cmim formulas at each corner and the quad
 
 | corner | balance predicted (GHz) | balance simulated (GHz) | phase error predicted (deg) | phase error simulated (deg) | swing predicted (mV) | swing simulated (mV) |
 |---|---|---|---|---|---|---|
-| typical | 45.92 | 45.98 | 0.00 | 0.28 | 123 | 127 |
-| slow_hot | 38.64 | 38.66 | 0.00 | 0.25 | 112 | 109 |
-| fast_cold | 55.48 | 55.32 | 0.00 | 0.27 | 112 | 123 |
+| typical | 45.92 | 45.98 | 0.00 | 0.18 | 123 | 128 |
+| slow_hot | 38.64 | 38.66 | 0.00 | 0.16 | 112 | 111 |
+| fast_cold | 55.48 | 55.32 | 0.00 | 0.19 | 112 | 123 |
 
 ## Planted faults
 
@@ -15,16 +15,16 @@ Each fault patch is applied to a copy of the sizes file, and the copy is predict
 
 | fault | corner | phase error predicted (deg) | phase error simulated (deg) |
 |---|---|---|---|
-| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | typical | 5.74 | 5.28 |
-| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | slow_hot | 5.47 | 4.90 |
-| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | fast_cold | 5.98 | 5.79 |
-| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | typical | 4.20 | 3.70 |
-| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | slow_hot | 4.02 | 3.46 |
-| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | fast_cold | 4.35 | 4.01 |
+| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | typical | 5.74 | 5.37 |
+| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | slow_hot | 5.47 | 4.99 |
+| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | fast_cold | 5.98 | 5.88 |
+| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | typical | 4.20 | 3.62 |
+| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | slow_hot | 4.02 | 3.40 |
+| polyphase_shunt_doubled: the shunt capacitor on I+ (CIP) is doubled in the sizes file | fast_cold | 4.35 | 3.94 |
 
 # Predicted table of shm_core
 
-The core was sized by the simulated search from the equations (37 ngspice runs) and meets every row. The RF pair runs at the peak-fT density of 2.61 mA per Nx = 1 device, read from the fT sweep at VCE = 1 V. The polyphase, loaded by the core's own quads, gives 127 mV at typical, 109 mV at slow_hot, 123 mV at fast_cold of LO per side at 0 dBm.
+The core was sized by the simulated search from the equations (37 ngspice runs) and meets every row. The RF pair runs at the peak-fT density of 2.61 mA per Nx = 1 device, read from the fT sweep at VCE = 1 V. The polyphase, loaded by the core's own quads, gives 128 mV at typical, 111 mV at slow_hot, 123 mV at fast_cold of LO per side at 0 dBm.
 
 Every simulated figure comes from the core as drawn, through lo_polyphase and biased by bias_dist sized for it: conversion gain from the cg bench (transducer gain) and core current, VCE and tail margin from the op bench, at each corner and at every crossing of the supply and temperature limits, the IF bandwidth from the ifbw bench at each corner, and ip1db from the p1db bench at the corner of highest gain, where sign-off runs it at every condition. Predicted figures are the equations at the simulated swing, at the three corners only.
 
@@ -39,87 +39,87 @@ Every simulated figure comes from the core as drawn, through lo_polyphase and bi
 
 | row | limit | condition | predicted | simulated |
 |---|---|---|---|---|
-| conversion_gain (gain_db) | at least 2 | typical | 9.423 | 7.039 |
-| conversion_gain (gain_db) | at least 2 | typical@-40C/3.135V |  | 8.523 |
-| conversion_gain (gain_db) | at least 2 | typical@-40C/3.465V |  | 8.595 |
-| conversion_gain (gain_db) | at least 2 | typical@85C/3.135V |  | 5.410 |
-| conversion_gain (gain_db) | at least 2 | typical@85C/3.465V |  | 5.503 |
-| conversion_gain (gain_db) | at least 2 | slow_hot | 4.244 | 2.874 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.135V |  | 6.134 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.465V |  | 6.249 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.135V |  | 2.756 |
-| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.465V |  | 2.932 |
-| conversion_gain (gain_db) | at least 2 | fast_cold | 12.847 | 10.804 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.135V |  | 10.784 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.465V |  | 10.815 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.135V |  | 7.752 |
-| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.465V |  | 7.797 |
-| if_bandwidth (if_bandwidth_ghz) | at least 8 | typical | 25.574 | 9.874 |
-| if_bandwidth (if_bandwidth_ghz) | at least 8 | slow_hot | 22.244 | 8.002 |
+| conversion_gain (gain_db) | at least 2 | typical | 9.479 | 7.043 |
+| conversion_gain (gain_db) | at least 2 | typical@-40C/3.135V |  | 8.507 |
+| conversion_gain (gain_db) | at least 2 | typical@-40C/3.465V |  | 8.598 |
+| conversion_gain (gain_db) | at least 2 | typical@85C/3.135V |  | 5.388 |
+| conversion_gain (gain_db) | at least 2 | typical@85C/3.465V |  | 5.528 |
+| conversion_gain (gain_db) | at least 2 | slow_hot | 4.465 | 2.852 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.135V |  | 6.086 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@-40C/3.465V |  | 6.246 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.135V |  | 2.641 |
+| conversion_gain (gain_db) | at least 2 | slow_hot@85C/3.465V |  | 2.943 |
+| conversion_gain (gain_db) | at least 2 | fast_cold | 12.859 | 10.810 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.135V |  | 10.783 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@-40C/3.465V |  | 10.825 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.135V |  | 7.764 |
+| conversion_gain (gain_db) | at least 2 | fast_cold@85C/3.465V |  | 7.827 |
+| if_bandwidth (if_bandwidth_ghz) | at least 8 | typical | 25.574 | 9.871 |
+| if_bandwidth (if_bandwidth_ghz) | at least 8 | slow_hot | 22.244 | 8.001 |
 | if_bandwidth (if_bandwidth_ghz) | at least 8 | fast_cold | 29.852 | 13.057 |
-| ip1db (ip1db_dbm) | at least -12 | typical | -10.428 |  |
-| ip1db (ip1db_dbm) | at least -12 | slow_hot | -8.304 |  |
-| ip1db (ip1db_dbm) | at least -12 | fast_cold | -12.708 | -11.559 |
-| core_current (core_ma) | at most 7 | typical | 5.216 | 4.885 |
-| core_current (core_ma) | at most 7 | typical@-40C/3.135V | 5.216 | 4.905 |
-| core_current (core_ma) | at most 7 | typical@-40C/3.465V | 5.216 | 4.958 |
-| core_current (core_ma) | at most 7 | typical@85C/3.135V | 5.216 | 4.750 |
-| core_current (core_ma) | at most 7 | typical@85C/3.465V | 5.216 | 4.865 |
-| core_current (core_ma) | at most 7 | slow_hot | 5.216 | 4.487 |
-| core_current (core_ma) | at most 7 | slow_hot@-40C/3.135V | 5.216 | 4.591 |
-| core_current (core_ma) | at most 7 | slow_hot@-40C/3.465V | 5.216 | 4.652 |
-| core_current (core_ma) | at most 7 | slow_hot@85C/3.135V | 5.216 | 4.401 |
-| core_current (core_ma) | at most 7 | slow_hot@85C/3.465V | 5.216 | 4.538 |
-| core_current (core_ma) | at most 7 | fast_cold | 5.216 | 5.300 |
-| core_current (core_ma) | at most 7 | fast_cold@-40C/3.135V | 5.216 | 5.272 |
-| core_current (core_ma) | at most 7 | fast_cold@-40C/3.465V | 5.216 | 5.321 |
-| core_current (core_ma) | at most 7 | fast_cold@85C/3.135V | 5.216 | 5.141 |
-| core_current (core_ma) | at most 7 | fast_cold@85C/3.465V | 5.216 | 5.244 |
-| vce_min (vce_min_v) | at least 0.5 | typical | 0.650 | 0.653 |
-| vce_min (vce_min_v) | at least 0.5 | typical@-40C/3.135V | 0.651 | 0.643 |
-| vce_min (vce_min_v) | at least 0.5 | typical@-40C/3.465V | 0.651 | 0.649 |
-| vce_min (vce_min_v) | at least 0.5 | typical@85C/3.135V | 0.643 | 0.657 |
-| vce_min (vce_min_v) | at least 0.5 | typical@85C/3.465V | 0.643 | 0.664 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot | 0.650 | 0.706 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot@-40C/3.135V | 0.651 | 0.675 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot@-40C/3.465V | 0.651 | 0.681 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot@85C/3.135V | 0.650 | 0.701 |
-| vce_min (vce_min_v) | at least 0.5 | slow_hot@85C/3.465V | 0.650 | 0.710 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold | 0.651 | 0.617 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold@-40C/3.135V | 0.651 | 0.614 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold@-40C/3.465V | 0.651 | 0.619 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.135V | 0.631 | 0.622 |
-| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.465V | 0.631 | 0.627 |
-| vce_max (vce_max_v) | at most 1.4 | typical | 1.030 | 1.027 |
+| ip1db (ip1db_dbm) | at least -12 | typical | -10.441 |  |
+| ip1db (ip1db_dbm) | at least -12 | slow_hot | -8.329 |  |
+| ip1db (ip1db_dbm) | at least -12 | fast_cold | -12.712 | -11.556 |
+| core_current (core_ma) | at most 7 | typical | 5.216 | 4.883 |
+| core_current (core_ma) | at most 7 | typical@-40C/3.135V | 5.216 | 4.904 |
+| core_current (core_ma) | at most 7 | typical@-40C/3.465V | 5.216 | 4.956 |
+| core_current (core_ma) | at most 7 | typical@85C/3.135V | 5.216 | 4.748 |
+| core_current (core_ma) | at most 7 | typical@85C/3.465V | 5.216 | 4.863 |
+| core_current (core_ma) | at most 7 | slow_hot | 5.216 | 4.485 |
+| core_current (core_ma) | at most 7 | slow_hot@-40C/3.135V | 5.216 | 4.589 |
+| core_current (core_ma) | at most 7 | slow_hot@-40C/3.465V | 5.216 | 4.651 |
+| core_current (core_ma) | at most 7 | slow_hot@85C/3.135V | 5.216 | 4.400 |
+| core_current (core_ma) | at most 7 | slow_hot@85C/3.465V | 5.216 | 4.537 |
+| core_current (core_ma) | at most 7 | fast_cold | 5.216 | 5.298 |
+| core_current (core_ma) | at most 7 | fast_cold@-40C/3.135V | 5.216 | 5.270 |
+| core_current (core_ma) | at most 7 | fast_cold@-40C/3.465V | 5.216 | 5.319 |
+| core_current (core_ma) | at most 7 | fast_cold@85C/3.135V | 5.216 | 5.139 |
+| core_current (core_ma) | at most 7 | fast_cold@85C/3.465V | 5.216 | 5.242 |
+| vce_min (vce_min_v) | at least 0.5 | typical | 0.692 | 0.738 |
+| vce_min (vce_min_v) | at least 0.5 | typical@-40C/3.135V | 0.721 | 0.720 |
+| vce_min (vce_min_v) | at least 0.5 | typical@-40C/3.465V | 0.744 | 0.748 |
+| vce_min (vce_min_v) | at least 0.5 | typical@85C/3.135V | 0.643 | 0.703 |
+| vce_min (vce_min_v) | at least 0.5 | typical@85C/3.465V | 0.643 | 0.695 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot | 0.658 | 0.729 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot@-40C/3.135V | 0.710 | 0.655 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot@-40C/3.465V | 0.750 | 0.785 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot@85C/3.135V | 0.658 | 0.735 |
+| vce_min (vce_min_v) | at least 0.5 | slow_hot@85C/3.465V | 0.658 | 0.725 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold | 0.734 | 0.711 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold@-40C/3.135V | 0.731 | 0.708 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold@-40C/3.465V | 0.734 | 0.714 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.135V | 0.631 | 0.683 |
+| vce_min (vce_min_v) | at least 0.5 | fast_cold@85C/3.465V | 0.631 | 0.676 |
+| vce_max (vce_max_v) | at most 1.4 | typical | 1.000 | 0.930 |
 | vce_max (vce_max_v) | at most 1.4 | typical@-40C/3.135V | 1.000 | 0.975 |
-| vce_max (vce_max_v) | at most 1.4 | typical@-40C/3.465V | 1.141 | 1.129 |
-| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.135V | 1.000 | 0.920 |
-| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.465V | 1.238 | 1.232 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot | 1.063 | 1.001 |
+| vce_max (vce_max_v) | at most 1.4 | typical@-40C/3.465V | 1.044 | 1.032 |
+| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.135V | 1.000 | 0.881 |
+| vce_max (vce_max_v) | at most 1.4 | typical@85C/3.465V | 1.141 | 1.132 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot | 1.000 | 0.895 |
 | vce_max (vce_max_v) | at most 1.4 | slow_hot@-40C/3.135V | 1.000 | 0.989 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot@-40C/3.465V | 1.130 | 1.069 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot@-40C/3.465V | 1.033 | 0.981 |
 | vce_max (vce_max_v) | at most 1.4 | slow_hot@85C/3.135V | 1.000 | 0.894 |
-| vce_max (vce_max_v) | at most 1.4 | slow_hot@85C/3.465V | 1.225 | 1.157 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold | 1.000 | 1.026 |
+| vce_max (vce_max_v) | at most 1.4 | slow_hot@85C/3.465V | 1.128 | 1.050 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold | 1.000 | 0.956 |
 | vce_max (vce_max_v) | at most 1.4 | fast_cold@-40C/3.135V | 1.000 | 0.961 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold@-40C/3.465V | 1.151 | 1.183 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold@85C/3.135V | 1.000 | 0.980 |
-| vce_max (vce_max_v) | at most 1.4 | fast_cold@85C/3.465V | 1.250 | 1.293 |
-| tail_margin (tail_margin_v) | at least 0.1 | typical | 0.152 | 0.161 |
-| tail_margin (tail_margin_v) | at least 0.1 | typical@-40C/3.135V | 0.146 | 0.193 |
-| tail_margin (tail_margin_v) | at least 0.1 | typical@-40C/3.465V | 0.153 | 0.200 |
-| tail_margin (tail_margin_v) | at least 0.1 | typical@85C/3.135V | 0.150 | 0.126 |
-| tail_margin (tail_margin_v) | at least 0.1 | typical@85C/3.465V | 0.158 | 0.131 |
-| tail_margin (tail_margin_v) | at least 0.1 | slow_hot | 0.153 | 0.118 |
-| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@-40C/3.135V | 0.145 | 0.192 |
-| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@-40C/3.465V | 0.152 | 0.198 |
-| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@85C/3.135V | 0.149 | 0.117 |
-| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@85C/3.465V | 0.157 | 0.120 |
-| tail_margin (tail_margin_v) | at least 0.1 | fast_cold | 0.150 | 0.197 |
-| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@-40C/3.135V | 0.147 | 0.193 |
-| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@-40C/3.465V | 0.154 | 0.200 |
-| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@85C/3.135V | 0.151 | 0.130 |
-| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@85C/3.465V | 0.159 | 0.137 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold@-40C/3.465V | 1.054 | 1.091 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold@85C/3.135V | 1.000 | 0.887 |
+| vce_max (vce_max_v) | at most 1.4 | fast_cold@85C/3.465V | 1.153 | 1.199 |
+| tail_margin (tail_margin_v) | at least 0.1 | typical | 0.150 | 0.160 |
+| tail_margin (tail_margin_v) | at least 0.1 | typical@-40C/3.135V | 0.144 | 0.191 |
+| tail_margin (tail_margin_v) | at least 0.1 | typical@-40C/3.465V | 0.151 | 0.198 |
+| tail_margin (tail_margin_v) | at least 0.1 | typical@85C/3.135V | 0.148 | 0.124 |
+| tail_margin (tail_margin_v) | at least 0.1 | typical@85C/3.465V | 0.155 | 0.129 |
+| tail_margin (tail_margin_v) | at least 0.1 | slow_hot | 0.151 | 0.117 |
+| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@-40C/3.135V | 0.143 | 0.190 |
+| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@-40C/3.465V | 0.150 | 0.196 |
+| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@85C/3.135V | 0.147 | 0.116 |
+| tail_margin (tail_margin_v) | at least 0.1 | slow_hot@85C/3.465V | 0.154 | 0.119 |
+| tail_margin (tail_margin_v) | at least 0.1 | fast_cold | 0.148 | 0.195 |
+| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@-40C/3.135V | 0.145 | 0.191 |
+| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@-40C/3.465V | 0.152 | 0.199 |
+| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@85C/3.135V | 0.149 | 0.128 |
+| tail_margin (tail_margin_v) | at least 0.1 | fast_cold@85C/3.465V | 0.156 | 0.135 |
 
 # Predicted table of bias_dist
 
@@ -127,21 +127,21 @@ The reference current is VGS(MN1) / RREF, 50.1538 uA at typical. Each leg is a w
 
 | condition | reference (uA) | tail (mA) | follower (mA) | LNA leg (uA) | VRFB (V) | LO_Q (V) | LO_I (V) | margin (V) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 50.2 | 5.22 | 6.06 | 102.1 | 1.306 | 2.900 | 2.250 | 0.443 (MN2) |
-| typical@-40C/3.135V | 50.9 | 5.29 | 6.15 | 103.8 | 1.361 | 2.740 | 2.097 | 0.333 (MN2) |
-| typical@-40C/3.465V | 50.9 | 5.29 | 6.15 | 103.8 | 1.361 | 3.070 | 2.427 | 0.663 (MN2) |
-| typical@85C/3.135V | 49.7 | 5.17 | 6.00 | 101.1 | 1.258 | 2.729 | 2.069 | 0.226 (MN2) |
-| typical@85C/3.465V | 49.7 | 5.17 | 6.00 | 101.1 | 1.258 | 3.059 | 2.399 | 0.556 (MN2) |
-| slow_hot | 46.9 | 4.88 | 5.67 | 95.3 | 1.284 | 2.861 | 2.146 | 0.302 (MN2) |
-| slow_hot@-40C/3.135V | 48.2 | 5.01 | 5.82 | 98.1 | 1.387 | 2.718 | 2.039 | 0.237 (MN2) |
-| slow_hot@-40C/3.465V | 48.2 | 5.01 | 5.82 | 98.1 | 1.387 | 3.048 | 2.369 | 0.567 (MN2) |
-| slow_hot@85C/3.135V | 46.9 | 4.88 | 5.67 | 95.3 | 1.284 | 2.696 | 1.981 | 0.137 (MN2) |
-| slow_hot@85C/3.465V | 46.9 | 4.88 | 5.67 | 95.3 | 1.284 | 3.026 | 2.311 | 0.467 (MN2) |
-| fast_cold | 54.2 | 5.64 | 6.54 | 110.6 | 1.337 | 2.924 | 2.313 | 0.590 (MN2) |
-| fast_cold@-40C/3.135V | 54.2 | 5.64 | 6.54 | 110.6 | 1.337 | 2.759 | 2.148 | 0.425 (MN2) |
-| fast_cold@-40C/3.465V | 54.2 | 5.64 | 6.54 | 110.6 | 1.337 | 3.089 | 2.478 | 0.755 (MN2) |
-| fast_cold@85C/3.135V | 53.1 | 5.52 | 6.41 | 108.0 | 1.233 | 2.753 | 2.135 | 0.310 (MN2) |
-| fast_cold@85C/3.465V | 53.1 | 5.52 | 6.41 | 108.0 | 1.233 | 3.083 | 2.465 | 0.640 (MN2) |
+| typical | 50.2 | 5.22 | 6.06 | 102.1 | 1.306 | 2.900 | 2.150 | 0.443 (MN2) |
+| typical@-40C/3.135V | 50.9 | 5.29 | 6.15 | 103.8 | 1.361 | 2.740 | 1.998 | 0.333 (MN2) |
+| typical@-40C/3.465V | 50.9 | 5.29 | 6.15 | 103.8 | 1.361 | 3.070 | 2.328 | 0.663 (MN2) |
+| typical@85C/3.135V | 49.7 | 5.17 | 6.00 | 101.1 | 1.258 | 2.729 | 1.968 | 0.226 (MN2) |
+| typical@85C/3.465V | 49.7 | 5.17 | 6.00 | 101.1 | 1.258 | 3.059 | 2.298 | 0.556 (MN2) |
+| slow_hot | 46.9 | 4.88 | 5.67 | 95.3 | 1.284 | 2.861 | 2.036 | 0.302 (MN2) |
+| slow_hot@-40C/3.135V | 48.2 | 5.01 | 5.82 | 98.1 | 1.387 | 2.718 | 1.935 | 0.237 (MN2) |
+| slow_hot@-40C/3.465V | 48.2 | 5.01 | 5.82 | 98.1 | 1.387 | 3.048 | 2.265 | 0.567 (MN2) |
+| slow_hot@85C/3.135V | 46.9 | 4.88 | 5.67 | 95.3 | 1.284 | 2.696 | 1.871 | 0.137 (MN2) |
+| slow_hot@85C/3.465V | 46.9 | 4.88 | 5.67 | 95.3 | 1.284 | 3.026 | 2.201 | 0.467 (MN2) |
+| fast_cold | 54.2 | 5.64 | 6.54 | 110.6 | 1.337 | 2.924 | 2.219 | 0.590 (MN2) |
+| fast_cold@-40C/3.135V | 54.2 | 5.64 | 6.54 | 110.6 | 1.337 | 2.759 | 2.054 | 0.425 (MN2) |
+| fast_cold@-40C/3.465V | 54.2 | 5.64 | 6.54 | 110.6 | 1.337 | 3.089 | 2.384 | 0.755 (MN2) |
+| fast_cold@85C/3.135V | 53.1 | 5.52 | 6.41 | 108.0 | 1.233 | 2.753 | 2.039 | 0.310 (MN2) |
+| fast_cold@85C/3.465V | 53.1 | 5.52 | 6.41 | 108.0 | 1.233 | 3.083 | 2.369 | 0.640 (MN2) |
 
 | corner | tail leg slew (ns) | tau_leg (ns) | leg within 1 % (ns) | (N + 4) T_clk + 6.6 tau_leg (ns), N = 4, 50 MHz |
 |---|---|---|---|---|
