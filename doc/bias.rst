@@ -198,48 +198,67 @@ The spare legs are loaded in every bench by a diode-connected 8 / 2 um sg13_hv_p
 Rows
 ----
 
+``signoff run signoff/mixer.toml`` in the clean-clone CI run at commit 20ae291, on the schematics of shm_core and bias_dist and the extracted lo_polyphase:
+
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Figure
      - Limit
+     - Worst
      - Where
+     - Range
    * - startup
-     - startup.settle_ns
      - at most 200 ns
-     - every corner
-   * - startup_range (project)
-     - startup.settle_ns
+     - 170.6 ns
+     - slow_hot
+     - 168.5 to 170.6 ns
+   * - startup_range (own row)
      - at most 200 ns
-     - both supply limits and both temperature ends
+     - 170.9 ns
+     - slow_hot, 85 C, 3.135 V
+     - 168.5 to 170.9 ns
    * - vce_startup
-     - startup.vce_peak_v
      - at most 1.4 V
-     - every corner
-   * - vce_startup_range (project)
-     - startup.vce_peak_v
+     - 1.33 V
+     - fast_cold
+     - 1.28 to 1.33 V
+   * - vce_startup_range (own row)
      - at most 1.4 V
-     - both supply limits and both temperature ends
+     - 1.37 V
+     - slow_hot, -40 C, 3.465 V
+     - 1.19 to 1.37 V
    * - pd_current (stretch)
-     - pd.ivdd_ua
      - at most 1 uA
-     - both supply limits and both temperature ends
-   * - vcb_off (project)
-     - pd.vcb_max_v
+     - 0.0186 uA
+     - fast_cold, 85 C, 3.465 V
+     - 4.45e-05 to 0.0186 uA
+   * - vcb_off (own row)
      - at most 3.8 V
-     - both supply limits and both temperature ends
-   * - hbt_off (project)
-     - pd.ic_max_na
+     - 3.46 V
+     - slow_hot, -40 C, 3.465 V
+     - 3.13 to 3.46 V
+   * - hbt_off (own row)
      - at most 100 nA
-     - both supply limits and both temperature ends
-   * - base_hold (project)
-     - pd.hold_ohm
-     - at most 1 kohm
-     - both supply limits and both temperature ends
-   * - lna_leg0, lna_leg1 (project)
-     - op.lna0_ua, op.lna1_ua
+     - 5.95 nA
+     - fast_cold, 85 C, 3.465 V
+     - 0.00314 to 5.95 nA
+   * - base_hold (own row)
+     - at most 1000 ohm
+     - 470.3 ohm
+     - slow_hot, 85 C, 3.135 V
+     - 257.1 to 470.3 ohm
+   * - lna_leg0 (own row)
      - 80 to 120 uA
-     - both supply limits and both temperature ends
+     - 93.53 uA
+     - slow_hot, 85 C, 3.135 V
+     - 93.53 to 110.7 uA
+   * - lna_leg1 (own row)
+     - 80 to 120 uA
+     - 93.53 uA
+     - slow_hot, 85 C, 3.135 V
+     - 93.53 to 110.7 uA
 
-The [[fault]] startup_path_removed deletes MNSU1 from the sizes file. Released from power-down, the reference then stays in its zero-current state and the tail carries about 1 pA through the whole window, while the operating point with the enables high still finds 4.9 mA. No HBT ever passes the 10 uA floor either, so the post-script refuses the record as undecided and the row has no value, which fails it.
+Every row is met on the schematic. The start-up time is set by the sequencer's edges, 160 ns to the tail enable, and the tail leg adds 8 to 11 ns. vce_startup_range has 0.03 V of room, at the upper quad's turn-on at -40 C. The extracted items wait for the layouts of release 4 on signoff/pending.
+
+The [[fault]] startup_path_removed deletes MNSU1 from the sizes file. Released from power-down, the reference then stays in its zero-current state and the tail carries about 1 pA through the whole window, while the operating point with the enables high still finds 4.9 mA. The post-script then prints the 400 ns window as settle_ns, which fails the row, and leaves vce_peak_v unprinted because no HBT ever passes the 10 uA floor.

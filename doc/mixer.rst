@@ -91,11 +91,11 @@ The DC levels are the op bench's at typical, with bias_dist.
    * - IFP, IFN
      - out
      - 2 GHz IF at the follower emitters
-     - 1.86 V (slow_hot) to 1.91 V (fast_cold); AC-coupled into 50 ohm per side in the benches
+     - 1.86 V (fast_cold) to 1.92 V (slow_hot); AC-coupled into 50 ohm per side in the benches
    * - VRFB
      - in
      - RF base bias
-     - 1.28 to 1.32 V from a VBE replica that puts the tail drain at 0.35 V; it feeds about 5 uA into each base through 1 kohm
+     - 1.26 to 1.34 V from bias_dist's VBE replica, which puts the tail drain at 0.32 to 0.36 V; it feeds about 5 uA into each base through 1 kohm
    * - VGT
      - in
      - tail gate
@@ -111,7 +111,7 @@ The DC levels are the op bench's at typical, with bias_dist.
    * - VCC
      - supply
      - 3.3 V
-     - 17.8 to 18.3 mA at the three corners
+     - 16.6 to 19.8 mA at the three corners, without bias_dist
    * - VSS
      - supply
      - ground and substrate
@@ -131,42 +131,54 @@ Operating point
      - fast_cold
    * - IF load nodes
      - 2.77
-     - 2.71
-     - 2.82
+     - 2.77
+     - 2.78
+   * - upper quad base (LOQ)
+     - 2.89
+     - 2.85
+     - 2.91
    * - upper quad emitters
-     - 1.95
-     - 1.98
-     - 1.90
+     - 2.03
+     - 2.04
+     - 2.01
+   * - lower quad base (LOI)
+     - 2.13
+     - 2.04
+     - 2.20
    * - lower quad emitters
-     - 1.20
-     - 1.23
-     - 1.15
-   * - RF pair base
-     - 1.30
      - 1.28
-     - 1.32
+     - 1.22
+     - 1.30
+   * - RF pair base (VRFB)
+     - 1.30
+     - 1.26
+     - 1.34
    * - RF pair emitters
-     - 0.36
      - 0.35
-     - 0.36
+     - 0.33
+     - 0.37
    * - tail drain
-     - 0.35
      - 0.34
-     - 0.35
+     - 0.32
+     - 0.36
    * - tail drain above VDSAT
-     - 0.17
-     - 0.13
-     - 0.19
+     - 0.16
+     - 0.12
+     - 0.20
    * - core current (mA)
-     - 4.92
-     - 4.92
-     - 4.90
+     - 4.88
+     - 4.49
+     - 5.30
    * - follower current (mA, both)
-     - 13.1
-     - 13.0
-     - 13.4
+     - 13.2
+     - 12.1
+     - 14.5
+   * - bias_dist (mA, without the LNA legs)
+     - 3.60
+     - 3.35
+     - 3.90
 
-The figures come from benches/op.sp on cells/shm_core.spice at commit 01af959. The smallest VCE over the whole operating range is 0.57 V, at slow_hot, 85 C and 3.135 V, and the largest is 1.08 V at fast_cold, -40 C and 3.465 V.
+The figures come from benches/op.sp with the node voltages printed, on the schematic at commit 20ae291. The core now follows bias_dist's reference, so its current moves with the rppd corner (doc/bias.rst).
 
 LO swing
 --------
@@ -176,16 +188,16 @@ The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quad
 Sizing
 ------
 
-A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The chosen core met every row after five simulated candidates (182 ngspice runs, ``make size`` at commit 617f8f1). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
+A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The chosen core met every row after five simulated candidates (182 ngspice runs, ``make size`` at commit 617f8f1). Once bias_dist biased every candidate, ``make size`` on the tree committed as 20ae291 judged this core first and kept it (37 runs), because the search from the equations alone no longer found one (doc/sizing_tool.rst). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
 
-Gain and compression pull against each other across the corners. The conversion gain spans 2.9 dB at slow_hot to 10.9 dB at fast_cold on the schematic, and the search did not narrow that spread: it found a core inside every limit, not one with room on each. The spread comes from the HBT corner and temperature at a fixed tail current, since the bench's mirror references are ideal sources. The tail's temperature and corner behaviour is therefore the bias block's to set in release 3, where the core_current row at 85 C leaves room up to 7 mA (the core draws 4.98 mA at most). The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
+Gain and compression pull against each other across the corners. The conversion gain spans 2.91 dB (slow_hot, 85 C, 3.135 V) to 11.03 dB on the schematic (CI run at commit 20ae291), and the search did not narrow that spread: it found a core inside every limit, not one with room on each. bias_dist's tail follows 1 / R and hardly moves with temperature (4.40 to 5.32 mA over the range), so the spread still comes from the HBT corner and temperature, with the tail a little higher where rppd is low, at fast_cold, where compression is tightest. The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
 
 The IF bandwidth is not set by the load node. Its pole lies at 22 to 30 GHz, while the conversion falls 3 dB by 8.3 GHz at slow_hot, because the RF tones of the higher IF frequencies sit higher above 94 GHz, where the RF pair and its input give less current, and the IF path from the quad emitters adds its own roll-off. The equations still predict the pole, and the search corrects them by the ifbw bench's figure.
 
 Corner table
 ------------
 
-``signoff run signoff/mixer.toml`` in the clean-clone CI runs at commits ac24b58 and bd85796, on the schematic of shm_core and the extracted lo_polyphase (the figures of every row but nf_dsb are the same as at commit 01af959, where the core was sized):
+``signoff run signoff/mixer.toml`` in the clean-clone CI run at commit 20ae291, on the schematics of shm_core and bias_dist and the extracted lo_polyphase, with every bench biased by bias_dist:
 
 .. list-table::
    :header-rows: 1
@@ -197,93 +209,93 @@ Corner table
      - Range
    * - conversion_gain
      - at least 2 dB
-     - 2.89 dB
+     - 3.11 dB
      - slow_hot
-     - 2.89 to 10.93 dB
+     - 3.11 to 11.01 dB
    * - conversion_gain_range (own row)
      - at least 2 dB
-     - 2.89 dB
+     - 2.91 dB
      - slow_hot, 85 C, 3.135 V
-     - 2.89 to 10.94 dB
+     - 2.91 to 11.03 dB
    * - if_bandwidth
      - at least 8 GHz
-     - 8.32 GHz
+     - 8.28 GHz
      - slow_hot
-     - 8.32 to 13.94 GHz
+     - 8.28 to 14.09 GHz
    * - ip1db
      - at least -12 dBm
-     - -11.81 dBm
+     - -11.4 dBm
      - fast_cold
-     - -11.81 to -8.11 dBm
+     - -11.4 to -8.59 dBm
    * - ip1db_range (own row)
      - at least -12 dBm
-     - -11.84 dBm
+     - -11.48 dBm
      - fast_cold, -40 C, 3.135 V
-     - -11.84 to -8.07 dBm
+     - -11.48 to -8.49 dBm
    * - core_current
      - at most 7 mA
-     - 4.98 mA
-     - fast_cold, 85 C, 3.465 V
-     - 4.85 to 4.98 mA
+     - 5.32 mA
+     - fast_cold, -40 C, 3.465 V
+     - 4.4 to 5.32 mA
    * - vce_max
      - at most 1.4 V
-     - 1.08 V
-     - fast_cold, -40 C, 3.465 V
-     - 0.90 to 1.08 V
+     - 1.2 V
+     - fast_cold, 85 C, 3.465 V
+     - 0.881 to 1.2 V
    * - vce_peak
      - at most 1.4 V
-     - 1.17 V
+     - 1.13 V
      - fast_cold
-     - 0.99 to 1.17 V
+     - 1.01 to 1.13 V
    * - vce_peak_range (own row)
      - at most 1.4 V
-     - 1.33 V
-     - fast_cold, -40 C, 3.465 V
-     - 1.00 to 1.33 V
+     - 1.36 V
+     - fast_cold, 85 C, 3.465 V
+     - 0.967 to 1.36 V
    * - vce_min (own row)
      - at least 0.5 V
-     - 0.57 V
-     - slow_hot, 85 C, 3.135 V
-     - 0.57 to 0.75 V
+     - 0.655 V
+     - slow_hot, -40 C, 3.135 V
+     - 0.655 to 0.785 V
    * - phase_error
      - at most 5 deg
-     - 0.83 deg
+     - 0.86 deg
      - slow_hot
-     - 0.34 to 0.83 deg
+     - 0.393 to 0.86 deg
    * - lo_swing (stretch)
-     - none
-     - 102 mV
+     - measured
+     - 102.3 mV
      - slow_hot
-     - 102 to 124 mV
+     - 102.3 to 124 mV
    * - lo_swing_range (stretch, own row)
-     - none
-     - 102 mV
+     - measured
+     - 102.3 mV
      - slow_hot, 85 C, 3.465 V
-     - 102 to 125 mV
+     - 102.3 to 124.4 mV
    * - total_current (stretch)
-     - none
-     -
-     -
-     - 17.8 to 18.3 mA
+     - measured
+     - 19.92 mA
+     - slow_hot
+     - 19.92 to 23.66 mA
    * - lo2_leakage (stretch)
-     - none
-     -
-     -
-     - -140.7 to -117.2 dBm
+     - measured
+     - -140.1 dBm
+     - slow_hot
+     - -140.1 to -120.6 dBm
    * - nf_dsb (stretch, typical only)
-     - none
-     - 13.87 dB
+     - measured
+     - 13.36 dB
      - typical
-     -
+     - one run
 
-Every row that the core alone can show is met on the schematic, most of them with little room: ip1db by 0.16 dB, the IF bandwidth by 0.3 GHz and the conversion gain by 0.9 dB, before the extraction of release 4 takes its share. The rows startup and vce_startup wait for the bias block and sequencer of release 3, and the extracted item of every row above stays on signoff/pending until the core is laid out. The LO leakage is that of a perfectly matched schematic, and its cross-check below is a listed miss.
+Every row that the core alone can show is met on the schematic, several with little room: ip1db by 0.52 dB, the IF bandwidth by 0.28 GHz, vce_peak_range by 0.04 V and the conversion gain by 0.91 dB, before the extraction of release 4 takes its share. The start-up and power-down rows are in doc/bias.rst. The extracted item of every row above stays on signoff/pending until the core and the bias block are laid out. The LO leakage is that of a perfectly matched schematic, and its cross-check below is a listed miss.
 
 Noise
 -----
 
 The noise bench (benches/noise.sp) gives the double-sideband noise figure at typical, the only corner of the nf_dsb row. ngspice has no periodic noise analysis, so the bench runs a transient with noise sources of its own on a copy of the core, shm_core_noise, which ``marginsizer netlist`` writes into benches/ from the sizes file. In that copy every npn13G2 carries collector and base shot noise of 2qI that follows its instantaneous current, through ammeters in series, and the thermal noise of its base and emitter resistances at its design current as one voltage in series with its base. Every rppd of the core carries its thermal noise, and so do the 50 ohm resistors of the RF and LO sources. The polyphase's resistors, the MOS legs and the HBTs' collector resistances are left quiet.
 
-Each run settles for 1 ns and then records 20 ns at the 0.25 ps step, once with every source and once with the RF source's alone, and the post-script takes the ratio of the IF output noise averaged over 0.5 to 4 GHz (70 bins). The sources are ngspice trrandom sources, whose Gaussian sequence the seed fixes: signoff gives every run its own seed (.option seed) and refuses a deck that sets one, so the bench sets none, and the static test of tests/test_crosscheck.py runs setseed 11 before its transient. trnoise would draw anew on every run whatever the seed. One run of the deck takes about 10 minutes of one core. Sign-off gives 13.87 dB with the LO at 0 dBm through the extracted polyphase, the same in the CI runs at commits ac24b58 and bd85796. The tool's run of benches/noise.sp through the schematic polyphase, which leaves more LO swing, gave 12.81 dB at commit dc2fa23 with setseed 11 in the deck.
+Each run settles for 1 ns and then records 10 ns at the 0.25 ps step, once with every source and once with the RF source's alone, and the post-script takes the ratio of the IF output noise averaged over 0.5 to 4 GHz (35 bins). The sources are ngspice trrandom sources, whose Gaussian sequence the seed fixes: signoff gives every run its own seed (.option seed) and refuses a deck that sets one, so the bench sets none, and the static test of tests/test_crosscheck.py runs setseed 11 before its transient. trnoise would draw anew on every run whatever the seed. One run of the deck takes about 10 minutes of one core. Sign-off gave 13.87 dB with the LO at 0 dBm through the extracted polyphase in the CI runs at commits ac24b58 and bd85796, with the stand-in bias and a 20 ns record. On bias_dist with a 10 ns record (doc/timing.rst) it gave 13.32 dB at commit 0140448 and 13.36 dB at commit 20ae291. The tool's run of benches/noise.sp through the schematic polyphase, which leaves more LO swing, gave 12.81 dB at commit dc2fa23 with setseed 11 in the deck.
 
 On the static case, with the LO held in one state, the transient's output noise over 0.5 to 10 GHz reads 1.25 dB above ngspice's .noise of the real core, against the 1 dB asked. The transient lumps each HBT's base and emitter resistances at its design current, and .noise models them inside the device, so the comparison is a listed miss in tests/test_crosscheck.py.
 
