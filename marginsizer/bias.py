@@ -163,6 +163,21 @@ def replica_vbe_v(core, current_a, corner):
     return hbt_bias(hbt(core.rf_nx, corner), current_a * 1e3, 0.9).vbe_v
 
 
+def lo_string(level, resistance_ohm, enable, enable_bar, passives):
+    """One LO base bias: a sink of the reference pulls node LO<level> down from VCC through its
+    resistor; off, the string is cut from VCC and the node held at VSS."""
+    node, top, sink = f"LO{level}", f"top{level.lower()}", f"k{level.lower()}"
+    side = snap(LO_BYPASS_UM)
+    return [
+        pmos(f"MPL{level}", (top, enable_bar, "VCC"), TOP_SWITCH),
+        wired(cells.rppd(f"RL{level}", resistance_ohm, STRING_WIDTH_UM, passives), (top, node)),
+        nmos(f"MNL{level}S", (node, enable, sink), SWITCH), nmos(f"MNL{level}D", ("VCC", enable_bar, sink), SWITCH),
+        nmos(f"MNL{level}K", (sink, "ng", "VSS"), UNIT, m=STRING_UNITS),
+        nmos(f"MNL{level}OFF", (node, enable_bar, "VSS"), PULL_DOWN),
+        wired(capacitor(f"CL{level}", side, side), (node, "VSS")),
+    ]
+
+
 def bias_dist(core, folder, notes=None):
     """Devices of the bias block sized for a core, with the nets of each."""
     corner = kit.TYPICAL
@@ -191,7 +206,6 @@ def bias_dist(core, folder, notes=None):
     upper = (stack.NOMINAL_VDD_V - core.lo_q_bias_v) / (string + base)
     lower = (stack.NOMINAL_VDD_V - core.lo_i_bias_v) / (string + base)
 
-    lo_side = snap(LO_BYPASS_UM)
     rf_side = snap(RF_BASE_BYPASS_UM)
     idle_side = snap(IDLE_BYPASS_UM)
     unit = cells.MIRROR_UNIT
@@ -212,12 +226,7 @@ def bias_dist(core, folder, notes=None):
         pmos("MPNG", ("ng", "pg", "VCC")), nmos("MNNG", ("ng", "ng", "VSS"), UNIT),
         nmos("MNNGOFF", ("ng", "enrb", "VSS"), PULL_DOWN),
         # LO_Q with the reference, so the upper quads have charged their emitters before anything else
-        pmos("MPLQ", ("topq", "enrb", "VCC"), TOP_SWITCH),
-        wired(cells.rppd("RLQ", upper, STRING_WIDTH_UM, passives), ("topq", "LOQ")),
-        nmos("MNLQS", ("LOQ", "EN_REF", "kq"), SWITCH), nmos("MNLQD", ("VCC", "enrb", "kq"), SWITCH),
-        nmos("MNLQK", ("kq", "ng", "VSS"), UNIT, m=STRING_UNITS),
-        nmos("MNLQOFF", ("LOQ", "enrb", "VSS"), PULL_DOWN),
-        wired(capacitor("CLQ", lo_side, lo_side), ("LOQ", "VSS")),
+        *lo_string("Q", upper, "EN_REF", "enrb", passives),
         # RF base replica
         pmos("MPRB", ("kr", "pg", "VCC"), m=replica_units), pmos("MPRBS", ("VRFB", "enbb", "kr"), SWITCH),
         pmos("MPRBD", ("VSS", "EN_BASE", "kr"), SWITCH),
@@ -225,12 +234,7 @@ def bias_dist(core, folder, notes=None):
         nmos("MNRBOFF", ("VRFB", "enbb", "VSS"), PULL_DOWN),
         wired(capacitor("CRB", rf_side, rf_side), ("VRFB", "VSS")),
         # LO_I, slower than VRFB, so the RF pair charges the tail node before the lower quads conduct
-        pmos("MPLI", ("topi", "enbb", "VCC"), TOP_SWITCH),
-        wired(cells.rppd("RLI", lower, STRING_WIDTH_UM, passives), ("topi", "LOI")),
-        nmos("MNLIS", ("LOI", "EN_BASE", "ki"), SWITCH), nmos("MNLID", ("VCC", "enbb", "ki"), SWITCH),
-        nmos("MNLIK", ("ki", "ng", "VSS"), UNIT, m=STRING_UNITS),
-        nmos("MNLIOFF", ("LOI", "enbb", "VSS"), PULL_DOWN),
-        wired(capacitor("CLI", lo_side, lo_side), ("LOI", "VSS")),
+        *lo_string("I", lower, "EN_BASE", "enbb", passives),
         # idle current of the stack
         pmos("MPKB", ("kk", "pg", "VCC"), IDLE_LEG), pmos("MPKS", ("VGK", "enbb", "kk"), IDLE_SWITCH),
         pmos("MPKD", ("VSS", "EN_BASE", "kk"), IDLE_SWITCH),

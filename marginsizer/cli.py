@@ -1,7 +1,7 @@
 import argparse
 import os
-from dataclasses import replace
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 from . import (__version__, benches, bias, checks, devices, equations, kit, mixer, netlist, polyphase, predict, search, simulate,
