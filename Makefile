@@ -53,9 +53,13 @@ netlist: $(VENV)
 	$(PYTHON) -m marginsizer.cli netlist --sizes $(SIZES)
 
 # Layout
+# The kit's PCell library writes its preprocessed modules under fixed names in the
+# temp folder, so layouts drawn at once (the fault builds run side by side) each get
+# a temp folder of their own.
 build/gds/%.gds: layout/%.py $(SIZES)
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd sizes=$(SIZES) -rd gds=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	    $(KLAYOUT) -zz -r $< -rd sizes=$(SIZES) -rd gds=$@; status=$$?; rm -rf "$$tmp"; exit $$status
 
 layout: $(LAYOUTS)
 

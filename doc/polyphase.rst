@@ -34,6 +34,8 @@ Layout
 
 layout/lo_polyphase.py draws the network from the sizes file with the SG13_dev PCells. The eight devices sit in a 3 x 3 ring with an empty centre, resistors and capacitors alternating, and each P/N pair point-symmetric about the centre. The P half is drawn once and turned by 180 degrees for the N half, so every wire of one side has an identical twin. Each capacitor sits in the corner of its slot nearest the centre, so a larger capacitor grows outward and nothing else moves. That is what lets a single device take its own size, as the planted faults do. The cap_cmim top plate is TopMetal1 and the bottom plate is Metal5. Magic charges about 9 ohm per Via1 to Via4 cut, so the via arrays are dense. Ports are labelled on metal in the top cell.
 
+The kit's PCell library writes preprocessed copies of its modules to the temp folder under fixed names (bondpad_code_pre.py and the like) and deletes them once loaded, so two KLayout runs that start together can lose each other's files and find no SG13_dev PCells. The signoff faults of the mixer build three copies side by side, so ``make layout`` gives each KLayout run a temp folder of its own.
+
 Results
 -------
 
