@@ -7,18 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from marginsizer import benches, simulate  # noqa: E402
+from marginsizer.kit import CROSSINGS  # noqa: E402
 from marginsizer.settle import startup_figures  # noqa: E402
-
-SLOW = {"res": "wcs", "cap": "wcs"}
-FAST = {"res": "bcs", "cap": "bcs"}
-CROSSINGS = [
-    dict(name="slow_cold", process="ss", hbt="wcs", temp=-40, vdd=3.135, **SLOW),
-    dict(name="fast_hot", process="ff", hbt="bcs", temp=85, vdd=3.135, **FAST),
-    dict(name="slow_passives_fast_devices", process="ff", hbt="bcs", temp=27, vdd=3.3, **SLOW),
-    dict(name="fast_passives_slow_devices", process="ss", hbt="wcs", temp=27, vdd=3.3, **FAST),
-    # where a beta multiplier's current rose most (design review, L4)
-    dict(name="fast_passives_slow_devices_hot", process="ss", hbt="wcs", temp=85, vdd=3.465, **FAST),
-]
 
 
 def main():
@@ -30,8 +20,8 @@ def main():
     print("| crossing | phase error (deg) | amplitude error (dB) | swing (mV) |")
     print("|---|---|---|---|")
     for corner in CROSSINGS:
-        result = results[corner["name"]]
-        print(f"| {corner['name']} | {result.phase_error_deg:.2f} | {result.amplitude_error_db:.2f} "
+        result = results[corner.name]
+        print(f"| {corner.name} | {result.phase_error_deg:.2f} | {result.amplitude_error_db:.2f} "
               f"| {result.swing_mv:.0f} |")
 
     # the core on its schematic, through the extracted polyphase
@@ -43,8 +33,8 @@ def main():
           "| tail above VDSAT (V) |")
     print("|---|---|---|---|---|---|")
     for corner in CROSSINGS:
-        figures = op[corner["name"]]
-        print(f"| {corner['name']} | {gains[corner['name']]:.2f} | {figures['core_ma']:.2f} "
+        figures = op[corner.name]
+        print(f"| {corner.name} | {gains[corner.name]:.2f} | {figures['core_ma']:.2f} "
               f"| {figures['vce_min_v']:.3f} | {figures['vce_max_v']:.3f} | {figures['tail_margin_v']:.3f} |")
 
     # the bias block's power-up and power-down
@@ -54,10 +44,10 @@ def main():
     print("| crossing | start-up (ns) | start-up VCE (V) | power-down current (uA) | power-down VCB (V) |")
     print("|---|---|---|---|---|")
     for corner in CROSSINGS:
-        found = startup_figures(startup[corner["name"]].folder / "startup.data")
+        found = startup_figures(startup[corner.name].folder / "startup.data")
         peak = "undecided" if found.vce_peak_v is None else f"{found.vce_peak_v:.3f}"
-        figures = down[corner["name"]].figures
-        print(f"| {corner['name']} | {found.settle_or_window_ns:.1f} | {peak} | {figures['ivdd_ua']:.4f} "
+        figures = down[corner.name].figures
+        print(f"| {corner.name} | {found.settle_or_window_ns:.1f} | {peak} | {figures['ivdd_ua']:.4f} "
               f"| {figures['vcb_max_v']:.3f} |")
     return 0
 

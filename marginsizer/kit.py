@@ -98,6 +98,29 @@ def operating_range(corners, temps_c=(-40, 85), supplies_v=(3.135, 3.465)):
     return expanded
 
 
+# crossings of the operating range, run outside CI by make crossings
+CROSSINGS = (
+    Corner("slow_cold", "ss", "wcs", "wcs", "wcs", -40, 3.135),
+    Corner("fast_hot", "ff", "bcs", "bcs", "bcs", 85, 3.135),
+    Corner("slow_passives_fast_devices", "ff", "bcs", "wcs", "wcs", 27, 3.3),
+    Corner("fast_passives_slow_devices", "ss", "wcs", "bcs", "bcs", 27, 3.3),
+    # where a beta multiplier's current rose most (design review, L4)
+    Corner("fast_passives_slow_devices_hot", "ss", "wcs", "bcs", "bcs", 85, 3.465),
+    Corner("fast_passives_slow_devices_hot_low_supply", "ss", "wcs", "bcs", "bcs", 85, 3.135),
+    # one passive family fast at a time, and typical passives
+    Corner("fast_resistors_slow_devices_hot", "ss", "wcs", "bcs", "wcs", 85, 3.465),
+    Corner("fast_capacitors_slow_devices_hot", "ss", "wcs", "wcs", "bcs", 85, 3.465),
+    Corner("slow_devices_hot", "ss", "wcs", "typ", "typ", 85, 3.465),
+)
+
+
+def crossing(name):
+    for found in CROSSINGS:
+        if found.name == name:
+            return found
+    raise InputError("crossing", f"no crossing named {name!r}")
+
+
 def corner_section(kind, at):
     """Library section of a corner for one model family (res, cap, hbt)."""
     return f"{kind}_{getattr(corner(at), kind)}"
