@@ -30,7 +30,7 @@ help:
 	@echo "make extract    extract the built layouts"
 	@echo "make signoff    run signoff on signoff/polyphase.toml and signoff/mixer.toml"
 	@echo "make mc         run SAMPLES mismatch samples of the iq bench (default $(SAMPLES))"
-	@echo "make crossings  run the iq, op and cg benches at the crossings of the operating range"
+	@echo "make crossings  run the iq, op, cg, startup and pd benches at the crossings of the operating range"
 	@echo "make venv       create or update .venv from constraints.txt"
 	@echo "make clean      remove build/"
 	@echo "make help       print this list"

@@ -345,7 +345,7 @@ The leakage estimate reads 6 dB high. The follower agrees with it (0.185 from th
 Crossings
 ---------
 
-``make crossings`` (benches/crossings.py) at commit 01af959 runs the iq bench on the extracted polyphase and the op and cg benches on the core at the crossings of the operating range, outside CI:
+``make crossings`` (benches/crossings.py, the crossings in marginsizer/kit.py) at commit eae2d3e runs the iq bench on the extracted polyphase, the op and cg benches on the core and bias_dist's startup and pd benches at the crossings of the operating range, outside CI. The design is the one signed at 20ae291. Devices are the MOS process with the HBT section of the same speed:
 
 .. list-table::
    :header-rows: 1
@@ -358,35 +358,126 @@ Crossings
      - Tail above VDSAT (V)
      - LO swing (mV)
    * - slow and cold (ss, wcs, -40 C, 3.135 V)
-     - 6.33
-     - 4.85
-     - 0.682
-     - 1.002
-     - 0.185
-     - 107
+     - 6.35
+     - 4.59
+     - 0.655
+     - 0.989
+     - 0.190
+     - 108
    * - fast and hot (ff, bcs, 85 C, 3.135 V)
-     - 8.01
-     - 4.98
-     - 0.638
-     - 0.896
-     - 0.149
-     - 121
+     - 8.05
+     - 5.14
+     - 0.683
+     - 0.887
+     - 0.128
+     - 120
    * - slow passives, fast devices (27 C, 3.3 V)
-     - 10.95
-     - 4.94
-     - 0.750
-     - 0.923
-     - 0.169
+     - 10.60
+     - 4.08
+     - 0.678
+     - 1.077
+     - 0.159
      - 111
    * - fast passives, slow devices (27 C, 3.3 V)
-     - 3.32
-     - 4.89
-     - 0.751
-     - 0.941
-     - 0.162
+     - 2.84
+     - 5.69
+     - 0.770
+     - 0.951
+     - 0.149
      - 115
+   * - fast passives, slow devices (85 C, 3.465 V)
+     - 1.30
+     - 5.69
+     - 0.750
+     - 0.946
+     - 0.115
+     - 114
+   * - fast passives, slow devices (85 C, 3.135 V)
+     - 1.08
+     - 5.25
+     - 0.656
+     - 0.893
+     - 0.116
+     - 111
+   * - fast rppd, slow cap_cmim, slow devices (85 C, 3.465 V)
+     - 1.16
+     - 5.69
+     - 0.750
+     - 0.946
+     - 0.115
+     - 112
+   * - slow rppd, fast cap_cmim, slow devices (85 C, 3.465 V)
+     - 3.45
+     - 4.54
+     - 0.725
+     - 1.050
+     - 0.119
+     - 113
+   * - typical passives, slow devices (85 C, 3.465 V)
+     - 2.48
+     - 5.08
+     - 0.734
+     - 1.002
+     - 0.117
+     - 112
 
-Every row holds at the crossings, so none was mended or added. The fast passives with slow devices give the least gain, 3.32 dB, which is still above the 2.89 dB of slow_hot at 85 C.
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up (ns)
+     - Start-up VCE (V)
+     - Power-down current (uA)
+     - Power-down VCB (V)
+   * - slow and cold
+     - 170.6
+     - 1.359
+     - 0.0000
+     - 3.135
+   * - fast and hot
+     - 169.4
+     - 1.190
+     - 0.0167
+     - 3.135
+   * - slow passives, fast devices
+     - 170.4
+     - 1.234
+     - 0.0012
+     - 3.300
+   * - fast passives, slow devices (27 C)
+     - 168.8
+     - 1.313
+     - 0.0001
+     - 3.300
+   * - fast passives, slow devices (85 C, 3.465 V)
+     - 169.3
+     - 1.257
+     - 0.0024
+     - 3.465
+   * - fast passives, slow devices (85 C, 3.135 V)
+     - 169.6
+     - 1.215
+     - 0.0023
+     - 3.135
+   * - fast rppd only (85 C, 3.465 V)
+     - 169.3
+     - 1.267
+     - 0.0024
+     - 3.465
+   * - fast cap_cmim only (85 C, 3.465 V)
+     - 170.5
+     - 1.247
+     - 0.0024
+     - 3.465
+   * - typical passives (85 C, 3.465 V)
+     - 169.9
+     - 1.263
+     - 0.0024
+     - 3.465
+
+Low rppd with slow devices at 85 C breaks conversion_gain: 1.30 dB at 3.465 V and 1.08 dB at 3.135 V against 2 dB. Every other row holds at every crossing. The loss follows rppd and not cap_cmim (1.16 dB with rppd alone fast, 3.45 dB with cap_cmim alone fast). The loads, the base feeds and the reference resistor are all rppd, and the tail rises with 1 / R (4.54 to 5.69 mA), but the gain follows the load resistance alone: the kit's rppd sheet is 234 ohm at bcs and 286 ohm at wcs, 1.74 dB in the load, and the gain moves 2.03 dB between the two rows that differ only in rppd (1.16 dB here, and 3.19 dB for conversion_gain_range at slow_hot, 85 C, 3.465 V in the clean-clone CI run at commit b3b0ac2). The 25 % more tail current buys no gain at 94 GHz. With typical passives the slow devices at 85 C still give 2.48 dB. At 27 C the same crossing gives 2.84 dB, 0.48 dB less than with the earlier stand-in bias (3.32 dB at commit 01af959).
+
+The crossing is not mended here. Gain that does not follow rppd needs either a load of less spread or a transconductance set by an rppd degeneration, and both move the IF bandwidth and ip1db, which have the least room on the signed corners. It stays a listed miss (tests/test_crossings.py) and an open part of plan:study:crossings.
 
 Faults
 ------

@@ -34,7 +34,7 @@ make test    # builds netlists and layouts, extracts them and runs the tests
 
 Each of them creates the venv `.venv` on its first run and reuses it after that. Every package in it is pinned in `constraints.txt`, and the venv is installed again when `constraints.txt` or `pyproject.toml` changes. CI runs `make test` and then `make signoff` in the same way. The layout targets run KLayout's own Python and need no venv. To run with another interpreter that has its own packages, give it as `PYTHON` (for example `make test PYTHON=python`), and no venv is made. Note that a `PYTHON` set in the shell's environment counts as given too.
 
-A bare `make` prints one line for each target. `make size` also sizes the mixer core and its bias block: it reads the peak-fT density from an fT sweep, judges the core of the existing sizes file and, when that misses a row, runs the simulated search from the equations, which takes several minutes. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml, and `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `.venv/bin/python -m marginsizer.cli check` compares every equation with its small circuit and exits with 1 while any comparison lies outside its tolerance, as the five listed misses of doc/sizing_tool.rst do. `.venv/bin/python -m marginsizer.cli --help` lists the commands and their options, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
+A bare `make` prints one line for each target. `make size` also sizes the mixer core and its bias block: it reads the peak-fT density from an fT sweep, judges the core of the existing sizes file and, when that misses a row, runs the simulated search from the equations, which takes several minutes. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml, and `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `make crossings` runs the iq, op, cg, startup and pd benches at the crossings of the operating range, outside CI (doc/mixer.rst, Crossings). `.venv/bin/python -m marginsizer.cli check` compares every equation with its small circuit and exits with 1 while any comparison lies outside its tolerance, as the five listed misses of doc/sizing_tool.rst do. `.venv/bin/python -m marginsizer.cli --help` lists the commands and their options, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
 
 ## Sign-off
 
