@@ -54,7 +54,7 @@ The iq bench is a single-point .ac analysis, so every run is well under a second
 Mixer with its bias block on the schematic
 ------------------------------------------
 
-The clean-clone run of ``.ci/run`` at commit 0140448 on an 8-core machine took 44 min 10 s and 112 min of CPU in all. The 492 tests took 19 min 15 s, almost four times the 5 minutes budgeted for them. The cross-checks of tests/test_crosscheck.py and the simulated trial of tests/test_search.py run the benches, and every transient with bias_dist in it costs about 3.5 times what it did with the earlier ideal stand-in. The run at commit 20ae291 took 48 min 36 s and 128 min of CPU, with the tests at 20 min 3 s and the mixer's spec at 1527 s. ``signoff run signoff/polyphase.toml`` took under a minute. ``signoff run signoff/mixer.toml`` spent 17 s in drc, 1292 s in spec and 99 s in faults, and the noise bench's single run of 20 minutes on one core set the length of spec.
+The clean-clone run of ``.ci/run`` at commit 0140448 on an 8-core machine took 44 min 10 s and 112 min of CPU in all. The 492 tests took 19 min 15 s, almost four times the 5 minutes budgeted for them. The cross-checks of tests/test_crosscheck.py and the simulated trial of tests/test_search.py run the benches, and every transient with bias_dist in it costs about 3.5 times what it did with the earlier ideal stand-in. The run at commit 20ae291 took 48 min 36 s and 128 min of CPU, with the tests at 20 min 3 s and the mixer's spec at 1527 s. ``signoff run signoff/polyphase.toml`` took under a minute. ``signoff run signoff/mixer.toml`` spent 17 s in drc, 1292 s in spec and 99 s in faults, and the noise bench's single run of 20 minutes on one core set the length of spec. The run at commit b3b0ac2 took 40 min 32 s, with the tests at 18 min 15 s, the mixer's spec at 1154 s and its faults at 85 s, while ``make crossings`` and a few cg and op runs of the crossings study shared the machine for about 5 minutes of it.
 
 The bias block adds about 70 sg13_hv_nmos and sg13_hv_pmos instances to every bench. They only hold DC in the RF benches, but ngspice evaluates each of them at every time step: one cg run at typical took 14.9 s with bias_dist against 4.9 s with the stand-in, with the same 6008 time points and 18.4 thousand iterations, and 10.7 s of it went into loading the devices. ``.options bypass=1`` saved nothing. The noise bench therefore records 10 ns after its 1 ns of settling instead of 20 ns, which leaves 35 FFT bins in the 0.5 to 4 GHz band instead of 70.
 
