@@ -259,6 +259,6 @@ Rows
      - slow_hot, 85 C, 3.135 V
      - 93.53 to 110.7 uA
 
-Every row is met on the schematic. The start-up time is set by the sequencer's edges, 160 ns to the tail enable, and the tail leg adds 8 to 11 ns. vce_startup_range has 0.03 V of room, at the upper quad's turn-on at -40 C. The extracted items wait for the layouts of release 4 on signoff/pending.
+Every row is met on the schematic. The start-up time is set by the enable edges, which the bench's sources place where the sequencer's clock will (160 ns to the tail enable), and the tail leg adds 8 to 11 ns. vce_startup_range has 0.03 V of room, at the upper quad's turn-on at -40 C. The extracted items wait for the layouts of release 4 on signoff/pending.
 
 The [[fault]] startup_path_removed deletes MNSU1 from the sizes file. Released from power-down, the reference then stays in its zero-current state and the tail carries about 1 pA through the whole window, while the operating point with the enables high still finds 4.9 mA. The post-script then prints the 400 ns window as settle_ns, which fails the row, and leaves vce_peak_v unprinted because no HBT ever passes the 10 uA floor.

@@ -6,18 +6,14 @@ from marginsizer.errors import InputError
 FILES = ["cells/bias_dist.spice", "build/extracted/lo_polyphase.spice", "cells/shm_core.spice"]
 
 
-def gain_at(name, tmp_path):
-    crossing = kit.crossing(name)
-    return benches.cg_gains(FILES, [crossing], tmp_path, {})[crossing.name]
-
-
 # The loads and the reference resistor are both rppd, but the gain at 94 GHz follows the load
 # far more than the tail current, so low rppd with slow HBTs costs about 2 dB (doc/mixer.rst).
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="listed miss: with fast passives and slow devices at 85 C the conversion gain "
                           "falls below the 2 dB of the conversion_gain row")
 def test_gain_with_fast_passives_and_slow_devices_hot(tmp_path):
-    gain = gain_at("fast_passives_slow_devices_hot", tmp_path)
+    crossing = kit.crossing("fast_passives_slow_devices_hot")
+    gain = benches.cg_gains(FILES, [crossing], tmp_path, {})[crossing.name]
     print(round(gain, 2))
     assert gain >= specification.Specification().bound("conversion_gain", "min")
 
