@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 SAMPLES ?= 300
+JOBS ?=
 export PDK_ROOT
 
 # Project Python
@@ -19,16 +20,18 @@ CELLS := lo_polyphase
 NETLISTS := $(CELLS:%=cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: help venv size netlist layout build extract test signoff mc crossings clean
+.PHONY: help venv size check netlist layout build extract test signoff crosscheck mc crossings clean
 
 help:
 	@echo "make size       size the polyphase and the mixer core from design/spec.toml"
+	@echo "make check      compare every equation of the tool with its small circuit"
 	@echo "make test       build netlists and layouts, extract them and run the tests"
 	@echo "make netlist    write cells/ from $(SIZES)"
 	@echo "make layout     draw build/gds/ with KLayout"
 	@echo "make build      netlist and layout"
 	@echo "make extract    extract the built layouts"
 	@echo "make signoff    run signoff on signoff/polyphase.toml and signoff/mixer.toml"
+	@echo "make crosscheck hold the figures of the last make signoff against their second estimates"
 	@echo "make mc         run SAMPLES mismatch samples of the iq bench (default $(SAMPLES))"
 	@echo "make crossings  run the iq, op, cg, startup and pd benches at the crossings of the operating range"
 	@echo "make venv       create or update .venv from constraints.txt"
@@ -39,6 +42,7 @@ help:
 # pip's -c does not reach the isolated build of the editable install, so the
 # constraints go in through PIP_CONSTRAINT to pin setuptools there as well.
 .venv/.installed: constraints.txt pyproject.toml
+	@echo "installing .venv from constraints.txt, which takes about a minute and prints nothing more"
 	test -x .venv/bin/python || python3 -m venv .venv
 	PIP_CONSTRAINT=$(CURDIR)/constraints.txt .venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
@@ -46,8 +50,12 @@ help:
 venv: .venv/.installed
 
 # Sizing and netlists
+# JOBS sets the ngspice runs at once of size and check (default: the core count).
 size: $(VENV)
-	$(PYTHON) -m marginsizer.cli size
+	$(PYTHON) -m marginsizer.cli size$(if $(JOBS), --jobs $(JOBS))
+
+check: $(VENV)
+	$(PYTHON) -m marginsizer.cli check$(if $(JOBS), --jobs $(JOBS))
 
 netlist: $(VENV)
 	$(PYTHON) -m marginsizer.cli netlist --sizes $(SIZES)
@@ -75,6 +83,10 @@ test: extract $(VENV)
 signoff: build $(VENV)
 	signoff run signoff/polyphase.toml
 	signoff run signoff/mixer.toml
+
+# second estimates of the figures that the last make signoff left in build/signoff/
+crosscheck: $(VENV)
+	$(PYTHON) -m pytest -q tests/crosscheck
 
 mc: build $(VENV)
 	signoff sim signoff/polyphase.toml iq --samples $(SAMPLES)

@@ -38,11 +38,14 @@ Ron on 0 50
 Vlevel level 0 {rf_dbm}
 
 .control
-tran 0.25p 1.5n 0 0.25p
+* the stop time goes into the data file too, so the post-script can tell a record cut short
+set tstop = 1.5n
+tran 0.25p $tstop 0 0.25p
 linearize
 let ifd = v(op)-v(on)
 let rfdbm = v(level)
+let tstop = ifd*0+$tstop
 set wr_singlescale
 set wr_vecnames
-wrdata cg.data ifd rfdbm
+wrdata cg.data ifd rfdbm tstop
 .endc

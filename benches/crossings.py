@@ -47,7 +47,8 @@ def main():
         found = startup_figures(startup[corner.name].folder / "startup.data")
         peak = "undecided" if found.vce_peak_v is None else f"{found.vce_peak_v:.3f}"
         figures = down[corner.name].figures
-        print(f"| {corner.name} | {found.settle_or_window_ns:.1f} | {peak} | {figures['ivdd_ua']:.4f} "
+        settle = f"{found.settle_ns:.1f}" if found.settled else "never"
+        print(f"| {corner.name} | {settle} | {peak} | {figures['ivdd_ua']:.4f} "
               f"| {figures['vcb_max_v']:.3f} |")
     return 0
 

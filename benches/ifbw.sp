@@ -57,10 +57,13 @@ Rop op 0 50
 Ron on 0 50
 
 .control
-tran 0.25p 1.5n 0 0.25p
+* the stop time goes into the data file too, so the post-script can tell a record cut short
+set tstop = 1.5n
+tran 0.25p $tstop 0 0.25p
 linearize
 let ifd = v(op)-v(on)
+let tstop = ifd*0+$tstop
 set wr_singlescale
 set wr_vecnames
-wrdata ifbw.data ifd
+wrdata ifbw.data ifd tstop
 .endc

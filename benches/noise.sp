@@ -45,14 +45,18 @@ Ron on 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.25p 11n 1n 0.25p
+* the stop time goes into the data files too, so the post-script can tell a record cut short
+set tstop = 11n
+tran 0.25p $tstop 1n 0.25p
 linearize
 let ifd = v(op)-v(on)
-wrdata noise_all.data ifd
+let tstop = ifd*0+$tstop
+wrdata noise_all.data ifd tstop
 alterparam device_noise=0
 reset
-tran 0.25p 11n 1n 0.25p
+tran 0.25p $tstop 1n 0.25p
 linearize
 let ifd = v(op)-v(on)
-wrdata noise_source.data ifd
+let tstop = ifd*0+$tstop
+wrdata noise_source.data ifd tstop
 .endc

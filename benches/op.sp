@@ -31,7 +31,7 @@ let lna0_ua = -i(vlna0)*1e6
 let lna1_ua = -i(vlna1)*1e6
 let follower_ma = (@n.xdut.xmfp.nsg13_hv_nmos[ids]+@n.xdut.xmfn.nsg13_hv_nmos[ids])*1e3
 let tail_margin_v = v(xdut.tail)-@n.xdut.xmt.nsg13_hv_nmos[vdss]
-let vce = vector(12)
+let vce = vector(13)
 let vce[0] = v(xdut.c1)-v(xdut.e1)
 let vce[1] = v(xdut.c2)-v(xdut.e2)
 let vce[2] = v(xdut.x1)-v(xdut.c1)
@@ -44,6 +44,7 @@ let vce[8] = v(xdut.ln)-v(xdut.x2)
 let vce[9] = v(xdut.lp)-v(xdut.x2)
 let vce[10] = v(xdut.fc)-v(ifp)
 let vce[11] = v(xdut.fc)-v(ifn)
+let vce[12] = v(vrfb)-v(xbias.er)
 let vce_max_v = vecmax(vce)
 let vce_min_v = vecmin(vce)
 print core_ma total_ma bias_ma follower_ma lna0_ua lna1_ua tail_margin_v vce_max_v vce_min_v

@@ -39,13 +39,16 @@ Vlevel level 0 {rf_dbm}
 .control
 set wr_singlescale
 set wr_vecnames
+* the stop time goes into the data files too, so the post-script can tell a record cut short
+set tstop = 1.5n
 foreach level -30 -20 -15 -12 -9 -6
   alterparam rf_dbm=$level
   reset
-  tran 0.25p 1.5n 0 0.25p
+  tran 0.25p $tstop 0 0.25p
   linearize
   let ifd = v(op)-v(on)
   let rfdbm = v(level)
+  let tstop = ifd*0+$tstop
   let vce_qrp = v(xdut.c1)-v(xdut.e1)
   let vce_qrn = v(xdut.c2)-v(xdut.e2)
   let vce_ql1 = v(xdut.x1)-v(xdut.c1)
@@ -58,6 +61,8 @@ foreach level -30 -20 -15 -12 -9 -6
   let vce_qu4 = v(xdut.lp)-v(xdut.x2)
   let vce_qfp = v(xdut.fc)-v(ifp)
   let vce_qfn = v(xdut.fc)-v(ifn)
-  wrdata p1db{$level}.data ifd rfdbm vce_qrp vce_qrn vce_ql1 vce_ql2 vce_ql3 vce_ql4 vce_qu1 vce_qu2 vce_qu3 vce_qu4 vce_qfp vce_qfn
+  let vce_qrep = v(vrfb)-v(xbias.er)
+  wrdata p1db{$level}.data ifd rfdbm tstop vce_qrp vce_qrn vce_ql1 vce_ql2 vce_ql3 vce_ql4 vce_qu1 vce_qu2 vce_qu3 vce_qu4 vce_qfp vce_qfn vce_qrep
+  + v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2) v(xdut.x1) v(xdut.x2) v(xdut.lp) v(xdut.ln) v(xdut.fc) v(ifp) v(ifn) v(vrfb) v(xbias.er)
 end
 .endc

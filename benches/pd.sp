@@ -43,7 +43,8 @@ let vcb[8] = v(xdut.ln)-v(qp)
 let vcb[9] = v(xdut.lp)-v(qn)
 let vcb[10] = v(xdut.fc)-v(xdut.lp)
 let vcb[11] = v(xdut.fc)-v(xdut.ln)
-let vcb[12] = 0
+* QREP is diode-connected
+let vcb[12] = v(vrfb)-v(vrfb)
 let vcb_max_v = vecmax(vcb)
 let ic = vector(13)
 let ic[0] = abs(@q.xdut.xqrp.qnpn13g2[ic])

@@ -79,4 +79,5 @@ let ic_qrep = @q.xbias.xqrep.qnpn13g2[ic]
 set wr_singlescale
 set wr_vecnames
 wrdata startup.data req en_ref en_base en_tail itail final vce_qrp ic_qrp vce_qrn ic_qrn vce_ql1 ic_ql1 vce_ql2 ic_ql2 vce_ql3 ic_ql3 vce_ql4 ic_ql4 vce_qu1 ic_qu1 vce_qu2 ic_qu2 vce_qu3 ic_qu3 vce_qu4 ic_qu4 vce_qfp ic_qfp vce_qfn ic_qfn vce_qrep ic_qrep
++ v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2) v(xdut.x1) v(xdut.x2) v(xdut.lp) v(xdut.ln) v(xdut.fc) v(ifp) v(ifn) v(vrfb) v(xbias.er)
 .endc

@@ -188,7 +188,7 @@ Benches
 
 benches/startup.sp starts from the power-down operating point, which is ngspice's initial solution with every enable low, and raises the enables from bench sources. The request rises just after an active clock edge at t = 0.1 ns. EN_REF follows three edges later (two of synchronisation, one into the first state), EN_BASE one edge after that, and EN_TAIL at N + 4 edges (160 ns). LO and RF are held at DC. Before the transient, the deck finds the operating point with every enable high at the same corner and keeps its tail current as the final value. The post-script (marginsizer/settle.py, with its tests in tests/test_settle.py) prints:
 
-* settle_ns, from the request to the last entry of the tail current into 1 % of that final value. A record that never enters the band prints the 400 ns window, and one whose enables never rise, or whose final value carries no current, fails.
+* settle_ns, from the request to the last entry of the tail current into 1 % of that final value. A tail that never enters the band takes longer than the record, so the post-script prints the window from the request to the end of the 400 ns record, which misses the 200 ns row. A record no longer than 200 ns that never settles gives no figure and fails, as does one whose enables never rise or whose final value carries no current.
 * vce_peak_v, the largest VCE of any HBT, core or replica, while its collector current is above 10 uA, so that a device held off with a large VCE does not count.
 
 benches/pd.sp holds every enable low and prints ivdd_ua, the whole VCC current of polyphase, core and bias block, vcb_max_v, ic_max_na (the largest collector current of any HBT) and hold_ohm, the largest resistance through which VRFB, LOI and LOQ are held, as 1 / gds of their pull-downs at the operating point. A second operating point with 1 uA drawn from each port gave the same figures, but ngspice found no solution for it at fast_cold, -40 C and 3.135 V. tests/test_crosscheck.py holds ivdd_ua against the sum of the terminal currents into VCC that the operating point reports for every device, within 10 %.
@@ -261,4 +261,4 @@ Rows
 
 Every row is met on the schematic. The start-up time is set by the enable edges, which the bench's sources place where the sequencer's clock will (160 ns to the tail enable), and the tail leg adds 8 to 11 ns. vce_startup_range has 0.03 V of room, at the upper quad's turn-on at -40 C. The extracted items wait for the layouts of release 4 on signoff/pending.
 
-The [[fault]] startup_path_removed deletes MNSU1 from the sizes file. Released from power-down, the reference then stays in its zero-current state and the tail carries about 1 pA through the whole window, while the operating point with the enables high still finds 4.9 mA. The post-script then prints the 400 ns window as settle_ns, which fails the row, and leaves vce_peak_v unprinted because no HBT ever passes the 10 uA floor.
+The [[fault]] startup_path_removed deletes MNSU1 from the sizes file. Released from power-down, the reference then stays in its zero-current state and the tail carries about 1 pA through the whole window, while the operating point with the enables high still finds 4.9 mA. The post-script then prints that window, nearly 400 ns, as settle_ns, which fails the row, and leaves vce_peak_v unprinted because no HBT ever passes the 10 uA floor.

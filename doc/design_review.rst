@@ -21,7 +21,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - The follower's VCE peaks at 1.45 V at 0.175 V of IF swing while the op bench reports 0.97 V.
      - high
      - Row vce_peak over the compression sweep, follower collectors fed from a low-impedance node.
-     - The follower collectors share a node fed from VCC through 37 ohm and bypassed by 3.3 pF (doc/mixer.rst). On the schematic vce_max reads 1.08 V at most, and vce_peak over the p1db sweep up to -12 dBm 1.33 V at most (fast_cold, -40 C, 3.465 V), in the upper quad.
+     - The follower collectors share a node fed from VCC through 37 ohm and bypassed by 3.3 pF (doc/mixer.rst). On the schematic vce_max reads 1.08 V at most, and vce_peak over the p1db sweep up to -12 dBm 1.36 V at most (fast_cold, 85 C, 3.465 V), in the RF pair. tests/test_decks.py holds the VCE list of every deck to the npn13G2 instances of the cells, and tests/crosscheck/test_peaks.py takes the peak of the last sign-off run again from the node voltages that the run wrote, each HBT's terminals found from the netlists.
    * - O3
      - At 94 GHz the RF input is about 69 - j213 ohm per side, so gain referred to pin voltage reads 5.3 dB low and to delivered power 6.3 dB high.
      - high
@@ -31,7 +31,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - Adding the quad load to C left C near 3 to 17 fF and Q 6 to 22 dB below I, and the doubled capacitor could pass.
      - medium
      - omega R C = 1 with the drawn series C alone, the fault doubles the series capacitor into Q, each fault's shift is predicted.
-     - tests/test_sizing.py (balance and predicted fault shift), tests/test_rc_proof.py, the [[fault]] polyphase_cap_doubled in signoff/polyphase.toml, and the shunt case in tests/test_faults.py.
+     - tests/test_sizing.py (balance and predicted fault shift), tests/test_rc_proof.py and the [[fault]] polyphase_cap_doubled in signoff/polyphase.toml. The I-side shunt case is the [[fault]] polyphase_shunt_doubled there too; it moves the extracted phase by 3 to 4 degrees and is not caught, so it stands on signoff/pending.
    * - O5
      - The tail drain falls to 0.23 V at -40 C against the 0.3 V it needs while every VCE stays at 0.7 to 0.9 V.
      - medium
@@ -46,7 +46,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - With the start-up path removed the reference sat at -6 mV at 2 us, and "within 1 % of final" held from t = 0. A d_cosim model that fails to load does the same.
      - high
      - Final value from the operating point with EN high, the bench fails when EN never rises, LO and RF at DC.
-     - benches/startup.sp takes the final tail current from the operating point with every enable high at the same corner, and the post-script (marginsizer/settle.py) fails when an enable never rises or the final value carries no current (tests/test_settle.py). LO and RF are at DC. The [[fault]] startup_path_removed removes the kick device of the reference's start-up path, and the tail then stays near 1 pA for the whole window while the operating point still finds 4.9 mA, so spec:startup fails (doc/bias.rst). The d_cosim case comes with the sequencer (second part of release 3).
+     - benches/startup.sp takes the final tail current from the operating point with every enable high at the same corner, and the post-script (marginsizer/settle.py) fails when an enable never rises or the final value carries no current (tests/test_settle.py). A tail that never settles prints the window, which is longer than the 200 ns row, and a record no longer than the row that never settles gives no figure. LO and RF are at DC. The [[fault]] startup_path_removed removes the kick device of the reference's start-up path, and the tail then stays near 1 pA for the whole window while the operating point still finds 4.9 mA, so spec:startup fails (doc/bias.rst). The d_cosim case comes with the sequencer (second part of release 3).
    * - L3
      - Merged into O4 (4.2 degrees for the I-side shunt capacitor, 5.9 for the Q-side series capacitor).
      - medium
@@ -56,17 +56,17 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - A beta multiplier's current rose 53 % at ss with low rppd at 85 C, unseen at slow_hot, so a 5 mA tail could reach 7.7 mA.
      - medium
      - core_current, vce_max and pd_current held at -40 C and 85 C and both supply limits at every corner.
-     - bias_dist's reference is I = VGS / R with the threshold device near its zero-temperature-coefficient point, so the tail follows 1 / R and hardly moves with temperature: 4.39 to 5.32 mA over every corner at -40 C and 85 C and both supply limits on the schematic, against 7 mA. At the crossing of ss with low rppd at 85 C and 3.465 V the core takes 5.69 mA, but its conversion gain falls to 1.30 dB, below the 2 dB row (doc/mixer.rst, Crossings; a listed miss in tests/test_crossings.py).
+     - bias_dist's reference is I = VGS / R with the threshold device near its zero-temperature-coefficient point, so the tail follows 1 / R and hardly moves with temperature: 4.39 to 5.32 mA over every corner at -40 C and 85 C and both supply limits on the schematic, against 7 mA. At the crossing of ss with low rppd at 85 C and 3.465 V the core takes 5.69 mA, but its conversion gain falls to 1.30 dB, below the 2 dB row (doc/mixer.rst, Crossings). The three crossings that break the row (fast passives with slow devices at 85 C and 3.465 V or 3.135 V, and fast rppd alone) are listed misses in tests/test_crossings.py.
    * - L5
      - Enabling all legs at once gave the upper quad a VCE of about 2.2 V with a high-impedance base, once every frame.
      - high
      - Sequencer enables base biases before the tail, row vce_startup.
-     - bias_dist brings up the reference and LO_Q, then VRFB, LO_I, the followers and an idle current, and only then the tail (doc/bias.rst gives the order and why). Rows vce_startup and vce_startup_range count every HBT above 10 uA: 1.37 V at worst, at slow_hot, -40 C and 3.465 V. The sequencer that drives the enables comes in the second part of release 3.
+     - bias_dist brings up the reference and LO_Q, then VRFB, LO_I, the followers and an idle current, and only then the tail (doc/bias.rst gives the order and why). Rows vce_startup and vce_startup_range count every HBT above 10 uA: 1.37 V at worst, at slow_hot, -40 C and 3.465 V. tests/crosscheck/test_peaks.py takes the same peak from the node voltages of that run. The sequencer that drives the enables comes in the second part of release 3.
    * - B1
      - A stand-in extracted mixer took 6 s per simulated ns, so a start-up run with the LO on would take 39 minutes.
      - high
      - Windows, steps and run counts fixed per bench, start-up without RF and LO, noise at typical only, minutes from the first timed extracted run.
-     - Every mixer bench has its window, step, run count and minutes in signoff/mixer.toml, the noise bench runs at typical only with a 20 ns window, and doc/timing.rst gives the CI time and its estimate for the extracted core (about 30 to 35 minutes on 2 cores). The start-up bench runs 400 ns at a 20 ps step with LO and RF at DC.
+     - Every mixer bench has its window, step, run count and minutes in signoff/mixer.toml, the noise bench runs at typical only with a 20 ns window, and doc/timing.rst gives the CI time and its estimate for the extracted core (about 30 to 35 minutes on 2 cores). The start-up bench runs 400 ns at a 20 ps step with LO and RF at DC. The cg, ifbw, p1db and noise decks write their stop time into every record, and the post-scripts refuse a record that does not span exactly that window in whole IF periods (tests/test_coherent.py, tests/test_noise.py).
    * - B2
      - The planned sizes gave -2.0 dB of conversion gain at typical before extraction.
      - high
@@ -136,7 +136,7 @@ Revised review
    * - R1
      - With the tail off, pulling the bases to 0 V left the upper quad at VCE 2.36 V with no current.
      - high
-     - bias_dist holds VRFB, LO_I and LO_Q at VSS through its pull-downs in power-down (row base_hold, 470 ohm at most), and benches/pd.sp prints the largest VCB of any HBT (row vcb_off, 3.465 V at most, against 3.8 V) and the largest collector current (row hbt_off, 6 nA at most). The start-up bench starts from the power-down operating point, and vce_startup counts a device only above 10 uA of collector current.
+     - bias_dist holds VRFB, LO_I and LO_Q at VSS through its pull-downs in power-down (row base_hold, 470 ohm at most), and benches/pd.sp prints the largest VCB of any HBT (row vcb_off, 3.465 V at most, against 3.8 V) and the largest collector current (row hbt_off, 6 nA at most). tests/crosscheck/test_power_down.py holds each against a second estimate on the deck of the last sign-off run where its row is worst: the hold resistance against 10 uA forced into VRFB, LO_I and LO_Q (within 20 %, and a pull-down wired off its port reads 56 kohm), the VCB from the node voltages of each HBT's terminals in the netlists, and the collector current of each HBT simulated alone at its power-down terminal voltages (within 10 %). The start-up bench starts from the power-down operating point, and vce_startup counts a device only above 10 uA of collector current.
    * - R2
      - The supply order can bypass the level shifters and the sequence.
      - high

@@ -15,7 +15,7 @@ The sizing tool
    * - ``marginsizer check``
      - runs every comparison of an equation with its small circuit and prints prediction, simulation and error
 
-``size`` checks that it can write every output before it simulates anything, and writes them all together at the end. A replaced file keeps its mode. It first judges the core of the sizes file it is about to replace, on the same benches as any candidate, and keeps it when it still meets every row, so a signed design does not move without cause. Otherwise it searches. When the best core it finds misses a row, it prints the table and each unmet row with its figure, writes nothing, and exits with 1. ``check`` exits with 1 when any comparison lies outside its tolerance and names each one. ``--jobs`` sets how many ngspice runs go at once (the core count by default), and every run stops with an error naming its deck after 600 s, which no deck of the tool comes near.
+``size`` checks that it can write every output before it simulates anything, and writes them all together at the end. A replaced file keeps its mode. It first judges the core of the sizes file it is about to replace, on the same benches as any candidate, and keeps it when it still meets every row, so a signed design does not move without cause. Otherwise it searches. When the best core it finds misses a row, it prints the table and each unmet row with its figure, writes nothing, and exits with 1. ``check`` exits with 1 when any comparison lies outside its tolerance and names each one. ``--jobs`` sets how many ngspice runs go at once (the core count by default, ``JOBS`` from make), before or after the command, and every run stops with an error naming its deck after 600 s, which no deck of the tool comes near. A run takes a lock on its work folder, so a second ``size`` or ``check`` in the same folder stops at once. New files follow the umask. ``size`` prints a line for each batch of ngspice runs with the count so far and one for each candidate, and ends with one summary line: met or missed, the worst row with its margin and corner, the run count and the minutes. Ctrl-C ends the ngspice runs in flight, writes nothing and exits with 130. Unknown keys and tables of the specification input, numbers that are not finite, a limits file of another kit or without a typical corner, a budget smaller than the 37 runs that judging one core takes, and counts in the sizes file outside their range each stop the command before any simulation, with an error naming the file and line. A fault patch that no longer applies to the new sizes stops ``size`` with 1, since the fault would have to be planted again.
 
 Modules
 -------
@@ -56,11 +56,15 @@ The imports run one way, from the kit's files up to the commands.
    * - devices
      - npn13G2 fT sweep and peak-fT current density, fT by the 20 dB/decade slope and by the unity crossing of h21
    * - simulate
-     - batch ngspice through spicelib, one thread and one folder per run, a bench at every corner, errors that name the deck and line
+     - batch ngspice, one thread and one folder per run, a bench at every corner, errors that name the deck and line, and the runs in flight ended on Ctrl-C
    * - wrdata, iq, coherent, compression
      - the one reader of bench data files (numbers only, so nan and inf fail), the I/Q figures, the coherent DFT of the cg bench and the 1 dB point of a level sweep
    * - benches
-     - the iq, op and cg benches as the tool runs them, on the committed netlists or on a candidate's
+     - the iq, op, cg, ifbw and p1db benches as the tool runs them, on the committed netlists or on a candidate's, with the candidate's wiring allowance as bench-side capacitors on the core's high-frequency nodes
+   * - probes
+     - every npn13G2 of the cells in a deck, with the bench nets of its terminals, from the cells' netlists
+   * - report
+     - the figures and run folders of the last ``signoff run``, which the cross-checks of tests/crosscheck read
    * - checks
      - the small circuits (benches/check_*.sp) and the comparison table
    * - search

@@ -1,11 +1,11 @@
 import math
 from dataclasses import dataclass
 
-from .coherent import amplitude, whole, window
+from .coherent import amplitude, check_span, whole, window
 from .errors import InputError
 from .wrdata import read_columns
 
-COLUMNS = ("time", "ifd")
+COLUMNS = ("time", "ifd", "tstop")
 DROP_DB = -3.0
 TONES_GHZ = range(2, 26, 2)
 GRID_GHZ = 2.0
@@ -68,6 +68,7 @@ def ifbw_figures(path, tones_ghz=TONES_GHZ, periods=1):
         raise InputError(path, f"header has no {', '.join(missing)} column (needs {' '.join(COLUMNS)})")
 
     # tones
+    check_span(path, columns, periods=periods, period_s=1e-9 / GRID_GHZ)
     tones_ghz = [float(ghz) for ghz in tones_ghz]
     cycles = [whole(ghz / GRID_GHZ * periods, f"the cycles of {ghz:g} GHz in the window")
               for ghz in tones_ghz]

@@ -14,6 +14,11 @@ OP = "benches/op.sp"
 CG = "benches/cg.sp"
 P1DB = "benches/p1db.sp"
 QUAD_LOAD = "benches/quad_load.spice"
+WIRING_FILE = "wiring.spice"
+
+# the core instance of every mixer bench that the search runs (op, cg, ifbw, p1db)
+CORE_INSTANCE = ("Xdut", ["rfp", "rfn", "ip", "in", "qp", "qn", "ifp", "ifn", "vrfb", "vgt", "vgk", "vgf", "vcc",
+                          "0"])
 IF_HZ = 2e9
 
 
@@ -45,14 +50,17 @@ def simulate_iq(subckt_text, corners, workdir, bench=None, conditions=None):
 
 def mixer_files(core, polyphase_text, folder, wiring_f=cells.WIRING_ALLOWANCE_F):
     """The netlists a mixer bench includes for a candidate core: the bias block sized for it, the
-    polyphase and the core as the tool would draw it, with the wiring allowance."""
+    polyphase and the core as the tool would draw it, and the wiring allowance on the bench's side."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    instance, ports = CORE_INSTANCE
     texts = {
         folder / "bias_dist.spice": netlist.subcircuit(bias.bias_dist(core, folder / "threshold"), "candidate"),
         folder / "lo_polyphase.spice": polyphase_text,
-        folder / "shm_core.spice": netlist.subcircuit(cells.shm_core(core, {}), "candidate", wiring_f),
+        folder / "shm_core.spice": netlist.subcircuit(cells.shm_core(core, {}), "candidate"),
     }
+    if wiring_f > 0:
+        texts[folder / WIRING_FILE] = netlist.wiring_allowance("shm_core", instance, ports, wiring_f)
     for path, text in texts.items():
         path.write_text(text)
     return list(texts)

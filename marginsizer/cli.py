@@ -1,11 +1,15 @@
 import argparse
+import fcntl
+import math
 import os
 import sys
+import time
+from contextlib import contextmanager
 from dataclasses import replace
 from pathlib import Path
 
-from . import (__version__, benches, bias, checks, devices, equations, kit, mixer, netlist, polyphase, predict, search, simulate,
-               sizes, specification)
+from . import (__version__, benches, bias, checks, devices, equations, kit, mixer, netlist, polyphase, predict, search,
+               simulate, sizes, specification)
 from . import cells as cells_module
 from .errors import InputError, SimulationError
 
@@ -19,6 +23,28 @@ def cells_folder(path):
     if path.exists() and not path.is_dir():
         raise InputError(path, "is not a folder")
     return path
+
+
+LOCK = "marginsizer.lock"
+
+
+@contextmanager
+def locked(workdir):
+    """Hold the work folder for one run. A second run in the same folder would clear the first
+    one's run folders under it, so it stops at once instead."""
+    folder = Path(workdir)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        stream = open(folder / LOCK, "a")
+    except OSError as error:
+        raise InputError(folder, f"cannot write in this work folder ({error.strerror})") from None
+    with stream:
+        try:
+            fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise InputError(folder, "another marginsizer run is using this work folder; wait for it to end or "
+                                     "give another --workdir") from None
+        yield folder
 
 
 QUAD_LOAD = benches.QUAD_LOAD
@@ -49,34 +75,43 @@ def write_netlists(sizes_path, cells_dir, quad_load=QUAD_LOAD):
 
 def size_mixer(spec_path, workdir, polyphase_text, runs=None, progress=True, previous=None):
     """The mixer core from the equations and the simulated search, driven through the given
-    polyphase; returns its trial and the density. A previous core that still meets every row is
-    kept, so a design is not moved without cause."""
+    polyphase; returns its trial, the density, the input, the rows and whether the core of the
+    sizes file was kept. A previous core that still meets every row is kept, so a design is not
+    moved without cause."""
     mixer_spec = search.read_spec(spec_path)
-    corners = specification.corners(specification.MIXER)
-    typical = next(corner for corner in corners if corner.name == "typical")
+    limits = specification.Specification(specification.MIXER)
+    typical = limits.corner("typical")
+    evaluator = search.Evaluator(limits.corners, Path(workdir) / "search", runs or mixer_spec.search_runs,
+                                 mixer_spec.lo, mixer_spec.tail_vdsat_v, polyphase_text, rows=search.spec_rows(limits),
+                                 progress=progress)
+    if evaluator.budget < evaluator.runs_to_judge:
+        shortfall = f"is fewer than the {evaluator.runs_to_judge} ngspice runs that judging one core takes"
+        if runs:
+            raise InputError("--runs", f"{runs} {shortfall}")
+        raise InputError(spec_path, f"search_runs = {mixer_spec.search_runs} {shortfall}", mixer_spec.search_runs_line)
+
     if progress:
         say(f"fT sweep of npn13G2 at {typical.name}, VCE {mixer_spec.density_vce_v:g} V (20 ngspice runs)")
     density_ma, ft_ghz = devices.peak_ft(typical, mixer_spec.density_vce_v, Path(workdir) / "ft")
     if progress:
         say(f"peak fT {ft_ghz:.0f} GHz at {density_ma:.3f} mA; searching the mixer core "
-            f"(at most {runs or mixer_spec.search_runs} ngspice runs)")
-    evaluator = search.Evaluator(corners, Path(workdir) / "search", runs or mixer_spec.search_runs, mixer_spec.lo,
-                                 mixer_spec.tail_vdsat_v, polyphase_text, progress=progress)
+            f"(at most {evaluator.budget} ngspice runs)")
     found = None
     if previous is not None:
         if progress:
             say("judging the core of the sizes file first")
         kept = evaluator.evaluate(replace(previous, density_ma=round(density_ma, 3)))
         found = kept if kept.meets else None
-    if found is None:
-        found = search.warm_search(evaluator, mixer.Core(density_ma=round(density_ma, 3)), seed=mixer_spec.seed)
+    if found is not None:
+        return found, density_ma, mixer_spec, evaluator.rows, True
+    found = search.warm_search(evaluator, mixer.Core(density_ma=round(density_ma, 3)), seed=mixer_spec.seed)
     if found is None:
         simulated = [trial for trial in evaluator.trials if trial.simulated]
         if not simulated:
             raise InputError(spec_path, f"no candidate of the mixer core could be simulated in "
                                         f"{evaluator.budget} runs")
         found = max(simulated, key=lambda trial: trial.worst.margin)
-    return found, density_ma, mixer_spec, evaluator.rows
+    return found, density_ma, mixer_spec, evaluator.rows, False
 
 
 def core_cell(trial):
@@ -105,72 +140,97 @@ def unmet(trial, rows):
     return missed
 
 
+# unit of a margin, by the ending of its figure's name
+UNITS = {"db": "dB", "dbm": "dB", "ghz": "GHz", "ma": "mA", "v": "V"}
+
+
+def outcome(trial, rows, runs, start):
+    """'met every row, worst ...' or 'missed ...', with the worst row's margin and corner, the
+    ngspice runs and the minutes since start."""
+    worst = trial.worst
+    margin = f"{worst.margin:+.3f}"
+    row = next((row for row in rows if row.name == worst.row), None)
+    if row is not None and math.isfinite(worst.margin):
+        unit = UNITS.get(row.figure.rsplit("_", 1)[-1], "")
+        margin = f"{worst.margin * row.scale:+.3f} {unit}".rstrip()
+    where = worst.corner.splitlines()[0]
+    verdict = f"met every row, worst {worst.row}" if trial.meets else f"missed {worst.row}"
+    minutes = (time.monotonic() - start) / 60
+    return f"{verdict} at {where} with margin {margin}, {runs} ngspice runs in {minutes:.1f} minutes"
+
+
 def command_size(arguments):
+    start, first_run = time.monotonic(), simulate.RUNS
     netlists = [Path(arguments.cells) / f"{name}.spice" for name in ("lo_polyphase", "shm_core", "bias_dist")]
     netlists += [Path(arguments.quad_load), Path(arguments.quad_load).with_name(NOISE_NETLIST)]
     outputs = [Path(arguments.sizes), *netlists, *map(Path, arguments.table)]
     cells_folder(arguments.cells)
-    for path in outputs:
+    for path in [*outputs, Path(arguments.workdir) / LOCK]:
         sizes.writable(path)
 
-    spec = polyphase.read_spec(arguments.spec)
-    search.read_spec(arguments.spec)
-    cell = polyphase.size(spec, kit.passives(), arguments.spec)
-    subckt = netlist.subcircuit(cell, arguments.sizes)
-    say(f"polyphase: R = {cell.notes['resistance_ohm']} ohm, C = {cell.notes['capacitance_ff']} fF")
-    trial, density_ma, mixer_spec, rows = size_mixer(arguments.spec, Path(arguments.workdir) / "mixer", subckt,
-                                                     arguments.runs, previous=previous_core(arguments.sizes))
-    say("predicted tables: balance, iq and planted faults at every corner")
-    load = benches.quad_load(trial.core)
-    table = predict.polyphase_table(cell, spec, subckt, arguments.workdir, arguments.sizes, load)
-    swing = benches.simulate_iq(subckt, specification.corners(), Path(arguments.workdir) / "swing",
-                                conditions=dict(benches.lo_conditions(spec), **load))
-    table += predict.mixer_table(trial, density_ma, mixer_spec,
-                                 {name: result.swing_mv for name, result in swing.items()}, rows)
-    bias_cell = bias.bias_dist(trial.core, Path(arguments.workdir) / "threshold")
-    table += predict.bias_table(bias_cell, trial.core, specification.corners(), Path(arguments.workdir) / "bias")
-    print(table, end="")
+    with locked(arguments.workdir) as workdir:
+        spec = polyphase.read_spec(arguments.spec)
+        search.read_spec(arguments.spec)
+        specification.Specification(specification.POLYPHASE)
+        cell = polyphase.size(spec, kit.passives(), arguments.spec)
+        predict.planted_faults(cell, arguments.spec, workdir / "faults")
+        subckt = netlist.subcircuit(cell, arguments.sizes)
+        say(f"polyphase: R = {cell.notes['resistance_ohm']} ohm, C = {cell.notes['capacitance_ff']} fF")
+        trial, density_ma, mixer_spec, rows, kept = size_mixer(arguments.spec, workdir / "mixer", subckt,
+                                                               arguments.runs, previous=previous_core(arguments.sizes))
+        say("predicted tables: balance, iq and planted faults at every corner")
+        load = benches.quad_load(trial.core)
+        corners = specification.corners(specification.POLYPHASE)
+        table = predict.polyphase_table(cell, spec, subckt, workdir, arguments.sizes, load)
+        swing = benches.simulate_iq(subckt, corners, workdir / "swing",
+                                    conditions=dict(benches.lo_conditions(spec), **load))
+        table += predict.mixer_table(trial, density_ma, mixer_spec,
+                                     {name: result.swing_mv for name, result in swing.items()}, rows, kept)
+        bias_cell = bias.bias_dist(trial.core, workdir / "threshold")
+        table += predict.bias_table(bias_cell, trial.core, corners, workdir / "bias")
+        print(table, end="")
 
-    if not trial.meets:
-        for line in unmet(trial, rows) if trial.figures else []:
-            say(f"unmet: {line}")
-        raise InputError(arguments.spec, f"the best core found in {trial.simulations} ngspice runs misses "
-                                         f"{trial.worst.row} at {trial.worst.corner.splitlines()[0]}; "
-                                         "nothing was written")
-    written = {cell.name: cell, "shm_core": core_cell(trial), "bias_dist": bias_cell}
-    texts = {outputs[0]: sizes.render(written, arguments.spec)}
-    texts.update(netlist_texts(written, arguments.sizes, arguments.cells, arguments.quad_load))
-    texts.update({path: table for path in map(Path, arguments.table)})
-    for path in sizes.write_all(texts):
-        say(f"wrote {path}")
+        summary = outcome(trial, rows, simulate.RUNS - first_run, start)
+        if not trial.meets:
+            for line in unmet(trial, rows) if trial.figures else []:
+                say(f"unmet: {line}")
+            raise InputError(arguments.spec, f"{summary}, nothing was written")
+        written = {cell.name: cell, "shm_core": core_cell(trial), "bias_dist": bias_cell}
+        texts = {outputs[0]: sizes.render(written, arguments.spec)}
+        texts.update(netlist_texts(written, arguments.sizes, arguments.cells, arguments.quad_load))
+        texts.update({path: table for path in map(Path, arguments.table)})
+        for path in sizes.write_all(texts):
+            say(f"wrote {path}")
+        say(summary)
 
 
 def command_check(arguments):
-    workdir = Path(arguments.workdir)
+    sizes.writable(Path(arguments.workdir) / LOCK)
     spec = polyphase.read_spec(arguments.spec)
-    corners = specification.corners()
-    rows = checks.run_checks(workdir / "mixer", corners=corners, lo_peak_v=arguments.lo_peak_v,
-                             lo_hz=spec.frequency_hz)
+    with locked(arguments.workdir) as workdir:
+        corners = specification.corners(specification.POLYPHASE)
+        rows = checks.run_checks(workdir / "mixer", corners=corners, lo_peak_v=arguments.lo_peak_v,
+                                 lo_hz=spec.frequency_hz)
 
-    cells = sizes.read(arguments.sizes)
-    if "bias_dist" in cells:
-        core = cells_module.core_from(cells["shm_core"], arguments.sizes)
-        rows += checks.bias_rows(cells["bias_dist"], core, corners, workdir / "bias",
-                                 Path(arguments.cells) / "bias_dist.spice")
+        cells = sizes.read(arguments.sizes)
+        if "bias_dist" in cells:
+            core = cells_module.core_from(cells["shm_core"], arguments.sizes)
+            rows += checks.bias_rows(cells["bias_dist"], core, corners, workdir / "bias",
+                                     Path(arguments.cells) / "bias_dist.spice")
 
-    cell = cells["lo_polyphase"]
-    balance = predict.simulate_balance(Path(arguments.cells) / "lo_polyphase.spice", corners, workdir / "balance")
-    for corner in corners:
-        resistance, capacitance = polyphase.drawn_values(cell, kit.passives(corner))
-        rows.append(checks.compare(f"polyphase balance, {corner.name}",
-                                   equations.balance_frequency_hz(resistance, capacitance) / 1e9,
-                                   balance[corner.name] / 1e9, "GHz", checks.Tolerance(10, relative=True)))
+        cell = cells["lo_polyphase"]
+        balance = predict.simulate_balance(Path(arguments.cells) / "lo_polyphase.spice", corners, workdir / "balance")
+        for corner in corners:
+            resistance, capacitance = polyphase.drawn_values(cell, kit.passives(corner))
+            rows.append(checks.compare(f"polyphase balance, {corner.name}",
+                                       equations.balance_frequency_hz(resistance, capacitance) / 1e9,
+                                       balance[corner.name] / 1e9, "GHz", checks.Tolerance(10, relative=True)))
 
-    for corner in corners:
-        current_ma, _ = devices.peak_ft(corner, 1.0, workdir / "ft" / corner.name)
-        point, = devices.ft_sweep(corner, 1.0, [current_ma], workdir / "ft" / corner.name / "peak")
-        rows.append(checks.compare(f"fT by unity crossing against slope, {corner.name}", point.ft_slope_ghz,
-                                   point.ft_unity_ghz, "GHz", checks.Tolerance(10, relative=True)))
+        for corner in corners:
+            current_ma, _ = devices.peak_ft(corner, 1.0, workdir / "ft" / corner.name)
+            point, = devices.ft_sweep(corner, 1.0, [current_ma], workdir / "ft" / corner.name / "peak")
+            rows.append(checks.compare(f"fT by unity crossing against slope, {corner.name}", point.ft_slope_ghz,
+                                       point.ft_unity_ghz, "GHz", checks.Tolerance(10, relative=True)))
 
     print(checks.format_table(rows), end="")
     missed = [row.name for row in rows if not row.passed]
@@ -193,7 +253,14 @@ def parser():
                      help="ngspice runs at once (default: %(default)s, the core count)")
     commands = top.add_subparsers(dest="command", required=True)
 
-    size = commands.add_parser("size", help="size the cells from the specification input")
+    # --jobs is taken after the command as well, where its absence must not undo one given before it
+    def command(name, help):
+        found = commands.add_parser(name, help=help)
+        found.add_argument("--jobs", type=int, default=argparse.SUPPRESS,
+                           help="ngspice runs at once (default: the core count)")
+        return found
+
+    size = command("size", "size the cells from the specification input")
     size.add_argument("--spec", default="design/spec.toml", help="specification input (default: %(default)s)")
     size.add_argument("--sizes", default="design/sizes.toml", help="sizes file to write (default: %(default)s)")
     size.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
@@ -207,7 +274,7 @@ def parser():
                       help="ngspice runs the mixer search may spend (default: search_runs of the input)")
     size.set_defaults(run=command_size)
 
-    check = commands.add_parser("check", help="compare every equation with a small simulation")
+    check = command("check", "compare every equation with a small simulation")
     check.add_argument("--spec", default="design/spec.toml",
                        help="specification input, for the LO frequency (default: %(default)s)")
     check.add_argument("--sizes", default="design/sizes.toml", help="sizes file (default: %(default)s)")
@@ -217,7 +284,7 @@ def parser():
                        help="LO swing per side at the quad bases in V (default: %(default)s)")
     check.set_defaults(run=command_check)
 
-    net = commands.add_parser("netlist", help="write the cell netlists from the sizes file")
+    net = command("netlist", "write the cell netlists from the sizes file")
     net.add_argument("--sizes", default="design/sizes.toml", help="sizes file (default: %(default)s)")
     net.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
     net.add_argument("--quad-load", default=QUAD_LOAD,
@@ -229,10 +296,13 @@ def parser():
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
-    if arguments.jobs < 1:
-        print("marginsizer: error: --jobs must be at least 1", file=sys.stderr)
-        return 2
+    for name in ("jobs", "runs"):
+        value = getattr(arguments, name, None)
+        if value is not None and value < 1:
+            print(f"marginsizer: error: --{name} must be at least 1, not {value}", file=sys.stderr)
+            return 2
     simulate.JOBS = arguments.jobs
+    simulate.REPORT = say
     try:
         return arguments.run(arguments) or 0
     except (InputError, SimulationError) as error:
@@ -240,6 +310,11 @@ def main(argv=None):
     except OSError as error:
         where = error.filename or "output"
         print(f"marginsizer: error: {where}: {error.strerror or error}", file=sys.stderr)
+    except KeyboardInterrupt:
+        print("marginsizer: interrupted", file=sys.stderr)
+        return 130
+    finally:
+        simulate.REPORT = None
     return 1
 
 

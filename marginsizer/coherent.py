@@ -6,9 +6,18 @@ import numpy as np
 from .errors import InputError
 from .wrdata import read_columns
 
-COLUMNS = ("time", "ifd", "rfdbm")
+COLUMNS = ("time", "ifd", "rfdbm", "tstop")
 TOLERANCE = 1e-6
 RFDBM_TOLERANCE = 1e-9
+
+# every coherent bench settles for 1 ns and then records whole IF periods up to the stop time of its
+# transient, which it writes into the record as the column tstop
+IF_PERIOD_S = 0.5e-9
+SETTLE_S = 1e-9
+
+# The first and last samples may lie this fraction of a step from the times the deck asked for,
+# which covers the nine digits of wrdata and catches a record one sample short.
+EDGE = 0.01
 
 
 def whole(value, name):
@@ -16,6 +25,65 @@ def whole(value, name):
     if nearest < 1 or abs(value - nearest) > TOLERANCE * nearest:
         raise ValueError(f"{name} is {value:.9g}, not a whole number")
     return int(nearest)
+
+
+def uniform_step(time_s):
+    """The step of a time column that ngspice's linearize wrote."""
+    time_s = np.asarray(time_s, dtype=float)
+    if not np.all(np.isfinite(time_s)):
+        raise ValueError("the record holds a value that is not a finite number")
+    if len(time_s) < 2:
+        raise ValueError("the record has fewer than two samples")
+    steps = np.diff(time_s)
+    if steps.min() <= 0:
+        raise ValueError("time does not increase from sample to sample")
+    step = (time_s[-1] - time_s[0]) / (len(time_s) - 1)
+    spread = (steps.max() - steps.min()) / step
+    if spread > TOLERANCE:
+        raise ValueError(f"the time step is not uniform (spread {spread:.3g} of the step), so run linearize first")
+    return step
+
+
+def span(time_s, stop_s, start_s=0.0, periods=1, settle_s=SETTLE_S, period_s=IF_PERIOD_S):
+    """Checks that a record covers exactly the transient its deck asked for: uniform samples from
+    start_s to stop_s, and a whole number of IF periods, at least `periods`, after the settling.
+
+    The tones are read from the last samples, so a record cut short or left over from another run
+    would still give a figure, from the wrong window.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    step = uniform_step(time_s)
+    edge = EDGE * step
+    if abs(time_s[0] - start_s) > edge:
+        raise ValueError(f"the record starts at {1e9 * time_s[0]:.6g} ns, not at the {1e9 * start_s:.6g} ns "
+                         "the deck asked for")
+    if abs(time_s[-1] - stop_s) > edge:
+        raise ValueError(f"the record ends at {1e9 * time_s[-1]:.6g} ns, not at the {1e9 * stop_s:.6g} ns "
+                         "the deck asked for")
+
+    # periods after settling
+    count = round((stop_s - settle_s) / period_s)
+    if abs(stop_s - settle_s - count * period_s) > edge:
+        raise ValueError(f"the stop time of {1e9 * stop_s:.6g} ns leaves {(stop_s - settle_s) / period_s:.6g} IF "
+                         f"periods of {1e9 * period_s:g} ns after {1e9 * settle_s:g} ns of settling, not a whole "
+                         "number")
+    if count < periods:
+        raise ValueError(f"the stop time of {1e9 * stop_s:.6g} ns leaves {count} IF period(s) of "
+                         f"{1e9 * period_s:g} ns after {1e9 * settle_s:g} ns of settling, fewer than the "
+                         f"{periods} of the window")
+
+
+def check_span(path, columns, start_s=0.0, periods=1, period_s=IF_PERIOD_S):
+    """span() of a record read by read_columns, with the stop time from its tstop column."""
+    if "tstop" not in columns:
+        raise InputError(path, "header has no tstop column, so the transient the deck asked for is unknown")
+    stop = columns["tstop"]
+    if max(stop) != min(stop):
+        raise InputError(path, f"tstop changes between rows (from {min(stop):g} to {max(stop):g} s)")
+    try:
+        span(columns["time"], stop[0], start_s, periods, period_s=period_s)
+    except ValueError as error:
+        raise InputError(path, str(error)) from None
 
 
 def window(time_s, values, period_s, periods):
@@ -30,19 +98,11 @@ def window(time_s, values, period_s, periods):
         raise ValueError("time and values must be columns of the same length")
     if periods != int(periods) or periods < 1:
         raise ValueError(f"the window must be a whole number of periods, not {periods}")
-    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(values))):
+    if not np.all(np.isfinite(values)):
         raise ValueError("the record holds a value that is not a finite number")
-    if len(time_s) < 2:
-        raise ValueError("the record has fewer than two samples")
 
     # step
-    steps = np.diff(time_s)
-    step = (time_s[-1] - time_s[0]) / (len(time_s) - 1)
-    if steps.min() <= 0:
-        raise ValueError("time does not increase from sample to sample")
-    spread = (steps.max() - steps.min()) / step
-    if spread > TOLERANCE:
-        raise ValueError(f"the time step is not uniform (spread {spread:.3g} of the step), so run linearize first")
+    step = uniform_step(time_s)
     per_period = whole(period_s / step, f"a period of {period_s:.6g} s over a step of {step:.6g} s")
 
     # window
@@ -86,6 +146,7 @@ def cg_figures(path, if_hz=2e9, lo2_hz=92e9, load_ohm=100.0, periods=1):
     available_w = 1e-3 * 10 ** (rfdbm[0] / 10)
 
     # tones
+    check_span(path, columns, periods=periods, period_s=1 / if_hz)
     lo2_cycles = whole(lo2_hz * periods / if_hz, f"the cycles of {lo2_hz:.6g} Hz in the window")
     try:
         samples = window(columns["time"], columns["ifd"], 1 / if_hz, periods)

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .coherent import cg_figures, window
+from .coherent import IF_PERIOD_S, cg_figures, window
 from .errors import InputError
 from .wrdata import read_columns
 
@@ -41,7 +41,6 @@ def one_db_point(levels_dbm, gains_db):
 # up to the -12 dBm input of the vce_peak row, and the sweep goes on past it to find the 1 dB point
 LEVELS_DBM = (-30.0, -20.0, -15.0, -12.0, -9.0, -6.0)
 VCE_PEAK_UP_TO_DBM = -12.0
-IF_PERIOD_S = 0.5e-9
 
 
 @dataclass(frozen=True)

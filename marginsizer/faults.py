@@ -25,22 +25,25 @@ def meaning(patch):
     return first[len(TITLE):].split(". ")[0].rstrip(".")
 
 
-def planted_sizes(patch, sizes_text, workdir):
-    """A copy of a sizes file with one fault patch applied; returns the copy's path."""
+def planted_sizes(patch, sizes_text, workdir, cell="lo_polyphase"):
+    """A copy of a sizes file with one fault patch applied; returns the copy's path. A patch that
+    does not apply was written for other sizes of the cell."""
+    given = patch
     patch = Path(patch).resolve()
     if not patch.is_file():
-        raise InputError(patch, "fault patch not found")
+        raise InputError(given, "fault patch not found")
     tool = shutil.which("patch")
     if tool is None:
-        raise InputError(patch, "the patch command is not on PATH")
+        raise InputError(given, "the patch command is not on PATH")
     folder = Path(workdir)
     if folder.exists():
         shutil.rmtree(folder)
     target = folder / SIZES
     target.parent.mkdir(parents=True)
     target.write_text(sizes_text)
-    result = subprocess.run([tool, "-p1", "--batch", "--forward", "-s", "-i", str(patch)], cwd=folder,
-                            capture_output=True, text=True)
+    result = subprocess.run([tool, "-p1", "--batch", "--forward", "--reject-file=-", "-s", "-i", str(patch)],
+                            cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
-        raise Mismatch(patch, f"does not apply to the sizes file: {(result.stdout + result.stderr).strip()}")
+        raise Mismatch(given, f"does not apply to the new sizes of {cell}, so the fault must be planted again in "
+                              f"it: {(result.stdout + result.stderr).strip()}")
     return target

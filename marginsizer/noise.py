@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .coherent import SETTLE_S, check_span
 from .errors import InputError
 from .wrdata import read_columns
 
@@ -34,10 +35,14 @@ def band_psd(time_s, values, low_hz, high_hz):
     return float(density[band].mean()), int(band.sum())
 
 
-def record_psd(path, band_hz=BAND_HZ):
+def record_psd(path, band_hz=BAND_HZ, start_s=None):
+    """band_psd() of a record's ifd. With start_s, the record must also cover exactly the transient
+    its deck asked for, from start_s to the stop time in its tstop column."""
     columns = read_columns(path)
     if "time" not in columns or "ifd" not in columns:
         raise InputError(path, "header needs time and ifd")
+    if start_s is not None:
+        check_span(path, columns, start_s=start_s)
     try:
         return band_psd(columns["time"], columns["ifd"], *band_hz)
     except ValueError as error:
@@ -54,9 +59,14 @@ class NoiseFigure:
 
 def nf_figures(folder, band_hz=BAND_HZ):
     """Double-sideband noise figure from the noise bench's two records: the IF output noise with
-    every source over the noise with the RF source's alone, both averaged over the band."""
-    total, bins = record_psd(Path(folder) / "noise_all.data", band_hz)
-    source, _ = record_psd(Path(folder) / "noise_source.data", band_hz)
+    every source over the noise with the RF source's alone, both averaged over the band. Each run
+    records from the end of its settling, which its transient leaves out."""
+    total, bins = record_psd(Path(folder) / "noise_all.data", band_hz, SETTLE_S)
+    source, _ = record_psd(Path(folder) / "noise_source.data", band_hz, SETTLE_S)
     if source <= 0 or total <= 0:
         raise InputError(folder, "a noise record holds no noise in the band")
+    if total < source:
+        raise InputError(folder, f"the output noise with every source, {total:.4g} V^2/Hz, is below the "
+                                 f"{source:.4g} V^2/Hz of the RF source's alone, so the records are swapped "
+                                 "or not of this bench")
     return NoiseFigure(10 * math.log10(total / source), total, source, bins)

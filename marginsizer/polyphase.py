@@ -25,9 +25,18 @@ class PolyphaseSpec:
         return equations.load_admittance_s(self.frequency_hz, self.load_conductance_s, self.load_capacitance_f)
 
 
+# tables of the specification input read here, and the one that search.read_spec reads
+TABLES = {
+    "lo": ("frequency_ghz", "power_dbm", "source_ohm"),
+    "quad_load": ("conductance_ms", "capacitance_ff"),
+    "polyphase": ("resistor_width_um", "resistor_range_ohm", "phase_error_max_deg"),
+}
+OTHERS = ("mixer",)
+
+
 def read_spec(path):
     document = Document(path)
-    return PolyphaseSpec(
+    spec = PolyphaseSpec(
         frequency_hz=document.number("lo", "frequency_ghz", 1, 200) * 1e9,
         power_dbm=document.number("lo", "power_dbm", -30, 20),
         source_ohm=document.number("lo", "source_ohm", 1, 1000),
@@ -38,6 +47,8 @@ def read_spec(path):
         phase_error_max_deg=document.number("polyphase", "phase_error_max_deg", 0, 90),
         source=str(path),
     )
+    document.refuse_unknown(TABLES, OTHERS)
+    return spec
 
 
 def best_resistance_ohm(spec, steps=400):

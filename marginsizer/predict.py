@@ -1,5 +1,4 @@
 import math
-import sys
 from pathlib import Path
 
 from . import benches, bias, faults, kit, polyphase, search, simulate, sizes, specification, startup
@@ -14,11 +13,20 @@ BALANCE = benches.BALANCE
 FAULTS = ("tests/faults/polyphase_cap_doubled.patch", "tests/faults/polyphase_shunt_doubled.patch")
 
 
+def planted_faults(cell, source, workdir):
+    """{patch: copy of the sizes file with the patch applied} for every planted fault of the
+    polyphase. A patch written for other sizes is an error, so that a new size cannot leave a fault
+    unplanted."""
+    text = sizes.render({cell.name: cell}, source)
+    return {patch: faults.planted_sizes(patch, text, Path(workdir) / Path(patch).stem / "copy", cell.name)
+            for patch in FAULTS}
+
+
 def polyphase_table(cell, spec, subckt_text, workdir, sizes_name, load):
     """Predicted table of the network and of each planted fault, with schematic simulations. load
     holds the quad load of the iq bench (quad_load)."""
     workdir = Path(workdir)
-    corners = specification.corners()
+    corners = specification.corners(specification.POLYPHASE)
     conditions = dict(lo_conditions(spec), **load)
     cell_file = workdir / "cell.spice"
     workdir.mkdir(parents=True, exist_ok=True)
@@ -47,18 +55,8 @@ def polyphase_table(cell, spec, subckt_text, workdir, sizes_name, load):
               "Each fault patch is applied to a copy of the sizes file, and the copy is predicted and simulated.",
               "", "| fault | corner | phase error predicted (deg) | phase error simulated (deg) |",
               "|---|---|---|---|"]
-    sizes_text = sizes.render({cell.name: cell}, spec.source)
-    for patch in FAULTS:
+    for patch, copy in planted_faults(cell, spec.source, workdir).items():
         name = Path(patch).stem
-        try:
-            copy = faults.planted_sizes(patch, sizes_text, workdir / name / "copy")
-        except faults.Mismatch:
-            # The patch names the sizes it was written for, so new sizes need a new patch before
-            # the fault can be planted, which signoff's fault run will also demand.
-            print(f"note: {patch} does not apply to the new sizes, so its fault is not predicted", file=sys.stderr)
-            lines.append(f"| {name}: {faults.meaning(patch)} | every corner | patch does not apply to these sizes "
-                         "| not simulated |")
-            continue
         faulty = sizes.read(copy)[cell.name]
         runs = simulate_iq(subcircuit(faulty, sizes_name), corners, workdir / name / "iq", conditions=conditions)
         for corner in corners:
@@ -93,15 +91,21 @@ def simulate_balance(cell_file, corners, workdir, bench=None):
             for name, run in runs.items()}
 
 
-def mixer_table(trial, density_ma, mixer_spec, swing_mv, rows):
+def mixer_table(trial, density_ma, mixer_spec, swing_mv, rows, kept=False):
     """Predicted and simulated rows of the sized mixer core at each condition. swing_mv holds the
-    LO swing per side at the quad bases by corner."""
+    LO swing per side at the quad bases by corner, and kept tells that the core of the sizes file
+    was judged and kept, with no search."""
     core = trial.core
     verdict = "meets every row" if trial.meets else f"misses {trial.worst.row} at {trial.worst.corner.splitlines()[0]}"
     swings = ", ".join(f"{value:.0f} mV at {name}" for name, value in swing_mv.items())
+    if kept:
+        done = (f"The core of the existing sizes file was kept. It was judged by simulation ({trial.simulations} "
+                f"ngspice runs) and {verdict}, so no search was run.")
+    else:
+        done = (f"The core was sized by the simulated search from the equations ({trial.simulations} ngspice runs) "
+                f"and {verdict}.")
     lines = ["", "# Predicted table of shm_core", "",
-             f"The core was sized by the simulated search from the equations ({trial.simulations} ngspice runs) and "
-             f"{verdict}. The RF pair runs at the peak-fT density of {density_ma:.2f} mA per Nx = 1 device, read "
+             f"{done} The RF pair runs at the peak-fT density of {density_ma:.2f} mA per Nx = 1 device, read "
              f"from the fT sweep at VCE = {mixer_spec.density_vce_v:g} V. The polyphase, loaded by the core's own "
              f"quads, gives {swings} of LO per side at {mixer_spec.lo['lo_dbm']:g} dBm.", "",
              "Every simulated figure comes from the core as drawn, through lo_polyphase and biased by bias_dist "

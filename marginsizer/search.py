@@ -21,23 +21,35 @@ class MixerSpec:
     density_vce_v: float
     search_runs: int
     seed: int
+    search_runs_line: int = None
 
     @property
     def lo_hz(self):
         return self.lo["lo_hz"]
 
 
+# tables of the specification input read here, and the ones that polyphase.read_spec reads
+TABLES = {
+    "lo": ("frequency_ghz", "power_dbm", "source_ohm"),
+    "mixer": ("tail_vdsat_v", "density_vce_v", "search_runs", "seed"),
+}
+OTHERS = ("quad_load", "polyphase")
+
+
 def read_spec(path):
     document = Document(path)
-    return MixerSpec(
+    spec = MixerSpec(
         tail_vdsat_v=document.number("mixer", "tail_vdsat_v", 0.0, 1.0),
         density_vce_v=document.number("mixer", "density_vce_v", 0.3, 1.5),
-        search_runs=int(document.number("mixer", "search_runs", 1, 100000)),
-        seed=int(document.number("mixer", "seed", 0, 2 ** 31)),
+        search_runs=document.whole("mixer", "search_runs", 1, 100000),
+        seed=document.whole("mixer", "seed", 0, 2 ** 31),
         lo={"lo_dbm": document.number("lo", "power_dbm", -30, 20),
             "lo_hz": document.number("lo", "frequency_ghz", 1, 200) * 1e9,
             "source_ohm": document.number("lo", "source_ohm", 1, 1000)},
+        search_runs_line=document.line_of("mixer", "search_runs"),
     )
+    document.refuse_unknown(TABLES, OTHERS)
+    return spec
 
 
 @dataclass(frozen=True)
@@ -85,7 +97,7 @@ SCORED = (
 HEADROOM = ("vce_min", "vce_max", "tail_margin")
 
 
-def spec_rows(limits=specification.MIXER):
+def spec_rows(limits=None):
     """The scored rows with the limits of the specification, and the headroom rules."""
     spec = limits if isinstance(limits, specification.Specification) else specification.Specification(limits)
     scored = {}
@@ -240,6 +252,11 @@ class Evaluator:
     def runs_per_trial(self):
         return 2 * len(self.range) + len(self.corners) + 1
 
+    @property
+    def runs_to_judge(self):
+        """Runs that judging a first core takes: the LO swing at each corner and the core itself."""
+        return len(self.corners) + self.runs_per_trial
+
     def spend(self, runs):
         if self.simulations + runs > self.budget:
             raise BudgetSpent()
@@ -312,7 +329,7 @@ class Evaluator:
             where = trial.worst.corner.splitlines()[0][:80]
             sizes = " ".join(f"{free.name}={getattr(trial.core, free.name)}" for free in SPACE)
             print(f"trial {len(self.trials):3d}  runs {self.simulations:4d}  {state:9s}  worst "
-                  f"{trial.worst.margin:+.3f} ({trial.worst.row} at {where})  {sizes}", file=sys.stderr)
+                  f"{trial.worst.margin:+.3f} ({trial.worst.row} at {where})  {sizes}", file=sys.stderr, flush=True)
         return trial
 
     def first_meeting(self):

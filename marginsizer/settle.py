@@ -22,14 +22,13 @@ FINAL_TOLERANCE = 1e-6
 class StartupFigures:
     request_ns: float
     settle_ns: float
-    settled: bool
     window_ns: float
     vce_peak_v: float
     vce_peak_device: str
 
     @property
-    def settle_or_window_ns(self):
-        return self.settle_ns if self.settled else self.window_ns
+    def settled(self):
+        return self.settle_ns is not None
 
 
 def read_record(path):
@@ -52,7 +51,8 @@ def crossing(time_s, values, index, level):
 
 def startup_figures(path, floor_a=IC_FLOOR_A):
     """Settling time of the tail current from the power request, and the largest VCE of any
-    conducting HBT, from the record of the start-up bench."""
+    conducting HBT, from the record of the start-up bench. A tail that never settles gives no
+    settling time, and no conducting HBT no peak."""
     floor_a = positive("collector-current floor (A)", floor_a)
     columns, header_line, lines = read_record(path)
 
@@ -106,11 +106,11 @@ def startup_figures(path, floor_a=IC_FLOOR_A):
                                "shows no start-up")
     window_ns = 1e9 * (float(time_s[-1]) - request_s)
     last = int(np.flatnonzero(outside)[-1])
-    if last == len(time_s) - 1:
-        settle_ns, settled = window_ns, False
-    else:
+    # a tail still outside the band at the last sample has no settling time, whatever the window
+    settle_ns = None
+    if last < len(time_s) - 1:
         edge_a = final_a * (1 + BAND if itail[last] > final_a else 1 - BAND)
-        settle_ns, settled = max(0.0, 1e9 * (crossing(time_s, itail, last + 1, edge_a) - request_s)), True
+        settle_ns = max(0.0, 1e9 * (crossing(time_s, itail, last + 1, edge_a) - request_s))
 
     # pairs
     devices = [name[len("vce_"):] for name in columns if name.startswith("vce_")]
@@ -133,6 +133,5 @@ def startup_figures(path, floor_a=IC_FLOOR_A):
             if highest > peak_v:
                 peak_v, peak_device = highest, name
     # no HBT above the floor leaves the peak undecided, never zero
-    return StartupFigures(request_ns=1e9 * request_s, settle_ns=settle_ns, settled=settled,
-                          window_ns=window_ns, vce_peak_v=None if peak_device is None else peak_v,
-                          vce_peak_device=peak_device)
+    return StartupFigures(request_ns=1e9 * request_s, settle_ns=settle_ns, window_ns=window_ns,
+                          vce_peak_v=None if peak_device is None else peak_v, vce_peak_device=peak_device)

@@ -2,11 +2,10 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
-
-from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import kit
 from .errors import InputError, NonConvergence, SimulationError
@@ -25,10 +24,14 @@ TIMEOUT_S = 600
 # parallel ngspice runs, set by the command's --jobs
 JOBS = os.cpu_count() or 1
 
+# ngspice runs started so far, and where each start is told (a function taking a line), if anywhere
+RUNS = 0
+REPORT = None
 
-class Ngspice(NGspiceSimulator):
-    # The kit's models are written for plain ngspice, so no compatibility mode is set.
-    _compatibility_mode = None
+# ngspice processes of the runs in flight, so that Ctrl-C can end them
+RUNNING = set()
+GUARD = threading.Lock()
+STOPPING = threading.Event()
 
 
 @dataclass
@@ -103,8 +106,56 @@ def check_output(deck, text, returncode):
         raise failure(deck, f"ngspice exited with code {returncode}")
 
 
-def run(deck, folder, name="run", timeout_s=None):
-    """One ngspice batch run through spicelib, on one thread, in its own folder."""
+def started(count, what):
+    """Count runs about to start and tell them, as 'ngspice runs 38 to 52: op at 15 conditions'."""
+    global RUNS
+    first, RUNS = RUNS + 1, RUNS + count
+    if REPORT is not None:
+        span = f"run {first}" if count == 1 else f"runs {first} to {RUNS}"
+        REPORT(f"  ngspice {span}: {what}")
+
+
+def ngspice(deck, timeout_s):
+    """Run ngspice in batch mode on a deck in its own folder; returns its exit code."""
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SimulationError(deck, "ngspice is not on PATH")
+    command = [executable, "-b", "-o", str(deck.with_suffix(".log")), "-r", str(deck.with_suffix(".raw")), str(deck)]
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=kit.pdk_root())
+    process = None
+    with open(deck.with_suffix(".exe.log"), "w") as console:
+        try:
+            with GUARD:
+                if STOPPING.is_set():
+                    raise SimulationError(deck, "not started, the command was interrupted")
+                process = subprocess.Popen(command, cwd=deck.parent, env=environment, stdout=console,
+                                           stderr=subprocess.STDOUT)
+                RUNNING.add(process)
+            return process.wait(timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(deck, f"ngspice did not finish within {timeout_s:g} s") from None
+        finally:
+            if process is not None:
+                if process.poll() is None:
+                    process.kill()
+                    process.wait()
+                with GUARD:
+                    RUNNING.discard(process)
+
+
+def stop():
+    """End every ngspice run in flight and start no more until the pool that ran them is shut down."""
+    with GUARD:
+        STOPPING.set()
+        for process in RUNNING:
+            process.kill()
+
+
+def run(deck, folder, name="run", timeout_s=None, told=True):
+    """One ngspice batch run, on one thread, in its own folder. told is False for the runs of a
+    batch, which run_many tells as one."""
+    if told:
+        started(1, deck.split("\n", 1)[0].strip() or name)
     folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)
@@ -114,18 +165,7 @@ def run(deck, folder, name="run", timeout_s=None):
     (folder / ".spiceinit").write_text(kit.spiceinit().read_text() + "\nset num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise SimulationError(path, "ngspice is not on PATH")
-
-    # spicelib passes no environment of its own, so the kit's variables are set for this process.
-    os.environ["PDK"] = kit.KIT
-    os.environ["PDK_ROOT"] = kit.pdk_root()
-    limit = timeout_s or TIMEOUT_S
-    try:
-        returncode = Ngspice.create_from(executable).run(path, cwd=folder, exe_log=True, timeout=limit)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(path, f"ngspice did not finish within {limit:g} s") from None
+    returncode = ngspice(path, timeout_s or TIMEOUT_S)
     log = path.with_suffix(".log")
     console = path.with_suffix(".exe.log")
     output = "".join(item.read_text(errors="replace") for item in (log, console) if item.exists())
@@ -135,11 +175,24 @@ def run(deck, folder, name="run", timeout_s=None):
 
 def run_many(jobs, workers=None):
     """jobs: list of (deck, folder, name). Results keep the order of the jobs. No more than JOBS
-    runs go at once, whatever the caller asks for."""
+    runs go at once, whatever the caller asks for. On Ctrl-C the runs in flight are ended and
+    the queued ones never start."""
+    if not jobs:
+        return []
+    names = list(dict.fromkeys(name for _, _, name in jobs))
+    conditions = "1 condition" if len(jobs) == 1 else f"{len(jobs)} conditions"
+    started(len(jobs), f"{names[0]} at {conditions}" if len(names) == 1 else ", ".join(names))
     count = max(1, min(len(jobs), workers or JOBS, JOBS))
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(run, deck, folder, name) for deck, folder, name in jobs]
+    pool = ThreadPoolExecutor(max_workers=count)
+    try:
+        futures = [pool.submit(run, deck, folder, name, None, False) for deck, folder, name in jobs]
         return [future.result() for future in futures]
+    except KeyboardInterrupt:
+        stop()
+        raise
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+        STOPPING.clear()
 
 
 def run_bench(name, bench, files, corners, workdir, overrides=None):

@@ -1,5 +1,6 @@
 import os
 import re
+import signal
 import stat
 import tempfile
 from dataclasses import dataclass
@@ -29,7 +30,10 @@ FIELDS = {
 }
 TERMINALS = {"rppd": 2, "cap_cmim": 2, "npn13G2": 3, "sg13_hv_nmos": 3, "sg13_hv_pmos": 3}
 NET = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
-WHOLE = ("nx", "ng", "m")
+
+# Largest count of each whole-number field. Nx is the model's own limit; no device of the cells
+# comes near 100 fingers or 100 in parallel, so a larger count is a slip of the pen.
+WHOLE = {"nx": kit.NX_MAX, "ng": 100, "m": 100}
 
 
 @dataclass
@@ -77,8 +81,9 @@ def device_from(document, cell_name, name, table):
         value = document.number(where, key, 0)
         at = document.line_of(where, key)
         if key in WHOLE:
-            if value != int(value) or value < 1:
-                raise InputError(document.path, f"{where}.{key} must be a whole number of at least 1", at)
+            if value != int(value) or not 1 <= value <= WHOLE[key]:
+                raise InputError(document.path, f"{where}.{key} must be a whole number from 1 to {WHOLE[key]}, "
+                                                f"not {value:g}", at)
             value = int(value)
         error = kit.device_error(kind, key, value, values)
         if error:
@@ -129,37 +134,51 @@ def render(cells, source):
 
 def writable(path):
     """Raise unless a file can be written at path, by trying: an existing file is opened for
-    appending, and a new one needs a folder, existing or to be made, that takes a file."""
+    appending, and its folder, existing or to be made, must take a new file, because every file is
+    replaced through a temporary one beside it."""
     path = Path(path)
     if path.is_dir():
         raise InputError(path, "is a folder, not a file")
+    folder = path.parent
+    while not folder.exists():
+        folder = folder.parent
+    if not folder.is_dir():
+        raise InputError(path, f"cannot write: {folder} is not a folder")
     try:
         if path.exists():
             with open(path, "a"):
                 pass
-            return
-        folder = path.parent
-        while not folder.exists():
-            folder = folder.parent
-        if not folder.is_dir():
-            raise InputError(path, f"cannot write: {folder} is not a folder")
-        handle, probe = tempfile.mkstemp(dir=folder, prefix=".marginsizer.")
-        os.close(handle)
-        os.unlink(probe)
     except OSError as error:
         raise InputError(path, f"cannot write: {error.strerror}") from None
+    try:
+        handle, probe = tempfile.mkstemp(dir=folder, prefix=".marginsizer.")
+    except OSError as error:
+        raise InputError(path, f"cannot write: {folder} takes no new file ({error.strerror})") from None
+    os.close(handle)
+    os.unlink(probe)
+
+
+def umask():
+    # the umask can only be read by setting it, so it is set back at once
+    mask = os.umask(0o077)
+    os.umask(mask)
+    return mask
 
 
 def write_all(texts):
     """Replace every file of {path: text} once all new texts are complete on disk. A replaced
-    file keeps its mode, and a new one gets 0644."""
+    file keeps its mode, and a new one gets 0666 less the umask."""
     staged = []
+    new_mode = 0o666 & ~umask()
     try:
         for path, text in texts.items():
             path = Path(path)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            mode = stat.S_IMODE(path.stat().st_mode) if path.exists() else 0o644
-            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            try:
+                path.parent.mkdir(parents=True, exist_ok=True)
+                mode = stat.S_IMODE(path.stat().st_mode) if path.exists() else new_mode
+                handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            except OSError as error:
+                raise InputError(path, f"cannot write: {path.parent} takes no new file ({error.strerror})") from None
             staged.append((Path(temporary), path))
             with os.fdopen(handle, "w") as stream:
                 stream.write(text)
@@ -168,8 +187,15 @@ def write_all(texts):
         for temporary, _ in staged:
             temporary.unlink(missing_ok=True)
         raise
-    for temporary, path in staged:
-        os.replace(temporary, path)
+
+    # Ctrl-C between two renames would leave old and new files side by side, so it waits until
+    # every file is in place.
+    blocked = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+    try:
+        for temporary, path in staged:
+            os.replace(temporary, path)
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, blocked)
     return [path for _, path in staged]
 
 

@@ -20,9 +20,13 @@ class Limit:
 class Specification:
     """Corners and limits of a locked limits file."""
 
-    def __init__(self, path=MIXER):
-        self.document = Document(path)
+    def __init__(self, path=None):
+        self.document = Document(path or MIXER)
         self.path = self.document.path
+        found = self.document.data.get("kit")
+        if found != kit.KIT:
+            given = "none is given" if found is None else f"not {found!r}"
+            raise InputError(self.path, f"kit must be {kit.KIT}, {given}", self.document.line_of(None, "kit"))
         self.corners = self.read_corners()
         self.limits = self.read_limits()
 
@@ -42,6 +46,12 @@ class Specification:
             fields = dict({"hbt": "typ", "res": "typ", "cap": "typ"}, **table)
             found.append(kit.corner(fields, self.path, line))
         return found
+
+    def corner(self, name):
+        for found in self.corners:
+            if found.name == name:
+                return found
+        raise InputError(self.path, f"no [[corner]] named {name}")
 
     def read_limits(self):
         tables = self.document.data.get("spec", [])
@@ -77,5 +87,5 @@ class Specification:
         return value
 
 
-def corners(path=POLYPHASE):
-    return Specification(path).corners
+def corners(path=None):
+    return Specification(path or POLYPHASE).corners

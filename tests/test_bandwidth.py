@@ -1,8 +1,6 @@
 import math
-import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,8 +8,8 @@ import pytest
 from marginsizer.bandwidth import bandwidth, ifbw_figures
 from marginsizer.errors import InputError
 
-CASES = Path(__file__).resolve().parent / "cases"
 STEP_S = 0.25e-12
+STOP_S = 1.5e-9
 TONES_GHZ = list(range(2, 26, 2))
 HALF_POWER = 10 ** 0.3
 
@@ -25,14 +23,32 @@ def corner_for(f3db_ghz):
     return math.sqrt((f3db_ghz ** 2 - 4 * HALF_POWER) / (HALF_POWER - 1))
 
 
-def record(path, peaks, offset=0.1, stop_s=1.5e-9):
-    """An ifbw.data file in the layout ngspice wrdata writes (nine digits), tones at Schroeder phases."""
+def record(path, peaks=None, offset=0.1, stop_s=STOP_S):
+    """An ifbw.data file in the layout ngspice wrdata writes (nine digits), tones at Schroeder phases
+    (a 10 GHz pole unless peaks are given), with the deck's stop time in tstop."""
     time_s = STEP_S * np.arange(round(stop_s / STEP_S) + 1)
     values = np.full_like(time_s, offset)
-    for index, (ghz, peak) in enumerate(zip(TONES_GHZ, peaks)):
+    for index, (ghz, peak) in enumerate(zip(TONES_GHZ, peaks or single_pole(10.0))):
         values += peak * np.cos(2 * np.pi * ghz * 1e9 * time_s - np.pi * index * (index + 1) / len(TONES_GHZ))
-    rows = "".join(f" {t:.8e} {v: .8e} \n" for t, v in zip(time_s, values))
-    path.write_text(" time            ifd            \n" + rows)
+    rows = "".join(f" {t:.8e} {v: .8e} {stop_s: .8e} \n" for t, v in zip(time_s, values))
+    path.write_text(" time            ifd             tstop          \n" + rows)
+    return path
+
+
+def edit(path, line, column, text):
+    """The record with one field replaced, by line number (the header is line 1) and column."""
+    lines = path.read_text().splitlines()
+    fields = lines[line - 1].split()
+    fields[column] = text
+    lines[line - 1] = " " + " ".join(fields) + " "
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def keep(path, rows):
+    """The header and the first rows of a record, as a run cut short would leave it."""
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:1 + rows]))
     return path
 
 
@@ -121,7 +137,7 @@ def test_bad_tones_fail(frequencies, peaks, message):
 def test_record_gives_the_figure(tmp_path):
     peaks = single_pole(10.0)
     expected = bandwidth(TONES_GHZ, peaks)
-    path = record(tmp_path / "ifbw.data", peaks)
+    path = record(tmp_path / "ifbw.data", peaks, stop_s=2.5e-9)
     for periods in (1, 3):
         result = ifbw_figures(path, periods=periods)
         assert not result.bound
@@ -163,30 +179,60 @@ def test_missing_tone_fails(tmp_path, silent_ghz, message):
     assert result.stdout == ""
 
 
+def test_record_cut_short_fails(tmp_path):
+    for rows in (3001, 5401, 6000):
+        path = keep(record(tmp_path / "ifbw.data"), rows)
+        with pytest.raises(InputError, match="ends at .* not at the 1.5 ns the deck asked for"):
+            ifbw_figures(path)
+        result = post_script(tmp_path)
+        assert result.returncode == 1 and result.stdout == ""
+        assert "ends at" in result.stderr
+
+
+def test_window_longer_than_the_periods_after_settling_fails(tmp_path):
+    with pytest.raises(InputError, match="fewer than the 2"):
+        ifbw_figures(record(tmp_path / "ifbw.data"), periods=2)
+
+
+def without_ifd(path):
+    lines = record(path).read_text().splitlines()
+    lines[0] = " time v(op) tstop"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def without_tstop(path):
+    lines = record(path).read_text().splitlines()
+    path.write_text("".join(" " + " ".join(line.split()[:2]) + " \n" for line in lines))
+    return path
+
+
 BAD_FILES = [
-    (None, "no data file", None),
-    ("ifbw_garbled.data", "not a row of numbers", 4),
-    ("ifbw_nan.data", "not a row of numbers", 3),
-    ("ifbw_no_ifd.data", "no ifd column", None),
-    ("ifbw_short.data", "shorter", None),
+    ("missing", None, "no data file", None),
+    ("garbled", lambda path: edit(record(path), 4, 1, "1.99996052e-"), "not a row of numbers", 4),
+    ("nan", lambda path: edit(record(path), 3, 1, "nan"), "not a row of numbers", 3),
+    ("no ifd", without_ifd, "no ifd column", None),
+    ("no tstop", without_tstop, "no tstop column", None),
+    ("tstop changes", lambda path: edit(record(path), 4, 2, "1.60000000e-09"), "tstop changes", None),
+    ("cut short", lambda path: keep(record(path), 3), "ends at 0.0005 ns", None),
 ]
 
 
-@pytest.mark.parametrize("case, message, line", BAD_FILES)
-def test_bad_file_fails(tmp_path, case, message, line):
+@pytest.mark.parametrize("name, write, message, line", BAD_FILES, ids=[case[0] for case in BAD_FILES])
+def test_bad_file_fails(tmp_path, name, write, message, line):
     path = tmp_path / "ifbw.data"
-    if case:
-        shutil.copy(CASES / case, path)
+    if write:
+        write(path)
     with pytest.raises(InputError, match=message) as error:
         ifbw_figures(path)
     assert error.value.path == str(path)
     assert error.value.line == line
 
 
-@pytest.mark.parametrize("case, message, line", BAD_FILES)
-def test_post_script_fails_on_bad_file(tmp_path, case, message, line):
-    if case:
-        shutil.copy(CASES / case, tmp_path / "ifbw.data")
+@pytest.mark.parametrize("name, write, message, line", BAD_FILES, ids=[case[0] for case in BAD_FILES])
+def test_post_script_fails_on_bad_file(tmp_path, name, write, message, line):
+    if write:
+        write(tmp_path / "ifbw.data")
     result = post_script(tmp_path)
     assert result.returncode == 1
     assert result.stderr.startswith("ifbw: error:")

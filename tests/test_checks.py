@@ -146,6 +146,21 @@ def test_short_switching_run_fails(tmp_path):
         checks.switching_loss_simulated_db(tmp_path / "switch.data", mixer.Core())
 
 
+@pytest.mark.parametrize("points, passed", [(1600, True), (1599, False)])
+def test_switching_run_either_side_of_its_length(tmp_path, points, passed):
+    core = mixer.Core()
+    count = checks.SWITCH_PERIODS * checks.SWITCH_POINTS
+    assert count == 1600
+    phase = 2 * np.pi * checks.SWITCH_PERIODS * (np.arange(count) + 0.5) / count
+    difference = 2 * core.rf_device_ma * 1e-3 * checks.IMBALANCE * np.sign(np.sin(2 * phase))
+    write_switch_data(tmp_path / "switch.data", difference[:points])
+    if passed:
+        assert checks.switching_loss_simulated_db(tmp_path / "switch.data", core) == pytest.approx(0.0, abs=1e-3)
+    else:
+        with pytest.raises(InputError, match="expected 1600 points"):
+            checks.switching_loss_simulated_db(tmp_path / "switch.data", core)
+
+
 @pytest.mark.parametrize("text, line", [
     (" time difference\n 1e-13 2e-4 7\n", 2),
     (" time difference\n 1e-13 abc\n", 2),

@@ -1,3 +1,11 @@
+import fcntl
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
+
 import pytest
 
 from marginsizer import checks, cli, devices, equations, kit, polyphase, predict, sizes
@@ -59,3 +67,130 @@ def test_check_passes_when_every_comparison_holds(quiet_check, tmp_path, capsys)
     lines = capsys.readouterr().out.splitlines()
     assert not [line for line in lines if line.startswith("outside tolerance")]
     assert lines[-1] == "7 of 7 comparisons within tolerance"
+
+
+def test_jobs_after_the_command(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(cli.simulate, "JOBS", 8)
+    monkeypatch.setattr(cli.sizes, "read", lambda path: seen.append(cli.simulate.JOBS) or {})
+    assert cli.main(["netlist", "--jobs", "3", "--cells", str(tmp_path)]) == 0
+    assert cli.main(["--jobs", "5", "netlist", "--cells", str(tmp_path)]) == 0
+    assert seen == [3, 5]
+    assert cli.main(["netlist", "--jobs", "0"]) == 2
+    for command in ("size", "check"):
+        assert cli.parser().parse_args([command, "--jobs", "3"]).jobs == 3
+
+
+@pytest.mark.parametrize("target", ["size", "check"])
+def test_make_passes_jobs_only_when_given(target):
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("JOBS", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+    def recipe(*extra):
+        done = subprocess.run(["make", "-n", target, "PYTHON=python3", *extra], env=environment,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        return done.stdout.splitlines()
+
+    assert f"python3 -m marginsizer.cli {target} --jobs 3" in recipe("JOBS=3")
+    assert f"python3 -m marginsizer.cli {target}" in recipe()
+
+
+# one run per work folder
+
+class Simulated(Exception):
+    """Raised where the command would start its first ngspice run."""
+
+
+@pytest.fixture
+def no_simulation(monkeypatch):
+    def refuse(*arguments, **keywords):
+        raise Simulated()
+
+    monkeypatch.setattr(cli.simulate, "run", refuse)
+    monkeypatch.setattr(cli.simulate, "run_many", refuse)
+    monkeypatch.setattr(cli, "size_mixer", refuse)
+
+
+@pytest.mark.parametrize("command", ["size", "check"])
+def test_second_run_in_a_work_folder_stops_at_once(tmp_path, capsys, no_simulation, command):
+    workdir = tmp_path / "run"
+    workdir.mkdir()
+    outputs = ["--sizes", str(tmp_path / "sizes.toml"), "--cells", str(tmp_path / "cells"),
+               "--quad-load", str(tmp_path / "quad_load.spice"), "--table", str(tmp_path / "predicted.md")]
+    if command == "size":
+        shutil.copy("design/sizes.toml", tmp_path / "sizes.toml")
+    arguments = [command, "--workdir", str(workdir)] + (outputs if command == "size" else [])
+    with open(workdir / "marginsizer.lock", "a") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        assert cli.main(arguments) == 1
+    message = capsys.readouterr().err
+    assert (f"marginsizer: error: {workdir}: another marginsizer run is using this work folder; wait for it to "
+            "end or give another --workdir") in message
+    assert not (tmp_path / "predicted.md").exists()
+    # the lock goes with the run that held it
+    with pytest.raises(Simulated):
+        cli.main(arguments)
+
+
+# Ctrl-C
+
+FAKE_NGSPICE = """#!/bin/sh
+echo $$ >> "$FAKE_NGSPICE_LOG"
+exec sleep 600
+"""
+
+
+def alive(pid):
+    try:
+        state = open(f"/proc/{pid}/stat").read().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
+@pytest.mark.parametrize("command, started", [
+    # check starts its first batch of runs on the worker threads, two at a time
+    (["check", "--jobs", "2"], 2),
+    # size starts with the base sweep of the fT sweep, one run on the main thread
+    (["size", "--jobs", "2"], 1),
+])
+def test_interrupt_ends_the_runs_and_writes_nothing(tmp_path, command, started):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(FAKE_NGSPICE)
+    (folder / "ngspice").chmod(0o755)
+    log = tmp_path / "ngspice.pids"
+    log.touch()
+    shutil.copy("design/sizes.toml", tmp_path / "sizes.toml")
+    environment = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}", FAKE_NGSPICE_LOG=str(log))
+    outputs = ["--sizes", str(tmp_path / "sizes.toml"), "--cells", str(tmp_path / "cells"),
+               "--workdir", str(tmp_path / "run")]
+    if command[0] == "size":
+        outputs += ["--quad-load", str(tmp_path / "quad_load.spice"), "--table", str(tmp_path / "predicted.md")]
+    process = subprocess.Popen([sys.executable, "-m", "marginsizer.cli", *command, *outputs], env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        # wait, with a generous guard, until the fake runs have started
+        for _ in range(1200):
+            if len(log.read_text().split()) >= started or process.poll() is not None:
+                break
+            time.sleep(0.1)
+        assert process.poll() is None, process.communicate()[1]
+        process.send_signal(signal.SIGINT)
+        out, err = process.communicate(timeout=120)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+        pids = [int(pid) for pid in log.read_text().split()]
+        for pid in pids:
+            if alive(pid):
+                os.kill(pid, signal.SIGKILL)
+    assert process.returncode == 130
+    assert err.splitlines()[-1] == "marginsizer: interrupted"
+    assert "Traceback" not in err
+    assert len(pids) == started
+    assert not [pid for pid in pids if alive(pid)]
+    assert (tmp_path / "sizes.toml").read_text() == open("design/sizes.toml").read()
+    assert not (tmp_path / "predicted.md").exists() and not (tmp_path / "cells").exists()

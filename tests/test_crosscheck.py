@@ -202,12 +202,14 @@ NOISE_TOLERANCE_DB = 1.0
 STATIC_BAND_HZ = (0.5e9, 10e9)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the transient reads 1.25 dB above .noise over 0.5 to 10 GHz on the static "
-                          "case, against the 1 dB asked; its base and emitter resistances are one noise voltage at "
-                          "the design current, and .noise models them inside the HBT")
-def test_transient_noise_against_noise_analysis(tmp_path):
+# Beside the listed miss, the known difference is held within 0.75 dB either way, so a further
+# error of either sign still fails.
+STATIC_KNOWN_DB = (0.5, 2.0)
 
+
+@pytest.fixture(scope="module")
+def static_noise_db(tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("static")
     analysis = run(tmp_path, "noise_static_ac", name="ac").figures["static_psd"]
     files = [benches.QUAD_LOAD, "cells/bias_dist.spice", "cells/lo_polyphase.spice", "benches/shm_core_noise.spice"]
     body = simulate.bench_body("tests/cases/noise_static_tran.sp")
@@ -217,7 +219,20 @@ def test_transient_noise_against_noise_analysis(tmp_path):
     difference = 10 * math.log10(transient / analysis)
     print(f"static output noise: .noise {analysis:.3e}, transient {transient:.3e} V^2/Hz over {bins} bins, "
           f"{difference:+.2f} dB")
-    assert abs(difference) <= NOISE_TOLERANCE_DB
+    return difference
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the transient reads 1.25 dB above .noise over 0.5 to 10 GHz on the static "
+                          "case, against the 1 dB asked; its base and emitter resistances are one noise voltage at "
+                          "the design current, and .noise models them inside the HBT")
+def test_transient_noise_against_noise_analysis(static_noise_db):
+    assert abs(static_noise_db) <= NOISE_TOLERANCE_DB
+
+
+def test_transient_noise_stays_at_its_known_difference(static_noise_db):
+    low, high = STATIC_KNOWN_DB
+    assert low <= static_noise_db <= high
 
 
 # The 92 GHz leak at the IF output comes from the DC imbalance of the RF pair, which the quads
@@ -226,13 +241,13 @@ def test_transient_noise_against_noise_analysis(tmp_path):
 # the load node's impedance and the follower's gain at 92 GHz. 3 dB catches a factor of 2.
 LEAK_TOLERANCE_DB = 3.0
 
+# the known difference, bench less second estimate, held within 1.5 dB either way
+LEAK_KNOWN_DB = (-7.5, -4.5)
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: with 21.6 uA of imbalance the bench reads -73.5 dBm and the second "
-                          "estimate -67.5 dBm; the follower agrees (0.185 in the bench, 0.192 alone at 92 GHz), so "
-                          "the load nodes carry about half the 2 x LO current that the switching circuit and the "
-                          "load node's impedance predict, and the cause is not found yet")
-def test_lo2_leak_against_a_known_imbalance(core_cell, operating_point, tmp_path):
+
+@pytest.fixture(scope="module")
+def lo2_leak(core_cell, operating_point, tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("leak")
     core = cells.core_from(core_cell, SIZES)
     split = open("cells/shm_core.spice").read()
     split = split.replace(".subckt shm_core RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGK VGF VCC VSS",
@@ -262,7 +277,23 @@ def test_lo2_leak_against_a_known_imbalance(core_cell, operating_point, tmp_path
     print(f"LO2 leak with {imbalance_a * 1e6:.1f} uA of imbalance: cg {leak_dbm:.2f} dBm, second estimate "
           f"{hand_dbm:.2f} dBm (load {load_ohm:.1f} ohm and follower {follower_gain:.3f} at 92 GHz, "
           f"switching {switching_db:.2f} dB)")
+    return leak_dbm, hand_dbm
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: with 21.6 uA of imbalance the bench reads -73.5 dBm and the second "
+                          "estimate -67.5 dBm; the follower agrees (0.185 in the bench, 0.192 alone at 92 GHz), so "
+                          "the load nodes carry about half the 2 x LO current that the switching circuit and the "
+                          "load node's impedance predict, and the cause is not found yet")
+def test_lo2_leak_against_a_known_imbalance(lo2_leak):
+    leak_dbm, hand_dbm = lo2_leak
     assert leak_dbm == pytest.approx(hand_dbm, abs=LEAK_TOLERANCE_DB)
+
+
+def test_lo2_leak_stays_at_its_known_difference(lo2_leak):
+    leak_dbm, hand_dbm = lo2_leak
+    low, high = LEAK_KNOWN_DB
+    assert low <= leak_dbm - hand_dbm <= high
 
 
 # Every path from VCC in power-down: the terminals of bias_dist's devices on VCC (every PMOS bulk

@@ -253,3 +253,18 @@ def test_two_methods_agree_at_the_peak(peaks, name, vce_v):
     assert abs(point.ft_unity_ghz / point.ft_slope_ghz - 1) <= AGREEMENT, (
         f"{name} at VCE {vce_v} V, {current_ma:.2f} mA: fT {point.ft_slope_ghz:.0f} GHz by slope, "
         f"{point.ft_unity_ghz:.0f} GHz by unity crossing")
+
+
+# The listed miss above only says the two methods differ by more than 10 %. This holds the
+# difference near the 19 to 22 % found, so that a further error in either method still fails.
+KNOWN_MISS = (0.15, 0.27)
+
+
+@pytest.mark.parametrize("vce_v", [1.0, 0.5])
+@pytest.mark.parametrize("name", [item.name for item in CORNERS])
+def test_unity_crossing_stays_near_its_listed_miss(peaks, name, vce_v):
+    current_ma, ft_ghz, point = peaks(name, vce_v)
+    low, high = KNOWN_MISS
+    assert low <= point.ft_unity_ghz / point.ft_slope_ghz - 1 <= high, (
+        f"{name} at VCE {vce_v} V, {current_ma:.2f} mA: fT {point.ft_slope_ghz:.0f} GHz by slope, "
+        f"{point.ft_unity_ghz:.0f} GHz by unity crossing")

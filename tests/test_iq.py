@@ -2,14 +2,16 @@ import cmath
 import math
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from marginsizer import iq, simulate
+from marginsizer import iq, simulate, specification
 from marginsizer.errors import InputError
 from marginsizer.iq import figures_from_file, quadrature, read_wrdata
 
-LIMIT_DEG = 5.0
+ROOT = Path(__file__).resolve().parent.parent
+LIMIT_DEG = specification.Specification(ROOT / specification.POLYPHASE).bound("phase_error", "max")
 
 
 def rc_cr(omega_rc):

@@ -48,11 +48,11 @@ def test_specification_corners_take_typ_where_signoff_does():
 
 def test_misspelt_corner_in_a_limits_file_names_its_line(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text('kind = "analog"\n\n[[corner]]\nname = "typical"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n\n'
-                    '[[corner]]\nname = "slow_hot"\nprocess = "ss"\nvdd = 3.3\ntemperature = 85\n')
+    path.write_text('kind = "analog"\nkit = "ihp-sg13g2"\n\n[[corner]]\nname = "typical"\nprocess = "tt"\nvdd = 3.3\n'
+                    'temp = 27\n\n[[corner]]\nname = "slow_hot"\nprocess = "ss"\nvdd = 3.3\ntemperature = 85\n')
     with pytest.raises(InputError) as error:
         specification.corners(path)
-    assert error.value.line == 9
+    assert error.value.line == 10
     assert "temperature" in str(error.value)
 
 

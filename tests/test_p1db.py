@@ -12,17 +12,18 @@ STEP = 0.25e-12
 TIME = np.arange(6001) * STEP
 
 
-def write_level(folder, level, gain_db, vce=None):
-    """A p1db record: the IF tone for gain_db at this level into 100 ohm, and flat VCE columns."""
+def write_level(folder, level, gain_db, vce=None, rows=len(TIME)):
+    """A p1db record: the IF tone for gain_db at this level into 100 ohm, flat VCE columns and the
+    deck's stop time, with its first rows only where rows is given."""
     power = 1e-3 * 10 ** ((level + gain_db) / 10)
     amplitude = math.sqrt(2 * 100 * power)
     vce = {"qrp": 0.8, "qfp": 1.0} if vce is None else vce
-    names = ["ifd", "rfdbm"] + [f"vce_{name}" for name in vce]
-    rows = [" time " + " ".join(names)]
-    for t in TIME:
-        values = [amplitude * math.cos(2 * math.pi * 2e9 * t), level] + list(vce.values())
-        rows.append(f" {t:.8e} " + " ".join(f"{value:.8e}" for value in values))
-    (folder / f"p1db{level:g}.data").write_text("\n".join(rows) + "\n")
+    names = ["ifd", "rfdbm", "tstop"] + [f"vce_{name}" for name in vce]
+    lines = [" time " + " ".join(names)]
+    for t in TIME[:rows]:
+        values = [amplitude * math.cos(2 * math.pi * 2e9 * t), level, TIME[-1]] + list(vce.values())
+        lines.append(f" {t:.8e} " + " ".join(f"{value:.8e}" for value in values))
+    (folder / f"p1db{level:g}.data").write_text("\n".join(lines) + "\n")
 
 
 def sweep(folder, gains, vce_by_level=None):
@@ -99,3 +100,15 @@ def test_record_without_vce_fails(tmp_path):
     sweep(tmp_path, [10.0] * 6, {level: {} for level in LEVELS_DBM})
     with pytest.raises(InputError, match="no vce_ column"):
         p1db_figures(tmp_path)
+
+
+@pytest.mark.parametrize("level", [LEVELS_DBM[0], LEVELS_DBM[-1]])
+def test_level_cut_short_fails(tmp_path, level):
+    sweep(tmp_path, [10.0, 10.0, 9.8, 9.5, 8.5, 6.0])
+    write_level(tmp_path, level, 10.0, rows=len(TIME) - 600)
+    with pytest.raises(InputError, match="ends at 1.35 ns, not at the 1.5 ns") as error:
+        p1db_figures(tmp_path)
+    assert error.value.path.endswith(f"p1db{level:g}.data")
+    result = post_script(tmp_path)
+    assert result.returncode == 1 and result.stdout == ""
+    assert "p1db: error:" in result.stderr and "ends at" in result.stderr

@@ -7,8 +7,7 @@ import numpy as np
 import pytest
 
 from marginsizer.errors import InputError
-from marginsizer.settle import BAND, IC_FLOOR_A, startup_figures
-from marginsizer.wrdata import read_columns
+from marginsizer.settle import BAND, FINAL_TOLERANCE, IC_FLOOR_A, startup_figures
 
 CASES = Path(__file__).resolve().parent / "cases"
 STEP_S = 0.2e-9
@@ -33,6 +32,7 @@ TAILS = {
     "from_above": lambda x: np.where(x > 0, 1 + 2 * np.exp(-x), 0),
     "band_outside": lambda x: np.where(x > 0, 1 - 0.01001, 0),
     "band_inside": lambda x: np.where(x > 0, 1 - 0.00999, 0),
+    "stays_off": lambda x: np.full_like(x, 5e-10),
 }
 
 
@@ -40,10 +40,10 @@ def ramp(time_s, start_s):
     return SUPPLY_V * np.clip((time_s - start_s) / STEP_S, 0, 1)
 
 
-def record(path, shape):
+def record(path, shape, stop_s=STOP_S):
     """A startup.data file in the layout ngspice wrdata writes (nine digits). req and the three
     enables ramp up at 1, 2, 3 and 4 ns, and itail is FINAL_A * TAILS[shape](x), x = (t - 4 ns) / tau."""
-    time_s = STEP_S * np.arange(round(STOP_S / STEP_S) + 1)
+    time_s = STEP_S * np.arange(round(stop_s / STEP_S) + 1)
     itail = FINAL_A * TAILS[shape](np.clip((time_s - TAIL_S) / TAU_S, 0, None))
     columns = {
         "time": time_s, "req": ramp(time_s, 1e-9),
@@ -62,59 +62,54 @@ def case(name):
     return startup_figures(CASES / f"startup_{name}.data")
 
 
+def shape(tmp_path, name):
+    return startup_figures(record(tmp_path / "startup.data", name))
+
+
 def post_script(folder):
     return subprocess.run([sys.executable, "benches/startup.py"], env={"SIGNOFF_DIR": str(folder)},
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("shape", TAILS)
-def test_committed_record_is_its_shape(tmp_path, shape):
-    committed = read_columns(CASES / f"startup_{shape}.data")
-    fresh = read_columns(record(tmp_path / "startup.data", shape))
-    assert list(committed) == list(fresh)
-    for name in fresh:
-        assert committed[name] == pytest.approx(fresh[name], rel=1e-7, abs=1e-15)
-
-
 # settling
 
-def test_first_order_step():
+def test_first_order_step(tmp_path):
     # 4 ns + 1.5 ns ln(100) - 1.1 ns = 2.9 + 6.9078 = 9.8078 ns
-    result = case("first_order")
+    result = shape(tmp_path, "first_order")
     assert result.request_ns == pytest.approx(REQUEST_NS, abs=1e-9)
     assert result.settled
     assert result.settle_ns == pytest.approx(9.8078, abs=INTERPOLATION_NS)
 
 
-def test_two_equal_poles():
+def test_two_equal_poles(tmp_path):
     # (1 + x) e^-x = 0.01 at x = 6.638, so 2.9 ns + 6.638 * 1.5 ns = 12.857 ns
-    result = case("two_poles")
+    result = shape(tmp_path, "two_poles")
     assert result.settled
     assert result.settle_ns == pytest.approx(12.857, abs=INTERPOLATION_NS)
 
 
-def test_tail_from_above_settles_the_same_way():
+def test_tail_from_above_settles_the_same_way(tmp_path):
     # 2 e^-x = 0.01 at x = ln(200) = 5.2983, so 2.9 ns + 7.9475 ns = 10.8475 ns
-    result = case("from_above")
+    result = shape(tmp_path, "from_above")
     assert result.settled
     assert result.settle_ns == pytest.approx(10.8475, abs=INTERPOLATION_NS)
 
 
-def test_record_that_ends_low_never_settles():
-    result = case("ends_low")
+def test_record_that_ends_low_never_settles(tmp_path):
+    result = shape(tmp_path, "ends_low")
     assert not result.settled
-    assert result.settle_ns == pytest.approx(WINDOW_NS, abs=1e-9)
+    assert result.settle_ns is None
     assert result.window_ns == pytest.approx(WINDOW_NS, abs=1e-9)
 
 
-def test_either_side_of_the_band():
+def test_either_side_of_the_band(tmp_path):
     assert BAND == 0.01
-    outside = case("band_outside")
+    outside = shape(tmp_path, "band_outside")
     assert not outside.settled
-    assert outside.settle_ns == pytest.approx(WINDOW_NS, abs=1e-9)
+    assert outside.settle_ns is None
 
     # enters the band 0.99 / 0.99001 of the way from 4.0 ns to 4.2 ns, so at 4.2 - 1.1 ns
-    inside = case("band_inside")
+    inside = shape(tmp_path, "band_inside")
     assert inside.settled
     assert inside.settle_ns == pytest.approx(3.1, abs=1e-4)
 
@@ -143,6 +138,22 @@ def test_just_inside_the_input_limits(name):
     assert result.settle_ns == pytest.approx(2.48)
 
 
+@pytest.mark.parametrize("change, passed", [(0.9 * FINAL_TOLERANCE, True), (1.1 * FINAL_TOLERANCE, False)])
+def test_final_either_side_of_its_tolerance(tmp_path, change, passed):
+    # final moves in the sixth row only, by 0.9 or 1.1 times the tolerance of the largest final
+    assert FINAL_TOLERANCE == 1e-6
+    path = record(tmp_path / "startup.data", "first_order")
+    lines = path.read_text().splitlines(keepends=True)
+    lines[6] = lines[6].replace(f"{FINAL_A: .8e}", f"{FINAL_A * (1 + change): .8e}")
+    path.write_text("".join(lines))
+    if passed:
+        assert startup_figures(path).settle_ns == pytest.approx(9.8078, abs=INTERPOLATION_NS)
+    else:
+        with pytest.raises(InputError, match="final changes between rows") as error:
+            startup_figures(path)
+        assert error.value.line == 7
+
+
 # peak VCE
 
 @pytest.mark.parametrize("name", ["vce_ab", "vce_ba"])
@@ -163,8 +174,8 @@ def test_device_below_the_floor_does_not_count():
         startup_figures(CASES / "startup_vce_floor.data", floor_a=0)
 
 
-def test_tail_device_held_off_at_the_supply_does_not_count():
-    result = case("first_order")
+def test_tail_device_held_off_at_the_supply_does_not_count(tmp_path):
+    result = shape(tmp_path, "first_order")
     assert (result.vce_peak_v, result.vce_peak_device) == (pytest.approx(1.5), "qrp")
 
 
@@ -218,13 +229,39 @@ def test_post_script_fails_on_bad_file(tmp_path, name, message):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("name", ["startup_ends_low.data", "startup_band_outside.data"])
-def test_post_script_prints_the_window_of_a_tail_that_never_settles(tmp_path, name):
-    shutil.copy(CASES / name, tmp_path / "startup.data")
+# A record no longer than the 200 ns of the startup row gives no figure, because its window as
+# settle_ns could pass; a longer one prints its window, which misses the row.
+@pytest.mark.parametrize("name, stop_s", [("ends_low", STOP_S), ("band_outside", STOP_S), ("ends_low", 150e-9),
+                                          ("ends_low", 201.0e-9)])
+def test_post_script_fails_a_short_record_that_never_settles(tmp_path, name, stop_s):
+    record(tmp_path / "startup.data", name, stop_s)
+    result = post_script(tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    window_ns = 1e9 * stop_s - REQUEST_NS
+    assert (f"never settles within 1 % of final in the {window_ns:.1f} ns after the request, a record no longer "
+            "than the 200 ns of the startup row") in result.stderr
+
+
+@pytest.mark.parametrize("stop_s", [201.4e-9, 400e-9])
+def test_post_script_prints_the_window_of_a_longer_record(tmp_path, stop_s):
+    record(tmp_path / "startup.data", "ends_low", stop_s)
     result = post_script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["settle_ns"]) == pytest.approx(startup_figures(tmp_path / "startup.data").window_ns, abs=1e-3)
+    assert float(figures["settle_ns"]) == pytest.approx(1e9 * stop_s - REQUEST_NS, abs=1e-3)
+    assert float(figures["settle_ns"]) > 200
+    assert "so settle_ns is that window" in result.stderr
+
+
+def test_post_script_prints_the_window_of_a_tail_that_never_comes_on(tmp_path):
+    # the record of a reference stuck in its zero-current state: 1 pA of tail and no HBT above the
+    # floor, which the fault startup_path_removed gives
+    record(tmp_path / "startup.data", "stays_off", 400e-9)
+    result = post_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "settle_ns = 398.9000\n"
+    assert "never settles" in result.stderr and "vce_peak_v undecided" in result.stderr
 
 
 def test_no_conducting_device_leaves_the_peak_undecided(tmp_path):
@@ -237,7 +274,7 @@ def test_no_conducting_device_leaves_the_peak_undecided(tmp_path):
 
 
 def test_post_script_prints_both_figures(tmp_path):
-    shutil.copy(CASES / "startup_first_order.data", tmp_path / "startup.data")
+    record(tmp_path / "startup.data", "first_order")
     result = post_script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = {name.strip(): float(value) for name, value in (line.split("=") for line in result.stdout.splitlines())}

@@ -1,6 +1,6 @@
 import pytest
 
-from marginsizer import simulate
+from marginsizer import simulate, specification
 from marginsizer.errors import InputError, NonConvergence, SimulationError
 
 RC = """V1 a 0 dc 1 ac 1
@@ -100,3 +100,31 @@ def test_each_run_holds_ngspice_to_one_thread(tmp_path):
     lines = (run.folder / ".spiceinit").read_text().splitlines()
     assert lines[-1] == "set num_threads=1"
     assert any(line.startswith("osdi") for line in lines)
+
+
+def test_each_batch_is_told_with_its_run_count(tmp_path, monkeypatch):
+    lines = []
+    monkeypatch.setattr(simulate, "REPORT", lines.append)
+    monkeypatch.setattr(simulate, "RUNS", 40)
+    monkeypatch.setattr(simulate, "run", lambda deck, folder, name, *rest: simulate.Run(name, folder, "", {}))
+    simulate.run_bench("op", "benches/op.sp", [], specification.corners(), tmp_path)
+    assert lines == ["  ngspice runs 41 to 43: op at 3 conditions"]
+    assert simulate.RUNS == 43
+    simulate.run_bench("op", "benches/op.sp", [], specification.corners()[:1], tmp_path)
+    assert lines[-1] == "  ngspice run 44: op at 1 condition"
+
+
+def test_a_single_run_is_told_with_its_title(tmp_path, monkeypatch):
+    lines = []
+    monkeypatch.setattr(simulate, "REPORT", lines.append)
+    monkeypatch.setattr(simulate, "RUNS", 7)
+    simulate.run(simulate.deck_text("rc divider", "", [], RC + ".control\nop\n.endc\n"), tmp_path / "run", "rc")
+    assert lines == ["  ngspice run 8: rc divider"]
+    assert simulate.RUNS == 8
+
+
+def test_runs_are_not_told_without_a_listener(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(simulate, "RUNS", 0)
+    simulate.run(simulate.deck_text("rc", "", [], RC + ".control\nop\n.endc\n"), tmp_path / "run", "rc")
+    assert capsys.readouterr() == ("", "")
+    assert simulate.RUNS == 1

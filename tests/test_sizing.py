@@ -1,7 +1,10 @@
+import errno
 import os
 import re
 import shutil
 import stat
+import tempfile
+from pathlib import Path
 
 import pytest
 
@@ -84,9 +87,10 @@ def test_doubled_fault_is_predicted_past_the_limit(tmp_path):
     assert (faulty.devices["CQP"].length_um, cell.devices["CQP"].length_um) == (9.48, 4.74)
     assert {name: device for name, device in faulty.devices.items() if name != "CQP"} == \
         {name: device for name, device in cell.devices.items() if name != "CQP"}
+    limit = specification.Specification(specification.POLYPHASE).bound("phase_error", "max")
     for corner in specification.corners():
         passives = kit.passives(corner)
-        assert polyphase.predict(faulty, spec, passives)["phase_error_deg"] > 5
+        assert polyphase.predict(faulty, spec, passives)["phase_error_deg"] > limit
         assert polyphase.predict(cell, spec, passives)["phase_error_deg"] < 1
 
 
@@ -117,7 +121,7 @@ def workspace(tmp_path):
     return tmp_path
 
 
-def run_size(workspace, spec, *extra, runs="12"):
+def run_size(workspace, spec, *extra, runs="40"):
     return cli.main(["size", "--spec", str(spec), "--sizes", str(workspace / "sizes.toml"),
                      "--cells", str(workspace / "cells"), "--quad-load", str(workspace / "quad_load.spice"),
                      "--workdir", str(workspace / "run"), "--table", str(workspace / "predicted.md"),
@@ -138,9 +142,19 @@ def searched(gain_db):
 
     def size_mixer(spec_path, workdir, polyphase_text, runs=None, progress=True, previous=None):
         assert previous == COMMITTED
-        return trial, COMMITTED.density_ma, search.read_spec(spec_path), rows
+        return trial, COMMITTED.density_ma, search.read_spec(spec_path), rows, trial.meets
 
     return size_mixer
+
+
+def refused(*arguments, **keywords):
+    raise AssertionError("the mixer was sized")
+
+
+def umask():
+    mask = os.umask(0)
+    os.umask(mask)
+    return mask
 
 
 def test_size_writes_every_output(workspace, capsys, monkeypatch):
@@ -156,14 +170,26 @@ def test_size_writes_every_output(workspace, capsys, monkeypatch):
         assert (workspace / path).read_text() == open(committed).read().replace("design/sizes.toml", written)
     table = (workspace / "predicted.md").read_text()
     assert "Planted faults" in table and "Predicted table of shm_core" in table
+    assert "The core of the existing sizes file was kept." in table
     assert stat.S_IMODE((workspace / "sizes.toml").stat().st_mode) == 0o640
-    assert stat.S_IMODE((workspace / "predicted.md").stat().st_mode) == 0o644
+    assert stat.S_IMODE((workspace / "predicted.md").stat().st_mode) == 0o666 & ~umask()
     errors = capsys.readouterr().err.splitlines()
     assert errors[0].startswith("polyphase: R = ")
-    assert errors[-7:] == [f"wrote {workspace / name}" for name in ("sizes.toml", "cells/lo_polyphase.spice",
-                                                                     "cells/shm_core.spice", "cells/bias_dist.spice",
-                                                                     "quad_load.spice", "shm_core_noise.spice",
-                                                                     "predicted.md")]
+    assert errors[-8:-1] == [f"wrote {workspace / name}" for name in ("sizes.toml", "cells/lo_polyphase.spice",
+                                                                       "cells/shm_core.spice", "cells/bias_dist.spice",
+                                                                       "quad_load.spice", "shm_core_noise.spice",
+                                                                       "predicted.md")]
+
+    # every batch of ngspice runs is told, and the summary counts them all
+    batches = [re.fullmatch(r"  ngspice runs? (\d+)(?: to (\d+))?: .+", line) for line in errors]
+    counts = [int(found.group(2) or found.group(1)) - int(found.group(1)) + 1 for found in batches if found]
+    assert len(counts) > 5
+    worst = search.worst({"typical": FIGURES, "slow_hot": FIGURES}, search.spec_rows())
+    summary = re.fullmatch(r"met every row, worst (\S+) at (\S+) with margin ([-+.\d]+) (\S+), "
+                           r"(\d+) ngspice runs in \d+\.\d minutes", errors[-1])
+    assert summary, errors[-1]
+    assert summary.group(1, 2) == (worst.row, worst.corner)
+    assert int(summary.group(5)) == sum(counts)
 
 
 def test_size_that_misses_a_row_fails_and_writes_nothing(workspace, capsys, monkeypatch):
@@ -172,8 +198,8 @@ def test_size_that_misses_a_row_fails_and_writes_nothing(workspace, capsys, monk
     assert run_size(workspace, SPEC) == 1
     errors = capsys.readouterr().err.splitlines()
     assert "unmet: conversion_gain at slow_hot: 1.990, at least 2" in errors
-    assert errors[-1] == ("marginsizer: error: design/spec.toml: the best core found in 62 ngspice runs misses "
-                          "conversion_gain at slow_hot; nothing was written")
+    assert re.fullmatch(r"marginsizer: error: design/spec\.toml: missed conversion_gain at slow_hot with margin "
+                        r"-0\.010 dB, \d+ ngspice runs in \d+\.\d minutes, nothing was written", errors[-1]), errors[-1]
     assert (workspace / "sizes.toml").read_text() == before
     assert not (workspace / "predicted.md").exists()
     assert not (workspace / "cells" / "lo_polyphase.spice").exists()
@@ -182,15 +208,16 @@ def test_size_that_misses_a_row_fails_and_writes_nothing(workspace, capsys, monk
 
 
 def test_mixer_sizing_progress_is_shown(tmp_path, capsys, monkeypatch):
-    # the search itself is held to its budget by its own tests; here it finds nothing in 3 runs
+    # the search itself is held to its budget by its own tests; here it finds nothing
     spec = search.read_spec(SPEC)
     monkeypatch.setattr(cli.devices, "peak_ft", lambda corner, vce, workdir: (2.608, 347.0))
-    with pytest.raises(InputError, match="no candidate of the mixer core could be simulated in 3 runs"):
-        cli.size_mixer(SPEC, tmp_path, open("cells/lo_polyphase.spice").read(), runs=3)
+    monkeypatch.setattr(search, "warm_search", lambda evaluator, start, seed=0: None)
+    with pytest.raises(InputError, match="no candidate of the mixer core could be simulated in 40 runs"):
+        cli.size_mixer(SPEC, tmp_path, open("cells/lo_polyphase.spice").read(), runs=40)
     errors = capsys.readouterr().err.splitlines()
     assert errors[0] == "fT sweep of npn13G2 at typical, VCE 1 V (20 ngspice runs)"
-    assert errors[1] == "peak fT 347 GHz at 2.608 mA; searching the mixer core (at most 3 ngspice runs)"
-    assert spec.search_runs > 3
+    assert errors[1] == "peak fT 347 GHz at 2.608 mA; searching the mixer core (at most 40 ngspice runs)"
+    assert spec.search_runs > 40
 
 
 @pytest.mark.parametrize("meets, searched_too", [(True, False), (False, True)])
@@ -210,11 +237,12 @@ def test_previous_core_is_judged_before_the_search(tmp_path, monkeypatch, meets,
 
     monkeypatch.setattr(search.Evaluator, "evaluate", evaluate)
     monkeypatch.setattr(search, "warm_search", warm_search)
-    trial, *_ = cli.size_mixer(SPEC, tmp_path, open("cells/lo_polyphase.spice").read(), runs=40, progress=False,
-                               previous=COMMITTED)
+    trial, *_, kept = cli.size_mixer(SPEC, tmp_path, open("cells/lo_polyphase.spice").read(), runs=40,
+                                     progress=False, previous=COMMITTED)
     assert seen[0] == ("judged", COMMITTED)
     assert (seen[-1][0] == "searched") == searched_too
     assert trial.core == COMMITTED
+    assert kept == meets
 
 
 def test_unmet_rows_skip_figures_a_condition_lacks():
@@ -263,13 +291,58 @@ def test_netlist_into_a_file_fails(tmp_path, capsys):
     assert f"marginsizer: error: {tmp_path / 'cells'}: is not a folder" in capsys.readouterr().err
 
 
-def test_new_file_gets_0644_and_a_replaced_one_keeps_its_mode(tmp_path):
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o027, 0o640), (0o002, 0o664)])
+def test_new_file_follows_the_umask_and_a_replaced_one_keeps_its_mode(tmp_path, mask, mode):
     old = tmp_path / "old.txt"
     old.write_text("a")
     os.chmod(old, 0o600)
-    sizes.write_all({old: "b", tmp_path / "new.txt": "c"})
+    previous = os.umask(mask)
+    try:
+        sizes.write_all({old: "b", tmp_path / "new.txt": "c"})
+    finally:
+        os.umask(previous)
     assert stat.S_IMODE(old.stat().st_mode) == 0o600 and old.read_text() == "b"
-    assert stat.S_IMODE((tmp_path / "new.txt").stat().st_mode) == 0o644
+    assert stat.S_IMODE((tmp_path / "new.txt").stat().st_mode) == mode
+
+
+@pytest.fixture
+def unwritable_cells(workspace, monkeypatch):
+    """A cells folder that holds the netlists but takes no new file, as one without write permission
+    does for anyone but root."""
+    for name in ("lo_polyphase", "shm_core", "bias_dist"):
+        shutil.copy(f"cells/{name}.spice", workspace / "cells")
+    folder = workspace / "cells"
+    original = tempfile.mkstemp
+
+    def mkstemp(*arguments, dir=None, **keywords):
+        if dir is not None and Path(dir) == folder:
+            raise PermissionError(errno.EACCES, "Permission denied", str(folder / ".lo_polyphase.spice.k2x9"))
+        return original(*arguments, dir=dir, **keywords)
+
+    monkeypatch.setattr(tempfile, "mkstemp", mkstemp)
+    return folder
+
+
+def test_unwritable_cells_folder_fails_before_any_simulation(workspace, unwritable_cells, capsys, monkeypatch):
+    monkeypatch.setattr(cli, "size_mixer", refused)
+    before = (workspace / "sizes.toml").read_text()
+    assert run_size(workspace, SPEC) == 1
+    message = capsys.readouterr().err
+    assert (f"marginsizer: error: {unwritable_cells / 'lo_polyphase.spice'}: cannot write: {unwritable_cells} "
+            "takes no new file (Permission denied)") in message
+    assert ".k2x9" not in message
+    assert (workspace / "sizes.toml").read_text() == before
+    assert not (workspace / "run").exists()
+
+
+def test_failed_write_names_the_folder_and_keeps_every_file(workspace, unwritable_cells):
+    before = (workspace / "sizes.toml").read_text()
+    with pytest.raises(InputError) as error:
+        sizes.write_all({workspace / "sizes.toml": "changed", unwritable_cells / "lo_polyphase.spice": "changed"})
+    assert str(error.value) == (f"{unwritable_cells / 'lo_polyphase.spice'}: cannot write: {unwritable_cells} "
+                                "takes no new file (Permission denied)")
+    assert (workspace / "sizes.toml").read_text() == before
+    assert sorted(path.name for path in workspace.iterdir()) == ["cells", "sizes.toml"]
 
 
 # the LO of the specification input reaches every simulation
@@ -295,8 +368,10 @@ def test_iq_bench_runs_at_the_input_lo(tmp_path):
     assert changed["typical"].amplitude_error_db > 0.8
 
 
-def test_table_swing_follows_the_input(tmp_path):
-    # the review's case: 182 mV predicted against 139 mV simulated at 46 GHz and 0 dBm
+def test_table_swing_follows_the_input(tmp_path, monkeypatch):
+    # the review's case: 182 mV predicted against 139 mV simulated at 46 GHz and 0 dBm; the fault
+    # patches are written for the committed sizes, so they are left out here
+    monkeypatch.setattr(predict, "FAULTS", ())
     path = changed_spec(tmp_path)
     spec = polyphase.read_spec(path)
     cell = polyphase.size(spec, kit.passives(), path)
@@ -369,12 +444,39 @@ def test_unknown_device_is_refused(tmp_path):
     assert error.value.line == 1
 
 
-def test_fault_of_other_sizes_is_listed_as_not_predicted(tmp_path, capsys):
+def test_fault_of_other_sizes_fails(tmp_path):
     path = changed_spec(tmp_path)
-    spec = polyphase.read_spec(path)
-    cell = polyphase.size(spec, kit.passives(), path)
-    table = predict.polyphase_table(cell, spec, netlist.subcircuit(cell, "sizes.toml"), tmp_path / "table",
-                                    "sizes.toml", benches.quad_load(COMMITTED))
-    assert "| polyphase_cap_doubled: the series capacitor feeding Q+ (CQP) is doubled in the sizes file | every " \
-           "corner | patch does not apply to these sizes | not simulated |" in table
-    assert "tests/faults/polyphase_cap_doubled.patch does not apply to the new sizes" in capsys.readouterr().err
+    cell = polyphase.size(polyphase.read_spec(path), kit.passives(), path)
+    with pytest.raises(InputError) as error:
+        predict.planted_faults(cell, path, tmp_path / "faults")
+    assert str(error.value).startswith("tests/faults/polyphase_cap_doubled.patch: does not apply to the new sizes "
+                                       "of lo_polyphase, so the fault must be planted again in it: ")
+
+
+def test_stale_fault_patch_fails_before_any_simulation(workspace, tmp_path, capsys, monkeypatch):
+    patch = tmp_path / "polyphase_cap_stale.patch"
+    patch.write_text(open("tests/faults/polyphase_cap_doubled.patch").read()
+                     .replace("-l_um = 4.74\n+l_um = 9.48", "-l_um = 4.75\n+l_um = 9.5"))
+    monkeypatch.setattr(predict, "FAULTS", ("tests/faults/polyphase_shunt_doubled.patch", str(patch)))
+    monkeypatch.setattr(cli, "size_mixer", refused)
+    before = (workspace / "sizes.toml").read_text()
+    assert run_size(workspace, SPEC) == 1
+    message = capsys.readouterr().err
+    assert f"marginsizer: error: {patch}: does not apply to the new sizes of lo_polyphase" in message
+    assert (workspace / "sizes.toml").read_text() == before
+    assert not (workspace / "predicted.md").exists()
+    assert not list((workspace / "cells").iterdir())
+
+
+def test_table_says_what_was_done_to_the_core():
+    rows = search.spec_rows()
+    figures = {"typical": dict(FIGURES), "slow_hot": dict(FIGURES)}
+    trial = search.Trial(COMMITTED, search.worst(figures, rows), True, 37, figures, figures)
+    spec = search.read_spec(SPEC)
+    kept = predict.mixer_table(trial, 2.608, spec, {"typical": 120.0}, rows, kept=True)
+    assert ("The core of the existing sizes file was kept. It was judged by simulation (37 ngspice runs) and meets "
+            "every row, so no search was run.") in kept
+    assert "search from the equations" not in kept
+    searched = predict.mixer_table(trial, 2.608, spec, {"typical": 120.0}, rows, kept=False)
+    assert "The core was sized by the simulated search from the equations (37 ngspice runs) and meets every row." \
+        in searched

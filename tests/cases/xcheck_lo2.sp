@@ -27,11 +27,13 @@ Vlevel level 0 -30
 op
 let imbalance_ma = (@q.xdut.xqrp.qnpn13g2[ic]-@q.xdut.xqrn.qnpn13g2[ic])*1e3
 print imbalance_ma
-tran 0.25p 1.5n 0 0.25p
+set tstop = 1.5n
+tran 0.25p $tstop 0 0.25p
 linearize
 let ifd = v(op)-v(on)
 let rfdbm = v(level)
+let tstop = ifd*0+$tstop
 set wr_singlescale
 set wr_vecnames
-wrdata cg.data ifd rfdbm
+wrdata cg.data ifd rfdbm tstop
 .endc

@@ -1,0 +1,22 @@
+[lo]
+frequency_ghz = 46.0
+power_dbm = 0.0
+source_ohm = 100.0
+
+[quad_load]
+conductance_ms = 2.6
+capacitance_ff = 32.0
+
+[polyphase]
+resistor_width_um = 4.0
+resistor_range_ohm = [25.0, 400.0]
+phase_error_max_deg = 5.0
+
+[mixer]
+tail_vdsat_v = 0.2
+density_vce_v = 1.0
+search_runs = 360
+seed = 1
+
+[mixr]
+search_runs = 5

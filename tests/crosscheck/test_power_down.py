@@ -1,0 +1,97 @@
+import re
+
+import pytest
+
+from marginsizer import probes, simulate
+from marginsizer.report import deck_of, header_of
+
+# Each figure of the pd bench is taken from the last sign-off run at the condition where its row
+# is worst, and held against a second estimate from that run's own deck.
+HOLD_PORTS = ("vrfb", "loi", "loq")
+FORCED_A = 10e-6
+HOLD_TOLERANCE = 0.20
+VCB_TOLERANCE_V = 1e-3
+CURRENT_TOLERANCE = 0.10
+
+
+def name_of(net):
+    return "n_" + re.sub(r"\W", "_", net)
+
+
+def operating_point(folder, workdir, cells=None):
+    """Every HBT terminal's voltage in power-down, and the voltage of each held port with 10 uA
+    forced into it, one port at a time."""
+    hbts = probes.hbts((folder / "run.sp").read_text())
+    nets = sorted({net for hbt in hbts for net in (hbt.collector, hbt.base, hbt.emitter)} | set(HOLD_PORTS))
+    sources = "".join(f"Ihold_{port} 0 {port} dc 0\n" for port in HOLD_PORTS)
+    lines = ["op"] + [f"let {name_of(net)} = v({net})" for net in nets]
+    lines.append("print " + " ".join(name_of(net) for net in nets))
+    for port in HOLD_PORTS:
+        lines += [f"alter ihold_{port} dc = {FORCED_A:g}", "op", f"let forced_{port} = v({port})",
+                  f"print forced_{port}", f"alter ihold_{port} dc = 0"]
+    control = ".control\n" + "\n".join(lines) + "\n.endc"
+    figures = simulate.run(deck_of(folder, control, sources, cells), workdir, "pd_forced").figures
+    voltages = {net: figures[name_of(net)] for net in nets}
+    return hbts, voltages, figures
+
+
+@pytest.fixture(scope="module")
+def power_down(mixer_run, tmp_path_factory):
+    found = {}
+    for row, bench in (("base_hold", "pd"), ("vcb_off", "pd"), ("hbt_off", "pd")):
+        value, where = mixer_run.worst(row)
+        folder = mixer_run.run_folder(bench, where)
+        found[row] = (value, where, folder, *operating_point(folder, tmp_path_factory.mktemp(row)))
+    return found
+
+
+def test_hold_resistance_against_a_forced_current(power_down):
+    value, where, _, _, voltages, figures = power_down["base_hold"]
+    forced = forced_hold_ohm(figures, voltages)
+    print(f"base_hold at {where}: {value:.1f} ohm from 1/gds, forced "
+          + ", ".join(f"{port} {ohm:.1f} ohm" for port, ohm in forced.items()))
+    assert max(forced.values()) == pytest.approx(value, rel=HOLD_TOLERANCE)
+
+
+def forced_hold_ohm(figures, voltages):
+    return {port: (figures[f"forced_{port}"] - voltages[port]) / FORCED_A for port in HOLD_PORTS}
+
+
+def test_a_pull_down_wired_off_its_port_is_caught(power_down, tmp_path):
+    # the same device and size, so its 1/gds and the bench's figure stay as they are
+    value, _, folder, *_ = power_down["base_hold"]
+    cells = (folder / "cells.spice").read_text()
+    planted = re.sub(r"^(XMNRBOFF) VRFB ", r"\1 rb_open ", cells, flags=re.M | re.I)
+    assert planted != cells
+    (tmp_path / "cells.spice").write_text(planted)
+    _, voltages, figures = operating_point(folder, tmp_path / "run", tmp_path / "cells.spice")
+    forced = forced_hold_ohm(figures, voltages)
+    print(f"pull-down of VRFB opened: forced {forced['vrfb']:.4g} ohm against {value:.1f} ohm")
+    assert max(forced.values()) > (1 + HOLD_TOLERANCE) * value
+
+
+def test_largest_collector_base_voltage_from_the_netlist(power_down):
+    value, where, _, hbts, voltages, _ = power_down["vcb_off"]
+    vcb = {hbt.path: voltages[hbt.collector] - voltages[hbt.base] for hbt in hbts}
+    print(f"vcb_off at {where}: {value:.4f} V, from the nets of each HBT {max(vcb.values()):.4f} V at "
+          f"{max(vcb, key=vcb.get)}")
+    assert max(vcb.values()) == pytest.approx(value, abs=VCB_TOLERANCE_V)
+
+
+def test_largest_collector_current_of_each_hbt_alone(power_down, tmp_path):
+    # each HBT alone, its terminals held at their power-down voltages
+    value, where, folder, hbts, voltages, _ = power_down["hbt_off"]
+    lines = []
+    for index, hbt in enumerate(hbts):
+        lines += [f"Vc{index} c{index} 0 {voltages[hbt.collector]:.9g}",
+                  f"Vb{index} b{index} 0 {voltages[hbt.base]:.9g}",
+                  f"Ve{index} e{index} 0 {voltages[hbt.emitter]:.9g}",
+                  f"XQ{index} c{index} b{index} e{index} 0 npn13G2 Nx={hbt.nx}"]
+    lines += [".control", "op"] + [f"let ic{index} = abs(i(vc{index}))*1e9" for index in range(len(hbts))]
+    lines += ["print " + " ".join(f"ic{index}" for index in range(len(hbts))), ".endc"]
+    deck = simulate.deck_text("each HBT alone at its power-down voltages", header_of(folder), [], "\n".join(lines))
+    figures = simulate.run(deck, tmp_path / "alone", "alone").figures
+    currents = {hbt.path: figures[f"ic{index}"] for index, hbt in enumerate(hbts)}
+    largest = max(currents, key=currents.get)
+    print(f"hbt_off at {where}: {value:.4g} nA, alone {currents[largest]:.4g} nA at {largest}")
+    assert currents[largest] == pytest.approx(value, rel=CURRENT_TOLERANCE)

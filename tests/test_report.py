@@ -1,0 +1,140 @@
+import json
+
+import pytest
+
+from marginsizer.errors import InputError
+from marginsizer.report import SignoffRun, deck_of, header_of
+
+VALUES = """row,where,value,unit,netlist
+base_hold,typical temp=85 vdd=3.465,417.66,ohm,schematic
+base_hold,typical temp=-40 vdd=3.135,285.5,ohm,schematic
+vce_peak,typical,1.0849,V,schematic
+"""
+
+
+def signed(tmp_path, report=None, values=VALUES, verdict="OPEN"):
+    folder = tmp_path / "mixer"
+    (folder / "spec").mkdir(parents=True)
+    text = json.dumps({"name": "mixer", "verdict": verdict, "checks": {}}) if report is None else report
+    (folder / "report.json").write_text(text)
+    if values is not None:
+        (folder / "spec" / "values.csv").write_text(values)
+    return tmp_path
+
+
+def test_values_by_row_and_condition(tmp_path):
+    run = SignoffRun("mixer", signed(tmp_path))
+    assert run.value("base_hold", "typical temp=85 vdd=3.465") == 417.66
+    assert run.value("base_hold", "typical temp=-40 vdd=3.135") == 285.5
+    assert run.value("vce_peak", "typical") == 1.0849
+
+
+def test_run_folder_of_a_condition(tmp_path):
+    root = signed(tmp_path)
+    folder = root / "mixer" / "spec" / "pd" / "typical_temp_85_vdd_3.465"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("pd\n.end\n")
+    assert SignoffRun("mixer", root).run_folder("pd", "typical temp=85 vdd=3.465") == folder
+    with pytest.raises(InputError, match="no run of the pd bench"):
+        SignoffRun("mixer", root).run_folder("pd", "typical temp=-40 vdd=3.465")
+
+
+@pytest.mark.parametrize("row, where, message", [
+    ("hbt_off", "typical", "no row hbt_off"),
+    ("base_hold", "typical", "has no value at 'typical'"),
+])
+def test_a_missing_row_or_condition_fails(tmp_path, row, where, message):
+    with pytest.raises(InputError, match=message):
+        SignoffRun("mixer", signed(tmp_path)).value(row, where)
+
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(InputError, match="no sign-off report"):
+        SignoffRun("mixer", tmp_path)
+
+
+@pytest.mark.parametrize("report, message", [
+    ("{not json", "not valid JSON"),
+    (json.dumps({"name": "polyphase", "verdict": "PASS"}), "is not the report of mixer"),
+    (json.dumps({"name": "mixer", "verdict": "FAIL"}), "verdict 'FAIL'"),
+    (json.dumps({"name": "mixer"}), "verdict None"),
+])
+def test_a_garbled_or_failed_report_fails(tmp_path, report, message):
+    with pytest.raises(InputError, match=message):
+        SignoffRun("mixer", signed(tmp_path, report=report))
+
+
+@pytest.mark.parametrize("values, message", [
+    (None, "left no table of values"),
+    ("", "header is not"),
+    ("row,where,value,unit,netlist\nbase_hold,typical,abc,ohm,schematic\n", "'abc' is not a number"),
+    ("row,where,value,unit,netlist\nbase_hold,typical,1.0,ohm\n", "4 fields under a header of 5"),
+    ("row,where,value,unit,netlist\nbase_hold,typical,1.0,ohm,schematic\nbase_hold,typical,2.0,ohm,schematic\n",
+     "given twice"),
+])
+def test_a_missing_or_garbled_table_fails(tmp_path, values, message):
+    with pytest.raises(InputError, match=message):
+        SignoffRun("mixer", signed(tmp_path, values=values))
+
+
+def test_a_report_of_either_verdict_is_read(tmp_path):
+    assert SignoffRun("mixer", signed(tmp_path, verdict="PASS")).value("vce_peak", "typical") == 1.0849
+
+
+@pytest.mark.parametrize("values", [VALUES, VALUES.replace("417.66", "185.0").replace("285.5", "417.66")])
+def test_worst_condition_in_either_order(tmp_path, values):
+    run = SignoffRun("mixer", signed(tmp_path, values=values))
+    assert run.worst("base_hold")[0] == 417.66
+    assert run.worst("base_hold", highest=False)[0] in (285.5, 185.0)
+    with pytest.raises(InputError, match="no row hbt_off"):
+        run.worst("hbt_off")
+
+
+DECK = """* run at tt, 3.3 V, 27 C
+.lib /models/cornerMOShv.lib mos_tt
+.option seed=1
+.temp 27
+.param vdd=3.3
+.include cells.spice
+Vcc vcc 0 {vdd}
+.control
+op
+print ivdd_ua
+.endc
+.param vdd=3.3
+.end
+"""
+
+
+def run_folder(tmp_path, deck=DECK):
+    folder = tmp_path / "pd" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / "cells.spice").write_text("* cells\n")
+    return folder
+
+
+def test_deck_of_a_run_with_its_control_replaced(tmp_path):
+    folder = run_folder(tmp_path)
+    deck = deck_of(folder, ".control\nop\nprint hold\n.endc\n", "Ihold 0 vcc dc 0\n")
+    assert "print ivdd_ua" not in deck
+    assert "Ihold 0 vcc dc 0\n.control\nop\nprint hold\n.endc\n.param vdd=3.3\n.end\n" in deck
+    assert f".include {(folder / 'cells.spice').resolve()}\n" in deck
+    assert header_of(folder) == ".lib /models/cornerMOShv.lib mos_tt\n.option seed=1\n.temp 27\n.param vdd=3.3\n"
+
+
+def test_a_run_deck_without_its_control_fails(tmp_path):
+    with pytest.raises(InputError, match="no .control block"):
+        deck_of(run_folder(tmp_path, DECK.replace(".control\n", "")), ".control\nop\n.endc\n")
+
+
+def test_a_run_deck_without_its_corner_fails(tmp_path):
+    with pytest.raises(InputError, match="no model sections or temperature"):
+        header_of(run_folder(tmp_path, DECK.replace(".temp 27\n", "")))
+
+
+def test_a_run_without_its_cells_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "cells.spice").unlink()
+    with pytest.raises(InputError, match="no cells file"):
+        deck_of(folder, ".control\nop\n.endc\n")

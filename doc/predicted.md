@@ -24,7 +24,7 @@ Each fault patch is applied to a copy of the sizes file, and the copy is predict
 
 # Predicted table of shm_core
 
-The core was sized by the simulated search from the equations (37 ngspice runs) and meets every row. The RF pair runs at the peak-fT density of 2.61 mA per Nx = 1 device, read from the fT sweep at VCE = 1 V. The polyphase, loaded by the core's own quads, gives 128 mV at typical, 111 mV at slow_hot, 123 mV at fast_cold of LO per side at 0 dBm.
+The core of the existing sizes file was kept. It was judged by simulation (37 ngspice runs) and meets every row, so no search was run. The RF pair runs at the peak-fT density of 2.61 mA per Nx = 1 device, read from the fT sweep at VCE = 1 V. The polyphase, loaded by the core's own quads, gives 128 mV at typical, 111 mV at slow_hot, 123 mV at fast_cold of LO per side at 0 dBm.
 
 Every simulated figure comes from the core as drawn, through lo_polyphase and biased by bias_dist sized for it: conversion gain from the cg bench (transducer gain) and core current, VCE and tail margin from the op bench, at each corner and at every crossing of the supply and temperature limits, the IF bandwidth from the ifbw bench at each corner, and ip1db from the p1db bench at the corner of highest gain, where sign-off runs it at every condition. Predicted figures are the equations at the simulated swing, at the three corners only.
 
