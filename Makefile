@@ -15,12 +15,15 @@ VENV := .venv/.installed
 endif
 export PYTHON
 
+# cores this make was given (taskset and cgroups count), for pytest's workers; signoff reads them itself
+CORES := $(shell nproc)
+
 SIZES := design/sizes.toml
 CELLS := lo_polyphase
 NETLISTS := $(CELLS:%=cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: help venv size check netlist layout build extract test signoff crosscheck mc crossings clean
+.PHONY: help venv size check netlist layout build extract test signoff crosscheck trial mc crossings clean
 
 help:
 	@echo "make size       size the polyphase and the mixer core from design/spec.toml"
@@ -32,6 +35,7 @@ help:
 	@echo "make extract    extract the built layouts"
 	@echo "make signoff    run signoff on signoff/polyphase.toml and signoff/mixer.toml"
 	@echo "make crosscheck hold the figures of the last make signoff against their second estimates"
+	@echo "make trial      simulate one candidate of the search on the full circuit, outside CI (about 4 minutes)"
 	@echo "make mc         run SAMPLES mismatch samples of the iq bench (default $(SAMPLES))"
 	@echo "make crossings  run the iq, op, cg, startup and pd benches at the crossings of the operating range"
 	@echo "make venv       create or update .venv from constraints.txt"
@@ -78,7 +82,7 @@ extract: build
 	signoff extract signoff/polyphase.toml $(CELLS)
 
 test: extract $(VENV)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(CORES)
 
 signoff: build $(VENV)
 	signoff run signoff/polyphase.toml
@@ -86,7 +90,11 @@ signoff: build $(VENV)
 
 # second estimates of the figures that the last make signoff left in build/signoff/
 crosscheck: $(VENV)
-	$(PYTHON) -m pytest -q tests/crosscheck
+	$(PYTHON) -m pytest -q -n $(CORES) tests/crosscheck
+
+# one candidate of the search simulated on the full circuit, outside CI
+trial: $(VENV)
+	$(PYTHON) -m pytest -q tests/trial
 
 mc: build $(VENV)
 	signoff sim signoff/polyphase.toml iq --samples $(SAMPLES)

@@ -2,9 +2,9 @@ noise: double-sideband noise figure of shm_core through lo_polyphase, from trans
 * the core with its own shot and thermal noise sources (shm_core_noise, written by marginsizer
 * netlist) and the 100 ohm RF source's thermal noise, with the LO running and no RF tone; one run
 * with every source and one with the RF source's alone, each 1 ns to settle and 10 ns after it
-* at the 0.25 ps step that the unit noise sources are white to
+* at the 0.5 ps step that the unit noise sources are white to
 .param lo_dbm=0 lo_hz=46e9 device_noise=1
-.param source_noise={sqrt(4*1.380649e-23*300.15/50)} unit_noise={sqrt(1/(2*0.25e-12))}
+.param source_noise={sqrt(4*1.380649e-23*300.15/50)} unit_noise={sqrt(1/(2*0.5e-12))}
 
 Vcc vcc 0 {vdd}
 * bias block with every enable high, its spare legs into the LNA's mirror inputs
@@ -22,8 +22,8 @@ Vlp slp loi dc 0 sin(0 {sqrt(0.8*pwr(10, lo_dbm/10))/2} {lo_hz} 0 0 0)
 Vln sln loi dc 0 sin(0 {sqrt(0.8*pwr(10, lo_dbm/10))/2} {lo_hz} 0 0 180)
 Rlp slp lop 50
 Rln sln lon 50
-Vulp ulp 0 dc 0 trrandom(2 0.25p 0.25p {unit_noise} 0)
-Vuln uln 0 dc 0 trrandom(2 0.25p 0.25p {unit_noise} 0)
+Vulp ulp 0 dc 0 trrandom(2 0.5p 0.5p {unit_noise} 0)
+Vuln uln 0 dc 0 trrandom(2 0.5p 0.5p {unit_noise} 0)
 Blp slp lop I=device_noise*source_noise*v(ulp)
 Bln sln lon I=device_noise*source_noise*v(uln)
 Xpoly lop lon ip in qp qn loq 0 lo_polyphase
@@ -31,8 +31,8 @@ Xpoly lop lon ip in qp qn loq 0 lo_polyphase
 * RF source at rest, its thermal noise always on
 Rrp rfp 0 50
 Rrn rfn 0 50
-Vurp urp 0 dc 0 trrandom(2 0.25p 0.25p {unit_noise} 0)
-Vurn urn 0 dc 0 trrandom(2 0.25p 0.25p {unit_noise} 0)
+Vurp urp 0 dc 0 trrandom(2 0.5p 0.5p {unit_noise} 0)
+Vurn urn 0 dc 0 trrandom(2 0.5p 0.5p {unit_noise} 0)
 Brp rfp 0 I=source_noise*v(urp)
 Brn rfn 0 I=source_noise*v(urn)
 
@@ -47,14 +47,14 @@ set wr_singlescale
 set wr_vecnames
 * the stop time goes into the data files too, so the post-script can tell a record cut short
 set tstop = 11n
-tran 0.25p $tstop 1n 0.25p
+tran 0.5p $tstop 1n 0.5p
 linearize
 let ifd = v(op)-v(on)
 let tstop = ifd*0+$tstop
 wrdata noise_all.data ifd tstop
 alterparam device_noise=0
 reset
-tran 0.25p $tstop 1n 0.25p
+tran 0.5p $tstop 1n 0.5p
 linearize
 let ifd = v(op)-v(on)
 let tstop = ifd*0+$tstop

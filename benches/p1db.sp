@@ -1,4 +1,4 @@
-p1db: input compression and peak VCE of shm_core through lo_polyphase, six RF levels in one deck
+p1db: input compression and peak VCE of shm_core through lo_polyphase, four RF levels in one deck
 * each level is a coherent transient as in the cg bench (1 ns to settle, one 0.5 ns IF period at a
 * fixed 0.25 ps step); the post-script takes the gain and every HBT's VCE over the last IF period
 .param lo_dbm=0 rf_dbm=-30 lo_hz=46e9 rf_hz=94e9
@@ -41,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 * the stop time goes into the data files too, so the post-script can tell a record cut short
 set tstop = 1.5n
-foreach level -30 -20 -15 -12 -9 -6
+foreach level -30 -12 -9 -6
   alterparam rf_dbm=$level
   reset
   tran 0.25p $tstop 0 0.25p

@@ -249,15 +249,15 @@ def parser():
     top = argparse.ArgumentParser(prog="marginsizer",
                                   description="Sizes and checks the 94 GHz subharmonic mixer on IHP SG13G2.")
     top.add_argument("--version", action="version", version=f"marginsizer {__version__}")
-    top.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
-                     help="ngspice runs at once (default: %(default)s, the core count)")
+    top.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                     help="ngspice runs at once (default: %(default)s, the cores this process may use)")
     commands = top.add_subparsers(dest="command", required=True)
 
     # --jobs is taken after the command as well, where its absence must not undo one given before it
     def command(name, help):
         found = commands.add_parser(name, help=help)
         found.add_argument("--jobs", type=int, default=argparse.SUPPRESS,
-                           help="ngspice runs at once (default: the core count)")
+                           help="ngspice runs at once (default: the cores this process may use)")
         return found
 
     size = command("size", "size the cells from the specification input")

@@ -37,9 +37,10 @@ def one_db_point(levels_dbm, gains_db):
     return OneDbPoint(pairs[-1][0], True)
 
 
-# RF levels (dBm available) of the p1db bench, one data file each; the peak VCE counts the levels
-# up to the -12 dBm input of the vce_peak row, and the sweep goes on past it to find the 1 dB point
-LEVELS_DBM = (-30.0, -20.0, -15.0, -12.0, -9.0, -6.0)
+# RF levels (dBm available) of the p1db bench, one data file each: the small-signal gain at -30 dBm,
+# the -12 dBm input of the vce_peak row, up to which the peak VCE counts, and two levels past it
+# that bracket the 1 dB point at every corner
+LEVELS_DBM = (-30.0, -12.0, -9.0, -6.0)
 VCE_PEAK_UP_TO_DBM = -12.0
 
 

@@ -131,7 +131,11 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 
-def noisy_subcircuit(cell, source, resistances_ohm, series_ohm, temp_c=27.0, step_s=0.25e-12):
+# step of the noise bench; its unit noise sources are held for one step, so they stay white far past 94 GHz
+NOISE_STEP_S = 0.5e-12
+
+
+def noisy_subcircuit(cell, source, resistances_ohm, series_ohm, temp_c=27.0, step_s=NOISE_STEP_S):
     """The cell with transient noise of its own, for the noise bench only: each npn13G2 carries
     collector and base shot noise that follows its instantaneous current through ammeters in
     series, and the thermal noise of its base and emitter resistances (series_ohm, (rb, re) by

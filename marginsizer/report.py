@@ -7,6 +7,7 @@ from .errors import InputError
 
 ROOT = "build/signoff"
 VERDICTS = ("PASS", "OPEN")
+PRINTED = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class SignoffRun:
@@ -75,6 +76,22 @@ class SignoffRun:
         if not (folder / "run.sp").is_file():
             raise InputError(folder, f"no run of the {bench} bench at {where!r}")
         return folder
+
+
+def printed(folder, name):
+    """A figure that a run printed as 'name = number', in its log or its post-script's; the last
+    value where it was printed more than once."""
+    found = {}
+    for log in ("run.log", "post.log"):
+        path = Path(folder) / log
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = PRINTED.match(line)
+                if match:
+                    found[match.group(1)] = float(match.group(2))
+    if name not in found:
+        raise InputError(folder, f"the run printed no {name}")
+    return found[name]
 
 
 def deck_of(folder, control, circuit="", cells=None):

@@ -22,7 +22,7 @@ LINE = re.compile(r"line(?: no\.)?\s+(\d+)", re.I)
 TIMEOUT_S = 600
 
 # parallel ngspice runs, set by the command's --jobs
-JOBS = os.cpu_count() or 1
+JOBS = len(os.sched_getaffinity(0))
 
 # ngspice runs started so far, and where each start is told (a function taking a line), if anywhere
 RUNS = 0

@@ -1,11 +1,14 @@
 import math
+import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from marginsizer.errors import InputError
+from marginsizer.netlist import NOISE_STEP_S
 from marginsizer.noise import FEWEST_BINS, UNIFORM, band_psd, nf_figures
 
 STEP = 0.25e-12
@@ -155,3 +158,28 @@ def test_post_script_fails_on_a_missing_record(tmp_path):
     write(tmp_path / "noise_all.data", white(COUNT, 1e-18, 2))
     result = post_script(tmp_path)
     assert result.returncode == 1 and "noise: error:" in result.stderr
+
+
+# the unit sources of shm_core_noise are held for one step, so every noise deck must step there
+def steps_of(text):
+    """Hold times of every trrandom source, the steps of every tran, and the unit noise parameter (s)."""
+    held = [float(value.rstrip("p")) * (1e-12 if value.endswith("p") else 1)
+            for value in re.findall(r"trrandom\(2 (\S+) \1", text)]
+    trans = [float(step.rstrip("p")) * 1e-12 for step in re.findall(r"^tran (\S+p) \S+ \S+ \1$", text, re.M)]
+    units = [float(value) for value in re.findall(r"unit_noise=\{sqrt\(1/\(2\*([\d.e-]+)\)\)\}", text)]
+    return held, trans, units
+
+
+@pytest.mark.parametrize("deck", ["benches/noise.sp", "tests/cases/noise_static_tran.sp"])
+def test_noise_decks_step_at_the_hold_of_their_sources(deck):
+    held, trans, units = steps_of(Path(deck).read_text())
+    generated, _, _ = steps_of(Path("benches/shm_core_noise.spice").read_text())
+    assert held and trans and units and generated
+    assert held + trans + units + generated == [pytest.approx(NOISE_STEP_S, rel=1e-9, abs=0)] * len(
+        held + trans + units + generated)
+
+
+def test_a_deck_at_another_step_is_found():
+    text = Path("benches/noise.sp").read_text().replace("tran 0.5p $tstop 1n 0.5p", "tran 0.25p $tstop 1n 0.25p", 1)
+    _, trans, _ = steps_of(text)
+    assert trans != [pytest.approx(NOISE_STEP_S, rel=1e-9, abs=0)] * len(trans)

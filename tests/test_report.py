@@ -3,7 +3,7 @@ import json
 import pytest
 
 from marginsizer.errors import InputError
-from marginsizer.report import SignoffRun, deck_of, header_of
+from marginsizer.report import SignoffRun, deck_of, header_of, printed
 
 VALUES = """row,where,value,unit,netlist
 base_hold,typical temp=85 vdd=3.465,417.66,ohm,schematic
@@ -138,3 +138,13 @@ def test_a_run_without_its_cells_fails(tmp_path):
     (folder / "cells.spice").unlink()
     with pytest.raises(InputError, match="no cells file"):
         deck_of(folder, ".control\nop\n.endc\n")
+
+
+def test_printed_figures_of_a_run(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "run.log").write_text("Doing analysis at TEMP = 27\ncore_ma = 4.88\ncore_ma = 4.9\n")
+    (folder / "post.log").write_text("small_signal_gain_db = 7.3073\n")
+    assert printed(folder, "core_ma") == 4.9
+    assert printed(folder, "small_signal_gain_db") == 7.3073
+    with pytest.raises(InputError, match="printed no total_ma"):
+        printed(folder, "total_ma")

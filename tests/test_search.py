@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from marginsizer import cells, kit, mixer, search, sizes, specification
+from marginsizer import bandwidth, cells, compression, kit, mixer, search, sizes, specification
 from marginsizer.errors import InputError, NonConvergence, SimulationError
 
 ROWS = search.spec_rows()
@@ -200,17 +200,39 @@ def test_candidate_outside_the_equations_is_refused_by_a_rule(corners, tmp_path,
     assert evaluator.simulations == 0
 
 
-def test_one_simulated_trial(corners, tmp_path):
+def test_a_trial_runs_each_bench_where_its_row_is_judged(corners, tmp_path, monkeypatch):
+    # the benches stand in with fixed figures; make trial runs the same trial on the full circuit
+    calls = []
+    gains = {"typical": 7.0, "slow_hot": 3.0, "fast_cold": 10.0}
+
+    def op_figures(files, at, workdir):
+        calls.append(("op", [corner.name for corner in at]))
+        return {corner.name: {"core_ma": 5.0, "total_ma": 20.0, "tail_margin_v": 0.2, "vce_max_v": 1.1,
+                              "vce_min_v": 0.7} for corner in at}
+
+    def cg_gains(files, at, workdir, conditions):
+        calls.append(("cg", [corner.name for corner in at]))
+        return {corner.name: gains[corner.name.split("@")[0]] for corner in at}
+
+    def ifbw(files, at, workdir, conditions):
+        calls.append(("ifbw", [corner.name for corner in at]))
+        return {corner.name: bandwidth.Bandwidth(10.0, False, ()) for corner in at}
+
+    def ip1db(files, corner, workdir, conditions):
+        calls.append(("p1db", [kit.corner(corner).name]))
+        return compression.OneDbPoint(-10.0, False)
+
+    for name, stand_in in (("op_figures", op_figures), ("cg_gains", cg_gains), ("ifbw", ifbw), ("ip1db", ip1db)):
+        monkeypatch.setattr(search.benches, name, stand_in)
     evaluator = search.Evaluator(corners, tmp_path, budget=100)
     trial = evaluator.evaluate(ACCEPTED)
     assert trial.simulated and trial.meets
     assert evaluator.simulations == 3 + evaluator.runs_per_trial
-    assert set(trial.figures) == {corner.name for corner in evaluator.range}
-    swept = [name for name, figures in trial.figures.items() if "ip1db_dbm" in figures]
-    assert swept == [max(("typical", "slow_hot", "fast_cold"), key=lambda name: trial.figures[name]["gain_db"])]
-    assert all("if_bandwidth_ghz" in trial.figures[name] for name in ("typical", "slow_hot", "fast_cold"))
-    for figures in trial.figures.values():
-        assert 3.0 < figures["core_ma"] <= 7.0 and figures["gain_db"] > 2.0
+    conditions = [corner.name for corner in evaluator.range]
+    assert calls == [("op", conditions), ("cg", conditions), ("ifbw", ["typical", "slow_hot", "fast_cold"]),
+                     ("p1db", ["fast_cold"])]
+    assert set(trial.figures) == set(conditions)
+    assert [name for name, figures in trial.figures.items() if "ip1db_dbm" in figures] == ["fast_cold"]
 
 
 class Stub(search.Evaluator):

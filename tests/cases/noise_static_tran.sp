@@ -1,5 +1,5 @@
-noise_static_tran: shm_core_noise with the LO held in one state, 6 ns of output noise at 0.25 ps
-.param device_noise=1 source_noise={sqrt(4*1.380649e-23*300.15/50)} unit_noise={sqrt(1/(2*0.25e-12))}
+noise_static_tran: shm_core_noise with the LO held in one state, 6 ns of output noise at 0.5 ps
+.param device_noise=1 source_noise={sqrt(4*1.380649e-23*300.15/50)} unit_noise={sqrt(1/(2*0.5e-12))}
 Vcc vcc 0 {vdd}
 * bias block with every enable high, its spare legs into the LNA's mirror inputs
 Xbias vcc vcc vcc vrfb loi loq vgt vgk vgf lna0 lna1 vcc 0 bias_dist
@@ -16,8 +16,8 @@ Vqp lqp 0 {lo_q+0.15}
 Vqn lqn 0 {lo_q-0.15}
 Rrp rfp 0 50
 Rrn rfn 0 50
-Vurp urp 0 dc 0 trrandom(2 0.25p 0.25p {unit_noise} 0)
-Vurn urn 0 dc 0 trrandom(2 0.25p 0.25p {unit_noise} 0)
+Vurp urp 0 dc 0 trrandom(2 0.5p 0.5p {unit_noise} 0)
+Vurn urn 0 dc 0 trrandom(2 0.5p 0.5p {unit_noise} 0)
 Brp rfp 0 I=source_noise*v(urp)
 Brn rfn 0 I=source_noise*v(urn)
 Xdut rfp rfn lip lin lqp lqn ifp ifn vrfb vgt vgk vgf vcc 0 shm_core_noise
@@ -27,7 +27,7 @@ Rop op 0 50
 Ron on 0 50
 .control
 setseed 11
-tran 0.25p 7n 1n 0.25p
+tran 0.5p 7n 1n 0.5p
 linearize
 let ifd = v(op)-v(on)
 set wr_singlescale

@@ -95,3 +95,39 @@ def test_largest_collector_current_of_each_hbt_alone(power_down, tmp_path):
     largest = max(currents, key=currents.get)
     print(f"hbt_off at {where}: {value:.4g} nA, alone {currents[largest]:.4g} nA at {largest}")
     assert currents[largest] == pytest.approx(value, rel=CURRENT_TOLERANCE)
+
+
+# Every path from VCC in power-down: the terminals of bias_dist's devices on VCC (every PMOS bulk
+# among them), and the collectors and follower bases that the core's loads feed.
+PD_COLLECTORS = ("qu1", "qu2", "qu3", "qu4", "qfp", "qfn")
+
+
+def vcc_terminals(netlist_path):
+    terms = []
+    for line in open(netlist_path):
+        fields = line.split()
+        if not fields or not fields[0].startswith("XM"):
+            continue
+        name, drain, source, kind = fields[0].lower(), fields[1], fields[3], fields[5]
+        device = f"@n.xbias.{name}.n{kind}"
+        # PSP gives a PMOS's terminal currents with the sign of an NMOS
+        sign = "-" if kind == "sg13_hv_pmos" else ""
+        terms += [f"{sign}{device}[ide]"] if drain == "VCC" else []
+        terms += [f"{sign}{device}[ise]"] if source == "VCC" else []
+        terms += [f"{sign}{device}[ibe]"] if kind == "sg13_hv_pmos" else []
+    return terms
+
+
+def test_power_down_current_against_the_device_currents(mixer_run, tmp_path):
+    value, where = mixer_run.worst("pd_current")
+    folder = mixer_run.run_folder("pd", where)
+    terms = (vcc_terminals("cells/bias_dist.spice")
+             + [f"@q.xdut.x{name}.qnpn13g2[ic]" for name in PD_COLLECTORS]
+             + [f"@q.xdut.x{name}.qnpn13g2[ib]" for name in ("qfp", "qfn")])
+    control = (".control\nop\nlet device_sum_ua = (" + "+".join(terms).replace("+-", "-") + ")*1e6\n"
+               "print device_sum_ua\n.endc")
+    device_sum = simulate.run(deck_of(folder, control), tmp_path / "pd", "pd_sum").figures["device_sum_ua"]
+    print(f"power-down current at {where}: {value:.4g} uA, sum of device currents {device_sum:.4g} uA")
+    assert value > 0
+    assert device_sum == pytest.approx(value, rel=0.1)
+
