@@ -191,7 +191,7 @@ benches/startup.sp starts from the power-down operating point, which is ngspice'
 * settle_ns, from the request to the last entry of the tail current into 1 % of that final value. A tail that never enters the band takes longer than the record, so the post-script prints the window from the request to the end of the 400 ns record, which misses the 200 ns row. A record no longer than 200 ns that never settles gives no figure and fails, as does one whose enables never rise or whose final value carries no current.
 * vce_peak_v, the largest VCE of any HBT, core or replica, while its collector current is above 10 uA, so that a device held off with a large VCE does not count.
 
-benches/pd.sp holds every enable low and prints ivdd_ua, the whole VCC current of polyphase, core and bias block, vcb_max_v, ic_max_na (the largest collector current of any HBT) and hold_ohm, the largest resistance through which VRFB, LOI and LOQ are held, as 1 / gds of their pull-downs at the operating point. A second operating point with 1 uA drawn from each port gave the same figures, but ngspice found no solution for it at fast_cold, -40 C and 3.135 V. tests/test_crosscheck.py holds ivdd_ua against the sum of the terminal currents into VCC that the operating point reports for every device, within 10 %.
+benches/pd.sp holds every enable low and prints ivdd_ua, the whole VCC current of polyphase, core and bias block, vcb_max_v, ic_max_na (the largest collector current of any HBT) and hold_ohm, the largest resistance through which VRFB, LOI and LOQ are held, as 1 / gds of their pull-downs at the operating point. A second operating point with 1 uA drawn from each port gave the same figures, but ngspice found no solution for it at fast_cold, -40 C and 3.135 V. tests/crosscheck/test_power_down.py holds ivdd_ua, where the pd_current row is worst, against the sum of the terminal currents into VCC that the operating point reports for every device, within 10 %, on the deck of the last sign-off run. The same file holds hold_ohm against 10 uA forced into VRFB, LO_I and LO_Q (470.3 ohm against 470.6 ohm at slow_hot, 85 C, 3.135 V, and 56 kohm once the pull-down of VRFB is wired off its port), vcb_max_v against the node voltages of each HBT's terminals found from the netlists, and ic_max_na against each HBT simulated alone at its power-down terminal voltages (5.952 nA against 5.962 nA at fast_cold, 85 C, 3.465 V). tests/crosscheck/test_peaks.py takes the start-up VCE peak again from the node voltages that the run wrote (1.3665 V at slow_hot, -40 C, 3.465 V, in the follower QFN). These figures are from ``make crosscheck`` after ``signoff run signoff/mixer.toml`` at commit 192986e.
 
 The spare legs are loaded in every bench by a diode-connected 8 / 2 um sg13_hv_pmos on a supply of its own, which is how the LNA's mirror input will take them. Its stages run near their peak-fT density, where the transit frequency falls off on either side, so the project rows lna_leg0 and lna_leg1 hold each leg to 100 uA within 20 %, which moves the LNA's bias by as much.
 
@@ -259,6 +259,6 @@ Rows
      - slow_hot, 85 C, 3.135 V
      - 93.53 to 110.7 uA
 
-Every row is met on the schematic. The start-up time is set by the enable edges, which the bench's sources place where the sequencer's clock will (160 ns to the tail enable), and the tail leg adds 8 to 11 ns. vce_startup_range has 0.03 V of room, at the upper quad's turn-on at -40 C. The extracted items wait for the layouts of release 4 on signoff/pending.
+Every row is met on the schematic. The start-up time is set by the enable edges, which the bench's sources place where the sequencer's clock will (160 ns to the tail enable), and the tail leg adds 8 to 11 ns. vce_startup_range has 0.03 V of room, in the followers QFP and QFN at slow_hot, -40 C and 3.465 V (1.3665 V, with the lower quads at 1.306 V and the upper quads at 1.258 V in the same run, signoff run at commit 192986e). The extracted items wait for the layouts of release 4 on signoff/pending.
 
 The [[fault]] startup_path_removed deletes MNSU1 from the sizes file. Released from power-down, the reference then stays in its zero-current state and the tail carries about 1 pA through the whole window, while the operating point with the enables high still finds 4.9 mA. The post-script then prints that window, nearly 400 ns, as settle_ns, which fails the row, and leaves vce_peak_v unprinted because no HBT ever passes the 10 uA floor.

@@ -26,7 +26,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - At 94 GHz the RF input is about 69 - j213 ohm per side, so gain referred to pin voltage reads 5.3 dB low and to delivered power 6.3 dB high.
      - high
      - Transducer gain, cross-checked against RF-pair .ac current times 2/pi times R_L times the follower gain, within 1.5 dB.
-     - benches/cg.sp and its post-script give transducer gain from the available power of the 100 ohm source (tests/test_coherent.py by hand). tests/test_crosscheck.py holds it against the RF pair's .ac current times 2/pi times R_L times the follower gain, less the simulated switching loss: 7.50 against 6.54 dB at typical, within 1.5 dB. The equations give transducer gain through the RF pair's input impedance from the kit's model.
+     - benches/cg.sp and its post-script give transducer gain from the available power of the 100 ohm source (tests/test_coherent.py by hand). tests/crosscheck/test_mixer_benches.py holds the sign-off's figure against the RF pair's .ac current times 2/pi times R_L times the follower gain, less the simulated switching loss: 7.31 against 5.94 dB at typical, within 1.5 dB (doc/mixer.rst, Cross-checks). The equations give transducer gain through the RF pair's input impedance from the kit's model.
    * - O4
      - Adding the quad load to C left C near 3 to 17 fF and Q 6 to 22 dB below I, and the doubled capacitor could pass.
      - medium
@@ -66,7 +66,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - A stand-in extracted mixer took 6 s per simulated ns, so a start-up run with the LO on would take 39 minutes.
      - high
      - Windows, steps and run counts fixed per bench, start-up without RF and LO, noise at typical only, minutes from the first timed extracted run.
-     - Every mixer bench has its window, step, run count and minutes in signoff/mixer.toml, the noise bench runs at typical only with a 20 ns window, and doc/timing.rst gives the CI time and its estimate for the extracted core (about 30 to 35 minutes on 2 cores). The start-up bench runs 400 ns at a 20 ps step with LO and RF at DC. The cg, ifbw, p1db and noise decks write their stop time into every record, and the post-scripts refuse a record that does not span exactly that window in whole IF periods (tests/test_coherent.py, tests/test_noise.py).
+     - Every mixer bench has its window, step, run count and minutes in signoff/mixer.toml, set from a sign-off held to two cores. The noise bench runs at typical only, with two 10 ns records at a 0.5 ps step, and the p1db bench at four levels. ``.ci/run`` on a clean clone held to two cores took 30 min 25 s at commit 192986e, against 52 min 18 s at commit eccf6df, and doc/timing.rst budgets the extracted shm94 at about 50 minutes on paper. The start-up bench runs 400 ns at a 20 ps step with LO and RF at DC. The cg, ifbw, p1db and noise decks write their stop time into every record, and the post-scripts refuse a record that does not span exactly that window in whole IF periods (tests/test_coherent.py, tests/test_noise.py).
    * - B2
      - The planned sizes gave -2.0 dB of conversion gain at typical before extraction.
      - high
@@ -81,7 +81,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - A 12 GHz tone lay only 0.4 to 2.6 dB below the 2 GHz one, so ifbw printed no figure.
      - medium
      - Tones to 24 GHz, capacitance from the model parameters, lower bound printed when no tone crosses.
-     - benches/ifbw.sp puts twelve RF tones into one coherent transient, and its post-script prints the highest tone as a lower bound, with f3db_bound = 1, when none falls 3 dB (tests/test_bandwidth.py). The core's bandwidth is 8.32 GHz at worst on the schematic, set by the RF side and the IF path together rather than by the load pole at 22 to 30 GHz, and it agrees within 3 % with the product of two .ac runs with the LO held static (tests/test_crosscheck.py).
+     - benches/ifbw.sp puts twelve RF tones into one coherent transient, and its post-script prints the highest tone as a lower bound, with f3db_bound = 1, when none falls 3 dB (tests/test_bandwidth.py). The core's bandwidth is 8.32 GHz at worst on the schematic, set by the RF side and the IF path together rather than by the load pole at 22 to 30 GHz, and it agrees within 3 % with the product of two .ac runs with the LO held static (tests/crosscheck/test_mixer_benches.py).
    * - B5
      - A 50 MHz clock with a 4-cycle wait spends 100 to 120 ns, and a leg sized against the whole 200 ns settles in about 320 ns.
      - medium

@@ -188,7 +188,7 @@ The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quad
 Sizing
 ------
 
-A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The chosen core met every row after five simulated candidates (182 ngspice runs, ``make size`` at commit 617f8f1). Once bias_dist biased every candidate, ``make size`` on the tree committed as 20ae291 judged this core first and kept it (37 runs), because the search from the equations alone no longer found one (doc/sizing_tool.rst). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
+A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). The allowance is a bench-side file of capacitors on the core instance's nodes (xdut.c1 and so on), so the candidate's shm_core holds kit devices only, as every cell in cells/ must (tests/test_cells.py). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The chosen core met every row after five simulated candidates (182 ngspice runs, ``make size`` at commit 617f8f1). Once bias_dist biased every candidate, ``make size`` on the tree committed as 20ae291 judged this core first and kept it (37 runs), because the search from the equations alone no longer found one (doc/sizing_tool.rst). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
 
 Gain and compression pull against each other across the corners. The conversion gain spans 2.91 dB (slow_hot, 85 C, 3.135 V) to 11.03 dB on the schematic (CI run at commit 20ae291), and the search did not narrow that spread: it found a core inside every limit, not one with room on each. bias_dist's tail follows 1 / R and hardly moves with temperature (4.40 to 5.32 mA over the range), so the spread still comes from the HBT corner and temperature, with the tail a little higher where rppd is low, at fast_cold, where compression is tightest. The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
 
@@ -197,7 +197,7 @@ The IF bandwidth is not set by the load node. Its pole lies at 22 to 30 GHz, whi
 Corner table
 ------------
 
-``signoff run signoff/mixer.toml`` in the clean-clone CI run at commit 20ae291, on the schematics of shm_core and bias_dist and the extracted lo_polyphase, with every bench biased by bias_dist:
+``signoff run signoff/mixer.toml`` at commit 192986e on two cores (``taskset -c 2,3``), on the schematics of shm_core and bias_dist and the extracted lo_polyphase, with every bench biased by bias_dist. Every figure is the one of the clean-clone CI run at commit 20ae291 but nf_dsb, which moved with the noise bench's step (Noise, below):
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +284,7 @@ Corner table
      - -140.1 to -120.6 dBm
    * - nf_dsb (stretch, typical only)
      - measured
-     - 13.36 dB
+     - 13.65 dB
      - typical
      - one run
 
@@ -295,14 +295,16 @@ Noise
 
 The noise bench (benches/noise.sp) gives the double-sideband noise figure at typical, the only corner of the nf_dsb row. ngspice has no periodic noise analysis, so the bench runs a transient with noise sources of its own on a copy of the core, shm_core_noise, which ``marginsizer netlist`` writes into benches/ from the sizes file. In that copy every npn13G2 carries collector and base shot noise of 2qI that follows its instantaneous current, through ammeters in series, and the thermal noise of its base and emitter resistances at its design current as one voltage in series with its base. Every rppd of the core carries its thermal noise, and so do the 50 ohm resistors of the RF and LO sources. The polyphase's resistors, the MOS legs and the HBTs' collector resistances are left quiet.
 
-Each run settles for 1 ns and then records 10 ns at the 0.25 ps step, once with every source and once with the RF source's alone, and the post-script takes the ratio of the IF output noise averaged over 0.5 to 4 GHz (35 bins). The sources are ngspice trrandom sources, whose Gaussian sequence the seed fixes: signoff gives every run its own seed (.option seed) and refuses a deck that sets one, so the bench sets none, and the static test of tests/test_crosscheck.py runs setseed 11 before its transient. trnoise would draw anew on every run whatever the seed. One run of the deck takes about 10 minutes of one core. Sign-off gave 13.87 dB with the LO at 0 dBm through the extracted polyphase in the CI runs at commits ac24b58 and bd85796, with the stand-in bias and a 20 ns record. On bias_dist with a 10 ns record (doc/timing.rst) it gave 13.32 dB at commit 0140448 and 13.36 dB at commit 20ae291. The tool's run of benches/noise.sp through the schematic polyphase, which leaves more LO swing, gave 12.81 dB at commit dc2fa23 with setseed 11 in the deck.
+Each run settles for 1 ns and then records 10 ns at the 0.5 ps step, once with every source and once with the RF source's alone, and the post-script takes the ratio of the IF output noise averaged over 0.5 to 4 GHz (35 bins). The unit sources are held for one step, so they stay white far past the 92 GHz and 184 GHz that the LO folds down to the IF. The sources are ngspice trrandom sources, whose Gaussian sequence the seed fixes: signoff gives every run its own seed (.option seed) and refuses a deck that sets one, so the bench sets none, and the static cross-check runs setseed 11 before its transient. trnoise would draw anew on every run whatever the seed. One run of the deck takes about 8 minutes of one core on a two-core machine.
 
-On the static case, with the LO held in one state, the transient's output noise over 0.5 to 10 GHz reads 1.25 dB above ngspice's .noise of the real core, against the 1 dB asked. The transient lumps each HBT's base and emitter resistances at its design current, and .noise models them inside the device, so the comparison is a listed miss in tests/test_crosscheck.py.
+Sign-off gave 13.36 dB at commit 20ae291 and again at commit eccf6df with the earlier 0.25 ps step, and 13.65 dB at the 0.5 ps step (``signoff run signoff/mixer.toml`` at commit 192986e), which halves the bench's cost. The two steps draw other sequences from the same seed, and a mean over 35 bins spreads by about 0.7 dB from one sequence to the next, so the 0.29 dB between them is within that spread. Copies of the sign-off's deck at commit eccf6df, run by hand and not committed, showed the rest: the two records of the 0.25 ps deck run as two processes gave 13.362 dB again, so the records may also be split without moving the figure, and 6 ns records moved it to 13.05 dB at 0.25 ps and to 14.42 dB at 0.5 ps, which is why the record was kept at 10 ns.
+
+On the static case, with the LO held in one state, the transient's output noise over 0.5 to 10 GHz reads 0.57 dB above ngspice's .noise of the real core at the 0.5 ps step, within the 1 dB asked. At 0.25 ps it read 1.25 dB above, a listed miss until then. The transient lumps each HBT's base and emitter resistances at its design current, and .noise models them inside the device.
 
 Cross-checks
 ------------
 
-tests/test_crosscheck.py holds each figure that signoff does not re-simulate against a second estimate at one corner.
+Each figure that signoff does not re-simulate is held against a second estimate at one point. The cross-checks in tests/crosscheck run after ``make signoff`` (``make crosscheck``): each reads its bench figure from the values and run folders of that sign-off (build/signoff/mixer/report.json and spec/values.csv) and simulates only its second estimate, so no bench runs twice in CI. A missing report, row, condition or printed figure fails the cross-check. The figures below are from ``make crosscheck`` after ``signoff run signoff/mixer.toml`` at commit 192986e, with the extracted lo_polyphase.
 
 .. list-table::
    :header-rows: 1
@@ -312,35 +314,41 @@ tests/test_crosscheck.py holds each figure that signoff does not re-simulate aga
      - Second estimate
      - Tolerance
    * - core_ma, typical
-     - 4.918 mA (tail drain current)
-     - the four upper-quad collector currents, which reach the loads
+     - 4.883 mA (tail drain current)
+     - 4.858 mA in the four upper-quad collectors, which reach the loads, on the op bench's own deck
      - 2 %
    * - gain_db, typical
-     - 7.50 dB
-     - 6.54 dB from the RF pair's .ac current at 94 GHz with the quads held static (15.9 mA for 1 V of source), times 2/pi, times R_L (217 ohm), times the follower's .ac gain (0.78), less the switching loss of 4.13 dB simulated at the measured 128 mV of LO
+     - 7.31 dB
+     - 5.94 dB from the RF pair's .ac current at 94 GHz with the quads held static (15.9 mA for 1 V of source), times 2/pi, times R_L (217 ohm), times the follower's .ac gain (0.78), less the switching loss of 4.75 dB simulated at the 118 mV of LO that the iq bench of the same sign-off gives
      - 1.5 dB
    * - f3db_ghz, typical
      - 10.40 GHz
      - 10.63 GHz from the product of two .ac runs with the LO held static: the RF pair's current at twice the LO + f, and the IF path from the quad emitters to the output at f
      - 10 %
    * - ip1db, fast_cold
-     - -11.81 dBm from the p1db levels
-     - -12.72 dBm from the equations at the simulated swing
+     - -11.40 dBm from the p1db levels
+     - -12.72 dBm from the equations at the 123 mV swing of the sign-off
      - 1.5 dB
    * - small-signal gain of the p1db sweep, typical
-     - its -30 dBm level
-     - the cg bench's gain_db
+     - 7.3073 dB at its -30 dBm level
+     - the cg bench's gain_db, 7.3073 dB
      - 0.2 dB
-   * - static output noise, typical (listed miss)
-     - 1.25e-16 V^2/Hz from the transient noise sources
-     - 9.35e-17 V^2/Hz from .noise, 1.25 dB apart
+   * - vce_peak_v, fast_cold, 85 C, 3.465 V (worst of vce_peak_range)
+     - 1.3649 V in the RF pair
+     - the same from the node voltages that the run wrote, each HBT's collector and emitter found from the cells' netlists
+     - 1 mV
+   * - static output noise, typical
+     - 1.06e-16 V^2/Hz from the transient noise sources
+     - 9.32e-17 V^2/Hz from .noise, 0.57 dB apart
      - 1 dB
    * - lo2_leak_dbm, typical, one base fed 1 mV high (listed miss)
-     - -73.5 dBm for 21.6 uA of RF pair imbalance
-     - -67.5 dBm from (4/pi) times the imbalance, less the 4.13 dB switching loss, times the load node's 57 ohm and the follower's 0.19 at 92 GHz
+     - -73.4 dBm for 21.8 uA of RF pair imbalance
+     - -67.5 dBm from (4/pi) times the imbalance, less the 4.13 dB switching loss, times the load node's 57 ohm and the follower's 0.19 at 92 GHz; the 5.9 dB between them is also held between 4.5 and 7.5 dB, so a further error fails
      - 3 dB
 
-The leakage estimate reads 6 dB high. The follower agrees with it (0.185 from the load nodes to the output in the bench, 0.192 alone), so the load nodes carry about half the 2 x LO current that the switching circuit and the load node's impedance predict, and the cause is not found yet. A factor of 2 in voltage moves the gain by 6 dB, and gain referred to the delivered power or to the pin voltage rather than the available power is 5 to 6 dB off (design review, O3), so the 1.5 dB tolerance catches either. The second estimate of the gain reads about 1 dB low because the RF pair's collectors are held at a fixed voltage, where the quads would present their emitter impedance.
+The power-down, start-up and bias figures are in doc/bias.rst.
+
+The leakage estimate reads 6 dB high. The follower agrees with it (0.185 from the load nodes to the output in the bench, 0.192 alone), so the load nodes carry about half the 2 x LO current that the switching circuit and the load node's impedance predict, and the cause is not found yet. A factor of 2 in voltage moves the gain by 6 dB, and gain referred to the delivered power or to the pin voltage rather than the available power is 5 to 6 dB off (design review, O3), so the 1.5 dB tolerance catches either. The second estimate of the gain reads 1.4 dB low because the RF pair's collectors are held at a fixed voltage, where the quads would present their emitter impedance, and because the small switching circuit loses more than the core as the swing falls (1.0 dB low at the 128 mV of the schematic polyphase, 1.4 dB at the 118 mV of the extracted one).
 
 Crossings
 ---------

@@ -93,6 +93,6 @@ The corner crossings of the operating range were run once on the extracted netli
      - 0.82
      - 138
 
-The doubled series capacitor into Q+ is the project's planted fault and is caught by phase_error at 6.6 to 7.1 deg. Doubling the shunt capacitor on I+ moves the extracted phase to only 3.0, 3.5 and 4.1 deg at slow_hot, typical and fast_cold (the planted copy of tests/test_faults.py at commit cc7cd2b, its iq runs read directly), so it stays under the limit and is kept in tests/test_faults.py as a listed miss.
+The doubled series capacitor into Q+ is the project's planted fault and is caught by phase_error at 6.6 to 7.1 deg. Doubling the shunt capacitor on I+ moves the extracted phase to only 3.0, 3.5 and 4.1 deg at slow_hot, typical and fast_cold (the planted copy of the former tests/test_faults.py at commit cc7cd2b, its iq runs read directly), so it stays under the limit. It is the [[fault]] polyphase_shunt_doubled of signoff/polyphase.toml, which signoff plants and judges itself, and it stands on signoff/pending as a fault that is not caught, so the polyphase's sign-off ends SIGNOFF OPEN.
 
 The loaded swing at the quad bases is 121 to 144 mV per side for 0 dBm of LO, against the 0.2 V that the plan's gain estimates assume. Closing that gap belongs to the mixer core (second review, case 2).

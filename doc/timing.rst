@@ -1,105 +1,152 @@
-Run times of the polyphase sign-off
-===================================
+Run times
+=========
 
-The mixer's CI budget is planned from the times that the polyphase network takes on its extracted netlist. All figures below come from commit 41c9b76 on an 8-core machine, with the venv of ``.ci/run`` active and the layout built by ``make build``. The times are wall-clock seconds of a single run, so they vary by a few tens of percent from run to run.
+CI must finish within 60 minutes on a machine of two cores. We hold it to 45 minutes on the schematic, so that the extracted shm94 of release 4 and the sequencer's flow of release 3 still fit. Every figure below comes from ``.ci/run`` in a clean clone with an empty HOME, its processes held to two cores by ``taskset -c 0,1`` on an 8-core machine whose other cores ran other work, unless a line says otherwise. signoff takes its job count from the cores it is given, and ``make test`` and ``make crosscheck`` give pytest one worker per core that ``nproc`` reports, so both follow the taskset.
 
-Sign-off
---------
+CI phases
+---------
 
-``signoff run signoff/polyphase.toml`` took 23.7 s and ended with SIGNOFF PASS. The report (build/signoff/polyphase/report.json) splits it as follows.
+.ci/run prints the minutes of each phase. The run at commit eccf6df is the one measured before the changes of the CI budget, and the run at commit 192986e the one after them.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check
-     - Seconds
+   * - Phase
+     - eccf6df
+     - 192986e
      - Work
-   * - drc
-     - 12.9
-     - the kit's KLayout deck on one 236 um2 cell
-   * - lvs
-     - 0.8
-     - Magic extraction and netgen
-   * - pex
-     - 1.6
-     - Magic rc extraction, 26 fF and 34 resistors of wiring
-   * - spec
-     - 7.2
-     - 3 corner runs, 12 supply and temperature runs and 40 mismatch runs of the iq bench
-   * - faults
-     - 9.7
-     - the doubled capacitor: patch, rebuild, extraction and the phase_error runs
+   * - ``make venv``
+     - about 0.6 min
+     - 0 min 36 s
+     - pip into a new .venv from constraints.txt
+   * - ``make extract``
+     - about 0.2 min
+     - 0 min 9 s
+     - netlists, the layout of lo_polyphase and its extraction
+   * - ``make test``
+     - 17 min 27 s
+     - 2 min 1 s
+     - 655 tests on one process, then 649 on two workers
+   * - ``make signoff``, polyphase
+     - under 1 min
+     - under 1 min
+     - drc 15 s, spec 26 s, faults 12 s
+   * - ``make signoff``, mixer
+     - about 33.5 min (spec 1883 s, faults 108 s)
+     - about 23.5 min (spec 1319 s, faults 108 s)
+     - drc 29 s, then every bench at every condition, and the three faults
+   * - ``make crosscheck``
+     - 12 s (the six cross-checks of the power-down and peak figures)
+     - 3 min 12 s
+     - 15 cross-checks on the figures of the sign-off
+   * - whole run
+     - 52 min 18 s, 88 min of CPU
+     - 30 min 25 s, 56 min of CPU
+     -
 
-Benches on the extracted netlist
---------------------------------
+At eccf6df .ci/run did not yet time its phases, so the minutes of that run are pytest's own and those that signoff reports for each check, and the rest is the difference to the whole.
 
-.. list-table::
-   :header-rows: 1
+What changed
+------------
 
-   * - Command
-     - Runs
-     - Seconds
-   * - ``signoff extract signoff/polyphase.toml lo_polyphase``
-     - 1 extraction
-     - 2.3
-   * - ``signoff sim signoff/polyphase.toml iq``
-     - 3 corners, 12 range runs, 40 samples
-     - 6.8
-   * - ``signoff sim signoff/polyphase.toml iq --samples 300`` (``make mc``)
-     - 3 corners, 12 range runs, 300 samples
-     - 22.7
+The tests were 17 of the 52 minutes. The cross-checks of the mixer's benches ran those benches again (cg, ifbw, p1db, op and pd) after or before signoff ran them. They now sit in tests/crosscheck and run after ``make signoff``: each reads its bench figure from build/signoff/mixer/report.json, spec/values.csv and the run folder of the condition it needs, and simulates only its second estimate. A missing report, row, condition or printed figure fails the cross-check (tests/test_report.py). The simulated trial of the search (about 200 s of one core) moved to ``make trial``, outside CI, and a test with the benches standing in holds the same trial's run counts and conditions. pytest runs on pytest-xdist with one worker per core, and each worker runs its ngspice runs one at a time.
 
-The iq bench is a single-point .ac analysis, so every run is well under a second and the run count sets the time. The mixer's transient benches cost about 6 s per simulated ns each, and they dominate its budget, not the polyphase.
+The p1db bench ran six levels at every condition. Its 1 dB point lies between -11.5 dBm and -8.5 dBm over the corners and the supply and temperature ends, so the levels -30, -12, -9 and -6 dBm bracket it with the same neighbours as before, and the peak VCE up to -12 dBm is taken at -30 and -12 dBm. Every ip1db and vce_peak figure of the sign-off at 192986e equals the one at eccf6df to the last printed digit, and a run of the bench costs 70 s on two cores, two thirds of the six-level deck.
 
-Mixer with its bias block on the schematic
-------------------------------------------
+The noise bench stepped at 0.25 ps and took 20 minutes of one core. At 0.5 ps it takes 8 minutes, and nf_dsb moved from 13.36 dB to 13.65 dB, within the spread of its 35-bin mean (doc/mixer.rst, Noise). Records of 6 ns instead of 10 ns moved it by 0.3 and 1.1 dB and were not taken.
 
-The clean-clone run of ``.ci/run`` at commit 0140448 on an 8-core machine took 44 min 10 s and 112 min of CPU in all. The 492 tests took 19 min 15 s, almost four times the 5 minutes budgeted for them. The cross-checks of tests/test_crosscheck.py and the simulated trial of tests/test_search.py run the benches, and every transient with bias_dist in it costs about 3.5 times what it did with the earlier ideal stand-in. The run at commit 20ae291 took 48 min 36 s and 128 min of CPU, with the tests at 20 min 3 s and the mixer's spec at 1527 s. ``signoff run signoff/polyphase.toml`` took under a minute. ``signoff run signoff/mixer.toml`` spent 17 s in drc, 1292 s in spec and 99 s in faults, and the noise bench's single run of 20 minutes on one core set the length of spec. The run at commit b3b0ac2 took 40 min 32 s, with the tests at 18 min 15 s, the mixer's spec at 1154 s and its faults at 85 s, while ``make crossings`` and a few cg and op runs of the crossings study shared the machine for about 5 minutes of it.
+Benches on two cores
+--------------------
 
-The bias block adds about 70 sg13_hv_nmos and sg13_hv_pmos instances to every bench. They only hold DC in the RF benches, but ngspice evaluates each of them at every time step: one cg run at typical took 14.9 s with bias_dist against 4.9 s with the stand-in, with the same 6008 time points and 18.4 thousand iterations, and 10.7 s of it went into loading the devices. ``.options bypass=1`` saved nothing. The noise bench therefore records 10 ns after its 1 ns of settling instead of 20 ns, which leaves 35 FFT bins in the 0.5 to 4 GHz band instead of 70.
+Seconds of one run are the median over the run folders of ``signoff run signoff/mixer.toml`` at commit 192986e held to two cores (``taskset -c 2,3``, 24 min 11 s for the whole sign-off), from the time each deck was written to the time its last file was.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Analysis
-     - Seconds per run on the schematic
-     - Runs in signoff/mixer.toml
+     - Seconds per run
+     - Runs
+     - Minutes of CPU
      - minutes set
-   * - op
-     - .op of lo_polyphase, shm_core and bias_dist
-     - about 2
-     - 3 corners and 12 supply and temperature runs
+   * - iq
+     - .ac at 46 GHz
+     - 0.5
+     - 55 (3 corners, 12 ends, 40 samples)
+     - 0.5
+     - 1
+   * - op, pd
+     - .op
+     - 0.6
+     - 15 and 12
+     - 0.2
      - 1
    * - cg
      - .tran, 1.5 ns at 0.25 ps
-     - about 15
-     - 3 corners and 12 supply and temperature runs, and each tail fault's 3 or 12
-     - 2
+     - 16.4
+     - 18
+     - 4.9
+     - 1
    * - ifbw
      - .tran, 1.5 ns at 0.25 ps, twelve RF tones
-     - about 15
-     - 3 corners
-     - 2
+     - 17.3
+     - 3
+     - 0.9
+     - 1
    * - p1db
-     - six .tran runs of 1.5 ns at 0.25 ps in one deck
-     - about 100
-     - 3 corners with and 3 without lo_dbm named, and 12 supply and temperature runs
-     - 6
+     - four .tran runs of 1.5 ns at 0.25 ps in one deck
+     - 69.7
+     - 18
+     - 20.7
+     - 4
    * - startup
      - .op with the enables high, then .tran of 400 ns at 20 ps from power-down
-     - about 30
-     - 3 corners and 12 supply and temperature runs, and the fault's 3
-     - 3
-   * - pd
-     - .op with every enable low
-     - about 2
-     - 3 corners and 12 supply and temperature runs
-     - 1
+     - 35.7
+     - 15
+     - 9.2
+     - 2
    * - noise
-     - two .tran runs of 11 ns at 0.25 ps with about 90 noise sources
-     - about 1200
-     - typical only
-     - 30
+     - two .tran runs of 11 ns at 0.5 ps with about 90 noise sources
+     - 479
+     - 1
+     - 8.0
+     - 20
 
-Each figure is one ngspice run on one thread, timed by hand from single runs or read from the run folders' times. On a 2-core machine the same work (112 min of CPU) would take about an hour, at the plan's 60-minute budget before the core's extraction of release 4 adds its share; it has not been run on one. The tests are the largest single part, and their time has not been cut yet.
+The cg and p1db benches each run three times more than their rows need. The locked rows conversion_gain and ip1db name the LO and RF levels in ``at``, and lo2_leakage and vce_peak do not, so signoff runs the same deck at each corner once with the levels named and once without. Those six runs cost about 4.3 minutes of CPU. Each bench's minutes is the time-out of one of its runs, about three times the longest run above.
+
+Budget for the extracted mixer
+------------------------------
+
+The sign-off's benches take 44 minutes of CPU on the schematic, so about 22 minutes on two cores. A cg run costs 10.9 s per simulated ns and a p1db run 11.6 s. In the design review (B1) a stand-in extracted mixer with an ideal bias took about 6 s per simulated ns, against 3.3 s for the schematic core with the earlier stand-in bias (4.9 s for a cg run, as the previous version of this page recorded it), so extraction raises the core's share by about 1.8 times. Of today's 10.9 s per ns, bias_dist's 70 MOS devices take about 7.6 s, and they only hold DC. With the core's share 1.8 times larger and bias_dist's 1.2 times larger once its wiring is extracted, an extracted shm94 costs about 15 s per simulated ns, 1.38 times today.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Today on two cores
+     - Extracted shm94, on paper
+   * - venv, extraction, unit tests, polyphase sign-off
+     - 3.8 min
+     - 5 min, with shm94's DRC, LVS and extraction
+   * - mixer benches
+     - 22 min
+     - 31 min (1.38 times)
+   * - mixer faults
+     - 1.8 min
+     - 2.5 min, and about 3 min for the five layout faults
+   * - cross-checks
+     - 3.2 min
+     - 4 min
+   * - sequencer flow and its sign-off (release 3)
+     - none
+     - about 5 min (the machine's notes give 1 to 3 minutes from Verilog to GDS for a small block, and two to three times that on two cores)
+   * - whole run
+     - 30.5 min
+     - about 50 min
+
+So release 4 starts with about 15 minutes of room to the 45-minute mark and 30 to the 60-minute budget, and the estimate above spends all of the first and some of the second. The supply-order bench of release 3 (VCC and VDD12 ramps at every corner) is not in it. The next levers, in the order of their gain, are the six doubled runs above (4.3 minutes of CPU, which only a change of signoff's run sharing can give back), a start-up record of 300 ns instead of 400 ns (2.3 minutes, the worst tail settles at 171 ns) and the noise records run as two processes, which gave the same figure (doc/mixer.rst, Noise) and halves the bench's 8-minute pole.
+
+Polyphase sign-off
+------------------
+
+``signoff run signoff/polyphase.toml`` takes under a minute: drc 15 s on the 236 um2 cell, lvs and pex 2 s, spec 26 s for 3 corners, 12 supply and temperature runs and 40 mismatch samples of the iq bench on the extracted network, and faults 12 s for the doubled series and shunt capacitors. ``make mc SAMPLES=300`` ran 300 samples in 22.7 s on 8 cores at commit 41c9b76.

@@ -1,4 +1,5 @@
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -16,6 +17,29 @@ if os.environ.get("PYTEST_XDIST_WORKER"):
 def project_root(monkeypatch):
     monkeypatch.chdir(ROOT)
     return ROOT
+
+
+class Simulated(Exception):
+    """Raised where a command would start its first ngspice run."""
+
+
+@pytest.fixture
+def no_simulation(monkeypatch):
+    """Every ngspice run refused with the exception that the fixture returns."""
+    def refuse(*arguments, **keywords):
+        raise Simulated()
+
+    monkeypatch.setattr(simulate, "run", refuse)
+    monkeypatch.setattr(simulate, "run_many", refuse)
+    return Simulated
+
+
+@pytest.fixture
+def workspace(tmp_path):
+    """A folder with a copy of the sizes file and an empty cells folder, for size to write into."""
+    shutil.copy(ROOT / "design/sizes.toml", tmp_path / "sizes.toml")
+    (tmp_path / "cells").mkdir()
+    return tmp_path
 
 
 @pytest.fixture

@@ -8,6 +8,8 @@ import pytest
 from marginsizer.bandwidth import bandwidth, ifbw_figures
 from marginsizer.errors import InputError
 
+from records import edit, keep, printed
+
 STEP_S = 0.25e-12
 STOP_S = 1.5e-9
 TONES_GHZ = list(range(2, 26, 2))
@@ -33,33 +35,9 @@ def record(path, peaks=None, offset=0.1, stop_s=STOP_S):
     rows = "".join(f" {t:.8e} {v: .8e} {stop_s: .8e} \n" for t, v in zip(time_s, values))
     path.write_text(" time            ifd             tstop          \n" + rows)
     return path
-
-
-def edit(path, line, column, text):
-    """The record with one field replaced, by line number (the header is line 1) and column."""
-    lines = path.read_text().splitlines()
-    fields = lines[line - 1].split()
-    fields[column] = text
-    lines[line - 1] = " " + " ".join(fields) + " "
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def keep(path, rows):
-    """The header and the first rows of a record, as a run cut short would leave it."""
-    lines = path.read_text().splitlines(keepends=True)
-    path.write_text("".join(lines[:1 + rows]))
-    return path
-
-
 def post_script(folder):
     return subprocess.run([sys.executable, "benches/ifbw.py"], env={"SIGNOFF_DIR": str(folder)},
                           capture_output=True, text=True)
-
-
-def printed(stdout):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
-
 
 # crossing
 

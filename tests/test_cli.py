@@ -98,22 +98,17 @@ def test_make_passes_jobs_only_when_given(target):
 
 # one run per work folder
 
-class Simulated(Exception):
-    """Raised where the command would start its first ngspice run."""
-
-
 @pytest.fixture
-def no_simulation(monkeypatch):
+def no_search(no_simulation, monkeypatch):
     def refuse(*arguments, **keywords):
-        raise Simulated()
+        raise no_simulation()
 
-    monkeypatch.setattr(cli.simulate, "run", refuse)
-    monkeypatch.setattr(cli.simulate, "run_many", refuse)
     monkeypatch.setattr(cli, "size_mixer", refuse)
+    return no_simulation
 
 
 @pytest.mark.parametrize("command", ["size", "check"])
-def test_second_run_in_a_work_folder_stops_at_once(tmp_path, capsys, no_simulation, command):
+def test_second_run_in_a_work_folder_stops_at_once(tmp_path, capsys, no_search, command):
     workdir = tmp_path / "run"
     workdir.mkdir()
     outputs = ["--sizes", str(tmp_path / "sizes.toml"), "--cells", str(tmp_path / "cells"),
@@ -129,7 +124,7 @@ def test_second_run_in_a_work_folder_stops_at_once(tmp_path, capsys, no_simulati
             "end or give another --workdir") in message
     assert not (tmp_path / "predicted.md").exists()
     # the lock goes with the run that held it
-    with pytest.raises(Simulated):
+    with pytest.raises(no_search):
         cli.main(arguments)
 
 

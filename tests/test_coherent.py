@@ -10,6 +10,8 @@ from marginsizer import simulate, specification
 from marginsizer.coherent import EDGE, RFDBM_TOLERANCE, TOLERANCE, amplitude, cg_figures, span, window
 from marginsizer.errors import InputError
 
+from records import edit, keep, printed
+
 STEP_S = 0.25e-12
 STOP_S = 1.5e-9
 IF_PERIOD_S = 0.5e-9
@@ -35,39 +37,15 @@ def record(path, if_peak=0.02, lo2_peak=0.005, rfdbm=-30.0, step_s=STEP_S, stop_
     path.write_text(" time            ifd             rfdbm           tstop          \n" + rows)
     return path
 
-
-def edit(path, line, column, text):
-    """The record with one field replaced, by line number (the header is line 1) and column."""
-    lines = path.read_text().splitlines()
-    fields = lines[line - 1].split()
-    fields[column] = text
-    lines[line - 1] = " " + " ".join(fields) + " "
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def drop(path, column):
     lines = path.read_text().splitlines()
     path.write_text("".join(" " + " ".join(fields[:column] + fields[column + 1:]) + " \n"
                             for fields in map(str.split, lines)))
     return path
 
-
-def keep(path, rows):
-    """The header and the first rows of a record, as a run cut short would leave it."""
-    lines = path.read_text().splitlines(keepends=True)
-    path.write_text("".join(lines[:1 + rows]))
-    return path
-
-
 def post_script(folder):
     return subprocess.run([sys.executable, "benches/cg.py"], env={"SIGNOFF_DIR": str(folder)},
                           capture_output=True, text=True)
-
-
-def printed(stdout):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
-
 
 def peak_for_gain(gain_db, rfdbm=-30.0, load_ohm=100.0):
     power_w = 1e-3 * 10 ** ((rfdbm + gain_db) / 10)

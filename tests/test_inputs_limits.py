@@ -1,22 +1,7 @@
-import shutil
-
 import pytest
 
-from marginsizer import cli, simulate, specification
+from marginsizer import cli, specification
 from marginsizer.errors import InputError
-
-
-class Simulated(Exception):
-    """Raised where the command would start its first ngspice run."""
-
-
-@pytest.fixture
-def no_simulation(monkeypatch):
-    def refuse(*arguments, **keywords):
-        raise Simulated()
-
-    monkeypatch.setattr(simulate, "run", refuse)
-    monkeypatch.setattr(simulate, "run_many", refuse)
 
 
 def copy(tmp_path, locked, old, new):
@@ -51,13 +36,6 @@ def test_limits_without_typical_fail(tmp_path):
         limits.corner("typical")
     assert error.value.path == str(tmp_path / "limits.toml")
     assert "no [[corner]] named typical" in error.value.message
-
-
-@pytest.fixture
-def workspace(tmp_path):
-    shutil.copy("design/sizes.toml", tmp_path / "sizes.toml")
-    (tmp_path / "cells").mkdir()
-    return tmp_path
 
 
 def run_size(workspace):

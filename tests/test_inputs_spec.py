@@ -1,29 +1,7 @@
-import shutil
-
 import pytest
 
-from marginsizer import cli, polyphase, search, simulate
+from marginsizer import cli, polyphase, search
 from marginsizer.errors import InputError
-
-
-class Simulated(Exception):
-    """Raised where the command would start its first ngspice run."""
-
-
-@pytest.fixture
-def no_simulation(monkeypatch):
-    def refuse(*arguments, **keywords):
-        raise Simulated()
-
-    monkeypatch.setattr(simulate, "run", refuse)
-    monkeypatch.setattr(simulate, "run_many", refuse)
-
-
-@pytest.fixture
-def workspace(tmp_path):
-    shutil.copy("design/sizes.toml", tmp_path / "sizes.toml")
-    (tmp_path / "cells").mkdir()
-    return tmp_path
 
 
 def run_size(workspace, spec, *extra):
@@ -113,11 +91,11 @@ def test_runs_too_few_to_judge_a_core_fail(workspace, capsys, no_simulation, run
 
 
 def test_runs_enough_to_judge_a_core_reach_the_simulations(workspace, no_simulation, tmp_path):
-    with pytest.raises(Simulated):
+    with pytest.raises(no_simulation):
         run_size(workspace, "design/spec.toml", "--runs", "37")
     path = tmp_path / "spec.toml"
     path.write_text(open("tests/cases/spec_too_few_runs.toml").read().replace("search_runs = 36", "search_runs = 37"))
-    with pytest.raises(Simulated):
+    with pytest.raises(no_simulation):
         run_size(workspace, path)
 
 

@@ -32,13 +32,26 @@ make size    # sizes the polyphase, the mixer core and its bias block from desig
 make test    # builds netlists and layouts, extracts them and runs the tests
 ```
 
-Each of them creates the venv `.venv` on its first run and reuses it after that. Every package in it is pinned in `constraints.txt`, and the venv is installed again when `constraints.txt` or `pyproject.toml` changes. CI runs `make test` and then `make signoff` in the same way. The layout targets run KLayout's own Python and need no venv. To run with another interpreter that has its own packages, give it as `PYTHON` (for example `make test PYTHON=python`), and no venv is made. Note that a `PYTHON` set in the shell's environment counts as given too.
+Each of them creates the venv `.venv` on its first run and reuses it after that. That first run spends about a minute in pip, which prints one line and then nothing until it is done. Every package in the venv is pinned in `constraints.txt`, and the venv is installed again when `constraints.txt` or `pyproject.toml` changes. The layout targets run KLayout's own Python and need no venv. To run with another interpreter that has its own packages (pytest-xdist among them), give it as `PYTHON` (for example `make test PYTHON=python`), and no venv is made. Note that a `PYTHON` set in the shell's environment counts as given too.
 
-A bare `make` prints one line for each target. `make size` also sizes the mixer core and its bias block: it reads the peak-fT density from an fT sweep, judges the core of the existing sizes file and, when that misses a row, runs the simulated search from the equations, which takes several minutes. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml, and `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `make crossings` runs the iq, op, cg, startup and pd benches at the crossings of the operating range, outside CI (doc/mixer.rst, Crossings). `.venv/bin/python -m marginsizer.cli check` compares every equation with its small circuit and exits with 1 while any comparison lies outside its tolerance, as the five listed misses of doc/sizing_tool.rst do. `.venv/bin/python -m marginsizer.cli --help` lists the commands and their options, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
+`make size` reads the peak-fT density from an fT sweep, sizes the polyphase, judges the core of the existing sizes file and, when that misses a row, runs the simulated search from the equations. It rewrites design/sizes.toml, cells/lo_polyphase.spice, cells/shm_core.spice, cells/bias_dist.spice, benches/quad_load.spice, benches/shm_core_noise.spice, build/predicted.md and doc/predicted.md, all together at the end or none of them, and keeps its runs in build/size. It prints a line for each batch of ngspice runs and each candidate, and a last line that says whether every row is met, with the worst row, its margin and corner, the run count and the minutes. Ctrl-C ends it within seconds, writes nothing and exits with 130. `make check` compares every equation with its small circuit and exits with 1 while any comparison lies outside its tolerance, as the listed misses of doc/sizing_tool.rst do today. `JOBS=N` limits `make size` and `make check` to N ngspice runs at once (the default is every core the process may use, so a `taskset` counts). pytest runs one worker for each core that `nproc` reports, and signoff takes the cores it is given itself.
+
+| Command | Minutes | Run |
+|---|---|---|
+| `make size` | 3.0 | 8 cores, commit eccf6df, the committed core kept after 97 ngspice runs |
+| `make test` | 2.8 | 2 cores, commit 192986e, with the venv (0.6) and the extraction (0.15) |
+| `make signoff` | 24.5 | 2 cores, commit 192986e |
+| `make crosscheck` | 3.2 | 2 cores, commit 192986e |
+
+The two-core figures are from `.ci/run` on a clean clone held to two cores (doc/timing.rst). CI runs `make venv`, `make extract`, `make test`, `make signoff` and `make crosscheck`, in that order, and prints the mixer's corner table and the pending list.
+
+A bare `make` prints one line for each target. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml. `make crosscheck` holds each figure of that sign-off that signoff does not re-simulate against its second estimate, and needs the sign-off's report. `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `make crossings` runs the iq, op, cg, startup and pd benches at the crossings of the operating range, and `make trial` simulates one candidate of the search on the full circuit, both outside CI. `.venv/bin/python -m marginsizer.cli --help` lists the commands and their options, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
+
+signoff runs each bench's post-script as `python3 benches/NAME.py`, with the `python3` on PATH rather than the venv's, and the post-scripts need numpy. .ci/run installs the pinned numpy into that `python3` when it lacks it, and a machine of our own needs the same (`python3 -m pip install numpy`).
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool, and the project needs it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on signoff/pending, which CI prints. The locked specification is signoff/polyphase.limits.toml and signoff/mixer.limits.toml, copied unchanged from the shared lock. signoff/polyphase.toml signs off the polyphase network, and signoff/mixer.toml the polyphase with the mixer core and the bias block, whose rows are judged on the schematic until they are laid out.
+`signoff` is the project's sign-off tool, and the project needs it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on signoff/pending, which CI prints. Each run leaves its report in build/signoff/NAME/report.json (verdict, figures and every check with its items), the corner table in build/signoff/NAME/spec/table.md, every value in spec/values.csv, and the deck, log and data of each bench run in spec/BENCH/CONDITION/. The locked specification is signoff/polyphase.limits.toml and signoff/mixer.limits.toml, copied unchanged from the shared lock. signoff/polyphase.toml signs off the polyphase network, and signoff/mixer.toml the polyphase with the mixer core and the bias block, whose rows are judged on the schematic until they are laid out.
 
 ## Layout of the repository
 
@@ -50,5 +63,5 @@ A bare `make` prints one line for each target. `make size` also sizes the mixer 
 | layout/ | KLayout Python layout generators |
 | benches/ | ngspice decks and their post-scripts |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| tests/ | pytest suites, with cases/ for inputs written here and faults/ for planted bugs |
+| tests/ | pytest suites, with cases/ for inputs written here, faults/ for planted bugs, crosscheck/ for the cross-checks that run after sign-off and trial/ for the full trial of the search |
 | doc/ | design notes, the design review table, timing and the predicted table |
