@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import bias, cells, kit, netlist, simulate
+from . import bias, cells, kit, netlist, probes, simulate
 from .bandwidth import ifbw_figures
 from .coherent import cg_figures
 from .compression import p1db_figures
@@ -16,9 +16,16 @@ P1DB = "benches/p1db.sp"
 QUAD_LOAD = "benches/quad_load.spice"
 WIRING_FILE = "wiring.spice"
 
-# the core instance of every mixer bench that the search runs (op, cg, ifbw, p1db)
-CORE_INSTANCE = ("Xdut", ["rfp", "rfn", "ip", "in", "qp", "qn", "ifp", "ifn", "vrfb", "vgt", "vgk", "vgf", "vcc",
-                          "0"])
+# the benches that the search runs on a candidate, which share one wiring allowance
+SEARCHED = (OP, CG, IFBW, P1DB)
+
+
+def core_instance(bench):
+    """The instance of shm_core in a bench deck and the bench nets on its ports."""
+    placed = probes.instances(simulate.bench_body(bench))
+    if "shm_core" not in placed:
+        raise InputError(bench, "places no shm_core")
+    return placed["shm_core"]
 IF_HZ = 2e9
 
 
@@ -53,7 +60,7 @@ def mixer_files(core, polyphase_text, folder, wiring_f=cells.WIRING_ALLOWANCE_F)
     polyphase and the core as the tool would draw it, and the wiring allowance on the bench's side."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    instance, ports = CORE_INSTANCE
+    instance, ports = core_instance(OP)
     texts = {
         folder / "bias_dist.spice": netlist.subcircuit(bias.bias_dist(core, folder / "threshold"), "candidate"),
         folder / "lo_polyphase.spice": polyphase_text,

@@ -173,7 +173,7 @@ def command_size(arguments):
         search.read_spec(arguments.spec)
         specification.Specification(specification.POLYPHASE)
         cell = polyphase.size(spec, kit.passives(), arguments.spec)
-        predict.planted_faults(cell, arguments.spec, workdir / "faults")
+        planted = predict.planted_faults(cell, arguments.spec, workdir / "faults")
         subckt = netlist.subcircuit(cell, arguments.sizes)
         say(f"polyphase: R = {cell.notes['resistance_ohm']} ohm, C = {cell.notes['capacitance_ff']} fF")
         trial, density_ma, mixer_spec, rows, kept = size_mixer(arguments.spec, workdir / "mixer", subckt,
@@ -181,7 +181,7 @@ def command_size(arguments):
         say("predicted tables: balance, iq and planted faults at every corner")
         load = benches.quad_load(trial.core)
         corners = specification.corners(specification.POLYPHASE)
-        table = predict.polyphase_table(cell, spec, subckt, workdir, arguments.sizes, load)
+        table = predict.polyphase_table(cell, spec, subckt, workdir, arguments.sizes, load, planted)
         swing = benches.simulate_iq(subckt, corners, workdir / "swing",
                                     conditions=dict(benches.lo_conditions(spec), **load))
         table += predict.mixer_table(trial, density_ma, mixer_spec,

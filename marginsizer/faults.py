@@ -8,10 +8,6 @@ SIZES = "design/sizes.toml"
 TITLE = "Deliberate test bug: "
 
 
-class Mismatch(InputError):
-    """A fault patch written for other sizes than the ones it meets."""
-
-
 def meaning(patch):
     """The first sentence after the patch's title, which says what it plants."""
     try:
@@ -44,6 +40,6 @@ def planted_sizes(patch, sizes_text, workdir, cell="lo_polyphase"):
     result = subprocess.run([tool, "-p1", "--batch", "--forward", "--reject-file=-", "-s", "-i", str(patch)],
                             cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
-        raise Mismatch(given, f"does not apply to the new sizes of {cell}, so the fault must be planted again in "
-                              f"it: {(result.stdout + result.stderr).strip()}")
+        raise InputError(given, f"does not apply to the new sizes of {cell}, so the fault must be planted again in "
+                                f"it: {(result.stdout + result.stderr).strip()}")
     return target

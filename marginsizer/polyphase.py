@@ -25,13 +25,13 @@ class PolyphaseSpec:
         return equations.load_admittance_s(self.frequency_hz, self.load_conductance_s, self.load_capacitance_f)
 
 
-# tables of the specification input read here, and the one that search.read_spec reads
-TABLES = {
+# every table and key of the specification input, which this module and search.read_spec read
+INPUT = {
     "lo": ("frequency_ghz", "power_dbm", "source_ohm"),
     "quad_load": ("conductance_ms", "capacitance_ff"),
     "polyphase": ("resistor_width_um", "resistor_range_ohm", "phase_error_max_deg"),
+    "mixer": ("tail_vdsat_v", "density_vce_v", "search_runs", "seed"),
 }
-OTHERS = ("mixer",)
 
 
 def read_spec(path):
@@ -47,7 +47,7 @@ def read_spec(path):
         phase_error_max_deg=document.number("polyphase", "phase_error_max_deg", 0, 90),
         source=str(path),
     )
-    document.refuse_unknown(TABLES, OTHERS)
+    document.refuse_unknown(INPUT)
     return spec
 
 

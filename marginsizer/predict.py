@@ -22,9 +22,9 @@ def planted_faults(cell, source, workdir):
             for patch in FAULTS}
 
 
-def polyphase_table(cell, spec, subckt_text, workdir, sizes_name, load):
+def polyphase_table(cell, spec, subckt_text, workdir, sizes_name, load, planted):
     """Predicted table of the network and of each planted fault, with schematic simulations. load
-    holds the quad load of the iq bench (quad_load)."""
+    holds the quad load of the iq bench (quad_load), and planted the copies of planted_faults."""
     workdir = Path(workdir)
     corners = specification.corners(specification.POLYPHASE)
     conditions = dict(lo_conditions(spec), **load)
@@ -55,7 +55,7 @@ def polyphase_table(cell, spec, subckt_text, workdir, sizes_name, load):
               "Each fault patch is applied to a copy of the sizes file, and the copy is predicted and simulated.",
               "", "| fault | corner | phase error predicted (deg) | phase error simulated (deg) |",
               "|---|---|---|---|"]
-    for patch, copy in planted_faults(cell, spec.source, workdir).items():
+    for patch, copy in planted.items():
         name = Path(patch).stem
         faulty = sizes.read(copy)[cell.name]
         runs = simulate_iq(subcircuit(faulty, sizes_name), corners, workdir / name / "iq", conditions=conditions)

@@ -4,10 +4,10 @@ import re
 from pathlib import Path
 
 from .errors import InputError
+from .simulate import FIGURE
 
 ROOT = "build/signoff"
 VERDICTS = ("PASS", "OPEN")
-PRINTED = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class SignoffRun:
@@ -86,7 +86,7 @@ def printed(folder, name):
         path = Path(folder) / log
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():
-                match = PRINTED.match(line)
+                match = FIGURE.match(line)
                 if match:
                     found[match.group(1)] = float(match.group(2))
     if name not in found:

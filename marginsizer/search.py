@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import benches, cells, kit, mixer, specification
+from . import benches, cells, kit, mixer, polyphase, specification
 from . import headroom as stack
 from .errors import InputError, NonConvergence
 from .tomlfile import Document
@@ -28,14 +28,6 @@ class MixerSpec:
         return self.lo["lo_hz"]
 
 
-# tables of the specification input read here, and the ones that polyphase.read_spec reads
-TABLES = {
-    "lo": ("frequency_ghz", "power_dbm", "source_ohm"),
-    "mixer": ("tail_vdsat_v", "density_vce_v", "search_runs", "seed"),
-}
-OTHERS = ("quad_load", "polyphase")
-
-
 def read_spec(path):
     document = Document(path)
     spec = MixerSpec(
@@ -48,7 +40,7 @@ def read_spec(path):
             "source_ohm": document.number("lo", "source_ohm", 1, 1000)},
         search_runs_line=document.line_of("mixer", "search_runs"),
     )
-    document.refuse_unknown(TABLES, OTHERS)
+    document.refuse_unknown(polyphase.INPUT)
     return spec
 
 

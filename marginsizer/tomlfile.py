@@ -94,17 +94,17 @@ class Document:
                 raise InputError(self.path, f"{table}.{key} = {value} lies outside {low} to {high}", line)
         return first, second
 
-    def refuse_unknown(self, tables, others=()):
-        """Raise at the first key that is not in tables ({table: its keys}) and the first table that is
-        in neither tables nor others, the tables that another reader of the file takes."""
+    def refuse_unknown(self, tables):
+        """Raise at the first key that is not in tables ({table: its keys}) and at the first table
+        that is not one of them."""
         for name, value in self.data.items():
             if name in tables and isinstance(value, dict):
                 unknown = [key for key in value if key not in tables[name]]
                 if unknown:
                     raise InputError(self.path, f"unknown key {unknown[0]} in [{name}]; [{name}] takes "
                                                 f"{listed(tables[name])}", self.line_of(name, unknown[0]))
-            elif name not in tables and name not in others:
-                names = listed([*tables, *others])
+            elif name not in tables:
+                names = listed(tables)
                 if isinstance(value, dict):
                     raise InputError(self.path, f"unknown table [{name}]; the tables are {names}", self.line_of(name))
                 raise InputError(self.path, f"unknown key {name} outside the tables; the tables are {names}",

@@ -89,6 +89,22 @@ def test_the_wiring_allowance_stays_in_the_bench(tmp_path):
     assert {fields[3] for fields in allowance} == {f"{cells.WIRING_ALLOWANCE_F:.4g}"}
 
 
+def test_the_searched_benches_place_the_core_alike():
+    # one allowance file serves every bench that the search runs, so their high-frequency ports must agree
+    high = [port for port in netlist.PORTS["shm_core"] if port in netlist.HIGH_FREQUENCY["shm_core"]]
+    placed = {}
+    for bench in benches.SEARCHED:
+        instance, nets = benches.core_instance(bench)
+        placed[bench] = (instance, [net for port, net in zip(netlist.PORTS["shm_core"], nets) if port in high])
+    assert len(set(map(str, placed.values()))) == 1, placed
+    assert len(high) == 4
+
+
+def test_a_bench_without_the_core_fails():
+    with pytest.raises(InputError, match="places no shm_core"):
+        benches.core_instance(benches.IQ)
+
+
 def subcircuit_ports(path, name):
     for line in Path(path).read_text().splitlines():
         fields = line.split()

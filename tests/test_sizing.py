@@ -114,13 +114,6 @@ def test_committed_netlists_are_written_from_the_sizes_file():
         assert open(path).read() == text, path
 
 
-@pytest.fixture
-def workspace(tmp_path):
-    shutil.copy("design/sizes.toml", tmp_path / "sizes.toml")
-    (tmp_path / "cells").mkdir()
-    return tmp_path
-
-
 def run_size(workspace, spec, *extra, runs="40"):
     return cli.main(["size", "--spec", str(spec), "--sizes", str(workspace / "sizes.toml"),
                      "--cells", str(workspace / "cells"), "--quad-load", str(workspace / "quad_load.spice"),
@@ -368,15 +361,15 @@ def test_iq_bench_runs_at_the_input_lo(tmp_path):
     assert changed["typical"].amplitude_error_db > 0.8
 
 
-def test_table_swing_follows_the_input(tmp_path, monkeypatch):
+def test_table_swing_follows_the_input(tmp_path):
     # the review's case: 182 mV predicted against 139 mV simulated at 46 GHz and 0 dBm; the fault
-    # patches are written for the committed sizes, so they are left out here
-    monkeypatch.setattr(predict, "FAULTS", ())
+    # patches are written for the committed sizes, so none is planted here
     path = changed_spec(tmp_path)
     spec = polyphase.read_spec(path)
     cell = polyphase.size(spec, kit.passives(), path)
     subckt = netlist.subcircuit(cell, "sizes.toml")
-    table = predict.polyphase_table(cell, spec, subckt, tmp_path / "table", "sizes.toml", benches.quad_load(COMMITTED))
+    table = predict.polyphase_table(cell, spec, subckt, tmp_path / "table", "sizes.toml", benches.quad_load(COMMITTED),
+                                    {})
     row = next(line for line in table.splitlines() if line.startswith("| typical |"))
     predicted, simulated = (float(value) for value in row.strip("| ").split(" | ")[-2:])
     direct = benches.simulate_iq(subckt, [kit.TYPICAL], tmp_path / "iq",
