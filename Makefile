@@ -37,7 +37,7 @@ help:
 	@echo "make crosscheck hold the figures of the last make signoff against their second estimates"
 	@echo "make trial      simulate one candidate of the search on the full circuit, outside CI (about 4 minutes)"
 	@echo "make mc         run SAMPLES mismatch samples of the iq bench (default $(SAMPLES))"
-	@echo "make crossings  run the iq, op, cg, startup and pd benches at the crossings of the operating range"
+	@echo "make crossings  run the iq, op, cg, ifbw, p1db, startup and pd benches at the crossings of the operating range"
 	@echo "make venv       create or update .venv from constraints.txt"
 	@echo "make clean      remove build/"
 	@echo "make help       print this list"

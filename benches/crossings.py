@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""The iq bench on the extracted polyphase, the mixer core's op and cg benches and the bias block's startup and pd
-benches, at the crossings of the operating range."""
+"""The iq bench on the extracted polyphase, the mixer core's op, cg, ifbw and p1db benches and the bias block's
+startup and pd benches, at the crossings of the operating range."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from marginsizer import benches, simulate  # noqa: E402
+from marginsizer.compression import p1db_figures  # noqa: E402
 from marginsizer.kit import CROSSINGS  # noqa: E402
 from marginsizer.settle import startup_figures  # noqa: E402
 
@@ -36,6 +37,18 @@ def main():
         figures = op[corner.name]
         print(f"| {corner.name} | {gains[corner.name]:.2f} | {figures['core_ma']:.2f} "
               f"| {figures['vce_min_v']:.3f} | {figures['vce_max_v']:.3f} | {figures['tail_margin_v']:.3f} |")
+
+    # bandwidth and compression
+    widths = benches.ifbw(files, CROSSINGS, "build/crossings/ifbw", {})
+    sweeps = simulate.run_bench("p1db", benches.P1DB, files, CROSSINGS, "build/crossings/p1db")
+    print()
+    print("| crossing | IF bandwidth (GHz) | ip1db (dBm) | peak VCE up to -12 dBm (V) |")
+    print("|---|---|---|---|")
+    for corner in CROSSINGS:
+        sweep = p1db_figures(sweeps[corner.name].folder)
+        width = widths[corner.name]
+        shown = f"at least {width.f3db_ghz:.2f}" if width.bound else f"{width.f3db_ghz:.2f}"
+        print(f"| {corner.name} | {shown} | {sweep.point} | {sweep.vce_peak_v:.3f} ({sweep.vce_peak_device}) |")
 
     # the bias block's power-up and power-down
     startup = simulate.run_bench("startup", "benches/startup.sp", files, CROSSINGS, "build/crossings/startup")

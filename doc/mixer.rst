@@ -188,11 +188,51 @@ The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quad
 Sizing
 ------
 
-A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). The allowance is a bench-side file of capacitors on the core instance's nodes (xdut.c1 and so on), so the candidate's shm_core holds kit devices only, as every cell in cells/ must (tests/test_cells.py). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The chosen core met every row after five simulated candidates (182 ngspice runs, ``make size`` at commit 617f8f1). Once bias_dist biased every candidate, ``make size`` on the tree committed as 20ae291 judged this core first and kept it (37 runs), because the search from the equations alone no longer found one (doc/sizing_tool.rst). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
+A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 8.8 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). The allowance is a bench-side file of capacitors on the core instance's nodes (xdut.c1 and so on), so the candidate's shm_core holds kit devices only, as every cell in cells/ must (tests/test_cells.py). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the core's own nets will be longer, so the allowance holds twice that back until its layout exists. The op and cg benches run at the three corners, at every crossing of the supply and temperature limits and at the eleven crossings of marginsizer/kit.py, the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The committed core was sized with 4.4 fF and without the crossings (below). The chosen core met every row after five simulated candidates (182 ngspice runs, ``make size`` at commit 617f8f1). Once bias_dist biased every candidate, ``make size`` on the tree committed as 20ae291 judged this core first and kept it (37 runs), because the search from the equations alone no longer found one (doc/sizing_tool.rst). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
 
 Gain and compression pull against each other across the corners. The conversion gain spans 2.91 dB (slow_hot, 85 C, 3.135 V) to 11.03 dB on the schematic (CI run at commit 20ae291), and the search did not narrow that spread: it found a core inside every limit, not one with room on each. bias_dist's tail follows 1 / R and hardly moves with temperature (4.40 to 5.32 mA over the range), so the spread still comes from the HBT corner and temperature, with the tail a little higher where rppd is low, at fast_cold, where compression is tightest. The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
 
 The IF bandwidth is not set by the load node. Its pole lies at 22 to 30 GHz, while the conversion falls 3 dB by 8.3 GHz at slow_hot, because the RF tones of the higher IF frequencies sit higher above 94 GHz, where the RF pair and its input give less current, and the IF path from the quad emitters adds its own roll-off. The equations still predict the pole, and the search corrects them by the ifbw bench's figure.
+
+Room for the wiring
+~~~~~~~~~~~~~~~~~~~
+
+The core signed at commit c2d5f1e (an Nx = 1 RF pair at the peak-fT density, 4 ohm of degeneration, 217 ohm loads, Nx = 6 followers at 6 mA) had the least gain at the crossing of fast passives and slow devices at 85 C and 3.135 V. A probe outside the project (not committed; its bench is its own) measured 1.42 dB there without wiring and 0.02 dB with 8.8 fF per node, about 0.17 dB per fF, and the IF bandwidth at slow_hot fell to 7.44 GHz. So the doubled allowance needed about 2 dB of gain at the slow end and 0.6 GHz of bandwidth, while ip1db at fast_cold, the corner of most gain, had 0.5 dB to give. The levers below were weighed at 8.8 fF per node. Figures marked probe are that probe's, the others come from the search's own benches (``marginsizer.search.Evaluator`` on the working tree of this change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - What it moved
+     - Taken
+   * - RF pair of Nx = 2 at about 0.4 of the peak-fT density
+     - The internal emitter resistance is 28.5 ohm / Nx, so the same tail current gives more transconductance: 2.2 to 2.6 dB more gain at slow_hot and at the crossing (probe), with compression below -14 dBm at fast_cold until degeneration takes some back.
+     - in the candidate, 4.2 mA of tail
+   * - rppd degeneration of 18 to 26 ohm with the Nx = 2 pair
+     - The gain then follows R_L / R_E, both rppd, so the low rppd of the crossing costs less. At 26 ohm the crossing keeps 3.1 dB and fast_cold compresses at -11.9 dBm; at 18 ohm the crossing had 4.2 dB and ip1db -11.95 dBm, at 24 ohm 3.6 dB and -11.1 dBm.
+     - in the candidate, 26 ohm
+   * - follower legs (and their diode in bias_dist) at a 0.5 um channel
+     - Most of the bandwidth lost at slow_hot was in the follower stage, in the capacitance of its current-sink legs. The 80 / 0.5 um unit of the same W / L halves it: 7.44 to 10.02 GHz at slow_hot (probe). The legs then sit about 1 V above their diode and run 21 to 31 % above its share (benches/check_bias.sp with its follower legs drawn so, not committed), which the tool must count when it sets their number.
+     - in the candidate
+   * - loads of 280 ohm with LO_Q at VCC minus 0.55 V
+     - More gain at every corner, less bandwidth, and a lower upper-quad emitter that LO_Q follows down to keep every VCE above 0.5 V. The search's core had 316 ohm. Its load drop of 0.67 V set the followers' VCE when they turned on again after the tail came up, and the start-up peak reached 1.42 V at fast_cold and 1.47 V at slow_hot, -40 C and 3.465 V (a sign-off run of that core, not committed). The drop is now 0.59 V, for about 1 dB of gain.
+     - in the candidate, 280 ohm
+   * - follower current
+     - Compression at fast_cold is the followers'. At 4.93 mA the core compressed at -12.01 dBm with 8.8 fF, at 5.2 mA at -11.94 dBm, while each step of current costs bandwidth at slow_hot (8.50 to 8.42 GHz).
+     - in the candidate, 5.2 mA
+   * - the polyphase's balance (C 15 % smaller or R 20 % smaller)
+     - 0.2 dB more at slow_hot, about as much less at the crossing, whose fast passives balance it at 55.6 GHz (probe).
+     - no
+   * - quads of Nx = 1 or Nx = 3
+     - Nx = 3 upper quads gave 0.14 dB at slow_hot and cost compression and bandwidth (probe). Nx = 1 halves the LO load, but every search candidate with Nx = 1 quads scored below Nx = 2.
+     - no
+   * - a larger tail (m = 16 of a smaller unit) or an LO buffer
+     - The tail moved the gain by less than 0.5 dB and took compression and bandwidth (probe). An LO buffer ahead of the polyphase would give the slow end more swing, where the gain moves about 1 dB per dB of LO, but it is a new block, and the levers above left room without it.
+     - no
+
+A candidate core takes the first five levers: an Nx = 2 RF pair at 0.405 of the peak-fT density (4.2 mA of tail), 26.3 ohm of degeneration, 280 ohm loads, Nx = 2 quads, Nx = 4 followers at 5.2 mA on legs of the 80 / 0.5 um unit, and LO_Q at 2.748 V. With 8.8 fF per node it meets every row at all 26 conditions of the search: the least gain is 2.08 dB at the crossing of fast passives and slow devices at 85 C and 3.135 V, the IF bandwidth at slow_hot is 9.00 GHz and ip1db at fast_cold -11.78 dBm (``marginsizer size`` judging that core, 74 ngspice runs). It came from ``marginsizer size`` from no sizes file, which met every row after four candidates (320 ngspice runs, 14.4 minutes on 8 cores) with 316 ohm loads and 4.93 mA of follower current; the follower current and the loads were then set by hand as the table says.
+
+That candidate is not committed. Sign-off on its schematic (``signoff run signoff/mixer.toml`` on the working tree of this change, not committed) met every row but vce_startup_range, 1.4567 V at slow_hot, -40 C and 3.465 V against 1.4 V, and with 316 ohm loads vce_startup failed too (1.4236 V at fast_cold). The peak is in the followers. When the tail comes up, the load nodes fall by about 0.6 V, but the follower emitters are held by the 1 nF coupling capacitors of the IF load and fall only at the leg current, about 5 mV per ns. The followers are cut off for about 60 ns, their shared collector rises to VCC, and each comes on again with VCE near VCC less its new emitter level. Lowering the loads from 316 to 280 ohm moved the peak by only 13 mV, so the load drop alone does not set it, and the mechanism is not understood yet. The core signed at commit c2d5f1e peaked at 1.367 V at the same condition. Until the follower stage is mended, the committed core is still that one, which the search's doubled allowance and crossings no longer accept.
 
 Corner table
 ------------

@@ -15,7 +15,7 @@ The sizing tool
    * - ``marginsizer check``
      - runs every comparison of an equation with its small circuit and prints prediction, simulation and error
 
-``size`` checks that it can write every output before it simulates anything, and writes them all together at the end. A replaced file keeps its mode. It first judges the core of the sizes file it is about to replace, on the same benches as any candidate, and keeps it when it still meets every row, so a signed design does not move without cause. Otherwise it searches. When the best core it finds misses a row, it prints the table and each unmet row with its figure, writes nothing, and exits with 1. ``check`` exits with 1 when any comparison lies outside its tolerance and names each one. ``--jobs`` sets how many ngspice runs go at once (the core count by default, ``JOBS`` from make), before or after the command, and every run stops with an error naming its deck after 600 s, which no deck of the tool comes near. A run takes a lock on its work folder, so a second ``size`` or ``check`` in the same folder stops at once. New files follow the umask. ``size`` prints a line for each batch of ngspice runs with the count so far and one for each candidate, and ends with one summary line: met or missed, the worst row with its margin and corner, the run count and the minutes. Ctrl-C ends the ngspice runs in flight, writes nothing and exits with 130. Unknown keys and tables of the specification input, numbers that are not finite, a limits file of another kit or without a typical corner, a budget smaller than the 37 runs that judging one core takes, and counts in the sizes file outside their range each stop the command before any simulation, with an error naming the file and line. A fault patch that no longer applies to the new sizes stops ``size`` with 1, since the fault would have to be planted again.
+``size`` checks that it can write every output before it simulates anything, and writes them all together at the end. A replaced file keeps its mode. It first judges the core of the sizes file it is about to replace, on the same benches as any candidate, and keeps it when it still meets every row, so a signed design does not move without cause. Otherwise it searches. When the best core it finds misses a row, it prints the table and each unmet row with its figure, writes nothing, and exits with 1. ``check`` exits with 1 when any comparison lies outside its tolerance and names each one. ``--jobs`` sets how many ngspice runs go at once (the core count by default, ``JOBS`` from make), before or after the command, and every run stops with an error naming its deck after 600 s, which no deck of the tool comes near. A run takes a lock on its work folder, so a second ``size`` or ``check`` in the same folder stops at once. New files follow the umask. ``size`` prints a line for each batch of ngspice runs with the count so far and one for each candidate, and ends with one summary line: met or missed, the worst row with its margin and corner, the run count and the minutes. Ctrl-C ends the ngspice runs in flight, writes nothing and exits with 130. Unknown keys and tables of the specification input, numbers that are not finite, a limits file of another kit or without a typical corner, a budget smaller than the 74 runs that judging one core takes, and counts in the sizes file outside their range each stop the command before any simulation, with an error naming the file and line. A fault patch that no longer applies to the new sizes stops ``size`` with 1, since the fault would have to be planted again.
 
 Modules
 -------
@@ -154,9 +154,11 @@ Some of the plan's starting estimates do not hold with the kit's model. The foll
 Search
 ------
 
-A candidate core is given by its free sizes: RF pair Nx, external degeneration (4 to 40 ohm, the smallest that rppd draws), load resistor, quad Nx, follower Nx and follower current. The RF pair runs at the peak-fT density, which ``marginsizer size`` reads from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). cells.py turns a candidate into the drawn devices of shm_core, and every simulation of a candidate runs that netlist through lo_polyphase on bias_dist sized for that candidate (doc/bias.rst), holding a wiring allowance of 4.4 fF at each high-frequency node (doc/mixer.rst).
+A candidate core is given by its free sizes: RF pair Nx and its current as a share of the peak-fT density (0.4 to 1), external degeneration (4 to 40 ohm, the smallest that rppd draws), load resistor, quad Nx, follower Nx and follower current, and the LO_Q level at 3.3 V (2.55 to 2.95 V). ``marginsizer size`` reads the peak-fT density from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). An RF pair of Nx = 2 at half that density carries the tail of an Nx = 1 pair at full density with half the internal emitter resistance, which is where the gain for the wiring came from (doc/mixer.rst). cells.py turns a candidate into the drawn devices of shm_core, and every simulation of a candidate runs that netlist through lo_polyphase on bias_dist sized for that candidate (doc/bias.rst), holding a wiring allowance of 8.8 fF at each high-frequency node, twice what the extracted polyphase's nets carry (doc/mixer.rst).
 
-A candidate is first held to the headroom rules by the equations at the three corners and at every crossing of the supply and temperature limits, fifteen conditions in all, and a refused one costs no simulation. A candidate whose stack leaves no room (a device saturated at some condition) is refused on its smallest VCE before any other equation runs, because the device law holds in forward-active operation only. The LO swing of each corner comes from the iq bench with the polyphase loaded by the candidate's own quads, three runs for each size and current of quad. A candidate that passes is simulated: the op and cg benches at all fifteen conditions, the ifbw bench at each corner, and the p1db bench, one deck of six RF levels, at the corner of highest gain, 34 runs in all. Its score is the worst margin over the rows below, each where it is judged. Only a run in which ngspice finds no solution for the candidate's own circuit refuses it. A missing ngspice, bench, model or data file stops the search with an error.
+A candidate is first held to the headroom rules by the equations at the three corners, at every crossing of the supply and temperature limits and at the eleven crossings of the operating range in marginsizer/kit.py, 26 conditions in all, and a refused one costs no simulation. A candidate whose stack leaves no room (a device saturated at some condition) is refused on its smallest VCE before any other equation runs, because the device law holds in forward-active operation only. A follower whose rest current exceeds half the peak-fT density per Nx is refused too. Its current swings to twice the rest value, and past that density the kit's model compresses far sooner than the follower equation: an Nx = 2 follower at 6 mA read -15.4 to -19.0 dBm on the p1db bench where the equations gave -11.5 to -12.1 dBm.
+
+The equations need the LO swing of every candidate they rank. The swing moves by less than 10 % over quad currents of 0.5 to 1.75 mA and by about 4 % over LO_Q levels of 2.6 to 2.9 V, so the iq bench runs at these six anchors for each quad size (18 runs) and the swing in between is interpolated. A candidate that passes the rules is simulated: the op and cg benches at all 26 conditions, the ifbw bench at each corner, and the p1db bench, one deck of four RF levels, at the corner of highest gain, 56 runs in all. Its score is the worst margin over the rows below, each where it is judged. Only a run in which ngspice finds no solution for the candidate's own circuit refuses it. A missing ngspice, bench, model or data file stops the search with an error.
 
 The limits of the specification's rows are read from signoff/mixer.limits.toml, and vce_min and tail_margin are the tool's own headroom rules.
 
@@ -192,14 +194,17 @@ The limits of the specification's rows are read from signoff/mixer.limits.toml, 
      - every condition
      - at least 0.1 V
 
-The equations rank candidates by transducer gain, referred to the available power through the RF pair's input impedance from the kit's model (the blocking capacitor and the base feed included), with the switching loss at the simulated swing. Input compression takes the RF pair's and the followers' limits as a cascade, their powers adding inversely as intercept points do.
+The equations rank candidates by transducer gain, referred to the available power through the RF pair's input impedance from the kit's model (the blocking capacitor and the base feed included), with the switching loss at the simulated swing. Input compression is taken on the chain: at each drive level the RF pair's compression and the followers' compression, at the base swing that the compressed pair leaves them, add in dB. The earlier equation added the two stages' 1 dB powers inversely, as for soft third-order stages, and read 1.3 to 1.8 dB below the p1db bench, because an emitter follower keeps its gain until its current runs out. On the core committed before this change the chain gives -11.46 dBm at fast_cold against -11.40 dBm on the p1db bench, where the inverse sum gave -12.71 dBm.
 
-The warm search sizes every choice of device counts with the equations and simulates the choices in the order of their predicted margin. A choice that misses is sized again by the equations corrected with what its simulation showed, at every condition where both exist, and goes back into the order. The random search is optuna's TPE sampler from random sizes with a fixed seed. Both stop at the first candidate that meets every row, and both are limited by a count of ngspice runs.
+The warm search sizes every choice of device counts with the equations and simulates the choices in the order of their predicted margin. After each simulation, every figure is corrected by the simulated less the predicted value, at every condition where both exist. The equations give the gain at the three corners only, so a corner's gain is corrected to the least gain simulated among the conditions of its HBT section (slow_hot stands for the slow devices at both temperature ends, both supplies and the crossings with fast passives). Compression is predicted again at the corner's own simulated gain before its correction is taken, so it follows the gain that the core really has (Evaluator.corrections in marginsizer/search.py). Every choice is then ranked again with these corrections, and a choice that was simulated keeps those of its own last simulation. A choice is set aside after three simulated candidates, since its corrected designs by then only trade its rows at the edge of what it can reach. The random search is optuna's TPE sampler from random sizes with a fixed seed. Both stop at the first candidate that meets every row, and both are limited by a count of ngspice runs.
 
-Once bias_dist biased every candidate, the warm search from the equations alone no longer found a core in its 360 runs. ``make size`` on the working tree after commit a55f003 (LO_Q and LO_I at 2.80 and 2.15 V) simulated ten candidates, all with 16 to 22 ohm of degeneration, and the best missed conversion_gain at slow_hot, 85 C and 3.135 V by 0.22 dB. The committed core, with 4 ohm, meets every row on the same benches. The equations put its input compression point at fast_cold at -12.78 dBm, 1.4 dB below the p1db bench's -11.4 dBm, so every ranking pushed the degeneration up, and the correction taken at 20 ohm did not carry back to 4 ohm. This is why ``size`` now judges the previous core first. The compression equation's error at low degeneration is not mended yet.
+``marginsizer size`` from no sizes file, on a working tree of this change whose follower legs were drawn at a 0.5 um channel (doc/mixer.rst, Room for the wiring; not committed), simulated four candidates and met every row on the fourth (320 ngspice runs, 14.4 minutes on 8 cores). The first three were Nx = 1 RF pairs with four followers. The first missed the gain at the crossing of fast passives and slow devices by 2.9 dB, which the equations do not see until the family correction carries it to slow_hot, and the next two missed by 0.2 to 0.6 dB, so that choice was set aside and the Nx = 2 pair with four followers met on its first try. The same run with the legs' count corrected for their 26 % higher current took another path and had not met after eleven candidates (652 runs, stopped there): Nx = 2 with five followers missed ip1db three times, and Nx = 1 with five and six followers took the rest. The equations read the gain of an Nx = 2 pair about 2 dB high at 8.8 fF (15.7 against 13.6 dB at fast_cold for one such core), and the correction that one choice's simulation gives reaches another choice only as a constant, so the order of the choices after the first simulations decides how soon the search meets. Neither core is committed yet: the core of the first run, with its follower current raised to 5.2 mA and its loads lowered to 280 ohm, met every row of the search but not vce_startup_range in sign-off (doc/mixer.rst, Room for the wiring), so the committed sizes file still holds the core signed at commit c2d5f1e, which the search's doubled allowance and crossings no longer accept.
 
 Benchmark
 ---------
+
+The benchmark below was not run again on today's benches. One warm search now simulates 56 runs a candidate on the core as drawn, about 2.5 minutes of 8 cores, and a TPE search of 1200 runs takes about 50 minutes, so five seeds of each need more than six hours of this machine, which this change did not have. The table is that of the earlier search.
+
 
 ``python benchmarks/search_runs.py --seeds 1 2 3 4 5 6 7 8 9 10`` at commit ef43809, budget 360 runs, with the search of that commit, which judged each candidate on small circuits of the stack, the gain chain and the switching quads at the three corners (12 runs a candidate) rather than on the core as drawn, on 8 cores with a CI run of the project beside it for the first four minutes. Each search stops at the first core that meets every row. The seed of the warm start only moves the sample points at which the equations rank each choice of device counts.
 

@@ -19,9 +19,10 @@ BASE_FEED_WIDTH_UM = 0.5
 # or 0.5 um at the widest
 DEGENERATION_WIDTHS_UM = (4.0, 8.0, 16.0, 32.0, 64.0)
 
-# Wiring held at each high-frequency node of the core until its layout exists: every signal net
-# of the extracted lo_polyphase carries 4.3 to 4.4 fF.
-WIRING_ALLOWANCE_F = 4.4e-15
+# Wiring held at each high-frequency node of the core until its layout exists: twice the 4.3 to
+# 4.4 fF that every signal net of the extracted lo_polyphase carries, since the core's own nets
+# are longer.
+WIRING_ALLOWANCE_F = 8.8e-15
 
 # follower collector bypass, at least 3 pF
 BYPASS_F = 3.3e-12
@@ -110,7 +111,8 @@ def quad_load(core, source):
 
 def core_from(cell, source):
     """The search's candidate behind a written shm_core, from the notes of its sizes."""
-    names = ("rf_nx", "emitter_ohm", "load_ohm", "quad_nx", "follower_nx", "follower_ma", "density_ma")
+    names = ("rf_nx", "density_share", "emitter_ohm", "load_ohm", "quad_nx", "follower_nx", "follower_ma",
+             "lo_q_bias_v", "density_ma")
     missing = [name for name in names if name not in cell.notes]
     if missing:
         raise InputError(source, f"[{cell.name}] lacks {', '.join(missing)}")

@@ -111,6 +111,10 @@ CROSSINGS = (
     Corner("fast_resistors_slow_devices_hot", "ss", "wcs", "bcs", "wcs", 85, 3.465),
     Corner("fast_capacitors_slow_devices_hot", "ss", "wcs", "wcs", "bcs", 85, 3.465),
     Corner("slow_devices_hot", "ss", "wcs", "typ", "typ", 85, 3.465),
+    # slow passives raise the loads and lower the reference, so the gain rises while the tail and
+    # follower currents fall: the crossings of least compression
+    Corner("slow_passives_fast_devices_cold", "ff", "bcs", "wcs", "wcs", -40, 3.135),
+    Corner("slow_passives_fast_devices_hot", "ff", "bcs", "wcs", "wcs", 85, 3.465),
 )
 
 

@@ -16,11 +16,13 @@ from .inputs import db, device_count, finite, nonnegative, positive
 
 @dataclass(frozen=True)
 class Core:
-    """A candidate mixer core: sizes, currents and bias voltages. rf_base_v None takes the RF
-    base from a VBE replica that puts the tail drain at tail_drain_v."""
+    """A candidate mixer core: sizes, currents and bias voltages. The RF pair runs at density_share
+    of the peak-fT density. rf_base_v None takes the RF base from a VBE replica that puts the tail
+    drain at tail_drain_v."""
 
     rf_nx: int = 1
     density_ma: float = 2.5
+    density_share: float = 1.0
     emitter_ohm: float = 20.0
     load_ohm: float = 200.0
     quad_nx: int = 1
@@ -37,7 +39,7 @@ class Core:
     def __post_init__(self):
         for name in ("rf_nx", "quad_nx", "follower_nx"):
             device_count(name, getattr(self, name))
-        for name in ("density_ma", "load_ohm", "follower_ma", "follower_vce_v", "follower_load_ohm",
+        for name in ("density_ma", "density_share", "load_ohm", "follower_ma", "follower_vce_v", "follower_load_ohm",
                      "lo_q_bias_v", "lo_i_bias_v", "tail_drain_v"):
             positive(name, getattr(self, name))
         for name in ("emitter_ohm", "wiring_f"):
@@ -47,7 +49,7 @@ class Core:
 
     @property
     def tail_ma(self):
-        return tail_ma(self.density_ma, self.rf_nx)
+        return tail_ma(self.density_ma * self.density_share, self.rf_nx)
 
     @property
     def rf_device_ma(self):
@@ -207,15 +209,8 @@ def compression_point(gain, start_v):
 def follower_compression(nx, follower_ma, load_ohm=50.0, corner=kit.TYPICAL):
     """Cut-off of a follower into its AC-coupled load, the current it can sink (peak volts per side
     and dBm into the differential load), and its output and base swing at 1 dB compression."""
-    follower_a = positive("follower current (mA)", follower_ma) * 1e-3
-    load_ohm = positive("follower load (ohm)", load_ohm)
-    card = hbt(nx, corner)
-    temp = hbt_bias(card, follower_ma, 1.0).device_temp_c
-    clip = follower_a * load_ohm
-
-    def gain(amplitude):
-        return harmonic(follower_response(amplitude, follower_a, load_ohm, card, temp), 1) / amplitude
-
+    clip = positive("follower current (mA)", follower_ma) * 1e-3 * positive("follower load (ohm)", load_ohm)
+    gain = follower_gain(nx, follower_ma, load_ohm, corner)
     amplitude = compression_point(gain, 0.01 * clip)
     output = float(gain(amplitude) * amplitude)
     return FollowerCompression(clip, dbm_differential(clip, 2 * load_ohm), output,
@@ -234,8 +229,9 @@ def available_dbm(input_diff_peak_v, input_ohm=100.0, source_ohm=100.0):
     return 10 * math.log10(source_v ** 2 / (8 * source_ohm) / 1e-3)
 
 
-def pair_compression_v(pair_ma, nx, emitter_ohm=0.0, corner=kit.TYPICAL, samples=256):
-    """Differential input peak (V) where a degenerated pair's output fundamental is 1 dB compressed."""
+def pair_gain(pair_ma, nx, emitter_ohm=0.0, corner=kit.TYPICAL, samples=256):
+    """Fundamental gain (A of difference current per V of differential input peak) of a
+    degenerated pair, as a function of the input peak."""
     pair_a = positive("RF pair tail (mA)", pair_ma) * 1e-3
     emitter_ohm = nonnegative("R_E (ohm)", emitter_ohm)
     card = hbt(nx, corner)
@@ -245,37 +241,72 @@ def pair_compression_v(pair_ma, nx, emitter_ohm=0.0, corner=kit.TYPICAL, samples
     def gain(amplitude):
         return harmonic(steering(amplitude * np.cos(phase), pair_a, card, temp, emitter_ohm), 1) / amplitude
 
-    return compression_point(gain, 1e-4)
+    return gain
+
+
+def pair_compression_v(pair_ma, nx, emitter_ohm=0.0, corner=kit.TYPICAL, samples=256):
+    """Differential input peak (V) where a degenerated pair's output fundamental is 1 dB compressed."""
+    return compression_point(pair_gain(pair_ma, nx, emitter_ohm, corner, samples), 1e-4)
+
+
+def follower_gain(nx, follower_ma, load_ohm=50.0, corner=kit.TYPICAL):
+    """Fundamental gain of an AC-coupled follower into load_ohm, as a function of its base peak (V)."""
+    follower_a = positive("follower current (mA)", follower_ma) * 1e-3
+    load_ohm = positive("follower load (ohm)", load_ohm)
+    card = hbt(nx, corner)
+    temp = hbt_bias(card, follower_ma, 1.0).device_temp_c
+
+    def gain(amplitude):
+        return harmonic(follower_response(amplitude, follower_a, load_ohm, card, temp), 1) / amplitude
+
+    return gain
 
 
 @dataclass(frozen=True)
 class InputCompression:
     rf_pair_dbm: float
     follower_dbm: float
+    chain_dbm: float
 
     @property
     def dbm(self):
-        """The cascade of both stages, each compressing on its own: their limits add as inverse
-        powers, as intercept points do, so two near limits compress the chain before either."""
-        return -10 * math.log10(10 ** (-self.rf_pair_dbm / 10) + 10 ** (-self.follower_dbm / 10))
+        return self.chain_dbm
 
     @property
     def limited_by(self):
         return "RF pair" if self.rf_pair_dbm <= self.follower_dbm else "followers"
 
 
+def chain_compression_v(pair, follower, gain_at_loads, start_v=1e-4):
+    """Differential input peak (V) where the chain compresses by 1 dB: the pair's compression and
+    the followers' at the base swing that the compressed pair leaves them add in dB at every
+    drive level. Adding the two stages' 1 dB powers inversely, as for soft third-order stages,
+    read 1.3 to 1.5 dB low against the p1db bench, because a follower holds its gain until its
+    current runs out."""
+    pair_small = pair(start_v)
+    follower_small = follower(start_v * gain_at_loads / 2)
+
+    def gain(amplitude):
+        share = pair(amplitude) / pair_small
+        return share * follower(amplitude * gain_at_loads * share / 2) / follower_small
+
+    return compression_point(gain, start_v)
+
+
 def input_compression(tail_ma_value, rf_nx, emitter_ohm, gain_at_loads, follower_nx, follower_ma,
                       follower_load_ohm=50.0, input_ohm=100.0, corner=kit.TYPICAL):
-    """Input 1 dB compression (dBm available from a 100 ohm differential source): the lower of the
-    RF pair's limit and the followers' limit referred to the input through gain_at_loads (linear,
-    differential, switching loss included). input_ohm is the differential input impedance; the
-    matched 100 ohm by default, about 138 - 426j ohm for the RF pair's bases at 94 GHz, which
-    puts the same base swing 5 to 6 dB lower in available power."""
+    """Input 1 dB compression (dBm available from a 100 ohm differential source) of the chain, and
+    of the RF pair and the followers alone, the followers' limit referred to the input through
+    gain_at_loads (linear, differential, switching loss included). input_ohm is the differential
+    input impedance; the matched 100 ohm by default, about 138 - 426j ohm for the RF pair's bases
+    at 94 GHz, which puts the same base swing 5 to 6 dB lower in available power."""
     gain_at_loads = positive("gain at the loads", gain_at_loads)
-    pair = pair_compression_v(tail_ma_value, rf_nx, emitter_ohm, corner)
+    pair = pair_gain(tail_ma_value, rf_nx, emitter_ohm, corner)
     follower = follower_compression(follower_nx, follower_ma, follower_load_ohm, corner)
     follower_input = 2 * follower.input_peak_v / gain_at_loads
-    return InputCompression(available_dbm(pair, input_ohm), available_dbm(follower_input, input_ohm))
+    chain = chain_compression_v(pair, follower_gain(follower_nx, follower_ma, follower_load_ohm, corner), gain_at_loads)
+    return InputCompression(available_dbm(compression_point(pair, 1e-4), input_ohm),
+                            available_dbm(follower_input, input_ohm), available_dbm(chain, input_ohm))
 
 
 # IF pole

@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from . import benches, bias, faults, kit, polyphase, search, simulate, sizes, specification, startup
+from . import benches, bias, cells, faults, kit, polyphase, search, simulate, sizes, specification, startup
 from .benches import lo_conditions, simulate_iq
 from .errors import InputError
 from .netlist import subcircuit
@@ -105,13 +105,16 @@ def mixer_table(trial, density_ma, mixer_spec, swing_mv, rows, kept=False):
         done = (f"The core was sized by the simulated search from the equations ({trial.simulations} ngspice runs) "
                 f"and {verdict}.")
     lines = ["", "# Predicted table of shm_core", "",
-             f"{done} The RF pair runs at the peak-fT density of {density_ma:.2f} mA per Nx = 1 device, read "
-             f"from the fT sweep at VCE = {mixer_spec.density_vce_v:g} V. The polyphase, loaded by the core's own "
+             f"{done} The RF pair runs at {core.density_share:g} of the peak-fT density of {density_ma:.2f} mA "
+             f"per Nx = 1 device, read from the fT sweep at VCE = {mixer_spec.density_vce_v:g} V. The polyphase, "
+             "loaded by the core's own "
              f"quads, gives {swings} of LO per side at {mixer_spec.lo['lo_dbm']:g} dBm.", "",
              "Every simulated figure comes from the core as drawn, through lo_polyphase and biased by bias_dist "
              "sized for it: conversion gain from the cg bench (transducer gain) and core current, "
-             "VCE and tail margin from the op bench, at each corner and at every crossing of the supply and "
-             "temperature limits, the IF bandwidth from the ifbw bench at each corner, and ip1db from the p1db "
+             "VCE and tail margin from the op bench, at each corner, at every crossing of the supply and "
+             "temperature limits and at the crossings of the operating range in marginsizer/kit.py, with a wiring "
+             f"allowance of {cells.WIRING_ALLOWANCE_F * 1e15:g} fF at each high-frequency node of the core, "
+             "the IF bandwidth from the ifbw bench at each corner, and ip1db from the p1db "
              "bench at the corner of highest gain, where sign-off runs it at every condition. Predicted figures "
              "are the equations "
              "at the simulated swing, at the three corners only.", "",

@@ -54,11 +54,13 @@ class Free:
 
 SPACE = (
     Free("rf_nx", 1, 4, integer=True),
+    Free("density_share", 0.4, 1.0),
     Free("emitter_ohm", 4.0, 40.0),
     Free("load_ohm", 100.0, 400.0),
     Free("quad_nx", 1, 2, integer=True),
     Free("follower_nx", 2, 6, integer=True),
     Free("follower_ma", 2.0, 6.0),
+    Free("lo_q_bias_v", 2.55, 2.95),
 )
 
 
@@ -86,7 +88,15 @@ SCORED = (
     ("core_current", "core_ma", 1.0),
     ("vce_max", "vce_max_v", 0.1),
 )
-HEADROOM = ("vce_min", "vce_max", "tail_margin")
+HEADROOM = ("vce_min", "vce_max", "tail_margin", "follower_density")
+
+# Each follower's current swings up to twice its rest value, and past the peak-fT density the
+# kit's model compresses far sooner than the follower equation (an Nx = 2 follower at 6 mA read
+# 4 to 7 dB below it on the p1db bench), so the rest current is held to half of that density per Nx.
+FOLLOWER_DENSITY_SHARE = 0.5
+
+# rules that the equations judge alone, before a candidate is simulated
+RULES = ("follower_density",)
 
 
 def spec_rows(limits=None):
@@ -101,7 +111,8 @@ def spec_rows(limits=None):
         scored[name] = Row(name, figure, limit.minimum, limit.maximum, scale)
     return (scored["conversion_gain"], scored["if_bandwidth"], scored["ip1db"], scored["core_current"],
             Row("vce_min", "vce_min_v", minimum=stack.VCE_MIN_V, scale=0.1), scored["vce_max"],
-            Row("tail_margin", "tail_margin_v", minimum=stack.TAIL_MARGIN_V, scale=0.05))
+            Row("tail_margin", "tail_margin_v", minimum=stack.TAIL_MARGIN_V, scale=0.05),
+            Row("follower_density", "follower_share", maximum=FOLLOWER_DENSITY_SHARE, scale=0.1))
 
 
 # figures whose equation is the slow one, worked out last
@@ -110,6 +121,15 @@ EQUATIONS_ONLY = ("ip1db_dbm",)
 # the conditions at which each simulated row is judged: every crossing of the operating range,
 # the corners alone, or the corner of highest gain, where the compression sweep runs
 SCOPE = {"if_bandwidth": "corners", "ip1db": "sweep"}
+
+# The equations need the LO swing of every candidate they rank, and it moves by less than 10 %
+# over these quad currents and 4 % over these LO_Q levels, so the iq bench runs only at these
+# anchors for each quad size, and the swing in between is interpolated.
+SWING_QUAD_MA = (0.5, 1.0, 1.75)
+SWING_LO_Q_V = (2.6, 2.9)
+
+# key of a corner's own gain correction among the offsets, apart from the correction of its family
+OWN_GAIN = "own_gain_db"
 
 # score of a candidate that could not be simulated, in units of row margin
 FLOOR = 100.0
@@ -137,6 +157,7 @@ def headroom_figures(core, corner, tail_vdsat_v):
         "vce_min_v": min(budget.vce.values()),
         "vce_max_v": max(budget.vce.values()),
         "tail_margin_v": budget.tail_vds_v - tail_vdsat_v,
+        "follower_share": core.follower_ma / (core.follower_nx * core.density_ma),
     }
 
 
@@ -226,6 +247,7 @@ class Evaluator:
     polyphase: str = None
     rows: tuple = None
     progress: bool = False
+    wiring_f: float = cells.WIRING_ALLOWANCE_F
     simulations: int = 0
     trials: list = field(default_factory=list)
     cache: dict = field(default_factory=dict)
@@ -233,7 +255,7 @@ class Evaluator:
 
     def __post_init__(self):
         self.corners = [kit.corner(corner) for corner in self.corners]
-        self.range = kit.operating_range(self.corners)
+        self.range = kit.operating_range(self.corners) + list(kit.CROSSINGS)
         self.rows = self.rows or spec_rows()
         self.lo = dict(self.lo or {"lo_dbm": 0.0, "lo_hz": 46e9, "source_ohm": 100.0})
         self.rf_hz = benches.rf_conditions(self.lo["lo_hz"])["rf_hz"]
@@ -246,17 +268,17 @@ class Evaluator:
 
     @property
     def runs_to_judge(self):
-        """Runs that judging a first core takes: the LO swing at each corner and the core itself."""
-        return len(self.corners) + self.runs_per_trial
+        """Runs that judging a first core takes: the LO swing at each anchor and corner, and the core itself."""
+        return len(self.corners) * len(SWING_QUAD_MA) * len(SWING_LO_Q_V) + self.runs_per_trial
 
     def spend(self, runs):
         if self.simulations + runs > self.budget:
             raise BudgetSpent()
         self.simulations += runs
 
-    def swing_v(self, core):
-        """LO swing per side (V) at the quad bases at each corner, the polyphase loaded by the core's quads."""
-        load = benches.quad_load(core)
+    def anchor_swing_v(self, load):
+        """LO swing per side (V) at the quad bases at each corner, the polyphase loaded by quads
+        of the given size, current and bias levels."""
         key = tuple(sorted(load.items()))
         if key not in self.swings:
             self.spend(len(self.corners))
@@ -265,10 +287,58 @@ class Evaluator:
             self.swings[key] = {name: result.swing_mv / 1e3 for name, result in found.items()}
         return self.swings[key]
 
+    def swing_v(self, core):
+        """LO swing per side (V) at the quad bases at each corner for the core's quads,
+        interpolated in their current and LO_Q level between anchors of the iq bench."""
+        load = benches.quad_load(core)
+        swings = {}
+        for corner in self.corners:
+            levels = []
+            for level in SWING_LO_Q_V:
+                anchors = [self.anchor_swing_v(dict(load, quad_ma=current, lo_q=level))[corner.name]
+                           for current in SWING_QUAD_MA]
+                levels.append(np.interp(core.quad_ma, SWING_QUAD_MA, anchors))
+            swings[corner.name] = float(np.interp(core.lo_q_bias_v, SWING_LO_Q_V, levels))
+        return swings
+
     def predicted(self, core, compression=True):
         swing = self.swing_v(core)
         return {corner.name: predicted_figures(core, corner, swing[corner.name], self.tail_vdsat_v, compression,
                                                self.rf_hz) for corner in self.corners}
+
+    def compression(self, core, corner, switched_gain_db, offsets=None):
+        """Input compression (dBm) from the equations. The followers' share is referred to the
+        input through the gain, so where a simulation has corrected the gain, the corrected gain
+        is used."""
+        shift = (offsets or {}).get(corner.name, {}).get(OWN_GAIN, 0.0)
+        return compression_dbm(core, corner, switched_gain_db + shift, rf_input(core, corner, self.rf_hz))
+
+    def family(self, condition):
+        """The corner whose equations stand for a condition: the one of the same HBT section."""
+        found = [corner for corner in self.corners if corner.hbt == condition.hbt]
+        if len(found) != 1:
+            raise InputError("search", f"{condition.name}: no single corner with HBT section {condition.hbt}")
+        return found[0]
+
+    def corrections(self, trial):
+        """Simulated less predicted, for every figure of a simulated trial and condition where both
+        exist. The equations give the gain at the three corners only, so each corner's gain is
+        corrected to the least gain simulated in its family (every condition of its HBT section),
+        while compression is predicted again at the corner's own simulated gain."""
+        offsets = {}
+        for name, predicted in trial.predicted.items():
+            simulated = trial.figures[name]
+            offsets[name] = {figure: simulated[figure] - predicted[figure] for figure in
+                             (row.figure for row in self.rows) if figure in simulated and figure in predicted}
+        for corner in self.corners:
+            found = offsets[corner.name]
+            found[OWN_GAIN] = found["gain_db"]
+            found["gain_db"] = min(trial.figures[condition.name]["gain_db"] for condition in self.range
+                                   if self.family(condition) == corner) - trial.predicted[corner.name]["gain_db"]
+            if "ip1db_dbm" in found:
+                found["ip1db_dbm"] = trial.figures[corner.name]["ip1db_dbm"] - self.compression(
+                    trial.core, corner, trial.predicted[corner.name]["switched_gain_db"], offsets)
+        return offsets
 
     def headroom(self, core):
         """Headroom figures and the tail current at every crossing of the operating range."""
@@ -290,7 +360,7 @@ class Evaluator:
     def judge(self, figures, offsets=None):
         """Smallest margin over every row, each where it is judged."""
         found = [worst({name: figures[name] for name in self.scope(row, figures)}, [row], offsets)
-                 for row in self.rows]
+                 for row in self.rows if row.name not in RULES]
         return min(found, key=lambda item: item.margin)
 
     def evaluate(self, core):
@@ -333,7 +403,7 @@ def simulate_candidate(core, evaluator, folder):
     IF bandwidth at each corner, and the p1db bench at the corner of highest gain. The
     equations predict the IF bandwidth as the pole of a load node, which the ifbw bench's offset
     corrects; where no tone falls 3 dB, the highest tone is taken, a lower bound."""
-    files = benches.mixer_files(core, evaluator.polyphase, Path(folder) / "cells")
+    files = benches.mixer_files(core, evaluator.polyphase, Path(folder) / "cells", evaluator.wiring_f)
     conditions = dict(evaluator.lo, **benches.rf_conditions(evaluator.lo["lo_hz"]))
     figures = benches.op_figures(files, evaluator.range, Path(folder) / "op")
     gains = benches.cg_gains(files, evaluator.range, Path(folder) / "cg", conditions)
@@ -381,7 +451,9 @@ class Designer:
     def score(self, core, offsets=None, excluded=(), floor=-math.inf):
         if core in excluded:
             return -math.inf
-        refused = worst(self.evaluator.headroom(core), self.headroom_rows, offsets)
+        # the evaluator refuses by the rules as the equations give them, so the designer does too,
+        # and the corrected headroom counts in the score below
+        refused = worst(self.evaluator.headroom(core), self.headroom_rows)
         if refused.margin < 0:
             return refused.margin - REFUSED
         figures = self.evaluator.predicted(core, compression=False)
@@ -390,8 +462,7 @@ class Designer:
             return found.margin
         for corner in self.evaluator.corners:
             values = figures[corner.name]
-            values["ip1db_dbm"] = compression_dbm(core, corner, values["switched_gain_db"],
-                                                  rf_input(core, corner, self.evaluator.rf_hz))
+            values["ip1db_dbm"] = self.evaluator.compression(core, corner, values["switched_gain_db"], offsets)
         return worst(figures, self.rows, offsets).margin
 
     def core(self, choice, values):
@@ -433,24 +504,34 @@ class Designer:
         return core
 
 
+TRIES_PER_CHOICE = 3
+
+
 def warm_search(evaluator, start, rounds=200, seed=0, space=SPACE):
     """Search from the equations, stopping at the first candidate that meets every row.
 
     The equations size each choice of device counts, and the choices are simulated in the
-    order of their predicted margin. A choice that misses is sized again with the equations
-    corrected by what its simulation showed, and goes back into the order with its new score.
+    order of their predicted margin. After each simulation every choice is ranked again with
+    the equations corrected by what it showed, and a choice that was simulated itself keeps the
+    corrections of its own last simulation. A choice that has been tried TRIES_PER_CHOICE times
+    is set aside, since its corrected designs by then only move between its rows at the edge
+    of what it can reach.
     """
     designer = Designer(evaluator, start, seed=seed, space=space)
     polished = set()
-    corrected = [row.figure for row in evaluator.rows]
     excluded = set()
+    own = {}
+    tries = {}
+    latest = None
     try:
         # choices are ranked from their sample points, and only the one picked is polished
         ranked = {tuple(choice): designer.design(choice, polish=False) for choice in integer_choices(space)}
         for _ in range(rounds):
             choice = max(ranked, key=lambda key: ranked[key][0])
+            if ranked[choice][0] == -math.inf:
+                break
             if choice not in polished:
-                ranked[choice] = designer.design(list(choice))
+                ranked[choice] = designer.design(list(choice), own.get(choice, latest), frozenset(excluded))
                 polished.add(choice)
                 continue
             score, core = ranked[choice]
@@ -460,12 +541,17 @@ def warm_search(evaluator, start, rounds=200, seed=0, space=SPACE):
             if trial.meets:
                 break
             excluded.add(core)
-            offsets = None
+            tries[choice] = tries.get(choice, 0) + 1
+            if tries[choice] >= TRIES_PER_CHOICE:
+                ranked[choice] = (-math.inf, core)
             if trial.simulated:
-                offsets = {corner: {name: trial.figures[corner][name] - predicted[name] for name in corrected
-                                    if name in trial.figures[corner] and name in predicted}
-                           for corner, predicted in trial.predicted.items()}
-            ranked[choice] = designer.design(list(choice), offsets, frozenset(excluded))
+                own[choice] = latest = evaluator.corrections(trial)
+                polished = set(own)
+                for key in ranked:
+                    if key not in own:
+                        ranked[key] = designer.design(list(key), latest, frozenset(excluded), polish=False)
+            if tries[choice] < TRIES_PER_CHOICE:
+                ranked[choice] = designer.design(list(choice), own.get(choice, latest), frozenset(excluded))
     except BudgetSpent:
         pass
     return evaluator.first_meeting()

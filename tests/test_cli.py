@@ -163,8 +163,10 @@ def test_interrupt_ends_the_runs_and_writes_nothing(tmp_path, command, started):
                "--workdir", str(tmp_path / "run")]
     if command[0] == "size":
         outputs += ["--quad-load", str(tmp_path / "quad_load.spice"), "--table", str(tmp_path / "predicted.md")]
+    # a background job of a non-interactive shell starts with SIGINT ignored, and its children inherit that
     process = subprocess.Popen([sys.executable, "-m", "marginsizer.cli", *command, *outputs], env=environment,
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True,
+                               preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         # wait, with a generous guard, until the fake runs have started
         for _ in range(1200):

@@ -28,3 +28,15 @@ def test_crossing_names_are_distinct():
 def test_unknown_crossing_fails():
     with pytest.raises(InputError, match="no_such_crossing"):
         kit.crossing("no_such_crossing")
+
+
+# Slow passives raise the loads and lower the reference, so the gain rises while the tail and
+# follower currents fall, and the chain compresses about 2 dB before it does at fast_cold.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: with slow passives and fast devices at -40 C and 3.135 V the input 1 dB "
+                          "point lies below the -12 dBm of the ip1db row")
+def test_compression_with_slow_passives_and_fast_devices_cold(tmp_path):
+    crossing = kit.crossing("slow_passives_fast_devices_cold")
+    point = benches.ip1db(FILES, crossing, tmp_path, {})
+    print(point)
+    assert point.dbm >= specification.Specification().bound("ip1db", "min")

@@ -195,16 +195,34 @@ def test_degeneration_raises_pair_compression():
     assert mixer.pair_compression_v(5, 1, 20) > mixer.pair_compression_v(5, 1, 0)
 
 
-# -5 dBm and -3 dBm are 316 uW and 501 uW: 1 / (1/316 + 1/501) = 194 uW, -7.12 dBm
+def flat(amplitude):
+    return 1.0
+
+
+def soft(limit):
+    """Gain of a stage that is 1 dB compressed at sqrt(10 ** 0.05 - 1) = 0.3493 of limit."""
+    return lambda amplitude: 1 / (1 + (amplitude / limit) ** 2)
+
+
+def test_chain_of_a_pair_alone():
+    assert mixer.chain_compression_v(soft(1.0), flat, 4.0) == pytest.approx(0.3493, rel=1e-3)
+
+
+def test_chain_of_followers_alone_referred_through_the_gain():
+    # the followers' bases see half the differential input times the gain at the loads
+    assert mixer.chain_compression_v(flat, soft(1.0), 4.0) == pytest.approx(0.3493 / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("pair, follower", [(soft(0.6), soft(1.0)), (soft(1.0), soft(0.6))])
+def test_chain_compresses_before_either_stage(pair, follower):
+    chain = mixer.chain_compression_v(pair, follower, 2.0)
+    alone = min(mixer.chain_compression_v(pair, flat, 2.0), mixer.chain_compression_v(flat, follower, 2.0))
+    assert 0.6 * alone < chain < alone
+
+
 @pytest.mark.parametrize("pair, follower, by", [(-5.0, -3.0, "RF pair"), (-3.0, -5.0, "followers")])
-def test_input_compression_cascades_both_stages(pair, follower, by):
-    result = mixer.InputCompression(pair, follower)
-    assert result.dbm == pytest.approx(-7.12, abs=0.01)
-    assert result.limited_by == by
-
-
-def test_a_far_stage_leaves_the_near_one():
-    assert mixer.InputCompression(-12.0, 20.0).dbm == pytest.approx(-12.0, abs=0.005)
+def test_limiting_stage_in_both_orders(pair, follower, by):
+    assert mixer.InputCompression(pair, follower, -7.0).limited_by == by
 
 
 def test_input_compression_refers_the_followers_through_the_gain():
@@ -279,13 +297,14 @@ def test_prediction_of_the_starting_core():
     assert figures["if_pole_ghz"] > 20
     # The followers clip first: at 1 dB their bases swing 0.270 V per side, which the 1.486 gain of
     # pair and quads refers to 0.363 V differential at the RF input, -1.81 dBm available, while
-    # the pair alone compresses at 0.372 V (-1.59 dBm); the two together at -4.71 dBm.
+    # the pair alone compresses at 0.372 V (-1.59 dBm). The chain compresses before either, but
+    # not as early as the -4.71 dBm of adding the two as inverse powers.
     assert figures["ip1db_limited_by"] == "followers"
     followers = 10 * math.log10((2 * 2 * 0.2698 / 1.4858) ** 2 / 800 / 1e-3)
     pair = 10 * math.log10((2 * 0.3724) ** 2 / 800 / 1e-3)
-    hand = -10 * math.log10(10 ** (-followers / 10) + 10 ** (-pair / 10))
-    assert hand == pytest.approx(-4.71, abs=0.01)
-    assert figures["ip1db_dbm"] == pytest.approx(hand, abs=0.01)
+    inverse = -10 * math.log10(10 ** (-followers / 10) + 10 ** (-pair / 10))
+    assert inverse == pytest.approx(-4.71, abs=0.01)
+    assert inverse + 0.5 < figures["ip1db_dbm"] < min(followers, pair) - 0.5
 
 
 def test_corners_order_gain_and_pole():

@@ -18,7 +18,7 @@ def test_rows_carry_the_specification_and_the_headroom_rules():
     limits = {item.name: (item.minimum, item.maximum) for item in ROWS}
     assert limits == {"conversion_gain": (2.0, None), "if_bandwidth": (8.0, None), "ip1db": (-12.0, None),
                       "core_current": (None, 7.0), "vce_min": (0.5, None), "vce_max": (None, 1.4),
-                      "tail_margin": (0.1, None)}
+                      "tail_margin": (0.1, None), "follower_density": (None, 0.5)}
 
 
 @pytest.mark.parametrize("name, inside, outside", [
@@ -29,6 +29,7 @@ def test_rows_carry_the_specification_and_the_headroom_rules():
     ("vce_min", 0.51, 0.49),
     ("vce_max", 1.39, 1.41),
     ("tail_margin", 0.11, 0.09),
+    ("follower_density", 0.49, 0.51),
 ])
 def test_margin_just_inside_and_past_each_limit(name, inside, outside):
     assert row(name).margin(inside) > 0
@@ -41,7 +42,7 @@ def test_margin_of_a_missing_figure_fails_the_row():
 
 def figures(gain, pole):
     return {"gain_db": gain, "if_bandwidth_ghz": pole, "ip1db_dbm": -5.0, "core_ma": 5.0, "vce_min_v": 0.7,
-            "vce_max_v": 1.0, "tail_margin_v": 0.2}
+            "vce_max_v": 1.0, "tail_margin_v": 0.2, "follower_share": 0.3}
 
 
 def test_worst_in_both_orders():
@@ -72,9 +73,10 @@ def test_missing_figure_is_an_error():
 
 
 def test_sizes_are_clamped_and_rounded():
-    core = search.to_core([0.2, 55.0, 1000.0, 1.6, 2.4, 1.0])
-    assert (core.rf_nx, core.emitter_ohm, core.load_ohm, core.quad_nx, core.follower_nx, core.follower_ma) == \
-        (1, 40.0, 400.0, 2, 2, 2.0)
+    core = search.to_core([0.2, 0.12345, 55.0, 1000.0, 1.6, 2.4, 1.0, 3.5])
+    assert (core.rf_nx, core.density_share, core.emitter_ohm, core.load_ohm, core.quad_nx, core.follower_nx,
+            core.follower_ma, core.lo_q_bias_v) == (1, 0.4, 40.0, 400.0, 2, 2, 2.0, 2.95)
+    assert search.to_core([2, 0.61234, 20, 300, 1, 4, 4.0, 2.71234]).density_share == 0.612
 
 
 def test_every_integer_choice_is_listed():
@@ -91,7 +93,7 @@ def test_garbled_mixer_input():
 
 def test_default_mixer_input_reads():
     spec = search.read_spec("design/spec.toml")
-    assert spec.search_runs == 360 and spec.seed == 1
+    assert spec.search_runs == 1200 and spec.seed == 1
     assert spec.lo == {"lo_dbm": 0.0, "lo_hz": 46e9, "source_ohm": 100.0}
 
 
@@ -137,18 +139,21 @@ def test_headroom_refusal_costs_no_simulation(corners, tmp_path, monkeypatch):
 def test_headroom_is_judged_over_the_operating_range(corners, tmp_path):
     evaluator = search.Evaluator(corners, tmp_path, budget=100)
     names = set(evaluator.headroom(ACCEPTED))
-    assert len(names) == 15 and {"typical", "slow_hot@85C/3.135V", "fast_cold@-40C/3.465V"} <= names
+    assert len(names) == 15 + len(kit.CROSSINGS)
+    assert {"typical", "slow_hot@85C/3.135V", "fast_cold@-40C/3.465V", "fast_passives_slow_devices_hot_low_supply",
+            "slow_passives_fast_devices"} <= names
 
 
 def test_budget_is_a_count_of_runs(corners, tmp_path, monkeypatch):
     monkeypatch.setattr(search, "simulate_candidate", forbidden)
-    evaluator = search.Evaluator(corners, tmp_path, budget=11)
+    evaluator = search.Evaluator(corners, tmp_path, budget=20)
     with pytest.raises(search.BudgetSpent):
         evaluator.evaluate(ACCEPTED)
-    # the swing of the candidate's quads was simulated, the candidate itself was not
-    assert evaluator.simulations == 3
-    # op and cg at 15 conditions, ifbw at 3 corners, one p1db deck
-    assert evaluator.runs_per_trial == 2 * 15 + 3 + 1
+    # the swing at the six anchors of the candidate's quad size was simulated, the candidate itself was not
+    assert evaluator.simulations == 3 * 6
+    # op and cg at 15 conditions and the crossings, ifbw at 3 corners, one p1db deck
+    assert evaluator.runs_per_trial == 2 * (15 + len(kit.CROSSINGS)) + 3 + 1
+    assert evaluator.runs_to_judge == 18 + evaluator.runs_per_trial
 
 
 def test_non_convergence_refuses_the_candidate(corners, tmp_path, monkeypatch):
@@ -160,7 +165,7 @@ def test_non_convergence_refuses_the_candidate(corners, tmp_path, monkeypatch):
     trial = evaluator.evaluate(ACCEPTED)
     assert not trial.meets and trial.worst.margin == -math.inf
     assert "check_stack.sp:12" in trial.worst.corner
-    assert evaluator.simulations == 3 + evaluator.runs_per_trial
+    assert evaluator.simulations == 18 + evaluator.runs_per_trial
 
 
 @pytest.mark.parametrize("error", [SimulationError("check_stack.sp", "ngspice exited with code 1"),
@@ -212,7 +217,7 @@ def test_a_trial_runs_each_bench_where_its_row_is_judged(corners, tmp_path, monk
 
     def cg_gains(files, at, workdir, conditions):
         calls.append(("cg", [corner.name for corner in at]))
-        return {corner.name: gains[corner.name.split("@")[0]] for corner in at}
+        return {corner.name: gains.get(corner.name.split("@")[0], 4.0) for corner in at}
 
     def ifbw(files, at, workdir, conditions):
         calls.append(("ifbw", [corner.name for corner in at]))
@@ -227,7 +232,7 @@ def test_a_trial_runs_each_bench_where_its_row_is_judged(corners, tmp_path, monk
     evaluator = search.Evaluator(corners, tmp_path, budget=100)
     trial = evaluator.evaluate(ACCEPTED)
     assert trial.simulated and trial.meets
-    assert evaluator.simulations == 3 + evaluator.runs_per_trial
+    assert evaluator.simulations == 18 + evaluator.runs_per_trial
     conditions = [corner.name for corner in evaluator.range]
     assert calls == [("op", conditions), ("cg", conditions), ("ifbw", ["typical", "slow_hot", "fast_cold"]),
                      ("p1db", ["fast_cold"])]
@@ -324,8 +329,85 @@ def test_warm_search_simulates_the_equations_design_first(tmp_path):
 
 
 def test_warm_search_stops_at_the_budget(tmp_path):
-    judge = Stub(tmp_path, 37, margin=lambda core: -1.0)
+    judge = Stub(tmp_path, 45, margin=lambda core: -1.0)
     assert search.warm_search(judge, START, seed=5, space=SMALL) is None
-    # one run for the swing of the quads at typical, then three candidates at 12 runs each
-    assert len(judge.trials) == 3 and judge.simulations == 37
+    # six runs for the swing anchors of the quads at typical, then three candidates at 12 runs each
+    assert len(judge.trials) == 3 and judge.simulations == 42
     assert len({trial.core for trial in judge.trials}) == 3
+
+
+# corrections of the equations by a simulated trial
+
+def simulated_trial(evaluator, lowest):
+    """A trial whose gain is 6 dB at every condition but 3 dB at the condition named lowest."""
+    predicted, figures = {}, {}
+    for condition in evaluator.range:
+        predicted[condition.name] = {"core_ma": 5.0}
+        figures[condition.name] = {"core_ma": 5.2, "gain_db": 3.0 if condition.name == lowest else 6.0}
+    for corner in evaluator.corners:
+        predicted[corner.name].update(gain_db=8.0, switched_gain_db=12.0, ip1db_dbm=-14.0)
+    figures["fast_cold"]["ip1db_dbm"] = -11.0
+    return search.Trial(ACCEPTED, search.Worst(1.0, "ip1db", "fast_cold"), True, 0, predicted, figures)
+
+
+@pytest.mark.parametrize("lowest, family", [("slow_hot", "slow_hot"), ("fast_passives_slow_devices_hot_low_supply",
+                                                                      "slow_hot"),
+                                            ("slow_hot@85C/3.135V", "slow_hot"), ("fast_cold@85C/3.465V",
+                                                                                   "fast_cold")])
+def test_gain_is_corrected_to_the_least_of_its_family(corners, tmp_path, lowest, family):
+    evaluator = search.Evaluator(corners, tmp_path, budget=100)
+    offsets = evaluator.corrections(simulated_trial(evaluator, lowest))
+    for corner in ("typical", "slow_hot", "fast_cold"):
+        assert offsets[corner]["gain_db"] == pytest.approx(-5.0 if corner == family else -2.0)
+        assert offsets[corner][search.OWN_GAIN] == pytest.approx(-5.0 if corner == lowest else -2.0)
+    assert offsets["slow_cold"]["core_ma"] == pytest.approx(0.2)
+
+
+def test_compression_is_corrected_at_the_simulated_gain(corners, tmp_path, monkeypatch):
+    # a stand-in equation whose compression point falls 1 dB for each dB of gain
+    monkeypatch.setattr(search, "compression_dbm", lambda core, corner, gain, input_ohm: -gain)
+    evaluator = search.Evaluator(corners, tmp_path, budget=100)
+    offsets = evaluator.corrections(simulated_trial(evaluator, "fast_cold"))
+    # predicted again at 12 - 5 dB of gain: -7 dBm, against -11 dBm simulated
+    assert offsets["fast_cold"]["ip1db_dbm"] == pytest.approx(-4.0)
+    fast = next(corner for corner in corners if corner.name == "fast_cold")
+    assert evaluator.compression(ACCEPTED, fast, 12.0, offsets) + offsets["fast_cold"]["ip1db_dbm"] == \
+        pytest.approx(-11.0)
+
+
+def test_condition_without_a_corner_of_its_hbt_section_fails(corners, tmp_path):
+    evaluator = search.Evaluator([corner for corner in corners if corner.name != "slow_hot"], tmp_path, budget=100)
+    with pytest.raises(InputError, match="wcs"):
+        evaluator.family(kit.crossing("slow_cold"))
+
+
+def test_a_small_follower_at_high_current_is_refused_without_simulation(corners, tmp_path, monkeypatch):
+    monkeypatch.setattr(search, "simulate_candidate", forbidden)
+    evaluator = search.Evaluator(corners, tmp_path, budget=100)
+    trial = evaluator.evaluate(mixer.Core(density_ma=2.608, follower_nx=2, follower_ma=6.0))
+    assert not trial.simulated and trial.worst.row == "follower_density"
+    assert trial.worst.margin == pytest.approx((0.5 - 6.0 / (2 * 2.608)) / 0.1)
+    assert evaluator.simulations == 0
+
+
+def test_a_choice_is_set_aside_after_its_tries(tmp_path):
+    judge = Stub(tmp_path / "one", 400, margin=lambda core: -1.0)
+    assert search.warm_search(judge, START, seed=5, space=SMALL) is None
+    assert len(judge.trials) == search.TRIES_PER_CHOICE
+    two = tuple(search.Free("follower_nx", 5, 6, integer=True) if free.name == "follower_nx" else free
+                for free in SMALL)
+    judge = Stub(tmp_path / "two", 400, margin=lambda core: -1.0)
+    assert search.warm_search(judge, START, seed=5, space=two) is None
+    assert sorted(trial.core.follower_nx for trial in judge.trials) == [5] * 3 + [6] * 3
+
+
+def test_the_next_choice_is_tried_once_one_is_set_aside(tmp_path):
+    two = tuple(search.Free("follower_nx", 5, 6, integer=True) if free.name == "follower_nx" else free
+                for free in SMALL)
+    first = Stub(tmp_path / "first", 400, margin=lambda core: -1.0)
+    search.warm_search(first, START, seed=5, space=two)
+    tried = first.trials[0].core.follower_nx
+    judge = Stub(tmp_path / "judge", 400, margin=lambda core: 1.0 if core.follower_nx != tried else -1.0)
+    found = search.warm_search(judge, START, seed=5, space=two)
+    assert found is not None and found.core.follower_nx != tried
+    assert len(judge.trials) == search.TRIES_PER_CHOICE + 1

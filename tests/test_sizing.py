@@ -114,7 +114,7 @@ def test_committed_netlists_are_written_from_the_sizes_file():
         assert open(path).read() == text, path
 
 
-def run_size(workspace, spec, *extra, runs="40"):
+def run_size(workspace, spec, *extra, runs="80"):
     return cli.main(["size", "--spec", str(spec), "--sizes", str(workspace / "sizes.toml"),
                      "--cells", str(workspace / "cells"), "--quad-load", str(workspace / "quad_load.spice"),
                      "--workdir", str(workspace / "run"), "--table", str(workspace / "predicted.md"),
@@ -123,7 +123,7 @@ def run_size(workspace, spec, *extra, runs="40"):
 
 COMMITTED = cells.core_from(sizes.read("design/sizes.toml")["shm_core"], "design/sizes.toml")
 FIGURES = {"gain_db": 5.0, "if_bandwidth_ghz": 30.0, "ip1db_dbm": -9.0, "core_ma": 5.0, "vce_min_v": 0.7,
-           "vce_max_v": 1.0, "tail_margin_v": 0.2}
+           "vce_max_v": 1.0, "tail_margin_v": 0.2, "follower_share": 0.3}
 
 
 def searched(gain_db):
@@ -205,12 +205,12 @@ def test_mixer_sizing_progress_is_shown(tmp_path, capsys, monkeypatch):
     spec = search.read_spec(SPEC)
     monkeypatch.setattr(cli.devices, "peak_ft", lambda corner, vce, workdir: (2.608, 347.0))
     monkeypatch.setattr(search, "warm_search", lambda evaluator, start, seed=0: None)
-    with pytest.raises(InputError, match="no candidate of the mixer core could be simulated in 40 runs"):
-        cli.size_mixer(SPEC, tmp_path, open("cells/lo_polyphase.spice").read(), runs=40)
+    with pytest.raises(InputError, match="no candidate of the mixer core could be simulated in 80 runs"):
+        cli.size_mixer(SPEC, tmp_path, open("cells/lo_polyphase.spice").read(), runs=80)
     errors = capsys.readouterr().err.splitlines()
     assert errors[0] == "fT sweep of npn13G2 at typical, VCE 1 V (20 ngspice runs)"
-    assert errors[1] == "peak fT 347 GHz at 2.608 mA; searching the mixer core (at most 40 ngspice runs)"
-    assert spec.search_runs > 40
+    assert errors[1] == "peak fT 347 GHz at 2.608 mA; searching the mixer core (at most 80 ngspice runs)"
+    assert spec.search_runs > 80
 
 
 @pytest.mark.parametrize("meets, searched_too", [(True, False), (False, True)])
@@ -230,7 +230,7 @@ def test_previous_core_is_judged_before_the_search(tmp_path, monkeypatch, meets,
 
     monkeypatch.setattr(search.Evaluator, "evaluate", evaluate)
     monkeypatch.setattr(search, "warm_search", warm_search)
-    trial, *_, kept = cli.size_mixer(SPEC, tmp_path, open("cells/lo_polyphase.spice").read(), runs=40,
+    trial, *_, kept = cli.size_mixer(SPEC, tmp_path, open("cells/lo_polyphase.spice").read(), runs=80,
                                      progress=False, previous=COMMITTED)
     assert seen[0] == ("judged", COMMITTED)
     assert (seen[-1][0] == "searched") == searched_too

@@ -45,7 +45,7 @@ Each of them creates the venv `.venv` on its first run and reuses it after that.
 
 The two-core figures are from `.ci/run` on a clean clone held to two cores (doc/timing.rst). CI runs `make venv`, `make extract`, `make test`, `make signoff` and `make crosscheck`, in that order, and prints the mixer's corner table and the pending list.
 
-A bare `make` prints one line for each target. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml. `make crosscheck` holds each figure of that sign-off that signoff does not re-simulate against its second estimate, and needs the sign-off's report. `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `make crossings` runs the iq, op, cg, startup and pd benches at the crossings of the operating range, and `make trial` simulates one candidate of the search on the full circuit, both outside CI. `.venv/bin/python -m marginsizer.cli --help` lists the commands and their options, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
+A bare `make` prints one line for each target. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml. `make crosscheck` holds each figure of that sign-off that signoff does not re-simulate against its second estimate, and needs the sign-off's report. `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `make crossings` runs the iq, op, cg, ifbw, p1db, startup and pd benches at the crossings of the operating range, and `make trial` simulates one candidate of the search on the full circuit, both outside CI. `.venv/bin/python -m marginsizer.cli --help` lists the commands and their options, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
 
 signoff runs each bench's post-script as `python3 benches/NAME.py`, with the `python3` on PATH rather than the venv's, and the post-scripts need numpy. .ci/run installs the pinned numpy into that `python3` when it lacks it, and a machine of our own needs the same (`python3 -m pip install numpy`).
 
