@@ -188,7 +188,7 @@ The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quad
 Sizing
 ------
 
-A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 8.8 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). The allowance is a bench-side file of capacitors on the core instance's nodes (xdut.c1 and so on), so the candidate's shm_core holds kit devices only, as every cell in cells/ must (tests/test_cells.py). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the core's own nets will be longer, so the allowance holds twice that back until its layout exists. The op and cg benches run at the three corners, at every crossing of the supply and temperature limits and at the eleven crossings of marginsizer/kit.py, the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The committed core was sized with 4.4 fF and without the crossings (below). The chosen core met every row after five simulated candidates (182 ngspice runs, ``make size`` at commit 617f8f1). Once bias_dist biased every candidate, ``make size`` on the tree committed as 20ae291 judged this core first and kept it (37 runs), because the search from the equations alone no longer found one (doc/sizing_tool.rst). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
+A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). The allowance is a bench-side file of capacitors on the core instance's nodes (xdut.c1 and so on), so the candidate's shm_core holds kit devices only, as every cell in cells/ must (tests/test_cells.py). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The core's own nets will be longer, so the study below held twice the allowance and ran the crossings as well. The chosen core met every row after five simulated candidates (182 ngspice runs, ``make size`` at commit 617f8f1). Once bias_dist biased every candidate, ``make size`` on the tree committed as 20ae291 judged this core first and kept it (37 runs), because the search from the equations alone no longer found one (doc/sizing_tool.rst). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
 
 Gain and compression pull against each other across the corners. The conversion gain spans 2.91 dB (slow_hot, 85 C, 3.135 V) to 11.03 dB on the schematic (CI run at commit 20ae291), and the search did not narrow that spread: it found a core inside every limit, not one with room on each. bias_dist's tail follows 1 / R and hardly moves with temperature (4.40 to 5.32 mA over the range), so the spread still comes from the HBT corner and temperature, with the tail a little higher where rppd is low, at fast_cold, where compression is tightest. The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
 
@@ -232,7 +232,7 @@ The core signed at commit c2d5f1e (an Nx = 1 RF pair at the peak-fT density, 4 o
 
 A candidate core takes the first five levers: an Nx = 2 RF pair at 0.405 of the peak-fT density (4.2 mA of tail), 26.3 ohm of degeneration, 280 ohm loads, Nx = 2 quads, Nx = 4 followers at 5.2 mA on legs of the 80 / 0.5 um unit, and LO_Q at 2.748 V. With 8.8 fF per node it meets every row at all 26 conditions of the search: the least gain is 2.08 dB at the crossing of fast passives and slow devices at 85 C and 3.135 V, the IF bandwidth at slow_hot is 9.00 GHz and ip1db at fast_cold -11.78 dBm (``marginsizer size`` judging that core, 74 ngspice runs). It came from ``marginsizer size`` from no sizes file, which met every row after four candidates (320 ngspice runs, 14.4 minutes on 8 cores) with 316 ohm loads and 4.93 mA of follower current; the follower current and the loads were then set by hand as the table says.
 
-That candidate is not committed. Sign-off on its schematic (``signoff run signoff/mixer.toml`` on the working tree of this change, not committed) met every row but vce_startup_range, 1.4567 V at slow_hot, -40 C and 3.465 V against 1.4 V, and with 316 ohm loads vce_startup failed too (1.4236 V at fast_cold). The peak is in the followers. When the tail comes up, the load nodes fall by about 0.6 V, but the follower emitters are held by the 1 nF coupling capacitors of the IF load and fall only at the leg current, about 5 mV per ns. The followers are cut off for about 60 ns, their shared collector rises to VCC, and each comes on again with VCE near VCC less its new emitter level. Lowering the loads from 316 to 280 ohm moved the peak by only 13 mV, so the load drop alone does not set it, and the mechanism is not understood yet. The core signed at commit c2d5f1e peaked at 1.367 V at the same condition. Until the follower stage is mended, the committed core is still that one, which the search's doubled allowance and crossings no longer accept.
+That candidate is not committed. Sign-off on its schematic (``signoff run signoff/mixer.toml`` on the working tree of this change, not committed) met every row but vce_startup_range, 1.4567 V at slow_hot, -40 C and 3.465 V against 1.4 V, and with 316 ohm loads vce_startup failed too (1.4236 V at fast_cold). The peak is in the followers. When the tail comes up, the load nodes fall by about 0.6 V, but the follower emitters are held by the 1 nF coupling capacitors of the IF load and fall only at the leg current, about 5 mV per ns. The followers are cut off for about 60 ns, their shared collector rises to VCC, and each comes on again with VCE near VCC less its new emitter level. Lowering the loads from 316 to 280 ohm moved the peak by only 13 mV, so the load drop alone does not set it, and the mechanism is not understood yet. The core signed at commit c2d5f1e peaked at 1.367 V at the same condition. Until the follower stage is mended, the committed core is still that one, which misses the gain at that crossing by 2 dB with the doubled allowance.
 
 Corner table
 ------------

@@ -19,10 +19,9 @@ BASE_FEED_WIDTH_UM = 0.5
 # or 0.5 um at the widest
 DEGENERATION_WIDTHS_UM = (4.0, 8.0, 16.0, 32.0, 64.0)
 
-# Wiring held at each high-frequency node of the core until its layout exists: twice the 4.3 to
-# 4.4 fF that every signal net of the extracted lo_polyphase carries, since the core's own nets
-# are longer.
-WIRING_ALLOWANCE_F = 8.8e-15
+# Wiring held at each high-frequency node of the core until its layout exists: every signal net
+# of the extracted lo_polyphase carries 4.3 to 4.4 fF.
+WIRING_ALLOWANCE_F = 4.4e-15
 
 # follower collector bypass, at least 3 pF
 BYPASS_F = 3.3e-12

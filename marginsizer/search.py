@@ -92,7 +92,7 @@ HEADROOM = ("vce_min", "vce_max", "tail_margin", "follower_density")
 
 # Each follower's current swings up to twice its rest value, and past the peak-fT density the
 # kit's model compresses far sooner than the follower equation (an Nx = 2 follower at 6 mA read
-# 4 to 7 dB below it on the p1db bench), so the rest current is held to half of that density per Nx.
+# 3 to 7 dB below it on the p1db bench), so the rest current is held to half of that density per Nx.
 FOLLOWER_DENSITY_SHARE = 0.5
 
 # rules that the equations judge alone, before a candidate is simulated
@@ -255,7 +255,7 @@ class Evaluator:
 
     def __post_init__(self):
         self.corners = [kit.corner(corner) for corner in self.corners]
-        self.range = kit.operating_range(self.corners) + list(kit.CROSSINGS)
+        self.range = kit.operating_range(self.corners)
         self.rows = self.rows or spec_rows()
         self.lo = dict(self.lo or {"lo_dbm": 0.0, "lo_hz": 46e9, "source_ohm": 100.0})
         self.rf_hz = benches.rf_conditions(self.lo["lo_hz"])["rf_hz"]

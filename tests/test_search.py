@@ -139,9 +139,7 @@ def test_headroom_refusal_costs_no_simulation(corners, tmp_path, monkeypatch):
 def test_headroom_is_judged_over_the_operating_range(corners, tmp_path):
     evaluator = search.Evaluator(corners, tmp_path, budget=100)
     names = set(evaluator.headroom(ACCEPTED))
-    assert len(names) == 15 + len(kit.CROSSINGS)
-    assert {"typical", "slow_hot@85C/3.135V", "fast_cold@-40C/3.465V", "fast_passives_slow_devices_hot_low_supply",
-            "slow_passives_fast_devices"} <= names
+    assert len(names) == 15 and {"typical", "slow_hot@85C/3.135V", "fast_cold@-40C/3.465V"} <= names
 
 
 def test_budget_is_a_count_of_runs(corners, tmp_path, monkeypatch):
@@ -151,8 +149,8 @@ def test_budget_is_a_count_of_runs(corners, tmp_path, monkeypatch):
         evaluator.evaluate(ACCEPTED)
     # the swing at the six anchors of the candidate's quad size was simulated, the candidate itself was not
     assert evaluator.simulations == 3 * 6
-    # op and cg at 15 conditions and the crossings, ifbw at 3 corners, one p1db deck
-    assert evaluator.runs_per_trial == 2 * (15 + len(kit.CROSSINGS)) + 3 + 1
+    # op and cg at 15 conditions, ifbw at 3 corners, one p1db deck
+    assert evaluator.runs_per_trial == 2 * 15 + 3 + 1
     assert evaluator.runs_to_judge == 18 + evaluator.runs_per_trial
 
 
@@ -350,8 +348,7 @@ def simulated_trial(evaluator, lowest):
     return search.Trial(ACCEPTED, search.Worst(1.0, "ip1db", "fast_cold"), True, 0, predicted, figures)
 
 
-@pytest.mark.parametrize("lowest, family", [("slow_hot", "slow_hot"), ("fast_passives_slow_devices_hot_low_supply",
-                                                                      "slow_hot"),
+@pytest.mark.parametrize("lowest, family", [("slow_hot", "slow_hot"), ("slow_hot@85C/3.465V", "slow_hot"),
                                             ("slow_hot@85C/3.135V", "slow_hot"), ("fast_cold@85C/3.465V",
                                                                                    "fast_cold")])
 def test_gain_is_corrected_to_the_least_of_its_family(corners, tmp_path, lowest, family):
@@ -360,7 +357,7 @@ def test_gain_is_corrected_to_the_least_of_its_family(corners, tmp_path, lowest,
     for corner in ("typical", "slow_hot", "fast_cold"):
         assert offsets[corner]["gain_db"] == pytest.approx(-5.0 if corner == family else -2.0)
         assert offsets[corner][search.OWN_GAIN] == pytest.approx(-5.0 if corner == lowest else -2.0)
-    assert offsets["slow_cold"]["core_ma"] == pytest.approx(0.2)
+    assert offsets["slow_hot@-40C/3.135V"]["core_ma"] == pytest.approx(0.2)
 
 
 def test_compression_is_corrected_at_the_simulated_gain(corners, tmp_path, monkeypatch):
