@@ -209,13 +209,13 @@ The core signed at commit c2d5f1e (an Nx = 1 RF pair at the peak-fT density, 4 o
      - The internal emitter resistance is 28.5 ohm / Nx, so the same tail current gives more transconductance: 2.2 to 2.6 dB more gain at slow_hot and at the crossing (probe), with compression below -14 dBm at fast_cold until degeneration takes some back.
      - in the candidate, 4.2 mA of tail
    * - rppd degeneration of 18 to 26 ohm with the Nx = 2 pair
-     - The gain then follows R_L / R_E, both rppd, so the low rppd of the crossing costs less. At 26 ohm the crossing keeps 3.1 dB and fast_cold compresses at -11.9 dBm; at 18 ohm the crossing had 4.2 dB and ip1db -11.95 dBm, at 24 ohm 3.6 dB and -11.1 dBm.
+     - The gain then follows R_L / R_E, both rppd, so the low rppd of the crossing costs less. With 316 ohm loads and 26 ohm the crossing keeps 3.1 dB and fast_cold compresses at -11.9 dBm. The probe's best point (320 ohm loads, Nx = 6 followers) had 4.2 dB and -11.95 dBm at 18 ohm, and 3.6 dB and -11.1 dBm at 24 ohm.
      - in the candidate, 26 ohm
    * - follower legs (and their diode in bias_dist) at a 0.5 um channel
      - Most of the bandwidth lost at slow_hot was in the follower stage, in the capacitance of its current-sink legs. The 80 / 0.5 um unit of the same W / L halves it: 7.44 to 10.02 GHz at slow_hot (probe). The legs then sit about 1 V above their diode and run 21 to 31 % above its share (benches/check_bias.sp with its follower legs drawn so, not committed), which the tool must count when it sets their number.
      - in the candidate
    * - loads of 280 ohm with LO_Q at VCC minus 0.55 V
-     - More gain at every corner, less bandwidth, and a lower upper-quad emitter that LO_Q follows down to keep every VCE above 0.5 V. The search's core had 316 ohm. Its load drop of 0.67 V set the followers' VCE when they turned on again after the tail came up, and the start-up peak reached 1.42 V at fast_cold and 1.47 V at slow_hot, -40 C and 3.465 V (a sign-off run of that core, not committed). The drop is now 0.59 V, for about 1 dB of gain.
+     - More gain at every corner, less bandwidth, and a lower upper-quad emitter that LO_Q follows down to keep every VCE above 0.5 V. The search's core had 316 ohm, and its start-up peak reached 1.42 V at fast_cold and 1.47 V at slow_hot, -40 C and 3.465 V (a sign-off run of that core, not committed). 280 ohm gave up about 1 dB of gain to lower the load drop from 0.67 to 0.59 V, and moved that peak by only 13 mV (below).
      - in the candidate, 280 ohm
    * - follower current
      - Compression at fast_cold is the followers'. At 4.93 mA the core compressed at -12.01 dBm with 8.8 fF, at 5.2 mA at -11.94 dBm, while each step of current costs bandwidth at slow_hot (8.50 to 8.42 GHz).
@@ -227,7 +227,7 @@ The core signed at commit c2d5f1e (an Nx = 1 RF pair at the peak-fT density, 4 o
      - Nx = 3 upper quads gave 0.14 dB at slow_hot and cost compression and bandwidth (probe). Nx = 1 halves the LO load, but every search candidate with Nx = 1 quads scored below Nx = 2.
      - no
    * - a larger tail (m = 16 of a smaller unit) or an LO buffer
-     - The tail moved the gain by less than 0.5 dB and took compression and bandwidth (probe). An LO buffer ahead of the polyphase would give the slow end more swing, where the gain moves about 1 dB per dB of LO, but it is a new block, and the levers above left room without it.
+     - The tail moved the gain by less than 0.5 dB and took compression and bandwidth (probe). An LO buffer ahead of the polyphase would give the slow end more swing, where the gain moves about 1 dB per dB of LO, but it is a new block, and the levers above reached the doubled allowance without it.
      - no
 
 A candidate core takes the first five levers: an Nx = 2 RF pair at 0.405 of the peak-fT density (4.2 mA of tail), 26.3 ohm of degeneration, 280 ohm loads, Nx = 2 quads, Nx = 4 followers at 5.2 mA on legs of the 80 / 0.5 um unit, and LO_Q at 2.748 V. With 8.8 fF per node it meets every row at all 26 conditions of the search: the least gain is 2.08 dB at the crossing of fast passives and slow devices at 85 C and 3.135 V, the IF bandwidth at slow_hot is 9.00 GHz and ip1db at fast_cold -11.78 dBm (``marginsizer size`` judging that core, 74 ngspice runs). It came from ``marginsizer size`` from no sizes file, which met every row after four candidates (320 ngspice runs, 14.4 minutes on 8 cores) with 316 ohm loads and 4.93 mA of follower current; the follower current and the loads were then set by hand as the table says.

@@ -160,7 +160,7 @@ A candidate is first held to the headroom rules by the equations at the three co
 
 The equations need the LO swing of every candidate they rank. The swing moves by less than 10 % over quad currents of 0.5 to 1.75 mA and by about 4 % over LO_Q levels of 2.6 to 2.9 V, so the iq bench runs at these six anchors for each quad size (18 runs) and the swing in between is interpolated. A candidate that passes the rules is simulated: the op and cg benches at all fifteen conditions, the ifbw bench at each corner, and the p1db bench, one deck of four RF levels, at the corner of highest gain, 34 runs in all. The runs of the next section held twice the allowance (8.8 fF) and ran op and cg at the eleven crossings of marginsizer/kit.py as well (26 conditions, 56 runs a candidate). Those two settings are not committed, because the committed core meets neither and ``make size`` would then search instead of keeping it. Its score is the worst margin over the rows below, each where it is judged. Only a run in which ngspice finds no solution for the candidate's own circuit refuses it. A missing ngspice, bench, model or data file stops the search with an error.
 
-The limits of the specification's rows are read from signoff/mixer.limits.toml, and vce_min and tail_margin are the tool's own headroom rules.
+The limits of the specification's rows are read from signoff/mixer.limits.toml, and vce_min, tail_margin and follower_density are the tool's own rules.
 
 .. list-table::
    :header-rows: 1
