@@ -527,6 +527,62 @@ Low rppd with slow devices at 85 C breaks conversion_gain: 1.30 dB at 3.465 V an
 
 The crossing is not mended here. Gain that does not follow rppd needs either a load of less spread or a transconductance set by an rppd degeneration, and both move the IF bandwidth and ip1db, which have the least room on the signed corners. It stays a listed miss (tests/test_crossings.py) and an open part of plan:study:crossings.
 
+``make crossings`` at commit 2c5164d, on the same design, also runs the ifbw and p1db benches, at two more crossings of slow passives with fast devices (-40 C and 3.135 V, 85 C and 3.465 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - IF bandwidth (GHz)
+     - ip1db (dBm)
+     - Peak VCE up to -12 dBm (V)
+   * - slow and cold
+     - 9.22
+     - -10.60
+     - 1.096 (QFN)
+   * - fast and hot
+     - 11.58
+     - -10.92
+     - 1.054 (QRP)
+   * - slow passives, fast devices (27 C, 3.3 V)
+     - 11.16
+     - -15.65
+     - 1.222 (QRP)
+   * - slow passives, fast devices (-40 C, 3.135 V)
+     - 12.11
+     - -17.85
+     - 1.114 (QFN)
+   * - slow passives, fast devices (85 C, 3.465 V)
+     - 10.48
+     - -13.36
+     - 1.439 (QRP)
+   * - fast passives, slow devices (27 C, 3.3 V)
+     - 9.57
+     - -8.64
+     - 1.025 (QFN)
+   * - fast passives, slow devices (85 C, 3.465 V)
+     - 9.11
+     - -6.99
+     - 1.079 (QRP)
+   * - fast passives, slow devices (85 C, 3.135 V)
+     - 8.80
+     - -10.13
+     - 0.971 (QL3)
+   * - fast rppd only (85 C, 3.465 V)
+     - 9.14
+     - -6.98
+     - 1.062 (QRP)
+   * - fast cap_cmim only (85 C, 3.465 V)
+     - 8.31
+     - -8.50
+     - 1.177 (QRP)
+   * - typical passives (85 C, 3.465 V)
+     - 8.70
+     - -7.79
+     - 1.123 (QRP)
+
+Slow passives with fast devices break two rows that the corners meet. Slow rppd raises the loads and lowers bias_dist's reference, so the gain rises while the tail and the follower currents fall, and the chain compresses at -13.4 to -17.9 dBm against the -12 dBm of ip1db. At 85 C and 3.465 V the RF pair's VCE over the compression sweep also reaches 1.439 V, past the 1.4 V of vce_peak. The p1db bench interpolates between -30 and -12 dBm in dBm here, which puts these points lower than they lie, but every one of them is below -12 dBm, one of its levels. Both are listed misses in tests/test_crossings.py (-40 C and 3.135 V for ip1db, 85 C and 3.465 V for vce_peak). The start-up and power-down rows hold at the two new crossings too (1.295 and 1.292 V, 0.0002 and 0.0186 uA).
+
 Faults
 ------
 

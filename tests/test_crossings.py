@@ -1,6 +1,7 @@
 import pytest
 
-from marginsizer import benches, kit, specification
+from marginsizer import benches, kit, simulate, specification
+from marginsizer.compression import p1db_figures
 from marginsizer.errors import InputError
 
 FILES = ["cells/bias_dist.spice", "build/extracted/lo_polyphase.spice", "cells/shm_core.spice"]
@@ -40,3 +41,16 @@ def test_compression_with_slow_passives_and_fast_devices_cold(tmp_path):
     point = benches.ip1db(FILES, crossing, tmp_path, {})
     print(point)
     assert point.dbm >= specification.Specification().bound("ip1db", "min")
+
+
+# The same crossing at 85 C and 3.465 V drives the RF pair's VCE past the vce_peak row's 1.4 V
+# over the compression sweep (doc/mixer.rst, Crossings).
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: with slow passives and fast devices at 85 C and 3.465 V the peak VCE up to "
+                          "-12 dBm exceeds the 1.4 V of the vce_peak row")
+def test_peak_vce_with_slow_passives_and_fast_devices_hot(tmp_path):
+    crossing = kit.crossing("slow_passives_fast_devices_hot")
+    run = simulate.run_bench("p1db", benches.P1DB, FILES, [crossing], tmp_path, {})[crossing.name]
+    sweep = p1db_figures(run.folder)
+    print(sweep.vce_peak_v, sweep.vce_peak_device)
+    assert sweep.vce_peak_v <= specification.Specification().bound("vce_peak", "max")
