@@ -194,7 +194,7 @@ The limits of the specification's rows are read from signoff/mixer.limits.toml, 
      - every condition
      - at least 0.1 V
 
-The equations rank candidates by transducer gain, referred to the available power through the RF pair's input impedance from the kit's model (the blocking capacitor and the base feed included), with the switching loss at the simulated swing. Input compression is taken on the chain: at each drive level the RF pair's compression and the followers' compression, at the base swing that the compressed pair leaves them, add in dB. The earlier equation added the two stages' 1 dB powers inversely, as for soft third-order stages, and read 1.3 to 1.8 dB below the p1db bench, because an emitter follower keeps its gain until its current runs out. On the core committed before this change the chain gives -11.46 dBm at fast_cold against -11.40 dBm on the p1db bench, where the inverse sum gave -12.71 dBm.
+The equations rank candidates by transducer gain, referred to the available power through the RF pair's input impedance from the kit's model (the blocking capacitor and the base feed included), with the switching loss at the simulated swing. Input compression is taken on the chain: at each drive level the RF pair's compression and the followers' compression, at the base swing that the compressed pair leaves them, add in dB. The earlier equation added the two stages' 1 dB powers inversely, as for soft third-order stages, and read 1.3 dB below the p1db bench on the core committed before this change and 1.9 dB below it on a core with an Nx = 2 pair at 18 ohm, with the gain corrected by simulation, because an emitter follower keeps its gain until its current runs out. On the core committed before this change the chain gives -11.46 dBm at fast_cold against -11.40 dBm on the p1db bench, where the inverse sum gave -12.71 dBm.
 
 The warm search sizes every choice of device counts with the equations and simulates the choices in the order of their predicted margin. After each simulation, every figure is corrected by the simulated less the predicted value, at every condition where both exist. The equations give the gain at the three corners only, so a corner's gain is corrected to the least gain simulated among the conditions of its HBT section (slow_hot stands for the slow devices at both temperature ends, both supplies and the crossings with fast passives). Compression is predicted again at the corner's own simulated gain before its correction is taken, so it follows the gain that the core really has (Evaluator.corrections in marginsizer/search.py). Every choice is then ranked again with these corrections, and a choice that was simulated keeps those of its own last simulation. A choice is set aside after three simulated candidates, since its corrected designs by then only trade its rows at the edge of what it can reach. The random search is optuna's TPE sampler from random sizes with a fixed seed. Both stop at the first candidate that meets every row, and both are limited by a count of ngspice runs.
 

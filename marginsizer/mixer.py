@@ -281,8 +281,8 @@ def chain_compression_v(pair, follower, gain_at_loads, start_v=1e-4):
     """Differential input peak (V) where the chain compresses by 1 dB: the pair's compression and
     the followers' at the base swing that the compressed pair leaves them add in dB at every
     drive level. Adding the two stages' 1 dB powers inversely, as for soft third-order stages,
-    read 1.3 to 1.5 dB low against the p1db bench, because a follower holds its gain until its
-    current runs out."""
+    read 1.3 dB low against the p1db bench on the core signed at commit c2d5f1e, because a
+    follower holds its gain until its current runs out."""
     pair_small = pair(start_v)
     follower_small = follower(start_v * gain_at_loads / 2)
 

@@ -111,9 +111,9 @@ def mixer_table(trial, density_ma, mixer_spec, swing_mv, rows, kept=False):
              f"quads, gives {swings} of LO per side at {mixer_spec.lo['lo_dbm']:g} dBm.", "",
              "Every simulated figure comes from the core as drawn, through lo_polyphase and biased by bias_dist "
              "sized for it: conversion gain from the cg bench (transducer gain) and core current, "
-             "VCE and tail margin from the op bench, at each corner, at every crossing of the supply and "
-             "temperature limits and at the crossings of the operating range in marginsizer/kit.py, with a wiring "
-             f"allowance of {cells.WIRING_ALLOWANCE_F * 1e15:g} fF at each high-frequency node of the core, "
+             "VCE and tail margin from the op bench, at each corner and at every crossing of the supply and "
+             f"temperature limits, with a wiring allowance of {cells.WIRING_ALLOWANCE_F * 1e15:g} fF at each "
+             "high-frequency node of the core, "
              "the IF bandwidth from the ifbw bench at each corner, and ip1db from the p1db "
              "bench at the corner of highest gain, where sign-off runs it at every condition. Predicted figures "
              "are the equations "
