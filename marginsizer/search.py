@@ -1,5 +1,6 @@
 import math
 import sys
+from collections import Counter
 from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
@@ -310,7 +311,7 @@ class Evaluator:
         """Input compression (dBm) from the equations. The followers' share is referred to the
         input through the gain, so where a simulation has corrected the gain, the corrected gain
         is used."""
-        shift = (offsets or {}).get(corner.name, {}).get(OWN_GAIN, 0.0)
+        shift = 0.0 if offsets is None else offsets[corner.name][OWN_GAIN]
         return compression_dbm(core, corner, switched_gain_db + shift, rf_input(core, corner, self.rf_hz))
 
     def family(self, condition):
@@ -521,7 +522,7 @@ def warm_search(evaluator, start, rounds=200, seed=0, space=SPACE):
     polished = set()
     excluded = set()
     own = {}
-    tries = {}
+    tries = Counter()
     latest = None
     try:
         # choices are ranked from their sample points, and only the one picked is polished
@@ -534,14 +535,12 @@ def warm_search(evaluator, start, rounds=200, seed=0, space=SPACE):
                 ranked[choice] = designer.design(list(choice), own.get(choice, latest), frozenset(excluded))
                 polished.add(choice)
                 continue
-            score, core = ranked[choice]
-            if score == -math.inf:
-                break
+            core = ranked[choice][1]
             trial = evaluator.evaluate(core)
             if trial.meets:
                 break
             excluded.add(core)
-            tries[choice] = tries.get(choice, 0) + 1
+            tries[choice] += 1
             if tries[choice] >= TRIES_PER_CHOICE:
                 ranked[choice] = (-math.inf, core)
             if trial.simulated:

@@ -408,3 +408,10 @@ def test_the_next_choice_is_tried_once_one_is_set_aside(tmp_path):
     found = search.warm_search(judge, START, seed=5, space=two)
     assert found is not None and found.core.follower_nx != tried
     assert len(judge.trials) == search.TRIES_PER_CHOICE + 1
+
+
+def test_offsets_without_a_corner_s_own_gain_fail(corners, tmp_path):
+    evaluator = search.Evaluator(corners, tmp_path, budget=100)
+    fast = next(corner for corner in corners if corner.name == "fast_cold")
+    with pytest.raises(KeyError):
+        evaluator.compression(ACCEPTED, fast, 12.0, {"fast_cold": {"gain_db": -1.0}})
