@@ -1,5 +1,6 @@
 check_bias: bias_dist with its legs into the core's mirror devices, reference and base biases on
 .param tail_drain=0.35 follower_drain=1.85 tail_units=20 follower_units=23 base_upper=10u base_lower=10u
+.param follower_w=80u follower_l=0.5u follower_ng=8
 .param tail_edge=5n
 
 Vcc vcc 0 {vdd}
@@ -19,8 +20,8 @@ XMLNA1 lna1 lna1 vlna1 vlna1 sg13_hv_pmos w=8u l=2u ng=1 m=1
 Vtd td 0 {tail_drain}
 XMT td vgt 0 0 sg13_hv_nmos w=160u l=1u ng=16 m={tail_units}
 Vfd fd 0 {follower_drain}
-XMF fd vgf 0 0 sg13_hv_nmos w=160u l=1u ng=16 m={follower_units}
-XMF2 fd vgf 0 0 sg13_hv_nmos w=160u l=1u ng=16 m={follower_units}
+XMF fd vgf 0 0 sg13_hv_nmos w={follower_w} l={follower_l} ng={follower_ng} m={follower_units}
+XMF2 fd vgf 0 0 sg13_hv_nmos w={follower_w} l={follower_l} ng={follower_ng} m={follower_units}
 
 * base currents of the quads
 Iqu loq 0 {base_upper}

@@ -120,7 +120,7 @@ Every PMOS leg is a whole number of reference currents, and each switched leg st
 
 The VBE replica is an Nx = 1 npn13G2 at a quarter of the RF pair's current, on RRT (691 ohm). RRT is sized so that VRFB equals the RF base of the headroom budget at typical, which puts the tail drain at 0.35 V. The replica's VBE tracks the RF pair over temperature, and I RRT is a resistor ratio times the reference's VGS.
 
-LO_Q and LO_I each hang from VCC on a string of their own: a 0.2 mA sink pulls the node down from VCC through RLQ or RLI, and the resistor also carries its quad's base current, which the tool takes from the kit's model (7.5 uA at typical). Both levels then follow VCC, and LO_Q follows the IF load node, which is VCC minus I R_L, at every supply and rppd corner. The lower quad's VCE is LO_Q minus LO_I, 0.75 V as in the plan's budget, and the RF pair takes what the supply leaves. Both levels sit 0.1 V above the plan's (2.90 V and 2.15 V at 3.3 V), and the window for LO_I is narrow.
+LO_Q and LO_I each hang from VCC on a string of their own: a sink of reference units (0.2 mA for LO_I, 0.3 mA for LO_Q) pulls the node down from VCC through RLQ or RLI, and the resistor also carries its quad's base current, which the tool takes from the kit's model (7.5 uA at typical). Both levels then follow VCC, and LO_Q follows the IF load node, which is VCC minus I R_L, at every supply and rppd corner. The lower quad's VCE is LO_Q minus LO_I, 0.75 V as in the plan's budget, and the RF pair takes what the supply leaves. LO_Q is a size of the search (2.798 V at 3.3 V for the committed core) and LO_I sits 0.1 V above the plan's (2.15 V at 3.3 V), and the window for LO_I is narrow.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ LO_Q and LO_I each hang from VCC on a string of their own: a 0.2 mA sink pulls t
    * - 2.25 V
      - vce_peak_range reached 1.457 V at fast_cold, 85 C and 3.465 V, in the CI run at commit 0140448
 
-LO_Q was raised for power-up. A quad device starts to conduct at VCC minus LO_Q plus its VBE at a few microamps, which at the plan's level is 1.4 V at -40 C with the wcs model. Each bias output is bypassed to VSS (0.6 pF at VRFB, 8.4 pF at LOQ and LOI), which also sets how fast it rises.
+LO_Q was raised for power-up. A quad device starts to conduct at VCC minus LO_Q plus its VBE at a few microamps, which at the plan's level is 1.4 V at -40 C with the wcs model. Each bias output is bypassed to VSS (0.6 pF at VRFB, 8.4 pF at LOQ and LOI), which also sets how fast it rises. LO_Q has the 100 ns from EN_REF to EN_TAIL to come up from VSS, and the upper quads start to conduct at whatever level it has reached, so its string carries enough units of the reference that R C ln(LO_Q / 5 mV) fits in that time (``bias.lo_q_string_units``). With four units it was 47 mV short when the tail came on, and the upper quads' start-up peak reached 1.457 V (doc/mixer.rst, Start-up peak).
 
 Power-up
 --------

@@ -56,7 +56,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - A beta multiplier's current rose 53 % at ss with low rppd at 85 C, unseen at slow_hot, so a 5 mA tail could reach 7.7 mA.
      - medium
      - core_current, vce_max and pd_current held at -40 C and 85 C and both supply limits at every corner.
-     - bias_dist's reference is I = VGS / R with the threshold device near its zero-temperature-coefficient point, so the tail follows 1 / R and hardly moves with temperature: 4.39 to 5.32 mA over every corner at -40 C and 85 C and both supply limits on the schematic, against 7 mA. At the crossing of ss with low rppd at 85 C and 3.465 V the core takes 5.69 mA, but its conversion gain falls to 1.30 dB, below the 2 dB row (doc/mixer.rst, Crossings). The three crossings that break the row (fast passives with slow devices at 85 C and 3.465 V or 3.135 V, and fast rppd alone) are listed misses in tests/test_crossings.py.
+     - bias_dist's reference is I = VGS / R with the threshold device near its zero-temperature-coefficient point, so the tail follows 1 / R and hardly moves with temperature: 3.65 to 4.31 mA over every corner at -40 C and 85 C and both supply limits on the schematic of the committed core, against 7 mA. At the crossing of ss with low rppd at 85 C and 3.465 V the core signed at commit c2d5f1e took 5.69 mA and its conversion gain fell to 1.30 dB, below the 2 dB row (doc/mixer.rst, Crossings). The committed core's rppd degeneration makes the gain follow R_L / R_E, and tests/test_crossings.py holds the three crossings that broke the row (fast passives with slow devices at 85 C and 3.465 V or 3.135 V, and fast rppd alone) as a gate.
    * - L5
      - Enabling all legs at once gave the upper quad a VCE of about 2.2 V with a high-impedance base, once every frame.
      - high

@@ -188,7 +188,7 @@ The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quad
 Sizing
 ------
 
-A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 4.4 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). The allowance is a bench-side file of capacitors on the core instance's nodes (xdut.c1 and so on), so the candidate's shm_core holds kit devices only, as every cell in cells/ must (tests/test_cells.py). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the allowance holds that much back for the core's own wiring until its layout exists. The op and cg benches run at the three corners and at every crossing of the supply and temperature limits, the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The core's own nets will be longer, so the study below held twice the allowance and ran the crossings as well. The chosen core met every row after five simulated candidates (182 ngspice runs, ``make size`` at commit 617f8f1). Once bias_dist biased every candidate, ``make size`` on the tree committed as 20ae291 judged this core first and kept it (37 runs), because the search from the equations alone no longer found one (doc/sizing_tool.rst). Its least margins, with the allowance, are the IF bandwidth at slow_hot (8.03 GHz), ip1db at fast_cold and the conversion gain at slow_hot.
+A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 8.8 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). The allowance is a bench-side file of capacitors on the core instance's nodes (xdut.c1 and so on), so the candidate's shm_core holds kit devices only, as every cell in cells/ must (tests/test_cells.py). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the core's own nets will be longer, so the allowance holds twice that back for the core's wiring until its layout exists. The op and cg benches run at the three corners, at every crossing of the supply and temperature limits and at the eleven corner crossings of marginsizer/kit.py (26 conditions), the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The committed core and how it was found are in Room for the wiring, below. With the allowance its least margins are ip1db at fast_cold (0.16 dB), the gain at the crossing of fast passives and slow devices at 85 C and 3.135 V (0.10 dB) and the IF bandwidth at slow_hot (0.99 GHz).
 
 Gain and compression pull against each other across the corners. The conversion gain spans 2.91 dB (slow_hot, 85 C, 3.135 V) to 11.03 dB on the schematic (CI run at commit 20ae291), and the search did not narrow that spread: it found a core inside every limit, not one with room on each. bias_dist's tail follows 1 / R and hardly moves with temperature (4.40 to 5.32 mA over the range), so the spread still comes from the HBT corner and temperature, with the tail a little higher where rppd is low, at fast_cold, where compression is tightest. The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
 
@@ -207,19 +207,19 @@ The core signed at commit c2d5f1e (an Nx = 1 RF pair at the peak-fT density, 4 o
      - Taken
    * - RF pair of Nx = 2 at about 0.4 of the peak-fT density
      - The internal emitter resistance is 28.5 ohm / Nx, so the same tail current gives more transconductance: 2.2 to 2.6 dB more gain at slow_hot and at the crossing (probe), with compression below -14 dBm at fast_cold until degeneration takes some back.
-     - in the candidate, 4.2 mA of tail
+     - 4.2 mA of tail
    * - rppd degeneration of 18 to 26 ohm with the Nx = 2 pair
      - The gain then follows R_L / R_E, both rppd, so the low rppd of the crossing costs less. With 316 ohm loads and 26 ohm the crossing keeps 3.1 dB and fast_cold compresses at -11.9 dBm. The probe's best point (320 ohm loads, Nx = 6 followers) had 4.2 dB and -11.95 dBm at 18 ohm, and 3.6 dB and -11.1 dBm at 24 ohm.
-     - in the candidate, 26 ohm
+     - 26 ohm
    * - follower legs (and their diode in bias_dist) at a 0.5 um channel
-     - Most of the bandwidth lost at slow_hot was in the follower stage, in the capacitance of its current-sink legs. The 80 / 0.5 um unit of the same W / L halves it: 7.44 to 10.02 GHz at slow_hot (probe). The legs then sit about 1 V above their diode and run 21 to 31 % above its share (benches/check_bias.sp with its follower legs drawn so, not committed), which the tool must count when it sets their number.
-     - in the candidate
+     - Most of the bandwidth lost at slow_hot was in the follower stage, in the capacitance of its current-sink legs. The 80 / 0.5 um unit of the same W / L halves it: 7.44 to 10.02 GHz at slow_hot (probe). The legs then sit about 1 V above their diode and run 21 to 31 % above its share (benches/check_bias.sp), which the tool counts when it sets their number (``cells.FOLLOWER_OUTPUT_RATIO``).
+     - yes
    * - loads of 280 ohm with LO_Q at VCC minus 0.55 V
-     - More gain at every corner, less bandwidth, and a lower upper-quad emitter that LO_Q follows down to keep every VCE above 0.5 V. The search's core had 316 ohm, and its start-up peak reached 1.42 V at fast_cold and 1.47 V at slow_hot, -40 C and 3.465 V (a sign-off run of that core, not committed). 280 ohm gave up about 1 dB of gain to lower the load drop from 0.67 to 0.59 V, and moved that peak by only 13 mV (below).
-     - in the candidate, 280 ohm
+     - More gain at every corner, less bandwidth, and a lower upper-quad emitter that LO_Q follows down to keep every VCE above 0.5 V. The search's core had 316 ohm, and its start-up peak reached 1.42 V at fast_cold and 1.47 V at slow_hot, -40 C and 3.465 V (a sign-off run of that core, not committed). 280 ohm gave up about 1 dB of gain to lower the load drop from 0.67 to 0.59 V (Start-up peak, below).
+     - 280 ohm, LO_Q at 2.798 V
    * - follower current
      - Compression at fast_cold is the followers'. At 4.93 mA the core compressed at -12.01 dBm with 8.8 fF, at 5.2 mA at -11.94 dBm, while each step of current costs bandwidth at slow_hot (8.50 to 8.42 GHz).
-     - in the candidate, 5.2 mA
+     - 5.2 mA
    * - the polyphase's balance (C 15 % smaller or R 20 % smaller)
      - 0.2 dB more at slow_hot, about as much less at the crossing, whose fast passives balance it at 55.6 GHz (probe).
      - no
@@ -230,9 +230,38 @@ The core signed at commit c2d5f1e (an Nx = 1 RF pair at the peak-fT density, 4 o
      - The tail moved the gain by less than 0.5 dB and took compression and bandwidth (probe). An LO buffer ahead of the polyphase would give the slow end more swing, where the gain moves about 1 dB per dB of LO, but it is a new block, and the levers above reached the doubled allowance without it.
      - no
 
-A candidate core takes the first five levers: an Nx = 2 RF pair at 0.405 of the peak-fT density (4.2 mA of tail), 26.3 ohm of degeneration, 280 ohm loads, Nx = 2 quads, Nx = 4 followers at 5.2 mA on legs of the 80 / 0.5 um unit, and LO_Q at 2.748 V. With 8.8 fF per node it meets every row at all 26 conditions of the search: the least gain is 2.08 dB at the crossing of fast passives and slow devices at 85 C and 3.135 V, the IF bandwidth at slow_hot is 9.00 GHz and ip1db at fast_cold -11.78 dBm (``marginsizer size`` judging that core, 74 ngspice runs). It came from ``marginsizer size`` from no sizes file, which met every row after four candidates (320 ngspice runs, 14.4 minutes on 8 cores) with 316 ohm loads and 4.93 mA of follower current; the follower current and the loads were then set by hand as the table says.
+The committed core takes the first five levers: an Nx = 2 RF pair at 0.405 of the peak-fT density (4.2 mA of tail), 26.3 ohm of degeneration, 280 ohm loads, Nx = 2 quads, Nx = 4 followers at 5.2 mA on legs of the 80 / 0.5 um unit, and LO_Q at 2.798 V. With 8.8 fF per node it meets every row at all 26 conditions of the search. The least gain is 2.10 dB at the crossing of fast passives and slow devices at 85 C and 3.135 V, the IF bandwidth at slow_hot is 8.99 GHz and ip1db at fast_cold is -11.84 dBm (``make size`` judging that core, 134 ngspice runs in 3.9 minutes on 8 cores, doc/predicted.md). It came from ``marginsizer size`` from no sizes file, which met every row after four candidates (320 ngspice runs, 14.4 minutes on 8 cores) with 316 ohm loads, 4.93 mA of follower current and LO_Q at 2.748 V. The follower current, the loads and LO_Q were then set by hand, for the reasons below.
 
-That candidate is not committed. Sign-off on its schematic (``signoff run signoff/mixer.toml`` on the working tree of this change, not committed) met every row but vce_startup_range, 1.4567 V at slow_hot, -40 C and 3.465 V against 1.4 V, and with 316 ohm loads vce_startup failed too (1.4236 V at fast_cold). The peak is in the followers. When the tail comes up, the load nodes fall by about 0.6 V, but the follower emitters are held by the 1 nF coupling capacitors of the IF load and fall only at the leg current, about 5 mV per ns. The followers are cut off for about 60 ns, their shared collector rises to VCC, and each comes on again with VCE near VCC less its new emitter level. Lowering the loads from 316 to 280 ohm moved the peak by only 13 mV, so the load drop alone does not set it, and the mechanism is not understood yet. The core signed at commit c2d5f1e peaked at 1.367 V at the same condition. Until the follower stage is mended, the committed core is still that one, which misses the gain at that crossing by 2 dB with the doubled allowance.
+Start-up peak
+~~~~~~~~~~~~~
+
+The start-up bench held the first two tries of this core back, and its peaks come from two places. When the tail comes on, the upper quads conduct while their loads are still at VCC, at VCE = VCC - 2 I R_L - LO_Q + VBE(I), which peaks at a few tens of uA, where VT / I = 2 R_L. The followers peak later. The tail pulls the load nodes down by about 0.58 V within 5 ns, while the 1 nF IF coupling holds the emitters, so the followers are cut off for about 100 ns while their legs discharge it, and their collector feed rises to VCC. Each follower comes on again at VCE = VCC - 2 I R_FC - V_load + VBE(I), about the load drop plus a VBE at 0.2 mA. The table gives the peaks at slow_hot, -40 C and 3.465 V, where both are highest (``signoff run signoff/mixer.toml`` on working trees, not committed, and the start-up records read again for each device).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Upper quads
+     - Followers
+     - vce_startup_range
+   * - 316 ohm loads, 4.93 mA followers, LO_Q 2.748 V on a string of four units
+     - about 1.47 V
+     -
+     - 1.47 V, and 1.42 V at fast_cold (vce_startup)
+   * - 280 ohm loads, 5.2 mA followers, LO_Q 2.748 V on a string of four units
+     - 1.4567 V
+     - 1.3984 V
+     - 1.4567 V
+   * - as above with LO_Q at 2.798 V on a string of six units (committed)
+     - 1.3589 V
+     - 1.3984 V
+     - 1.3984 V
+   * - the core signed at commit c2d5f1e
+     - 1.258 V
+     - 1.3665 V
+     - 1.3665 V
+
+The quads' peak was partly the bias block's. LO_Q comes up with the reference, 100 ns before the tail, through its string resistor (2.6 kohm at four units) into the 8.4 pF bypass, and at that time constant it was still 47 mV short of its level when the tail came on. bias_dist now draws the LO_Q string with enough units that it settles to within 5 mV in that time (``bias.lo_q_string_units``), six for this core, and LO_Q sits 50 mV higher, taken from the upper quads' VCE at the operating point, which had room to give (the least VCE of any HBT stays at 0.60 V). The followers' peak follows the load drop alone, and 280 ohm leaves it 1.6 mV under the 1.4 V limit. The drop is 0.575 V there, so 20 mV of room takes loads about 10 ohm lower, and with the gain close to R_L / R_E that costs about 0.3 dB at the crossing, which the doubled allowance does not leave (2.10 dB against 2 dB). A try with 266 ohm loads, 22 ohm of degeneration and Nx = 5 followers at 5.6 mA kept 2.43 dB there but compressed at -13.23 dBm at fast_cold (``marginsizer.search.Evaluator`` at 8.8 fF, 74 runs, not committed). So the committed core stands at the edge of three rows at once with the doubled allowance: the gain at the crossing, ip1db at fast_cold and the followers' start-up peak. The search now holds both start-up peaks as a rule of its equations (doc/sizing_tool.rst).
 
 Corner table
 ------------
@@ -525,7 +554,7 @@ Crossings
 
 Low rppd with slow devices at 85 C breaks conversion_gain: 1.30 dB at 3.465 V and 1.08 dB at 3.135 V against 2 dB. Every other row holds at every crossing. The loss follows rppd and not cap_cmim (1.16 dB with rppd alone fast, 3.45 dB with cap_cmim alone fast). The loads, the base feeds and the reference resistor are all rppd, and the tail rises with 1 / R (4.54 to 5.69 mA), but the gain follows the load resistance alone: the kit's rppd sheet is 234 ohm at bcs and 286 ohm at wcs, 1.74 dB in the load, and the gain moves 2.03 dB between the two rows that differ only in rppd (1.16 dB here, and 3.19 dB for conversion_gain_range at slow_hot, 85 C, 3.465 V in the clean-clone CI run at commit b3b0ac2). The 25 % more tail current buys no gain at 94 GHz. With typical passives the slow devices at 85 C still give 2.48 dB. At 27 C the same crossing gives 2.84 dB, 0.48 dB less than with the earlier stand-in bias (3.32 dB at commit 01af959).
 
-The crossing is not mended here. Gain that does not follow rppd needs either a load of less spread or a transconductance set by an rppd degeneration, and both move the IF bandwidth and ip1db, which have the least room on the signed corners. It stays a listed miss (tests/test_crossings.py) and an open part of plan:study:crossings.
+The core signed at commit c2d5f1e did not mend this crossing. The committed core does, with an rppd degeneration that makes the gain follow R_L / R_E (Room for the wiring, above), and tests/test_crossings.py now holds the conversion gain at the three crossings of fast rppd with slow devices at 85 C as a gate on every CI run. On the committed core's schematic they gave 3.54, 3.32 and 3.44 dB (``pytest tests/test_crossings.py`` on the working tree of this change).
 
 ``make crossings`` at commit 2c5164d, on the same design, also runs the ifbw and p1db benches, at two more crossings of slow passives with fast devices (-40 C and 3.135 V, 85 C and 3.465 V):
 

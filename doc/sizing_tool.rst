@@ -15,7 +15,7 @@ The sizing tool
    * - ``marginsizer check``
      - runs every comparison of an equation with its small circuit and prints prediction, simulation and error
 
-``size`` checks that it can write every output before it simulates anything, and writes them all together at the end. A replaced file keeps its mode. It first judges the core of the sizes file it is about to replace, on the same benches as any candidate, and keeps it when it still meets every row, so a signed design does not move without cause. Otherwise it searches. When the best core it finds misses a row, it prints the table and each unmet row with its figure, writes nothing, and exits with 1. ``check`` exits with 1 when any comparison lies outside its tolerance and names each one. ``--jobs`` sets how many ngspice runs go at once (the core count by default, ``JOBS`` from make), before or after the command, and every run stops with an error naming its deck after 600 s, which no deck of the tool comes near. A run takes a lock on its work folder, so a second ``size`` or ``check`` in the same folder stops at once. New files follow the umask. ``size`` prints a line for each batch of ngspice runs with the count so far and one for each candidate, and ends with one summary line: met or missed, the worst row with its margin and corner, the run count and the minutes. Ctrl-C ends the ngspice runs in flight, writes nothing and exits with 130. Unknown keys and tables of the specification input, numbers that are not finite, a limits file of another kit or without a typical corner, a budget smaller than the 52 runs that judging one core takes, and counts in the sizes file outside their range each stop the command before any simulation, with an error naming the file and line. A fault patch that no longer applies to the new sizes stops ``size`` with 1, since the fault would have to be planted again.
+``size`` checks that it can write every output before it simulates anything, and writes them all together at the end. A replaced file keeps its mode. It first judges the core of the sizes file it is about to replace, on the same benches as any candidate, and keeps it when it still meets every row, so a signed design does not move without cause. Otherwise it searches. When the best core it finds misses a row, it prints the table and each unmet row with its figure, writes nothing, and exits with 1. ``check`` exits with 1 when any comparison lies outside its tolerance and names each one. ``--jobs`` sets how many ngspice runs go at once (the core count by default, ``JOBS`` from make), before or after the command, and every run stops with an error naming its deck after 600 s, which no deck of the tool comes near. A run takes a lock on its work folder, so a second ``size`` or ``check`` in the same folder stops at once. New files follow the umask. ``size`` prints a line for each batch of ngspice runs with the count so far and one for each candidate, and ends with one summary line: met or missed, the worst row with its margin and corner, the run count and the minutes. Ctrl-C ends the ngspice runs in flight, writes nothing and exits with 130. Unknown keys and tables of the specification input, numbers that are not finite, a limits file of another kit or without a typical corner, a budget smaller than the 74 runs that judging one core takes, and counts in the sizes file outside their range each stop the command before any simulation, with an error naming the file and line. A fault patch that no longer applies to the new sizes stops ``size`` with 1, since the fault would have to be planted again.
 
 Modules
 -------
@@ -154,13 +154,13 @@ Some of the plan's starting estimates do not hold with the kit's model. The foll
 Search
 ------
 
-A candidate core is given by its free sizes: RF pair Nx and its current as a share of the peak-fT density (0.4 to 1), external degeneration (4 to 40 ohm, the smallest that rppd draws), load resistor, quad Nx, follower Nx and follower current, and the LO_Q level at 3.3 V (2.55 to 2.95 V). ``marginsizer size`` reads the peak-fT density from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). An RF pair of Nx = 2 at half that density carries the tail of an Nx = 1 pair at full density with half the internal emitter resistance, which is where the gain for the wiring came from (doc/mixer.rst). cells.py turns a candidate into the drawn devices of shm_core, and every simulation of a candidate runs that netlist through lo_polyphase on bias_dist sized for that candidate (doc/bias.rst), holding a wiring allowance of 4.4 fF at each high-frequency node, what the extracted polyphase's nets carry (doc/mixer.rst).
+A candidate core is given by its free sizes: RF pair Nx and its current as a share of the peak-fT density (0.4 to 1), external degeneration (4 to 40 ohm, the smallest that rppd draws), load resistor, quad Nx, follower Nx and follower current, and the LO_Q level at 3.3 V (2.55 to 2.95 V). ``marginsizer size`` reads the peak-fT density from the fT sweep at VCE = 1 V (2.61 mA per Nx = 1 device at typical). An RF pair of Nx = 2 at half that density carries the tail of an Nx = 1 pair at full density with half the internal emitter resistance, which is where the gain for the wiring came from (doc/mixer.rst). cells.py turns a candidate into the drawn devices of shm_core, and every simulation of a candidate runs that netlist through lo_polyphase on bias_dist sized for that candidate (doc/bias.rst), holding a wiring allowance of 8.8 fF at each high-frequency node, twice what the extracted polyphase's nets carry, since the core's own nets will be longer (doc/mixer.rst).
 
-A candidate is first held to the headroom rules by the equations at the three corners and at every crossing of the supply and temperature limits, fifteen conditions in all, and a refused one costs no simulation. A candidate whose stack leaves no room (a device saturated at some condition) is refused on its smallest VCE before any other equation runs, because the device law holds in forward-active operation only. A follower whose rest current exceeds half the peak-fT density per Nx is refused too. Its current swings to twice the rest value, and past that density the kit's model compresses far sooner than the follower equation: an Nx = 2 follower at 6 mA read -15.4 to -19.0 dBm on the p1db bench where the equations gave -11.5 to -12.1 dBm.
+A candidate is first held to the headroom rules by the equations at the three corners, at every crossing of the supply and temperature limits and at the eleven crossings of marginsizer/kit.py, 26 conditions in all, and a refused one costs no simulation. A candidate whose stack leaves no room (a device saturated at some condition) is refused on its smallest VCE before any other equation runs, because the device law holds in forward-active operation only. A follower whose rest current exceeds half the peak-fT density per Nx is refused too. Its current swings to twice the rest value, and past that density the kit's model compresses far sooner than the follower equation: an Nx = 2 follower at 6 mA read -15.4 to -19.0 dBm on the p1db bench where the equations gave -11.5 to -12.1 dBm. The last rule is the start-up peak of the vce_startup row, which the search does not simulate. When the tail comes on, the upper quads conduct with their loads still at VCC, at VCE = VCC - 2 I R_L - LO_Q + VBE(I). The followers are cut off while the 1 nF IF coupling holds their emitters, and come on again with their collector feed at VCC, at VCE = VCC - 2 I R_FC - V_load + VBE(I). Each peaks where VT / I = 2 R. On two cores at slow_hot, -40 C and 3.465 V, the quads' equation read 16 mV below the start-up bench with LO_Q at its level, and the bias block held LO_Q 40 to 50 mV below it, so LO_Q is taken 65 mV low. The followers' equation read 19 and 21 mV above the bench, because the tail runs about 10 % low there, so it is taken 19 mV lower (``search.startup_vce_v``).
 
-The equations need the LO swing of every candidate they rank. The swing moves by less than 10 % over quad currents of 0.5 to 1.75 mA and by about 4 % over LO_Q levels of 2.6 to 2.9 V, so the iq bench runs at these six anchors for each quad size (18 runs) and the swing in between is interpolated. A candidate that passes the rules is simulated: the op and cg benches at all fifteen conditions, the ifbw bench at each corner, and the p1db bench, one deck of four RF levels, at the corner of highest gain, 34 runs in all. The runs of the next section held twice the allowance (8.8 fF) and ran op and cg at the eleven crossings of marginsizer/kit.py as well (26 conditions, 56 runs a candidate). Those two settings are not committed, because the committed core meets neither and ``make size`` would then search instead of keeping it. Its score is the worst margin over the rows below, each where it is judged. Only a run in which ngspice finds no solution for the candidate's own circuit refuses it. A missing ngspice, bench, model or data file stops the search with an error.
+The equations need the LO swing of every candidate they rank. The swing moves by less than 10 % over quad currents of 0.5 to 1.75 mA and by about 4 % over LO_Q levels of 2.6 to 2.9 V, so the iq bench runs at these six anchors for each quad size (18 runs) and the swing in between is interpolated. A candidate that passes the rules is simulated: the op and cg benches at all 26 conditions, the ifbw bench at each corner, and the p1db bench, one deck of four RF levels, at the corner of highest gain, 56 runs in all. Its score is the worst margin over the rows below, each where it is judged. Only a run in which ngspice finds no solution for the candidate's own circuit refuses it. A missing ngspice, bench, model or data file stops the search with an error.
 
-The limits of the specification's rows are read from signoff/mixer.limits.toml, and vce_min, tail_margin and follower_density are the tool's own rules.
+The limits of the specification's rows are read from signoff/mixer.limits.toml, and vce_min, tail_margin and follower_density are the tool's own rules. vce_startup takes the limit of the specification's row.
 
 .. list-table::
    :header-rows: 1
@@ -193,12 +193,20 @@ The limits of the specification's rows are read from signoff/mixer.limits.toml, 
      - op bench, tail VDS above VDSAT
      - every condition
      - at least 0.1 V
+   * - follower_density
+     - equations, follower rest current per Nx against the peak-fT density
+     - every condition
+     - at most 0.5
+   * - vce_startup
+     - equations, start-up peak of the upper quads and the followers
+     - every condition
+     - at most 1.4 V
 
 The equations rank candidates by transducer gain, referred to the available power through the RF pair's input impedance from the kit's model (the blocking capacitor and the base feed included), with the switching loss at the simulated swing. Input compression is taken on the chain: at each drive level the RF pair's compression and the followers' compression, at the base swing that the compressed pair leaves them, add in dB. The earlier equation added the two stages' 1 dB powers inversely, as for soft third-order stages, and read 1.3 dB below the p1db bench on the core committed before this change and 1.9 dB below it on a core with an Nx = 2 pair at 18 ohm, with the gain corrected by simulation, because an emitter follower keeps its gain until its current runs out. On the core committed before this change the chain gives -11.46 dBm at fast_cold against -11.40 dBm on the p1db bench, where the inverse sum gave -12.71 dBm.
 
 The warm search sizes every choice of device counts with the equations and simulates the choices in the order of their predicted margin. After each simulation, every figure is corrected by the simulated less the predicted value, at every condition where both exist. The equations give the gain at the three corners only, so a corner's gain is corrected to the least gain simulated among the conditions of its HBT section (slow_hot stands for the slow devices at both temperature ends, both supplies and the crossings with fast passives). Compression is predicted again at the corner's own simulated gain before its correction is taken, so it follows the gain that the core really has (Evaluator.corrections in marginsizer/search.py). Every choice is then ranked again with these corrections, and a choice that was simulated keeps those of its own last simulation. A choice is set aside after three simulated candidates, since its corrected designs by then only trade its rows at the edge of what it can reach. The random search is optuna's TPE sampler from random sizes with a fixed seed. Both stop at the first candidate that meets every row, and both are limited by a count of ngspice runs.
 
-``marginsizer size`` from no sizes file, on a working tree of this change whose follower legs were drawn at a 0.5 um channel (doc/mixer.rst, Room for the wiring; not committed), simulated four candidates and met every row on the fourth (320 ngspice runs, 14.4 minutes on 8 cores). The first three were Nx = 1 RF pairs with four followers. The first missed the gain at the crossing of fast passives and slow devices by 2.9 dB, which the equations do not see until the family correction carries it to slow_hot, and the next two missed by 0.2 to 0.6 dB, so that choice was set aside and the Nx = 2 pair with four followers met on its first try. The same run with the legs' count corrected for their 26 % higher current took another path and had not met after eleven candidates (652 runs, stopped there): Nx = 2 with five followers missed ip1db three times, and Nx = 1 with five and six followers took the rest. The equations read the gain of an Nx = 2 pair about 2 dB high at 8.8 fF (15.7 against 13.6 dB at fast_cold for one such core), and the correction that one choice's simulation gives reaches another choice only as a constant, so the order of the choices after the first simulations decides how soon the search meets. Neither core is committed yet: the core of the first run, with its follower current raised to 5.2 mA and its loads lowered to 280 ohm, met every row of the search but not vce_startup_range in sign-off (doc/mixer.rst, Room for the wiring), so the committed sizes file still holds the core signed at commit c2d5f1e, which does not meet the doubled allowance at the crossings.
+``marginsizer size`` from no sizes file, on a working tree of this change whose follower legs were drawn at a 0.5 um channel (doc/mixer.rst, Room for the wiring; not committed), simulated four candidates and met every row on the fourth (320 ngspice runs, 14.4 minutes on 8 cores). The first three were Nx = 1 RF pairs with four followers. The first missed the gain at the crossing of fast passives and slow devices by 2.9 dB, which the equations do not see until the family correction carries it to slow_hot, and the next two missed by 0.2 to 0.6 dB, so that choice was set aside and the Nx = 2 pair with four followers met on its first try. The same run with the legs' count corrected for their 26 % higher current took another path and had not met after eleven candidates (652 runs, stopped there): Nx = 2 with five followers missed ip1db three times, and Nx = 1 with five and six followers took the rest. The equations read the gain of an Nx = 2 pair about 2 dB high at 8.8 fF (15.7 against 13.6 dB at fast_cold for one such core), and the correction that one choice's simulation gives reaches another choice only as a constant, so the order of the choices after the first simulations decides how soon the search meets. The core of the first run, with its follower current raised to 5.2 mA, its loads lowered to 280 ohm and LO_Q raised to 2.798 V, is the committed one (doc/mixer.rst, Room for the wiring), and ``make size`` keeps it after judging it (134 runs with the polyphase's tables). The start-up rule leaves that core almost no room, since the followers' equation gives 1.3983 V against the bench's 1.3984 V. With the rule as first written, without the 19 mV correction, which refuses that core, a search from no sizes file at 8.8 fF over the 26 conditions (seed 1, ``search.warm_search`` from a script outside the project) simulated seven Nx = 1 RF pairs in 428 runs and met none. The first missed the gain at the crossing by 3.4 dB, and the others missed ip1db at fast_cold by 2.4 to 9.6 dB. A search under the corrected rule has not been run, so the committed sizes file is not yet the one that a search from no sizes file writes.
 
 Benchmark
 ---------

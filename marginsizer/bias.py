@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import cells, kit, modelfile, simulate
+from . import cells, kit, modelfile, simulate, startup
 from . import headroom as stack
 from .errors import InputError
 from .hbt import hbt, hbt_bias
@@ -23,7 +23,7 @@ PMOS_UNIT = {"w_um": 4.0, "l_um": 1.0, "ng": 1}
 PAIR = {"w_um": 64.0, "l_um": 2.0, "ng": 8}
 REFERENCE_WIDTH_UM = 1.0
 
-# mirror references of the core: units of cells.MIRROR_UNIT in each diode
+# mirror references of the core: units of cells.MIRROR_UNIT (tail) and cells.FOLLOWER_UNIT in each diode
 TAIL_DIODE_UNITS = 5
 FOLLOWER_DIODE_UNITS = 4
 
@@ -32,6 +32,11 @@ REPLICA_SHARE = 4
 
 # LO_Q and LO_I strings from VCC, each with a sink of NMOS units of the reference current
 STRING_UNITS = 4
+
+# LO_Q comes up with the reference and must reach its level, within LO_Q_RESIDUAL_V, before the
+# tail: the upper quads start to conduct with their loads still at VCC, so a low LO_Q raises their
+# start-up VCE one for one. Four units left it 47 mV short at slow_hot, -40 C and 3.465 V.
+LO_Q_RESIDUAL_V = 0.005
 STRING_WIDTH_UM = 2.0
 
 # idle current of the stack between the base biases and the tail: a small sg13_hv_nmos beside the
@@ -163,7 +168,7 @@ def replica_vbe_v(core, current_a, corner):
     return hbt_bias(hbt(core.rf_nx, corner), current_a * 1e3, 0.9).vbe_v
 
 
-def lo_string(level, resistance_ohm, enable, enable_bar, passives):
+def lo_string(level, resistance_ohm, enable, enable_bar, passives, string_units=STRING_UNITS):
     """One LO base bias: a sink of the reference pulls node LO<level> down from VCC through its
     resistor; off, the string is cut from VCC and the node held at VSS."""
     node, top, sink = f"LO{level}", f"top{level.lower()}", f"k{level.lower()}"
@@ -172,10 +177,21 @@ def lo_string(level, resistance_ohm, enable, enable_bar, passives):
         pmos(f"MPL{level}", (top, enable_bar, "VCC"), TOP_SWITCH),
         wired(cells.rppd(f"RL{level}", resistance_ohm, STRING_WIDTH_UM, passives), (top, node)),
         nmos(f"MNL{level}S", (node, enable, sink), SWITCH), nmos(f"MNL{level}D", ("VCC", enable_bar, sink), SWITCH),
-        nmos(f"MNL{level}K", (sink, "ng", "VSS"), UNIT, m=STRING_UNITS),
+        nmos(f"MNL{level}K", (sink, "ng", "VSS"), UNIT, m=string_units),
         nmos(f"MNL{level}OFF", (node, enable_bar, "VSS"), PULL_DOWN),
         wired(capacitor(f"CL{level}", side, side), (node, "VSS")),
     ]
+
+
+def lo_q_string_units(core, unit_a, base_a, passives):
+    """Sink units of the LO_Q string whose resistor and bypass charge LO_Q from VSS to its level,
+    within LO_Q_RESIDUAL_V, between the reference and the tail enables."""
+    level = core.lo_q_bias_v
+    side = snap(LO_BYPASS_UM)
+    tau_s = startup.reference_to_tail_ns() * 1e-9 / math.log(level / LO_Q_RESIDUAL_V)
+    largest_ohm = tau_s / passives.cmim_f(side, side)
+    needed_a = (stack.NOMINAL_VDD_V - level) / largest_ohm - base_a
+    return max(STRING_UNITS, math.ceil(needed_a / unit_a))
 
 
 def bias_dist(core, folder, notes=None):
@@ -190,7 +206,8 @@ def bias_dist(core, folder, notes=None):
     reference = tail_leg_a / tail_units
     vgs = vgs_v(reference, curve)
     length = snap(passives.rppd_length_um(vgs / reference, REFERENCE_WIDTH_UM))
-    follower_leg_a = core.follower_ma * 1e-3 * FOLLOWER_DIODE_UNITS / cells.follower_units(core)
+    follower_leg_a = (core.follower_ma * 1e-3 * FOLLOWER_DIODE_UNITS
+                      / (cells.follower_units(core) * cells.FOLLOWER_OUTPUT_RATIO))
     follower_units = units(follower_leg_a, reference)
     replica_units = units(core.rf_device_ma * 1e-3 / REPLICA_SHARE, reference)
     replica = replica_units * reference
@@ -201,10 +218,11 @@ def bias_dist(core, folder, notes=None):
     rt = cells.rppd("RRT", drop, cells.current_width_um(replica * 1e3), passives)
 
     # LO_Q and LO_I hang from VCC and carry their quad's base current on top of the string
-    string = STRING_UNITS * reference * output_ratio(reference, curve)
+    sink_unit = reference * output_ratio(reference, curve)
     base = quad_base_a(core, corner)
-    upper = (stack.NOMINAL_VDD_V - core.lo_q_bias_v) / (string + base)
-    lower = (stack.NOMINAL_VDD_V - core.lo_i_bias_v) / (string + base)
+    q_units = lo_q_string_units(core, sink_unit, base, passives)
+    upper = (stack.NOMINAL_VDD_V - core.lo_q_bias_v) / (q_units * sink_unit + base)
+    lower = (stack.NOMINAL_VDD_V - core.lo_i_bias_v) / (STRING_UNITS * sink_unit + base)
 
     rf_side = snap(RF_BASE_BYPASS_UM)
     idle_side = snap(IDLE_BYPASS_UM)
@@ -226,7 +244,7 @@ def bias_dist(core, folder, notes=None):
         pmos("MPNG", ("ng", "pg", "VCC")), nmos("MNNG", ("ng", "ng", "VSS"), UNIT),
         nmos("MNNGOFF", ("ng", "enrb", "VSS"), PULL_DOWN),
         # LO_Q with the reference, so the upper quads have charged their emitters before anything else
-        *lo_string("Q", upper, "EN_REF", "enrb", passives),
+        *lo_string("Q", upper, "EN_REF", "enrb", passives, q_units),
         # RF base replica
         pmos("MPRB", ("kr", "pg", "VCC"), m=replica_units), pmos("MPRBS", ("VRFB", "enbb", "kr"), SWITCH),
         pmos("MPRBD", ("VSS", "EN_BASE", "kr"), SWITCH),
@@ -243,7 +261,7 @@ def bias_dist(core, folder, notes=None):
         # follower mirror reference, with the base biases
         pmos("MPF", ("kf", "pg", "VCC"), m=follower_units), pmos("MPFS", ("VGF", "enbb", "kf"), SWITCH),
         pmos("MPFD", ("VSS", "EN_BASE", "kf"), SWITCH),
-        nmos("MNFD", ("VGF", "VGF", "VSS"), unit, m=FOLLOWER_DIODE_UNITS),
+        nmos("MNFD", ("VGF", "VGF", "VSS"), cells.FOLLOWER_UNIT, m=FOLLOWER_DIODE_UNITS),
         nmos("MNFOFF", ("VGF", "enbb", "VSS"), PULL_DOWN),
         # tail mirror reference
         pmos("MPT", ("kt", "pg", "VCC"), m=tail_units), pmos("MPTS", ("VGT", "entb", "kt"), SWITCH),
@@ -294,7 +312,8 @@ def predict(cell, core, corner, folder):
     # the sinks sit near 2 V while their diode has VDS = VGS, the sweep gives the ratio
     sink = reference * count(cell, "MPNG") / count(cell, "MNNG") * output_ratio(reference, curve)
     tail = reference * count(cell, "MPT") * cells.TAIL_RATIO / count(cell, "MNTD")
-    follower = reference * count(cell, "MPF") * cells.follower_units(core) / count(cell, "MNFD")
+    follower = (reference * count(cell, "MPF") * cells.follower_units(core) * cells.FOLLOWER_OUTPUT_RATIO
+                / count(cell, "MNFD"))
     replica = reference * count(cell, "MPRB")
     base = quad_base_a(core, corner)
     vrfb = replica_vbe_v(core, replica, corner) + replica * rppd_ohm(cell.devices["RRT"], corner)
@@ -390,6 +409,7 @@ def leg_margins(cell, core, corner, folder):
             raise InputError(run.folder / "legs.log", f"ngspice printed no {figure}")
         point[figure] = run.figures[figure]
     vdd, vdsat_p, vdsat_n = corner.vdd, point["vdsat_p"], point["vdsat_n"]
+    # the follower unit has the tail unit's W / L, so its diode sits near the same gate voltage
     follower_gate = point["vgs_tail"]
     return {
         "MP1": vdd - point["vgs_reference"] - point["vgs_pair"] - vdsat_p,

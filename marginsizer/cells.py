@@ -19,9 +19,10 @@ BASE_FEED_WIDTH_UM = 0.5
 # or 0.5 um at the widest
 DEGENERATION_WIDTHS_UM = (4.0, 8.0, 16.0, 32.0, 64.0)
 
-# Wiring held at each high-frequency node of the core until its layout exists: every signal net
-# of the extracted lo_polyphase carries 4.3 to 4.4 fF.
-WIRING_ALLOWANCE_F = 4.4e-15
+# Wiring held at each high-frequency node of the core until its layout exists: twice the 4.3 to
+# 4.4 fF that every signal net of the extracted lo_polyphase carries, since the core's own nets
+# are longer.
+WIRING_ALLOWANCE_F = 8.8e-15
 
 # follower collector bypass, at least 3 pF
 BYPASS_F = 3.3e-12
@@ -30,6 +31,15 @@ BYPASS_F = 3.3e-12
 # keeps the mirror's output resistance up at the tail's low VDS.
 MIRROR_UNIT = {"w_um": 160.0, "l_um": 1.0, "ng": 16}
 TAIL_RATIO = 20
+
+# The follower legs sit at about 1.9 V, so they need no long channel, and the unit of the same
+# W / L at half the length halves their capacitance at the IF outputs. Its diode in bias_dist
+# is drawn from the same unit, or the legs would run about 45 % high at fast_cold.
+FOLLOWER_UNIT = {"w_um": 80.0, "l_um": 0.5, "ng": 8}
+
+# The legs sit near 1.8 V while their diode sits near 0.8 V, and at a 0.5 um channel that raises
+# each leg unit's current above its diode unit's by 21 to 31 % over the corners (benches/check_bias.sp).
+FOLLOWER_OUTPUT_RATIO = 1.26
 
 # idle current of the stack while the base biases come up, beside the tail
 IDLE_DEVICE = {"w_um": 10.0, "l_um": 1.0, "ng": 1}
@@ -60,8 +70,8 @@ def degeneration(name, resistance_ohm, passives):
     raise InputError("sizes", f"{name} of {resistance_ohm:g} ohm is too small to draw in rppd")
 
 
-def nmos(name, units):
-    return Device(name, "sg13_hv_nmos", dict(MIRROR_UNIT, m=units))
+def nmos(name, units, unit=MIRROR_UNIT):
+    return Device(name, "sg13_hv_nmos", dict(unit, m=units))
 
 
 def npn(name, nx):
@@ -69,7 +79,7 @@ def npn(name, nx):
 
 
 def follower_units(core):
-    return max(1, round(core.follower_ma / (core.tail_ma / TAIL_RATIO)))
+    return max(1, round(core.follower_ma / (core.tail_ma / TAIL_RATIO * FOLLOWER_OUTPUT_RATIO)))
 
 
 def follower_feed_ohm(core, corner=kit.TYPICAL):
@@ -95,7 +105,7 @@ def shm_core(core, notes):
         rppd("RLN", core.load_ohm, current_width_um(core.rf_device_ma), passives),
         rppd("RFC", feed, current_width_um(2 * core.follower_ma), passives), capacitor("CFC", side, side),
         npn("QFP", core.follower_nx), npn("QFN", core.follower_nx),
-        nmos("MFP", follower_units(core)), nmos("MFN", follower_units(core)),
+        nmos("MFP", follower_units(core), FOLLOWER_UNIT), nmos("MFN", follower_units(core), FOLLOWER_UNIT),
     ]
     return Cell("shm_core", {device.name: device for device in devices}, dict(notes))
 

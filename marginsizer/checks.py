@@ -283,8 +283,11 @@ def bias_values(core, corner):
     corner = kit.corner(corner)
     budget = stack.headroom(core, corner)
     base = bias.quad_base_a(core, corner)
+    unit = cells.FOLLOWER_UNIT
     return {"tail_drain": round(budget.tail_vds_v, 6), "tail_units": cells.TAIL_RATIO,
-            "follower_units": cells.follower_units(core), "base_upper": f"{base:.6g}", "base_lower": f"{base:.6g}"}
+            "follower_units": cells.follower_units(core), "follower_w": f"{unit['w_um']:g}u",
+            "follower_l": f"{unit['l_um']:g}u", "follower_ng": unit["ng"], "base_upper": f"{base:.6g}",
+            "base_lower": f"{base:.6g}"}
 
 
 def bias_rows(cell, core, corners, workdir, netlist_path):

@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import benches, cells, kit, mixer, polyphase, specification
+from . import benches, cells, kit, mixer, polyphase, settle, specification
 from . import headroom as stack
+from .hbt import hbt, hbt_bias, thermal_voltage_v
 from .errors import InputError, NonConvergence
 from .tomlfile import Document
 
@@ -89,7 +90,7 @@ SCORED = (
     ("core_current", "core_ma", 1.0),
     ("vce_max", "vce_max_v", 0.1),
 )
-HEADROOM = ("vce_min", "vce_max", "tail_margin", "follower_density")
+HEADROOM = ("vce_min", "vce_max", "tail_margin", "follower_density", "vce_startup")
 
 # Each follower's current swings up to twice its rest value, and past the peak-fT density the
 # kit's model compresses far sooner than the follower equation (an Nx = 2 follower at 6 mA read
@@ -97,7 +98,18 @@ HEADROOM = ("vce_min", "vce_max", "tail_margin", "follower_density")
 FOLLOWER_DENSITY_SHARE = 0.5
 
 # rules that the equations judge alone, before a candidate is simulated
-RULES = ("follower_density",)
+RULES = ("follower_density", "vce_startup")
+
+# At power-up the tail comes on with the loads still at VCC, so the upper quads conduct with
+# VCE = VCC - 2 I R_L - LO_Q + VBE(I). The followers, cut off while the 1 nF IF coupling holds their
+# emitters, come on again with their collector feed at VCC: VCE = VCC - 2 I R_FC - V_load + VBE(I).
+# Each peaks where VT / I = 2 R, at a few tens of uA in the quads and about 0.2 mA in the followers.
+# The bias block set LO_Q 40 to 50 mV below its level at slow_hot, -40 C and 3.465 V, and the start-up
+# bench read the quads' peak 16 mV above the equation there, so LO_Q is taken that much lower. The
+# followers' equation read 19 and 21 mV above the bench there on two cores (and more at the other
+# corners), because the tail runs about 10 % low at that condition, so it is taken 19 mV lower.
+STARTUP_LO_Q_SHORT_V = 0.065
+STARTUP_FOLLOWER_OVER_V = 0.019
 
 
 def spec_rows(limits=None):
@@ -110,10 +122,14 @@ def spec_rows(limits=None):
             raise InputError(spec.path, f"[[spec]] row {name} needs exactly one of min and max",
                              spec.limit_lines[name])
         scored[name] = Row(name, figure, limit.minimum, limit.maximum, scale)
+    startup = spec.limit("vce_startup")
+    if startup.maximum is None:
+        raise InputError(spec.path, "[[spec]] row vce_startup needs a max", spec.limit_lines["vce_startup"])
     return (scored["conversion_gain"], scored["if_bandwidth"], scored["ip1db"], scored["core_current"],
             Row("vce_min", "vce_min_v", minimum=stack.VCE_MIN_V, scale=0.1), scored["vce_max"],
             Row("tail_margin", "tail_margin_v", minimum=stack.TAIL_MARGIN_V, scale=0.05),
-            Row("follower_density", "follower_share", maximum=FOLLOWER_DENSITY_SHARE, scale=0.1))
+            Row("follower_density", "follower_share", maximum=FOLLOWER_DENSITY_SHARE, scale=0.1),
+            Row("vce_startup", "vce_startup_v", maximum=startup.maximum, scale=0.1))
 
 
 # figures whose equation is the slow one, worked out last
@@ -151,14 +167,41 @@ def from_core(core, space=SPACE):
     return np.array([float(getattr(core, free.name)) for free in space])
 
 
+def turn_on_peak_v(card, top_v, feed_ohm, largest_ma, vdd):
+    """Largest VCE (V) of a pair of devices that come on into a shared feed of feed_ohm from vdd,
+    their bases at top_v: vdd - 2 I feed_ohm - top_v + VBE(I), for I from the start-up bench's
+    floor of a conducting device to largest_ma."""
+    floor_ma = settle.IC_FLOOR_A * 1e3
+    vt = thermal_voltage_v(card.temp_c)
+    knee_ma = card.nf * vt / (2 * feed_ohm) * 1e3
+    currents = {floor_ma, largest_ma, min(max(knee_ma, floor_ma), largest_ma)}
+    return max(vdd - 2 * current * 1e-3 * feed_ohm - top_v + hbt_bias(card, current, 1.4).vbe_v
+               for current in currents)
+
+
+@lru_cache(maxsize=8192)
+def startup_vce_v(core, corner):
+    """Start-up VCE peaks (V) of the upper quads and the followers, from the node budget."""
+    lo_q = core.lo_q_bias_v + corner.vdd - stack.NOMINAL_VDD_V - STARTUP_LO_Q_SHORT_V
+    load = stack.headroom(core, corner).node("IF load nodes")
+    return {"upper quad": turn_on_peak_v(hbt(core.quad_nx, corner), lo_q, core.load_ohm, core.quad_ma, corner.vdd),
+            "follower": turn_on_peak_v(hbt(core.follower_nx, corner), load, cells.follower_feed_ohm(core),
+                                       core.follower_ma, corner.vdd) - STARTUP_FOLLOWER_OVER_V}
+
+
 def headroom_figures(core, corner, tail_vdsat_v):
     """Figures of the headroom rows, from the node budget alone."""
     budget = stack.headroom(core, corner)
+    lowest, highest = min(budget.vce.values()), max(budget.vce.values())
+
+    # a saturated stack is refused on vce_min, and the start-up law holds in forward-active operation only
+    startup = highest if lowest <= 0 else max(startup_vce_v(core, corner).values())
     return {
-        "vce_min_v": min(budget.vce.values()),
-        "vce_max_v": max(budget.vce.values()),
+        "vce_min_v": lowest,
+        "vce_max_v": highest,
         "tail_margin_v": budget.tail_vds_v - tail_vdsat_v,
         "follower_share": core.follower_ma / (core.follower_nx * core.density_ma),
+        "vce_startup_v": startup,
     }
 
 
@@ -256,7 +299,7 @@ class Evaluator:
 
     def __post_init__(self):
         self.corners = [kit.corner(corner) for corner in self.corners]
-        self.range = kit.operating_range(self.corners)
+        self.range = kit.operating_range(self.corners) + list(kit.CROSSINGS)
         self.rows = self.rows or spec_rows()
         self.lo = dict(self.lo or {"lo_dbm": 0.0, "lo_hz": 46e9, "source_ohm": 100.0})
         self.rf_hz = benches.rf_conditions(self.lo["lo_hz"])["rf_hz"]

@@ -7,10 +7,19 @@ SETTLE_TIME_CONSTANTS = 6.6
 # state and one from the reference to the base biases
 EDGES = 4
 
+# the sequencer's wait and clock of the plan
+WAIT_CYCLES = 4
+CLOCK_MHZ = 50.0
+
 
 def sequencer_ns(wait_cycles, clock_mhz):
     """(N + 4) T_clk (ns): every clock edge from a request just after an edge to the tail enable."""
     return (whole("wait cycles N", wait_cycles) + EDGES) * 1e3 / positive("clock (MHz)", clock_mhz)
+
+
+def reference_to_tail_ns(wait_cycles=WAIT_CYCLES, clock_mhz=CLOCK_MHZ):
+    """(N + 1) T_clk (ns): from the reference enable, on the third edge, to the tail enable."""
+    return (whole("wait cycles N", wait_cycles) + EDGES - 3) * 1e3 / positive("clock (MHz)", clock_mhz)
 
 
 def startup_ns(wait_cycles, clock_mhz, t_ref_ns, tau_leg_ns):

@@ -1,9 +1,10 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from marginsizer import bias, cells, checks, netlist, sizes, specification
+from marginsizer import bias, cells, checks, kit, netlist, sizes, specification
 from marginsizer.errors import InputError
 
 SIZES = "design/sizes.toml"
@@ -110,3 +111,20 @@ def test_bias_equations_against_the_small_circuit(tmp_path):
     print(checks.format_table(rows))
     assert len(rows) == 30
     assert [row.name for row in rows if not row.passed] == []
+
+
+def lo_q_settle_ns(units, core, passives, unit_a):
+    side = sizes.snap(bias.LO_BYPASS_UM)
+    resistance = (3.3 - core.lo_q_bias_v) / (units * unit_a + bias.quad_base_a(core, kit.TYPICAL))
+    return resistance * passives.cmim_f(side, side) * math.log(core.lo_q_bias_v / bias.LO_Q_RESIDUAL_V) * 1e9
+
+
+@pytest.mark.parametrize("lo_q_bias_v", [2.748, 2.9])
+def test_lo_q_string_settles_just_inside_the_reference_to_tail_time(lo_q_bias_v):
+    core = replace(cells.core_from(sizes.read(SIZES)["shm_core"], SIZES), lo_q_bias_v=lo_q_bias_v)
+    passives = kit.passives()
+    unit_a = 50e-6
+    units = bias.lo_q_string_units(core, unit_a, bias.quad_base_a(core, kit.TYPICAL), passives)
+    assert units > bias.STRING_UNITS
+    assert lo_q_settle_ns(units, core, passives, unit_a) <= 100.0
+    assert lo_q_settle_ns(units - 1, core, passives, unit_a) > 100.0

@@ -7,11 +7,8 @@ from marginsizer.errors import InputError
 FILES = ["cells/bias_dist.spice", "build/extracted/lo_polyphase.spice", "cells/shm_core.spice"]
 
 
-# The loads and the reference resistor are both rppd, but the gain at 94 GHz follows the load
-# far more than the tail current, so low rppd with slow HBTs costs about 2 dB (doc/mixer.rst).
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: with low rppd and slow devices at 85 C the conversion gain falls below the "
-                          "2 dB of the conversion_gain row (1.08 to 1.30 dB at the crossings of doc/mixer.rst)")
+# Low rppd with slow devices at 85 C is where the gain is least, and the core signed at c2d5f1e
+# fell to 1.08 to 1.30 dB here; the rppd degeneration makes the gain follow R_L / R_E (doc/mixer.rst).
 @pytest.mark.parametrize("name", ["fast_passives_slow_devices_hot", "fast_passives_slow_devices_hot_low_supply",
                                   "fast_resistors_slow_devices_hot"])
 def test_gain_with_fast_resistors_and_slow_devices_hot(name, tmp_path):

@@ -24,7 +24,7 @@ def assert_nothing_written(workspace):
     ("tests/cases/spec_nan_frequency.toml", 2, "lo.frequency_ghz must be a finite number, not nan"),
     ("tests/cases/spec_fractional_runs.toml", 18, "mixer.search_runs must be a whole number from 1 to 100000, "
                                                   "not 10.9"),
-    ("tests/cases/spec_too_few_runs.toml", 18, "search_runs = 36 is fewer than the 52 ngspice runs"),
+    ("tests/cases/spec_too_few_runs.toml", 18, "search_runs = 36 is fewer than the 74 ngspice runs"),
 ])
 def test_bad_input_fails_before_any_simulation(workspace, capsys, no_simulation, case, line, words):
     assert run_size(workspace, case) == 1
@@ -82,7 +82,7 @@ def test_byte_that_is_not_utf8_names_its_line(workspace, capsys, no_simulation):
 @pytest.mark.parametrize("runs, code, words", [
     ("0", 2, "--runs must be at least 1, not 0"),
     ("-5", 2, "--runs must be at least 1, not -5"),
-    ("36", 1, "--runs: 36 is fewer than the 52 ngspice runs that judging one core takes"),
+    ("36", 1, "--runs: 36 is fewer than the 74 ngspice runs that judging one core takes"),
 ])
 def test_runs_too_few_to_judge_a_core_fail(workspace, capsys, no_simulation, runs, code, words):
     assert run_size(workspace, "design/spec.toml", "--runs", runs) == code
@@ -92,9 +92,9 @@ def test_runs_too_few_to_judge_a_core_fail(workspace, capsys, no_simulation, run
 
 def test_runs_enough_to_judge_a_core_reach_the_simulations(workspace, no_simulation, tmp_path):
     with pytest.raises(no_simulation):
-        run_size(workspace, "design/spec.toml", "--runs", "52")
+        run_size(workspace, "design/spec.toml", "--runs", "74")
     path = tmp_path / "spec.toml"
-    path.write_text(open("tests/cases/spec_too_few_runs.toml").read().replace("search_runs = 36", "search_runs = 52"))
+    path.write_text(open("tests/cases/spec_too_few_runs.toml").read().replace("search_runs = 36", "search_runs = 74"))
     with pytest.raises(no_simulation):
         run_size(workspace, path)
 

@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -18,7 +19,7 @@ def test_rows_carry_the_specification_and_the_headroom_rules():
     limits = {item.name: (item.minimum, item.maximum) for item in ROWS}
     assert limits == {"conversion_gain": (2.0, None), "if_bandwidth": (8.0, None), "ip1db": (-12.0, None),
                       "core_current": (None, 7.0), "vce_min": (0.5, None), "vce_max": (None, 1.4),
-                      "tail_margin": (0.1, None), "follower_density": (None, 0.5)}
+                      "tail_margin": (0.1, None), "follower_density": (None, 0.5), "vce_startup": (None, 1.4)}
 
 
 @pytest.mark.parametrize("name, inside, outside", [
@@ -30,6 +31,7 @@ def test_rows_carry_the_specification_and_the_headroom_rules():
     ("vce_max", 1.39, 1.41),
     ("tail_margin", 0.11, 0.09),
     ("follower_density", 0.49, 0.51),
+    ("vce_startup", 1.39, 1.41),
 ])
 def test_margin_just_inside_and_past_each_limit(name, inside, outside):
     assert row(name).margin(inside) > 0
@@ -42,7 +44,7 @@ def test_margin_of_a_missing_figure_fails_the_row():
 
 def figures(gain, pole):
     return {"gain_db": gain, "if_bandwidth_ghz": pole, "ip1db_dbm": -5.0, "core_ma": 5.0, "vce_min_v": 0.7,
-            "vce_max_v": 1.0, "tail_margin_v": 0.2, "follower_share": 0.3}
+            "vce_max_v": 1.0, "tail_margin_v": 0.2, "follower_share": 0.3, "vce_startup_v": 1.2}
 
 
 def test_worst_in_both_orders():
@@ -136,10 +138,11 @@ def test_headroom_refusal_costs_no_simulation(corners, tmp_path, monkeypatch):
     assert evaluator.simulations == 0
 
 
-def test_headroom_is_judged_over_the_operating_range(corners, tmp_path):
+def test_headroom_is_judged_over_the_operating_range_and_the_crossings(corners, tmp_path):
     evaluator = search.Evaluator(corners, tmp_path, budget=100)
     names = set(evaluator.headroom(ACCEPTED))
-    assert len(names) == 15 and {"typical", "slow_hot@85C/3.135V", "fast_cold@-40C/3.465V"} <= names
+    assert len(names) == 15 + len(kit.CROSSINGS)
+    assert {"typical", "slow_hot@85C/3.135V", "fast_cold@-40C/3.465V", "fast_passives_slow_devices_hot"} <= names
 
 
 def test_budget_is_a_count_of_runs(corners, tmp_path, monkeypatch):
@@ -149,8 +152,8 @@ def test_budget_is_a_count_of_runs(corners, tmp_path, monkeypatch):
         evaluator.evaluate(ACCEPTED)
     # the swing at the six anchors of the candidate's quad size was simulated, the candidate itself was not
     assert evaluator.simulations == 3 * 6
-    # op and cg at 15 conditions, ifbw at 3 corners, one p1db deck
-    assert evaluator.runs_per_trial == 2 * 15 + 3 + 1
+    # op and cg at 15 conditions and 11 crossings, ifbw at 3 corners, one p1db deck
+    assert evaluator.runs_per_trial == 2 * (15 + 11) + 3 + 1
     assert evaluator.runs_to_judge == 18 + evaluator.runs_per_trial
 
 
@@ -385,6 +388,60 @@ def test_a_small_follower_at_high_current_is_refused_without_simulation(corners,
     assert not trial.simulated and trial.worst.row == "follower_density"
     assert trial.worst.margin == pytest.approx((0.5 - 6.0 / (2 * 2.608)) / 0.1)
     assert evaluator.simulations == 0
+
+
+# An Nx = 2 RF pair at 0.405 of the peak-fT density (4.2 mA of tail), 280 ohm loads and Nx = 4
+# followers at 5.2 mA: the start-up bench read 1.3984 V in the followers and 1.3589 V in the upper
+# quads at slow_hot, -40 C and 3.465 V, and 1.4567 V in the quads with LO_Q at 2.748 V on a string
+# of four units.
+FOLLOWER_BOUND = mixer.Core(rf_nx=2, density_ma=2.608, density_share=0.405, emitter_ohm=26.286, load_ohm=280.0,
+                            quad_nx=2, follower_nx=4, follower_ma=5.2, lo_q_bias_v=2.798)
+COLD_END = kit.Corner("slow_hot_cold_end", "ss", "wcs", "wcs", "wcs", -40, 3.465)
+
+
+def test_the_upper_quads_start_up_peak_falls_one_for_one_with_lo_q():
+    low = search.startup_vce_v(replace(FOLLOWER_BOUND, lo_q_bias_v=2.748), COLD_END)
+    high = search.startup_vce_v(FOLLOWER_BOUND, COLD_END)
+    assert low["upper quad"] - high["upper quad"] == pytest.approx(0.05, abs=1e-9)
+    assert low["follower"] == high["follower"]
+
+
+def test_start_up_peaks_by_hand():
+    # upper quads: 3.465 - (2.798 + 0.165 - 0.065) + VBE at VT / (2 R_L) = 36 uA at -40 C, less its drop;
+    # followers: feed at VCC over the operating load node, at VT / (2 R_FC)
+    found = search.startup_vce_v(FOLLOWER_BOUND, COLD_END)
+    vt = 8.617e-5 * 233.15
+    card = search.hbt(2, COLD_END)
+    knee_ma = card.nf * vt / (2 * 280.0) * 1e3
+    quad = 3.465 - 2 * knee_ma * 1e-3 * 280.0 - 2.898 + search.hbt_bias(card, knee_ma, 1.4).vbe_v
+    assert found["upper quad"] == pytest.approx(quad, abs=1e-6)
+    assert 1.35 < found["upper quad"] < 1.37
+    assert found["follower"] == pytest.approx(1.398, abs=0.002)
+
+
+def test_a_start_up_peak_just_past_the_limit_refuses_the_core(corners, tmp_path, monkeypatch):
+    monkeypatch.setattr(search, "simulate_candidate", forbidden)
+    monkeypatch.setattr(search, "startup_vce_v", lambda core, corner: {"upper quad": 1.401, "follower": 1.2})
+    evaluator = search.Evaluator(corners, tmp_path, budget=100)
+    trial = evaluator.evaluate(ACCEPTED)
+    assert not trial.simulated and trial.worst.row == "vce_startup"
+    assert trial.worst.margin == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("peaks", [{"upper quad": 1.2, "follower": 1.39}, {"follower": 1.39, "upper quad": 1.2}])
+def test_the_larger_start_up_peak_stands_in_both_orders(peaks, monkeypatch):
+    monkeypatch.setattr(search, "startup_vce_v", lambda core, corner: peaks)
+    assert search.headroom_figures(ACCEPTED, kit.TYPICAL, 0.2)["vce_startup_v"] == 1.39
+
+
+def test_limits_without_a_start_up_maximum_fail(tmp_path):
+    text = open(specification.MIXER).read()
+    garbled = text.replace('figure = "startup.vce_peak_v"\nmax = 1.4', 'figure = "startup.vce_peak_v"\nmin = 1.4')
+    assert garbled != text
+    path = tmp_path / "limits.toml"
+    path.write_text(garbled)
+    with pytest.raises(InputError, match="vce_startup needs a max"):
+        search.spec_rows(path)
 
 
 def test_a_choice_is_set_aside_after_its_tries(tmp_path):

@@ -123,7 +123,8 @@ def run_size(workspace, spec, *extra, runs="80"):
 
 COMMITTED = cells.core_from(sizes.read("design/sizes.toml")["shm_core"], "design/sizes.toml")
 FIGURES = {"gain_db": 5.0, "if_bandwidth_ghz": 30.0, "ip1db_dbm": -9.0, "core_ma": 5.0, "vce_min_v": 0.7,
-           "vce_max_v": 1.0, "tail_margin_v": 0.2, "follower_share": 0.3}
+           "vce_max_v": 1.0, "tail_margin_v": 0.2, "follower_share": 0.3,
+           "vce_startup_v": 1.2}
 
 
 def searched(gain_db):

@@ -38,3 +38,10 @@ def test_startup_refuses_bad_input(arguments, message):
         startup.startup_ns(*arguments)
 
 
+
+
+def test_reference_to_tail_is_n_plus_one_periods():
+    assert startup.reference_to_tail_ns() == pytest.approx(100.0)
+    assert startup.reference_to_tail_ns(6, 25) == pytest.approx(7 * 40.0)
+    with pytest.raises(ValueError, match="wait cycles"):
+        startup.reference_to_tail_ns(-1, 50)
