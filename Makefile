@@ -26,10 +26,10 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 .PHONY: help venv size check netlist layout build extract test signoff crosscheck trial mc crossings clean
 
 help:
-	@echo "make size       size the polyphase and the mixer core from design/spec.toml"
+	@echo "make size       size the polyphase, the mixer core and its bias block from design/spec.toml"
 	@echo "make check      compare every equation of the tool with its small circuit"
 	@echo "make test       build netlists and layouts, extract them and run the tests"
-	@echo "make netlist    write cells/ from $(SIZES)"
+	@echo "make netlist    write cells/, benches/quad_load.spice and benches/shm_core_noise.spice from $(SIZES)"
 	@echo "make layout     draw build/gds/ with KLayout"
 	@echo "make build      netlist and layout"
 	@echo "make extract    extract the built layouts"
@@ -46,7 +46,7 @@ help:
 # pip's -c does not reach the isolated build of the editable install, so the
 # constraints go in through PIP_CONSTRAINT to pin setuptools there as well.
 .venv/.installed: constraints.txt pyproject.toml
-	@echo "installing .venv from constraints.txt, which takes about a minute and prints nothing more"
+	@echo "installing .venv from constraints.txt, which takes about 45 s and prints nothing more"
 	test -x .venv/bin/python || python3 -m venv .venv
 	PIP_CONSTRAINT=$(CURDIR)/constraints.txt .venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@

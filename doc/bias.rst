@@ -198,7 +198,7 @@ The spare legs are loaded in every bench by a diode-connected 8 / 2 um sg13_hv_p
 Rows
 ----
 
-``signoff run signoff/mixer.toml`` in the clean-clone CI run at commit 20ae291, on the schematics of shm_core and bias_dist and the extracted lo_polyphase:
+``.ci/run`` on a clean clone of commit 45d78ed held to two cores, on the schematics of shm_core and bias_dist and the extracted lo_polyphase:
 
 .. list-table::
    :header-rows: 1
@@ -210,29 +210,29 @@ Rows
      - Range
    * - startup
      - at most 200 ns
-     - 170.6 ns
+     - 172.0 ns
      - slow_hot
-     - 168.5 to 170.6 ns
+     - 169.6 to 172.0 ns
    * - startup_range (own row)
      - at most 200 ns
-     - 170.9 ns
+     - 172.1 ns
      - slow_hot, 85 C, 3.135 V
-     - 168.5 to 170.9 ns
+     - 169.5 to 172.1 ns
    * - vce_startup
      - at most 1.4 V
-     - 1.33 V
+     - 1.357 V
      - fast_cold
-     - 1.28 to 1.33 V
+     - 1.266 to 1.357 V
    * - vce_startup_range (own row)
      - at most 1.4 V
-     - 1.37 V
+     - 1.3984 V
      - slow_hot, -40 C, 3.465 V
-     - 1.19 to 1.37 V
+     - 1.225 to 1.3984 V
    * - pd_current (stretch)
      - at most 1 uA
-     - 0.0186 uA
+     - 0.0262 uA
      - fast_cold, 85 C, 3.465 V
-     - 4.45e-05 to 0.0186 uA
+     - 4.42e-05 to 0.0262 uA
    * - vcb_off (own row)
      - at most 3.8 V
      - 3.46 V
@@ -240,9 +240,9 @@ Rows
      - 3.13 to 3.46 V
    * - hbt_off (own row)
      - at most 100 nA
-     - 5.95 nA
+     - 9.81 nA
      - fast_cold, 85 C, 3.465 V
-     - 0.00314 to 5.95 nA
+     - 0.00314 to 9.81 nA
    * - base_hold (own row)
      - at most 1000 ohm
      - 470.3 ohm
@@ -250,15 +250,15 @@ Rows
      - 257.1 to 470.3 ohm
    * - lna_leg0 (own row)
      - 80 to 120 uA
-     - 93.53 uA
+     - 93.79 uA
      - slow_hot, 85 C, 3.135 V
-     - 93.53 to 110.7 uA
+     - 93.79 to 111.0 uA
    * - lna_leg1 (own row)
      - 80 to 120 uA
-     - 93.53 uA
+     - 93.79 uA
      - slow_hot, 85 C, 3.135 V
-     - 93.53 to 110.7 uA
+     - 93.79 to 111.0 uA
 
-Every row is met on the schematic. The start-up time is set by the enable edges, which the bench's sources place where the sequencer's clock will (160 ns to the tail enable), and the tail leg adds 8 to 11 ns. vce_startup_range has 0.03 V of room, in the followers QFP and QFN at slow_hot, -40 C and 3.465 V (1.3665 V, with the lower quads at 1.306 V and the upper quads at 1.258 V in the same run, signoff run at commit 192986e). The extracted items wait for the layouts of release 4 on signoff/pending.
+Every row is met on the schematic. The start-up time is set by the enable edges, which the bench's sources place where the sequencer's clock will (160 ns to the tail enable), and the tail leg adds 10 to 12 ns. vce_startup_range has 1.6 mV of room, in the followers QFP and QFN at slow_hot, -40 C and 3.465 V (1.3984 V, with the upper quads at 1.3589 V and the lower quads at 1.186 V in the same run). The followers' peak is the load drop plus a VBE, and doc/mixer.rst (Start-up peak) gives what more room would cost. The extracted items wait for the layouts of release 4 on signoff/pending.
 
 The [[fault]] startup_path_removed deletes MNSU1 from the sizes file. Released from power-down, the reference then stays in its zero-current state and the tail carries about 1 pA through the whole window, while the operating point with the enables high still finds 4.9 mA. The post-script then prints that window, nearly 400 ns, as settle_ns, which fails the row, and leaves vce_peak_v unprinted because no HBT ever passes the 10 uA floor.

@@ -26,7 +26,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - At 94 GHz the RF input is about 69 - j213 ohm per side, so gain referred to pin voltage reads 5.3 dB low and to delivered power 6.3 dB high.
      - high
      - Transducer gain, cross-checked against RF-pair .ac current times 2/pi times R_L times the follower gain, within 1.5 dB.
-     - benches/cg.sp and its post-script give transducer gain from the available power of the 100 ohm source (tests/test_coherent.py by hand). tests/crosscheck/test_mixer_benches.py holds the sign-off's figure against the RF pair's .ac current times 2/pi times R_L times the follower gain, less the simulated switching loss: 7.31 against 5.94 dB at typical, within 1.5 dB (doc/mixer.rst, Cross-checks). The equations give transducer gain through the RF pair's input impedance from the kit's model.
+     - benches/cg.sp and its post-script give transducer gain from the available power of the 100 ohm source (tests/test_coherent.py by hand). tests/crosscheck/test_mixer_benches.py holds the sign-off's figure against the RF pair's .ac current times 2/pi times R_L times the follower gain, less the simulated loss of the quads in converting a 94 GHz tone to the 2 GHz IF, each quad at the swing of its own side: 8.16 against 7.82 dB at typical on the sign-off of commit 45d78ed, within 1.5 dB (doc/mixer.rst, Cross-checks). The equations give transducer gain through the RF pair's input impedance from the kit's model.
    * - O4
      - Adding the quad load to C left C near 3 to 17 fF and Q 6 to 22 dB below I, and the doubled capacitor could pass.
      - medium

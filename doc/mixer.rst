@@ -266,7 +266,7 @@ The quads' peak was partly the bias block's. LO_Q comes up with the reference, 1
 Corner table
 ------------
 
-``signoff run signoff/mixer.toml`` at commit 192986e on two cores (``taskset -c 2,3``), on the schematics of shm_core and bias_dist and the extracted lo_polyphase, with every bench biased by bias_dist. Every figure is the one of the clean-clone CI run at commit 20ae291 but nf_dsb, which moved with the noise bench's step (Noise, below):
+``.ci/run`` on a clean clone of commit 45d78ed held to two cores (``taskset -c 0,1``), on the schematics of shm_core and bias_dist and the extracted lo_polyphase, with every bench biased by bias_dist (build/signoff/mixer/spec/table.md of that run):
 
 .. list-table::
    :header-rows: 1
@@ -278,86 +278,86 @@ Corner table
      - Range
    * - conversion_gain
      - at least 2 dB
-     - 3.11 dB
+     - 4.37 dB
      - slow_hot
-     - 3.11 to 11.01 dB
+     - 4.37 to 11.34 dB
    * - conversion_gain_range (own row)
      - at least 2 dB
-     - 2.91 dB
+     - 4.25 dB
      - slow_hot, 85 C, 3.135 V
-     - 2.91 to 11.03 dB
+     - 4.25 to 11.37 dB
    * - if_bandwidth
      - at least 8 GHz
-     - 8.28 GHz
+     - 10.26 GHz
      - slow_hot
-     - 8.28 to 14.09 GHz
+     - 10.26 to 16.11 GHz
    * - ip1db
      - at least -12 dBm
-     - -11.4 dBm
+     - -11.53 dBm
      - fast_cold
-     - -11.4 to -8.59 dBm
+     - -11.53 to -9.34 dBm
    * - ip1db_range (own row)
      - at least -12 dBm
-     - -11.48 dBm
+     - -11.60 dBm
      - fast_cold, -40 C, 3.135 V
-     - -11.48 to -8.49 dBm
+     - -11.60 to -9.29 dBm
    * - core_current
      - at most 7 mA
-     - 5.32 mA
+     - 4.31 mA
      - fast_cold, -40 C, 3.465 V
-     - 4.4 to 5.32 mA
+     - 3.65 to 4.31 mA
    * - vce_max
      - at most 1.4 V
-     - 1.2 V
+     - 1.17 V
      - fast_cold, 85 C, 3.465 V
-     - 0.881 to 1.2 V
+     - 0.924 to 1.17 V
    * - vce_peak
      - at most 1.4 V
-     - 1.13 V
+     - 1.17 V
      - fast_cold
-     - 1.01 to 1.13 V
+     - 1.04 to 1.17 V
    * - vce_peak_range (own row)
      - at most 1.4 V
      - 1.36 V
      - fast_cold, 85 C, 3.465 V
-     - 0.967 to 1.36 V
+     - 1.05 to 1.36 V
    * - vce_min (own row)
      - at least 0.5 V
-     - 0.655 V
+     - 0.602 V
      - slow_hot, -40 C, 3.135 V
-     - 0.655 to 0.785 V
+     - 0.602 to 0.701 V
    * - phase_error
      - at most 5 deg
-     - 0.86 deg
+     - 0.748 deg
      - slow_hot
-     - 0.393 to 0.86 deg
+     - 0.265 to 0.748 deg
    * - lo_swing (stretch)
      - measured
-     - 102.3 mV
+     - 102.7 mV
      - slow_hot
-     - 102.3 to 124 mV
+     - 102.7 to 126.2 mV
    * - lo_swing_range (stretch, own row)
      - measured
-     - 102.3 mV
+     - 102.6 mV
      - slow_hot, 85 C, 3.465 V
-     - 102.3 to 124.4 mV
+     - 102.6 to 126.5 mV
    * - total_current (stretch)
      - measured
-     - 19.92 mA
+     - 15.74 mA
      - slow_hot
-     - 19.92 to 23.66 mA
+     - 15.74 to 19.01 mA
    * - lo2_leakage (stretch)
      - measured
-     - -140.1 dBm
+     - -134.2 dBm
      - slow_hot
-     - -140.1 to -120.6 dBm
+     - -134.2 to -115.1 dBm
    * - nf_dsb (stretch, typical only)
      - measured
-     - 13.65 dB
+     - 13.29 dB
      - typical
      - one run
 
-Every row that the core alone can show is met on the schematic, several with little room: ip1db by 0.52 dB, the IF bandwidth by 0.28 GHz, vce_peak_range by 0.04 V and the conversion gain by 0.91 dB, before the extraction of release 4 takes its share. The start-up and power-down rows are in doc/bias.rst. The extracted item of every row above stays on signoff/pending until the core and the bias block are laid out. The LO leakage is that of a perfectly matched schematic, and its cross-check below is a listed miss.
+Every row that the core alone can show is met on the schematic. The least room is in ip1db (0.47 dB at fast_cold and 0.40 dB at -40 C and 3.135 V) and vce_peak_range (0.04 V), while the conversion gain has 2.25 dB and the IF bandwidth 2.26 GHz for the wiring of release 4 (Room for the wiring, above, with 8.8 fF per node). The start-up and power-down rows are in doc/bias.rst. The extracted item of every row above stays on signoff/pending until the core and the bias block are laid out. The LO leakage is that of a perfectly matched schematic, and its cross-check below is a listed miss.
 
 Noise
 -----
@@ -373,7 +373,7 @@ On the static case, with the LO held in one state, the transient's output noise 
 Cross-checks
 ------------
 
-Each figure that signoff does not re-simulate is held against a second estimate at one point. The cross-checks in tests/crosscheck run after ``make signoff`` (``make crosscheck``): each reads its bench figure from the values and run folders of that sign-off (build/signoff/mixer/report.json and spec/values.csv) and simulates only its second estimate, so no bench runs twice in CI. A missing report, row, condition or printed figure fails the cross-check. The figures below are from ``make crosscheck`` after ``signoff run signoff/mixer.toml`` at commit 192986e, with the extracted lo_polyphase.
+Each figure that signoff does not re-simulate is held against a second estimate at one point. The cross-checks in tests/crosscheck run after ``make signoff`` (``make crosscheck``): each reads its bench figure from the values and run folders of that sign-off (build/signoff/mixer/report.json and spec/values.csv) and simulates only its second estimate, so no bench runs twice in CI. They take the cells from the run's own cells.spice, not from cells/. The second estimates take their devices from design/sizes.toml, so they refuse a sizes file that differs from the core the run drew, and signoff must run again after a change of the sizes. A missing report, row, condition or printed figure fails the cross-check, and so does a value or printed figure that is not a finite number. The figures below are from ``make crosscheck`` after ``signoff run signoff/mixer.toml`` at commit 192986e, with the extracted lo_polyphase, but those of the gain and the LO leakage, which are from the sign-off of commit 45d78ed, and those of the RF source's noise and the peak VCE's window, from the sign-off of commit d6d6156.
 
 .. list-table::
    :header-rows: 1
@@ -387,8 +387,8 @@ Each figure that signoff does not re-simulate is held against a second estimate 
      - 4.858 mA in the four upper-quad collectors, which reach the loads, on the op bench's own deck
      - 2 %
    * - gain_db, typical
-     - 7.31 dB
-     - 5.94 dB from the RF pair's .ac current at 94 GHz with the quads held static (15.9 mA for 1 V of source), times 2/pi, times R_L (217 ohm), times the follower's .ac gain (0.78), less the switching loss of 4.75 dB simulated at the 118 mV of LO that the iq bench of the same sign-off gives
+     - 8.16 dB (sign-off of commit 45d78ed)
+     - 7.82 dB from the RF pair's .ac current at 94 GHz with the quads held static (14.2 mA for 1 V of source), times 2/pi, times R_L (280 ohm), times the follower's .ac gain (0.712), less the 3.32 dB that the two quads lose in converting a 94 GHz tone to the 2 GHz IF, each at the swing of its own side in the iq bench of the same sign-off (119.2 mV of LO_I, 131.3 mV of LO_Q). The cg record with its IF halved or doubled reads 2.14 or 14.18 dB, and both fail
      - 1.5 dB
    * - f3db_ghz, typical
      - 10.40 GHz
@@ -396,28 +396,47 @@ Each figure that signoff does not re-simulate is held against a second estimate 
      - 10 %
    * - ip1db, fast_cold
      - -11.40 dBm from the p1db levels
-     - -12.72 dBm from the equations at the 123 mV swing of the sign-off
+     - -12.72 dBm from the compression equation at the 123 mV swing of the sign-off
      - 1.5 dB
-   * - small-signal gain of the p1db sweep, typical
+   * - small-signal gain of the p1db sweep, typical (consistency check, not a second estimate)
      - 7.3073 dB at its -30 dBm level
      - the cg bench's gain_db, 7.3073 dB
      - 0.2 dB
    * - vce_peak_v, fast_cold, 85 C, 3.465 V (worst of vce_peak_range)
      - 1.3649 V in the RF pair
-     - the same from the node voltages that the run wrote, each HBT's collector and emitter found from the cells' netlists
+     - the same from the node voltages that the run wrote, each HBT's collector and emitter found from the netlists of the run's cells, over the last IF period found again from the record's stop time and the deck's RF and LO frequencies
      - 1 mV
+   * - RF source noise of the noise bench, typical (the reference of nf_dsb)
+     - 3.29e-22 and 3.24e-22 A^2/Hz on the two sides over 0.5 to 200 GHz, from the bench's own source lines run alone for 40 ns
+     - 4kT/R of 50 ohm at the run's 27 C, 3.315e-22 A^2/Hz
+     - 0.5 dB
    * - static output noise, typical
      - 1.06e-16 V^2/Hz from the transient noise sources
      - 9.32e-17 V^2/Hz from .noise, 0.57 dB apart
      - 1 dB
    * - lo2_leak_dbm, typical, one base fed 1 mV high (listed miss)
-     - -73.4 dBm for 21.8 uA of RF pair imbalance
-     - -67.5 dBm from (4/pi) times the imbalance, less the 4.13 dB switching loss, times the load node's 57 ohm and the follower's 0.19 at 92 GHz; the 5.9 dB between them is also held between 4.5 and 7.5 dB, so a further error fails
+     - -69.8 dBm for 17.8 uA of RF pair imbalance (sign-off of commit 45d78ed)
+     - -64.6 dBm from (4/pi) times the imbalance, less the 4.01 dB switching loss at the swing of the run's polyphase, times the load node's 68 ohm and the follower's 0.27 at 92 GHz; the 5.2 dB between them is also held between 4.5 and 7.5 dB, so a further error fails
      - 3 dB
 
 The power-down, start-up and bias figures are in doc/bias.rst.
 
-The leakage estimate reads 6 dB high. The follower agrees with it (0.185 from the load nodes to the output in the bench, 0.192 alone), so the load nodes carry about half the 2 x LO current that the switching circuit and the load node's impedance predict, and the cause is not found yet. A factor of 2 in voltage moves the gain by 6 dB, and gain referred to the delivered power or to the pin voltage rather than the available power is 5 to 6 dB off (design review, O3), so the 1.5 dB tolerance catches either. The second estimate of the gain reads 1.4 dB low because the RF pair's collectors are held at a fixed voltage, where the quads would present their emitter impedance, and because the small switching circuit loses more than the core as the swing falls (1.0 dB low at the 128 mV of the schematic polyphase, 1.4 dB at the 118 mV of the extracted one).
+ip1db's second estimate is the compression equation, held to the p1db bench at fast_cold, the corner of highest gain where the search runs that bench. The small-signal gain of the sweep against the cg bench is only a consistency check. It shows that the sweep starts from the circuit and source of the gain row, but both benches read the gain with the same coherent code, so an error that both share, such as a wrong load drawn in both decks, passes it.
+
+nf_dsb is the output noise over that of the RF source alone, so the source's own noise is the noise figure's reference. Its cross-check runs the lines of the signed-off deck that draw the RF source, without the core, and holds each side's noise current to 4kT/R of the 50 ohm at the run's temperature. The static noise case keeps its own copy of the source, so it cannot catch an error in the bench's. With the bench's source noise taken over 25 ohm instead of 50, which doubles the noise power that nf_dsb is referred to, the sides read 2.98 and 2.91 dB high, and a test plants this change in a copy of the deck and holds the cross-check to fail on it.
+
+vce_peak counts every level up to -12 dBm over its last IF period and leaves out the first nanosecond, where the bench starts the LO and the RF at full amplitude from the operating point. At fast_cold, 85 C and 3.465 V the RF pair of the -12 dBm record peaks there at 1.4348 V, against 1.3649 V over the last IF period. The peak comes from the LO's step, not from the RF. On copies of that run's deck, run by hand and not committed, the RF pair peaked at 1.3647 V with the RF stepped to -12 dBm after the LO had run for 1 ns, at 1.3649 V with the RF on from the start and the LO brought up over 50 ps (about two LO periods), and at 1.3767 V with the LO stepped on and no RF. With the LO stepped on within 1 ps and the RF at -12 dBm it read 1.4336 V, which is the only case found above the 1.4 V limit. The cross-check finds the last IF period on its own and prints the peak with the settling too, and its test shows that a window reaching into the settling reads 1.4348 V and fails.
+
+The leakage estimate reads 5.2 dB high on the sign-off of commit 45d78ed and read 5.5 dB high on that of commit d6d6156. On the core of d6d6156 the follower agreed with it (0.185 from the load nodes to the output in the bench, 0.191 alone), so the load nodes carry about half the 2 x LO current that the switching circuit and the load node's impedance predict, and the cause is not found yet. A factor of 2 in voltage moves the gain by 6 dB, and gain referred to the delivered power or to the pin voltage rather than the available power is 5 to 6 dB off (design review, O3), so the 1.5 dB tolerance catches either.
+
+The second estimate of the gain reads 0.34 dB low on the sign-off of commit 45d78ed (``pytest tests/crosscheck/test_mixer_benches.py -k gain`` after it). Its conversion loss comes from the switching circuit driven the way the mixer converts: a 94 GHz current in place of the RF pair, the product read at the 2 GHz IF, and each quad at the swing of its own side in the iq bench. The LO2 leak reads the same circuit with a DC imbalance, the product at 92 GHz and both quads at the smaller I swing. That reading gives 4.01 dB instead of 3.32 dB, and with it the gain's estimate read 7.13 dB, 1.03 dB low and only 0.47 dB inside the tolerance. Of the 0.69 dB, the product read at 92 GHz instead of at the IF is 0.43 dB, and the I/Q amplitude imbalance at the quad bases (the Q sides are 0.84 dB above the I sides) is the other 0.26 dB.
+
+Probes in a copy of that sign-off's typical cg deck, run by hand and not committed, show what the estimate still leaves out. These four terms add up to the 0.34 dB:
+
+- The RF pair gives the quads 13.4 mA for 1 V of source, 0.53 dB less than the 14.2 mA it gives held collectors.
+- The follower alone reads 0.712 at 2 GHz, 0.59 dB below the 0.762 it gives in the core. Its leg's gate line VGF moves by 0.083 V for 1 V at the base, while in the core the two sides swing in opposite senses and hold VGF still. With VGF held by 1 uF in a copy of the follower's deck, the follower alone reads 0.763.
+- The quads switch at 129.9 mV of LO_I and 143.1 mV of LO_Q, 0.75 dB above the iq bench's .ac swing, and the core's conversion loses 2.99 dB against the estimate's 3.32 dB.
+- The load nodes present 278.0 ohm at 2 GHz against the 279.9 ohm of the kit's formula, 0.06 dB.
 
 Crossings
 ---------

@@ -29,6 +29,41 @@ With equal loads on both outputs the ratio of I to Q is 1 / (j omega R C) at eve
 
 The predicted table (doc/predicted.md) compares the equations with .ac runs of the schematic, and tests/test_rc_proof.py holds the balance frequency of both the schematic and the extracted netlist to the prediction within 10 % at every corner. The schematic balances within 0.3 % of the prediction. The extracted netlist balances 7 to 8 % lower (42.6, 36.0 and 51.0 GHz at typical, slow_hot and fast_cold, from predict.simulate_balance on build/extracted/lo_polyphase.spice at commit 0d5ce71), because the wiring adds capacitance to both branches. That costs amplitude balance (0.77 dB at typical) but not phase, and the tool does not yet size for it.
 
+Capacitor size
+~~~~~~~~~~~~~~
+
+The kit's cap_cmim model gives 7 to 75 um as its valid range of w and l, while the four capacitors are drawn at 4.74 um (34.6 fF), which the kit's DRC allows (1.14 um at least). The smallest square inside that range holds 74.6 fF, which balances at 46 GHz with R = 46 ohm, and there the equations give 0.102 V of loaded swing against 0.123 V at 100 ohm, 1.6 dB less LO at the quads. We keep the smaller capacitors and hold what a 20 % error in their capacitance would do. benches/polyphase_cap_error.py draws every cap_cmim of lo_polyphase 20 % smaller and 20 % larger, runs the iq bench at the three corners, and judges the committed core through each network on the search's benches at all 26 conditions, on the schematic and without the wiring allowance (``.venv/bin/python benches/polyphase_cap_error.py`` on the tree of commit 45d78ed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 0.8 C
+     - C as drawn
+     - 1.2 C
+   * - phase error, worst corner
+     - 0.41 deg
+     - 0.33 deg
+     - 0.29 deg
+   * - loaded swing per side, least
+     - 112.4 mV
+     - 110.9 mV
+     - 99.5 mV
+   * - conversion_gain, least
+     - 3.39 dB
+     - 3.58 dB
+     - 3.47 dB
+   * - if_bandwidth, least
+     - 10.26 GHz
+     - 10.26 GHz
+     - 10.26 GHz
+   * - ip1db, least
+     - -11.62 dBm
+     - -11.55 dBm
+     - -11.54 dBm
+
+The balance moves with 1 / C, so the swing at slow_hot falls by 10 % with 20 % more capacitance, but every row keeps its margin, and the rows of the operating point do not move at all. A model error of that size in the small capacitors costs the conversion gain 0.2 dB at most.
+
 Layout
 ------
 

@@ -11,11 +11,18 @@ The sizing tool
    * - ``marginsizer size``
      - sizes the polyphase, the mixer core and the bias block, writes design/sizes.toml, cells/ and the predicted table (build/predicted.md and doc/predicted.md)
    * - ``marginsizer netlist``
-     - writes the netlists of cells/ from the sizes file, which is how a planted fault reaches the netlist and the layout
+     - writes the netlists of cells/, the iq bench's quad load (benches/quad_load.spice) and the noise bench's copy of the core (benches/shm_core_noise.spice) from the sizes file, which is how a planted fault reaches the netlist and the layout
    * - ``marginsizer check``
      - runs every comparison of an equation with its small circuit and prints prediction, simulation and error
 
-``size`` checks that it can write every output before it simulates anything, and writes them all together at the end. A replaced file keeps its mode. It first judges the core of the sizes file it is about to replace, on the same benches as any candidate, and keeps it when it still meets every row, so a signed design does not move without cause. Otherwise it searches. When the best core it finds misses a row, it prints the table and each unmet row with its figure, writes nothing, and exits with 1. ``check`` exits with 1 when any comparison lies outside its tolerance and names each one. ``--jobs`` sets how many ngspice runs go at once (the core count by default, ``JOBS`` from make), before or after the command, and every run stops with an error naming its deck after 600 s, which no deck of the tool comes near. A run takes a lock on its work folder, so a second ``size`` or ``check`` in the same folder stops at once. New files follow the umask. ``size`` prints a line for each batch of ngspice runs with the count so far and one for each candidate, and ends with one summary line: met or missed, the worst row with its margin and corner, the run count and the minutes. Ctrl-C ends the ngspice runs in flight, writes nothing and exits with 130. Unknown keys and tables of the specification input, numbers that are not finite, a limits file of another kit or without a typical corner, a budget smaller than the 74 runs that judging one core takes, and counts in the sizes file outside their range each stop the command before any simulation, with an error naming the file and line. A fault patch that no longer applies to the new sizes stops ``size`` with 1, since the fault would have to be planted again.
+``size`` checks that it can write every output before it simulates anything, and writes them all together at the end. A replaced file keeps its mode. It first judges the core of the sizes file it is about to replace, on the same benches as any candidate, and keeps it when it still meets every row, so a signed design does not move without cause. Otherwise it searches. When the best core it finds misses a row, or the polyphase loaded by that core's quads misses the phase_error row of the specification at a corner, it prints the table and each unmet row with its figure, writes nothing, and exits with 1. The phase limit is the specification's alone, and an input that still gives ``phase_error_max_deg`` is refused with an error that names the key. ``check`` exits with 1 when any comparison lies outside its tolerance and names each one. ``--jobs`` sets how many ngspice runs go at once (the core count by default, ``JOBS`` from make), before or after the command, and every run stops with an error naming its deck after 600 s, which no deck of the tool comes near. A run takes a lock on its work folder, so a second ``size`` or ``check`` in the same folder stops at once. New files follow the umask. ``size`` prints a line for each batch of ngspice runs with the count so far, one every 30 s while a batch runs with how many of its runs are done (``ngspice: 9 of 15 runs done``), and one for each candidate, and ends with one summary line: met or missed, the worst row with its margin and corner, the run count and the minutes. Ctrl-C ends the ngspice runs in flight, writes nothing and exits with 130. Unknown keys and tables of the specification input, numbers that are not finite, a limits file of another kit or without a typical corner, a budget smaller than the 74 runs that judging one core takes, and counts in the sizes file outside their range each stop the command before any simulation, with an error naming the file and line. So do sides above the kit's largest (10 um per finger and 10 um of length for sg13_hv_nmos and sg13_hv_pmos, 1000 um for either side of an rppd), a note of the sizes file that is not a number, a table of it that is not one of the three cells, a sizes file without a cell that the command needs, a byte-order mark at the top of any TOML input, and an empty path given to an option. A misspelt key of the specification input is named as unknown, rather than as the missing key it stands for. ``check`` reads the sizes file, the netlists of cells/ and its benches before its first run, and ``size`` reads its benches, so a missing or empty file, a bench of comments alone and a bench whose wrdata lines write another file than the one the tool reads are named at once. ``check --lo-peak-v`` takes a swing above 0 and at most 1 V. When ``--cells`` names a folder other than cells/ and ``--quad-load`` is not given, ``netlist`` and ``size`` write the quad load and the noise bench's copy of the core beside the cells, so a trial run leaves benches/ alone. Every fault patch of tests/faults/ that plants a fault in the sizes file is written again with the new sizes, from its entry in ``faults.SIZED`` (the device, the value changed and what must catch it), so a new specification sizes to completion and each fault is planted in the new design. With ``frequency_ghz = 47`` or ``capacitance_ff = 30`` in the input, the doubled series capacitor is still predicted past the phase limit at every corner (tests/test_sizing.py).
+
+Running ngspice
+---------------
+
+Every run gets a folder of its own with the deck and a .spiceinit (the kit's, plus ``set num_threads=1``), and spicelib's ngspice runner (NGspiceSimulator) starts ``ngspice -b -o NAME.log -r NAME.raw NAME.sp`` there. We switch off the ``-D ngbehavior=kiltpsa`` that spicelib adds by default, so the command is the same as when the tool started ngspice itself. A batch runs on a pool of ``--jobs`` threads of our own, and the 600 s limit, the errors that name the deck and line and the figures of the log are ours too.
+
+We do not use spicelib's SimRunner, because it cannot serve Ctrl-C. Its ``kill_all_spice`` looks for processes with the name of the base Simulator class, which is empty, so it ends nothing. With spicelib 1.6.4, an RC deck with ``tran 1f 10u`` started by SimRunner was still running 2 s after the call. Had it found the name, it would have ended every ngspice of the machine, other users' runs included, because it matches by name over all processes. SimRunner also renames the log of a failed run to .fail, while our error checks read the .log. The runner itself starts ngspice with ``subprocess.run`` on the calling thread, so a Ctrl-C on the main thread never reaches the runs on the pool's threads (two runs of that deck were still going 3 s after the interrupt). On Ctrl-C we therefore kill every child process of ours whose working folder is that of a run in flight, and keep at it until every run has returned, since a run can have registered its folder a moment before its process starts. The command-line tests interrupt ``size`` and ``check`` during fake ngspice runs of 600 s and find none of them left.
 
 Modules
 -------
@@ -38,7 +45,7 @@ The imports run one way, from the kit's files up to the commands.
    * - polyphase
      - sizing and predicted figures of lo_polyphase
    * - faults
-     - applies a fault patch of tests/faults/ to a copy of the sizes file
+     - the faults planted in the sizes file, their patches written for given sizes, and a patch applied to a copy
    * - hbt
      - the npn13G2 card at a corner and its VBIC bias physics: VBE with the knee and self-heating, gm, junction capacitances
    * - headroom
@@ -56,7 +63,7 @@ The imports run one way, from the kit's files up to the commands.
    * - devices
      - npn13G2 fT sweep and peak-fT current density, fT by the 20 dB/decade slope and by the unity crossing of h21
    * - simulate
-     - batch ngspice, one thread and one folder per run, a bench at every corner, errors that name the deck and line, and the runs in flight ended on Ctrl-C
+     - batch ngspice through spicelib, one thread and one folder per run, a bench at every corner, errors that name the deck and line, and the runs in flight ended on Ctrl-C
    * - wrdata, iq, coherent, compression
      - the one reader of bench data files (numbers only, so nan and inf fail), the I/Q figures, the coherent DFT of the cg bench and the 1 dB point of a level sweep
    * - benches

@@ -262,6 +262,9 @@ def leg_settle_ns(path):
         raise InputError(path, f"no {', '.join(missing)} column")
     time_s, enable = np.asarray(columns["time"]), np.asarray(columns["en_tail"])
     current, final = np.asarray(columns["itail"]), columns["final"][0]
+    if max(columns["final"]) != min(columns["final"]):
+        raise InputError(path, f"final changes between rows (from {min(columns['final']):g} to "
+                               f"{max(columns['final']):g} A), so the record is not of one run")
     if final <= 0:
         raise InputError(path, "the operating point carries no tail current")
     rising = np.nonzero(enable > enable.max() / 2)[0]

@@ -2,15 +2,34 @@ import argparse
 import fcntl
 import math
 import os
+import re
 import sys
 import time
 from contextlib import contextmanager
 from dataclasses import replace
 from pathlib import Path
 
-from . import (__version__, benches, bias, checks, devices, equations, kit, mixer, netlist, polyphase, predict, search,
-               simulate, sizes, specification)
-from . import cells as cells_module
+
+def missing_module(name):
+    """The error for a Python without one of the project's packages. make exports PYTHON, so a
+    run from make is told about it."""
+    if "PYTHON" in os.environ:
+        fix = "PYTHON must name a Python with the project's packages (pyproject.toml), or be left unset so " \
+              "that make uses .venv"
+    else:
+        fix = "run marginsizer with a Python that has the project's packages (pyproject.toml), such as the " \
+              ".venv/bin/python that make venv installs"
+    return f"marginsizer: error: {sys.executable} has no module {name}; {fix}"
+
+
+try:
+    from . import (__version__, benches, bias, checks, devices, equations, faults, kit, mixer, netlist, polyphase,
+                   predict, search, simulate, sizes, specification)
+    from . import cells as cells_module
+except ModuleNotFoundError as error:
+    if (error.name or "").split(".")[0] == __package__:
+        raise
+    sys.exit(missing_module(error.name))
 from .errors import InputError, SimulationError
 
 
@@ -23,6 +42,83 @@ def cells_folder(path):
     if path.exists() and not path.is_dir():
         raise InputError(path, "is not a folder")
     return path
+
+
+# An empty path stands for the folder the command runs in, which is the project's root under make.
+def named_path(text):
+    if not text.strip():
+        raise argparse.ArgumentTypeError("must name a file or folder, not an empty string")
+    return text
+
+
+# largest LO swing per side: at 1 V the upper quad's bases (LO_Q near 2.8 V) already swing past the 3.3 V supply
+LARGEST_SWING_V = 1.0
+
+
+def swing_v(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a number in V, not {text!r}") from None
+    if not 0 < value <= LARGEST_SWING_V:
+        raise argparse.ArgumentTypeError(f"must lie above 0 and at most {LARGEST_SWING_V:g} V, not {text}")
+    return value
+
+
+def input_text(path, what):
+    """Text of an input file; a missing, unreadable or empty one is an error naming it."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise InputError(path, f"{what} not found") from None
+    except UnicodeDecodeError:
+        raise InputError(path, f"the {what} is not UTF-8 text") from None
+    except OSError as error:
+        raise InputError(path, f"cannot read the {what}: {error.strerror}") from None
+    if not text.strip():
+        raise InputError(path, f"the {what} is empty")
+    return text
+
+
+WRDATA = re.compile(r"^\s*wrdata\s+(\S+)", re.I | re.M)
+
+
+def bench_deck(path, data=None):
+    """Refuse a bench that ngspice would run without a word and without the data the tool reads
+    afterwards: an empty one, one of comments alone, or one whose wrdata lines write other files."""
+    text = input_text(path, "bench")
+    body = [line for line in text.splitlines()[1:] if line.strip() and not line.lstrip().startswith("*")]
+    if not body:
+        raise InputError(path, "the bench holds a title line and comments, and nothing to simulate")
+    written = WRDATA.findall(text)
+    if data and written and not any(name.startswith(data) for name in written):
+        raise InputError(path, f"the bench writes {', '.join(written)}, not the {data} that the tool reads")
+
+
+def size_benches():
+    return [(predict.BALANCE, "balance.data"), (benches.IQ, "iq.data"), (benches.OP, None), (benches.CG, "cg.data"),
+            (benches.IFBW, "ifbw.data"), (benches.P1DB, "p1db")]
+
+
+def check_benches():
+    return [(checks.BENCHES["tail"], None), (checks.BENCHES["pole"], "pole.data"), (checks.BENCHES["gain"], None),
+            (checks.BENCHES["stack"], None), (checks.BENCHES["switch"], None),
+            (checks.BIAS_BENCH, "check_bias.data"), (predict.BALANCE, "balance.data")]
+
+
+def cell_netlist(folder, name):
+    path = Path(folder) / f"{name}.spice"
+    text = input_text(path, f"netlist of {name}")
+    if not re.search(rf"^\s*\.subckt\s+{name}\s", text, re.I | re.M):
+        raise InputError(path, f"holds no .subckt {name}; marginsizer netlist writes it from the sizes file")
+    return path
+
+
+def require_cells(found, path, needed, command):
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise InputError(path, f"holds no {' or '.join(f'[{name}]' for name in missing)}, which {command} needs")
 
 
 LOCK = "marginsizer.lock"
@@ -49,6 +145,17 @@ def locked(workdir):
 
 QUAD_LOAD = benches.QUAD_LOAD
 NOISE_NETLIST = "shm_core_noise.spice"
+CELLS_FOLDER = "cells"
+
+
+def quad_load_path(arguments):
+    """The quad load to write: the one given, the project's own while the cells go to cells/, and
+    otherwise one beside the cells, so that a trial written elsewhere leaves benches/ alone."""
+    if arguments.quad_load is not None:
+        return arguments.quad_load
+    if Path(arguments.cells).resolve() == Path(CELLS_FOLDER).resolve():
+        return QUAD_LOAD
+    return str(Path(arguments.cells) / Path(QUAD_LOAD).name)
 
 
 def netlist_texts(cells, sizes_path, cells_dir, quad_load=QUAD_LOAD):
@@ -67,7 +174,9 @@ def netlist_texts(cells, sizes_path, cells_dir, quad_load=QUAD_LOAD):
 
 
 def write_netlists(sizes_path, cells_dir, quad_load=QUAD_LOAD):
-    texts = netlist_texts(sizes.read(sizes_path), sizes_path, cells_dir, quad_load)
+    found = sizes.read(sizes_path)
+    require_cells(found, sizes_path, sizes.CELLS, "netlist")
+    texts = netlist_texts(found, sizes_path, cells_dir, quad_load)
     for target in texts:
         sizes.writable(target)
     return sizes.write_all(texts)
@@ -128,6 +237,14 @@ def previous_core(path):
     return cells_module.core_from(found["shm_core"], path) if "shm_core" in found else None
 
 
+def phase_misses(phase_error_deg):
+    """'lo_polyphase at corner: figure against limit' for every corner whose simulated phase error,
+    loaded by the sized core's quads, is past the specification's phase_error row."""
+    limit = specification.Specification(specification.POLYPHASE).bound("phase_error", "max")
+    return [f"lo_polyphase at {corner}: phase error {value:.2f} degrees, at most {limit:g}"
+            for corner, value in phase_error_deg.items() if not value <= limit]
+
+
 def unmet(trial, rows):
     """'row at corner: figure against limit' for every row that the trial misses, where the row
     has a figure (ip1db is simulated at one corner only)."""
@@ -161,9 +278,11 @@ def outcome(trial, rows, runs, start):
 
 def command_size(arguments):
     start, first_run = time.monotonic(), simulate.RUNS
+    arguments.quad_load = quad_load_path(arguments)
     netlists = [Path(arguments.cells) / f"{name}.spice" for name in ("lo_polyphase", "shm_core", "bias_dist")]
     netlists += [Path(arguments.quad_load), Path(arguments.quad_load).with_name(NOISE_NETLIST)]
-    outputs = [Path(arguments.sizes), *netlists, *map(Path, arguments.table)]
+    patches = [Path(arguments.faults) / f"{fault.name}.patch" for fault in faults.SIZED]
+    outputs = [Path(arguments.sizes), *netlists, *map(Path, arguments.table), *patches]
     cells_folder(arguments.cells)
     for path in [*outputs, Path(arguments.workdir) / LOCK]:
         sizes.writable(path)
@@ -172,6 +291,8 @@ def command_size(arguments):
         spec = polyphase.read_spec(arguments.spec)
         search.read_spec(arguments.spec)
         specification.Specification(specification.POLYPHASE)
+        for bench, data in size_benches():
+            bench_deck(bench, data)
         cell = polyphase.size(spec, kit.passives(), arguments.spec)
         planted = predict.planted_faults(cell, arguments.spec, workdir / "faults")
         subckt = netlist.subcircuit(cell, arguments.sizes)
@@ -191,13 +312,17 @@ def command_size(arguments):
         print(table, end="")
 
         summary = outcome(trial, rows, simulate.RUNS - first_run, start)
-        if not trial.meets:
-            for line in unmet(trial, rows) if trial.figures else []:
+        missed = phase_misses({name: result.phase_error_deg for name, result in swing.items()})
+        if missed or not trial.meets:
+            for line in missed + (unmet(trial, rows) if trial.figures else []):
                 say(f"unmet: {line}")
-            raise InputError(arguments.spec, f"{summary}, nothing was written")
+            verdict = summary if not trial.meets else f"missed phase_error at {missed[0].split(':')[0]}"
+            raise InputError(arguments.spec, f"{verdict}, nothing was written")
         written = {cell.name: cell, "shm_core": core_cell(trial), "bias_dist": bias_cell}
         texts = {outputs[0]: sizes.render(written, arguments.spec)}
         texts.update(netlist_texts(written, arguments.sizes, arguments.cells, arguments.quad_load))
+        texts.update({path: faults.patch_text(fault, written, arguments.spec)
+                      for path, fault in zip(patches, faults.SIZED)})
         texts.update({path: table for path in map(Path, arguments.table)})
         for path in sizes.write_all(texts):
             say(f"wrote {path}")
@@ -207,19 +332,27 @@ def command_size(arguments):
 def command_check(arguments):
     sizes.writable(Path(arguments.workdir) / LOCK)
     spec = polyphase.read_spec(arguments.spec)
+
+    # every input before the first run
+    cells = sizes.read(arguments.sizes)
+    biased = "bias_dist" in cells
+    require_cells(cells, arguments.sizes, ["lo_polyphase", *(["shm_core"] if biased else [])], "check")
+    core = cells_module.core_from(cells["shm_core"], arguments.sizes) if biased else None
+    polyphase_netlist = cell_netlist(arguments.cells, "lo_polyphase")
+    bias_netlist = cell_netlist(arguments.cells, "bias_dist") if biased else None
+    for bench, data in check_benches():
+        bench_deck(bench, data)
+
     with locked(arguments.workdir) as workdir:
         corners = specification.corners(specification.POLYPHASE)
         rows = checks.run_checks(workdir / "mixer", corners=corners, lo_peak_v=arguments.lo_peak_v,
                                  lo_hz=spec.frequency_hz)
 
-        cells = sizes.read(arguments.sizes)
-        if "bias_dist" in cells:
-            core = cells_module.core_from(cells["shm_core"], arguments.sizes)
-            rows += checks.bias_rows(cells["bias_dist"], core, corners, workdir / "bias",
-                                     Path(arguments.cells) / "bias_dist.spice")
+        if biased:
+            rows += checks.bias_rows(cells["bias_dist"], core, corners, workdir / "bias", bias_netlist)
 
         cell = cells["lo_polyphase"]
-        balance = predict.simulate_balance(Path(arguments.cells) / "lo_polyphase.spice", corners, workdir / "balance")
+        balance = predict.simulate_balance(polyphase_netlist, corners, workdir / "balance")
         for corner in corners:
             resistance, capacitance = polyphase.drawn_values(cell, kit.passives(corner))
             rows.append(checks.compare(f"polyphase balance, {corner.name}",
@@ -241,13 +374,15 @@ def command_check(arguments):
 
 
 def command_netlist(arguments):
-    for target in write_netlists(arguments.sizes, arguments.cells, arguments.quad_load):
+    for target in write_netlists(arguments.sizes, arguments.cells, quad_load_path(arguments)):
         print(f"wrote {target}")
 
 
 def parser():
     top = argparse.ArgumentParser(prog="marginsizer",
-                                  description="Sizes and checks the 94 GHz subharmonic mixer on IHP SG13G2.")
+                                  description="Sizes and checks the 94 GHz subharmonic mixer on IHP SG13G2.",
+                                  epilog="Each command takes options of its own, which marginsizer COMMAND --help "
+                                         "lists.")
     top.add_argument("--version", action="version", version=f"marginsizer {__version__}")
     top.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                      help="ngspice runs at once (default: %(default)s, the cores this process may use)")
@@ -261,35 +396,46 @@ def parser():
         return found
 
     size = command("size", "size the cells from the specification input")
-    size.add_argument("--spec", default="design/spec.toml", help="specification input (default: %(default)s)")
-    size.add_argument("--sizes", default="design/sizes.toml", help="sizes file to write (default: %(default)s)")
-    size.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
-    size.add_argument("--quad-load", default=QUAD_LOAD,
+    size.add_argument("--spec", type=named_path, default="design/spec.toml",
+                      help="specification input (default: %(default)s)")
+    size.add_argument("--sizes", type=named_path, default="design/sizes.toml",
+                      help="sizes file to write (default: %(default)s)")
+    size.add_argument("--cells", type=named_path, default=CELLS_FOLDER,
+                      help="folder of the cell netlists (default: %(default)s)")
+    size.add_argument("--quad-load", type=named_path,
                       help="the iq bench's quad load to write; the noise bench's copy of the core goes beside it "
+                           f"(default: {QUAD_LOAD}, or beside the cells when --cells names another folder)")
+    size.add_argument("--workdir", type=named_path, default="build/size",
+                      help="folder of the simulation runs (default: %(default)s)")
+    size.add_argument("--faults", type=named_path, default=faults.FOLDER,
+                      help="folder of the fault patches planted in the sizes file, written for the new sizes "
                            "(default: %(default)s)")
-    size.add_argument("--workdir", default="build/size", help="folder of the simulation runs (default: %(default)s)")
-    size.add_argument("--table", nargs="*", default=["build/predicted.md", "doc/predicted.md"],
+    size.add_argument("--table", nargs="*", type=named_path, default=["build/predicted.md", "doc/predicted.md"],
                       help="predicted tables to write (default: build/predicted.md doc/predicted.md)")
     size.add_argument("--runs", type=int,
                       help="ngspice runs the mixer search may spend (default: search_runs of the input)")
     size.set_defaults(run=command_size)
 
     check = command("check", "compare every equation with a small simulation")
-    check.add_argument("--spec", default="design/spec.toml",
+    check.add_argument("--spec", type=named_path, default="design/spec.toml",
                        help="specification input, for the LO frequency (default: %(default)s)")
-    check.add_argument("--sizes", default="design/sizes.toml", help="sizes file (default: %(default)s)")
-    check.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
-    check.add_argument("--workdir", default="build/check", help="folder of the simulation runs (default: %(default)s)")
-    check.add_argument("--lo-peak-v", type=float, default=0.2,
-                       help="LO swing per side at the quad bases in V (default: %(default)s)")
+    check.add_argument("--sizes", type=named_path, default="design/sizes.toml",
+                       help="sizes file (default: %(default)s)")
+    check.add_argument("--cells", type=named_path, default=CELLS_FOLDER,
+                       help="folder of the cell netlists (default: %(default)s)")
+    check.add_argument("--workdir", type=named_path, default="build/check",
+                       help="folder of the simulation runs (default: %(default)s)")
+    check.add_argument("--lo-peak-v", type=swing_v, default=0.2,
+                       help="LO swing per side at the quad bases in V, above 0 and at most 1 (default: %(default)s)")
     check.set_defaults(run=command_check)
 
     net = command("netlist", "write the cell netlists from the sizes file")
-    net.add_argument("--sizes", default="design/sizes.toml", help="sizes file (default: %(default)s)")
-    net.add_argument("--cells", default="cells", help="folder of the cell netlists (default: %(default)s)")
-    net.add_argument("--quad-load", default=QUAD_LOAD,
+    net.add_argument("--sizes", type=named_path, default="design/sizes.toml", help="sizes file (default: %(default)s)")
+    net.add_argument("--cells", type=named_path, default=CELLS_FOLDER,
+                     help="folder of the cell netlists (default: %(default)s)")
+    net.add_argument("--quad-load", type=named_path,
                      help="the iq bench's quad load to write; the noise bench's copy of the core goes beside it "
-                          "(default: %(default)s)")
+                          f"(default: {QUAD_LOAD}, or beside the cells when --cells names another folder)")
     net.set_defaults(run=command_netlist)
     return top
 

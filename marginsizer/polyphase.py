@@ -17,7 +17,6 @@ class PolyphaseSpec:
     load_capacitance_f: float
     resistor_width_um: float
     resistance_range_ohm: tuple
-    phase_error_max_deg: float
     source: str = "design/spec.toml"
 
     @property
@@ -29,13 +28,25 @@ class PolyphaseSpec:
 INPUT = {
     "lo": ("frequency_ghz", "power_dbm", "source_ohm"),
     "quad_load": ("conductance_ms", "capacitance_ff"),
-    "polyphase": ("resistor_width_um", "resistor_range_ohm", "phase_error_max_deg"),
+    "polyphase": ("resistor_width_um", "resistor_range_ohm"),
     "mixer": ("tail_vdsat_v", "density_vce_v", "search_runs", "seed"),
 }
 
 
+# keys of earlier inputs that are no longer read, and why
+RETIRED = {("polyphase", "phase_error_max_deg"): "the phase limit is the phase_error row of the specification "
+                                                  "(signoff/polyphase.limits.toml), which size judges"}
+
+
 def read_spec(path):
     document = Document(path)
+    for (table, key), reason in RETIRED.items():
+        found = document.data.get(table)
+        if isinstance(found, dict) and key in found:
+            raise InputError(path, f"{table}.{key} is no longer read: {reason}; delete it",
+                             document.line_of(table, key))
+    # a misspelt key is named before the key it stands for is missed
+    document.refuse_unknown(INPUT)
     spec = PolyphaseSpec(
         frequency_hz=document.number("lo", "frequency_ghz", 1, 200) * 1e9,
         power_dbm=document.number("lo", "power_dbm", -30, 20),
@@ -44,10 +55,8 @@ def read_spec(path):
         load_capacitance_f=document.number("quad_load", "capacitance_ff", 0, 1000) * 1e-15,
         resistor_width_um=document.number("polyphase", "resistor_width_um", kit.RPPD_MIN_UM, 100),
         resistance_range_ohm=document.pair("polyphase", "resistor_range_ohm", 1, 10000),
-        phase_error_max_deg=document.number("polyphase", "phase_error_max_deg", 0, 90),
         source=str(path),
     )
-    document.refuse_unknown(INPUT)
     return spec
 
 

@@ -9,17 +9,21 @@ from .wrdata import read_wrdata
 
 BALANCE = benches.BALANCE
 
-# planted faults of the polyphase network, signed off or kept as test cases
-FAULTS = ("tests/faults/polyphase_cap_doubled.patch", "tests/faults/polyphase_shunt_doubled.patch")
-
-
 def planted_faults(cell, source, workdir):
     """{patch: copy of the sizes file with the patch applied} for every planted fault of the
-    polyphase. A patch written for other sizes is an error, so that a new size cannot leave a fault
-    unplanted."""
-    text = sizes.render({cell.name: cell}, source)
-    return {patch: faults.planted_sizes(patch, text, Path(workdir) / Path(patch).stem / "copy", cell.name)
-            for patch in FAULTS}
+    polyphase, each patch written for these sizes in workdir."""
+    written = {cell.name: cell}
+    text = sizes.render(written, source)
+    planted = {}
+    for fault in faults.SIZED:
+        if fault.cell != cell.name:
+            continue
+        folder = Path(workdir) / fault.name
+        folder.mkdir(parents=True, exist_ok=True)
+        patch = folder / f"{fault.name}.patch"
+        patch.write_text(faults.patch_text(fault, written, source))
+        planted[patch] = faults.planted_sizes(patch, text, folder / "copy", cell.name)
+    return planted
 
 
 def polyphase_table(cell, spec, subckt_text, workdir, sizes_name, load, planted):
@@ -40,7 +44,8 @@ def polyphase_table(cell, spec, subckt_text, workdir, sizes_name, load, planted)
              "benches/balance.sp unloaded, and benches/iq.sp loaded by the quads of the sized core "
              f"(Nx = {load['quad_nx']} at {load['quad_ma']:g} mA each), at "
              f"{spec.frequency_hz / 1e9:g} GHz and {spec.power_dbm:g} dBm of LO. "
-             f"The phase limit is {spec.phase_error_max_deg:g} degrees.", "",
+             f"The phase limit is {specification.Specification(specification.POLYPHASE).bound('phase_error', 'max'):g} "
+             "degrees.", "",
              "| corner | balance predicted (GHz) | balance simulated (GHz) | phase error predicted (deg) "
              "| phase error simulated (deg) | swing predicted (mV) | swing simulated (mV) |",
              "|---|---|---|---|---|---|---|"]

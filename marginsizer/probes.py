@@ -51,9 +51,9 @@ def instances(deck_text, cells=CELLS):
     return found
 
 
-def hbts(deck_text, folder="cells", cells=("shm_core", "bias_dist")):
+def hbts(deck_text, folder="cells", cells=("shm_core", "bias_dist"), netlist=None):
     """Every npn13G2 of the given cells in a deck, with the bench nets of its terminals, from the
-    cells' netlists in folder."""
+    cells' netlists in folder, or from one netlist that holds them all (a run's cells.spice)."""
     placed = instances(deck_text, cells)
     missing = [cell for cell in cells if cell not in placed]
     if missing:
@@ -61,7 +61,7 @@ def hbts(deck_text, folder="cells", cells=("shm_core", "bias_dist")):
     found = []
     for cell in cells:
         instance, nets = placed[cell]
-        ports, devices = subcircuit(Path(folder) / f"{cell}.spice", cell)
+        ports, devices = subcircuit(netlist or Path(folder) / f"{cell}.spice", cell)
         if len(nets) != len(ports):
             raise InputError("deck", f"{instance} has {len(nets)} nets for the {len(ports)} ports of {cell}")
         outer = dict(zip(ports, nets))

@@ -1,10 +1,11 @@
 import csv
 import json
+import math
 import re
 from pathlib import Path
 
 from .errors import InputError
-from .simulate import FIGURE
+from .simulate import parse_figures
 
 ROOT = "build/signoff"
 VERDICTS = ("PASS", "OPEN")
@@ -49,6 +50,8 @@ class SignoffRun:
                 value = float(text)
             except ValueError:
                 raise InputError(self.values_path, f"{row} at {where}: {text!r} is not a number", number) from None
+            if not math.isfinite(value):
+                raise InputError(self.values_path, f"{row} at {where}: {text!r} is not a finite number", number)
             if (row, where) in values:
                 raise InputError(self.values_path, f"{row} at {where} is given twice", number)
             values[(row, where)] = value
@@ -80,18 +83,42 @@ class SignoffRun:
 
 def printed(folder, name):
     """A figure that a run printed as 'name = number', in its log or its post-script's; the last
-    value where it was printed more than once."""
+    value where it was printed more than once. A 'name = value' line whose value is not a number
+    fails, as it does in the tool's own runs, so an earlier value is never taken in its place."""
     found = {}
     for log in ("run.log", "post.log"):
         path = Path(folder) / log
         if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    found[match.group(1)] = float(match.group(2))
+            found.update(parse_figures(path.read_text(errors="replace"), path))
     if name not in found:
         raise InputError(folder, f"the run printed no {name}")
+    if not math.isfinite(found[name]):
+        raise InputError(folder, f"the run printed {name} = {found[name]}, not a finite number")
     return found[name]
+
+
+def cells_of(folder):
+    """The cells file of a run folder, which holds every cell that the run included."""
+    path = (Path(folder) / "cells.spice").resolve()
+    if not path.is_file():
+        raise InputError(path, "the run folder has no cells file")
+    return path
+
+
+def subcircuit_of(folder, name):
+    """One subcircuit of a run folder's cells file, from its .subckt line to its .ends."""
+    path = cells_of(folder)
+    lines = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise InputError(path, f"{len(starts)} definitions of {name}, not one")
+    for end in range(starts[0] + 1, len(lines)):
+        fields = lines[end].lower().split()
+        if fields[:1] == [".ends"]:
+            if fields[1:] not in ([], [name.lower()]):
+                raise InputError(path, f".subckt {name} ends as {' '.join(fields[1:])}", end + 1)
+            return "\n".join(lines[starts[0]:end + 1]) + "\n"
+    raise InputError(path, f".subckt {name} has no .ends", starts[0] + 1)
 
 
 def deck_of(folder, control, circuit="", cells=None):

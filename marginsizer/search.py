@@ -434,8 +434,12 @@ class Evaluator:
             state = "meets" if trial.meets else "simulated" if trial.simulated else "refused"
             where = trial.worst.corner.splitlines()[0][:80]
             sizes = " ".join(f"{free.name}={getattr(trial.core, free.name)}" for free in SPACE)
+
+            # the margin in the row's own unit, as the summary line of size prints it
+            row = next((row for row in self.rows if row.name == trial.worst.row), None)
+            margin = trial.worst.margin * (row.scale if row is not None and math.isfinite(trial.worst.margin) else 1)
             print(f"trial {len(self.trials):3d}  runs {self.simulations:4d}  {state:9s}  worst "
-                  f"{trial.worst.margin:+.3f} ({trial.worst.row} at {where})  {sizes}", file=sys.stderr, flush=True)
+                  f"{margin:+.3f} ({trial.worst.row} at {where})  {sizes}", file=sys.stderr, flush=True)
         return trial
 
     def first_meeting(self):

@@ -3,9 +3,13 @@ import re
 import shutil
 import subprocess
 import threading
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
+
+import psutil
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import kit
 from .errors import InputError, NonConvergence, SimulationError
@@ -28,10 +32,23 @@ JOBS = len(os.sched_getaffinity(0))
 RUNS = 0
 REPORT = None
 
-# ngspice processes of the runs in flight, so that Ctrl-C can end them
+# a batch tells its progress this often
+PROGRESS_S = 30
+CLOCK = time.monotonic
+
+# folders of the runs in flight, so that Ctrl-C can find their ngspice processes
 RUNNING = set()
 GUARD = threading.Lock()
 STOPPING = threading.Event()
+
+
+class Ngspice(NGspiceSimulator):
+    """spicelib's batch runner of ngspice, on the ngspice of PATH."""
+
+
+# spicelib adds -D ngbehavior=kiltpsa unless told otherwise, and our decks are run as plain
+# ngspice under the kit's .spiceinit.
+Ngspice.set_compatibility_mode(None)
 
 
 @dataclass
@@ -116,39 +133,51 @@ def started(count, what):
 
 
 def ngspice(deck, timeout_s):
-    """Run ngspice in batch mode on a deck in its own folder; returns its exit code."""
+    """Run ngspice in batch mode on a deck in its own folder through spicelib; returns its exit code."""
     executable = shutil.which("ngspice")
     if executable is None:
         raise SimulationError(deck, "ngspice is not on PATH")
-    command = [executable, "-b", "-o", str(deck.with_suffix(".log")), "-r", str(deck.with_suffix(".raw")), str(deck)]
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=kit.pdk_root())
-    process = None
-    with open(deck.with_suffix(".exe.log"), "w") as console:
-        try:
-            with GUARD:
-                if STOPPING.is_set():
-                    raise SimulationError(deck, "not started, the command was interrupted")
-                process = subprocess.Popen(command, cwd=deck.parent, env=environment, stdout=console,
-                                           stderr=subprocess.STDOUT)
-                RUNNING.add(process)
-            return process.wait(timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(deck, f"ngspice did not finish within {timeout_s:g} s") from None
-        finally:
-            if process is not None:
-                if process.poll() is None:
-                    process.kill()
-                    process.wait()
-                with GUARD:
-                    RUNNING.discard(process)
+    folder = os.path.realpath(deck.parent)
+    with GUARD:
+        if STOPPING.is_set():
+            raise SimulationError(deck, "not started, the command was interrupted")
+        # spicelib picks its ngspice once, at import, and prefers /usr/local/bin to PATH
+        if Ngspice.spice_exe != [executable]:
+            Ngspice.create_from(executable)
+        # spicelib's run takes no environment, so the kit's variables go into our own
+        for name, value in (("PDK", kit.KIT), ("PDK_ROOT", kit.pdk_root())):
+            if os.environ.get(name) != value:
+                os.environ[name] = value
+        RUNNING.add(folder)
+    try:
+        return Ngspice.run(deck, timeout=timeout_s, cwd=deck.parent, exe_log=True)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(deck, f"ngspice did not finish within {timeout_s:g} s") from None
+    finally:
+        with GUARD:
+            RUNNING.discard(folder)
 
 
 def stop():
     """End every ngspice run in flight and start no more until the pool that ran them is shut down."""
     with GUARD:
         STOPPING.set()
-        for process in RUNNING:
-            process.kill()
+
+    # spicelib starts each run with subprocess.run, which hides the process, so we find it as our
+    # child working in the run's folder. A folder can be registered just before its process
+    # starts, so we keep killing until every run in flight has returned.
+    while True:
+        with GUARD:
+            folders = set(RUNNING)
+        if not folders:
+            return
+        for process in psutil.Process().children():
+            try:
+                if process.cwd() in folders:
+                    process.kill()
+            except psutil.Error:
+                pass
+        time.sleep(0.05)
 
 
 def run(deck, folder, name="run", timeout_s=None, told=True):
@@ -186,6 +215,7 @@ def run_many(jobs, workers=None):
     pool = ThreadPoolExecutor(max_workers=count)
     try:
         futures = [pool.submit(run, deck, folder, name, None, False) for deck, folder, name in jobs]
+        follow(futures)
         return [future.result() for future in futures]
     except KeyboardInterrupt:
         stop()
@@ -193,6 +223,23 @@ def run_many(jobs, workers=None):
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
         STOPPING.clear()
+
+
+def follow(futures):
+    """Wait for a batch, telling every PROGRESS_S how many of its runs are done, until they all are
+    or one has failed."""
+    pending = set(futures)
+    now = CLOCK()
+    due = now + PROGRESS_S
+    while pending:
+        done, pending = wait(pending, timeout=max(0.0, due - now), return_when=FIRST_COMPLETED)
+        if any(future.exception() for future in done):
+            return
+        now = CLOCK()
+        if pending and now >= due:
+            if REPORT is not None:
+                REPORT(f"  ngspice: {len(futures) - len(pending)} of {len(futures)} runs done")
+            due = now + PROGRESS_S
 
 
 def run_bench(name, bench, files, corners, workdir, overrides=None):

@@ -17,6 +17,9 @@ class Document:
             raise InputError(self.path, "file not found") from None
         except OSError as error:
             raise InputError(self.path, f"cannot read: {error.strerror}") from None
+        if raw.startswith(b"\xef\xbb\xbf"):
+            raise InputError(self.path, "starts with a UTF-8 byte-order mark, which TOML does not allow; save the "
+                                        "file as UTF-8 without one", 1)
         try:
             self.text = raw.decode("utf-8")
         except UnicodeDecodeError as error:

@@ -239,3 +239,45 @@ def test_stack_rows_take_the_extremes_in_either_order(tmp_path, stack):
     assert rows["smallest stack VCE, typical"].simulated == pytest.approx(600)
     assert rows["largest stack VCE, typical"].simulated == pytest.approx(800)
     assert rows["switching loss, LO at 46 GHz, typical"].simulated == pytest.approx(0.0, abs=1e-3)
+
+
+# tail leg settling
+
+LEG_EDGE_S = 5e-9
+LEG_FINAL_A = 5e-3
+LEG_TAU_S = 1e-9
+
+
+def leg_record(path, enable_high=3.3, finals=None):
+    time_s = 10e-12 * np.arange(4001)
+    enable = np.where(time_s >= LEG_EDGE_S, enable_high, 0.0)
+    step = np.clip(time_s - LEG_EDGE_S, 0, None)
+    current = LEG_FINAL_A * (1 - np.exp(-step / LEG_TAU_S)) * (time_s >= LEG_EDGE_S)
+    final = np.full_like(time_s, LEG_FINAL_A)
+    for index, value in (finals or {}).items():
+        final[index] = value
+    rows = "".join(f"{a:.9e} {b:.9e} {c:.9e} {d:.9e}\n" for a, b, c, d in zip(time_s, enable, current, final))
+    path.write_text("time en_tail itail final\n" + rows)
+    return path
+
+
+def test_en_tail_just_above_its_limit_is_an_edge(tmp_path):
+    found = checks.leg_settle_ns(leg_record(tmp_path / "leg.data", enable_high=1.01))
+    assert found == pytest.approx(1e9 * LEG_TAU_S * math.log(100), abs=0.02)
+
+
+@pytest.mark.parametrize("enable_high", [1.0, 0.99])
+def test_en_tail_at_or_just_below_its_limit_fails(tmp_path, enable_high):
+    with pytest.raises(InputError, match="en_tail never rises"):
+        checks.leg_settle_ns(leg_record(tmp_path / "leg.data", enable_high=enable_high))
+
+
+@pytest.mark.parametrize("finals", [
+    {0: 1.02 * LEG_FINAL_A},
+    {0: 0.98 * LEG_FINAL_A},
+    {-1: 1.02 * LEG_FINAL_A},
+    {2000: 0.98 * LEG_FINAL_A},
+])
+def test_a_final_value_that_changes_between_rows_fails(tmp_path, finals):
+    with pytest.raises(InputError, match="final changes between rows"):
+        checks.leg_settle_ns(leg_record(tmp_path / "leg.data", finals=finals))

@@ -1,5 +1,6 @@
 import fcntl
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -71,8 +72,9 @@ def test_check_passes_when_every_comparison_holds(quiet_check, tmp_path, capsys)
 
 def test_jobs_after_the_command(tmp_path, monkeypatch):
     seen = []
+    read = cli.sizes.read
     monkeypatch.setattr(cli.simulate, "JOBS", 8)
-    monkeypatch.setattr(cli.sizes, "read", lambda path: seen.append(cli.simulate.JOBS) or {})
+    monkeypatch.setattr(cli.sizes, "read", lambda path: seen.append(cli.simulate.JOBS) or read(path))
     assert cli.main(["netlist", "--jobs", "3", "--cells", str(tmp_path)]) == 0
     assert cli.main(["--jobs", "5", "netlist", "--cells", str(tmp_path)]) == 0
     assert seen == [3, 5]
@@ -159,8 +161,9 @@ def test_interrupt_ends_the_runs_and_writes_nothing(tmp_path, command, started):
     log.touch()
     shutil.copy("design/sizes.toml", tmp_path / "sizes.toml")
     environment = dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}", FAKE_NGSPICE_LOG=str(log))
-    outputs = ["--sizes", str(tmp_path / "sizes.toml"), "--cells", str(tmp_path / "cells"),
-               "--workdir", str(tmp_path / "run")]
+    # check reads the committed netlists, and size writes its own
+    cells = tmp_path / "cells" if command[0] == "size" else "cells"
+    outputs = ["--sizes", str(tmp_path / "sizes.toml"), "--cells", str(cells), "--workdir", str(tmp_path / "run")]
     if command[0] == "size":
         outputs += ["--quad-load", str(tmp_path / "quad_load.spice"), "--table", str(tmp_path / "predicted.md")]
     # a background job of a non-interactive shell starts with SIGINT ignored, and its children inherit that
@@ -191,3 +194,93 @@ def test_interrupt_ends_the_runs_and_writes_nothing(tmp_path, command, started):
     assert not [pid for pid in pids if alive(pid)]
     assert (tmp_path / "sizes.toml").read_text() == open("design/sizes.toml").read()
     assert not (tmp_path / "predicted.md").exists() and not (tmp_path / "cells").exists()
+
+
+# bench files of a trial written elsewhere
+
+def test_netlist_elsewhere_leaves_the_benches_alone(tmp_path, monkeypatch, capsys):
+    # run from the test's own folder, so that a bench file written by default lands there, not in the project
+    sizes_path = str(tmp_path / "sizes.toml")
+    shutil.copy("design/sizes.toml", sizes_path)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["netlist", "--sizes", sizes_path, "--cells", "trial"]) == 0
+    assert not (tmp_path / "benches").exists()
+    assert sorted(path.name for path in (tmp_path / "trial").iterdir()) == [
+        "bias_dist.spice", "lo_polyphase.spice", "quad_load.spice", "shm_core.spice", "shm_core_noise.spice"]
+    assert "wrote trial/quad_load.spice" in capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.parametrize("command", ["size", "netlist"])
+@pytest.mark.parametrize("cells, quad_load, expected", [
+    (None, None, "benches/quad_load.spice"),
+    ("./cells/", None, "benches/quad_load.spice"),
+    ("build/trial", None, "build/trial/quad_load.spice"),
+    ("build/trial", "build/load.spice", "build/load.spice"),
+])
+def test_quad_load_goes_beside_cells_written_elsewhere(command, cells, quad_load, expected):
+    given = [command] + (["--cells", cells] if cells else []) + (["--quad-load", quad_load] if quad_load else [])
+    assert cli.quad_load_path(cli.parser().parse_args(given)) == expected
+
+
+# a Python without the project's packages
+
+def test_make_names_the_missing_package(tmp_path):
+    hidden = tmp_path / "hidden" / "scipy"
+    hidden.mkdir(parents=True)
+    (hidden / "__init__.py").write_text("raise ModuleNotFoundError(\"No module named 'scipy'\", name='scipy')\n")
+    python = tmp_path / "python"
+    python.write_text(f"#!/bin/sh\nPYTHONPATH={hidden.parent}:{os.getcwd()} exec {sys.executable} \"$@\"\n")
+    python.chmod(0o755)
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("PYTHON", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    done = subprocess.run(["make", "-s", "-f", os.path.abspath("Makefile"), "netlist", f"PYTHON={python}",
+                           f"SIZES={os.path.abspath('design/sizes.toml')}"], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "Traceback" not in done.stderr
+    assert (f"marginsizer: error: {sys.executable} has no module scipy; PYTHON must name a Python with the "
+            "project's packages (pyproject.toml), or be left unset so that make uses .venv") in done.stderr
+    assert not (tmp_path / "cells").exists()
+
+
+# help texts
+
+def test_top_level_help_points_to_the_options_of_each_command(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["--help"])
+    assert "marginsizer COMMAND --help" in " ".join(capsys.readouterr().out.split())
+
+
+def plain_make(*arguments):
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return subprocess.run(["make", *arguments], env=environment, capture_output=True, text=True)
+
+
+def make_help():
+    done = plain_make("-s", "help")
+    assert done.returncode == 0, done.stderr
+    return {line.split()[1]: line for line in done.stdout.splitlines()}
+
+
+def test_make_help_names_what_size_and_netlist_write():
+    lines = make_help()
+    assert "bias block" in lines["size"]
+    assert "benches/quad_load.spice" in lines["netlist"] and "benches/shm_core_noise.spice" in lines["netlist"]
+
+
+def test_install_time_of_make_and_readme_agree():
+    done = plain_make("-n", "-B", ".venv/.installed")
+    found = re.search(r"which takes about (\d+) s", done.stdout)
+    assert found, done.stdout
+    assert f"That first run takes about {found.group(1)} s" in open("README.md").read()
+
+
+def test_search_line_and_summary_print_the_same_margin(tmp_path, capsys):
+    rows = cli.search.spec_rows()
+    evaluator = cli.search.Evaluator([kit.TYPICAL], tmp_path, 100, polyphase="", rows=rows, progress=True)
+    trial = cli.search.Trial(cli.search.mixer.Core(), cli.search.Worst(0.0001, "if_bandwidth", "typical"), True, 34)
+    evaluator.record(trial)
+    searched = re.search(r"worst (\S+) ", capsys.readouterr().err).group(1)
+    summary = re.search(r"with margin (\S+)", cli.outcome(trial, rows, 34, time.monotonic())).group(1)
+    assert searched == summary

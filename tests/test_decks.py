@@ -80,3 +80,13 @@ def test_a_deck_without_the_bias_block_fails():
     deck = Path("benches/op.sp").read_text().replace(" bias_dist", " nokit_bias")
     with pytest.raises(InputError, match="no instance of bias_dist"):
         probes.hbts(deck)
+
+
+def test_hbts_from_one_netlist_of_every_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(Path(f"cells/{cell}.spice").read_text() for cell in probes.CELLS))
+    deck = Path("benches/op.sp").read_text()
+    assert probes.hbts(deck, netlist=netlist) == probes.hbts(deck)
+    netlist.write_text(Path("cells/lo_polyphase.spice").read_text() + Path("cells/shm_core.spice").read_text())
+    with pytest.raises(InputError, match="no .subckt bias_dist"):
+        probes.hbts(deck, netlist=netlist)

@@ -17,14 +17,16 @@ def assert_nothing_written(workspace):
 
 
 @pytest.mark.parametrize("case, line, words", [
-    ("tests/cases/spec_unknown_mixer_key.toml", 20, "unknown key search_run in [mixer]"),
+    ("tests/cases/spec_unknown_mixer_key.toml", 19, "unknown key search_run in [mixer]"),
     ("tests/cases/spec_unknown_lo_key.toml", 4, "unknown key powr_dbm in [lo]"),
-    ("tests/cases/spec_unknown_table.toml", 21, "unknown table [mixr]"),
+    ("tests/cases/spec_unknown_table.toml", 20, "unknown table [mixr]"),
     ("tests/cases/spec_unknown_top_key.toml", 1, "unknown key search_run outside the tables"),
     ("tests/cases/spec_nan_frequency.toml", 2, "lo.frequency_ghz must be a finite number, not nan"),
-    ("tests/cases/spec_fractional_runs.toml", 18, "mixer.search_runs must be a whole number from 1 to 100000, "
+    ("tests/cases/spec_fractional_runs.toml", 17, "mixer.search_runs must be a whole number from 1 to 100000, "
                                                   "not 10.9"),
-    ("tests/cases/spec_too_few_runs.toml", 18, "search_runs = 36 is fewer than the 74 ngspice runs"),
+    ("tests/cases/spec_retired_phase_key.toml", 16, "polyphase.phase_error_max_deg is no longer read: the phase limit is "
+                                                    "the phase_error row of the specification"),
+    ("tests/cases/spec_too_few_runs.toml", 17, "search_runs = 36 is fewer than the 74 ngspice runs"),
 ])
 def test_bad_input_fails_before_any_simulation(workspace, capsys, no_simulation, case, line, words):
     assert run_size(workspace, case) == 1
@@ -37,7 +39,7 @@ def test_bad_input_fails_before_any_simulation(workspace, capsys, no_simulation,
 def test_unknown_key_names_the_known_ones():
     with pytest.raises(InputError) as error:
         search.read_spec("tests/cases/spec_unknown_mixer_key.toml")
-    assert error.value.line == 20
+    assert error.value.line == 19
     assert "[mixer] takes tail_vdsat_v, density_vce_v, search_runs and seed" in error.value.message
     with pytest.raises(InputError) as error:
         polyphase.read_spec("tests/cases/spec_unknown_lo_key.toml")
@@ -55,7 +57,7 @@ def test_every_reader_refuses_an_unknown_table():
     ("source_ohm = 100.0", "source_ohm = -nan", 4),
     ("resistor_range_ohm = [25.0, 400.0]", "resistor_range_ohm = [nan, 400.0]", 12),
     ("resistor_range_ohm = [25.0, 400.0]", "resistor_range_ohm = [25.0, inf]", 12),
-    ("tail_vdsat_v = 0.2", "tail_vdsat_v = nan", 16),
+    ("tail_vdsat_v = 0.2", "tail_vdsat_v = nan", 15),
 ])
 def test_values_that_are_not_finite_fail(tmp_path, old, new, line):
     text = open("tests/cases/spec_too_few_runs.toml").read()
@@ -104,3 +106,13 @@ def test_fractional_runs_on_the_command_line_fail(workspace, capsys, no_simulati
         run_size(workspace, "design/spec.toml", "--runs", "10.9")
     assert done.value.code == 2
     assert "invalid int value: '10.9'" in capsys.readouterr().err
+
+
+def test_a_polyphase_key_that_is_not_a_table_fails(tmp_path):
+    path = tmp_path / "spec.toml"
+    text = open("design/spec.toml").read()
+    start = text.index("[polyphase]")
+    end = text.index("[mixer]")
+    path.write_text("polyphase = 3\n" + text[:start] + text[end:])
+    with pytest.raises(InputError, match="polyphase"):
+        polyphase.read_spec(path)

@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from marginsizer.errors import InputError
-from marginsizer.report import SignoffRun, deck_of, header_of, printed
+from marginsizer.errors import InputError, SimulationError
+from marginsizer.report import SignoffRun, deck_of, header_of, printed, subcircuit_of
 
 VALUES = """row,where,value,unit,netlist
 base_hold,typical temp=85 vdd=3.465,417.66,ohm,schematic
@@ -148,3 +148,90 @@ def test_printed_figures_of_a_run(tmp_path):
     assert printed(folder, "small_signal_gain_db") == 7.3073
     with pytest.raises(InputError, match="printed no total_ma"):
         printed(folder, "total_ma")
+
+
+@pytest.mark.parametrize("log, text", [
+    ("post.log", "ip1db_bound = 0\nip1db_bound = 1.0.0\n"),
+    ("post.log", "ip1db_bound = 1.0.0\nip1db_bound = 0\n"),
+    ("run.log", "core_ma = 4.88\ncore_ma = nan\n"),
+    ("run.log", "core_ma = nan\ncore_ma = 4.88\n"),
+    ("run.log", "core_ma = 4.88\ncore_ma = inf\n"),
+])
+def test_a_garbled_printed_figure_fails(tmp_path, log, text):
+    folder = run_folder(tmp_path)
+    (folder / log).write_text(text)
+    name = text.split(" ", 1)[0]
+    with pytest.raises(SimulationError, match="cannot read the figure"):
+        printed(folder, name)
+
+
+def test_a_figure_past_the_range_of_a_float_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "run.log").write_text("core_ma = 4.88\ncore_ma = 1e999\n")
+    with pytest.raises(InputError, match="core_ma = inf, not a finite number"):
+        printed(folder, "core_ma")
+
+
+def test_a_garbled_line_in_either_log_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "run.log").write_text("small_signal_gain_db = 7.3073\n")
+    (folder / "post.log").write_text("small_signal_gain_db = 7.3.073\n")
+    with pytest.raises(SimulationError, match="post.log:1"):
+        printed(folder, "small_signal_gain_db")
+    (folder / "run.log").write_text("small_signal_gain_db = x\n")
+    (folder / "post.log").write_text("small_signal_gain_db = 7.3073\n")
+    with pytest.raises(SimulationError, match="run.log:1"):
+        printed(folder, "small_signal_gain_db")
+
+
+@pytest.mark.parametrize("values", ["1.2 nan 1.37", "nan 1.2 1.37", "1.2 1.37 nan", "1.2 inf 1.37", "-inf 1.2 1.37"])
+def test_a_value_that_is_not_finite_fails_in_any_order(tmp_path, values):
+    rows = "".join(f"vce_peak_range,typical vdd={vdd},{value},V,schematic\n"
+                   for vdd, value in zip(("3.135", "3.3", "3.465"), values.split()))
+    with pytest.raises(InputError, match="is not a finite number"):
+        SignoffRun("mixer", signed(tmp_path, values="row,where,value,unit,netlist\n" + rows))
+
+
+@pytest.mark.parametrize("values", ["1.2 1.37 1.3", "1.37 1.2 1.3", "1.3 1.2 1.37"])
+def test_worst_of_three_in_any_order(tmp_path, values):
+    rows = "".join(f"vce_peak_range,typical vdd={vdd},{value},V,schematic\n"
+                   for vdd, value in zip(("3.135", "3.3", "3.465"), values.split()))
+    run = SignoffRun("mixer", signed(tmp_path, values="row,where,value,unit,netlist\n" + rows))
+    assert run.worst("vce_peak_range")[0] == 1.37
+    assert run.worst("vce_peak_range", highest=False)[0] == 1.2
+
+
+CELLS = """* cells of a run
+.subckt lo_polyphase LOP LON IP IN QP QN VBQ VSS
+R1 LOP IP 100
+.ends lo_polyphase
+
+.subckt shm_core RFP RFN VCC VSS
+XQRP c1 bp e1 VSS npn13G2 nx=1
+.ends shm_core
+"""
+
+
+def test_one_subcircuit_of_the_run_cells(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "cells.spice").write_text(CELLS)
+    assert subcircuit_of(folder, "shm_core") == (".subckt shm_core RFP RFN VCC VSS\n"
+                                                 "XQRP c1 bp e1 VSS npn13G2 nx=1\n.ends shm_core\n")
+    assert subcircuit_of(folder, "lo_polyphase").startswith(".subckt lo_polyphase LOP")
+
+
+@pytest.mark.parametrize("cells, message", [
+    (None, "no cells file"),
+    (CELLS.replace("shm_core", "nokit_core"), "0 definitions of shm_core"),
+    (CELLS + CELLS[CELLS.index(".subckt shm_core"):], "2 definitions of shm_core"),
+    (CELLS.replace(".ends shm_core\n", ""), "has no .ends"),
+    (CELLS.replace(".ends shm_core", ".ends lo_polyphase"), "ends as lo_polyphase"),
+])
+def test_a_missing_or_unended_subcircuit_fails(tmp_path, cells, message):
+    folder = run_folder(tmp_path)
+    if cells is None:
+        (folder / "cells.spice").unlink()
+    else:
+        (folder / "cells.spice").write_text(cells)
+    with pytest.raises(InputError, match=message):
+        subcircuit_of(folder, "shm_core")

@@ -1,4 +1,8 @@
+import shutil
+import threading
+
 import pytest
+from spicelib.simulators import ngspice_simulator
 
 from marginsizer import simulate, specification
 from marginsizer.errors import InputError, NonConvergence, SimulationError
@@ -128,3 +132,47 @@ def test_runs_are_not_told_without_a_listener(tmp_path, monkeypatch, capsys):
     simulate.run(simulate.deck_text("rc", "", [], RC + ".control\nop\n.endc\n"), tmp_path / "run", "rc")
     assert capsys.readouterr() == ("", "")
     assert simulate.RUNS == 1
+
+
+def test_spicelib_starts_the_plain_batch_command(tmp_path, monkeypatch):
+    commands = []
+
+    def spy(command, **options):
+        commands.append((command, options["cwd"]))
+        return call(command, **options)
+
+    call = ngspice_simulator.run_function
+    monkeypatch.setattr(ngspice_simulator, "run_function", spy)
+    run = simulate.run(simulate.deck_text("rc", "", [], RC + ".control\nop\n.endc\n"), tmp_path / "run", "rc")
+    deck = run.folder / "rc.sp"
+    assert commands == [([shutil.which("ngspice"), "-b", "-o", str(deck.with_suffix(".log")),
+                          "-r", str(deck.with_suffix(".raw")), str(deck)], run.folder)]
+
+
+@pytest.mark.parametrize("count, told", [
+    (7, ["  ngspice: 3 of 7 runs done", "  ngspice: 6 of 7 runs done"]),
+    (3, []),
+])
+def test_a_long_batch_tells_its_progress(tmp_path, monkeypatch, count, told):
+    lines = []
+    now = [0.0]
+    looked = threading.Event()
+
+    def clock():
+        looked.set()
+        return now[0]
+
+    # each run takes 10 s of the clock, and only after the batch has read the clock since the
+    # run before, so that every progress line sees exactly the runs before it
+    def run(deck, folder, name, *rest):
+        looked.wait(10)
+        looked.clear()
+        now[0] += 10
+        return simulate.Run(name, folder, "", {})
+
+    monkeypatch.setattr(simulate, "REPORT", lines.append)
+    monkeypatch.setattr(simulate, "RUNS", 0)
+    monkeypatch.setattr(simulate, "CLOCK", clock)
+    monkeypatch.setattr(simulate, "run", run)
+    simulate.run_many([("", tmp_path / str(index), "cg") for index in range(count)], workers=1)
+    assert lines == [f"  ngspice runs 1 to {count}: cg at {count} conditions", *told]

@@ -118,7 +118,7 @@ def run_size(workspace, spec, *extra, runs="80"):
     return cli.main(["size", "--spec", str(spec), "--sizes", str(workspace / "sizes.toml"),
                      "--cells", str(workspace / "cells"), "--quad-load", str(workspace / "quad_load.spice"),
                      "--workdir", str(workspace / "run"), "--table", str(workspace / "predicted.md"),
-                     "--runs", runs, *extra])
+                     "--faults", str(workspace / "faults"), "--runs", runs, *extra])
 
 
 COMMITTED = cells.core_from(sizes.read("design/sizes.toml")["shm_core"], "design/sizes.toml")
@@ -169,10 +169,13 @@ def test_size_writes_every_output(workspace, capsys, monkeypatch):
     assert stat.S_IMODE((workspace / "predicted.md").stat().st_mode) == 0o666 & ~umask()
     errors = capsys.readouterr().err.splitlines()
     assert errors[0].startswith("polyphase: R = ")
-    assert errors[-8:-1] == [f"wrote {workspace / name}" for name in ("sizes.toml", "cells/lo_polyphase.spice",
-                                                                       "cells/shm_core.spice", "cells/bias_dist.spice",
-                                                                       "quad_load.spice", "shm_core_noise.spice",
-                                                                       "predicted.md")]
+    patches = [f"faults/{fault.name}.patch" for fault in faults.SIZED]
+    assert errors[-13:-1] == [f"wrote {workspace / name}" for name in ("sizes.toml", "cells/lo_polyphase.spice",
+                                                                        "cells/shm_core.spice", "cells/bias_dist.spice",
+                                                                        "quad_load.spice", "shm_core_noise.spice",
+                                                                        *patches, "predicted.md")]
+    for fault in faults.SIZED:
+        assert (workspace / "faults" / f"{fault.name}.patch").read_text() == open(fault.path).read()
 
     # every batch of ngspice runs is told, and the summary counts them all
     batches = [re.fullmatch(r"  ngspice runs? (\d+)(?: to (\d+))?: .+", line) for line in errors]
@@ -438,28 +441,78 @@ def test_unknown_device_is_refused(tmp_path):
     assert error.value.line == 1
 
 
-def test_fault_of_other_sizes_fails(tmp_path):
-    path = changed_spec(tmp_path)
-    cell = polyphase.size(polyphase.read_spec(path), kit.passives(), path)
-    with pytest.raises(InputError) as error:
-        predict.planted_faults(cell, path, tmp_path / "faults")
-    assert str(error.value).startswith("tests/faults/polyphase_cap_doubled.patch: does not apply to the new sizes "
-                                       "of lo_polyphase, so the fault must be planted again in it: ")
+def changed_input(tmp_path, old, new):
+    path = tmp_path / "spec.toml"
+    text = open(SPEC).read()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
 
 
-def test_stale_fault_patch_fails_before_any_simulation(workspace, tmp_path, capsys, monkeypatch):
-    patch = tmp_path / "polyphase_cap_stale.patch"
-    patch.write_text(open("tests/faults/polyphase_cap_doubled.patch").read()
-                     .replace("-l_um = 4.74\n+l_um = 9.48", "-l_um = 4.75\n+l_um = 9.5"))
-    monkeypatch.setattr(predict, "FAULTS", ("tests/faults/polyphase_shunt_doubled.patch", str(patch)))
-    monkeypatch.setattr(cli, "size_mixer", refused)
-    before = (workspace / "sizes.toml").read_text()
-    assert run_size(workspace, SPEC) == 1
-    message = capsys.readouterr().err
-    assert f"marginsizer: error: {patch}: does not apply to the new sizes of lo_polyphase" in message
-    assert (workspace / "sizes.toml").read_text() == before
-    assert not (workspace / "predicted.md").exists()
-    assert not list((workspace / "cells").iterdir())
+def phase_errors(table, fault):
+    return [float(line.split(" | ")[2]) for line in table.splitlines() if line.startswith(f"| {fault}: ")]
+
+
+# a new specification draws a new polyphase, and its fault patches are written again for it
+@pytest.mark.parametrize("old, new", [("frequency_ghz = 46.0", "frequency_ghz = 47.0"),
+                                      ("capacitance_ff = 32.0", "capacitance_ff = 30.0")])
+def test_a_changed_specification_sizes_again(workspace, tmp_path, monkeypatch, old, new):
+    monkeypatch.setattr(cli, "size_mixer", searched(5.0))
+    path = changed_input(tmp_path, old, new)
+    assert run_size(workspace, path) == 0
+    written = (workspace / "sizes.toml").read_text()
+    assert written != open("design/sizes.toml").read()
+    for fault in faults.SIZED:
+        patch = workspace / "faults" / f"{fault.name}.patch"
+        lines = patch.read_text().splitlines()
+        assert lines[0].startswith(faults.TITLE) and lines[1] == faults.GENERATED
+        copy = faults.planted_sizes(patch, written, tmp_path / fault.name)
+        assert sizes.read(copy)[fault.cell].devices != sizes.read(workspace / "sizes.toml")[fault.cell].devices
+    limit = specification.Specification(specification.POLYPHASE).bound("phase_error", "max")
+    assert min(phase_errors((workspace / "predicted.md").read_text(), "polyphase_cap_doubled")) > limit
+
+
+# design review, O4: doubling the shunt capacitor is predicted under the phase limit
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the doubled shunt capacitor moves the predicted phase by about 4 degrees, "
+                          "under the 5 degree limit (polyphase_shunt_doubled on signoff/pending)")
+def test_the_doubled_shunt_is_predicted_past_the_phase_limit(tmp_path):
+    cell = sizes.read("design/sizes.toml")["lo_polyphase"]
+    planted = faults.fault("polyphase_shunt_doubled").planted({"lo_polyphase": cell})["lo_polyphase"]
+    spec = polyphase.read_spec(SPEC)
+    limit = specification.Specification(specification.POLYPHASE).bound("phase_error", "max")
+    worst = min(polyphase.predict(planted, spec, kit.passives(corner))["phase_error_deg"]
+                for corner in specification.corners(specification.POLYPHASE))
+    assert worst > limit
+
+
+def test_committed_fault_patches_are_the_ones_size_writes():
+    cells_found = sizes.read("design/sizes.toml")
+    for fault in faults.SIZED:
+        assert open(fault.path).read() == faults.patch_text(fault, cells_found, SPEC), fault.name
+
+
+@pytest.mark.parametrize("name, device, values", [
+    ("tail_narrowed", "MT", {"w_um": 40.0, "l_um": 1.0}),
+    ("tail_shorter_channel", "MT", {"w_um": 160.0, "l_um": 0.45}),
+])
+def test_a_fault_changes_only_its_own_value(name, device, values):
+    cells_found = sizes.read("design/sizes.toml")
+    planted = faults.fault(name).planted(cells_found)["shm_core"].devices[device].values
+    assert {key: planted[key] for key in values} == values
+    assert cells_found["shm_core"].devices[device].values["w_um"] == 160.0
+
+
+def test_a_fault_without_its_device_fails():
+    cells_found = sizes.read("design/sizes.toml")
+    del cells_found["bias_dist"].devices["MNSU1"]
+    with pytest.raises(InputError, match="no device MNSU1 in \\[bias_dist\\]"):
+        faults.patch_text(faults.fault("startup_path_removed"), cells_found, SPEC)
+
+
+def test_unknown_fault_fails():
+    with pytest.raises(InputError, match="no fault named 'nokit_fault'"):
+        faults.fault("nokit_fault")
 
 
 def test_table_says_what_was_done_to_the_core():
@@ -474,3 +527,33 @@ def test_table_says_what_was_done_to_the_core():
     searched = predict.mixer_table(trial, 2.608, spec, {"typical": 120.0}, rows, kept=False)
     assert "The core was sized by the simulated search from the equations (37 ngspice runs) and meets every row." \
         in searched
+
+
+# the phase limit is the specification's, not the input's
+
+def test_phase_error_just_past_the_limit_is_a_miss():
+    limit = specification.Specification(specification.POLYPHASE).bound("phase_error", "max")
+    assert cli.phase_misses({"typical": limit - 0.01, "slow_hot": 0.3}) == []
+    for case in ({"typical": 0.3, "slow_hot": limit + 0.01}, {"slow_hot": limit + 0.01, "typical": 0.3}):
+        assert cli.phase_misses(case) == [f"lo_polyphase at slow_hot: phase error {limit + 0.01:.2f} degrees, "
+                                          f"at most {limit:g}"]
+    assert len(cli.phase_misses({"typical": float("nan")})) == 1
+
+
+def test_a_tighter_phase_row_stops_size_and_writes_nothing(workspace, tmp_path, capsys, monkeypatch):
+    text = open(specification.POLYPHASE).read()
+    tighter = text.replace('figure = "iq.phase_error_deg"\nmax = 5', 'figure = "iq.phase_error_deg"\nmax = 0.1', 1)
+    assert tighter != text
+    limits = tmp_path / "polyphase.limits.toml"
+    limits.write_text(tighter)
+    monkeypatch.setattr(specification, "POLYPHASE", str(limits))
+    monkeypatch.setattr(cli, "size_mixer", searched(5.0))
+    before = (workspace / "sizes.toml").read_text()
+    assert run_size(workspace, SPEC) == 1
+    errors = capsys.readouterr().err.splitlines()
+    assert any(re.fullmatch(r"unmet: lo_polyphase at typical: phase error 0\.\d\d degrees, at most 0\.1", line)
+               for line in errors)
+    assert errors[-1] == "marginsizer: error: design/spec.toml: missed phase_error at lo_polyphase at typical, " \
+                         "nothing was written"
+    assert (workspace / "sizes.toml").read_text() == before
+    assert not (workspace / "predicted.md").exists()

@@ -3,9 +3,10 @@ noise_static_tran: shm_core_noise with the LO held in one state, 6 ns of output 
 Vcc vcc 0 {vdd}
 * bias block with every enable high, its spare legs into the LNA's mirror inputs
 Xbias vcc vcc vcc vrfb loi loq vgt vgk vgf lna0 lna1 vcc 0 bias_dist
-* the operating point of the bias block, to start ngspice away from its zero-current state
+* the operating point of the bias block, to start ngspice away from its zero-current state; from
+* VRFB at 1.3 V ngspice found no transient operating point with the noise sources of the Nx = 2 pair
 .nodeset v(xbias.pg)={vdd-1.65} v(xbias.nb)=2.25 v(xbias.na)=1.1 v(xbias.ng)=1.1
-+ v(vrfb)=1.3 v(vgt)=0.8 v(vgf)=0.8 v(loq)={vdd-0.5} v(loi)={vdd-1.15}
++ v(vrfb)=1.25 v(vgt)=0.8 v(vgf)=0.8 v(loq)={vdd-0.5} v(loi)={vdd-1.15}
 Vlna0 vlna0 0 {vdd}
 Vlna1 vlna1 0 {vdd}
 XMLNA0 lna0 lna0 vlna0 vlna0 sg13_hv_pmos w=8u l=2u ng=1 m=1

@@ -10,4 +10,3 @@ capacitance_ff = 32.0
 [polyphase]
 resistor_width_um = 0.49
 resistor_range_ohm = [25.0, 400.0]
-phase_error_max_deg = 5.0

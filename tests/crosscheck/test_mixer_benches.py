@@ -1,15 +1,17 @@
 import math
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from marginsizer import bandwidth, benches, cells, checks, kit, search, simulate, sizes, specification
-from marginsizer.coherent import cg_figures
-from marginsizer.report import deck_of, printed
-from marginsizer.wrdata import read_wrdata
+from marginsizer.coherent import IF_PERIOD_S, amplitude, cg_figures, check_span, window
+from marginsizer.errors import InputError
+from marginsizer.report import cells_of, deck_of, printed, subcircuit_of
+from marginsizer.wrdata import read_columns, read_wrdata
 
 SIZES = "design/sizes.toml"
-FILES = [benches.QUAD_LOAD, "cells/bias_dist.spice", "cells/lo_polyphase.spice", "cells/shm_core.spice"]
 TYPICAL_CG = "typical lo_dbm=0 rf_dbm=-30"
 
 # A factor of 2 in voltage is 6 dB, and gain referred to the delivered power or to the pin
@@ -31,9 +33,39 @@ print core_ma upper_ma rf_pair_ma lp_v fc_v c1_v
 """
 
 
+def drawn_sizes(folder):
+    """Parameters of each device of the core that a run drew, by its name in the sizes file."""
+    drawn = {}
+    for line in subcircuit_of(folder, "shm_core").splitlines()[1:-1]:
+        fields = line.split()
+        if fields and fields[0][0] in "Xx":
+            drawn[fields[0][1:].upper()] = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+    return drawn
+
+
+def size_differences(cell, drawn):
+    differences = [f"{name} is drawn but not sized" for name in sorted(set(drawn) - set(cell.devices))]
+    for name, size in cell.devices.items():
+        for key, value in size.values.items():
+            text = drawn.get(name, {}).get(key.removesuffix("_um"), "")
+            if key.endswith("_um"):
+                found = float(text[:-1]) if text.endswith("u") else None
+            else:
+                found = float(text) if text else None
+            if found is None or not math.isclose(found, value, rel_tol=1e-9):
+                differences.append(f"{name} {key} {value:g} in the sizes file, {text or 'none'} in the run")
+    return differences
+
+
 @pytest.fixture(scope="module")
-def core_cell():
-    return sizes.read(SIZES)["shm_core"]
+def core_cell(mixer_run):
+    # The second estimates take their devices and core from the sizes file, so it must be the
+    # design that the sign-off ran. Run signoff again after a change of the sizes.
+    cell = sizes.read(SIZES)["shm_core"]
+    differences = size_differences(cell, drawn_sizes(mixer_run.run_folder("cg", TYPICAL_CG)))
+    if differences:
+        raise InputError(SIZES, "not the core of the last sign-off run: " + "; ".join(differences))
+    return cell
 
 
 @pytest.fixture(scope="module")
@@ -44,11 +76,45 @@ def branches(mixer_run, tmp_path_factory):
     return printed(folder, "core_ma"), run.figures
 
 
-def case(tmp_path, name, values, run_name):
+def case(tmp_path, name, values, run_name, cells):
+    """A deck of tests/cases with the cells that a sign-off run included."""
     body = simulate.bench_body(f"tests/cases/{name}.sp")
-    deck = simulate.deck_text(name, simulate.corner_header(kit.TYPICAL), FILES,
+    deck = simulate.deck_text(name, simulate.corner_header(kit.TYPICAL), [benches.QUAD_LOAD, cells],
                               simulate.parameters(values) + body)
     return simulate.run(deck, tmp_path / run_name, name)
+
+
+def renamed(path, changes):
+    """The text of a netlist with each (old, new) of changes replaced, each old found exactly once."""
+    text = Path(path).read_text()
+    for old, new in changes:
+        if text.count(old) != 1:
+            raise InputError(path, f"{old!r} is found {text.count(old)} times, not once")
+        text = text.replace(old, new)
+    return text
+
+
+SIZED = SimpleNamespace(devices={"CRP": SimpleNamespace(values={"w_um": 12.0, "l_um": 12.0}),
+                                 "MT": SimpleNamespace(values={"w_um": 160.0, "l_um": 1.0, "ng": 16, "m": 20})})
+DRAWN = """.subckt shm_core RFP RFN VCC VSS
+XCRP RFP bp cap_cmim w=12u l=12u m=1
+XMT tail VGT VSS VSS sg13_hv_nmos w=160u l=1u ng=16 m=20
+.ends shm_core
+"""
+
+
+@pytest.mark.parametrize("edit, differences", [
+    (("", ""), []),
+    (("w=12u", "w=12.5u"), ["CRP w_um 12 in the sizes file, 12.5u in the run"]),
+    (("m=20", "m=21"), ["MT m 20 in the sizes file, 21 in the run"]),
+    (("l=1u ", "l=1e-6 "), ["MT l_um 1 in the sizes file, 1e-6 in the run"]),
+    (("XCRP RFP bp cap_cmim w=12u l=12u m=1\n", ""), ["CRP w_um 12 in the sizes file, none in the run",
+                                                      "CRP l_um 12 in the sizes file, none in the run"]),
+    ((".ends", "XCFC fc VSS cap_cmim w=46.85u l=46.85u m=1\n.ends"), ["CFC is drawn but not sized"]),
+])
+def test_sizes_against_the_core_a_run_drew(tmp_path, edit, differences):
+    (tmp_path / "cells.spice").write_text(DRAWN.replace(*edit))
+    assert size_differences(SIZED, drawn_sizes(tmp_path)) == differences
 
 
 def test_core_current_is_the_sum_of_the_load_branches(branches):
@@ -87,32 +153,101 @@ def follower_values(cell, figures, frequency_hz):
             "follower_hz": frequency_hz}
 
 
-def test_gain_against_a_second_estimate(mixer_run, core_cell, branches, tmp_path):
+# The quads' conversion is read as the mixer makes it, from a 94 GHz tone in place of the RF pair to
+# the IF at 2 GHz, with each quad at the swing of its own side in the iq bench. The LO2 leak's reading
+# (a DC imbalance, the product at 92 GHz and both quads at the smaller I swing) loses 0.69 dB more on
+# the sign-off of commit 45d78ed.
+CONVERSION = """.control
+tran 0.05p 1.5n 0 0.05p
+linearize
+let difference = i(vp)-i(vn)
+let tstop = difference*0+1.5n
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.data difference tstop
+.endc
+"""
+TONE_SHARE = 0.05
+
+
+def quad_swings(folder):
+    """Peak LO per side at the bases of the lower (I) and the upper (Q) quad in an iq run, the
+    smaller side of each."""
+    data = read_wrdata(Path(folder) / "iq.data")[0]
+    return min(abs(data["v(ip)"]), abs(data["v(in)"])), min(abs(data["v(qp)"]), abs(data["v(qn)"]))
+
+
+def conversion_loss_db(core, i_swing, q_swing, workdir):
+    """Loss of the quads' conversion of a 94 GHz current to the 2 GHz IF, against 2/pi."""
+    tone_a = TONE_SHARE * core.rf_device_ma * 1e-3
+    values = dict(checks.core_values(core, kit.TYPICAL), lo_amp=i_swing, imbalance=0, lo_hz=46e9)
+    deck = simulate.deck_text("check_switch: conversion of a 94 GHz tone", simulate.corner_header(kit.TYPICAL), [],
+                              simulate.parameters(values) + simulate.bench_body(checks.BENCHES["switch"]) + CONVERSION,
+                              overrides={"lo_i_amp": i_swing, "lo_q_amp": q_swing, "rf_amp": tone_a, "rf_hz": 94e9})
+    path = simulate.run(deck, workdir, "conversion").folder / "conversion.data"
+    columns = read_columns(path)
+    check_span(path, columns)
+    if_a = amplitude(window(columns["time"], columns["difference"], IF_PERIOD_S, 1), 1)
+    return -20 * math.log10(if_a / (2 * tone_a) / (2 / math.pi))
+
+
+# Probes in a copy of the cg bench's typical deck of that sign-off show what the estimate still
+# leaves out, and it reads 0.34 dB low. The RF pair gives the quads 0.53 dB less current than it gives
+# held collectors. The follower alone reads 0.59 dB low, because its leg's gate line VGF follows its
+# output, where in the core the two sides hold VGF still. The quads switch at 129.9 and 143.1 mV,
+# 0.75 dB above the iq bench's .ac swing, and the core converts 0.33 dB better than the switching
+# circuit does at that swing. The load reads 0.06 dB under R_L at 2 GHz.
+@pytest.fixture(scope="module")
+def gain_estimate(mixer_run, core_cell, branches, tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("gain")
     core = cells.core_from(core_cell, SIZES)
     _, figures = branches
+    run_cells = cells_of(mixer_run.run_folder("cg", TYPICAL_CG))
 
-    # LO swing at the quad bases, from the iq bench of the same sign-off, and the switching loss it
-    # leaves at 46 GHz
-    swing = mixer_run.value("lo_swing", "typical") / 1e3
-    switch, = checks.simulate_corners(core, [kit.TYPICAL], tmp_path / "switch", swing, 46e9, kinds=("fast",))
-    switching_db = checks.switching_loss_simulated_db(switch["fast"].folder / "switch.data", core)
+    # each quad's swing, from the iq bench of the same sign-off, whose lo_swing is the smaller
+    i_swing, q_swing = quad_swings(mixer_run.run_folder("iq", "typical"))
+    assert 1e3 * min(i_swing, q_swing) == pytest.approx(mixer_run.value("lo_swing", "typical"), abs=0.006)
+    conversion_db = conversion_loss_db(core, i_swing, q_swing, tmp_path / "conversion")
 
     # RF pair current at 94 GHz for 1 V of open-circuit source, the follower's gain and the load
     current_a = case(tmp_path, "xcheck_rf_pair", rf_pair(core_cell, figures, 1, 94e9, 94e9),
-                     "pair").figures["rf_current_ma"] * 1e-3
+                     "pair", run_cells).figures["rf_current_ma"] * 1e-3
     follower_gain = case(tmp_path, "xcheck_follower", follower_values(core_cell, figures, 2e9),
-                         "follower").figures["follower_gain"]
+                         "follower", run_cells).figures["follower_gain"]
     load = core_cell.devices["RLP"]
     load_ohm = kit.passives(kit.TYPICAL).rppd_ohm(load.width_um, load.length_um)
 
-    # IF per side of the 100 ohm load for 1 V of source: transducer gain = 4 V_if^2 for V_s = 1 V
-    if_v = (2 / math.pi) * current_a * load_ohm * follower_gain * 10 ** (-switching_db / 20)
+    # differential IF at the output for 1 V of source, transducer gain = 4 V_if^2
+    if_v = (2 / math.pi) * current_a * load_ohm * follower_gain * 10 ** (-conversion_db / 20)
     hand_db = 20 * math.log10(2 * if_v)
     gain_db = mixer_run.value("conversion_gain", TYPICAL_CG)
     print(f"cg {gain_db:.2f} dB, second estimate {hand_db:.2f} dB (RF pair {current_a * 1e3:.3f} mA, "
-          f"R_L {load_ohm:.1f} ohm, follower {follower_gain:.3f}, switching {switching_db:.2f} dB at "
-          f"{swing * 1e3:.0f} mV)")
+          f"R_L {load_ohm:.1f} ohm, follower {follower_gain:.3f}, conversion loss {conversion_db:.2f} dB at "
+          f"{i_swing * 1e3:.1f} mV of LO_I and {q_swing * 1e3:.1f} mV of LO_Q)")
+    return gain_db, hand_db
+
+
+def test_gain_against_a_second_estimate(gain_estimate):
+    gain_db, hand_db = gain_estimate
     assert gain_db == pytest.approx(hand_db, abs=GAIN_TOLERANCE_DB)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2])
+def test_a_gain_off_by_a_factor_of_2_in_voltage_is_caught(mixer_run, gain_estimate, factor, tmp_path):
+    # the sign-off's own cg record with its IF scaled, read as the bench reads it
+    lines = (mixer_run.run_folder("cg", TYPICAL_CG) / "cg.data").read_text().splitlines()
+    column = lines[0].split().index("ifd")
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        fields[column] = f"{float(fields[column]) * factor:.10e}"
+        rows.append(" ".join(fields))
+    planted = tmp_path / "cg.data"
+    planted.write_text("\n".join(rows) + "\n")
+    gain_db = cg_figures(planted).gain_db
+    _, hand_db = gain_estimate
+    print(f"IF times {factor:g}: cg {gain_db:.2f} dB against the second estimate {hand_db:.2f} dB")
+    assert abs(gain_db - hand_db) > GAIN_TOLERANCE_DB
 
 
 # The search scores ip1db with the p1db bench at the corner of highest gain; the equation it
@@ -181,16 +316,16 @@ def test_bandwidth_against_the_product_of_its_paths(mixer_run, core_cell, branch
     assert printed(folder, "f3db_bound") == 0
     measured = mixer_run.value("if_bandwidth", "typical lo_dbm=0")
 
+    run_cells = cells_of(folder)
     rf = read_wrdata(case(tmp_path, "xcheck_rf_pair", rf_pair(core_cell, figures, 12, 94e9, 116e9),
-                          "pair").folder / "rf_pair.data")
-    core_text = open("cells/shm_core.spice").read()
+                          "pair", run_cells).folder / "rf_pair.data")
     probe_cell = tmp_path / "probe.spice"
-    probe_cell.write_text(core_text.replace(
-        ".subckt shm_core RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGK VGF VCC VSS",
-        ".subckt shm_core_probe RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGK VGF VCC VSS x1 x2").replace(
-        ".ends shm_core", ".ends shm_core_probe"))
+    probe_cell.write_text(renamed(run_cells, [
+        (".subckt shm_core RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGK VGF VCC VSS\n",
+         ".subckt shm_core_probe RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGK VGF VCC VSS x1 x2\n"),
+        (".ends shm_core\n", ".ends shm_core_probe\n")]))
     deck = simulate.deck_text("probe: IF path from the quad emitters", simulate.corner_header(kit.TYPICAL),
-                              [benches.QUAD_LOAD, "cells/bias_dist.spice", probe_cell], PROBE)
+                              [benches.QUAD_LOAD, probe_cell], PROBE)
     path = read_wrdata(simulate.run(deck, tmp_path / "probe", "probe").folder / "probe.data")
 
     frequencies = [row["frequency"] / 1e9 for row in path]
@@ -220,23 +355,22 @@ LEAK_KNOWN_DB = (-7.5, -4.5)
 
 
 @pytest.fixture(scope="module")
-def lo2_leak(core_cell, branches, tmp_path_factory):
+def lo2_leak(mixer_run, core_cell, branches, tmp_path_factory):
     tmp_path = tmp_path_factory.mktemp("leak")
     core = cells.core_from(core_cell, SIZES)
-    split = open("cells/shm_core.spice").read()
-    split = split.replace(".subckt shm_core RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGK VGF VCC VSS",
-                          ".subckt shm_core_split RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VRFBN VGT VGK VGF VCC VSS")
-    split = split.replace("XRBN VRFB bn", "XRBN VRFBN bn").replace(".ends shm_core", ".ends shm_core_split")
+    folder = mixer_run.run_folder("cg", TYPICAL_CG)
     split_file = tmp_path / "split.spice"
-    split_file.write_text(split)
-    deck = simulate.deck_text("xcheck_lo2", simulate.corner_header(kit.TYPICAL),
-                              ["cells/bias_dist.spice", "cells/lo_polyphase.spice", split_file],
+    split_file.write_text(renamed(cells_of(folder), [
+        (".subckt shm_core RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VGT VGK VGF VCC VSS\n",
+         ".subckt shm_core_split RFP RFN LOIP LOIN LOQP LOQN IFP IFN VRFB VRFBN VGT VGK VGF VCC VSS\n"),
+        ("XRBN VRFB bn", "XRBN VRFBN bn"), (".ends shm_core\n", ".ends shm_core_split\n")]))
+    deck = simulate.deck_text("xcheck_lo2", simulate.corner_header(kit.TYPICAL), [split_file],
                               simulate.parameters({"delta": 1e-3}) + simulate.bench_body("tests/cases/xcheck_lo2.sp"))
     leak = simulate.run(deck, tmp_path / "leak", "xcheck_lo2")
     imbalance_a = abs(leak.figures["imbalance_ma"]) * 1e-3
     leak_dbm = cg_figures(leak.folder / "cg.data").lo2_leak_dbm
 
-    swing = benches.simulate_iq(open("cells/lo_polyphase.spice").read(), [kit.TYPICAL], tmp_path / "iq",
+    swing = benches.simulate_iq(subcircuit_of(folder, "lo_polyphase"), [kit.TYPICAL], tmp_path / "iq",
                                 conditions=benches.quad_load(core))["typical"].swing_mv / 1e3
     switch, = checks.simulate_corners(core, [kit.TYPICAL], tmp_path / "switch", swing, 46e9, kinds=("fast", "pole"))
     switching_db = checks.switching_loss_simulated_db(switch["fast"].folder / "switch.data", core)
@@ -244,7 +378,7 @@ def lo2_leak(core_cell, branches, tmp_path_factory):
     frequencies = [row["frequency"] for row in node]
     load_ohm = float(np.interp(92e9, frequencies, [abs(row["v(ld)"]) for row in node])) / 1e-3
     follower = follower_values(core_cell, branches[1], 92e9)
-    follower_gain = case(tmp_path, "xcheck_follower", follower, "follower").figures["follower_gain"]
+    follower_gain = case(tmp_path, "xcheck_follower", follower, "follower", cells_of(folder)).figures["follower_gain"]
 
     output_v = (4 / math.pi) * imbalance_a * 10 ** (-switching_db / 20) * load_ohm * follower_gain
     hand_dbm = 10 * math.log10(output_v ** 2 / 200 / 1e-3)
@@ -255,10 +389,11 @@ def lo2_leak(core_cell, branches, tmp_path_factory):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: with 21.6 uA of imbalance the bench reads -73.5 dBm and the second "
-                          "estimate -67.5 dBm; the follower agrees (0.185 in the bench, 0.192 alone at 92 GHz), so "
-                          "the load nodes carry about half the 2 x LO current that the switching circuit and the "
-                          "load node's impedance predict, and the cause is not found yet")
+                   reason="listed miss: with 17.8 uA of imbalance the bench reads -69.8 dBm and the second "
+                          "estimate -64.6 dBm (sign-off of commit 45d78ed); on the core of commit d6d6156 the "
+                          "follower agreed (0.185 in the bench, 0.191 alone at 92 GHz), so the load nodes carry "
+                          "about half the 2 x LO current that the switching circuit and the load node's impedance "
+                          "predict, and the cause is not found yet")
 def test_lo2_leak_against_a_known_imbalance(lo2_leak):
     leak_dbm, hand_dbm = lo2_leak
     assert leak_dbm == pytest.approx(hand_dbm, abs=LEAK_TOLERANCE_DB)

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from marginsizer import probes, simulate
-from marginsizer.report import deck_of, header_of
+from marginsizer.report import cells_of, deck_of, header_of, subcircuit_of
 
 # Each figure of the pd bench is taken from the last sign-off run at the condition where its row
 # is worst, and held against a second estimate from that run's own deck.
@@ -21,7 +21,7 @@ def name_of(net):
 def operating_point(folder, workdir, cells=None):
     """Every HBT terminal's voltage in power-down, and the voltage of each held port with 10 uA
     forced into it, one port at a time."""
-    hbts = probes.hbts((folder / "run.sp").read_text())
+    hbts = probes.hbts((folder / "run.sp").read_text(), netlist=cells or cells_of(folder))
     nets = sorted({net for hbt in hbts for net in (hbt.collector, hbt.base, hbt.emitter)} | set(HOLD_PORTS))
     sources = "".join(f"Ihold_{port} 0 {port} dc 0\n" for port in HOLD_PORTS)
     lines = ["op"] + [f"let {name_of(net)} = v({net})" for net in nets]
@@ -102,9 +102,9 @@ def test_largest_collector_current_of_each_hbt_alone(power_down, tmp_path):
 PD_COLLECTORS = ("qu1", "qu2", "qu3", "qu4", "qfp", "qfn")
 
 
-def vcc_terminals(netlist_path):
+def vcc_terminals(netlist):
     terms = []
-    for line in open(netlist_path):
+    for line in netlist.splitlines():
         fields = line.split()
         if not fields or not fields[0].startswith("XM"):
             continue
@@ -121,7 +121,7 @@ def vcc_terminals(netlist_path):
 def test_power_down_current_against_the_device_currents(mixer_run, tmp_path):
     value, where = mixer_run.worst("pd_current")
     folder = mixer_run.run_folder("pd", where)
-    terms = (vcc_terminals("cells/bias_dist.spice")
+    terms = (vcc_terminals(subcircuit_of(folder, "bias_dist"))
              + [f"@q.xdut.x{name}.qnpn13g2[ic]" for name in PD_COLLECTORS]
              + [f"@q.xdut.x{name}.qnpn13g2[ib]" for name in ("qfp", "qfn")])
     control = (".control\nop\nlet device_sum_ua = (" + "+".join(terms).replace("+-", "-") + ")*1e6\n"

@@ -32,20 +32,20 @@ make size    # sizes the polyphase, the mixer core and its bias block from desig
 make test    # builds netlists and layouts, extracts them and runs the tests
 ```
 
-Each of them creates the venv `.venv` on its first run and reuses it after that. That first run spends about a minute in pip, which prints one line and then nothing until it is done. Every package in the venv is pinned in `constraints.txt`, and the venv is installed again when `constraints.txt` or `pyproject.toml` changes. The layout targets run KLayout's own Python and need no venv. To run with another interpreter that has its own packages (pytest-xdist among them), give it as `PYTHON` (for example `make test PYTHON=python`), and no venv is made. Note that a `PYTHON` set in the shell's environment counts as given too.
+Each of them creates the venv `.venv` on its first run and reuses it after that. That first run takes about 45 s, most of it in pip, which prints one line and then nothing until it is done. `make venv` took 44 s on six cores of this machine with pip's cache filled, with the packages that spicelib brings in on the working tree after commit 45d78ed, and 35 s at commit 45d78ed itself. A `PYTHON` without one of the project's packages stops the command at once with an error that names the missing module. Every package in the venv is pinned in `constraints.txt`, and the venv is installed again when `constraints.txt` or `pyproject.toml` changes. The layout targets run KLayout's own Python and need no venv. To run with another interpreter that has its own packages (pytest-xdist among them), give it as `PYTHON` (for example `make test PYTHON=python`), and no venv is made. Note that a `PYTHON` set in the shell's environment counts as given too.
 
-`make size` reads the peak-fT density from an fT sweep, sizes the polyphase, judges the core of the existing sizes file and, when that misses a row, runs the simulated search from the equations. It rewrites design/sizes.toml, cells/lo_polyphase.spice, cells/shm_core.spice, cells/bias_dist.spice, benches/quad_load.spice, benches/shm_core_noise.spice, build/predicted.md and doc/predicted.md, all together at the end or none of them, and keeps its runs in build/size. It prints a line for each batch of ngspice runs and each candidate, and a last line that says whether every row is met, with the worst row, its margin and corner, the run count and the minutes. Ctrl-C ends it within seconds, writes nothing and exits with 130. `make check` compares every equation with its small circuit and exits with 1 while any comparison lies outside its tolerance, as the listed misses of doc/sizing_tool.rst do today. `JOBS=N` limits `make size` and `make check` to N ngspice runs at once (the default is every core the process may use, so a `taskset` counts). pytest runs one worker for each core that `nproc` reports, and signoff takes the cores it is given itself.
+`make size` reads the peak-fT density from an fT sweep, sizes the polyphase, judges the core of the existing sizes file and, when that misses a row, runs the simulated search from the equations. It rewrites design/sizes.toml, cells/lo_polyphase.spice, cells/shm_core.spice, cells/bias_dist.spice, benches/quad_load.spice, benches/shm_core_noise.spice, the fault patches of tests/faults/ that plant a fault in the sizes file, build/predicted.md and doc/predicted.md, all together at the end or none of them, and keeps its runs in build/size. It prints a line for each batch of ngspice runs and each candidate, a line every 30 s while a batch runs with how many of its runs are done, and a last line that says whether every row is met, with the worst row, its margin and corner, the run count and the minutes. Ctrl-C ends it within seconds, writes nothing and exits with 130. `make check` compares every equation with its small circuit and exits with 1 while any comparison lies outside its tolerance, as the listed misses of doc/sizing_tool.rst do today. `JOBS=N` limits `make size` and `make check` to N ngspice runs at once (the default is every core the process may use, so a `taskset` counts). Each ngspice run is started by spicelib's ngspice runner, which writes the batch command (`ngspice -b -o NAME.log -r NAME.raw NAME.sp`) and runs it in the run's own folder. The tool keeps the rest to itself: how many runs go at once, the 600 s limit of a hung run, the errors and figures read from the log, and ending the runs on Ctrl-C, which spicelib's SimRunner cannot do for us (doc/sizing_tool.rst, Running ngspice). pytest runs one worker for each core that `nproc` reports, and signoff takes the cores it is given itself.
 
 | Command | Minutes | Run |
 |---|---|---|
-| `make size` | 3.0 | 8 cores, commit eccf6df, the committed core kept after 97 ngspice runs |
+| `make size` | 3.9 | `make size JOBS=4` on 8 cores shared with other runs, the tree committed as 45d78ed, the committed core kept after 134 ngspice runs |
 | `make test` | 2.8 | 2 cores, commit 192986e, with the venv (0.6) and the extraction (0.15) |
 | `make signoff` | 24.5 | 2 cores, commit 192986e |
 | `make crosscheck` | 3.2 | 2 cores, commit 192986e |
 
 The two-core figures are from `.ci/run` on a clean clone held to two cores (doc/timing.rst). CI runs `make venv`, `make extract`, `make test`, `make signoff` and `make crosscheck`, in that order, and prints the mixer's corner table and the pending list.
 
-A bare `make` prints one line for each target. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml. `make crosscheck` holds each figure of that sign-off that signoff does not re-simulate against its second estimate, and needs the sign-off's report. `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `make crossings` runs the iq, op, cg, ifbw, p1db, startup and pd benches at the crossings of the operating range, and `make trial` simulates one candidate of the search on the full circuit, both outside CI. `.venv/bin/python -m marginsizer.cli --help` lists the commands and their options, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
+A bare `make` prints one line for each target. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml. `make crosscheck` holds each figure of that sign-off that signoff does not re-simulate against its second estimate, and needs the sign-off's report. `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `make crossings` runs the iq, op, cg, ifbw, p1db, startup and pd benches at the crossings of the operating range, and `make trial` simulates one candidate of the search on the full circuit, both outside CI. `.venv/bin/python -m marginsizer.cli --help` lists the commands, and `.venv/bin/python -m marginsizer.cli COMMAND --help` lists the options of one of them, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
 
 signoff runs each bench's post-script as `python3 benches/NAME.py`, with the `python3` on PATH rather than the venv's, and the post-scripts need numpy. .ci/run installs the pinned numpy into that `python3` when it lacks it, and a machine of our own needs the same (`python3 -m pip install numpy`).
 
