@@ -155,9 +155,9 @@ In power-down the stack's inner nodes (the tail node, the RF pair's collectors a
    * - as above, with an idle current on the tail gate
      - 4 uA into the tail gate's 10 pF took over a microsecond to reach the threshold
    * - LO_Q with the reference, VRFB and LO_I with the bases, an idle device of its own
-     - met at every condition, 1.37 V at worst
+     - met at every condition, 1.37 V at worst on the core signed at commit c2d5f1e
 
-The order that holds is the last one. LO_Q comes first, so the upper quads charge their emitters before anything else conducts. At EN_BASE, VRFB rises within a few nanoseconds and the RF pair charges the tail node from its base while its collectors are still low, and LO_I follows with an 8.4 pF bypass, so the lower quads only supply the RF pair's collectors once the tail node is charged. About 50 ns after EN_BASE, when VGK's 0.87 pF has charged, MTK (a 10 / 1 um sg13_hv_nmos beside the tail in shm_core) draws about 12 uA. This small current holds the RF pair's collectors at LO_I minus VBE instead of letting them float, and shares out as 6 uA per RF device and 3 uA per quad device, below the 10 uA floor. When EN_TAIL comes, every node of the stack already sits where the tail current will leave it. The followers come up with EN_BASE, before the load nodes drop, because a follower that starts after the tail sees 0.57 V of load drop plus its VBE at a small current, 1.45 V at -40 C.
+The order that holds is the last one. LO_Q comes first, so the upper quads charge their emitters before anything else conducts. At EN_BASE, VRFB rises within a few nanoseconds and the RF pair charges the tail node from its base while its collectors are still low, and LO_I follows with an 8.4 pF bypass, so the lower quads only supply the RF pair's collectors once the tail node is charged. About 50 ns after EN_BASE, when VGK's 0.87 pF has charged, MTK (a 10 / 1 um sg13_hv_nmos beside the tail in shm_core) draws about 12 uA. This small current holds the RF pair's collectors at LO_I minus VBE instead of letting them float, and shares out as 6 uA per RF device and 3 uA per quad device, below the 10 uA floor. When EN_TAIL comes, every node of the stack already sits where the tail current will leave it. The followers come up with EN_BASE, before the load nodes drop, because a follower that starts after the tail sees 0.57 V of load drop plus its VBE at a small current, 1.45 V at -40 C. They are cut off once more when the tail comes on, because the load nodes fall by about 0.58 V within a few nanoseconds while the 1 nF IF coupling of the benches holds their emitters, and each comes on again about 100 ns later at the load drop plus its VBE at 0.2 mA, less a thermal voltage (doc/mixer.rst, Start-up peak). That is the committed core's worst start-up peak, 1.3984 V.
 
 The start-up kick is also part of this. A stronger reference kick pushed pg down and overshot every leg by about 2 times for 10 ns, which charged the tail node 0.2 V too high through the replica. A kick 8 times weaker removed the overshoot but slowed the reference at 85 C until VRFB came late. The order above is robust to the overshoot, so the original kick (2 / 1 um) was kept.
 

@@ -61,7 +61,7 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - Enabling all legs at once gave the upper quad a VCE of about 2.2 V with a high-impedance base, once every frame.
      - high
      - Sequencer enables base biases before the tail, row vce_startup.
-     - bias_dist brings up the reference and LO_Q, then VRFB, LO_I, the followers and an idle current, and only then the tail (doc/bias.rst gives the order and why). Rows vce_startup and vce_startup_range count every HBT above 10 uA: 1.37 V at worst, at slow_hot, -40 C and 3.465 V. tests/crosscheck/test_peaks.py takes the same peak from the node voltages of that run. The sequencer that drives the enables comes in the second part of release 3.
+     - bias_dist brings up the reference and LO_Q, then VRFB, LO_I, the followers and an idle current, and only then the tail (doc/bias.rst gives the order and why). Rows vce_startup and vce_startup_range count every HBT above 10 uA: 1.3984 V at worst, in the followers at slow_hot, -40 C and 3.465 V (clean-clone CI run at commit 45d78ed), which leaves 1.6 mV of room (doc/mixer.rst, Start-up peak). tests/crosscheck/test_peaks.py takes the same peak from the node voltages of that run. The sequencer that drives the enables comes in the second part of release 3.
    * - B1
      - A stand-in extracted mixer took 6 s per simulated ns, so a start-up run with the LO on would take 39 minutes.
      - high

@@ -190,7 +190,7 @@ Sizing
 
 A candidate is judged on the core as the tool would draw it, through lo_polyphase, with a wiring allowance of 8.8 fF to ground at every high-frequency node (RF pair collectors, quad emitters, load nodes and the four LO bases). The allowance is a bench-side file of capacitors on the core instance's nodes (xdut.c1 and so on), so the candidate's shm_core holds kit devices only, as every cell in cells/ must (tests/test_cells.py). Every signal net of the extracted lo_polyphase carries 4.3 to 4.4 fF, and the core's own nets will be longer, so the allowance holds twice that back for the core's wiring until its layout exists. The op and cg benches run at the three corners, at every crossing of the supply and temperature limits and at the eleven corner crossings of marginsizer/kit.py (26 conditions), the ifbw bench at each corner, and the p1db bench (-30 to -6 dBm) at the corner of highest gain. The committed core and how it was found are in Room for the wiring, below. With the allowance its least margins are ip1db at fast_cold (0.16 dB), the gain at the crossing of fast passives and slow devices at 85 C and 3.135 V (0.10 dB) and the IF bandwidth at slow_hot (0.99 GHz).
 
-Gain and compression pull against each other across the corners. The conversion gain spans 2.91 dB (slow_hot, 85 C, 3.135 V) to 11.03 dB on the schematic (CI run at commit 20ae291), and the search did not narrow that spread: it found a core inside every limit, not one with room on each. bias_dist's tail follows 1 / R and hardly moves with temperature (4.40 to 5.32 mA over the range), so the spread still comes from the HBT corner and temperature, with the tail a little higher where rppd is low, at fast_cold, where compression is tightest. The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
+Gain and compression pull against each other across the corners. The conversion gain spans 4.25 dB (slow_hot, 85 C, 3.135 V) to 11.37 dB on the schematic (clean-clone CI run at commit 45d78ed). The rppd degeneration makes the gain follow R_L / R_E, so the rppd corner cancels, and the spread comes from the HBT corner and temperature. bias_dist's tail follows 1 / R and hardly moves with temperature (3.65 to 4.31 mA over the range), with the tail a little higher where rppd is low, at fast_cold, where compression is tightest. The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
 
 The IF bandwidth is not set by the load node. Its pole lies at 22 to 30 GHz, while the conversion falls 3 dB by 8.3 GHz at slow_hot, because the RF tones of the higher IF frequencies sit higher above 94 GHz, where the RF pair and its input give less current, and the IF path from the quad emitters adds its own roll-off. The equations still predict the pole, and the search corrects them by the ifbw bench's figure.
 

@@ -213,12 +213,12 @@ The equations rank candidates by transducer gain, referred to the available powe
 
 The warm search sizes every choice of device counts with the equations and simulates the choices in the order of their predicted margin. After each simulation, every figure is corrected by the simulated less the predicted value, at every condition where both exist. The equations give the gain at the three corners only, so a corner's gain is corrected to the least gain simulated among the conditions of its HBT section (slow_hot stands for the slow devices at both temperature ends, both supplies and the crossings with fast passives). Compression is predicted again at the corner's own simulated gain before its correction is taken, so it follows the gain that the core really has (Evaluator.corrections in marginsizer/search.py). Every choice is then ranked again with these corrections, and a choice that was simulated keeps those of its own last simulation. A choice is set aside after three simulated candidates, since its corrected designs by then only trade its rows at the edge of what it can reach. The random search is optuna's TPE sampler from random sizes with a fixed seed. Both stop at the first candidate that meets every row, and both are limited by a count of ngspice runs.
 
-``marginsizer size`` from no sizes file, on a working tree of this change whose follower legs were drawn at a 0.5 um channel (doc/mixer.rst, Room for the wiring; not committed), simulated four candidates and met every row on the fourth (320 ngspice runs, 14.4 minutes on 8 cores). The first three were Nx = 1 RF pairs with four followers. The first missed the gain at the crossing of fast passives and slow devices by 2.9 dB, which the equations do not see until the family correction carries it to slow_hot, and the next two missed by 0.2 to 0.6 dB, so that choice was set aside and the Nx = 2 pair with four followers met on its first try. The same run with the legs' count corrected for their 26 % higher current took another path and had not met after eleven candidates (652 runs, stopped there): Nx = 2 with five followers missed ip1db three times, and Nx = 1 with five and six followers took the rest. The equations read the gain of an Nx = 2 pair about 2 dB high at 8.8 fF (15.7 against 13.6 dB at fast_cold for one such core), and the correction that one choice's simulation gives reaches another choice only as a constant, so the order of the choices after the first simulations decides how soon the search meets. The core of the first run, with its follower current raised to 5.2 mA, its loads lowered to 280 ohm and LO_Q raised to 2.798 V, is the committed one (doc/mixer.rst, Room for the wiring), and ``make size`` keeps it after judging it (134 runs with the polyphase's tables). The start-up rule leaves that core almost no room, since the followers' equation gives 1.3983 V against the bench's 1.3984 V. With the rule as first written, without the 19 mV correction, which refuses that core, a search from no sizes file at 8.8 fF over the 26 conditions (seed 1, ``search.warm_search`` from a script outside the project) simulated seven Nx = 1 RF pairs in 428 runs and met none. The first missed the gain at the crossing by 3.4 dB, and the others missed ip1db at fast_cold by 2.4 to 9.6 dB. A search under the corrected rule has not been run, so the committed sizes file is not yet the one that a search from no sizes file writes.
+``marginsizer size`` from no sizes file, on a working tree of this change whose follower legs were drawn at a 0.5 um channel (doc/mixer.rst, Room for the wiring; not committed), simulated four candidates and met every row on the fourth (320 ngspice runs, 14.4 minutes on 8 cores). The first three were Nx = 1 RF pairs with four followers. The first missed the gain at the crossing of fast passives and slow devices by 2.9 dB, which the equations do not see until the family correction carries it to slow_hot, and the next two missed by 0.2 to 0.6 dB, so that choice was set aside and the Nx = 2 pair with four followers met on its first try. The same run with the legs' count corrected for their 26 % higher current took another path and had not met after eleven candidates (652 runs, stopped there): Nx = 2 with five followers missed ip1db three times, and Nx = 1 with five and six followers took the rest. The equations read the gain of an Nx = 2 pair about 2 dB high at 8.8 fF (15.7 against 13.6 dB at fast_cold for one such core), and the correction that one choice's simulation gives reaches another choice only as a constant, so the order of the choices after the first simulations decides how soon the search meets. The core of the first run, with its follower current raised to 5.2 mA, its loads lowered to 280 ohm and LO_Q raised to 2.798 V, is the committed one (doc/mixer.rst, Room for the wiring), and ``make size`` keeps it after judging it (134 runs with the polyphase's tables). The start-up rule leaves that core almost no room, since the followers' equation gives 1.3983 V against the bench's 1.3984 V. With the rule as first written, without the 19 mV correction, which refuses that core, a search from no sizes file at 8.8 fF over the 26 conditions (seed 1, ``search.warm_search`` from a script outside the project) simulated eleven candidates in 652 runs (65.7 minutes on 4 jobs) and met none. The first missed the gain at the crossing by 3.4 dB, and the others missed ip1db at fast_cold by 2.4 to 10.3 dB: nine Nx = 1 RF pairs, most with followers at 2.7 to 3.7 mA, and two Nx = 2 pairs at 6 ohm of degeneration. ``marginsizer size --jobs 5`` from no sizes file at commit 50203c3, with the corrected rule, simulated the same first four candidates in the same order and was stopped at 337 runs, since the rule changes no ranking before the follower-bound cores. So the committed sizes file is not yet the one that a search from no sizes file writes. The equations' compression of an Nx = 1 pair with six followers read 8.8 to 9.6 dB above the p1db bench in that run, and a correction that large reaches the other choices only as a constant. We take that to be why the search does not come to the Nx = 2 pair, but it has not been shown.
 
 Benchmark
 ---------
 
-The benchmark below was not run again on today's benches. One warm search now simulates 56 runs a candidate on the core as drawn, about 2.5 minutes of 8 cores, and a TPE search of 1200 runs takes about 50 minutes, so five seeds of each need more than six hours of this machine, which this change did not have. The table is that of the earlier search.
+The benchmark below was not run again on today's benches. One warm search now simulates 56 runs a candidate on the core as drawn, about 6 minutes on 4 jobs (the search of eleven candidates above took 65.7 minutes), and a TPE search of 1200 runs takes about 2 hours at that rate, so five seeds of each can take 20 hours of this machine, which no change so far has had. The table is that of the earlier search.
 
 
 ``python benchmarks/search_runs.py --seeds 1 2 3 4 5 6 7 8 9 10`` at commit ef43809, budget 360 runs, with the search of that commit, which judged each candidate on small circuits of the stack, the gain chain and the switching quads at the three corners (12 runs a candidate) rather than on the core as drawn, on 8 cores with a CI run of the project beside it for the first four minutes. Each search stops at the first core that meets every row. The seed of the warm start only moves the sample points at which the equations rank each choice of device counts.
