@@ -23,7 +23,7 @@ CELLS := lo_polyphase
 NETLISTS := $(CELLS:%=cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: help venv size check netlist layout build extract test signoff crosscheck trial mc crossings clean
+.PHONY: help venv size check netlist layout build extract test signoff crosscheck trial mc crossings sequencer sequencer-icarus sequencer-signoff clean
 
 help:
 	@echo "make size       size the polyphase, the mixer core and its bias block from design/spec.toml"
@@ -38,6 +38,9 @@ help:
 	@echo "make trial      simulate one candidate of the search on the full circuit, outside CI (about 4 minutes)"
 	@echo "make mc         run SAMPLES mismatch samples of the iq bench (default $(SAMPLES))"
 	@echo "make crossings  run the iq, op, cg, ifbw, p1db, startup and pd benches at the crossings of the operating range"
+	@echo "make sequencer  run the ORFS flow of the power-down sequencer into build/sequencer/flow"
+	@echo "make sequencer-icarus  run the sequencer's testbench on Icarus"
+	@echo "make sequencer-signoff  run signoff on signoff/sequencer.toml after make sequencer"
 	@echo "make venv       create or update .venv from constraints.txt"
 	@echo "make clean      remove build/"
 	@echo "make help       print this list"
@@ -101,6 +104,38 @@ mc: build $(VENV)
 
 crossings: extract $(VENV)
 	$(PYTHON) benches/crossings.py
+
+# Sequencer
+# ORFS runs from the project root with its work folder under build/. Yosys's abc
+# can hang when TMPDIR is long and TERM is unset, as in CI, so TMPDIR is /tmp.
+SEQUENCER_FLOW := build/sequencer/flow
+SEQUENCER_RUNS := test=order test=toggle test=reset test=clock test=random\ +seed=1 test=idle
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+sequencer:
+	rm -rf $(SEQUENCER_FLOW)
+	mkdir -p $(SEQUENCER_FLOW)
+	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/sequencer/config.mk \
+	    SEQUENCER_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(SEQUENCER_FLOW) NUM_CORES=$(CORES) \
+	    > $(SEQUENCER_FLOW)/flow.txt 2>&1 || { tail -40 $(SEQUENCER_FLOW)/flow.txt; exit 1; }
+	@sed -n '/^Log /,$$p' $(SEQUENCER_FLOW)/flow.txt
+
+# Icarus reads the kit's own model of sg13g2_lgcp_1. Its complaints about the
+# kit's specify blocks go to compile.txt.
+sequencer-icarus:
+	mkdir -p build/sequencer/icarus
+	iverilog -g2012 -s sequencer_tb -o build/sequencer/icarus/bench.vvp tb/sequencer_tb.sv rtl/sequencer.v \
+	    $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v \
+	    > build/sequencer/icarus/compile.txt 2>&1 || { cat build/sequencer/icarus/compile.txt; exit 1; }
+	@for run in $(SEQUENCER_RUNS); do \
+	    vvp -n build/sequencer/icarus/bench.vvp +$$run +period_ns=20 > build/sequencer/icarus/run.txt 2>&1; \
+	    last=$$(grep -v '\$$finish called' build/sequencer/icarus/run.txt | tail -1); \
+	    echo "icarus +$$run: $$last"; \
+	    [ "$$last" = "BENCH PASS" ] || { cat build/sequencer/icarus/run.txt; exit 1; }; \
+	done
+
+sequencer-signoff:
+	signoff run signoff/sequencer.toml
 
 clean:
 	rm -rf build

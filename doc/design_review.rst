@@ -119,7 +119,7 @@ A second review read the plan and the specification without simulating. Each cas
      - signoff/mixer.toml holds conversion_gain_range, ip1db_range, vce_peak_range, startup_range and vce_startup_range at both supply limits and both temperature ends at every corner, so the wcs HBT also runs at -40 C.
    * - 5
      - Held for the plan. With only REQ and CLK, flip-flops can power up with the tail and follower legs on and the base biases off, and simulators start from zero, so neither bench shows it.
-     - not built yet (second part of release 3)
+     - fixed in the sequencer (second part of release 3), see the sequencer's rows below
      - A reset input or power-on reset forces every enable off without a clock, and the RTL is tested from random initial states without initial blocks.
 
 Revised review
@@ -153,3 +153,22 @@ Revised review
      - A loaded-swing limit taken from the gain budget moves with the budget.
      - low
      - lo_swing is a measured row without a limit in signoff/mixer.toml, and ``marginsizer size`` exits with 1 and prints each unmet row with its figure when the best core misses (tests/test_sizing.py).
+
+Sequencer
+---------
+
+The sequencer of the second part of release 3 covers these two findings in its own sign-off, ``signoff run signoff/sequencer.toml`` (The power-down sequencer, Sign-off).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Finding
+     - Rule
+     - Covered by
+   * - Second review, case 5
+     - Power-up from arbitrary flip-flop states must end with every enable off, without a clock.
+     - rst_n and por_n clear every flip-flop through the reset synchroniser. The bench's +test=reset asserts each reset at every step, up and down, and finds all enables low 0.5 ns later with no clock edge, and +test=clock does the same with the clock stopped. The gatesim check runs every bench run on the synthesised and the final netlist from three random starts and from all ones. Of the mutants, the lost resets of the reset synchroniser, the request synchroniser and the code are all caught.
+   * - R3
+     - The tail is enabled N + 4 edges after a request placed just after an edge, 160 ns at 50 MHz.
+     - The bench's +test=order places the request 1 ns after an edge and requires en_ref on the third edge, en_base on the fourth and en_tail on the eighth (159.0 ns after the request), and the reverse order on power-down. In the other runs the reference model holds the bench to the same count.

@@ -138,13 +138,39 @@ The sign-off's benches take 44 minutes of CPU on the schematic, so about 22 minu
      - 3.2 min
      - 4 min
    * - sequencer flow and its sign-off (release 3)
-     - none
-     - about 5 min (the machine's notes give 1 to 3 minutes from Verilog to GDS for a small block, and two to three times that on two cores)
+     - 3.5 min, measured outside .ci/run (Sequencer below)
+     - 3.5 min
    * - whole run
-     - 30.5 min
-     - about 50 min
+     - 30.5 min, and 34 min with the sequencer
+     - about 48.5 min
 
 So release 4 starts with about 15 minutes of room to the 45-minute mark and 30 to the 60-minute budget, and the estimate above spends all of the first and some of the second. The supply-order bench of release 3 (VCC and VDD12 ramps at every corner) is not in it. The next levers, in the order of their gain, are the six doubled runs above (4.3 minutes of CPU, which only a change of signoff's run sharing can give back), a start-up record of 300 ns instead of 400 ns (2.3 minutes, the worst tail settles at 171 ns) and the noise records run as two processes, which gave the same figure (doc/mixer.rst, Noise) and halves the bench's 8-minute pole.
+
+Sequencer
+---------
+
+The sequencer's three phases were timed one after the other at commit 3ded91b, each held to two cores by ``taskset -c 6,7`` on the same 8-core machine while other work ran on cores 0 to 5. They are not yet part of a timed ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Time
+     - Work
+   * - ``make sequencer``
+     - 1 min 43 s
+     - ORFS from the RTL to the GDS, 38 s of it in the flow's own steps (routing 10 s, clock tree 8 s) and the rest in its start-up and reports
+   * - ``make sequencer-icarus``
+     - under 1 s
+     - the six bench runs on Icarus
+   * - ``make sequencer-signoff``
+     - 1 min 49 s
+     - every check, from LVS at 49 s and DRC at 68 s to the mutants at 108 s
+   * - all three
+     - 3 min 32 s
+     -
+
+Earlier runs of the same two phases at commits b8e3918 and c1df7b9 took 80 s and 92 s for the flow and 97 s and 107 s for the sign-off (the latter with ``--record``), so a spread of about 20 s between runs is normal on this shared machine.
 
 Polyphase sign-off
 ------------------

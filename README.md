@@ -43,9 +43,9 @@ Each of them creates the venv `.venv` on its first run and reuses it after that.
 | `make signoff` | 24.5 | 2 cores, commit 192986e |
 | `make crosscheck` | 3.2 | 2 cores, commit 192986e |
 
-The two-core figures are from `.ci/run` on a clean clone held to two cores (doc/timing.rst). CI runs `make venv`, `make extract`, `make test`, `make signoff` and `make crosscheck`, in that order, and prints the mixer's corner table and the pending list.
+The two-core figures are from `.ci/run` on a clean clone held to two cores (doc/timing.rst). CI runs `make venv`, `make extract`, `make test`, `make signoff`, `make sequencer`, `make sequencer-icarus`, `make sequencer-signoff` and `make crosscheck`, in that order, and prints the mixer's corner table and the pending list.
 
-A bare `make` prints one line for each target. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml. `make crosscheck` holds each figure of that sign-off that signoff does not re-simulate against its second estimate, and needs the sign-off's report. `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `make crossings` runs the iq, op, cg, ifbw, p1db, startup and pd benches at the crossings of the operating range, and `make trial` simulates one candidate of the search on the full circuit, both outside CI. `.venv/bin/python -m marginsizer.cli --help` lists the commands, and `.venv/bin/python -m marginsizer.cli COMMAND --help` lists the options of one of them, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network.
+A bare `make` prints one line for each target. `make signoff` runs `signoff run` on signoff/polyphase.toml and signoff/mixer.toml. `make crosscheck` holds each figure of that sign-off that signoff does not re-simulate against its second estimate, and needs the sign-off's report. `make mc SAMPLES=300` runs more mismatch samples of the iq bench than the 40 that sign-off takes. `make crossings` runs the iq, op, cg, ifbw, p1db, startup and pd benches at the crossings of the operating range, and `make trial` simulates one candidate of the search on the full circuit, both outside CI. `.venv/bin/python -m marginsizer.cli --help` lists the commands, and `.venv/bin/python -m marginsizer.cli COMMAND --help` lists the options of one of them, and `.venv/bin/python benchmarks/search_runs.py` counts the simulations that the warm search and a random TPE search need. doc/sizing_tool.rst describes the tool and its results, and doc/polyphase.rst the polyphase network. `make sequencer` runs the ORFS flow of the power-down sequencer into build/sequencer/flow, `make sequencer-signoff` signs it off afterwards, and `make sequencer-icarus` runs its testbench on Icarus.
 
 signoff runs each bench's post-script as `python3 benches/NAME.py`, with the `python3` on PATH rather than the venv's, and the post-scripts need numpy. .ci/run installs the pinned numpy into that `python3` when it lacks it, and a machine of our own needs the same (`python3 -m pip install numpy`).
 
@@ -63,5 +63,10 @@ signoff runs each bench's post-script as `python3 benches/NAME.py`, with the `py
 | layout/ | KLayout Python layout generators |
 | benches/ | ngspice decks and their post-scripts |
 | signoff/ | sign-off configurations, locked limits and the pending list |
+| rtl/ | the power-down sequencer's Verilog |
+| tb/ | the sequencer's testbench |
+| flow/ | the sequencer's ORFS configuration, SDC and flow scripts |
+| designs/ | the sequencer's design description for signoff |
+| runs/ | the sequencer's figures as recorded by `signoff run --record` |
 | tests/ | pytest suites, with cases/ for inputs written here, faults/ for planted bugs, crosscheck/ for the cross-checks that run after sign-off and trial/ for the full trial of the search |
 | doc/ | design notes, the design review table, timing and the predicted table |
