@@ -631,6 +631,86 @@ The core signed at commit c2d5f1e did not mend this crossing. The committed core
 
 Slow passives with fast devices break two rows that the corners meet. Slow rppd raises the loads and lowers bias_dist's reference, so the gain rises while the tail and the follower currents fall, and the chain compresses at -13.4 to -17.9 dBm against the -12 dBm of ip1db. At 85 C and 3.465 V the RF pair's VCE over the compression sweep also reaches 1.439 V, past the 1.4 V of vce_peak. The p1db bench interpolates between -30 and -12 dBm in dBm here, which puts these points lower than they lie, but every one of them is below -12 dBm, one of its levels. Both are listed misses in tests/test_crossings.py (-40 C and 3.135 V for ip1db, 85 C and 3.465 V for vce_peak). The start-up and power-down rows hold at the two new crossings too (1.295 and 1.292 V, 0.0002 and 0.0186 uA).
 
+The committed core at the crossings, from ``benches/crossings.py`` on the tree of commit 50203c3 (the cells of 45d78ed), outside CI, on the schematic without the wiring allowance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - IF bandwidth (GHz)
+     - ip1db (dBm)
+     - Peak VCE up to -12 dBm (V)
+     - Start-up VCE (V)
+   * - slow_cold
+     - 7.77
+     - 11.17
+     - -10.62
+     - 1.176
+     - 1.393
+   * - fast_hot
+     - 8.39
+     - 14.08
+     - -10.88
+     - 1.054
+     - 1.225
+   * - slow_passives_fast_devices
+     - 10.26
+     - 13.50
+     - -14.63
+     - 1.214
+     - 1.251
+   * - fast_passives_slow_devices
+     - 5.08
+     - 11.75
+     - -8.37
+     - 1.124
+     - 1.361
+   * - fast_passives_slow_devices_hot
+     - 3.54
+     - 11.30
+     - -7.99
+     - 1.063
+     - 1.308
+   * - fast_passives_slow_devices_hot_low_supply
+     - 3.32
+     - 11.00
+     - -8.22
+     - 1.060
+     - 1.277
+   * - fast_resistors_slow_devices_hot
+     - 3.44
+     - 11.35
+     - -8.02
+     - 1.062
+     - 1.308
+   * - fast_capacitors_slow_devices_hot
+     - 4.67
+     - 10.30
+     - -9.25
+     - 1.159
+     - 1.270
+   * - slow_devices_hot
+     - 4.19
+     - 10.78
+     - -8.63
+     - 1.101
+     - 1.289
+   * - slow_passives_fast_devices_cold
+     - 11.83
+     - 14.20
+     - -17.12
+     - 1.135
+     - 1.321
+   * - slow_passives_fast_devices_hot
+     - 8.73
+     - 12.90
+     - -12.17
+     - 1.433
+     - 1.267
+
+The gain at fast rppd with slow devices now holds with 1.3 to 1.5 dB of room, and no crossing breaks the start-up rows (1.393 V at worst, slow_cold). Slow passives with fast devices still break ip1db (-12.17 to -17.12 dBm, and -14.63 dBm at 27 C and 3.3 V) and, at 85 C and 3.465 V, vce_peak (1.433 V in the RF pair). The search judges ip1db at the corner of highest gain only, so it does not see these crossings, and they stay listed misses in tests/test_crossings.py and on plan:study:crossings.
+
 Faults
 ------
 

@@ -110,7 +110,7 @@ Clock gating
 
 The code's six flip-flops are clocked through the kit's sg13g2_lgcp_1, which is instantiated by name in the RTL. Its enable is the synchronised request OR the code's first bit, so the gate closes once the code is back at step 0 with no request and opens on the edge after the request is seen, with no edge lost. In power-down only the four synchroniser flip-flops, the gate's latch and three clock buffers see the clock.
 
-The clock tree is built without insertion delay (CTS's ``-no_insertion_delay``). Balanced against the gate's branch, it had gained five delay buffers on the free clock that ran through power-down, and the idle power fell from 24.2 uW to 18.5 uW without them (the first figure from ``signoff run signoff/sequencer.toml --record`` at commit b8e3918, the second at c1df7b9).
+The clock tree is built without insertion delay (CTS's ``-no_insertion_delay``). Balanced against the gate's branch, it had gained five delay buffers on the free clock that ran through power-down, and the idle power fell from 24.2 uW to 18.5 uW without them (both from ``signoff run signoff/sequencer.toml --record`` on this change's files in a scratch clone, before and after the change of the clock tree).
 
 Implementation
 --------------
@@ -140,7 +140,7 @@ The SDC gives the clock its 20 ns period, 0.2 ns of setup and 0.05 ns of hold un
 Timing
 ~~~~~~
 
-Worst slack at each of the kit's Liberty corners, from ``signoff run signoff/sequencer.toml --record`` at commit c1df7b9. The worst setup path at every corner is the recovery of the reset synchroniser from por_n, bounded by the 10 ns maximum delay, and the worst hold path is en_tail's output hold.
+Worst slack at each of the kit's Liberty corners, from ``signoff run signoff/sequencer.toml --record`` on this change's files in a scratch clone, before they were committed. The worst setup path at every corner is the recovery of the reset synchroniser from por_n, bounded by the 10 ns maximum delay, and the worst hold path is en_tail's output hold.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +192,7 @@ A watchdog ends a run that hangs after 50,000 periods. The six runs simulate abo
 Sign-off
 --------
 
-``signoff run signoff/sequencer.toml --record`` at commit c1df7b9, held to two cores, gave SIGNOFF PASS with 27 checks passed. The plain run at commit 3ded91b, after the flow was run again, passed all 28 with the record check, every figure equal to the recorded one. A sign-off takes about 1.8 minutes on two cores.
+``signoff run signoff/sequencer.toml --record`` on this change's files in a scratch clone, held to two cores, gave SIGNOFF PASS with 27 checks passed. The plain run after the flow was run again there passed all 28 with the record check, every figure equal to the recorded one. A sign-off takes about 1.8 minutes on two cores.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ CI must finish within 60 minutes on a machine of two cores. We hold it to 45 min
 CI phases
 ---------
 
-.ci/run prints the minutes of each phase. The run at commit eccf6df is the one measured before the changes of the CI budget, and the run at commit 192986e the one after them.
+.ci/run prints the minutes of each phase. The run at commit eccf6df is the one measured before the changes of the CI budget, and the run at commit 192986e the one after them. The run at commit 50203c3 has the core of the doubled wiring allowance, the gates at the fast-rppd crossings and the cross-checks of the test repairs, and it was started as a background job of a non-interactive shell (``nohup``), so its Ctrl-C test ran with SIGINT ignored by the shell.
 
 .. list-table::
    :header-rows: 1
@@ -14,34 +14,42 @@ CI phases
    * - Phase
      - eccf6df
      - 192986e
+     - 50203c3
      - Work
    * - ``make venv``
      - about 0.6 min
      - 0 min 36 s
+     - 0 min 42 s
      - pip into a new .venv from constraints.txt
    * - ``make extract``
      - about 0.2 min
      - 0 min 9 s
+     - 0 min 8 s
      - netlists, the layout of lo_polyphase and its extraction
    * - ``make test``
      - 17 min 27 s
      - 2 min 1 s
-     - 655 tests on one process, then 649 on two workers
+     - 4 min 20 s
+     - 655 tests on one process, then 649 and 780 on two workers
    * - ``make signoff``, polyphase
+     - under 1 min
      - under 1 min
      - under 1 min
      - drc 15 s, spec 26 s, faults 12 s
    * - ``make signoff``, mixer
      - about 33.5 min (spec 1883 s, faults 108 s)
      - about 23.5 min (spec 1319 s, faults 108 s)
+     - about 30 min (spec 1645 s, faults 136 s)
      - drc 29 s, then every bench at every condition, and the three faults
    * - ``make crosscheck``
      - 12 s (the six cross-checks of the power-down and peak figures)
      - 3 min 12 s
-     - 15 cross-checks on the figures of the sign-off
+     - 4 min 30 s
+     - 15 and then 43 cross-checks on the figures of the sign-off
    * - whole run
      - 52 min 18 s, 88 min of CPU
      - 30 min 25 s, 56 min of CPU
+     - 40 min 5 s, the sum of its phases
      -
 
 At eccf6df .ci/run did not yet time its phases, so the minutes of that run are pytest's own and those that signoff reports for each check, and the rest is the difference to the whole.
@@ -149,7 +157,7 @@ So release 4 starts with about 15 minutes of room to the 45-minute mark and 30 t
 Sequencer
 ---------
 
-The sequencer's three phases were timed one after the other at commit 3ded91b, each held to two cores by ``taskset -c 6,7`` on the same 8-core machine while other work ran on cores 0 to 5. They are not yet part of a timed ``.ci/run``.
+The sequencer's three phases were timed one after the other on this change's files in a scratch clone, before they were committed, each held to two cores by ``taskset -c 6,7`` on the same 8-core machine while other work ran on cores 0 to 5. They are not yet part of a timed ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +178,7 @@ The sequencer's three phases were timed one after the other at commit 3ded91b, e
      - 3 min 32 s
      -
 
-Earlier runs of the same two phases at commits b8e3918 and c1df7b9 took 80 s and 92 s for the flow and 97 s and 107 s for the sign-off (the latter with ``--record``), so a spread of about 20 s between runs is normal on this shared machine.
+Earlier runs of the same two phases there, one before the clock tree lost its insertion delay and one after, took 80 s and 92 s for the flow and 97 s and 107 s for the sign-off (the latter with ``--record``), so a spread of about 20 s between runs is normal on this shared machine.
 
 Polyphase sign-off
 ------------------

@@ -31,10 +31,12 @@ def test_unknown_crossing_fails():
 # Slow passives raise the loads and lower the reference, so the gain rises while the tail and
 # follower currents fall, and the chain compresses about 2 dB before it does at fast_cold.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: with slow passives and fast devices at -40 C and 3.135 V the input 1 dB "
-                          "point lies below the -12 dBm of the ip1db row")
-def test_compression_with_slow_passives_and_fast_devices_cold(tmp_path):
-    crossing = kit.crossing("slow_passives_fast_devices_cold")
+                   reason="listed miss: with slow passives and fast devices at -40 C and 3.135 V, and at 27 C and "
+                          "3.3 V, the input 1 dB point lies below the -12 dBm of the ip1db row (-17.12 and -14.63 dBm "
+                          "on the core of commit 45d78ed)")
+@pytest.mark.parametrize("name", ["slow_passives_fast_devices_cold", "slow_passives_fast_devices"])
+def test_compression_with_slow_passives_and_fast_devices(name, tmp_path):
+    crossing = kit.crossing(name)
     point = benches.ip1db(FILES, crossing, tmp_path, {})
     print(point)
     assert point.dbm >= specification.Specification().bound("ip1db", "min")

@@ -39,9 +39,9 @@ Each of them creates the venv `.venv` on its first run and reuses it after that.
 | Command | Minutes | Run |
 |---|---|---|
 | `make size` | 3.9 | `make size JOBS=4` on 8 cores shared with other runs, the tree committed as 45d78ed, the committed core kept after 134 ngspice runs |
-| `make test` | 2.8 | 2 cores, commit 192986e, with the venv (0.6) and the extraction (0.15) |
-| `make signoff` | 24.5 | 2 cores, commit 192986e |
-| `make crosscheck` | 3.2 | 2 cores, commit 192986e |
+| `make test` | 5.2 | 2 cores, commit 50203c3, with the venv (0.7) and the extraction (0.13) |
+| `make signoff` | 30.4 | 2 cores, commit 50203c3 |
+| `make crosscheck` | 4.5 | 2 cores, commit 50203c3 |
 
 The two-core figures are from `.ci/run` on a clean clone held to two cores (doc/timing.rst). CI runs `make venv`, `make extract`, `make test`, `make signoff`, `make sequencer`, `make sequencer-icarus`, `make sequencer-signoff` and `make crosscheck`, in that order, and prints the mixer's corner table and the pending list.
 
