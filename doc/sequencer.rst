@@ -192,7 +192,7 @@ A watchdog ends a run that hangs after 50,000 periods. The six runs simulate abo
 Sign-off
 --------
 
-``signoff run signoff/sequencer.toml --record`` on this change's files in a scratch clone, held to two cores, gave SIGNOFF PASS with 27 checks passed. The plain run after the flow was run again there passed all 28 with the record check, every figure equal to the recorded one. A sign-off takes about 1.8 minutes on two cores.
+``signoff run signoff/sequencer.toml --record`` on this change's files in a scratch clone, held to two cores, gave SIGNOFF PASS with 27 checks passed. The plain run after the flow was run again there passed all 28 with the record check, every figure equal to the recorded one. So did ``make sequencer`` and ``make sequencer-signoff`` at commit 298bfb6 on two cores (SIGNOFF PASS, 28 passed), so every figure below is also that run's. A sign-off takes about 1.5 to 1.8 minutes on two cores.
 
 .. list-table::
    :header-rows: 1

@@ -178,7 +178,7 @@ The sequencer's three phases were timed one after the other on this change's fil
      - 3 min 32 s
      -
 
-Earlier runs of the same two phases there, one before the clock tree lost its insertion delay and one after, took 80 s and 92 s for the flow and 97 s and 107 s for the sign-off (the latter with ``--record``), so a spread of about 20 s between runs is normal on this shared machine.
+Earlier runs of the same two phases there, one before the clock tree lost its insertion delay and one after, took 80 s and 92 s for the flow and 97 s and 107 s for the sign-off (the latter with ``--record``), so a spread of about 20 s between runs is normal on this shared machine. At commit 298bfb6, ``make sequencer`` and ``make sequencer-signoff`` held to two cores (``taskset -c 2,3``, while a CI run held cores 0 and 1) took 1 min 39 s and 1 min 30 s, and the sign-off passed every check with every figure equal to the recorded one.
 
 Polyphase sign-off
 ------------------
