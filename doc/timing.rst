@@ -157,7 +157,7 @@ So release 4 starts with about 15 minutes of room to the 45-minute mark and 30 t
 Sequencer
 ---------
 
-The sequencer's three phases were timed one after the other on this change's files in a scratch clone, before they were committed, each held to two cores by ``taskset -c 6,7`` on the same 8-core machine while other work ran on cores 0 to 5. They are not yet part of a timed ``.ci/run``.
+The sequencer's three phases were timed one after the other on this change's files in a scratch clone, before they were committed, each held to two cores by ``taskset -c 6,7`` on the same 8-core machine while other work ran on cores 0 to 5. In the clean-clone ``.ci/run`` at commit 298bfb6, held to two cores by ``taskset -c 0,1``, the three phases took 1 min 15 s, 1 s and 1 min 29 s, and the whole run 40 min 48 s (venv 1 min 0 s, extract 9 s, test 6 min 34 s, signoff 26 min 16 s, crosscheck 3 min 54 s).
 
 .. list-table::
    :header-rows: 1

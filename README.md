@@ -42,6 +42,7 @@ Each of them creates the venv `.venv` on its first run and reuses it after that.
 | `make test` | 5.2 | 2 cores, commit 50203c3, with the venv (0.7) and the extraction (0.13) |
 | `make signoff` | 30.4 | 2 cores, commit 50203c3 |
 | `make crosscheck` | 4.5 | 2 cores, commit 50203c3 |
+| `make sequencer`, `make sequencer-signoff` | 1.3, 1.5 | 2 cores, commit 298bfb6 |
 
 The two-core figures are from `.ci/run` on a clean clone held to two cores (doc/timing.rst). CI runs `make venv`, `make extract`, `make test`, `make signoff`, `make sequencer`, `make sequencer-icarus`, `make sequencer-signoff` and `make crosscheck`, in that order, and prints the mixer's corner table and the pending list.
 
