@@ -107,7 +107,8 @@ crossings: extract $(VENV)
 
 # Sequencer
 # ORFS runs from the project root with its work folder under build/. Yosys's abc
-# can hang when TMPDIR is long and TERM is unset, as in CI, so TMPDIR is /tmp.
+# can hang when TMPDIR is long and TERM is unset, as in CI, so TMPDIR is unset and
+# the tools take their own short default.
 SEQUENCER_FLOW := build/sequencer/flow
 SEQUENCER_RUNS := test=order test=toggle test=reset test=clock test=random\ +seed=1 test=idle
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
@@ -115,7 +116,7 @@ STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 sequencer:
 	rm -rf $(SEQUENCER_FLOW)
 	mkdir -p $(SEQUENCER_FLOW)
-	TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/sequencer/config.mk \
+	env -u TMPDIR $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/sequencer/config.mk \
 	    SEQUENCER_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(SEQUENCER_FLOW) NUM_CORES=$(CORES) \
 	    > $(SEQUENCER_FLOW)/flow.txt 2>&1 || { tail -40 $(SEQUENCER_FLOW)/flow.txt; exit 1; }
 	@sed -n '/^Log /,$$p' $(SEQUENCER_FLOW)/flow.txt

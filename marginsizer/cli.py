@@ -238,11 +238,16 @@ def previous_core(path):
 
 
 def phase_misses(phase_error_deg):
-    """'lo_polyphase at corner: figure against limit' for every corner whose simulated phase error,
-    loaded by the sized core's quads, is past the specification's phase_error row."""
+    """{corner: 'figure against limit'} for every corner whose simulated phase error, loaded by the
+    sized core's quads, is past the specification's phase_error row."""
     limit = specification.Specification(specification.POLYPHASE).bound("phase_error", "max")
-    return [f"lo_polyphase at {corner}: phase error {value:.2f} degrees, at most {limit:g}"
-            for corner, value in phase_error_deg.items() if not value <= limit]
+    missed = {}
+    for corner, value in phase_error_deg.items():
+        if not math.isfinite(value):
+            raise InputError(benches.IQ, f"the phase error at {corner} is {value}, not a number")
+        if value > limit:
+            missed[corner] = f"phase error {value:.2f} degrees, at most {limit:g}"
+    return missed
 
 
 def unmet(trial, rows):
@@ -257,19 +262,11 @@ def unmet(trial, rows):
     return missed
 
 
-# unit of a margin, by the ending of its figure's name
-UNITS = {"db": "dB", "dbm": "dB", "ghz": "GHz", "ma": "mA", "v": "V"}
-
-
 def outcome(trial, rows, runs, start):
     """'met every row, worst ...' or 'missed ...', with the worst row's margin and corner, the
     ngspice runs and the minutes since start."""
     worst = trial.worst
-    margin = f"{worst.margin:+.3f}"
-    row = next((row for row in rows if row.name == worst.row), None)
-    if row is not None and math.isfinite(worst.margin):
-        unit = UNITS.get(row.figure.rsplit("_", 1)[-1], "")
-        margin = f"{worst.margin * row.scale:+.3f} {unit}".rstrip()
+    margin = search.margin_text(worst, rows)
     where = worst.corner.splitlines()[0]
     verdict = f"met every row, worst {worst.row}" if trial.meets else f"missed {worst.row}"
     minutes = (time.monotonic() - start) / 60
@@ -314,9 +311,10 @@ def command_size(arguments):
         summary = outcome(trial, rows, simulate.RUNS - first_run, start)
         missed = phase_misses({name: result.phase_error_deg for name, result in swing.items()})
         if missed or not trial.meets:
-            for line in missed + (unmet(trial, rows) if trial.figures else []):
+            lines = [f"lo_polyphase at {corner}: {text}" for corner, text in missed.items()]
+            for line in lines + (unmet(trial, rows) if trial.figures else []):
                 say(f"unmet: {line}")
-            verdict = summary if not trial.meets else f"missed phase_error at {missed[0].split(':')[0]}"
+            verdict = summary if not trial.meets else f"missed phase_error of lo_polyphase at {next(iter(missed))}"
             raise InputError(arguments.spec, f"{verdict}, nothing was written")
         written = {cell.name: cell, "shm_core": core_cell(trial), "bias_dist": bias_cell}
         texts = {outputs[0]: sizes.render(written, arguments.spec)}
@@ -378,6 +376,14 @@ def command_netlist(arguments):
         print(f"wrote {target}")
 
 
+def netlist_outputs(command):
+    command.add_argument("--cells", type=named_path, default=CELLS_FOLDER,
+                         help="folder of the cell netlists (default: %(default)s)")
+    command.add_argument("--quad-load", type=named_path,
+                         help="the iq bench's quad load to write; the noise bench's copy of the core goes beside "
+                              f"it (default: {QUAD_LOAD}, or beside the cells when --cells names another folder)")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="marginsizer",
                                   description="Sizes and checks the 94 GHz subharmonic mixer on IHP SG13G2.",
@@ -400,11 +406,7 @@ def parser():
                       help="specification input (default: %(default)s)")
     size.add_argument("--sizes", type=named_path, default="design/sizes.toml",
                       help="sizes file to write (default: %(default)s)")
-    size.add_argument("--cells", type=named_path, default=CELLS_FOLDER,
-                      help="folder of the cell netlists (default: %(default)s)")
-    size.add_argument("--quad-load", type=named_path,
-                      help="the iq bench's quad load to write; the noise bench's copy of the core goes beside it "
-                           f"(default: {QUAD_LOAD}, or beside the cells when --cells names another folder)")
+    netlist_outputs(size)
     size.add_argument("--workdir", type=named_path, default="build/size",
                       help="folder of the simulation runs (default: %(default)s)")
     size.add_argument("--faults", type=named_path, default=faults.FOLDER,
@@ -431,11 +433,7 @@ def parser():
 
     net = command("netlist", "write the cell netlists from the sizes file")
     net.add_argument("--sizes", type=named_path, default="design/sizes.toml", help="sizes file (default: %(default)s)")
-    net.add_argument("--cells", type=named_path, default=CELLS_FOLDER,
-                     help="folder of the cell netlists (default: %(default)s)")
-    net.add_argument("--quad-load", type=named_path,
-                     help="the iq bench's quad load to write; the noise bench's copy of the core goes beside it "
-                          f"(default: {QUAD_LOAD}, or beside the cells when --cells names another folder)")
+    netlist_outputs(net)
     net.set_defaults(run=command_netlist)
     return top
 

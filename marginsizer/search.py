@@ -229,6 +229,18 @@ def compression_dbm(core, corner, switched_gain_db, input_ohm):
     return mixer.compression_figures(core, corner, switched_gain_db, input_ohm)["ip1db_dbm"]
 
 
+# unit of a margin, by the ending of its figure's name
+UNITS = {"db": "dB", "dbm": "dB", "ghz": "GHz", "ma": "mA", "v": "V"}
+
+
+def margin_text(worst, rows):
+    """A worst margin in its row's own unit, as the search's lines and the summary of size print it."""
+    row = next((row for row in rows if row.name == worst.row), None)
+    if row is None or not math.isfinite(worst.margin):
+        return f"{worst.margin:+.3f}"
+    return f"{worst.margin * row.scale:+.3f} {UNITS.get(row.figure.rsplit('_', 1)[-1], '')}".rstrip()
+
+
 @dataclass(frozen=True)
 class Worst:
     margin: float
@@ -434,12 +446,9 @@ class Evaluator:
             state = "meets" if trial.meets else "simulated" if trial.simulated else "refused"
             where = trial.worst.corner.splitlines()[0][:80]
             sizes = " ".join(f"{free.name}={getattr(trial.core, free.name)}" for free in SPACE)
-
-            # the margin in the row's own unit, as the summary line of size prints it
-            row = next((row for row in self.rows if row.name == trial.worst.row), None)
-            margin = trial.worst.margin * (row.scale if row is not None and math.isfinite(trial.worst.margin) else 1)
             print(f"trial {len(self.trials):3d}  runs {self.simulations:4d}  {state:9s}  worst "
-                  f"{margin:+.3f} ({trial.worst.row} at {where})  {sizes}", file=sys.stderr, flush=True)
+                  f"{margin_text(trial.worst, self.rows)} ({trial.worst.row} at {where})  {sizes}",
+                  file=sys.stderr, flush=True)
         return trial
 
     def first_meeting(self):

@@ -122,6 +122,15 @@ module sequencer_tb;
         end
     endtask
 
+    // request dropped, code back at step 0 and held there for two edges
+    task rest_off;
+        begin
+            req = 1'b0;
+            wait_step(0);
+            edges(2);
+        end
+    endtask
+
     task wait_step(input integer target);
         integer i;
         begin
@@ -177,9 +186,7 @@ module sequencer_tb;
             at_ref = 0;
             at_base = 0;
             at_tail = 0;
-            req = 1'b0;
-            wait_step(0);
-            edges(2);
+            rest_off;
             req = 1'b1;
             asked = $realtime;
             for (i = 1; i <= 12; i = i + 1) begin
@@ -247,9 +254,7 @@ module sequencer_tb;
             end
 
             // one-edge pulses, sampled and missed
-            req = 1'b0;
-            wait_step(0);
-            edges(2);
+            rest_off;
             req = 1'b1;
             after_edge;
             req = 1'b0;
@@ -422,9 +427,7 @@ module sequencer_tb;
             if (enables !== 3'b000)
                 fail("enables high with no request");
         end
-        req = 1'b0;
-        wait_step(0);
-        edges(2);
+        rest_off;
         if (errors == 0)
             $display("BENCH PASS");
         else

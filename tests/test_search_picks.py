@@ -10,9 +10,11 @@ def stand_ins(monkeypatch):
     """The benches of a trial with fixed figures, and the corner that the p1db bench ran at."""
     found = {"gains": {}, "p1db": []}
 
+    corners = {corner.name for corner in specification.corners(specification.MIXER)}
+
     def cg_gains(files, at, workdir, conditions):
-        # the crossings read below every corner, so only the corners compete
-        return {corner.name: found["gains"].get(corner.name, 0.0) for corner in at}
+        # the other conditions read below every corner, so only the corners compete
+        return {corner.name: found["gains"][corner.name] if corner.name in corners else 0.0 for corner in at}
 
     def ip1db(files, corner, workdir, conditions):
         name = kit.corner(corner).name

@@ -533,11 +533,15 @@ def test_table_says_what_was_done_to_the_core():
 
 def test_phase_error_just_past_the_limit_is_a_miss():
     limit = specification.Specification(specification.POLYPHASE).bound("phase_error", "max")
-    assert cli.phase_misses({"typical": limit - 0.01, "slow_hot": 0.3}) == []
+    assert cli.phase_misses({"typical": limit - 0.01, "slow_hot": 0.3}) == {}
     for case in ({"typical": 0.3, "slow_hot": limit + 0.01}, {"slow_hot": limit + 0.01, "typical": 0.3}):
-        assert cli.phase_misses(case) == [f"lo_polyphase at slow_hot: phase error {limit + 0.01:.2f} degrees, "
-                                          f"at most {limit:g}"]
-    assert len(cli.phase_misses({"typical": float("nan")})) == 1
+        assert cli.phase_misses(case) == {"slow_hot": f"phase error {limit + 0.01:.2f} degrees, at most {limit:g}"}
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_a_phase_error_that_is_not_a_number_fails(value):
+    with pytest.raises(InputError, match=f"the phase error at typical is {value}, not a number"):
+        cli.phase_misses({"slow_hot": 0.3, "typical": value})
 
 
 def test_a_tighter_phase_row_stops_size_and_writes_nothing(workspace, tmp_path, capsys, monkeypatch):
@@ -553,7 +557,7 @@ def test_a_tighter_phase_row_stops_size_and_writes_nothing(workspace, tmp_path, 
     errors = capsys.readouterr().err.splitlines()
     assert any(re.fullmatch(r"unmet: lo_polyphase at typical: phase error 0\.\d\d degrees, at most 0\.1", line)
                for line in errors)
-    assert errors[-1] == "marginsizer: error: design/spec.toml: missed phase_error at lo_polyphase at typical, " \
+    assert errors[-1] == "marginsizer: error: design/spec.toml: missed phase_error of lo_polyphase at typical, " \
                          "nothing was written"
     assert (workspace / "sizes.toml").read_text() == before
     assert not (workspace / "predicted.md").exists()

@@ -1,5 +1,10 @@
 # Sequencer constraints
-source /opt/signoff/sdc.tcl
+# signoff's port-budget helpers, beside the signoff command on PATH
+set signoff_command [lindex [auto_execok signoff] 0]
+while {[file type $signoff_command] eq "link"} {
+    set signoff_command [file join [file dirname $signoff_command] [file readlink $signoff_command]]
+}
+source [file join [file dirname [file dirname $signoff_command]] sdc.tcl]
 
 # array clock
 create_clock -name clk -period 20 [get_ports clk]
