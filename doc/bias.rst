@@ -35,11 +35,11 @@ Ports
      - 0 V; each drives its own inverter, so the input draws no current
    * - VRFB
      - out
-     - RF base bias, 1.31 V at typical, from the VBE replica
+     - RF base bias, 1.29 V at typical, from the VBE replica
      - held at VSS through 260 to 470 ohm (EN_BASE low)
    * - LOQ
      - out
-     - upper quad base bias, VCC minus 0.4 V
+     - upper quad base bias, VCC minus 0.50 V (2.798 V at 3.3 V)
      - held at VSS through 260 to 470 ohm, its string cut from VCC (EN_REF low)
    * - LOI
      - out
@@ -47,7 +47,7 @@ Ports
      - held at VSS through 260 to 470 ohm, its string cut from VCC (EN_BASE low)
    * - VGT
      - out
-     - gate of the core's tail, a diode of 5 mirror units at 1.30 mA
+     - gate of the core's tail, a diode of 5 mirror units at 1.06 mA
      - held at VSS (EN_TAIL low)
    * - VGK
      - out
@@ -55,7 +55,7 @@ Ports
      - held at VSS (EN_BASE low)
    * - VGF
      - out
-     - gate of the core's follower legs, a diode of 4 mirror units at 1.05 mA
+     - gate of the core's follower legs, a diode of 4 follower units at 0.80 mA
      - held at VSS (EN_BASE low)
    * - IBIAS_LNA0, IBIAS_LNA1
      - out
@@ -66,12 +66,12 @@ Ports
      - 3.3 V, ground
      -
 
-The reference and the PMOS legs use a 4 / 1 um unit, the NMOS sinks an 8 / 2 um unit, and the tail and follower diodes the core's 160 / 1 um, 16-finger unit.
+The reference and the PMOS legs use a 4 / 1 um unit and the NMOS sinks an 8 / 2 um unit. The tail diode uses the core's 160 / 1 um, 16-finger mirror unit and the follower diode the core's 80 / 0.5 um, 8-finger follower unit. The levels and currents in this document are those of the committed sizes (design/sizes.toml), from bias_dist's equations in ``make size`` at commit 45d78ed (doc/predicted.md) where a run is not named.
 
 The reference
 -------------
 
-MN1's gate sits on RREF, so the reference current is I = VGS(MN1) / RREF. MN2 closes the loop through the PMOS pair MP1 and MP2. We bias MN1 near the zero-temperature-coefficient point of sg13_hv_nmos, about 12 uA per square at VGS = 1.1 V, so VGS hardly moves with temperature and the current follows 1 / R. That is what the core wants. The load drop I R_L, the replica's I R and the string's I R are each a ratio of rppd resistors times VGS, so the bias levels do not move with the rppd corner, while the tail current rises where rppd is low (fast_cold), which is where compression is tightest. MN1's VGS moves the opposite way to rppd in the kit's corners (ss is high, wcs rppd is high), so the two partly cancel at slow_hot and fast_cold. The reference settles at 50.2 uA at typical, 46.9 uA at slow_hot and 54.2 uA at fast_cold (tool equations), against the plan's warning (L4) of a beta multiplier that rose 53 % at 85 C.
+MN1's gate sits on RREF, so the reference current is I = VGS(MN1) / RREF. MN2 closes the loop through the PMOS pair MP1 and MP2. We bias MN1 near the zero-temperature-coefficient point of sg13_hv_nmos, about 12 uA per square at VGS = 1.1 V, so VGS hardly moves with temperature and the current follows 1 / R. That is what the core wants. The load drop I R_L, the replica's I R and the string's I R are each a ratio of rppd resistors times VGS, so the bias levels do not move with the rppd corner, while the tail current rises where rppd is low (fast_cold), which is where compression is tightest. MN1's VGS moves the opposite way to rppd in the kit's corners (ss is high, wcs rppd is high), so the two partly cancel at slow_hot and fast_cold. The reference settles at 50.3 uA at typical, 47.1 uA at slow_hot and 54.3 uA at fast_cold, against the plan's warning (L4) of a beta multiplier that rose 53 % at 85 C.
 
 The loop also has a state with no current. The start-up path watches nb, MN1's drain. While nb is low, the weak PMOS MPSU (1 / 5 um) pulls su high and MNSU1 pulls pg down, which turns the PMOS pair on. Once the reference runs, MNSU2 holds su low and the path draws only MPSU's few microamps. The start-up path only works while EN_REF is high. With EN_REF low, MNSU3 holds su low and MPOFF and MNOFF pin pg at VCC and nb at VSS.
 
@@ -90,37 +90,41 @@ Every PMOS leg is a whole number of reference currents, and each switched leg st
      - Current at typical
      - Feeds
    * - MPT into MNTD
-     - 26
-     - 1.30 mA
-     - VGT; the core's 20-unit tail mirrors 4 times this
-   * - MPF into MNFD
      - 21
-     - 1.05 mA
-     - VGF; each 23-unit follower leg mirrors 5.75 times this
+     - 1.06 mA
+     - VGT; the core's 20-unit tail mirrors 4 times this, 4.22 mA
+   * - MPF into MNFD
+     - 16
+     - 0.80 mA
+     - VGF; each 20-unit follower leg mirrors 5 times this, and its higher VDS adds about 26 % (``cells.FOLLOWER_OUTPUT_RATIO``), 5.07 mA
    * - MPRB into QREP and RRT
-     - 13
-     - 0.65 mA
-     - VRFB, a quarter of the RF device current
+     - 10
+     - 0.50 mA
+     - VRFB, about a quarter of an RF device's 2.11 mA
    * - MPNG into MNNG
      - 1
      - 50 uA
      - the NMOS sink reference
-   * - MNLQK, MNLIK
-     - 4 sinks each
+   * - MNLQK
+     - 6 sinks
+     - 0.3 mA
+     - the LO_Q string
+   * - MNLIK
+     - 4 sinks
      - 0.2 mA
-     - the LO_Q and LO_I strings
+     - the LO_I string
    * - MPKB into MNKD
      - 0.96 / 1 um
      - about 12 uA
      - VGK, the stack's idle current
    * - MNL0, MNL1
      - 2 sinks each
-     - 100 uA
+     - 102 uA
      - IBIAS_LNA0, IBIAS_LNA1
 
-The VBE replica is an Nx = 1 npn13G2 at a quarter of the RF pair's current, on RRT (691 ohm). RRT is sized so that VRFB equals the RF base of the headroom budget at typical, which puts the tail drain at 0.35 V. The replica's VBE tracks the RF pair over temperature, and I RRT is a resistor ratio times the reference's VGS.
+The VBE replica is an npn13G2 of the RF pair's own Nx = 2 at about a quarter of an RF device's current, on RRT (2 x 6.89 um, 928 ohm at typical by ``bias.rppd_ohm`` at commit b5d3efa). RRT is sized so that VRFB equals the RF base of the headroom budget at typical, 1.286 V, which puts the tail drain at 0.35 V. The replica's VBE tracks the RF pair over temperature, and I RRT is a resistor ratio times the reference's VGS.
 
-LO_Q and LO_I each hang from VCC on a string of their own: a sink of reference units (0.2 mA for LO_I, 0.3 mA for LO_Q) pulls the node down from VCC through RLQ or RLI, and the resistor also carries its quad's base current, which the tool takes from the kit's model (7.5 uA at typical). Both levels then follow VCC, and LO_Q follows the IF load node, which is VCC minus I R_L, at every supply and rppd corner. The lower quad's VCE is LO_Q minus LO_I, 0.75 V as in the plan's budget, and the RF pair takes what the supply leaves. LO_Q is a size of the search (2.798 V at 3.3 V for the committed core) and LO_I sits 0.1 V above the plan's (2.15 V at 3.3 V), and the window for LO_I is narrow.
+LO_Q and LO_I each hang from VCC on a string of their own: a sink of reference units (0.2 mA for LO_I, 0.3 mA for LO_Q) pulls the node down from VCC through RLQ or RLI, and the resistor also carries its quad's base current, which the tool takes from the kit's model (5.8 uA at typical, ``bias.quad_base_a`` at commit b5d3efa). Both levels then follow VCC, and LO_Q follows the IF load node, which is VCC minus I R_L, at every supply and rppd corner. The lower quad's VCE is LO_Q minus LO_I, 0.75 V as in the plan's budget, and the RF pair takes what the supply leaves. LO_Q is a size of the search (2.798 V at 3.3 V for the committed core) and LO_I sits 0.1 V above the plan's (2.15 V at 3.3 V), and the window for LO_I is narrow.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +161,7 @@ In power-down the stack's inner nodes (the tail node, the RF pair's collectors a
    * - LO_Q with the reference, VRFB and LO_I with the bases, an idle device of its own
      - met at every condition, 1.37 V at worst on the core signed at commit c2d5f1e
 
-The order that holds is the last one. LO_Q comes first, so the upper quads charge their emitters before anything else conducts. At EN_BASE, VRFB rises within a few nanoseconds and the RF pair charges the tail node from its base while its collectors are still low, and LO_I follows with an 8.4 pF bypass, so the lower quads only supply the RF pair's collectors once the tail node is charged. About 50 ns after EN_BASE, when VGK's 0.87 pF has charged, MTK (a 10 / 1 um sg13_hv_nmos beside the tail in shm_core) draws about 12 uA. This small current holds the RF pair's collectors at LO_I minus VBE instead of letting them float, and shares out as 6 uA per RF device and 3 uA per quad device, below the 10 uA floor. When EN_TAIL comes, every node of the stack already sits where the tail current will leave it. The followers come up with EN_BASE, before the load nodes drop, because a follower that starts after the tail sees 0.57 V of load drop plus its VBE at a small current, 1.45 V at -40 C. They are cut off once more when the tail comes on, because the load nodes fall by about 0.58 V within a few nanoseconds while the 1 nF IF coupling of the benches holds their emitters, and each comes on again about 100 ns later at the load drop plus its VBE at 0.2 mA, less a thermal voltage (doc/mixer.rst, Start-up peak). That is the committed core's worst start-up peak, 1.3984 V.
+The order that holds is the last one. LO_Q comes first, so the upper quads charge their emitters before anything else conducts. At EN_BASE, VRFB rises within a few nanoseconds and the RF pair charges the tail node from its base while its collectors are still low, and LO_I follows with an 8.4 pF bypass, so the lower quads only supply the RF pair's collectors once the tail node is charged. About 50 ns after EN_BASE, when VGK's 0.87 pF has charged, MTK (a 10 / 1 um sg13_hv_nmos beside the tail in shm_core) draws about 12 uA. This small current holds the RF pair's collectors at LO_I minus VBE instead of letting them float, and shares out as 6 uA per RF device and 3 uA per quad device, below the 10 uA floor. When EN_TAIL comes, every node of the stack already sits where the tail current will leave it. The followers come up with EN_BASE, before the load nodes drop, because a follower that starts after the tail sees the load drop plus its VBE at a small current, which was 1.45 V at -40 C on the core of commit 145ecab. They are cut off once more when the tail comes on, because the load nodes fall by about 0.58 V within a few nanoseconds while the 1 nF IF coupling of the benches holds their emitters, and each comes on again about 100 ns later at the load drop plus its VBE at 0.2 mA, less a thermal voltage (doc/mixer.rst, Start-up peak). That is the committed core's worst start-up peak, 1.3984 V.
 
 The start-up kick is also part of this. A stronger reference kick pushed pg down and overshot every leg by about 2 times for 10 ns, which charged the tail node 0.2 V too high through the replica. A kick 8 times weaker removed the overshoot but slowed the reference at 85 C until VRFB came late. The order above is robust to the overshoot, so the original kick (2 / 1 um) was kept.
 
@@ -177,11 +181,11 @@ Equations and their check
 
 marginsizer/bias.py sizes the block and predicts it at any corner and supply. The reference current solves VGS(I) = I RREF(T) on a DC sweep of MN1's unit, with the kit's rppd temperature coefficient. Each leg is its unit count times that current. The NMOS sinks also carry the ratio of a unit's current at VDS = 2 V to the diode's, from the same sweep. VRFB, LOQ and LOI come from the leg currents, the drawn resistors and the kit's HBT model. The tail current leaves out MTK's 12 uA. The headroom of each leg is its VDS less its VDSAT, from diode-connected units at their currents. The tightest is the reference itself, MN2 with 0.16 V and MP1 with 0.25 V at slow_hot, -40 C and 3.135 V.
 
-The tail leg's settling is estimated as a slew of the gate line up to the threshold at the leg current, then ln(200) time constants of the line's capacitance over the diode's gm. A square-law device's current moves by 2 / Vov per volt, so the gate must come within 0.5 % of Vov. The line carries the 25 units of tail and diode, about 10.5 pF, and the estimate at typical is 4.95 ns of slew plus 5.3 times 0.83 ns, 9.3 ns.
+The tail leg's settling is estimated as a slew of the gate line up to the threshold at the leg current, then ln(200) time constants of the line's capacitance over the diode's gm. A square-law device's current moves by 2 / Vov per volt, so the gate must come within 0.5 % of Vov. The line carries the 25 units of tail and diode, about 10.5 pF, and the estimate at typical is 5.99 ns of slew plus 5.3 times 0.92 ns, 10.9 ns.
 
 ``marginsizer check`` holds each equation against benches/check_bias.sp, in which bias_dist drives the core's tail and follower devices at their drain voltages with the quads' base currents drawn from LOQ and LOI. It compares the reference, tail, follower and LNA currents (10 %), VRFB, LO_Q and LO_I (30 mV), the headroom of MP1 and MN2 (30 mV), and the tail leg's settling after EN_TAIL (20 %), at every corner. tests/test_bias.py runs the same comparison.
 
-The start-up budget counts every clock edge from a request just after an edge to the tail enable, (N + 4) T_clk + t_ref + 6.6 tau_leg (R3). At 50 MHz with N = 4 that is 160 ns, so tau_leg may be about 6 ns at most. The reference is enabled N + 1 cycles before the tail and has settled by then, so t_ref adds nothing after the tail enable. The tail leg's own time constant is under 1 ns, and its 5 ns of slew, which the formula leaves out, still fits. marginsizer/startup.py holds the budget, and the predicted table in doc/predicted.md gives both at every corner.
+The start-up budget counts every clock edge from a request just after an edge to the tail enable, (N + 4) T_clk + t_ref + 6.6 tau_leg (R3). At 50 MHz with N = 4 that is 160 ns, so tau_leg may be about 6 ns at most. The reference is enabled N + 1 cycles before the tail and has settled by then, so t_ref adds nothing after the tail enable. The tail leg's own time constant is under 1.1 ns, and its 6 ns of slew, which the formula leaves out, still fits. marginsizer/startup.py holds the budget, and the predicted table in doc/predicted.md gives both at every corner.
 
 Benches
 -------

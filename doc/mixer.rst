@@ -8,7 +8,7 @@ Every device is written by ``marginsizer size`` into the [shm_core] part of desi
 Devices
 -------
 
-The search picked an Nx = 1 RF pair at the peak-fT density of 2.61 mA per device, 4 ohm of degeneration, 217 ohm loads, Nx = 2 quads and Nx = 6 followers at 6.0 mA each.
+The committed sizes (design/sizes.toml) are an Nx = 2 RF pair at 0.405 of the peak-fT density of 2.61 mA per Nx = 1 device, so 2.11 mA per device and 4.22 mA of tail, 26.3 ohm of degeneration, 280 ohm loads, Nx = 2 quads and Nx = 4 followers sized for 5.2 mA each, which bias_dist's whole units of the reference give as 5.07 mA at typical (Operating point, below). Room for the wiring, below, gives how they were found. The resistances in the table are the kit's rppd formula at typical on the drawn sizes (``bias.rppd_ohm`` at commit b5d3efa).
 
 .. list-table::
    :header-rows: 1
@@ -27,12 +27,12 @@ The search picked an Nx = 1 RF pair at the peak-fT density of 2.61 mA per device
      - RF base feed from VRFB
    * - QRP, QRN
      - npn13G2
-     - Nx = 1
+     - Nx = 2
      - RF pair
    * - REP, REN
      - rppd
-     - 64 x 0.72 um, 4 ohm
-     - degeneration (the model's own emitter resistance adds 28.5 ohm)
+     - 16 x 1.35 um, 26.3 ohm
+     - degeneration (the model's own emitter resistance adds 28.5 ohm / Nx, 14.3 ohm)
    * - MT
      - sg13_hv_nmos
      - 160 / 1 um, 16 fingers, m = 20
@@ -47,27 +47,27 @@ The search picked an Nx = 1 RF pair at the peak-fT density of 2.61 mA per device
      - lower and upper quads
    * - RLP, RLN
      - rppd
-     - 6 x 4.74 um, 217 ohm
+     - 5 x 5.12 um, 280 ohm
      - loads
    * - RFC, CFC
      - rppd, cap_cmim
-     - 24 x 3.12 um (37 ohm), 46.85 x 46.85 um (3.3 pF)
+     - 21 x 3.47 um (46 ohm), 46.85 x 46.85 um (3.3 pF)
      - follower collector feed, bypassed
    * - QFP, QFN
      - npn13G2
-     - Nx = 6
+     - Nx = 4
      - followers
    * - MFP, MFN
      - sg13_hv_nmos
-     - 160 / 1 um, 16 fingers, m = 23
+     - 80 / 0.5 um, 8 fingers, m = 20
      - follower legs
 
-The mirror unit has a 1 um channel so that the tail keeps its output resistance at a VDS of only 0.35 V, and it is wide enough to leave the tail 0.13 V above VDSAT at slow_hot. The follower collectors share one node fed through RFC from VCC and bypassed by 3.3 pF, so the IF currents of the two followers cancel there and their VCE stays near 1 V without collapsing with the IF swing (design review, B3). The loads and the feed are drawn at no more than 0.5 mA per um of rppd width, our own rule.
+The mirror unit has a 1 um channel so that the tail keeps its output resistance at a VDS of only 0.35 V, and it is wide enough to leave the tail 0.144 V above VDSAT at slow_hot (Operating point, below). The follower legs use a unit of the same W / L at a 0.5 um channel, which halves their capacitance at the IF outputs. The follower collectors share one node fed through RFC from VCC and bypassed by 3.3 pF, so the IF currents of the two followers cancel there and their VCE stays near 1 V without collapsing with the IF swing (design review, B3). The loads and the feed are drawn at no more than 0.5 mA per um of rppd width, our own rule.
 
 Ports
 -----
 
-The DC levels are the op bench's at typical, with bias_dist.
+The DC levels are bias_dist's equations for the committed core at typical and 3.3 V (``make size`` at commit 45d78ed, doc/predicted.md), and the currents of its legs follow from the units in design/sizes.toml.
 
 .. list-table::
    :header-rows: 1
@@ -87,19 +87,19 @@ The DC levels are the op bench's at typical, with bias_dist.
    * - LOQP, LOQN
      - in
      - LO_Q at the upper quad bases, from lo_polyphase QP and QN
-     - 2.90 V (VCC minus 0.4 V) from LOQ of bias_dist through VBQ and the polyphase's shunt resistors
+     - 2.80 V (VCC minus 0.50 V) from LOQ of bias_dist through VBQ and the polyphase's shunt resistors
    * - IFP, IFN
      - out
      - 2 GHz IF at the follower emitters
-     - 1.86 V (fast_cold) to 1.92 V (slow_hot); AC-coupled into 50 ohm per side in the benches
+     - one follower VBE below the IF load nodes, which sit 0.59 V (280 ohm times 2.11 mA) below VCC; AC-coupled into 50 ohm per side in the benches
    * - VRFB
      - in
      - RF base bias
-     - 1.26 to 1.34 V from bias_dist's VBE replica, which puts the tail drain at 0.32 to 0.36 V; it feeds about 5 uA into each base through 1 kohm
+     - 1.29 V at typical, 1.26 V at slow_hot and 1.32 V at fast_cold, from bias_dist's VBE replica, which puts the tail drain at 0.35 V at typical; it feeds each RF base its current through 1 kohm
    * - VGT
      - in
      - tail gate
-     - gate of a diode of 5 mirror units at 1.30 mA in bias_dist
+     - gate of a diode of 5 mirror units at 1.06 mA in bias_dist
    * - VGK
      - in
      - idle device gate
@@ -107,11 +107,11 @@ The DC levels are the op bench's at typical, with bias_dist.
    * - VGF
      - in
      - follower leg gates
-     - gate of a diode of 4 mirror units at 1.05 mA in bias_dist
+     - gate of a diode of 4 follower units (80 / 0.5 um) at 0.80 mA in bias_dist
    * - VCC
      - supply
      - 3.3 V
-     - 16.6 to 19.8 mA at the three corners, without bias_dist
+     - 15.74 to 19.01 mA at the three corners with bias_dist (total_current, Corner table)
    * - VSS
      - supply
      - ground and substrate
@@ -122,68 +122,68 @@ Every mixer bench biases the core from bias_dist with every enable high, and its
 Operating point
 ---------------
 
+The op bench's figures come from ``make size`` at commit 45d78ed, which judged the committed core (doc/predicted.md; the search's wiring allowance moves no DC level), and the bias figures from bias_dist's equations in the same run.
+
 .. list-table::
    :header-rows: 1
 
-   * - Node (V) or current
+   * - Figure
+     - From
      - typical
      - slow_hot
      - fast_cold
-   * - IF load nodes
-     - 2.77
-     - 2.77
-     - 2.78
-   * - upper quad base (LOQ)
-     - 2.89
-     - 2.85
-     - 2.91
-   * - upper quad emitters
-     - 2.03
-     - 2.04
-     - 2.01
-   * - lower quad base (LOI)
-     - 2.13
-     - 2.04
-     - 2.20
-   * - lower quad emitters
-     - 1.28
-     - 1.22
-     - 1.30
-   * - RF pair base (VRFB)
-     - 1.30
-     - 1.26
-     - 1.34
-   * - RF pair emitters
-     - 0.35
-     - 0.33
-     - 0.37
-   * - tail drain
-     - 0.34
-     - 0.32
-     - 0.36
-   * - tail drain above VDSAT
-     - 0.16
-     - 0.12
-     - 0.20
-   * - core current (mA)
-     - 4.88
-     - 4.49
-     - 5.30
-   * - follower current (mA, both)
-     - 13.2
-     - 12.1
-     - 14.5
-   * - bias_dist (mA, without the LNA legs)
-     - 3.60
-     - 3.35
-     - 3.90
+   * - core current, the tail drain's (mA)
+     - op bench
+     - 3.98
+     - 3.69
+     - 4.30
+   * - tail drain above VDSAT (V)
+     - op bench
+     - 0.176
+     - 0.144
+     - 0.201
+   * - least VCE of any HBT (V)
+     - op bench
+     - 0.646
+     - 0.698
+     - 0.610
+   * - largest VCE of any HBT (V)
+     - op bench
+     - 0.975
+     - 0.958
+     - 0.992
+   * - reference (uA)
+     - equations
+     - 50.3
+     - 47.1
+     - 54.3
+   * - each follower (mA)
+     - equations
+     - 5.07
+     - 4.74
+     - 5.48
+   * - VRFB (V)
+     - equations
+     - 1.286
+     - 1.257
+     - 1.322
+   * - LO_Q (V)
+     - equations
+     - 2.798
+     - 2.764
+     - 2.822
+   * - LO_I (V)
+     - equations
+     - 2.150
+     - 2.052
+     - 2.213
 
-The figures come from benches/op.sp with the node voltages printed, on the schematic at commit 20ae291. The core now follows bias_dist's reference, so its current moves with the rppd corner (doc/bias.rst).
+The supply current with bias_dist is the total_current row of the Corner table, 15.74 mA at slow_hot to 19.01 mA. The core follows bias_dist's reference, so its current moves with the rppd corner (doc/bias.rst).
 
 LO swing
 --------
 
-The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quads at 1.3 mA each, the extracted lo_polyphase leaves 102 to 124 mV per side at the quad bases for 0 dBm of LO (row lo_swing), against the 0.2 V that the first estimates assumed. The search takes the swing of each corner from the iq bench loaded by each candidate's quads, and the equations work at that swing. The row has no limit, because conversion_gain judges whether the swing suffices (second review, case 2; revised review, R5).
+The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quads at 1.06 mA each, the extracted lo_polyphase leaves 102.7 to 126.2 mV per side at the quad bases for 0 dBm of LO (row lo_swing, Corner table), against the 0.2 V that the first estimates assumed. The search takes the swing of each corner from the iq bench loaded by each candidate's quads, and the equations work at that swing. The row has no limit, because conversion_gain judges whether the swing suffices (second review, case 2; revised review, R5).
 
 Sizing
 ------
@@ -192,7 +192,7 @@ A candidate is judged on the core as the tool would draw it, through lo_polyphas
 
 Gain and compression pull against each other across the corners. The conversion gain spans 4.25 dB (slow_hot, 85 C, 3.135 V) to 11.37 dB on the schematic (clean-clone CI run at commit 45d78ed). The rppd degeneration makes the gain follow R_L / R_E, so the rppd corner cancels, and the spread comes from the HBT corner and temperature. bias_dist's tail follows 1 / R and hardly moves with temperature (3.65 to 4.31 mA over the range), with the tail a little higher where rppd is low, at fast_cold, where compression is tightest. The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
 
-The IF bandwidth is not set by the load node. Its pole lies at 22 to 30 GHz, while the conversion falls 3 dB by 8.3 GHz at slow_hot, because the RF tones of the higher IF frequencies sit higher above 94 GHz, where the RF pair and its input give less current, and the IF path from the quad emitters adds its own roll-off. The equations still predict the pole, and the search corrects them by the ifbw bench's figure.
+The IF bandwidth is not set by the load node. The equations put its pole at 20.6 to 27.4 GHz with the search's wiring allowance (doc/predicted.md), while on the schematic the conversion falls 3 dB by 10.26 GHz at slow_hot (Corner table), because the RF tones of the higher IF frequencies sit higher above 94 GHz, where the RF pair and its input give less current, and the IF path from the quad emitters adds its own roll-off. The equations still predict the pole, and the search corrects them by the ifbw bench's figure.
 
 Room for the wiring
 ~~~~~~~~~~~~~~~~~~~
@@ -373,7 +373,7 @@ On the static case, with the LO held in one state, the transient's output noise 
 Cross-checks
 ------------
 
-Each figure that signoff does not re-simulate is held against a second estimate at one point. The cross-checks in tests/crosscheck run after ``make signoff`` (``make crosscheck``): each reads its bench figure from the values and run folders of that sign-off (build/signoff/mixer/report.json and spec/values.csv) and simulates only its second estimate, so no bench runs twice in CI. They take the cells from the run's own cells.spice, not from cells/. The second estimates take their devices from design/sizes.toml, so they refuse a sizes file that differs from the core the run drew, and signoff must run again after a change of the sizes. A missing report, row, condition or printed figure fails the cross-check, and so does a value or printed figure that is not a finite number. The figures below are from ``make crosscheck`` after ``signoff run signoff/mixer.toml`` at commit 192986e, with the extracted lo_polyphase, but those of the gain and the LO leakage, which are from the sign-off of commit 45d78ed, and those of the RF source's noise and the peak VCE's window, from the sign-off of commit d6d6156.
+Each figure that signoff does not re-simulate is held against a second estimate at one point. The cross-checks in tests/crosscheck run after ``make signoff`` (``make crosscheck``): each reads its bench figure from the values and run folders of that sign-off (build/signoff/mixer/report.json and spec/values.csv) and simulates only its second estimate, so no bench runs twice in CI. They take the cells from the run's own cells.spice, not from cells/. The second estimates take their devices from design/sizes.toml, so they refuse a sizes file that differs from the core the run drew, and signoff must run again after a change of the sizes. A missing report, row, condition or printed figure fails the cross-check, and so does a value or printed figure that is not a finite number. The figures below are from ``make crosscheck`` after ``signoff run signoff/mixer.toml`` at commit 192986e, with the extracted lo_polyphase, but those of the gain and the LO leakage, which are from the sign-off of commit 45d78ed, and those of the RF source's noise and the peak VCE's window, from the sign-off of commit d6d6156. Only the gain and the LO leakage are of the committed core; the others are of the core before it.
 
 .. list-table::
    :header-rows: 1
