@@ -35,11 +35,11 @@ Ports
      - 0 V; each drives its own inverter, so the input draws no current
    * - VRFB
      - out
-     - RF base bias, 1.29 V at typical, from the VBE replica
+     - RF base bias from the VBE replica
      - held at VSS through 260 to 470 ohm (EN_BASE low)
    * - LOQ
      - out
-     - upper quad base bias, VCC minus 0.50 V (2.798 V at 3.3 V)
+     - upper quad base bias, VCC minus 0.50 V
      - held at VSS through 260 to 470 ohm, its string cut from VCC (EN_REF low)
    * - LOI
      - out
@@ -47,7 +47,7 @@ Ports
      - held at VSS through 260 to 470 ohm, its string cut from VCC (EN_BASE low)
    * - VGT
      - out
-     - gate of the core's tail, a diode of 5 mirror units at 1.06 mA
+     - gate of the core's tail, a diode of 5 mirror units (MPT's leg, The legs)
      - held at VSS (EN_TAIL low)
    * - VGK
      - out
@@ -55,7 +55,7 @@ Ports
      - held at VSS (EN_BASE low)
    * - VGF
      - out
-     - gate of the core's follower legs, a diode of 4 follower units at 0.80 mA
+     - gate of the core's follower legs, a diode of 4 follower units (MPF's leg, The legs)
      - held at VSS (EN_BASE low)
    * - IBIAS_LNA0, IBIAS_LNA1
      - out
@@ -66,7 +66,7 @@ Ports
      - 3.3 V, ground
      -
 
-The reference and the PMOS legs use a 4 / 1 um unit and the NMOS sinks an 8 / 2 um unit. The tail diode uses the core's 160 / 1 um, 16-finger mirror unit and the follower diode the core's 80 / 0.5 um, 8-finger follower unit. The levels and currents in this document are those of the committed sizes (design/sizes.toml), from bias_dist's equations in ``make size`` at commit 45d78ed (doc/predicted.md) where a run is not named.
+The reference and the PMOS legs use a 4 / 1 um unit and the NMOS sinks an 8 / 2 um unit. The tail diode uses the core's 160 / 1 um, 16-finger mirror unit and the follower diode the core's 80 / 0.5 um, 8-finger follower unit. The levels and currents of the committed sizes at every condition are in doc/predicted.md (bias_dist), which ``make size`` writes with the sizes file. Where this document gives one and names no run, it is from that file at commit 45d78ed.
 
 The reference
 -------------

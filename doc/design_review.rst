@@ -16,12 +16,12 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - An Nx = 1 follower at 2 mA loses 5.4 to 6.8 dB into 50 ohm and compresses near -8 dBm, so conversion_gain fails at slow_hot and ip1db at fast_cold.
      - high
      - Nx = 4 followers at 3 mA or more per side, follower loss and compression in the equations, core current without the followers.
-     - The follower loss and compression equations are in marginsizer/mixer.py, held against the RF pair and follower chain by the gain rows of tests/test_checks.py and by hand in tests/test_mixer.py. shm_core has Nx = 4 followers sized for 5.2 mA (5.07 mA at typical). On the schematic the cg bench holds conversion_gain (4.25 dB at worst, slow_hot, 85 C, 3.135 V) and the p1db bench ip1db (-11.60 dBm at worst, fast_cold, -40 C, 3.135 V), at every corner and at the supply and temperature ends (clean-clone CI run at commit 45d78ed, doc/mixer.rst).
+     - The follower loss and compression equations are in marginsizer/mixer.py, held against the RF pair and follower chain by the gain rows of tests/test_checks.py and by hand in tests/test_mixer.py. shm_core has Nx = 4 followers sized for 5.2 mA. On the schematic the cg bench holds conversion_gain and the p1db bench ip1db at every corner and at the supply and temperature ends (doc/mixer.rst, Corner table).
    * - O2
      - The follower's VCE peaks at 1.45 V at 0.175 V of IF swing while the op bench reports 0.97 V.
      - high
      - Row vce_peak over the compression sweep, follower collectors fed from a low-impedance node.
-     - The follower collectors share a node fed from VCC through 46 ohm and bypassed by 3.3 pF (doc/mixer.rst). On the schematic vce_max reads 1.17 V at most, and vce_peak over the p1db sweep up to -12 dBm 1.36 V at most (fast_cold, 85 C, 3.465 V; clean-clone CI run at commit 45d78ed). tests/test_decks.py holds the VCE list of every deck to the npn13G2 instances of the cells, and tests/crosscheck/test_peaks.py takes the peak of the last sign-off run again from the node voltages that the run wrote, each HBT's terminals found from the netlists.
+     - The follower collectors share a node fed from VCC through RFC and bypassed by 3.3 pF (doc/mixer.rst, Devices). On the schematic the op bench holds vce_max and the p1db sweep up to -12 dBm holds vce_peak at every condition (doc/mixer.rst, Corner table). tests/test_decks.py holds the VCE list of every deck to the npn13G2 instances of the cells, and tests/crosscheck/test_peaks.py takes the peak of the last sign-off run again from the node voltages that the run wrote, each HBT's terminals found from the netlists.
    * - O3
      - At 94 GHz the RF input is about 69 - j213 ohm per side, so gain referred to pin voltage reads 5.3 dB low and to delivered power 6.3 dB high.
      - high
@@ -71,17 +71,17 @@ The first review of the plan found fifteen faults, each shown with a failing cas
      - The planned sizes gave -2.0 dB of conversion gain at typical before extraction.
      - high
      - Internal emitter resistance, polyphase loss and follower loss in the equations, Nx = 4 followers, trade of R, C and quad size for LO swing.
-     - The search sizes the core at the swing that the polyphase gives when loaded by each candidate's quads, and judges it on the cg bench. The committed core reaches 4.37 dB at slow_hot on the schematic (clean-clone CI run at commit 45d78ed), and 3.11 dB with the search's wiring allowance of 8.8 fF per node (``make size`` at that commit, doc/predicted.md).
+     - The search sizes the core at the swing that the polyphase gives when loaded by each candidate's quads, and judges it on the cg bench. The committed core's gain on the schematic is in doc/mixer.rst, Corner table, and with the search's wiring allowance of 8.8 fF per node in doc/predicted.md.
    * - B3
      - An unbypassed follower collector resistor left about 1 dB of compression window.
      - high
      - Follower collectors fed from a low-impedance node, or the resistor bypassed by at least 3 pF.
-     - RFC and CFC in shm_core: 46 ohm from VCC, bypassed by 3.3 pF of cap_cmim, shared by both followers.
+     - RFC and CFC in shm_core: a feed from VCC bypassed by 3.3 pF of cap_cmim, shared by both followers (doc/mixer.rst, Devices).
    * - B4
      - A 12 GHz tone lay only 0.4 to 2.6 dB below the 2 GHz one, so ifbw printed no figure.
      - medium
      - Tones to 24 GHz, capacitance from the model parameters, lower bound printed when no tone crosses.
-     - benches/ifbw.sp puts twelve RF tones into one coherent transient, and its post-script prints the highest tone as a lower bound, with f3db_bound = 1, when none falls 3 dB (tests/test_bandwidth.py). The core's bandwidth is 10.26 GHz at worst on the schematic (slow_hot, clean-clone CI run at commit 45d78ed), set by the RF side and the IF path together rather than by the load pole, which the equations put at 20.6 to 27.4 GHz. On the core before it, the bench's figure agreed within 3 % with the product of two .ac runs with the LO held static (tests/crosscheck/test_mixer_benches.py, sign-off of commit 192986e).
+     - benches/ifbw.sp puts twelve RF tones into one coherent transient, and its post-script prints the highest tone as a lower bound, with f3db_bound = 1, when none falls 3 dB (tests/test_bandwidth.py). The core's bandwidth (doc/mixer.rst, Corner table) is set by the RF side and the IF path together rather than by the load pole (doc/mixer.rst, Sizing). On the core before the committed one, the bench's figure agreed within 3 % with the product of two .ac runs with the LO held static (tests/crosscheck/test_mixer_benches.py, sign-off of commit 192986e).
    * - B5
      - A 50 MHz clock with a 4-cycle wait spends 100 to 120 ns, and a leg sized against the whole 200 ns settles in about 320 ns.
      - medium
@@ -106,7 +106,7 @@ A second review read the plan and the specification without simulating. Each cas
      - not built yet (second part of release 3); bias_dist's enables are 3.3 V inputs that each drive an own inverter
      - The sequencer is a laid-out cell of shm94 and of its sign-off, with a 1.2 V supply port and level shifters to 3.3 V that have a defined off state. The startup and pd benches drive the bias block through those shifters.
    * - 2
-     - Held. The iq bench now loads the polyphase with the core's own Nx = 2 quads, which leave 129, 111 and 126 mV per side on the schematic (``make size`` at commit 45d78ed) and 102.6 to 126.5 mV on the extracted layout (lo_swing_range, clean-clone CI run at that commit). The search takes each candidate's swing from that bench and judges the gain on the cg bench through the polyphase.
+     - Held. The iq bench now loads the polyphase with the core's own Nx = 2 quads, whose swing per side is in doc/predicted.md on the schematic and in rows lo_swing and lo_swing_range on the extracted layout (doc/mixer.rst, Corner table). The search takes each candidate's swing from that bench and judges the gain on the cg bench through the polyphase.
      - fixed: lo_swing is a measured row of signoff/mixer.toml with no limit
      - As revised review R5: conversion_gain judges whether the swing suffices.
    * - 3
@@ -136,7 +136,7 @@ Revised review
    * - R1
      - With the tail off, pulling the bases to 0 V left the upper quad at VCE 2.36 V with no current.
      - high
-     - bias_dist holds VRFB, LO_I and LO_Q at VSS through its pull-downs in power-down (row base_hold, 470 ohm at most), and benches/pd.sp prints the largest VCB of any HBT (row vcb_off, 3.465 V at most, against 3.8 V) and the largest collector current (row hbt_off, 9.81 nA at most at commit 45d78ed). tests/crosscheck/test_power_down.py holds each against a second estimate on the deck of the last sign-off run where its row is worst: the hold resistance against 10 uA forced into VRFB, LO_I and LO_Q (within 20 %, and a pull-down wired off its port reads 56 kohm), the VCB from the node voltages of each HBT's terminals in the netlists, and the collector current of each HBT simulated alone at its power-down terminal voltages (within 10 %). The start-up bench starts from the power-down operating point, and vce_startup counts a device only above 10 uA of collector current.
+     - bias_dist holds VRFB, LO_I and LO_Q at VSS through its pull-downs in power-down (row base_hold, 470 ohm at most), and benches/pd.sp prints the largest VCB of any HBT (row vcb_off, 3.465 V at most, against 3.8 V) and the largest collector current (row hbt_off; doc/bias.rst, Rows). tests/crosscheck/test_power_down.py holds each against a second estimate on the deck of the last sign-off run where its row is worst: the hold resistance against 10 uA forced into VRFB, LO_I and LO_Q (within 20 %, and a pull-down wired off its port reads 56 kohm), the VCB from the node voltages of each HBT's terminals in the netlists, and the collector current of each HBT simulated alone at its power-down terminal voltages (within 10 %). The start-up bench starts from the power-down operating point, and vce_startup counts a device only above 10 uA of collector current.
    * - R2
      - The supply order can bypass the level shifters and the sequence.
      - high
@@ -144,7 +144,7 @@ Revised review
    * - R3
      - The start-up budget is one or two clock cycles short, (N + 2) against (N + 4).
      - medium
-     - marginsizer/startup.py counts N + 4 edges, which leaves tau_leg about 6 ns at 50 MHz with N = 4. The start-up bench raises EN_TAIL at 160 ns, and the tail settles by 172.1 ns at worst from the request (clean-clone CI run at commit 45d78ed).
+     - marginsizer/startup.py counts N + 4 edges, which leaves tau_leg about 6 ns at 50 MHz with N = 4. The start-up bench raises EN_TAIL at 160 ns, and the tail settles within the 200 ns of rows startup and startup_range (doc/bias.rst, Rows).
    * - R4
      - Power-down current misses the clocked sequencer.
      - low

@@ -8,7 +8,7 @@ Every device is written by ``marginsizer size`` into the [shm_core] part of desi
 Devices
 -------
 
-The committed sizes (design/sizes.toml) are an Nx = 2 RF pair at 0.405 of the peak-fT density of 2.61 mA per Nx = 1 device, so 2.11 mA per device and 4.22 mA of tail, 26.3 ohm of degeneration, 280 ohm loads, Nx = 2 quads and Nx = 4 followers sized for 5.2 mA each, which bias_dist's whole units of the reference give as 5.07 mA at typical (Operating point, below). Room for the wiring, below, gives how they were found. The resistances in the table are the kit's rppd formula at typical on the drawn sizes (``bias.rppd_ohm`` at commit b5d3efa).
+The committed sizes (design/sizes.toml) are an Nx = 2 RF pair at 0.405 of the peak-fT density of 2.61 mA per Nx = 1 device, 26.3 ohm of degeneration, 280 ohm loads, Nx = 2 quads and Nx = 4 followers sized for 5.2 mA each. The currents that bias_dist's whole units of the reference give them are in doc/bias.rst, The legs. Room for the wiring, below, gives how they were found. The resistances in the table are the kit's rppd formula at typical on the drawn sizes (``bias.rppd_ohm`` at commit b5d3efa).
 
 .. list-table::
    :header-rows: 1
@@ -62,12 +62,12 @@ The committed sizes (design/sizes.toml) are an Nx = 2 RF pair at 0.405 of the pe
      - 80 / 0.5 um, 8 fingers, m = 20
      - follower legs
 
-The mirror unit has a 1 um channel so that the tail keeps its output resistance at a VDS of only 0.35 V, and it is wide enough to leave the tail 0.144 V above VDSAT at slow_hot (Operating point, below). The follower legs use a unit of the same W / L at a 0.5 um channel, which halves their capacitance at the IF outputs. The follower collectors share one node fed through RFC from VCC and bypassed by 3.3 pF, so the IF currents of the two followers cancel there and their VCE stays near 1 V without collapsing with the IF swing (design review, B3). The loads and the feed are drawn at no more than 0.5 mA per um of rppd width, our own rule.
+The mirror unit has a 1 um channel so that the tail keeps its output resistance at a VDS of only 0.35 V, and it is wide enough to keep the tail above the headroom rule's 0.1 V over VDSAT at every condition (tail_margin in doc/predicted.md). The follower legs use a unit of the same W / L at a 0.5 um channel, which halves their capacitance at the IF outputs. The follower collectors share one node fed through RFC from VCC and bypassed by 3.3 pF, so the IF currents of the two followers cancel there and their VCE stays near 1 V without collapsing with the IF swing (design review, B3). The loads and the feed are drawn at no more than 0.5 mA per um of rppd width, our own rule.
 
 Ports
 -----
 
-The DC levels are bias_dist's equations for the committed core at typical and 3.3 V (``make size`` at commit 45d78ed, doc/predicted.md), and the currents of its legs follow from the units in design/sizes.toml.
+The DC levels at every condition are bias_dist's equations in doc/predicted.md, and the currents of its legs are in doc/bias.rst, The legs.
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +83,11 @@ The DC levels are bias_dist's equations for the committed core at typical and 3.
    * - LOIP, LOIN
      - in
      - LO_I at the lower quad bases, from lo_polyphase IP and IN
-     - 2.15 V (VCC minus 1.15 V) from LOI of bias_dist, the LO common mode through the polyphase's series resistors
+     - VCC minus 1.15 V from LOI of bias_dist, the LO common mode through the polyphase's series resistors
    * - LOQP, LOQN
      - in
      - LO_Q at the upper quad bases, from lo_polyphase QP and QN
-     - 2.80 V (VCC minus 0.50 V) from LOQ of bias_dist through VBQ and the polyphase's shunt resistors
+     - VCC minus 0.50 V from LOQ of bias_dist through VBQ and the polyphase's shunt resistors
    * - IFP, IFN
      - out
      - 2 GHz IF at the follower emitters
@@ -95,19 +95,19 @@ The DC levels are bias_dist's equations for the committed core at typical and 3.
    * - VRFB
      - in
      - RF base bias
-     - 1.29 V at typical, 1.26 V at slow_hot and 1.32 V at fast_cold, from bias_dist's VBE replica, which puts the tail drain at 0.35 V at typical; it feeds each RF base its current through 1 kohm
+     - from bias_dist's VBE replica, which puts the tail drain at 0.35 V at typical; it feeds each RF base its current through 1 kohm
    * - VGT
      - in
      - tail gate
-     - gate of a diode of 5 mirror units at 1.06 mA in bias_dist
+     - gate of a diode of 5 mirror units in bias_dist
    * - VGK
      - in
      - idle device gate
-     - gate of a 10 / 1 um diode at about 12 uA in bias_dist
+     - gate of a 10 / 1 um diode in bias_dist
    * - VGF
      - in
      - follower leg gates
-     - gate of a diode of 4 follower units (80 / 0.5 um) at 0.80 mA in bias_dist
+     - gate of a diode of 4 follower units (80 / 0.5 um) in bias_dist
    * - VCC
      - supply
      - 3.3 V
@@ -122,68 +122,12 @@ Every mixer bench biases the core from bias_dist with every enable high, and its
 Operating point
 ---------------
 
-The op bench's figures come from ``make size`` at commit 45d78ed, which judged the committed core (doc/predicted.md; the search's wiring allowance moves no DC level), and the bias figures from bias_dist's equations in the same run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - From
-     - typical
-     - slow_hot
-     - fast_cold
-   * - core current, the tail drain's (mA)
-     - op bench
-     - 3.98
-     - 3.69
-     - 4.30
-   * - tail drain above VDSAT (V)
-     - op bench
-     - 0.176
-     - 0.144
-     - 0.201
-   * - least VCE of any HBT (V)
-     - op bench
-     - 0.646
-     - 0.698
-     - 0.610
-   * - largest VCE of any HBT (V)
-     - op bench
-     - 0.975
-     - 0.958
-     - 0.992
-   * - reference (uA)
-     - equations
-     - 50.3
-     - 47.1
-     - 54.3
-   * - each follower (mA)
-     - equations
-     - 5.07
-     - 4.74
-     - 5.48
-   * - VRFB (V)
-     - equations
-     - 1.286
-     - 1.257
-     - 1.322
-   * - LO_Q (V)
-     - equations
-     - 2.798
-     - 2.764
-     - 2.822
-   * - LO_I (V)
-     - equations
-     - 2.150
-     - 2.052
-     - 2.213
-
-The supply current with bias_dist is the total_current row of the Corner table, 15.74 mA at slow_hot to 19.01 mA. The core follows bias_dist's reference, so its current moves with the rppd corner (doc/bias.rst).
+doc/predicted.md, which ``make size`` writes with the sizes file, gives the committed core's operating point at every condition: core current, tail margin and the least and largest VCE from the op bench (shm_core), and the reference, leg currents, VRFB, LO_Q and LO_I from bias_dist's equations (bias_dist). The supply current with bias_dist is the VCC row above. The core follows bias_dist's reference, so its current moves with the rppd corner (doc/bias.rst).
 
 LO swing
 --------
 
-The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quads at 1.06 mA each, the extracted lo_polyphase leaves 102.7 to 126.2 mV per side at the quad bases for 0 dBm of LO (row lo_swing, Corner table), against the 0.2 V that the first estimates assumed. The search takes the swing of each corner from the iq bench loaded by each candidate's quads, and the equations work at that swing. The row has no limit, because conversion_gain judges whether the swing suffices (second review, case 2; revised review, R5).
+The polyphase is loaded by the core's own quads in every bench. With Nx = 2 quads, the extracted lo_polyphase leaves about half of the 0.2 V per side that the first estimates assumed at the quad bases for 0 dBm of LO (row lo_swing, Corner table). The search takes the swing of each corner from the iq bench loaded by each candidate's quads, and the equations work at that swing. The row has no limit, because conversion_gain judges whether the swing suffices (second review, case 2; revised review, R5).
 
 Sizing
 ------
@@ -192,7 +136,7 @@ A candidate is judged on the core as the tool would draw it, through lo_polyphas
 
 Gain and compression pull against each other across the corners. The conversion gain spans 4.25 dB (slow_hot, 85 C, 3.135 V) to 11.37 dB on the schematic (clean-clone CI run at commit 45d78ed). The rppd degeneration makes the gain follow R_L / R_E, so the rppd corner cancels, and the spread comes from the HBT corner and temperature. bias_dist's tail follows 1 / R and hardly moves with temperature (3.65 to 4.31 mA over the range), with the tail a little higher where rppd is low, at fast_cold, where compression is tightest. The polyphase's balance moves from 38.6 GHz at slow_hot to 55.5 GHz at fast_cold, which leaves I and Q 1.6 dB apart at both (schematic, iq bench with the core's quads), and the smaller of the two swings sets the switching loss at slow_hot, the corner of least gain. The polyphase itself is still sized against the load of the specification input (two Nx = 1 bases at 1.25 mA). Against the chosen Nx = 2 quads the equations put its best R at 72 ohm instead of 100 ohm, for 3 % more swing (0.26 dB), so the signed-off network was kept.
 
-The IF bandwidth is not set by the load node. The equations put its pole at 20.6 to 27.4 GHz with the search's wiring allowance (doc/predicted.md), while on the schematic the conversion falls 3 dB by 10.26 GHz at slow_hot (Corner table), because the RF tones of the higher IF frequencies sit higher above 94 GHz, where the RF pair and its input give less current, and the IF path from the quad emitters adds its own roll-off. The equations still predict the pole, and the search corrects them by the ifbw bench's figure.
+The IF bandwidth is not set by the load node. The equations put its pole at 20.6 to 27.4 GHz with the search's wiring allowance (doc/predicted.md), while on the schematic the conversion falls 3 dB well below it (if_bandwidth, Corner table), because the RF tones of the higher IF frequencies sit higher above 94 GHz, where the RF pair and its input give less current, and the IF path from the quad emitters adds its own roll-off. The equations still predict the pole, and the search corrects them by the ifbw bench's figure.
 
 Room for the wiring
 ~~~~~~~~~~~~~~~~~~~
