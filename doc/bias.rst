@@ -66,12 +66,12 @@ Ports
      - 3.3 V, ground
      -
 
-The reference and the PMOS legs use a 4 / 1 um unit and the NMOS sinks an 8 / 2 um unit. The tail diode uses the core's 160 / 1 um, 16-finger mirror unit and the follower diode the core's 80 / 0.5 um, 8-finger follower unit. The levels and currents of the committed sizes at every condition are in doc/predicted.md (bias_dist), which ``make size`` writes with the sizes file. Where this document gives one and names no run, it is from that file at commit 45d78ed.
+The reference and the PMOS legs use a 4 / 1 um unit and the NMOS sinks an 8 / 2 um unit. The tail diode uses the core's 160 / 1 um, 16-finger mirror unit and the follower diode the core's 80 / 0.5 um, 8-finger follower unit. The levels and currents of the committed sizes at every condition are in doc/predicted.md (bias_dist), which ``make size`` writes with the sizes file; the figures below that cite it are from its run at commit 45d78ed.
 
 The reference
 -------------
 
-MN1's gate sits on RREF, so the reference current is I = VGS(MN1) / RREF. MN2 closes the loop through the PMOS pair MP1 and MP2. We bias MN1 near the zero-temperature-coefficient point of sg13_hv_nmos, about 12 uA per square at VGS = 1.1 V, so VGS hardly moves with temperature and the current follows 1 / R. That is what the core wants. The load drop I R_L, the replica's I R and the string's I R are each a ratio of rppd resistors times VGS, so the bias levels do not move with the rppd corner, while the tail current rises where rppd is low (fast_cold), which is where compression is tightest. MN1's VGS moves the opposite way to rppd in the kit's corners (ss is high, wcs rppd is high), so the two partly cancel at slow_hot and fast_cold. The reference settles at 50.3 uA at typical, 47.1 uA at slow_hot and 54.3 uA at fast_cold, against the plan's warning (L4) of a beta multiplier that rose 53 % at 85 C.
+MN1's gate sits on RREF, so the reference current is I = VGS(MN1) / RREF. MN2 closes the loop through the PMOS pair MP1 and MP2. We bias MN1 near the zero-temperature-coefficient point of sg13_hv_nmos, about 12 uA per square at VGS = 1.1 V, so VGS hardly moves with temperature and the current follows 1 / R. That is what the core wants. The load drop I R_L, the replica's I R and the string's I R are each a ratio of rppd resistors times VGS, so the bias levels do not move with the rppd corner, while the tail current rises where rppd is low (fast_cold), which is where compression is tightest. MN1's VGS moves the opposite way to rppd in the kit's corners (ss is high, wcs rppd is high), so the two partly cancel at slow_hot and fast_cold. The reference settles at 50.3 uA at typical, 47.1 uA at slow_hot and 54.3 uA at fast_cold (doc/predicted.md), against the plan's warning (L4) of a beta multiplier that rose 53 % at 85 C.
 
 The loop also has a state with no current. The start-up path watches nb, MN1's drain. While nb is low, the weak PMOS MPSU (1 / 5 um) pulls su high and MNSU1 pulls pg down, which turns the PMOS pair on. Once the reference runs, MNSU2 holds su low and the path draws only MPSU's few microamps. The start-up path only works while EN_REF is high. With EN_REF low, MNSU3 holds su low and MPOFF and MNOFF pin pg at VCC and nb at VSS.
 
@@ -87,7 +87,7 @@ Every PMOS leg is a whole number of reference currents, and each switched leg st
 
    * - Leg
      - Units
-     - Current at typical
+     - Current at typical (doc/predicted.md)
      - Feeds
    * - MPT into MNTD
      - 21
@@ -179,9 +179,9 @@ With every enable low, no HBT conducts and nothing draws current from VCC but le
 Equations and their check
 -------------------------
 
-marginsizer/bias.py sizes the block and predicts it at any corner and supply. The reference current solves VGS(I) = I RREF(T) on a DC sweep of MN1's unit, with the kit's rppd temperature coefficient. Each leg is its unit count times that current. The NMOS sinks also carry the ratio of a unit's current at VDS = 2 V to the diode's, from the same sweep. VRFB, LOQ and LOI come from the leg currents, the drawn resistors and the kit's HBT model. The tail current leaves out MTK's 12 uA. The headroom of each leg is its VDS less its VDSAT, from diode-connected units at their currents. The tightest is the reference itself, MN2 with 0.16 V and MP1 with 0.25 V at slow_hot, -40 C and 3.135 V.
+marginsizer/bias.py sizes the block and predicts it at any corner and supply. The reference current solves VGS(I) = I RREF(T) on a DC sweep of MN1's unit, with the kit's rppd temperature coefficient. Each leg is its unit count times that current. The NMOS sinks also carry the ratio of a unit's current at VDS = 2 V to the diode's, from the same sweep. VRFB, LOQ and LOI come from the leg currents, the drawn resistors and the kit's HBT model. The tail current leaves out MTK's 12 uA. The headroom of each leg is its VDS less its VDSAT, from diode-connected units at their currents. The tightest is the reference itself: MN2 has the least margin at every condition that doc/predicted.md lists, and the least of all at slow_hot, 85 C and 3.135 V.
 
-The tail leg's settling is estimated as a slew of the gate line up to the threshold at the leg current, then ln(200) time constants of the line's capacitance over the diode's gm. A square-law device's current moves by 2 / Vov per volt, so the gate must come within 0.5 % of Vov. The line carries the 25 units of tail and diode, about 10.5 pF, and the estimate at typical is 5.99 ns of slew plus 5.3 times 0.92 ns, 10.9 ns.
+The tail leg's settling is estimated as a slew of the gate line up to the threshold at the leg current, then ln(200) time constants of the line's capacitance over the diode's gm. A square-law device's current moves by 2 / Vov per volt, so the gate must come within 0.5 % of Vov. The line carries the 25 units of tail and diode, about 10.5 pF, and the estimate at typical is 5.99 ns of slew plus 5.3 times 0.92 ns, 10.9 ns (doc/predicted.md).
 
 ``marginsizer check`` holds each equation against benches/check_bias.sp, in which bias_dist drives the core's tail and follower devices at their drain voltages with the quads' base currents drawn from LOQ and LOI. It compares the reference, tail, follower and LNA currents (10 %), VRFB, LO_Q and LO_I (30 mV), the headroom of MP1 and MN2 (30 mV), and the tail leg's settling after EN_TAIL (20 %), at every corner. tests/test_bias.py runs the same comparison.
 
